@@ -1,0 +1,1 @@
+"""Ageing-aware re-characterisation of sky130 standard cells."""

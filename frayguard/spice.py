@@ -1,0 +1,87 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+from string import Template
+
+from . import kit
+
+DECKS = Path(__file__).resolve().parent / "decks"
+
+
+class DeckTemplate(Template):
+    delimiter = "%"
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def render(name, **values):
+    text = (DECKS / name).read_text()
+    return DeckTemplate(text).substitute(**values)
+
+
+def prepare(folder):
+    """One run folder a worker, with the kit's ngspice settings and one thread."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(kit.SPICEINIT) + "\n")
+    return folder
+
+
+def run(deck_text, folder, name="deck"):
+    """Run one ngspice batch job in its own folder and return its printed lines."""
+    folder = prepare(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                env=_environment())
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exit {result.returncode} in {deck}, see {log}")
+    return text
+
+
+def _environment():
+    import os
+    env = dict(os.environ)
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+# MEASURE LINES
+
+LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+def parse(text, expected=None, prefix=""):
+    """Parse `name = value` lines. A garbled value, a repeated name or a missing one is an error."""
+    values = {}
+    for line in text.splitlines():
+        if prefix and not line.startswith(prefix):
+            continue
+        body = line[len(prefix):]
+        match = LINE.match(body)
+        if not match:
+            if prefix:
+                raise MeasureError(f"unparsed measure line: {line!r}")
+            continue
+        name, raw = match.groups()
+        try:
+            value = float(raw)
+        except ValueError:
+            raise MeasureError(f"measure {name} has no number: {line!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"measure {name} is not finite: {line!r}")
+        if name in values:
+            raise MeasureError(f"measure {name} printed twice")
+        values[name] = value
+    if expected is not None:
+        missing = [name for name in expected if name not in values]
+        if missing:
+            raise MeasureError(f"missing measures: {', '.join(missing[:8])}" + (" ..." if len(missing) > 8 else ""))
+    return values
