@@ -1,16 +1,58 @@
 import argparse
+import shutil
 import sys
 
 
 def main(argv=None):
+    from . import kit
+
     parser = argparse.ArgumentParser(prog="python -m frayguard")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("netlists", help="extract the cells, measure thresholds, write aged netlists")
-    arguments = parser.parse_args(argv)
+
+    refine = commands.add_parser("refine", help="refine each arc's grid at every corner")
+    refine.add_argument("--lib", action="append", required=True)
+    refine.add_argument("--cells", nargs="+", default=kit.BUILT_CELLS)
+
+    characterise = commands.add_parser("characterise", help="characterise cells at some corners")
+    characterise.add_argument("--lib", required=True)
+    characterise.add_argument("--corner", action="append", help="a corner name, or all (the default)")
+    characterise.add_argument("--cells", nargs="+", default=kit.BUILT_CELLS)
+
+    library = commands.add_parser("liberty", help="write each corner's Liberty from fresh or committed cells")
+    library.add_argument("--lib", required=True)
+    library.add_argument("--cells", nargs="+", default=kit.BUILT_CELLS)
+    library.add_argument("--commit", action="store_true", help="copy the libraries into liberty/")
+
+    commands.add_parser("check-vth", help="measure every device's threshold shift at every corner")
+    arguments, rest = parser.parse_known_args(argv)
 
     if arguments.command == "netlists":
         from . import netlists
         netlists.build()
+    elif arguments.command == "refine":
+        from . import flow
+        flow.refine_libraries(arguments.lib, arguments.cells)
+    elif arguments.command == "characterise":
+        from . import corners, flow
+        names = arguments.corner or ["all"]
+        if names == ["all"]:
+            names = [level.name for level in corners.fixed(arguments.lib)]
+        flow.characterise(arguments.lib, names, arguments.cells)
+    elif arguments.command == "liberty":
+        from . import assemble
+        lib = kit.library(arguments.lib)
+        written = assemble.assemble(arguments.lib, [lib.cell(short) for short in arguments.cells])
+        if arguments.commit:
+            for path in written:
+                target = assemble.COMMITTED / arguments.lib / path.name
+                target.parent.mkdir(parents=True, exist_ok=True)
+                shutil.copyfile(path, target)
+    elif arguments.command == "check-vth":
+        from . import vthcheck
+        return vthcheck.main(rest)
+    if rest and arguments.command != "check-vth":
+        parser.error(f"unrecognised arguments: {' '.join(rest)}")
     return 0
 
 

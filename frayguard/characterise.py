@@ -11,10 +11,10 @@ TABLES = kit.BUILD / "tables"
 TMAX = 5e-12
 LEAD = 100e-12          # time before the first edge
 SETTLE = 0.5e-9         # settling time of a window, plus SETTLE_PER_LOAD times the load
-SETTLE_PER_LOAD = 15e-9  # per unit of the table's last load index
+SETTLE_PER_LOAD = 10e-9  # per unit of the table's last load index
 SETTLED = 0.02          # output within 2% of its rail at the end of each window
 
-QUANTITIES = ("d1", "t1", "e1", "v1", "d2", "t2", "e2", "v2", "p0", "p1", "p2")
+QUANTITIES = ("d1", "t1", "e1", "v1", "d2", "t2", "e2", "v2", "v0", "p0", "p1", "p2")
 
 
 @dataclass
@@ -43,15 +43,18 @@ class Thresholds:
         return self.derate * slew / (self.upper_rise - self.lower_rise)
 
 
-def stop_windows(slew, loads, last_load, thresholds):
+def windows(slew, load, last_load, thresholds):
+    """Ramp and half period of one point: the ramp plus a settling time tied to the load."""
     ramp = thresholds.ramp(slew)
-    settle = SETTLE + SETTLE_PER_LOAD * max(loads) / last_load
-    half = ramp + settle
-    return ramp, half
+    return ramp, ramp + SETTLE + SETTLE_PER_LOAD * load / last_load
 
 
 class DelayJob:
-    """One arc of one cell at a set of corners, over a grid of slews (ns) and loads (pF)."""
+    """One arc of one cell at a set of corners, over a grid of slews (ns) and loads (pF).
+
+    Each point is its own transient, with a window tied to its load: settling dominates the
+    run time, so parallel copies of the cell would all step through the largest load's window.
+    """
 
     def __init__(self, cell, arc, levels, slews, loads, folder):
         self.cell = cell
@@ -65,65 +68,49 @@ class DelayJob:
 
     # DECK
 
-    def copy_lines(self, index):
-        mapping = {"VGND": "0", "VPWR": f"pw{index}", "VPB": f"pb{index}", "VNB": f"nb{index}",
-                   self.arc.related: "in", self.arc.output: f"y{index}"}
+    def copy_lines(self):
+        mapping = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb",
+                   self.arc.related: "in", self.arc.output: "y"}
         for pin in self.cell.inputs:
             mapping.setdefault(pin, f"s_{pin}")
         for pin in self.cell.outputs:
-            mapping.setdefault(pin, f"o{index}_{pin}")
-        nodes = []
-        for port in self.cell.ports:
-            if port not in mapping:
-                raise ValueError(f"{self.cell.name}: port {port} has no connection in the delay deck")
-            nodes.append(mapping[port])
-        return [f"vpw{index} pw{index} 0 {{vdd}}",
-                f"vpb{index} pb{index} 0 {{vdd-vbp}}",
-                f"vnb{index} nb{index} 0 {{vbn}}",
-                f"x{index} {' '.join(nodes)} {self.cell.name}",
-                f"cl{index} y{index} 0 {self.loads[index] * 1e-12:.6e}"]
+            mapping.setdefault(pin, f"o_{pin}")
+        return ["vpw pw 0 {vdd}", "vpb pb 0 {vdd-vbp}", "vnb nb 0 {vbn}",
+                f"x0 {cell_nodes(self.cell, mapping)} {self.cell.name}",
+                "cl y 0 1e-15"]
 
-    def power_vector(self, index):
-        return (f"let p{index} = -(v(pw{index})*i(vpw{index}) + v(pb{index})*i(vpb{index})"
-                f" + v(nb{index})*i(vnb{index}))")
+    def point(self, slew, load, vdd):
+        ramp, half = windows(slew * 1e-9, load, self.last_load, self.thresholds)
+        return {"ramp": ramp, "rise_at": LEAD, "fall_at": LEAD + half, "stop": LEAD + 2 * half,
+                "step": min(slew * 1e-9 / 20, TMAX), "vdd": vdd}
 
     def body(self):
         lines = []
-        th = self.thresholds
         for level_index, level in enumerate(self.levels):
             vdd = level.vdd
-            lines.append(f"* level {level.name}")
-            lines.append("alterparam " + " ".join(f"{name}={value}" for name, value in level.params().items()))
-            lines.append("reset")
+            lines += level_header(level_index, level)
             for state_index, state in enumerate(self.arc.states):
                 for pin, value in state.items():
                     lines.append(f"alter vs_{pin} dc = {vdd if value else 0}")
                 for slew_index, slew in enumerate(self.slews):
-                    ramp, half = stop_windows(slew * 1e-9, self.loads, self.last_load, th)
-                    rise_at = LEAD
-                    fall_at = LEAD + half
-                    stop = LEAD + 2 * half
-                    step = min(slew * 1e-9 / 20, TMAX)
-                    lines.append(f"alter @vin[pulse] = [ 0 {vdd} {rise_at:.6e} {ramp:.6e} {ramp:.6e} "
-                                 f"{half - ramp:.6e} {4 * stop:.6e} ]")
-                    lines.append(f"tran {step / 2:.4e} {stop:.6e} 0 {step:.4e}")
-                    if state_index == 0 and slew_index == 0:
-                        for name in ("vdd", "nbti", "pbti", "vbp", "vbn"):
-                            tag = f"L{level_index}_{name}"
-                            lines.append(f"meas tran {tag} find v(p{name}) at={LEAD / 2:.4e}")
-                            lines.append(f"echo \"@@ {tag} = $&{tag}\"")
-                    for load_index in range(len(self.loads)):
-                        lines += self.measures(level_index, state_index, slew_index, load_index,
-                                               vdd, rise_at, fall_at, stop)
+                    for load_index, load in enumerate(self.loads):
+                        point = self.point(slew, load, vdd)
+                        lines.append(f"alter cl = {load * 1e-12:.6e}")
+                        lines.append(f"alter @vin[pulse] = [ 0 {vdd} {point['rise_at']:.6e} {point['ramp']:.6e} "
+                                     f"{point['ramp']:.6e} {point['fall_at'] - point['rise_at'] - point['ramp']:.6e} "
+                                     f"{4 * point['stop']:.6e} ]")
+                        lines.append(f"tran {point['step'] / 2:.4e} {point['stop']:.6e} 0 {point['step']:.4e}")
+                        if state_index == 0 and slew_index == 0 and load_index == 0:
+                            lines += echo_params(level_index)
+                        lines += self.measures(f"m{level_index}_{state_index}_{slew_index}_{load_index}", point)
         return "\n".join(lines)
 
-    def measures(self, level_index, state_index, slew_index, load_index, vdd, rise_at, fall_at, stop):
+    def measures(self, tag, point):
         th = self.thresholds
-        k = load_index
-        tag = f"m{level_index}_{state_index}_{slew_index}_{k}"
-        out = f"v(y{k})"
-        lines = [self.power_vector(k)]
-        for edge_index, (input_edge, start, end) in enumerate((("rise", rise_at, fall_at), ("fall", fall_at, stop)), 1):
+        vdd = point["vdd"]
+        lines = ["let power = -(v(pw)*i(vpw) + v(pb)*i(vpb) + v(nb)*i(vnb))"]
+        spans = (("rise", point["rise_at"], point["fall_at"]), ("fall", point["fall_at"], point["stop"]))
+        for edge_index, (input_edge, start, end) in enumerate(spans, 1):
             output_edge = self.arc.edges[input_edge]
             input_level = (th.input_rise if input_edge == "rise" else th.input_fall) * vdd
             output_level = (th.output_rise if output_edge == "rise" else th.output_fall) * vdd
@@ -133,41 +120,33 @@ class DelayJob:
             window = f"td={start:.6e}"
             lines += [
                 f"meas tran {tag}_d{edge_index} trig v(in) val={input_level:.6g} {input_edge}=1 {window} "
-                f"targ {out} val={output_level:.6g} {output_edge}=1 {window}",
-                f"meas tran {tag}_t{edge_index} trig {out} val={first:.6g} {output_edge}=1 {window} "
-                f"targ {out} val={second:.6g} {output_edge}=1 {window}",
-                f"meas tran {tag}_e{edge_index} integ p{k} from={start:.6e} to={end * 0.9999:.6e}",
-                f"meas tran {tag}_v{edge_index} find {out} at={end * 0.9999:.6e}",
+                f"targ v(y) val={output_level:.6g} {output_edge}=1 {window}",
+                f"meas tran {tag}_t{edge_index} trig v(y) val={first:.6g} {output_edge}=1 {window} "
+                f"targ v(y) val={second:.6g} {output_edge}=1 {window}",
+                f"meas tran {tag}_e{edge_index} integ power from={start:.6e} to={end * 0.9999:.6e}",
+                f"meas tran {tag}_v{edge_index} find v(y) at={end * 0.9999:.6e}",
             ]
-        lines += [f"meas tran {tag}_p0 find p{k} at={rise_at * 0.99:.6e}",
-                  f"meas tran {tag}_p1 find p{k} at={fall_at * 0.9999:.6e}",
-                  f"meas tran {tag}_p2 find p{k} at={stop * 0.9999:.6e}"]
+        lines += [f"meas tran {tag}_v0 find v(y) at={point['rise_at'] * 0.99:.6e}",
+                  f"meas tran {tag}_p0 find power at={point['rise_at'] * 0.99:.6e}",
+                  f"meas tran {tag}_p1 find power at={point['fall_at'] * 0.9999:.6e}",
+                  f"meas tran {tag}_p2 find power at={point['stop'] * 0.9999:.6e}"]
         lines += [f"echo \"@@ {tag}_{name} = $&{tag}_{name}\"" for name in QUANTITIES]
         return lines
 
     def deck(self):
-        first = self.levels[0]
         sides = [f"vs_{pin} s_{pin} 0 0" for pin in self.cell.inputs if pin != self.arc.related]
-        copies = []
-        for index in range(len(self.loads)):
-            copies += self.copy_lines(index)
-        saves = ["v(in)"] + [f"v(p{name})" for name in ("vdd", "nbti", "pbti", "vbp", "vbn")]
-        for index in range(len(self.loads)):
-            saves += [f"v(y{index})", f"v(pw{index})", f"v(pb{index})", f"v(nb{index})",
-                      f"i(vpw{index})", f"i(vpb{index})", f"i(vnb{index})"]
-        params = first.params()
-        return spice.render("delay.sp", cell=self.cell.name, arc=self.arc.name, models=kit.MODELS,
-                            aged=netlists.AGED_MODELS, netlist=netlists.netlist_path(self.cell.lib, self.cell.name),
-                            vdd=first.vdd, nbti=params["nbti"], pbti=params["pbti"], vbp=params["vbp"],
-                            vbn=params["vbn"], sides="\n".join(sides), copies="\n".join(copies),
-                            saves=" ".join(saves), body=self.body())
+        saves = ["v(in)", "v(y)", "v(pw)", "v(pb)", "v(nb)", "i(vpw)", "i(vpb)", "i(vnb)"]
+        saves += [f"v(p{name})" for name in PARAM_NAMES]
+        return spice.render("delay.sp", arc=self.arc.name, sides="\n".join(sides),
+                            copies="\n".join(self.copy_lines()), saves=" ".join(saves), body=self.body(),
+                            **deck_values(self.cell, self.levels))
 
     # RESULTS
 
     def expected(self):
         names = []
         for level_index in range(len(self.levels)):
-            names += [f"L{level_index}_{name}" for name in ("vdd", "nbti", "pbti", "vbp", "vbn")]
+            names += [f"L{level_index}_{name}" for name in PARAM_NAMES]
             for state_index in range(len(self.arc.states)):
                 for slew_index in range(len(self.slews)):
                     for load_index in range(len(self.loads)):
@@ -194,31 +173,21 @@ class DelayJob:
             tables = {name: np.zeros(shape) for name in ("cell_rise", "cell_fall", "rise_transition",
                                                           "fall_transition", "rise_power", "fall_power")}
             states = {"rise": np.zeros(shape, dtype=int), "fall": np.zeros(shape, dtype=int)}
-            for slew_index in range(len(self.slews)):
+            for slew_index, slew_value in enumerate(self.slews):
                 for load_index, load in enumerate(self.loads):
+                    point = self.point(slew_value, load, vdd)
                     for edge_index, input_edge in ((1, "rise"), (2, "fall")):
                         output_edge = self.arc.edges[input_edge]
                         best = None
                         for state_index in range(len(self.arc.states)):
                             tag = f"m{level_index}_{state_index}_{slew_index}_{load_index}"
-                            point = (f"{self.cell.name} {self.arc.name} level {level.name} state "
-                                     f"{self.arc.states[state_index]} slew {self.slews[slew_index]} load {load}")
-                            delay = values[f"{tag}_d{edge_index}"]
-                            slew = values[f"{tag}_t{edge_index}"]
-                            settled = values[f"{tag}_v{edge_index}"]
-                            rail = vdd if output_edge == "rise" else 0.0
-                            if abs(settled - rail) > SETTLED * vdd:
-                                raise spice.MeasureError(f"output not settled at the end of the {output_edge} "
-                                                         f"window ({settled:.3f} V): {point}")
-                            if slew <= 0:
-                                raise spice.MeasureError(f"non-positive transition {slew}: {point}")
-                            window = (self.window_length(slew_index, edge_index))
-                            static = values[f"{tag}_p{edge_index}"]
-                            energy = values[f"{tag}_e{edge_index}"] - static * window
-                            if output_edge == "rise":
-                                energy -= load * 1e-12 * vdd ** 2
+                            where = (f"{self.cell.name} {self.arc.name} level {level.name} state "
+                                     f"{self.arc.states[state_index]} slew {slew_value} load {load}")
+                            measured = {name: values[f"{tag}_{name}"] for name in QUANTITIES}
+                            delay, slew, energy = edge_figures(measured, edge_index, output_edge, load * 1e-12,
+                                                               vdd, point, th, where)
                             if best is None or delay > best[0]:
-                                best = (delay, slew / th.derate, energy, state_index)
+                                best = (delay, slew, energy, state_index)
                         delay_name = "cell_rise" if output_edge == "rise" else "cell_fall"
                         slew_name = "rise_transition" if output_edge == "rise" else "fall_transition"
                         power_name = "rise_power" if output_edge == "rise" else "fall_power"
@@ -230,9 +199,32 @@ class DelayJob:
                                    "slowest_state": {edge: table.tolist() for edge, table in states.items()}}
         return results
 
-    def window_length(self, slew_index, edge_index):
-        ramp, half = stop_windows(self.slews[slew_index] * 1e-9, self.loads, self.last_load, self.thresholds)
-        return half * 0.9999 if edge_index == 1 else (LEAD + 2 * half) * 0.9999 - (LEAD + half)
+
+def edge_figures(measured, edge_index, output_edge, load, vdd, point, thresholds, where):
+    """Delay (s), transition (s, divided by the derate) and internal energy (J) of one output edge.
+
+    The energy is that of all supplies over the edge window, less the static power over the
+    window, less the charge that the supply put on the load, VDD x C x swing, on a rising output.
+    """
+    delay = measured[f"d{edge_index}"]
+    slew = measured[f"t{edge_index}"]
+    settled = measured[f"v{edge_index}"]
+    start_level = measured["v0"] if edge_index == 1 else measured["v1"]
+    rail = vdd if output_edge == "rise" else 0.0
+    if abs(settled - rail) > SETTLED * vdd:
+        raise spice.MeasureError(f"output not settled at the end of the {output_edge} window "
+                                 f"({settled:.3f} V): {where}")
+    if slew <= 0 or delay <= -point["ramp"]:
+        raise spice.MeasureError(f"transition {slew:.3e} s or delay {delay:.3e} s out of range: {where}")
+    if edge_index == 1:
+        window = point["fall_at"] * 0.9999 - point["rise_at"]
+    else:
+        window = point["stop"] * 0.9999 - point["fall_at"]
+    static = measured["p1"] if edge_index == 1 else measured["p2"]
+    energy = measured[f"e{edge_index}"] - static * window
+    if output_edge == "rise":
+        energy -= vdd * load * (settled - start_level)
+    return delay, slew / thresholds.derate, energy
 
 
 def check_level(values, level_index, level):
@@ -242,3 +234,193 @@ def check_level(values, level_index, level):
         printed = values[f"L{level_index}_{name}"]
         if abs(printed - value) > 1e-9:
             raise spice.MeasureError(f"level {level.name} ran with {name} = {printed}, not {value}")
+
+
+PARAM_NAMES = ("vdd", "nbti", "pbti", "vbp", "vbn")
+
+
+def level_header(level_index, level):
+    # alterparam takes one assignment; the rest of a line is dropped without a word
+    values = {"vdd": level.vdd, **level.params()}
+    return ([f"* level {level.name}"] + [f"alterparam {name}={value}" for name, value in values.items()]
+            + ["reset"])
+
+
+def echo_params(level_index):
+    lines = []
+    for name in PARAM_NAMES:
+        tag = f"L{level_index}_{name}"
+        lines += [f"let {tag} = mean(v(p{name}))", f"echo \"@@ {tag} = $&{tag}\""]
+    return lines
+
+
+def deck_values(cell, levels):
+    first = levels[0]
+    return dict(cell=cell.name, models=kit.MODELS, aged=netlists.AGED_MODELS,
+                netlist=netlists.netlist_path(cell.lib, cell.name), vdd=first.vdd, **first.params())
+
+
+def cell_nodes(cell, mapping):
+    nodes = []
+    for port in cell.ports:
+        if port not in mapping:
+            raise ValueError(f"{cell.name}: port {port} has no connection")
+        nodes.append(mapping[port])
+    return " ".join(nodes)
+
+
+class CapacitanceJob:
+    """Charge into each input pin over one rising and one falling edge, divided by the swing."""
+
+    def __init__(self, cell, levels, folder):
+        self.cell = cell
+        self.levels = levels
+        self.folder = Path(folder)
+        self.thresholds = Thresholds.of(cell.lib)
+        self.conditions = {pin: self.condition(pin) for pin in cell.inputs}
+
+    def condition(self, pin):
+        """First arc from the pin: its first side state, its middle load and first slew."""
+        for arc in self.cell.arcs:
+            if arc.related == pin:
+                middle = len(arc.index_2) // 2
+                return {"state": arc.states[0], "load": arc.index_2[middle], "slew": arc.index_1[0],
+                        "last_load": arc.index_2[-1], "output": arc.output}
+        raise ValueError(f"{self.cell.name}: no arc from pin {pin} to set its capacitance condition")
+
+    def deck(self):
+        mapping = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb"}
+        sources = []
+        for pin in self.cell.inputs:
+            mapping[pin] = f"i_{pin}"
+            sources.append(f"vi_{pin} i_{pin} 0 pulse(0 0 0 1e-12 1e-12 1 2)")
+        loads = []
+        for pin in self.cell.outputs:
+            mapping[pin] = f"o_{pin}"
+            loads.append(f"cl_{pin} o_{pin} 0 1e-15")
+        saves = [f"v(i_{pin})" for pin in self.cell.inputs] + [f"i(vi_{pin})" for pin in self.cell.inputs]
+        saves += [f"v(p{name})" for name in PARAM_NAMES]
+        return spice.render("capacitance.sp", sources="\n".join(sources), nodes=cell_nodes(self.cell, mapping),
+                            loads="\n".join(loads), saves=" ".join(saves), body=self.body(),
+                            **deck_values(self.cell, self.levels))
+
+    def timing(self, pin):
+        condition = self.conditions[pin]
+        ramp = self.thresholds.ramp(condition["slew"] * 1e-9)
+        half = ramp + SETTLE + SETTLE_PER_LOAD * condition["load"] / condition["last_load"]
+        return ramp, half
+
+    def body(self):
+        lines = []
+        for level_index, level in enumerate(self.levels):
+            lines += level_header(level_index, level)
+            vdd = level.vdd
+            for pin_index, pin in enumerate(self.cell.inputs):
+                condition = self.conditions[pin]
+                lines.append(f"alter cl_{condition['output']} = {condition['load'] * 1e-12:.6e}")
+                for other in self.cell.inputs:
+                    if other != pin:
+                        level_value = vdd if condition["state"].get(other) else 0
+                        lines.append(f"alter @vi_{other}[pulse] = [ {level_value} {level_value} 0 1e-12 1e-12 1 2 ]")
+                ramp, half = self.timing(pin)
+                stop = LEAD + 2 * half
+                step = min(condition["slew"] * 1e-9 / 20, TMAX)
+                lines.append(f"alter @vi_{pin}[pulse] = [ 0 {vdd} {LEAD:.6e} {ramp:.6e} {ramp:.6e} "
+                             f"{half - ramp:.6e} {4 * stop:.6e} ]")
+                lines.append(f"tran {step / 2:.4e} {stop:.6e} 0 {step:.4e}")
+                if pin_index == 0:
+                    lines += echo_params(level_index)
+                tag = f"c{level_index}_{pin_index}"
+                lines += [f"meas tran {tag}_qr integ i(vi_{pin}) from={LEAD:.6e} to={LEAD + half:.6e}",
+                          f"meas tran {tag}_qf integ i(vi_{pin}) from={LEAD + half:.6e} to={stop * 0.9999:.6e}",
+                          f"echo \"@@ {tag}_qr = $&{tag}_qr\"", f"echo \"@@ {tag}_qf = $&{tag}_qf\""]
+        return "\n".join(lines)
+
+    def expected(self):
+        names = []
+        for level_index in range(len(self.levels)):
+            names += [f"L{level_index}_{name}" for name in PARAM_NAMES]
+            for pin_index in range(len(self.cell.inputs)):
+                names += [f"c{level_index}_{pin_index}_qr", f"c{level_index}_{pin_index}_qf"]
+        return names
+
+    def run(self):
+        return self.parse(spice.run(self.deck(), self.folder, "capacitance"))
+
+    def parse(self, text):
+        values = spice.parse(text, self.expected(), prefix="@@ ")
+        results = {}
+        for level_index, level in enumerate(self.levels):
+            check_level(values, level_index, level)
+            pins = {}
+            for pin_index, pin in enumerate(self.cell.inputs):
+                rise = -values[f"c{level_index}_{pin_index}_qr"] / level.vdd
+                fall = values[f"c{level_index}_{pin_index}_qf"] / level.vdd
+                if rise <= 0 or fall <= 0:
+                    raise spice.MeasureError(f"{self.cell.name} pin {pin} level {level.name}: "
+                                             f"non-positive capacitance {rise:.3e} F, {fall:.3e} F")
+                pins[pin] = {"rise_capacitance": rise * 1e12, "fall_capacitance": fall * 1e12}
+            results[level.name] = pins
+        return results
+
+
+class LeakageJob:
+    """Static power from all supplies at every input state."""
+
+    def __init__(self, cell, levels, folder):
+        self.cell = cell
+        self.levels = levels
+        self.folder = Path(folder)
+
+    def deck(self):
+        mapping = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb"}
+        sources = []
+        for pin in self.cell.inputs:
+            mapping[pin] = f"i_{pin}"
+            sources.append(f"vi_{pin} i_{pin} 0 0")
+        for pin in self.cell.outputs:
+            mapping[pin] = f"o_{pin}"
+        return spice.render("leakage.sp", sources="\n".join(sources), nodes=cell_nodes(self.cell, mapping),
+                            body=self.body(), **deck_values(self.cell, self.levels))
+
+    def body(self):
+        lines = []
+        for level_index, level in enumerate(self.levels):
+            lines += level_header(level_index, level)
+            for state_index, state in enumerate(self.cell.leakage_states):
+                for pin, value in state.items():
+                    lines.append(f"alter vi_{pin} dc = {level.vdd if value else 0}")
+                lines.append("op")
+                if state_index == 0:
+                    lines += echo_params(level_index)
+                tag = f"k{level_index}_{state_index}"
+                lines += [f"let {tag} = -(v(pw)*i(vpw) + v(pb)*i(vpb) + v(nb)*i(vnb))",
+                          f"echo \"@@ {tag} = $&{tag}\""]
+        return "\n".join(lines)
+
+    def expected(self):
+        names = []
+        for level_index in range(len(self.levels)):
+            names += [f"L{level_index}_{name}" for name in PARAM_NAMES]
+            names += [f"k{level_index}_{index}" for index in range(len(self.cell.leakage_states))]
+        return names
+
+    def run(self):
+        return self.parse(spice.run(self.deck(), self.folder, "leakage"))
+
+    def parse(self, text):
+        from .logic import when_string
+        values = spice.parse(text, self.expected(), prefix="@@ ")
+        results = {}
+        for level_index, level in enumerate(self.levels):
+            check_level(values, level_index, level)
+            states = []
+            for state_index, state in enumerate(self.cell.leakage_states):
+                power = values[f"k{level_index}_{state_index}"]
+                if power <= 0:
+                    raise spice.MeasureError(f"{self.cell.name} level {level.name} state {state}: "
+                                             f"non-positive static power {power:.3e} W")
+                states.append({"when": when_string(state), "value": power * 1e9})
+            results[level.name] = {"leakage": states,
+                                   "cell_leakage_power": sum(item["value"] for item in states) / len(states)}
+        return results

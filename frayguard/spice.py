@@ -34,8 +34,12 @@ def run(deck_text, folder, name="deck"):
     """Run one ngspice batch job in its own folder and return its printed lines."""
     folder = prepare(folder)
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
     log = folder / f"{name}.log"
+    done = folder / f"{name}.done"
+    if done.exists() and deck.exists() and deck.read_text() == deck_text:
+        return log.read_text(errors="replace")
+    done.unlink(missing_ok=True)
+    deck.write_text(deck_text)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
@@ -43,6 +47,7 @@ def run(deck_text, folder, name="deck"):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise MeasureError(f"ngspice exit {result.returncode} in {deck}, see {log}")
+    done.write_text("")
     return text
 
 

@@ -17,7 +17,7 @@ vpvbn pvbn 0 {vbn}
 vin in 0 pulse(0 %{vdd} 100p 10p 10p 1n 10n)
 %{sides}
 
-* ONE COPY A LOAD
+* CELL UNDER TEST
 %{copies}
 
 .control

@@ -1,0 +1,452 @@
+import json
+import math
+from contextlib import contextmanager
+from pathlib import Path
+
+from . import corners, kit
+from .cells import TIMING_TABLES
+from .logic import Expression
+
+GENERATOR = "python -m frayguard liberty"
+DRIVER_MODEL = "ramp"
+
+POWER_TABLES = ("rise_power", "fall_power")
+ARC_TABLES = {"combinational": TIMING_TABLES + POWER_TABLES}
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+POWER_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
+
+TOP_KEYS = ("generator", "lib", "cell", "corner", "vdd", "params", "area", "inputs", "outputs",
+            "leakage", "cell_leakage_power", "arcs")
+ARC_KEYS = ("output", "related_pin", "timing_type", "timing_sense", "when", "index_1", "index_2", "tables")
+
+UNITS = ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit", "pulling_resistance_unit")
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+CORNER_DEFAULTS = ("default_operating_conditions", "default_wire_load", "default_wire_load_mode")
+
+
+class TableError(ValueError):
+    pass
+
+
+# TABLE FILES
+
+def read_tables(path):
+    path = Path(path)
+    tables = json.loads(path.read_text())
+    check_tables(tables, path)
+    return tables
+
+
+def finite(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TableError(f"{where}: {value!r} is not a finite number")
+    return float(value)
+
+
+def positive(value, where):
+    if finite(value, where) <= 0:
+        raise TableError(f"{where}: {value} is not positive")
+    return float(value)
+
+
+def axis(values, where):
+    if not isinstance(values, list) or not values:
+        raise TableError(f"{where}: index is not a list of numbers")
+    numbers = [finite(value, where) for value in values]
+    if any(later <= earlier for earlier, later in zip(numbers, numbers[1:])):
+        raise TableError(f"{where}: index is not strictly increasing")
+    return numbers
+
+
+def matrix(rows, index_1, index_2, where):
+    if not isinstance(rows, list) or len(rows) != len(index_1):
+        raise TableError(f"{where}: expected {len(index_1)} rows")
+    for number, row in enumerate(rows):
+        if not isinstance(row, list) or len(row) != len(index_2):
+            raise TableError(f"{where}: row {number} does not hold {len(index_2)} values")
+        for value in row:
+            finite(value, f"{where} row {number}")
+
+
+def pins_of(text, pins, where):
+    try:
+        names = Expression(text).names()
+    except ValueError as error:
+        raise TableError(f"{where}: {error}") from None
+    unknown = names - set(pins)
+    if unknown:
+        raise TableError(f"{where}: {text} names pins that are not inputs: {', '.join(sorted(unknown))}")
+
+
+def arc_name(arc):
+    text = f"{arc.get('related_pin')}->{arc.get('output')} {arc.get('timing_type')}"
+    return text + (f" when {arc['when']}" if arc.get("when") else "")
+
+
+def check_arc(arc, inputs, outputs, where):
+    missing = [key for key in ARC_KEYS if key not in arc]
+    if missing:
+        raise TableError(f"{where}: missing {', '.join(missing)}")
+    if arc["output"] not in outputs:
+        raise TableError(f"{where}: {arc['output']} is not an output of the cell")
+    if arc["related_pin"] not in inputs:
+        raise TableError(f"{where}: {arc['related_pin']} is not an input of the cell")
+    if arc["when"] is not None:
+        pins_of(arc["when"], inputs, where)
+
+    wanted = ARC_TABLES.get(arc["timing_type"])
+    if wanted is None:
+        raise TableError(f"{where}: timing type {arc['timing_type']} has no Liberty form in this writer")
+    tables = arc["tables"]
+    if not isinstance(tables, dict) or not tables:
+        raise TableError(f"{where}: no tables")
+    absent = [name for name in wanted if name not in tables]
+    if absent:
+        raise TableError(f"{where}: missing tables {', '.join(absent)}")
+    extra = sorted(set(tables) - set(wanted))
+    if extra:
+        raise TableError(f"{where}: tables {', '.join(extra)} are not written for {arc['timing_type']}")
+
+    index_1 = axis(arc["index_1"], f"{where} index_1")
+    index_2 = axis(arc["index_2"], f"{where} index_2")
+    for name in wanted:
+        matrix(tables[name], index_1, index_2, f"{where} {name}")
+
+
+def check_tables(tables, source):
+    if not isinstance(tables, dict):
+        raise TableError(f"{source}: not a table object")
+    missing = [key for key in TOP_KEYS if key not in tables]
+    if missing:
+        raise TableError(f"{source}: missing {', '.join(missing)}")
+    where = f"{source} {tables['cell']}"
+    for key, kind in (("params", dict), ("inputs", dict), ("outputs", dict), ("leakage", list), ("arcs", list)):
+        if not isinstance(tables[key], kind):
+            raise TableError(f"{where}: {key} is not a {kind.__name__}")
+
+    finite(tables["vdd"], f"{where} vdd")
+    for name in corners.PARAMS:
+        if name not in tables["params"]:
+            raise TableError(f"{where}: parameter {name} missing")
+        finite(tables["params"][name], f"{where} parameter {name}")
+    positive(tables["area"], f"{where} area")
+
+    inputs, outputs = tables["inputs"], tables["outputs"]
+    if not inputs or not outputs:
+        raise TableError(f"{where}: no input or no output pins")
+    for pin, values in inputs.items():
+        for name in ("rise_capacitance", "fall_capacitance"):
+            if name not in values:
+                raise TableError(f"{where}: pin {pin} has no {name}")
+            positive(values[name], f"{where} pin {pin} {name}")
+    for pin, values in outputs.items():
+        if not isinstance(values.get("function"), str):
+            raise TableError(f"{where}: output {pin} has no function")
+        pins_of(values["function"], inputs, f"{where} output {pin}")
+
+    if not tables["leakage"]:
+        raise TableError(f"{where}: no leakage states")
+    for state in tables["leakage"]:
+        if not isinstance(state, dict) or not isinstance(state.get("when"), str):
+            raise TableError(f"{where}: leakage state without a when")
+        pins_of(state["when"], inputs, f"{where} leakage")
+        finite(state.get("value"), f"{where} leakage when {state['when']}")
+    finite(tables["cell_leakage_power"], f"{where} cell_leakage_power")
+
+    if not tables["arcs"]:
+        raise TableError(f"{where}: no arcs")
+    for arc in tables["arcs"]:
+        if not isinstance(arc, dict):
+            raise TableError(f"{where}: an arc is not an object")
+        check_arc(arc, inputs, outputs, f"{where} arc {arc_name(arc)}")
+    for pin in outputs:
+        if not any(arc["output"] == pin for arc in tables["arcs"]):
+            raise TableError(f"{where}: output {pin} has no arcs")
+
+
+def check_corner(tables, lib_name, level):
+    where = f"{tables['cell']} at {tables['corner']}"
+    if tables["lib"] != lib_name:
+        raise TableError(f"{where}: tables are for library {tables['lib']}, not {lib_name}")
+    if tables["corner"] != level.name:
+        raise TableError(f"{where}: tables are not for corner {level.name}")
+    measured = {"vdd": tables["vdd"], **tables["params"]}
+    wanted = {"vdd": level.vdd, **level.params()}
+    for name, value in wanted.items():
+        if abs(measured[name] - value) > 1e-9:
+            raise TableError(f"{where}: {name} = {measured[name]}, but corner {level.name} has {value}")
+
+
+def max_capacitance(arcs):
+    """Least last load of the given arcs, so no arc is read past its own table."""
+    if not arcs:
+        raise TableError("no arcs to bound max_capacitance")
+    return min(float(arc["index_2"][-1]) for arc in arcs)
+
+
+# FORMATTING
+
+def number(value):
+    return f"{float(value):.10g}"
+
+
+def quoted(value):
+    return f'"{value}"'
+
+
+def index_text(values):
+    return quoted(", ".join(number(value) for value in values))
+
+
+class Text:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text):
+        self.lines.append("    " * self.depth + text)
+
+    def attribute(self, name, value):
+        if isinstance(value, str):
+            value = quoted(value)
+        else:
+            value = number(value)
+        self.line(f"{name} : {value};")
+
+    @contextmanager
+    def group(self, kind, name=None):
+        self.line(f"{kind} ({'' if name is None else quoted(name)}) {{")
+        self.depth += 1
+        yield
+        self.depth -= 1
+        self.line("}")
+
+    def table(self, kind, template, index_1, index_2, rows):
+        with self.group(kind, template):
+            self.line(f"index_1({index_text(index_1)});")
+            self.line(f"index_2({index_text(index_2)});")
+            rows = [index_text(row) for row in rows]
+            self.line("values(" + rows[0] + (", \\" if len(rows) > 1 else ");"))
+            for position, row in enumerate(rows[1:], 2):
+                self.line("    " + row + (", \\" if position < len(rows) else ");"))
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+# TEMPLATES
+
+def template_shape(group):
+    variables = tuple(kit.unquote(group[f"variable_{axis_number}"]) for axis_number in (1, 2, 3)
+                      if group[f"variable_{axis_number}"] is not None)
+    sizes = tuple(len(group.get_array(f"index_{axis_number}")[0]) for axis_number in range(1, len(variables) + 1))
+    return variables, sizes
+
+
+class Templates:
+    """Shipped table templates, plus one of the kit's naming for every grid size the kit lacks."""
+
+    def __init__(self, header):
+        self.shipped = [group for group in header.groups
+                        if group.group_name in ("lu_table_template", "power_lut_template")]
+        self.names = {kit.unquote(group.args[0]) for group in self.shipped}
+        self.known = {}
+        for group in self.shipped:
+            self.known.setdefault((group.group_name, *template_shape(group)), kit.unquote(group.args[0]))
+        self.added = []
+
+    def name(self, kind, rows, columns):
+        if kind == "lu_table_template":
+            variables, name = DELAY_VARIABLES, f"del_1_{rows}_{columns}"
+        else:
+            variables, name = POWER_VARIABLES, f"power_outputs_{rows}_{columns}"
+        key = (kind, variables, (rows, columns))
+        if key not in self.known:
+            if name in self.names:
+                raise ValueError(f"template {name} of the shipped header has another shape")
+            self.known[key] = name
+            self.names.add(name)
+            self.added.append((kind, name, variables, (rows, columns)))
+        return self.known[key]
+
+    def write(self, text):
+        for group in self.shipped:
+            with text.group(group.group_name, kit.unquote(group.args[0])):
+                variables, sizes = template_shape(group)
+                for axis_number, variable in enumerate(variables, 1):
+                    text.attribute(f"variable_{axis_number}", variable)
+                for axis_number in range(1, len(sizes) + 1):
+                    text.line(f"index_{axis_number}({index_text(group.get_array(f'index_{axis_number}')[0])});")
+        for kind, name, variables, sizes in self.added:
+            with text.group(kind, name):
+                for axis_number, variable in enumerate(variables, 1):
+                    text.attribute(f"variable_{axis_number}", variable)
+                for axis_number, size in enumerate(sizes, 1):
+                    text.line(f"index_{axis_number}({index_text(range(1, size + 1))});")
+
+
+# HEADER
+
+def shipped_value(header, name):
+    value = header.get_attribute(name)
+    if value is None:
+        raise KeyError(f"{name} missing from the shipped header")
+    return value
+
+
+def shipped_setting(header, name):
+    value = shipped_value(header, name)
+    return kit.unquote(value) if not isinstance(value, (int, float)) else value
+
+
+def write_header(text, level, header):
+    defaults = [attribute.name for attribute in header.attributes
+                if attribute.name.startswith("default_") and attribute.name not in CORNER_DEFAULTS]
+    for define in header.defines:
+        if define.group_name == "library" and define.attribute_name in ["driver_model", *defaults]:
+            text.line(f"define({define.attribute_name},{define.group_name},{define.attribute_type});")
+
+    text.line(f"technology({quoted(kit.unquote(shipped_value(header, 'technology')[0]))});")
+    text.attribute("delay_model", shipped_setting(header, "delay_model"))
+    text.attribute("bus_naming_style", shipped_setting(header, "bus_naming_style"))
+    for name in UNITS:
+        text.attribute(name, shipped_setting(header, name))
+    scale, unit = shipped_value(header, "capacitive_load_unit")
+    text.line(f"capacitive_load_unit({number(scale)}, {quoted(kit.unquote(unit))});")
+
+    for name in defaults:
+        text.attribute(name, shipped_setting(header, name))
+    text.attribute("default_operating_conditions", level.name)
+    conditions = header.get_groups("operating_conditions")[0]
+    with text.group("operating_conditions", level.name):
+        text.attribute("voltage", level.vdd)
+        text.attribute("process", shipped_setting(header, "nom_process"))
+        text.attribute("temperature", level.temp)
+        text.attribute("tree_type", kit.unquote(conditions["tree_type"]))
+
+    text.line(f'voltage_map("VPWR", {number(level.vdd)});')
+    text.line('voltage_map("VGND", 0);')
+    text.line(f'voltage_map("VPB", {number(level.vdd - level.vbp)});')
+    text.line(f'voltage_map("VNB", {number(level.vbn)});')
+
+    text.attribute("driver_model", DRIVER_MODEL)
+    for name in THRESHOLDS:
+        text.attribute(name, shipped_setting(header, name))
+    text.attribute("slew_derate_from_library", shipped_setting(header, "slew_derate_from_library"))
+    text.attribute("nom_process", shipped_setting(header, "nom_process"))
+    text.attribute("nom_temperature", level.temp)
+    text.attribute("nom_voltage", level.vdd)
+
+
+# CELLS
+
+def power_pins(group):
+    pins = group.get_groups("pg_pin")
+    if not pins:
+        raise KeyError(f"{kit.unquote(group.args[0])} has no pg_pin in the shipped library")
+    kinds = {}
+    for pin in pins:
+        kinds.setdefault(kit.unquote(pin["pg_type"]), []).append(kit.unquote(pin.args[0]))
+    for kind in ("primary_power", "primary_ground"):
+        if len(kinds.get(kind, [])) != 1:
+            raise KeyError(f"{kit.unquote(group.args[0])} needs exactly one {kind} pg_pin")
+    return pins, kinds["primary_power"][0], kinds["primary_ground"][0]
+
+
+def write_arc_tables(text, arc, names, kind, templates):
+    template = templates.name(kind, len(arc["index_1"]), len(arc["index_2"]))
+    for name in names:
+        text.table(name, template, arc["index_1"], arc["index_2"], arc["tables"][name])
+
+
+def write_cell(text, tables, shipped_cell, templates):
+    pg_pins, power, ground = power_pins(shipped_cell)
+    with text.group("cell", tables["cell"]):
+        text.attribute("area", tables["area"])
+        text.attribute("cell_leakage_power", tables["cell_leakage_power"])
+        for state in tables["leakage"]:
+            with text.group("leakage_power"):
+                text.attribute("value", state["value"])
+                text.attribute("when", state["when"])
+
+        for pin in pg_pins:
+            with text.group("pg_pin", kit.unquote(pin.args[0])):
+                for attribute in pin.attributes:
+                    text.attribute(attribute.name, kit.unquote(attribute.value))
+
+        for pin, values in tables["inputs"].items():
+            with text.group("pin", pin):
+                text.attribute("direction", "input")
+                text.attribute("capacitance", (values["rise_capacitance"] + values["fall_capacitance"]) / 2)
+                text.attribute("rise_capacitance", values["rise_capacitance"])
+                text.attribute("fall_capacitance", values["fall_capacitance"])
+                text.attribute("related_power_pin", power)
+                text.attribute("related_ground_pin", ground)
+
+        for pin, values in tables["outputs"].items():
+            arcs = [arc for arc in tables["arcs"] if arc["output"] == pin]
+            with text.group("pin", pin):
+                text.attribute("direction", "output")
+                text.attribute("function", values["function"])
+                text.attribute("max_capacitance", max_capacitance(arcs))
+                text.attribute("related_power_pin", power)
+                text.attribute("related_ground_pin", ground)
+                for arc in arcs:
+                    with text.group("timing"):
+                        text.attribute("related_pin", arc["related_pin"])
+                        text.attribute("timing_sense", arc["timing_sense"])
+                        text.attribute("timing_type", arc["timing_type"])
+                        if arc["when"]:
+                            text.attribute("when", arc["when"])
+                        write_arc_tables(text, arc, TIMING_TABLES, "lu_table_template", templates)
+                for arc in arcs:
+                    with text.group("internal_power"):
+                        text.attribute("related_pin", arc["related_pin"])
+                        if arc["when"]:
+                            text.attribute("when", arc["when"])
+                        write_arc_tables(text, arc, POWER_TABLES, "power_lut_template", templates)
+
+
+# LIBRARY
+
+def write_library(lib_name, level, cell_tables, path):
+    """Write one corner's Liberty from checked cell tables; nothing is written if any table fails."""
+    lib = kit.library(lib_name)
+    if not cell_tables:
+        raise TableError(f"no cell tables for {lib_name} {level.name}")
+    names = [tables.get("cell") for tables in cell_tables]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise TableError(f"cells given twice: {', '.join(repeated)}")
+    for tables in cell_tables:
+        check_tables(tables, f"{lib_name} {level.name}")
+        check_corner(tables, lib_name, level)
+
+    shipped = kit.shipped(lib, names)
+    nominal = float(shipped_value(shipped, "nom_temperature"))
+    if level.temp != nominal:
+        raise ValueError(f"corner {level.name} is at {level.temp} C, the shipped header at {nominal} C")
+
+    # The cells are formatted first, so the header can hold every template they name.
+    templates = Templates(shipped)
+    cells = Text()
+    cells.depth = 1
+    for tables in cell_tables:
+        write_cell(cells, tables, shipped.get_group("cell", tables["cell"]), templates)
+
+    generators = ", ".join(sorted({tables["generator"] for tables in cell_tables}))
+    text = Text()
+    text.line(f"/* Generated by {GENERATOR} from our own ngspice runs */")
+    text.line(f"/* Cell tables by {generators}, header settings and templates from {lib.liberty.name} */")
+    with text.group("library", f"{lib.prefix}__{level.name}"):
+        write_header(text, level, shipped)
+        templates.write(text)
+        text.lines += cells.lines
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.text())
+    return path

@@ -1,0 +1,38 @@
+import pytest
+
+from frayguard import spice
+
+
+def test_parse_reads_prefixed_lines():
+    text = "noise\n@@ d1 = 1.5E-11\n@@ t1 = -2.25e-12\nother = 3\n"
+    assert spice.parse(text, ["d1", "t1"], prefix="@@ ") == {"d1": 1.5e-11, "t1": -2.25e-12}
+
+
+def test_garbled_measure_line_fails():
+    with pytest.raises(spice.MeasureError, match="unparsed"):
+        spice.parse("@@ d1 = \n", prefix="@@ ")
+
+
+def test_measure_without_a_number_fails():
+    with pytest.raises(spice.MeasureError, match="no number"):
+        spice.parse("@@ d1 = failed\n", prefix="@@ ")
+
+
+def test_missing_measure_fails():
+    with pytest.raises(spice.MeasureError, match="missing measures: t1"):
+        spice.parse("@@ d1 = 1e-11\n", ["d1", "t1"], prefix="@@ ")
+
+
+def test_repeated_measure_fails():
+    with pytest.raises(spice.MeasureError, match="twice"):
+        spice.parse("@@ d1 = 1e-11\n@@ d1 = 2e-11\n", ["d1"], prefix="@@ ")
+
+
+def test_non_finite_measure_fails():
+    with pytest.raises(spice.MeasureError, match="finite"):
+        spice.parse("@@ d1 = nan\n", ["d1"], prefix="@@ ")
+
+
+def test_failed_ngspice_run_fails(tmp_path):
+    with pytest.raises(spice.MeasureError, match="ngspice exit"):
+        spice.run("* broken deck\nx1 a b nosuchsubckt\n.end\n", tmp_path)
