@@ -50,7 +50,7 @@ def main(argv=None):
                 shutil.copyfile(path, target)
     elif arguments.command == "check-vth":
         from . import vthcheck
-        return vthcheck.main(rest)
+        return vthcheck.main(rest, prog="python -m frayguard check-vth")
     if rest and arguments.command != "check-vth":
         parser.error(f"unrecognised arguments: {' '.join(rest)}")
     return 0

@@ -1,3 +1,4 @@
+import hashlib
 import json
 import math
 from dataclasses import dataclass
@@ -254,10 +255,19 @@ def echo_params(level_index):
     return lines
 
 
+def inputs_digest(*paths):
+    """A run folder reuses its log only while the deck and the files it includes are unchanged."""
+    digest = hashlib.sha256()
+    for path in paths:
+        digest.update(Path(path).read_bytes())
+    return digest.hexdigest()[:16]
+
+
 def deck_values(cell, levels):
     first = levels[0]
-    return dict(cell=cell.name, models=kit.MODELS, aged=netlists.AGED_MODELS,
-                netlist=netlists.netlist_path(cell.lib, cell.name), vdd=first.vdd, **first.params())
+    netlist = netlists.netlist_path(cell.lib, cell.name)
+    return dict(cell=cell.name, models=kit.MODELS, aged=netlists.AGED_MODELS, netlist=netlist,
+                digest=inputs_digest(netlist, netlists.AGED_MODELS), vdd=first.vdd, **first.params())
 
 
 def cell_nodes(cell, mapping):

@@ -119,19 +119,50 @@ def measure_distinct(keys, folder):
     return measure_thresholds(devices, folder)
 
 
-def write_vth_csv(values, path):
+# OFFSET CALIBRATION
+
+def calibrate(thresholds, levels, folder, aged_models):
+    """Offset per unit level of each device, so that its measured threshold moves by the level.
+
+    A delvto offset does not move the constant-current threshold one for one (the model's
+    mobility and subthreshold terms depend on its threshold too), so the aged copy is measured
+    at each level of its polarity and the mean gain divides the offset.
+    """
+    trials = []
+    for key, vth0 in sorted(thresholds.items()):
+        kind = polarity(key[0])
+        sign = -1 if kind == "p" else 1
+        for level in levels[kind]:
+            offset = sign * level * vth0
+            trials.append(((key, level), aged_name(key[0]), f"w={key[1]} l={key[2]} dvth={offset:.6f}", kind))
+    measured = measure_thresholds(trials, folder, include=f'.include "{aged_models}"') if trials else {}
+
+    result = {}
+    for key, vth0 in sorted(thresholds.items()):
+        gains = [(measured[(key, level)] - vth0) / (level * vth0) for level in levels[polarity(key[0])]]
+        if any(gain <= 0.5 or gain >= 1.5 for gain in gains):
+            raise ValueError(f"{key}: threshold gain of the offset {gains} is out of range")
+        gain = sum(gains) / len(gains) if gains else 1.0
+        result[key] = {"vth0": vth0, "gain": gain, "coefficient": vth0 / gain}
+    return result
+
+
+def write_vth_csv(calibration, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["model", "w_um", "l_um", "polarity", "vth0_V"])
-        for (model, w, l), value in sorted(values.items()):
-            writer.writerow([model, f"{w:g}", f"{l:g}", polarity(model), f"{value:.5f}"])
+        writer.writerow(["model", "w_um", "l_um", "polarity", "vth0_V", "offset_gain", "offset_per_level_V"])
+        for (model, w, l), values in sorted(calibration.items()):
+            writer.writerow([model, f"{w:g}", f"{l:g}", polarity(model), f"{values['vth0']:.5f}",
+                             f"{values['gain']:.5f}", f"{values['coefficient']:.5f}"])
 
 
 def read_vth_csv(path):
     values = {}
     with open(path) as handle:
         for row in csv.DictReader(handle):
-            values[device_key(row["model"], row["w_um"], row["l_um"])] = float(row["vth0_V"])
+            values[device_key(row["model"], row["w_um"], row["l_um"])] = {
+                "vth0": float(row["vth0_V"]), "gain": float(row["offset_gain"]),
+                "coefficient": float(row["offset_per_level_V"])}
     return values

@@ -98,3 +98,26 @@ def test_leakage_of_one_a21oi_2_state(tmp_path, built_netlist):
     assert result["leakage"][state_index]["value"] == pytest.approx(hand, rel=0.01)
     values = [item["value"] for item in result["leakage"]]
     assert result["cell_leakage_power"] == pytest.approx(sum(values) / len(values))
+
+
+def test_pin_capacitance_of_one_a21oi_2_pin(tmp_path, built_netlist):
+    level = corners.fixed("hd")[0]
+    cell = cells.load_cell("hd", "a21oi_2")
+    job = characterise.CapacitanceJob(cell, [level], tmp_path / "job")
+    deck = job.deck()
+    marker = "tran "
+    first = deck.index(marker)
+    end_of_line = deck.index("\n", first)
+    deck = deck[:end_of_line + 1] + f"wrdata {tmp_path}/pin.txt v(i_A1) i(vi_A1)\n" + deck[end_of_line + 1:]
+    result = job.parse(spice.run(deck, tmp_path / "job", "capacitance"))[level.name]["A1"]
+
+    data = np.loadtxt(tmp_path / "pin.txt")
+    time, voltage, current = data[:, 0], data[:, 1], data[:, 3]
+    ramp, half = job.timing("A1")
+    rise_end = characterise.LEAD + half
+    charge_in = -integrate(time, current, characterise.LEAD, rise_end)
+    charge_out = integrate(time, current, rise_end, time[-1])
+    assert np.interp(rise_end, time, voltage) == pytest.approx(level.vdd, abs=1e-3)
+    assert result["rise_capacitance"] == pytest.approx(charge_in / level.vdd * 1e12, rel=0.01)
+    assert result["fall_capacitance"] == pytest.approx(charge_out / level.vdd * 1e12, rel=0.01)
+    assert 1e-3 < result["rise_capacitance"] < 2e-2

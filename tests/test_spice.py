@@ -36,3 +36,9 @@ def test_non_finite_measure_fails():
 def test_failed_ngspice_run_fails(tmp_path):
     with pytest.raises(spice.MeasureError, match="ngspice exit"):
         spice.run("* broken deck\nx1 a b nosuchsubckt\n.end\n", tmp_path)
+
+
+def test_run_folder_has_the_kit_settings(tmp_path):
+    folder = spice.prepare(tmp_path / "run")
+    lines = (folder / ".spiceinit").read_text().split("\n")
+    assert {"set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"} <= set(lines)

@@ -1,4 +1,5 @@
 * input pin capacitance of %{cell}
+* netlist and aged models %{digest}
 .lib "%{models}" tt
 .include "%{aged}"
 .include "%{netlist}"

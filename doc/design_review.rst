@@ -1,0 +1,134 @@
+Design review findings
+======================
+
+Each finding of the design review of the architecture, and each case of the second review of the
+plan, is listed with its failing case, its severity, what we did, and the test or run that covers it.
+A part that is not built yet is named as such and stands in signoff/pending with the rule it must
+keep. Findings of our own runs follow the review's, under F.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Every hdll slew table: the hdll header derates slews by 0.75, so a ramp whose 20 to 80% time
+       equals the index is a third too slow and a raw output time is written a quarter low.
+     - high
+     - The derate is read per library. The input's 20 to 80% time is derate × index and the written
+       transition is the measured time divided by the derate. driver_model is written as ramp.
+     - tests/test_characterise.py::test_hdll_ramp_and_transition_are_scaled_by_the_derate (a 50 ps
+       index is a 62.5 ps rail-to-rail ramp, a measured 30 ps is written as 40 ps);
+       tests/test_liberty_writer.py keeps 0.75 and ramp in the hdll header; the hdll kit median of
+       signoff's reference check (README).
+   * - R2
+     - ebufn_2 TE_B to Z three_state_disable: with a capacitor alone Z floats at its rail and the
+       measure never comes.
+     - high
+     - Not built yet (ebufn_2 comes with issue 3). The rule stands in signoff/pending: a 10 kΩ pull
+       to the opposite rail, 50% of TE_B to Z moving 10% of VDD, cell_rise and cell_fall only, and
+       our own second simulation of one point.
+     - pending rows hd:liberty:…ebufn_2, hdll:liberty:…ebufn_2, frayguard:three_state_disable:check
+   * - R3
+     - CI on two cores: the whole set is 74 to 110 minutes against 60.
+     - high
+     - make library builds the whole set with refinement and commits liberty/ and the grids. CI
+       characterises a fixed sample (both cells, both libraries, fresh and nbti25), assembles whole
+       libraries from the sample and the committed cells, and signoff's rebuilt check compares them.
+       A delay point is its own transient with a window tied to its load (see below).
+     - make check; reports/runtime.md (two-core run)
+   * - R4
+     - dfrtp_1 setup and every bisection: on the failing side Q never moves, so a CLK to Q measure
+       is missing.
+     - high
+     - Not built yet (dfrtp_1 comes with issue 4). Steps are to be classified by the level of Q at a
+       strobe time.
+     - pending rows hd:liberty:…dfrtp_1, hdll:liberty:…dfrtp_1, frayguard:constraints:check
+   * - R5
+     - pbti10 after nbti30 in one deck keeps nbti = 0.30.
+     - medium
+     - Every level sets vdd, nbti, pbti, vbp and vbn, each with its own alterparam, then reset. The
+       deck prints the set back through voltage sources that hold each parameter, and the parser
+       rejects a level whose printed set differs from its corner. ngspice's alterparam takes only
+       the first assignment of a line and drops the rest without a message: our first leakage deck
+       ran pbti10 with pbti = 0, and the printed set caught it.
+     - tests/test_characterise.py::test_pbti10_block_resets_nbti, test_each_alterparam_sets_one_parameter,
+       test_level_printed_with_another_levels_parameter_fails, test_level_printed_without_its_own_shift_fails
+   * - R6
+     - Grid refinement: bilinear errors of both axes add at the centre of a grid cell, and a miss
+       after three passes cannot be a pending row.
+     - high
+     - Every grid-cell centre is measured at every corner. An interval gains its arithmetic midpoint
+       where a centre beside it misses by more than 2.5% or 1 ps, at most 13 points an axis and
+       three passes. An arc whose worst centre is then over 5% or 2 ps is left out and listed by
+       name with its error. The index lists are committed in liberty/grids/.
+     - tests/test_refine.py (off-grid interpolation in both axes and the last interval, 4.9% against
+       5.1%, 1.9 ps against 2.1 ps, the worst of two misses in both orders); make refine run
+       (liberty/grids/LIB.json names each arc's passes and worst centre)
+   * - R7
+     - Path check with a tied-input inverter and side inputs faster than the table's.
+     - medium
+     - Not built yet (path check). The techmap rule and case analysis stand in the pending row.
+     - pending row frayguard:path:check
+   * - R8
+     - Compensation search cost, about 1,950 path transients without a budget line.
+     - medium
+     - Not built yet (compensation). The search is to run in make library only.
+     - pending row frayguard:compensation:search
+   * - R9
+     - Polarity fault: a search rerun through reversed well sources picks zero bias and nothing is
+       caught.
+     - medium
+     - Not built yet (compensation). The fault's build is to re-characterise one cell at one
+       compensated corner at its committed setting.
+     - pending row frayguard:faults:bias_polarity
+   * - R10
+     - CI with an empty HOME: ngspice reads the models in another compatibility mode.
+     - medium
+     - Every run folder gets a .spiceinit with ngbehavior=hsa, ng_nomodcheck and num_threads=1, and
+       signoff gets the same lines through [spice] init.
+     - tests/test_spice.py::test_run_folder_has_the_kit_settings; .ci/run with an empty HOME
+   * - S1
+     - Compensation can restore one data edge and leave the other slower than fresh (second review,
+       case 1). Held for the plan, which does not say which edge Q launches; found by reading, not
+       simulated, since the path is not built.
+     - high
+     - Not built yet. The rule stands in the pending row: D, fresh and aged, is the slower of the two
+       launch polarities, in the search and in CI.
+     - pending row frayguard:compensation:search
+   * - S2
+     - min_pulse_width converges on the flop's metastable limit (case 2). Held for the plan, whose
+       pulse-width step has no limit on added delay; found by reading.
+     - high
+     - Not built yet. A step must also keep CLK to Q (or RESET_B to Q) within 10% of a long-pulse
+       reference run.
+     - pending row frayguard:min_pulse_width:push_out
+   * - S3
+     - Nothing checks that the committed compensation setting has the least power (case 3). Held for
+       the plan; found by reading.
+     - medium
+     - Not built yet. CI is to compare the committed setting with the neighbouring bias pairs at
+       their least VDD and check active and leakage power at one setting by a second simulation.
+     - pending row frayguard:compensation:least_power
+   * - S4
+     - The flop's clock power is missing when Q does not change (case 4). Held for the plan, which
+       writes internal power on delay arcs only; found by reading.
+     - medium
+     - Not built yet. rise_power and fall_power on CLK, measured with Q unchanged.
+     - pending row frayguard:dfrtp_1:clock_power
+   * - F1
+     - Every aged corner. A delvto offset of level × |Vth0| moves the constant-current threshold of a
+       sky130 hvt PMOS by only 93 to 96% of the offset, and an NMOS threshold by 101 to 103%, since the
+       model's mobility and subthreshold terms depend on its threshold too. Our threshold check
+       measured nbti25 as a 23.2% shift on hd (7.15% of the level short, against a 1% bound) and
+       pbti10 as 10.27%.
+     - high
+     - Each device's aged copy is measured at every non-zero level of its polarity in the locked
+       corners, and the netlist's offset per unit level is |Vth0| divided by the mean measured gain.
+       reports/device_vth.csv gives Vth0, the gain and the offset per level of every device.
+     - python -m frayguard check-vth (reports/vth_check.md: worst PMOS error +0.64% of the level at
+       nbti30, worst NMOS error 0.01% at pbti10); the nmos_shift fault
