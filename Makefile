@@ -1,9 +1,12 @@
 PYTHON ?= .venv/bin/python
 LIBS = hd hdll
 SAMPLE_CORNERS = --corner tt_025C_1v80 --corner tt_025C_1v80_nbti25
+NETLISTS = build/netlists.done
+RUNTIME = reports/runtime.md
+LIBRARY_RUNTIME = reports/library_runtime.md
 export TMPDIR ?= /tmp
 
-.PHONY: venv netlists refine characterise liberty library test sample check-vth signoff pending check
+.PHONY: venv netlists refine characterise commit-liberty library test sample check-vth signoff check
 
 venv: .venv/done
 
@@ -12,32 +15,47 @@ venv: .venv/done
 	.venv/bin/pip install --quiet -e ".[test]"
 	touch $@
 
+# NETLISTS
+
+netlists: $(NETLISTS)
+
+$(NETLISTS): .venv/done $(wildcard frayguard/*.py) signoff/hd.limits.toml signoff/hdll.limits.toml
+	$(PYTHON) -m frayguard netlists
+	touch $@
+
 # WHOLE LIBRARY
 
-netlists: venv
-	$(PYTHON) -m frayguard netlists
-
-refine: netlists
+refine: $(NETLISTS)
 	$(PYTHON) -m frayguard refine $(foreach lib,$(LIBS),--lib $(lib))
 
-characterise: netlists
+characterise: $(NETLISTS)
 	$(foreach lib,$(LIBS),$(PYTHON) -m frayguard characterise --lib $(lib) --corner all &&) true
 
-library: refine characterise
+commit-liberty: $(NETLISTS)
 	$(foreach lib,$(LIBS),$(PYTHON) -m frayguard liberty --lib $(lib) --commit &&) true
-	$(PYTHON) -m frayguard check-vth
+
+library: venv
+	@printf '# Library run times\n\nWritten by make library, started %s on %s cores (nproc).\n\n| step | seconds |\n|---|---|\n' \
+	  "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(nproc)" > $(LIBRARY_RUNTIME)
+	@start=$$(date +%s); \
+	for step in netlists refine characterise commit-liberty check-vth; do \
+	  begin=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$step || exit 1; \
+	  printf '| %s | %d |\n' $$step $$(( $$(date +%s) - begin )) >> $(LIBRARY_RUNTIME); \
+	done; \
+	printf '| total | %d |\n' $$(( $$(date +%s) - start )) >> $(LIBRARY_RUNTIME)
 
 # CHECKS
 
-test: netlists
+test: $(NETLISTS)
 	$(PYTHON) -m pytest -q
 
-sample: netlists
+check-vth: $(NETLISTS)
+	$(PYTHON) -m frayguard check-vth
+
+sample: $(NETLISTS)
 	$(foreach lib,$(LIBS),$(PYTHON) -m frayguard characterise --lib $(lib) $(SAMPLE_CORNERS) &&) true
 	$(foreach lib,$(LIBS),$(PYTHON) -m frayguard liberty --lib $(lib) &&) true
-
-check-vth: netlists
-	$(PYTHON) -m frayguard check-vth
 
 # both libraries are signed off even when the first fails
 signoff: sample
@@ -45,18 +63,15 @@ signoff: sample
 	  PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run signoff/$$lib.toml || status=1; \
 	done; exit $$status
 
-pending:
-	@echo "signoff/pending:"; cat signoff/pending
-
-# timed, so each run reports its own step times
-RUNTIME = build/runtime.md
-timed = s=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
-	printf '| %s | %d |\n' $(1) $$(( $$(date +%s) - s )) >> $(RUNTIME)
-
+# each step timed, so every run reports its own times
 check: venv
-	@mkdir -p build; printf '| step | seconds |\n|---|---|\n' > $(RUNTIME)
-	@s=$$(date +%s); \
-	$(call timed,netlists); $(call timed,test); $(call timed,check-vth); $(call timed,sample); \
-	$(call timed,signoff); \
-	printf '| total | %d |\n' $$(( $$(date +%s) - s )) >> $(RUNTIME)
-	@echo "=== run times on $$(nproc) cores"; cat $(RUNTIME)
+	@printf '# Run times\n\nWritten by make check, started %s on %s cores (nproc).\n\n| step | seconds |\n|---|---|\n' \
+	  "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(nproc)" > $(RUNTIME)
+	@start=$$(date +%s); status=0; \
+	for step in netlists test check-vth sample signoff; do \
+	  begin=$$(date +%s); \
+	  if ! $(MAKE) --no-print-directory $$step; then status=1; printf '| %s | failed |\n' $$step >> $(RUNTIME); break; fi; \
+	  printf '| %s | %d |\n' $$step $$(( $$(date +%s) - begin )) >> $(RUNTIME); \
+	done; \
+	printf '| total | %d |\n' $$(( $$(date +%s) - start )) >> $(RUNTIME); \
+	echo "=== run times on $$(nproc) cores"; cat $(RUNTIME); exit $$status

@@ -116,10 +116,12 @@ keep. Findings of our own runs follow the review's, under F.
      - pending row frayguard:compensation:least_power
    * - S4
      - The flop's clock power is missing when Q does not change (case 4). Held for the plan, which
-       writes internal power on delay arcs only; found by reading.
+       writes internal power on delay arcs only. Our run of the hd dfrtp_1 netlist at the fresh corner,
+       clocked at 100 MHz with D = Q = 0, drew 43 fJ a cycle above leakage, which no arc of the plan holds.
      - medium
      - Not built yet. rise_power and fall_power on CLK, measured with Q unchanged.
-     - pending row frayguard:dfrtp_1:clock_power
+     - tests/test_review_cases.py::test_idle_clock_draws_energy_that_no_delay_arc_holds (the run);
+       pending row frayguard:dfrtp_1:clock_power
    * - F1
      - Every aged corner. A delvto offset of level × |Vth0| moves the constant-current threshold of a
        sky130 hvt PMOS by only 93 to 96% of the offset, and an NMOS threshold by 101 to 103%, since the

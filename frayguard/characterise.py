@@ -1,14 +1,11 @@
 import hashlib
-import json
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import cells, corners, kit, netlists, spice
+from . import kit, netlists, spice
 
-TABLES = kit.BUILD / "tables"
 TMAX = 5e-12
 LEAD = 100e-12          # time before the first edge
 SETTLE = 0.5e-9         # settling time of a window, plus SETTLE_PER_LOAD times the load

@@ -8,6 +8,7 @@ from .extract import polarity
 AGED_SUFFIX = "__aged"
 CURRENT_PER_SQUARE = 100e-9   # constant-current criterion, A per W/L
 VDS = 0.05
+GAIN_RANGE = (0.5, 1.5)  # an offset that moves the threshold outside this share of itself is a broken copy
 
 
 def aged_name(model):
@@ -137,14 +138,17 @@ def calibrate(thresholds, levels, folder, aged_models):
             trials.append(((key, level), aged_name(key[0]), f"w={key[1]} l={key[2]} dvth={offset:.6f}", kind))
     measured = measure_thresholds(trials, folder, include=f'.include "{aged_models}"') if trials else {}
 
-    result = {}
-    for key, vth0 in sorted(thresholds.items()):
-        gains = [(measured[(key, level)] - vth0) / (level * vth0) for level in levels[polarity(key[0])]]
-        if any(gain <= 0.5 or gain >= 1.5 for gain in gains):
-            raise ValueError(f"{key}: threshold gain of the offset {gains} is out of range")
-        gain = sum(gains) / len(gains) if gains else 1.0
-        result[key] = {"vth0": vth0, "gain": gain, "coefficient": vth0 / gain}
-    return result
+    return {key: offset_gain(key, vth0, {level: measured[(key, level)] for level in levels[polarity(key[0])]})
+            for key, vth0 in sorted(thresholds.items())}
+
+
+def offset_gain(key, vth0, aged):
+    """Mean measured threshold move per unit offset over the levels, and the offset per unit level."""
+    gains = [(aged[level] - vth0) / (level * vth0) for level in sorted(aged)]
+    if any(not GAIN_RANGE[0] < gain < GAIN_RANGE[1] for gain in gains):
+        raise ValueError(f"{key}: the offset moved the threshold by {gains} of itself, outside {GAIN_RANGE}")
+    gain = sum(gains) / len(gains) if gains else 1.0
+    return {"vth0": vth0, "gain": gain, "coefficient": vth0 / gain}
 
 
 def write_vth_csv(calibration, path):

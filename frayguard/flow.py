@@ -2,7 +2,6 @@ import json
 import os
 import time
 from concurrent.futures import ProcessPoolExecutor
-from pathlib import Path
 
 from . import cells, corners, kit, refine
 from .characterise import CapacitanceJob, DelayJob, LeakageJob
@@ -49,11 +48,17 @@ def load_grids(lib_name):
 
 
 def apply_grids(cell, grids):
+    """The committed index lists of each arc; an arc that failed its last refinement check is left out."""
+    kept = []
     for arc in cell.arcs:
         entry = grids.get(cell.name, {}).get(arc.key)
         if entry:
             arc.index_1 = list(entry["index_1"])
             arc.index_2 = list(entry["index_2"])
+            if not entry["passed"]:
+                continue
+        kept.append(arc)
+    cell.arcs = kept
     return cell
 
 
@@ -198,4 +203,22 @@ def write_grids(lib_name, entries):
     path = grid_path(lib_name)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(document, indent=1) + "\n")
+    write_refinement_report(lib_name, document)
+    return path
+
+
+def write_refinement_report(lib_name, document):
+    lines = [f"# Grid refinement, {lib_name}", "",
+             f"Written by `python -m frayguard refine` into liberty/grids/{lib_name}.json. Each arc starts from the kit's",
+             "index values and is measured at the centre of every grid cell at every corner. An interval gains its",
+             "midpoint where a centre beside it misses by more than 2.5% or 1 ps, for at most three passes and 13 points",
+             "an axis. An arc whose worst centre then misses by more than 5% or 2 ps is left out of the library.", "",
+             "| cell | arc | grid | passes | worst centre | status |", "|---|---|---|---|---|---|"]
+    for cell_name, arcs in document["cells"].items():
+        for entry in arcs.values():
+            status = "written" if entry["passed"] else "left out"
+            lines.append(f"| {cell_name.split('__', 1)[1]} | {entry['arc']} | {len(entry['index_1'])} x "
+                         f"{len(entry['index_2'])} | {entry['passes']} | {entry['worst']} | {status} |")
+    path = kit.ROOT / "reports" / f"refinement_{lib_name}.md"
+    path.write_text("\n".join(lines) + "\n")
     return path

@@ -81,3 +81,20 @@ def test_aged_copy_rejects_unbraced_delvto():
     block = ".subckt dev d g s b\nmdev d g s b mod\n+ delvto = 0.1\n.ends dev"
     with pytest.raises(ValueError):
         devices.aged_copy(block, "dev")
+
+
+def test_offset_gain_is_the_mean_over_the_levels():
+    result = devices.offset_gain("p", 0.9, {0.25: 0.9 + 0.25 * 0.9 * 0.92, 0.30: 0.9 + 0.30 * 0.9 * 0.96})
+    assert result["gain"] == pytest.approx(0.94)
+    assert result["coefficient"] == pytest.approx(0.9 / 0.94)
+
+
+@pytest.mark.parametrize("gain,good", [(0.49, False), (0.51, True), (1.49, True), (1.51, False)])
+def test_offset_gain_just_past_its_range_fails(gain, good):
+    aged = {0.1: 0.7 + 0.1 * 0.7 * gain}
+    if good:
+        assert devices.offset_gain("n", 0.7, aged)["gain"] == pytest.approx(gain)
+    else:
+        with pytest.raises(ValueError, match="outside"):
+            devices.offset_gain("n", 0.7, aged)
+

@@ -1,0 +1,52 @@
+import pytest
+
+from frayguard import extract, netlists
+
+
+def test_offsets_follow_the_polarity():
+    assert netlists.shift_expression("p", 0.95) == "{-nbti*0.95000}"
+    assert netlists.shift_expression("n", 0.68) == "{pbti*0.68000}"
+
+
+def test_levels_come_from_the_locked_corners():
+    assert netlists.spec_levels(["hd", "hdll"]) == {"p": [0.25, 0.30], "n": [0.10]}
+
+
+def test_device_line_names_the_aged_copy():
+    device = extract.parse_device("X4 a_27_297# B1 Y VPB sky130_fd_pr__pfet_01v8_hvt ad=0.36 pd=2.72 w=1 l=0.15")
+    line = netlists.device_line(device, 0.94957)
+    assert line == ("X4 a_27_297# B1 Y VPB sky130_fd_pr__pfet_01v8_hvt__aged ad=0.36 pd=2.72 w=1 l=0.15 "
+                    "dvth={-nbti*0.94957}")
+
+
+def test_garbled_device_line_fails():
+    with pytest.raises(ValueError):
+        extract.parse_device("X4 a b sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15")
+
+
+def test_unknown_polarity_fails():
+    with pytest.raises(ValueError):
+        extract.polarity("sky130_fd_pr__res_generic_po")
+
+
+def test_missing_schematic_port_stops_the_build():
+    with pytest.raises(RuntimeError, match="A1"):
+        extract.order_ports(["A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                            ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"], "a21oi_2")
+
+
+def test_ports_take_the_schematic_order():
+    assert extract.order_ports(["VNB", "Y", "A", "VGND", "VPB", "VPWR"], ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                               "inv") == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def test_written_netlists_keep_the_schematic_ports():
+    from frayguard import kit
+    for lib_name in ("hd", "hdll"):
+        lib = kit.library(lib_name)
+        for short in kit.CELLS:
+            path = netlists.netlist_path(lib_name, lib.cell(short))
+            if not path.exists():
+                pytest.fail(f"{path} missing: run python -m frayguard netlists first")
+            header = [line for line in path.read_text().splitlines() if line.startswith(".subckt")][0]
+            assert header.split()[2:] == kit.schematic_ports(lib, lib.cell(short))

@@ -50,3 +50,46 @@ and signoff/hdll.limits.toml, which are never edited here.
 
 Runs go in build/runs, one folder a job, each with the kit's .spiceinit and one thread. Set
 FRAYGUARD_WORKERS to limit the process pool.
+
+## Method
+
+- Magic extracts each cell from the kit's GDS with capacitance and no resistance, every label made a
+  port, and the ports are put in the order of the kit's schematic netlist. A schematic port missing
+  from the extraction stops the build.
+- The nominal threshold of every distinct device (model, W, L) is measured with the constant-current
+  method (|Id| = 100 nA × W/L at |Vds| = 50 mV, tt, 25 °C). Each device line names an aged copy of
+  the kit's device subcircuit, whose delvto takes one more offset, dvth. A delvto offset does not move
+  the measured threshold one for one (93 to 96% for the hvt PMOS, 101 to 103% for the NMOS), so each
+  device's offset per unit level is calibrated at the locked levels and written in
+  reports/device_vth.csv. `check-vth` then measures every device of every written netlist at every
+  corner and fails unless each PMOS threshold moved by nbti and each NMOS by pbti within 1% of the level.
+- Delay is taken from 50% of the input to 50% of the output and transition from 20% to 80% of the
+  output divided by the library's slew derate (hd 1.0, hdll 0.75); the input is a straight ramp whose
+  20 to 80% time is the derate times the table's slew. A table holds the slowest side state that its
+  `when` allows. Each table point is its own transient, with a settling window tied to its load and a
+  maximum time step of the smaller of slew/20 and 5 ps. Internal energy is the energy from all supplies
+  over the edge window, less the static power over the window, less the charge put on the load on a
+  rising output.
+- Pin capacitance is the charge into the pin over one edge divided by VDD, with the first side state
+  of the pin's first arc and that arc's middle load. Leakage is the static power from all supplies at
+  every input state with gmin = 1e-15; cell_leakage_power is their mean.
+- Every level of a deck sets vdd, nbti, pbti, vbp and vbn, each with its own alterparam, and prints
+  them back; a level whose printed set differs from its corner is rejected.
+- Each arc's grid starts from the kit's index values. `refine` measures every grid-cell centre at every
+  corner and adds arithmetic midpoints where a centre misses by more than 2.5% or 1 ps, at most three
+  passes and 13 points an axis. The index lists are committed in liberty/grids/, and an arc whose worst
+  centre still misses by more than 5% or 2 ps is left out of the library (reports/refinement_LIB.md).
+
+The plan had the loads of a table row as parallel copies of the cell in one transient. Settling time
+grows with the load and a small slew forces a small time step, so every copy stepped through the
+largest load's window: one point a transient, with its own window, measured four times faster on
+nand3_4 (115 s against 29 s for one 7 × 7 arc at one corner).
+
+## Continuous integration
+
+`.ci/run` makes a fresh venv and calls `make check`. CI characterises a fixed sample afresh, both
+cells of both libraries at tt_025C_1v80 and tt_025C_1v80_nbti25 on the committed grids, assembles
+whole libraries from the sample and the committed cells of the other corners, and runs `signoff run`
+on both libraries. Its rebuilt check compares the assembled libraries with the committed ones within
+1% or 0.5 ps. The faults check plants tests/faults/nmos_shift.patch in a copy of the project, which
+`check-vth` must catch. Step times are printed at the end of each run and recorded in reports/runtime.md.
