@@ -39,7 +39,8 @@ keep. Findings of our own runs follow the review's, under F.
      - make library builds the whole set with refinement and commits liberty/ and the grids. CI
        characterises a fixed sample (both cells, both libraries, fresh and nbti25), assembles whole
        libraries from the sample and the committed cells, and signoff's rebuilt check compares them.
-       A delay point is its own transient with a window tied to its load (see below).
+       A delay point is its own transient with a window tied to its load, and the input edges carry
+       breakpoints every slew/20 in place of a slew-tied maximum step for the whole transient (F2).
      - make check; reports/runtime.md (two-core run)
    * - R4
      - dfrtp_1 setup and every bisection: on the failing side Q never moves, so a CLK to Q measure
@@ -134,3 +135,22 @@ keep. Findings of our own runs follow the review's, under F.
        reports/device_vth.csv gives Vth0, the gain and the offset per level of every device.
      - python -m frayguard check-vth (reports/vth_check.md: worst PMOS error +0.64% of the level at
        nbti30, worst NMOS error 0.01% at pbti10); the nmos_shift fault
+   * - F2
+     - CI on two cores with the refined grids. A maximum time step of slew/20 over the whole transient
+       held the settling tail at 0.5 ps at the smallest slew: the two-core CI run of commit 99061e3 spent 422 s on
+       hd a21oi_2 A1 to Y alone (13 × 13 at two corners), and its sample was on course for 50 minutes.
+     - high
+     - The input edges are drawn with a corner every slew/20, each a breakpoint, and the transient's
+       maximum step is 5 ps. Against a 0.1 ps maximum step, delays moved by at most 0.08 ps,
+       transitions by 0.16 ps and energies by 0.2% at three grid corners of that arc.
+     - tests/test_characterise.py::test_edge_corners_keep_the_step_inside_each_edge,
+       test_wide_edges_need_no_inner_corners; the comparison run named in the README
+   * - F3
+     - Every internal energy table. The static power was read from the transient at the end of each
+       window, where slow internal nodes (the a21oi_2 pull-up stack) still drew 0.4 µW, so up to 0.5 fJ
+       of the edge's own energy was taken off as leakage (hd a21oi_2 A1 to Y fall_power at 10 ps and
+       2.2 fF: 2.93 fJ against 3.22 fJ).
+     - medium
+     - The static power of each state comes from an operating point with the input low and high,
+       printed once per level and side state.
+     - tests/test_energy.py::test_internal_energy_of_one_a21oi_2_point

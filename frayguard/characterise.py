@@ -1,10 +1,12 @@
 import hashlib
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import kit, netlists, spice
+from .logic import when_string
 
 TMAX = 5e-12
 LEAD = 100e-12          # time before the first edge
@@ -12,7 +14,7 @@ SETTLE = 0.5e-9         # settling time of a window, plus SETTLE_PER_LOAD times 
 SETTLE_PER_LOAD = 10e-9  # per unit of the table's last load index
 SETTLED = 0.02          # output within 2% of its rail at the end of each window
 
-QUANTITIES = ("d1", "t1", "e1", "v1", "d2", "t2", "e2", "v2", "v0", "p0", "p1", "p2")
+QUANTITIES = ("d1", "t1", "e1", "v1", "d2", "t2", "e2", "v2", "v0")
 
 
 @dataclass
@@ -39,6 +41,21 @@ class Thresholds:
     def ramp(self, slew):
         """Full-swing time of a straight ramp whose lower-to-upper time is derate x slew."""
         return self.derate * slew / (self.upper_rise - self.lower_rise)
+
+
+def edge_points(point):
+    """A rising then a falling ramp, with a corner every step along each edge.
+
+    Every corner of the source is a breakpoint, so no time step inside an edge exceeds the
+    slew-tied step, while the settling tail runs at the 5 ps limit.
+    """
+    vdd, ramp = point["vdd"], point["ramp"]
+    count = 1 if point["step"] >= TMAX else math.ceil(ramp / point["step"] - 1e-9)
+    values = [0.0, 0.0]
+    for start, low, high in ((point["rise_at"], 0.0, vdd), (point["fall_at"], vdd, 0.0)):
+        for index in range(count + 1):
+            values += [start + ramp * index / count, low + (high - low) * index / count]
+    return " ".join(f"{value:.10g}" for value in values)
 
 
 def windows(slew, load, last_load, thresholds):
@@ -90,18 +107,26 @@ class DelayJob:
             for state_index, state in enumerate(self.arc.states):
                 for pin, value in state.items():
                     lines.append(f"alter vs_{pin} dc = {vdd if value else 0}")
+                lines += self.static_power(f"s{level_index}_{state_index}", vdd)
                 for slew_index, slew in enumerate(self.slews):
                     for load_index, load in enumerate(self.loads):
                         point = self.point(slew, load, vdd)
                         lines.append(f"alter cl = {load * 1e-12:.6e}")
-                        lines.append(f"alter @vin[pulse] = [ 0 {vdd} {point['rise_at']:.6e} {point['ramp']:.6e} "
-                                     f"{point['ramp']:.6e} {point['fall_at'] - point['rise_at'] - point['ramp']:.6e} "
-                                     f"{4 * point['stop']:.6e} ]")
-                        lines.append(f"tran {point['step'] / 2:.4e} {point['stop']:.6e} 0 {point['step']:.4e}")
+                        lines.append(f"alter @vin[pwl] = [ {edge_points(point)} ]")
+                        lines.append(f"tran {point['step'] / 2:.4e} {point['stop']:.6e} 0 {TMAX:.4e}")
                         if state_index == 0 and slew_index == 0 and load_index == 0:
                             lines += echo_params(level_index)
                         lines += self.measures(f"m{level_index}_{state_index}_{slew_index}_{load_index}", point)
         return "\n".join(lines)
+
+    def static_power(self, tag, vdd):
+        """Power from all supplies at the operating point with the input low and with it high."""
+        lines = []
+        for name, value in (("low", 0), ("high", vdd)):
+            lines += [f"alter @vin[pwl] = [ 0 {value} 1 {value} ]", "op",
+                      f"let {tag}_{name} = -(v(pw)*i(vpw) + v(pb)*i(vpb) + v(nb)*i(vnb))",
+                      f"echo \"@@ {tag}_{name} = $&{tag}_{name}\""]
+        return lines
 
     def measures(self, tag, point):
         th = self.thresholds
@@ -124,10 +149,7 @@ class DelayJob:
                 f"meas tran {tag}_e{edge_index} integ power from={start:.6e} to={end * 0.9999:.6e}",
                 f"meas tran {tag}_v{edge_index} find v(y) at={end * 0.9999:.6e}",
             ]
-        lines += [f"meas tran {tag}_v0 find v(y) at={point['rise_at'] * 0.99:.6e}",
-                  f"meas tran {tag}_p0 find power at={point['rise_at'] * 0.99:.6e}",
-                  f"meas tran {tag}_p1 find power at={point['fall_at'] * 0.9999:.6e}",
-                  f"meas tran {tag}_p2 find power at={point['stop'] * 0.9999:.6e}"]
+        lines.append(f"meas tran {tag}_v0 find v(y) at={point['rise_at'] * 0.99:.6e}")
         lines += [f"echo \"@@ {tag}_{name} = $&{tag}_{name}\"" for name in QUANTITIES]
         return lines
 
@@ -146,6 +168,7 @@ class DelayJob:
         for level_index in range(len(self.levels)):
             names += [f"L{level_index}_{name}" for name in PARAM_NAMES]
             for state_index in range(len(self.arc.states)):
+                names += [f"s{level_index}_{state_index}_low", f"s{level_index}_{state_index}_high"]
                 for slew_index in range(len(self.slews)):
                     for load_index in range(len(self.loads)):
                         tag = f"m{level_index}_{state_index}_{slew_index}_{load_index}"
@@ -182,8 +205,9 @@ class DelayJob:
                             where = (f"{self.cell.name} {self.arc.name} level {level.name} state "
                                      f"{self.arc.states[state_index]} slew {slew_value} load {load}")
                             measured = {name: values[f"{tag}_{name}"] for name in QUANTITIES}
+                            static = values[f"s{level_index}_{state_index}_{'high' if edge_index == 1 else 'low'}"]
                             delay, slew, energy = edge_figures(measured, edge_index, output_edge, load * 1e-12,
-                                                               vdd, point, th, where)
+                                                               vdd, point, static, th, where)
                             if best is None or delay > best[0]:
                                 best = (delay, slew, energy, state_index)
                         delay_name = "cell_rise" if output_edge == "rise" else "cell_fall"
@@ -198,11 +222,13 @@ class DelayJob:
         return results
 
 
-def edge_figures(measured, edge_index, output_edge, load, vdd, point, thresholds, where):
+def edge_figures(measured, edge_index, output_edge, load, vdd, point, static, thresholds, where):
     """Delay (s), transition (s, divided by the derate) and internal energy (J) of one output edge.
 
-    The energy is that of all supplies over the edge window, less the static power over the
-    window, less the charge that the supply put on the load, VDD x C x swing, on a rising output.
+    The energy is that of all supplies over the edge window, less the static power of the state
+    the edge leaves the cell in over the window, less the charge that the supply put on the load,
+    VDD x C x swing, on a rising output. The static power comes from an operating point: late in
+    the window slow internal nodes still draw current, which belongs to the edge.
     """
     delay = measured[f"d{edge_index}"]
     slew = measured[f"t{edge_index}"]
@@ -218,7 +244,6 @@ def edge_figures(measured, edge_index, output_edge, load, vdd, point, thresholds
         window = point["fall_at"] * 0.9999 - point["rise_at"]
     else:
         window = point["stop"] * 0.9999 - point["fall_at"]
-    static = measured["p1"] if edge_index == 1 else measured["p2"]
     energy = measured[f"e{edge_index}"] - static * window
     if output_edge == "rise":
         energy -= vdd * load * (settled - start_level)
@@ -416,7 +441,6 @@ class LeakageJob:
         return self.parse(spice.run(self.deck(), self.folder, "leakage"))
 
     def parse(self, text):
-        from .logic import when_string
         values = spice.parse(text, self.expected(), prefix="@@ ")
         results = {}
         for level_index, level in enumerate(self.levels):

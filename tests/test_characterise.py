@@ -21,13 +21,16 @@ def test_hdll_ramp_and_transition_are_scaled_by_the_derate():
 
     # a 50 ps table slew is a 37.5 ps 20-80% ramp, 62.5 ps from rail to rail
     assert job.thresholds.ramp(50e-12) == pytest.approx(62.5e-12)
-    assert "6.250000e-11 6.250000e-11" in job.deck()
+    values = [float(word) for word in characterise.edge_points(job.point(0.05, 0.01, 1.8)).split()]
+    times, levels = values[0::2], values[1::2]
+    assert times[levels.index(1.8)] - times[1] == pytest.approx(62.5e-12)
 
     # a measured 20-80% time of 30 ps is written as 40 ps
     point = job.point(0.05, 0.01, 1.8)
     measured = {"d1": 20e-12, "t1": 30e-12, "e1": 0.0, "v1": 0.0, "d2": 25e-12, "t2": 30e-12, "e2": 0.0,
-                "v2": 1.8, "v0": 1.8, "p0": 0.0, "p1": 0.0, "p2": 0.0}
-    delay, slew, _energy = characterise.edge_figures(measured, 1, "fall", 1e-14, 1.8, point, job.thresholds, "test")
+                "v2": 1.8, "v0": 1.8}
+    delay, slew, _energy = characterise.edge_figures(measured, 1, "fall", 1e-14, 1.8, point, 0.0, job.thresholds,
+                                                     "test")
     assert slew == pytest.approx(40e-12)
     assert delay == pytest.approx(20e-12)
 
@@ -93,7 +96,8 @@ def synthetic_values(job, delays):
         tag = f"m0_{state_index}_0_0"
         values.update({f"{tag}_d1": 10e-12 + state_index * 1e-12, f"{tag}_t1": 20e-12, f"{tag}_e1": 1e-15,
                        f"{tag}_v1": 0.0, f"{tag}_d2": delay, f"{tag}_t2": delay * 2, f"{tag}_e2": 2e-15,
-                       f"{tag}_v2": 1.8, f"{tag}_v0": 1.8, f"{tag}_p0": 0.0, f"{tag}_p1": 0.0, f"{tag}_p2": 0.0})
+                       f"{tag}_v2": 1.8, f"{tag}_v0": 1.8, f"s0_{state_index}_low": 1e-12,
+                       f"s0_{state_index}_high": 2e-12})
     return values
 
 
@@ -145,3 +149,23 @@ def test_liberty_function_evaluation():
 def test_garbled_function_fails(text):
     with pytest.raises(ValueError):
         Expression(text)
+
+
+# INPUT EDGES
+
+def test_edge_corners_keep_the_step_inside_each_edge():
+    job = job_for("hd", "nand3_4", slews=[0.01], loads=[0.0005])
+    point = job.point(0.01, 0.0005, 1.8)
+    values = [float(word) for word in characterise.edge_points(point).split()]
+    times, levels = values[0::2], values[1::2]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    rise = [time for time, level in zip(times, levels) if time >= point["rise_at"] and time <= point["rise_at"] + point["ramp"]]
+    steps = [later - earlier for earlier, later in zip(rise, rise[1:])]
+    assert max(steps) <= 0.01e-9 / 20 * 1.0001
+    assert levels[-1] == 0 and max(levels) == 1.8
+
+
+def test_wide_edges_need_no_inner_corners():
+    job = job_for("hd", "nand3_4", slews=[1.5], loads=[0.0005])
+    point = job.point(1.5, 0.0005, 1.8)
+    assert len(characterise.edge_points(point).split()) == 2 * (1 + 2 + 2)

@@ -42,15 +42,15 @@ def test_internal_energy_of_one_a21oi_2_point(tmp_path, built_netlist):
     power = -(waves["v(pw)"] * waves["i(vpw)"] + waves["v(pb)"] * waves["i(vpb)"] + waves["v(nb)"] * waves["i(vnb)"])
     point = job.point(slew, load, level.vdd)
 
-    # input rises first, so the output falls in the first window and rises in the second
+    # input rises first, so the output falls in the first window and rises in the second; the
+    # static power of both states is nanowatts, under 0.1% of either energy over these windows
     fall_end = point["fall_at"] * 0.9999
     rise_end = point["stop"] * 0.9999
-    static_low = np.interp(fall_end, time, power)
-    static_high = np.interp(rise_end, time, power)
-    fall_energy = integrate(time, power, point["rise_at"], fall_end) - static_low * (fall_end - point["rise_at"])
+    static = power[0]
+    assert abs(static) * (rise_end - point["rise_at"]) < 1e-3 * 1e-15
+    fall_energy = integrate(time, power, point["rise_at"], fall_end)
     swing = np.interp(rise_end, time, waves["v(y)"]) - np.interp(fall_end, time, waves["v(y)"])
-    rise_energy = (integrate(time, power, point["fall_at"], rise_end) - static_high * (rise_end - point["fall_at"])
-                   - level.vdd * load * 1e-12 * swing)
+    rise_energy = integrate(time, power, point["fall_at"], rise_end) - level.vdd * load * 1e-12 * swing
 
     assert swing == pytest.approx(level.vdd, rel=0.02)
     assert tables["fall_power"][0][0] == pytest.approx(fall_energy * 1e12, rel=0.02)

@@ -15,7 +15,7 @@ vpvbp pvbp 0 {vbp}
 vpvbn pvbn 0 {vbn}
 
 * STIMULUS
-vin in 0 pulse(0 %{vdd} 100p 10p 10p 1n 10n)
+vin in 0 pwl(0 0 1 0)
 %{sides}
 
 * CELL UNDER TEST

@@ -26,6 +26,23 @@ $PDK_ROOT, and `signoff`, the sign-off command that judges what the project buil
 of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list (signoff/pending), which `make check` and CI print.
 
+## Results
+
+Cells built so far: a21oi_2 and nand3_4, in both libraries at all four corners (liberty/). mux2_1,
+xor2_1, ebufn_2, dfrtp_1, the compensated corners and the path check are not built yet and stand in
+signoff/pending.
+
+| library | kit median error, tt_025C_1v80 | arcs checked by signoff | verdict |
+|---|---|---|---|
+| hd | 5.28% | 253 of 253 pass | SIGNOFF OPEN, only the four cells not built yet |
+| hdll | 4.93% | 319 of 319 pass | SIGNOFF OPEN, only the four cells not built yet |
+
+These figures are from `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the
+libraries of commit 491ec41 (kit_median_error_tt_025C_1v80_extracted_pct in build/signoff/LIB/report.json;
+the bound is 10% on extracted netlists). Every arc passed its last refinement check; the worst centres
+are in reports/refinement_hd.md and reports/refinement_hdll.md. `check-vth` found every PMOS threshold
+moved by nbti and every NMOS threshold by pbti within 0.64% of the level (reports/vth_check.md).
+
 ## Corners
 
 | corner | VDD (V) | PMOS \|Vth\| | NMOS Vth |
@@ -66,10 +83,12 @@ FRAYGUARD_WORKERS to limit the process pool.
 - Delay is taken from 50% of the input to 50% of the output and transition from 20% to 80% of the
   output divided by the library's slew derate (hd 1.0, hdll 0.75); the input is a straight ramp whose
   20 to 80% time is the derate times the table's slew. A table holds the slowest side state that its
-  `when` allows. Each table point is its own transient, with a settling window tied to its load and a
-  maximum time step of the smaller of slew/20 and 5 ps. Internal energy is the energy from all supplies
-  over the edge window, less the static power over the window, less the charge put on the load on a
-  rising output.
+  `when` allows. Each table point is its own transient, with a settling window tied to its load. The
+  input is drawn with a corner every slew/20 along each edge, and every corner is a breakpoint, so no
+  time step inside an edge exceeds the smaller of slew/20 and 5 ps while the settling tail runs at 5 ps.
+  Internal energy is the energy from all supplies over the edge window, less the static power of the
+  state the edge leaves behind (from an operating point) over the window, less the charge put on the
+  load on a rising output.
 - Pin capacitance is the charge into the pin over one edge divided by VDD, with the first side state
   of the pin's first arc and that arc's middle load. Leakage is the static power from all supplies at
   every input state with gmin = 1e-15; cell_leakage_power is their mean.
@@ -80,10 +99,14 @@ FRAYGUARD_WORKERS to limit the process pool.
   passes and 13 points an axis. The index lists are committed in liberty/grids/, and an arc whose worst
   centre still misses by more than 5% or 2 ps is left out of the library (reports/refinement_LIB.md).
 
-The plan had the loads of a table row as parallel copies of the cell in one transient. Settling time
-grows with the load and a small slew forces a small time step, so every copy stepped through the
-largest load's window: one point a transient, with its own window, measured four times faster on
-nand3_4 (115 s against 29 s for one 7 × 7 arc at one corner).
+The plan had the loads of a table row as parallel copies of the cell in one transient, with the
+maximum time step of the whole transient tied to the slew. Settling time grows with the load, so
+every copy stepped through the largest load's window, and at small slews it did so at steps of
+0.5 ps. One point a transient, with its own window, measured four times faster on hd nand3_4 (29 s
+against 115 s for one 7 × 7 arc at one corner), and the breakpoints along the edges six times faster
+again on hd a21oi_2 A1 to Y (33 s against about 210 s for its 13 × 13 grid at one corner). Against a
+run at a 0.1 ps maximum step, the breakpoint runs differed by at most 0.16 ps in a transition,
+0.08 ps in a delay and 0.2% in an energy, at three corners of that grid.
 
 ## Continuous integration
 
