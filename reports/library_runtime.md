@@ -5,12 +5,13 @@ the commands that `make library` runs.
 
 | step | command | started (UTC) | seconds |
 |---|---|---|---|
-| netlists | `python -m frayguard netlists` | 20:14 | 21 |
-| refinement, both libraries | `python -m frayguard refine --lib hd --lib hdll` | 20:14 | 5,560 |
-| characterisation, all corners | `python -m frayguard characterise --lib hd --corner all`, then hdll | 21:47 | 26 |
-| Liberty into liberty/ | `python -m frayguard liberty --lib hd --commit`, then hdll | 21:48 | 10 |
-| threshold check | `python -m frayguard check-vth` | 21:52 | 22 |
+| netlists | `python -m frayguard netlists` | 22:08 | 21 |
+| refinement, both libraries | `python -m frayguard refine --lib hd --lib hdll` | 22:08 | 3,730 |
+| characterisation, all corners | `python -m frayguard characterise --lib hd --corner all`, then hdll | 23:11 | 32 |
+| Liberty into liberty/ | `python -m frayguard liberty --lib hd --commit`, then hdll | 23:12 | 1 |
+| threshold check | `python -m frayguard check-vth` | 23:12 | 20 |
 
-The refinement ran three passes. Every delay job of its last grid is the one that characterisation
-runs, so characterisation reused those runs and simulated only capacitance and leakage. The longest
-job was hd a21oi_2 B1 to Y, which holds three side states: 2,934 s for its 13 × 13 grid at four corners.
+The refinement ran three passes. Every delay job of an arc's last grid is the one that
+characterisation runs, so characterisation reused those runs and simulated only capacitance and
+leakage. The longest job, and the one that set the length of each pass, was hd a21oi_2 B1 to Y,
+which holds three side states in one deck: 1,918 s for its 13 × 13 grid at four corners in the last pass.
