@@ -41,7 +41,8 @@ keep. Findings of our own runs follow the review's, under F.
        libraries from the sample and the committed cells, and signoff's rebuilt check compares them.
        A delay point is its own transient with a window tied to its load, and the input edges carry
        breakpoints every slew/20 in place of a slew-tied maximum step for the whole transient (F2).
-     - make check; reports/runtime.md (two-core run)
+     - .ci/run on a fresh clone of commit 59d4f87 under taskset -c 0,1: 1,384 s in all, 949 s of
+       them for the sample (reports/runtime.md)
    * - R4
      - dfrtp_1 setup and every bisection: on the failing side Q never moves, so a CLK to Q measure
        is missing.

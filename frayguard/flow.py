@@ -11,8 +11,9 @@ RUNS = kit.BUILD / "runs"
 
 
 def workers():
+    """One ngspice process a core this process may run on (taskset narrows it), or FRAYGUARD_WORKERS."""
     count = os.environ.get("FRAYGUARD_WORKERS")
-    return int(count) if count else (os.cpu_count() or 1)
+    return int(count) if count else len(os.sched_getaffinity(0))
 
 
 def run_job(job):

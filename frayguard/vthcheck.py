@@ -357,7 +357,7 @@ def main(argv=None, prog=COMMAND):
     parser.add_argument("--netlists", type=Path, default=netlists.NETLIST_DIR)
     parser.add_argument("--aged", type=Path, default=netlists.AGED_MODELS)
     parser.add_argument("--report", type=Path, default=REPORT)
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
     command = " ".join([prog] + list(argv if argv is not None else sys.argv[1:]))
     start = time.monotonic()

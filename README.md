@@ -34,11 +34,11 @@ signoff/pending.
 
 | library | kit median error, tt_025C_1v80 | arcs checked by signoff | verdict |
 |---|---|---|---|
-| hd | 5.28% | 253 of 253 pass | SIGNOFF OPEN, only the four cells not built yet |
-| hdll | 4.93% | 319 of 319 pass | SIGNOFF OPEN, only the four cells not built yet |
+| hd | 5.26% | 253 of 253 pass | SIGNOFF OPEN, only the four cells not built yet |
+| hdll | 4.96% | 319 of 319 pass | SIGNOFF OPEN, only the four cells not built yet |
 
 These figures are from `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the
-libraries of commit 491ec41 (kit_median_error_tt_025C_1v80_extracted_pct in build/signoff/LIB/report.json;
+libraries of commit 59d4f87 (kit_median_error_tt_025C_1v80_extracted_pct in build/signoff/LIB/report.json;
 the bound is 10% on extracted netlists). Every arc passed its last refinement check; the worst centres
 are in reports/refinement_hd.md and reports/refinement_hdll.md. `check-vth` found every PMOS threshold
 moved by nbti and every NMOS threshold by pbti within 0.64% of the level (reports/vth_check.md).
@@ -102,11 +102,13 @@ FRAYGUARD_WORKERS to limit the process pool.
 The plan had the loads of a table row as parallel copies of the cell in one transient, with the
 maximum time step of the whole transient tied to the slew. Settling time grows with the load, so
 every copy stepped through the largest load's window, and at small slews it did so at steps of
-0.5 ps. One point a transient, with its own window, measured four times faster on hd nand3_4 (29 s
-against 115 s for one 7 × 7 arc at one corner), and the breakpoints along the edges six times faster
-again on hd a21oi_2 A1 to Y (33 s against about 210 s for its 13 × 13 grid at one corner). Against a
-run at a 0.1 ps maximum step, the breakpoint runs differed by at most 0.16 ps in a transition,
-0.08 ps in a delay and 0.2% in an energy, at three corners of that grid.
+0.5 ps. In our probe runs on 8 cores on 2026-12-19, one point a transient, with its own window, took
+29 s against 115 s for hd nand3_4 A to Y on its 7 × 7 grid at one corner. The breakpoints along the
+edges then took hd a21oi_2 A1 to Y on its 13 × 13 grid at one corner to 33 s, where the two-core CI
+run of commit 99061e3 had spent 422 s on the same grid at two corners. Against a run at a 0.1 ps
+maximum step, the breakpoint runs differed by at most 0.16 ps in a transition, 0.08 ps in a delay
+and 0.2% in an energy, at three points of that grid (slew 10 ps with 2.2 fF and 128 fF, slew 1.5 ns
+with 0.5 fF).
 
 ## Continuous integration
 
