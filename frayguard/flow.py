@@ -4,6 +4,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 
 from . import cells, corners, kit, refine
+from .assemble import table_path
 from .characterise import CapacitanceJob, DelayJob, LeakageJob
 
 GRIDS = kit.ROOT / "liberty" / "grids"
@@ -108,10 +109,6 @@ def assemble(cell, levels, results):
             "arcs": arcs,
         }
     return documents
-
-
-def table_path(lib_name, corner, cell_name):
-    return kit.BUILD / "tables" / lib_name / corner / f"{cell_name}.json"
 
 
 def characterise(lib_name, corner_names, shorts, log=print):
