@@ -1,4 +1,3 @@
-import hashlib
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -277,19 +276,11 @@ def echo_params(level_index):
     return lines
 
 
-def inputs_digest(*paths):
-    """A run folder reuses its log only while the deck and the files it includes are unchanged."""
-    digest = hashlib.sha256()
-    for path in paths:
-        digest.update(Path(path).read_bytes())
-    return digest.hexdigest()[:16]
-
-
 def deck_values(cell, levels):
     first = levels[0]
     netlist = netlists.netlist_path(cell.lib, cell.name)
     return dict(cell=cell.name, models=kit.MODELS, aged=netlists.AGED_MODELS, netlist=netlist,
-                digest=inputs_digest(netlist, netlists.AGED_MODELS), vdd=first.vdd, **first.params())
+                vdd=first.vdd, **first.params())
 
 
 def cell_nodes(cell, mapping):

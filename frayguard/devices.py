@@ -161,12 +161,3 @@ def write_vth_csv(calibration, path):
             writer.writerow([model, f"{w:g}", f"{l:g}", polarity(model), f"{values['vth0']:.5f}",
                              f"{values['gain']:.5f}", f"{values['coefficient']:.5f}"])
 
-
-def read_vth_csv(path):
-    values = {}
-    with open(path) as handle:
-        for row in csv.DictReader(handle):
-            values[device_key(row["model"], row["w_um"], row["l_um"])] = {
-                "vth0": float(row["vth0_V"]), "gain": float(row["offset_gain"]),
-                "coefficient": float(row["offset_per_level_V"])}
-    return values

@@ -1,3 +1,4 @@
+import hashlib
 import math
 import re
 import subprocess
@@ -36,7 +37,8 @@ def run(deck_text, folder, name="deck"):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     done = folder / f"{name}.done"
-    if done.exists() and deck.exists() and deck.read_text() == deck_text:
+    key = inputs_key(deck_text, folder)
+    if done.exists() and done.read_text() == key:
         return log.read_text(errors="replace")
     done.unlink(missing_ok=True)
     deck.write_text(deck_text)
@@ -47,8 +49,19 @@ def run(deck_text, folder, name="deck"):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise MeasureError(f"ngspice exit {result.returncode} in {deck}, see {log}")
-    done.write_text("")
+    done.write_text(key)
     return text
+
+
+INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?', re.MULTILINE | re.IGNORECASE)
+
+
+def inputs_key(deck_text, folder):
+    """A run folder reuses its log only while the deck and every file it includes are unchanged."""
+    digest = hashlib.sha256(deck_text.encode())
+    for name in INCLUDE.findall(deck_text):
+        digest.update((Path(folder) / name).read_bytes())
+    return digest.hexdigest()
 
 
 def _environment():

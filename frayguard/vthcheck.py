@@ -1,5 +1,4 @@
 import argparse
-import hashlib
 import os
 import re
 import sys
@@ -149,9 +148,7 @@ def deck(cell_devices, levels, aged):
                             f"meas dc {tag} when id{index}={target:.6e}",
                             f"echo \"@@ {tag} = $&{tag}\""]
 
-    # spice.run reuses the log of an unchanged deck, so the deck carries the digest of the aged models
-    digest = hashlib.sha256(Path(aged).read_bytes()).hexdigest()
-    include = f'* aged models sha256 {digest}\n.include "{aged}"'
+    include = f'.include "{aged}"'
     return spice.render("threshold.sp", models=kit.MODELS, include=include,
                         devices="\n".join(lines), sweeps="\n".join(control))
 

@@ -42,3 +42,14 @@ def test_run_folder_has_the_kit_settings(tmp_path):
     folder = spice.prepare(tmp_path / "run")
     lines = (folder / ".spiceinit").read_text().split("\n")
     assert {"set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"} <= set(lines)
+
+
+def test_a_changed_include_reruns_the_deck(tmp_path):
+    model = tmp_path / "load.spice"
+    model.write_text("r1 a 0 1k\n")
+    deck = f'* cache\nv1 a 0 1\n.include "{model}"\n.control\nop\necho "@@ i = $&i(v1)"\n.endc\n.end\n'
+    first = spice.parse(spice.run(deck, tmp_path / "run"), ["i"], prefix="@@ ")
+    assert spice.parse(spice.run(deck, tmp_path / "run"), ["i"], prefix="@@ ") == first
+    model.write_text("r1 a 0 2k\n")
+    second = spice.parse(spice.run(deck, tmp_path / "run"), ["i"], prefix="@@ ")
+    assert second["i"] == pytest.approx(first["i"] / 2)

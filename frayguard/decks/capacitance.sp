@@ -1,5 +1,4 @@
 * input pin capacitance of %{cell}
-* netlist and aged models %{digest}
 .lib "%{models}" tt
 .include "%{aged}"
 .include "%{netlist}"

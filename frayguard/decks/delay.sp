@@ -1,5 +1,4 @@
 * delay, transition and internal energy of %{cell}, %{arc}
-* netlist and aged models %{digest}
 .lib "%{models}" tt
 .include "%{aged}"
 .include "%{netlist}"

@@ -1,5 +1,4 @@
 * static power of %{cell} at each input state
-* netlist and aged models %{digest}
 .lib "%{models}" tt
 .include "%{aged}"
 .include "%{netlist}"
