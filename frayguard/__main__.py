@@ -26,6 +26,8 @@ def main(argv=None):
 
     commands.add_parser("check-vth", help="measure every device's threshold shift at every corner")
     arguments, rest = parser.parse_known_args(argv)
+    if rest and arguments.command != "check-vth":
+        parser.error(f"unrecognised arguments: {' '.join(rest)}")
 
     if arguments.command == "netlists":
         from . import netlists
@@ -51,8 +53,6 @@ def main(argv=None):
     elif arguments.command == "check-vth":
         from . import vthcheck
         return vthcheck.main(rest, prog="python -m frayguard check-vth")
-    if rest and arguments.command != "check-vth":
-        parser.error(f"unrecognised arguments: {' '.join(rest)}")
     return 0
 
 

@@ -1,8 +1,9 @@
+import hashlib
 import json
 
 import liberty.parser
 
-from . import corners, kit, liberty_writer
+from . import cells, corners, kit, liberty_writer, netlists, pending
 from .cells import TIMING_TABLES
 
 COMMITTED = kit.ROOT / "liberty"
@@ -24,6 +25,37 @@ def built_path(lib_name, corner):
 
 def table_path(lib_name, corner, cell_name):
     return kit.BUILD / "tables" / lib_name / corner / f"{cell_name}.json"
+
+
+CODE = kit.ROOT / "frayguard"
+
+
+def tables_key(cell):
+    """Digest of what makes a cell's tables: the code and its decks, the models, the cell's netlist
+    and the grid of every arc that is characterised."""
+    digest = hashlib.sha256()
+    for path in sorted(CODE.glob("*.py")) + sorted((CODE / "decks").glob("*.sp")):
+        digest.update(path.name.encode())
+        digest.update(path.read_bytes())
+    for path in (kit.MODELS, netlists.AGED_MODELS, netlists.netlist_path(cell.lib, cell.name)):
+        if not path.exists():
+            raise FileNotFoundError(f"{path} missing: run python -m frayguard netlists")
+        digest.update(path.read_bytes())
+    digest.update(json.dumps([(arc.key, arc.index_1, arc.index_2) for arc in cell.arcs]).encode())
+    return digest.hexdigest()
+
+
+def read_characterised(path, key):
+    """A table file of this run's code, netlist, grid and deck; any other stops the build."""
+    try:
+        document = json.loads(path.read_text())
+    except ValueError as error:
+        raise liberty_writer.TableError(f"{path}: not a table file ({error})") from None
+    if not isinstance(document, dict) or document.get("key") != key:
+        raise liberty_writer.TableError(
+            f"{path}: made by another version of the code, netlist, grid or deck than this run's; "
+            "characterise the cell again or remove the file")
+    return document
 
 
 def _array(group, name):
@@ -78,8 +110,21 @@ def read_committed(lib_name, level):
     return {kit.unquote(group.args[0]): read_cell(group, level, lib_name) for group in library.get_groups("cell")}
 
 
+def check_arcs(lib_name, tables, grids):
+    """Every arc of the kit's cell is in the tables, or its pending row gives its measured error."""
+    short = kit.library(lib_name).short(tables["cell"])
+    written = {cells.arc_key(arc["related_pin"], arc["output"], arc["timing_type"], arc["timing_sense"], arc["when"])
+               for arc in tables["arcs"]}
+    missing = [arc.key for arc in cells.load_cell(lib_name, short).arcs if arc.key not in written]
+    pending.check_dropped(lib_name, tables["cell"], missing, grids)
+
+
 def assemble(lib_name, cell_names, log=print):
-    """One library per corner from fresh tables where the sample has them, else from the committed cells."""
+    """One library per corner from this run's tables where the sample has them, else from the committed cells."""
+    from . import flow
+
+    grids = flow.load_grids(lib_name)
+    keys = {}
     written = []
     for level in corners.fixed(lib_name):
         committed = None
@@ -87,8 +132,10 @@ def assemble(lib_name, cell_names, log=print):
         for cell_name in cell_names:
             fresh = table_path(lib_name, level.name, cell_name)
             if fresh.exists():
-                cell_tables.append(json.loads(fresh.read_text()))
-                sources.append("fresh")
+                if cell_name not in keys:
+                    keys[cell_name] = tables_key(flow.load(lib_name, kit.library(lib_name).short(cell_name), grids))
+                cell_tables.append(read_characterised(fresh, keys[cell_name]))
+                sources.append("characterised")
                 continue
             if committed is None:
                 committed = read_committed(lib_name, level)
@@ -97,8 +144,10 @@ def assemble(lib_name, cell_names, log=print):
                                         f"in {committed_path(lib_name, level.name)}")
             cell_tables.append(committed[cell_name])
             sources.append("committed")
+        for tables in cell_tables:
+            check_arcs(lib_name, tables, grids)
         path = liberty_writer.write_library(lib_name, level, cell_tables, built_path(lib_name, level.name))
-        log(f"  {path.relative_to(kit.ROOT)}: " + ", ".join(
+        log(f"  {path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path}: " + ", ".join(
             f"{name.split('__')[1]} {source}" for name, source in zip(cell_names, sources)))
         written.append(path)
     return written

@@ -27,10 +27,15 @@ class Arc:
 
     @property
     def key(self):
-        parts = [self.related, self.output, self.timing_type, self.timing_sense]
-        if self.when:
-            parts.append(self.when.replace("&", ".").replace("!", "~").strip("()"))
-        return "_".join(parts)
+        return arc_key(self.related, self.output, self.timing_type, self.timing_sense, self.when)
+
+
+def arc_key(related, output, timing_type, timing_sense, when):
+    """File-safe name of an arc, as in liberty/grids/LIB.json."""
+    parts = [related, output, timing_type, timing_sense]
+    if when:
+        parts.append(when.replace("&", ".").replace("!", "~").strip("()"))
+    return "_".join(parts)
 
 
 @dataclass

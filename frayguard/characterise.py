@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -7,13 +7,18 @@ import numpy as np
 from . import kit, netlists, spice
 from .logic import when_string
 
-TMAX = 5e-12
-LEAD = 100e-12          # time before the first edge
-SETTLE = 0.5e-9         # settling time of a window, plus SETTLE_PER_LOAD times the load
+TMAX = 5e-12            # longest time step until the output has settled
+TICK = 9e-12           # gap between the breakpoints of the step source
+LEAD = 100e-12          # time at rest before the input edge
+SETTLE = 0.5e-9         # settling span after the ramp, plus SETTLE_PER_LOAD times the load
 SETTLE_PER_LOAD = 10e-9  # per unit of the table's last load index
-SETTLED = 0.02          # output within 2% of its rail at the end of each window
+TAIL = 50e-9            # free-step run after the settling span, for the energy window
+SETTLED = 0.02          # output within 2% of its rail at the end of the settling span
+CLOSE_FRACTION = 1e-3   # the energy window closes below this share of the edge's peak excess power
+MAX_POINTS = 20000      # time points a transient may take
 
-QUANTITIES = ("d1", "t1", "e1", "v1", "d2", "t2", "e2", "v2", "v0")
+EDGES = ("rise", "fall")
+QUANTITIES = ("d", "t", "e", "tc", "open", "pk", "v", "v0", "vc", "n")
 
 
 @dataclass
@@ -42,32 +47,38 @@ class Thresholds:
         return self.derate * slew / (self.upper_rise - self.lower_rise)
 
 
-def edge_points(point):
-    """A rising then a falling ramp, with a corner every step along each edge.
-
-    Every corner of the source is a breakpoint, so no time step inside an edge exceeds the
-    slew-tied step, while the settling tail runs at the 5 ps limit.
-    """
+def edge_points(point, edge):
+    """One input edge from rest, with a corner every slew/20 where that is under the 5 ps step."""
     vdd, ramp = point["vdd"], point["ramp"]
+    low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     count = 1 if point["step"] >= TMAX else math.ceil(ramp / point["step"] - 1e-9)
-    values = [0.0, 0.0]
-    for start, low, high in ((point["rise_at"], 0.0, vdd), (point["fall_at"], vdd, 0.0)):
-        for index in range(count + 1):
-            values += [start + ramp * index / count, low + (high - low) * index / count]
+    values = [0.0, low]
+    for index in range(count + 1):
+        values += [LEAD + ramp * index / count, low + (high - low) * index / count]
     return " ".join(f"{value:.10g}" for value in values)
 
 
-def windows(slew, load, last_load, thresholds):
-    """Ramp and half period of one point: the ramp plus a settling time tied to the load."""
-    ramp = thresholds.ramp(slew)
-    return ramp, ramp + SETTLE + SETTLE_PER_LOAD * load / last_load
+def step_source(point):
+    """Breakpoints every TICK from the edge to the end of the settling span.
+
+    ngspice cuts its step at every breakpoint and lets it grow again between them. With
+    breakpoints 9 ps apart no step of our runs exceeded 4.8 ps; at 12.5 ps some reached 6.6 ps.
+    Past the last breakpoint the step grows freely.
+    """
+    period = 4 * TICK
+    count = math.ceil((point["settled_at"] - LEAD) / period)
+    return f"[ 0 1e-3 {LEAD:.6e} {TICK:.4e} {TICK:.4e} {TICK:.4e} {period:.4e} {count} ]"
+
+
+def settling_span(ramp, load, last_load):
+    return ramp + SETTLE + SETTLE_PER_LOAD * load / last_load
 
 
 class DelayJob:
     """One arc of one cell at a set of corners, over a grid of slews (ns) and loads (pF).
 
-    Each point is its own transient, with a window tied to its load: settling dominates the
-    run time, so parallel copies of the cell would all step through the largest load's window.
+    Every table point and input edge is its own transient from the DC operating point of its
+    side state and input level, so no node carries the history of an earlier edge.
     """
 
     def __init__(self, cell, arc, levels, slews, loads, folder):
@@ -94,8 +105,9 @@ class DelayJob:
                 "cl y 0 1e-15"]
 
     def point(self, slew, load, vdd):
-        ramp, half = windows(slew * 1e-9, load, self.last_load, self.thresholds)
-        return {"ramp": ramp, "rise_at": LEAD, "fall_at": LEAD + half, "stop": LEAD + 2 * half,
+        ramp = self.thresholds.ramp(slew * 1e-9)
+        settled_at = LEAD + settling_span(ramp, load, self.last_load)
+        return {"ramp": ramp, "settled_at": settled_at, "stop": settled_at + TAIL,
                 "step": min(slew * 1e-9 / 20, TMAX), "vdd": vdd}
 
     def body(self):
@@ -106,16 +118,21 @@ class DelayJob:
             for state_index, state in enumerate(self.arc.states):
                 for pin, value in state.items():
                     lines.append(f"alter vs_{pin} dc = {vdd if value else 0}")
-                lines += self.static_power(f"s{level_index}_{state_index}", vdd)
+                static = f"s{level_index}_{state_index}"
+                lines += self.static_power(static, vdd)
+                if state_index == 0:
+                    lines += echo_params(level_index)
                 for slew_index, slew in enumerate(self.slews):
                     for load_index, load in enumerate(self.loads):
                         point = self.point(slew, load, vdd)
                         lines.append(f"alter cl = {load * 1e-12:.6e}")
-                        lines.append(f"alter @vin[pwl] = [ {edge_points(point)} ]")
-                        lines.append(f"tran {point['step'] / 2:.4e} {point['stop']:.6e} 0 {TMAX:.4e}")
-                        if state_index == 0 and slew_index == 0 and load_index == 0:
-                            lines += echo_params(level_index)
-                        lines += self.measures(f"m{level_index}_{state_index}_{slew_index}_{load_index}", point)
+                        lines.append(f"alter @vstep[pulse] = {step_source(point)}")
+                        for edge in EDGES:
+                            tag = f"m{level_index}_{state_index}_{slew_index}_{load_index}_{edge[0]}"
+                            after = f"{static}_{'high' if edge == 'rise' else 'low'}"
+                            lines.append(f"alter @vin[pwl] = [ {edge_points(point, edge)} ]")
+                            lines.append(f"tran {point['step'] / 2:.4e} {point['stop']:.6e} 0 {point['stop']:.6e}")
+                            lines += self.measures(tag, point, edge, after)
         return "\n".join(lines)
 
     def static_power(self, tag, vdd):
@@ -124,32 +141,28 @@ class DelayJob:
         for name, value in (("low", 0), ("high", vdd)):
             lines += [f"alter @vin[pwl] = [ 0 {value} 1 {value} ]", "op",
                       f"let {tag}_{name} = -(v(pw)*i(vpw) + v(pb)*i(vpb) + v(nb)*i(vnb))",
+                      f"set {tag}_{name} = \"$&{tag}_{name}\"",
                       f"echo \"@@ {tag}_{name} = $&{tag}_{name}\""]
         return lines
 
-    def measures(self, tag, point):
+    def measures(self, tag, point, input_edge, static):
         th = self.thresholds
         vdd = point["vdd"]
-        lines = ["let power = -(v(pw)*i(vpw) + v(pb)*i(vpb) + v(nb)*i(vnb))"]
-        spans = (("rise", point["rise_at"], point["fall_at"]), ("fall", point["fall_at"], point["stop"]))
-        for edge_index, (input_edge, start, end) in enumerate(spans, 1):
-            output_edge = self.arc.edges[input_edge]
-            input_level = (th.input_rise if input_edge == "rise" else th.input_fall) * vdd
-            output_level = (th.output_rise if output_edge == "rise" else th.output_fall) * vdd
-            lower = (th.lower_rise if output_edge == "rise" else th.lower_fall) * vdd
-            upper = (th.upper_rise if output_edge == "rise" else th.upper_fall) * vdd
-            first, second = (lower, upper) if output_edge == "rise" else (upper, lower)
-            window = f"td={start:.6e}"
-            lines += [
-                f"meas tran {tag}_d{edge_index} trig v(in) val={input_level:.6g} {input_edge}=1 {window} "
-                f"targ v(y) val={output_level:.6g} {output_edge}=1 {window}",
-                f"meas tran {tag}_t{edge_index} trig v(y) val={first:.6g} {output_edge}=1 {window} "
-                f"targ v(y) val={second:.6g} {output_edge}=1 {window}",
-                f"meas tran {tag}_e{edge_index} integ power from={start:.6e} to={end * 0.9999:.6e}",
-                f"meas tran {tag}_v{edge_index} find v(y) at={end * 0.9999:.6e}",
-            ]
-        lines.append(f"meas tran {tag}_v0 find v(y) at={point['rise_at'] * 0.99:.6e}")
+        output_edge = self.arc.edges[input_edge]
+        input_level = (th.input_rise if input_edge == "rise" else th.input_fall) * vdd
+        output_level = (th.output_rise if output_edge == "rise" else th.output_fall) * vdd
+        lower = (th.lower_rise if output_edge == "rise" else th.lower_fall) * vdd
+        upper = (th.upper_rise if output_edge == "rise" else th.upper_fall) * vdd
+        first, second = (lower, upper) if output_edge == "rise" else (upper, lower)
+        lines = [
+            f"meas tran {tag}_d trig v(in) val={input_level:.6g} {input_edge}=1 "
+            f"targ v(y) val={output_level:.6g} {output_edge}=1",
+            f"meas tran {tag}_t trig v(y) val={first:.6g} {output_edge}=1 targ v(y) val={second:.6g} {output_edge}=1",
+            f"meas tran {tag}_v find v(y) at={point['settled_at']:.6e}",
+        ] + energy_window(tag, f"${static}", LEAD)
         lines += [f"echo \"@@ {tag}_{name} = $&{tag}_{name}\"" for name in QUANTITIES]
+        # ngspice keeps every plot, and a deck of a thousand transients slows down as they pile up
+        lines.append("destroy all")
         return lines
 
     def deck(self):
@@ -170,8 +183,9 @@ class DelayJob:
                 names += [f"s{level_index}_{state_index}_low", f"s{level_index}_{state_index}_high"]
                 for slew_index in range(len(self.slews)):
                     for load_index in range(len(self.loads)):
-                        tag = f"m{level_index}_{state_index}_{slew_index}_{load_index}"
-                        names += [f"{tag}_{name}" for name in QUANTITIES]
+                        for edge in EDGES:
+                            tag = f"m{level_index}_{state_index}_{slew_index}_{load_index}_{edge[0]}"
+                            names += [f"{tag}_{name}" for name in QUANTITIES]
         return names
 
     def run(self):
@@ -196,17 +210,17 @@ class DelayJob:
             for slew_index, slew_value in enumerate(self.slews):
                 for load_index, load in enumerate(self.loads):
                     point = self.point(slew_value, load, vdd)
-                    for edge_index, input_edge in ((1, "rise"), (2, "fall")):
+                    for input_edge in EDGES:
                         output_edge = self.arc.edges[input_edge]
                         best = None
                         for state_index in range(len(self.arc.states)):
-                            tag = f"m{level_index}_{state_index}_{slew_index}_{load_index}"
+                            tag = f"m{level_index}_{state_index}_{slew_index}_{load_index}_{input_edge[0]}"
                             where = (f"{self.cell.name} {self.arc.name} level {level.name} state "
-                                     f"{self.arc.states[state_index]} slew {slew_value} load {load}")
+                                     f"{self.arc.states[state_index]} slew {slew_value} load {load} input {input_edge}")
                             measured = {name: values[f"{tag}_{name}"] for name in QUANTITIES}
-                            static = values[f"s{level_index}_{state_index}_{'high' if edge_index == 1 else 'low'}"]
-                            delay, slew, energy = edge_figures(measured, edge_index, output_edge, load * 1e-12,
-                                                               vdd, point, static, th, where)
+                            static = values[f"s{level_index}_{state_index}_{'high' if input_edge == 'rise' else 'low'}"]
+                            delay, slew, energy = edge_figures(measured, output_edge, load * 1e-12, vdd, point,
+                                                               static, th, where)
                             if best is None or delay > best[0]:
                                 best = (delay, slew, energy, state_index)
                         delay_name = "cell_rise" if output_edge == "rise" else "cell_fall"
@@ -221,31 +235,89 @@ class DelayJob:
         return results
 
 
-def edge_figures(measured, edge_index, output_edge, load, vdd, point, static, thresholds, where):
+def state_jobs(cell, arc, levels, slews, loads, folder):
+    """One job a side state, so that the states of an arc run side by side; slowest() joins them."""
+    folder = Path(folder)
+    if len(arc.states) == 1:
+        return [DelayJob(cell, arc, levels, slews, loads, folder)]
+    return [DelayJob(cell, replace(arc, states=[state]), levels, slews, loads, folder.with_name(f"{folder.name}_s{index}"))
+            for index, state in enumerate(arc.states)]
+
+
+def slowest(results):
+    """Tables of the slowest state at each point and output edge, from the results of state_jobs in order.
+
+    A later state replaces an earlier one only when its delay is strictly greater, as within one job.
+    """
+    if not results:
+        raise ValueError("no state results to join")
+    if len(results) == 1:
+        return results[0]
+    joined = {}
+    for level in results[0]:
+        tables = {name: np.array(table, dtype=float) for name, table in results[0][level]["tables"].items()}
+        states = {edge: np.zeros_like(tables["cell_rise"], dtype=int) for edge in ("rise", "fall")}
+        for index, result in enumerate(results[1:], 1):
+            other = {name: np.array(table, dtype=float) for name, table in result[level]["tables"].items()}
+            for edge in ("rise", "fall"):
+                slower = other[f"cell_{edge}"] > tables[f"cell_{edge}"]
+                for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power"):
+                    tables[name] = np.where(slower, other[name], tables[name])
+                states[edge] = np.where(slower, index, states[edge])
+        joined[level] = {"tables": {name: table.tolist() for name, table in tables.items()},
+                         "slowest_state": {edge: table.tolist() for edge, table in states.items()}}
+    return joined
+
+
+def energy_window(tag, static, start):
+    """ngspice lines that close the energy window of the transient just run and integrate over it.
+
+    The excess power is the power from all supplies less the static power of the state the edge
+    leaves behind. The window closes where the excess last falls through CLOSE_FRACTION of its
+    peak after the start, interpolated between the two time points around that crossing. A window
+    still open at the last time point is flagged in {tag}_open.
+    """
+    return [
+        f"let {tag}_n = length(time)",
+        "let power = -(v(pw)*i(vpw) + v(pb)*i(vpb) + v(nb)*i(vnb))",
+        f"let excess = abs(power - ({static})) * (time ge {start:.6e})",
+        f"let {tag}_pk = vecmax(excess)",
+        f"let limit = {tag}_pk * {CLOSE_FRACTION:g}",
+        "let position = vector(length(time))",
+        "let k_above = vecmax((excess gt limit) * position)",
+        f"let {tag}_open = k_above ge length(time) - 1",
+        f"let k_below = k_above + 1 - {tag}_open",
+        f"let {tag}_tc = time[k_above] + (excess[k_above] - limit) / (excess[k_above] - excess[k_below] + 1e-30)"
+        " * (time[k_below] - time[k_above])",
+        f"meas tran {tag}_e integ power from={start:.6e} to=$&{tag}_tc",
+        f"meas tran {tag}_vc find v(y) at=$&{tag}_tc",
+        f"let {tag}_v0 = v(y)[0]",
+    ]
+
+
+def edge_figures(measured, output_edge, load, vdd, point, static, thresholds, where):
     """Delay (s), transition (s, divided by the derate) and internal energy (J) of one output edge.
 
-    The energy is that of all supplies over the edge window, less the static power of the state
-    the edge leaves the cell in over the window, less the charge that the supply put on the load,
-    VDD x C x swing, on a rising output. The static power comes from an operating point: late in
-    the window slow internal nodes still draw current, which belongs to the edge.
+    The energy is that of all supplies over the window, less the static power of the state the
+    edge leaves the cell in over the window, less the charge that the supply put on the load,
+    VDD x C x swing, on a rising output.
     """
-    delay = measured[f"d{edge_index}"]
-    slew = measured[f"t{edge_index}"]
-    settled = measured[f"v{edge_index}"]
-    start_level = measured["v0"] if edge_index == 1 else measured["v1"]
+    delay, slew = measured["d"], measured["t"]
+    settled = measured["v"]
     rail = vdd if output_edge == "rise" else 0.0
+    if measured["n"] > MAX_POINTS:
+        raise spice.MeasureError(f"transient took {measured['n']:.0f} time points, more than {MAX_POINTS}: {where}")
     if abs(settled - rail) > SETTLED * vdd:
-        raise spice.MeasureError(f"output not settled at the end of the {output_edge} window "
+        raise spice.MeasureError(f"output not settled at the end of the {output_edge} span "
                                  f"({settled:.3f} V): {where}")
     if slew <= 0 or delay <= -point["ramp"]:
         raise spice.MeasureError(f"transition {slew:.3e} s or delay {delay:.3e} s out of range: {where}")
-    if edge_index == 1:
-        window = point["fall_at"] * 0.9999 - point["rise_at"]
-    else:
-        window = point["stop"] * 0.9999 - point["fall_at"]
-    energy = measured[f"e{edge_index}"] - static * window
+    if measured["open"] or measured["pk"] <= 0:
+        raise spice.MeasureError(f"energy window still open at the end of the transient: {where}")
+    window = measured["tc"] - LEAD
+    energy = measured["e"] - static * window
     if output_edge == "rise":
-        energy -= vdd * load * (settled - start_level)
+        energy -= vdd * load * (measured["vc"] - measured["v0"])
     return delay, slew / thresholds.derate, energy
 
 
@@ -328,10 +400,10 @@ class CapacitanceJob:
                             **deck_values(self.cell, self.levels))
 
     def timing(self, pin):
+        """Ramp and the length of each edge's transient: the ramp and the settling span of the pin's load."""
         condition = self.conditions[pin]
         ramp = self.thresholds.ramp(condition["slew"] * 1e-9)
-        half = ramp + SETTLE + SETTLE_PER_LOAD * condition["load"] / condition["last_load"]
-        return ramp, half
+        return ramp, LEAD + settling_span(ramp, condition["load"], condition["last_load"])
 
     def body(self):
         lines = []
@@ -345,18 +417,18 @@ class CapacitanceJob:
                     if other != pin:
                         level_value = vdd if condition["state"].get(other) else 0
                         lines.append(f"alter @vi_{other}[pulse] = [ {level_value} {level_value} 0 1e-12 1e-12 1 2 ]")
-                ramp, half = self.timing(pin)
-                stop = LEAD + 2 * half
+                ramp, stop = self.timing(pin)
                 step = min(condition["slew"] * 1e-9 / 20, TMAX)
-                lines.append(f"alter @vi_{pin}[pulse] = [ 0 {vdd} {LEAD:.6e} {ramp:.6e} {ramp:.6e} "
-                             f"{half - ramp:.6e} {4 * stop:.6e} ]")
-                lines.append(f"tran {step / 2:.4e} {stop:.6e} 0 {step:.4e}")
-                if pin_index == 0:
-                    lines += echo_params(level_index)
                 tag = f"c{level_index}_{pin_index}"
-                lines += [f"meas tran {tag}_qr integ i(vi_{pin}) from={LEAD:.6e} to={LEAD + half:.6e}",
-                          f"meas tran {tag}_qf integ i(vi_{pin}) from={LEAD + half:.6e} to={stop * 0.9999:.6e}",
-                          f"echo \"@@ {tag}_qr = $&{tag}_qr\"", f"echo \"@@ {tag}_qf = $&{tag}_qf\""]
+                for edge, (start, end) in (("r", (0, vdd)), ("f", (vdd, 0))):
+                    # each edge from the operating point of its starting level
+                    lines.append(f"alter @vi_{pin}[pulse] = [ {start} {end} {LEAD:.6e} {ramp:.6e} {ramp:.6e} "
+                                 f"{4 * stop:.6e} {8 * stop:.6e} ]")
+                    lines.append(f"tran {step / 2:.4e} {stop:.6e} 0 {step:.4e}")
+                    if pin_index == 0 and edge == "r":
+                        lines += echo_params(level_index)
+                    lines += [f"meas tran {tag}_q{edge} integ i(vi_{pin}) from={LEAD:.6e} to={stop * 0.9999:.6e}",
+                              f"echo \"@@ {tag}_q{edge} = $&{tag}_q{edge}\""]
         return "\n".join(lines)
 
     def expected(self):

@@ -82,7 +82,22 @@ def parse_subckt(text, cell):
             raise ValueError(f"unexpected line in the extraction of {cell}: {line}")
     if ports is None:
         raise ValueError(f"no subcircuit {cell} in the extraction")
-    return ports, devices, capacitors
+    return ports, devices, ordered_capacitors(capacitors)
+
+
+def ordered_capacitors(lines):
+    """Capacitors sorted by their nodes and numbered again.
+
+    Magic lists them in another order on every run, which would change the netlist's bytes and with
+    them every run cache and table key built on it.
+    """
+    found = []
+    for line in lines:
+        words = line.split()
+        if len(words) != 4:
+            raise ValueError(f"capacitor line not understood: {line}")
+        found.append((tuple(sorted(words[1:3])), words[3]))
+    return [f"C{index} {first} {second} {value}" for index, ((first, second), value) in enumerate(sorted(found))]
 
 
 def parse_device(line):

@@ -4,8 +4,8 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 
 from . import cells, corners, kit, refine
-from .assemble import table_path
-from .characterise import CapacitanceJob, DelayJob, LeakageJob
+from .assemble import table_path, tables_key
+from .characterise import CapacitanceJob, LeakageJob, slowest, state_jobs
 
 GRIDS = kit.ROOT / "liberty" / "grids"
 RUNS = kit.BUILD / "runs"
@@ -45,21 +45,27 @@ def grid_path(lib_name):
 def load_grids(lib_name):
     path = grid_path(lib_name)
     if not path.exists():
-        return {}
-    return json.loads(path.read_text())["cells"]
+        raise FileNotFoundError(f"grid file missing: {path} (python -m frayguard refine writes it)")
+    try:
+        return json.loads(path.read_text())["cells"]
+    except (ValueError, KeyError) as error:
+        raise ValueError(f"grid file {path} cannot be read: {error}") from None
 
 
 def apply_grids(cell, grids):
-    """The committed index lists of each arc; an arc that failed its last refinement check is left out."""
+    """The committed index lists of each arc; an arc that failed its last refinement check is left out.
+
+    An arc with no committed grid is an error, never a fall back to the kit's index values.
+    """
     kept = []
     for arc in cell.arcs:
         entry = grids.get(cell.name, {}).get(arc.key)
-        if entry:
-            arc.index_1 = list(entry["index_1"])
-            arc.index_2 = list(entry["index_2"])
-            if not entry["passed"]:
-                continue
-        kept.append(arc)
+        if entry is None:
+            raise KeyError(f"{cell.name} {arc.name}: no grid in {grid_path(cell.lib)}")
+        arc.index_1 = list(entry["index_1"])
+        arc.index_2 = list(entry["index_2"])
+        if entry["passed"]:
+            kept.append(arc)
     cell.arcs = kept
     return cell
 
@@ -77,19 +83,31 @@ def folder(cell, kind, tag=""):
     return RUNS / name
 
 
+def suffix(levels):
+    return "_".join(level.name.split("_")[-1] for level in levels)
+
+
+def delay_jobs(cell, arc, levels, slews, loads, kind="delay"):
+    return state_jobs(cell, arc, levels, slews, loads, folder(cell, kind, f"{arc.key}_{suffix(levels)}"))
+
+
 def cell_jobs(cell, levels):
-    suffix = "_".join(level.name.split("_")[-1] for level in levels)
-    jobs = [DelayJob(cell, arc, levels, arc.index_1, arc.index_2, folder(cell, "delay", f"{arc.key}_{suffix}"))
-            for arc in cell.arcs]
-    jobs.append(CapacitanceJob(cell, levels, folder(cell, "capacitance", suffix)))
-    jobs.append(LeakageJob(cell, levels, folder(cell, "leakage", suffix)))
-    return jobs
+    """Delay jobs of every arc (one a side state), then capacitance and leakage; and each arc's span."""
+    jobs, spans = [], []
+    for arc in cell.arcs:
+        group = delay_jobs(cell, arc, levels, arc.index_1, arc.index_2)
+        spans.append((len(jobs), len(jobs) + len(group)))
+        jobs += group
+    jobs.append(CapacitanceJob(cell, levels, folder(cell, "capacitance", suffix(levels))))
+    jobs.append(LeakageJob(cell, levels, folder(cell, "leakage", suffix(levels))))
+    return jobs, spans
 
 
-def assemble(cell, levels, results):
+def assemble(cell, levels, results, spans):
     """Table files, one per corner, from the results of cell_jobs."""
-    delay_results = results[:len(cell.arcs)]
-    capacitance, leakage = results[len(cell.arcs)], results[len(cell.arcs) + 1]
+    delay_results = [slowest(results[start:end]) for start, end in spans]
+    capacitance, leakage = results[-2], results[-1]
+    key = tables_key(cell)
     documents = {}
     for level in levels:
         arcs = []
@@ -99,7 +117,7 @@ def assemble(cell, levels, results):
                          "index_1": arc.index_1, "index_2": arc.index_2,
                          "tables": result[level.name]["tables"]})
         documents[level.name] = {
-            "generator": "python -m frayguard characterise",
+            "generator": "python -m frayguard characterise", "key": key,
             "lib": cell.lib, "cell": cell.name, "corner": level.name,
             "vdd": level.vdd, "params": level.params(), "area": cell.area,
             "inputs": capacitance[level.name],
@@ -115,16 +133,16 @@ def characterise(lib_name, corner_names, shorts, log=print):
     levels = corners.by_name(lib_name, corner_names)
     grids = load_grids(lib_name)
     chosen = [load(lib_name, short, grids) for short in shorts]
-    jobs, spans = [], []
+    jobs, parts = [], []
     for cell in chosen:
-        cell_list = cell_jobs(cell, levels)
-        spans.append((cell, len(jobs), len(jobs) + len(cell_list)))
+        cell_list, spans = cell_jobs(cell, levels)
+        parts.append((cell, len(jobs), len(jobs) + len(cell_list), spans))
         jobs += cell_list
     log(f"characterise {lib_name}: {len(jobs)} jobs, {', '.join(corner_names)}")
     results = run_all(jobs, log)
     written = []
-    for cell, start, end in spans:
-        for corner, document in assemble(cell, levels, results[start:end]).items():
+    for cell, start, end, spans in parts:
+        for corner, document in assemble(cell, levels, results[start:end], spans).items():
             path = table_path(lib_name, corner, cell.name)
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(document, indent=1))
@@ -153,20 +171,20 @@ def refine_libraries(lib_names, shorts, passes=3, log=print):
         pending = [entry for entry in arcs if not entry["done"]]
         if not pending:
             break
-        jobs = []
+        jobs, spans = [], []
         for entry in pending:
             cell, arc, levels = entry["cell"], entry["arc"], entry["levels"]
-            suffix = "_".join(level.name.split("_")[-1] for level in levels)
-            jobs.append(DelayJob(cell, arc, levels, arc.index_1, arc.index_2,
-                                 folder(cell, "delay", f"{arc.key}_{suffix}")))
-            jobs.append(DelayJob(cell, arc, levels, refine.centres(arc.index_1), refine.centres(arc.index_2),
-                                 folder(cell, "centres", f"{arc.key}_{suffix}")))
+            for group in (delay_jobs(cell, arc, levels, arc.index_1, arc.index_2),
+                          delay_jobs(cell, arc, levels, refine.centres(arc.index_1), refine.centres(arc.index_2),
+                                     "centres")):
+                spans.append((len(jobs), len(jobs) + len(group)))
+                jobs += group
         log(f"refinement pass {number + 1}: {len(pending)} arcs, {len(jobs)} jobs")
         results = run_all(jobs, log)
 
         for position, entry in enumerate(pending):
             arc = entry["arc"]
-            grid, centre = results[2 * position], results[2 * position + 1]
+            grid, centre = (slowest(results[start:end]) for start, end in spans[2 * position:2 * position + 2])
             tables = {corner: {name: grid[corner]["tables"][name] for name in refine.TABLES} for corner in grid}
             centres = {corner: {name: centre[corner]["tables"][name] for name in refine.TABLES} for corner in centre}
             entry["passes"] = number

@@ -180,11 +180,29 @@ def check_corner(tables, lib_name, level):
             raise TableError(f"{where}: {name} = {measured[name]}, but corner {level.name} has {value}")
 
 
-def max_capacitance(arcs):
-    """Least last load of the given arcs, so no arc is read past its own table."""
+def max_capacitance(arcs, limit):
+    """Largest load at which every transition table of an output stays within the limit.
+
+    Each slew row is read as Liberty reads it, linearly between loads, and the first load where
+    it passes the limit bounds the output. Between slews Liberty interpolates linearly too, so the
+    rows hold the worst case. No arc is read past its own last load.
+    """
     if not arcs:
         raise TableError("no arcs to bound max_capacitance")
-    return min(float(arc["index_2"][-1]) for arc in arcs)
+    bound = min(float(arc["index_2"][-1]) for arc in arcs)
+    for arc in arcs:
+        loads = arc["index_2"]
+        for name in ("rise_transition", "fall_transition"):
+            for row in arc["tables"][name]:
+                if row[0] > limit:
+                    raise TableError(f"{arc_name(arc)} {name}: {row[0]} ns at the least load is past "
+                                     f"max_transition {limit} ns")
+                for index in range(1, len(loads)):
+                    if row[index] > limit:
+                        share = (limit - row[index - 1]) / (row[index] - row[index - 1])
+                        bound = min(bound, loads[index - 1] + share * (loads[index] - loads[index - 1]))
+                        break
+    return bound
 
 
 # FORMATTING
@@ -356,17 +374,56 @@ def power_pins(group):
     return pins, kinds["primary_power"][0], kinds["primary_ground"][0]
 
 
+def shipped_pin(shipped_cell, pin):
+    group = shipped_cell.get_group("pin", pin)
+    if group is None:
+        raise TableError(f"{kit.unquote(shipped_cell.args[0])} has no pin {pin} in the shipped library")
+    return group
+
+
 def write_arc_tables(text, arc, names, kind, templates):
     template = templates.name(kind, len(arc["index_1"]), len(arc["index_2"]))
     for name in names:
         text.table(name, template, arc["index_1"], arc["index_2"], arc["tables"][name])
 
 
-def write_cell(text, tables, shipped_cell, templates):
+# shipped attributes that our own runs or the cell's tables give
+MEASURED = {
+    "cell": {"area", "cell_leakage_power"},
+    "pin": {"direction", "function", "capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
+            "related_power_pin", "related_ground_pin"},
+    "timing": {"related_pin", "timing_sense", "timing_type", "when"},
+    "internal_power": {"related_pin", "when"},
+}
+
+
+def kept_attributes(text, shipped, kind):
+    """Every other simple attribute of a shipped group, such as cell_footprint, max_transition and sdf_cond."""
+    for attribute in shipped.attributes if shipped is not None else []:
+        if attribute.name in MEASURED[kind]:
+            continue
+        value = attribute.value
+        text.attribute(attribute.name, kit.unquote(value) if not isinstance(value, (int, float)) else value)
+
+
+def shipped_arc(shipped_pin, kind, arc):
+    """The shipped timing or internal_power group of an arc, matched on related_pin and when."""
+    found = [group for group in shipped_pin.get_groups(kind)
+             if kit.unquote(group["related_pin"]) == arc["related_pin"]
+             and kit.unquote(group.get("when")) == arc["when"]]
+    if kind == "timing":
+        found = [group for group in found if kit.unquote(group["timing_type"]) == arc["timing_type"]]
+    if len(found) != 1:
+        raise TableError(f"{arc_name(arc)}: {len(found)} shipped {kind} groups match")
+    return found[0]
+
+
+def write_cell(text, tables, shipped_cell, templates, max_transition):
     pg_pins, power, ground = power_pins(shipped_cell)
     with text.group("cell", tables["cell"]):
         text.attribute("area", tables["area"])
         text.attribute("cell_leakage_power", tables["cell_leakage_power"])
+        kept_attributes(text, shipped_cell, "cell")
         for state in tables["leakage"]:
             with text.group("leakage_power"):
                 text.attribute("value", state["value"])
@@ -385,15 +442,20 @@ def write_cell(text, tables, shipped_cell, templates):
                 text.attribute("fall_capacitance", values["fall_capacitance"])
                 text.attribute("related_power_pin", power)
                 text.attribute("related_ground_pin", ground)
+                kept_attributes(text, shipped_pin(shipped_cell, pin), "pin")
 
         for pin, values in tables["outputs"].items():
             arcs = [arc for arc in tables["arcs"] if arc["output"] == pin]
+            shipped = shipped_pin(shipped_cell, pin)
+            # the pin's own limit where the kit sets one tighter than the library's
+            limit = min([max_transition] + [float(value) for value in [shipped["max_transition"]] if value is not None])
             with text.group("pin", pin):
                 text.attribute("direction", "output")
                 text.attribute("function", values["function"])
-                text.attribute("max_capacitance", max_capacitance(arcs))
+                text.attribute("max_capacitance", max_capacitance(arcs, limit))
                 text.attribute("related_power_pin", power)
                 text.attribute("related_ground_pin", ground)
+                kept_attributes(text, shipped, "pin")
                 for arc in arcs:
                     with text.group("timing"):
                         text.attribute("related_pin", arc["related_pin"])
@@ -401,12 +463,14 @@ def write_cell(text, tables, shipped_cell, templates):
                         text.attribute("timing_type", arc["timing_type"])
                         if arc["when"]:
                             text.attribute("when", arc["when"])
+                        kept_attributes(text, shipped_arc(shipped, "timing", arc), "timing")
                         write_arc_tables(text, arc, TIMING_TABLES, "lu_table_template", templates)
                 for arc in arcs:
                     with text.group("internal_power"):
                         text.attribute("related_pin", arc["related_pin"])
                         if arc["when"]:
                             text.attribute("when", arc["when"])
+                        kept_attributes(text, shipped_arc(shipped, "internal_power", arc), "internal_power")
                         write_arc_tables(text, arc, POWER_TABLES, "power_lut_template", templates)
 
 
@@ -432,10 +496,11 @@ def write_library(lib_name, level, cell_tables, path):
 
     # The cells are formatted first, so the header can hold every template they name.
     templates = Templates(shipped)
+    max_transition = float(shipped_value(shipped, "default_max_transition"))
     cells = Text()
     cells.depth = 1
     for tables in cell_tables:
-        write_cell(cells, tables, shipped.get_group("cell", tables["cell"]), templates)
+        write_cell(cells, tables, shipped.get_group("cell", tables["cell"]), templates, max_transition)
 
     generators = ", ".join(sorted({tables["generator"] for tables in cell_tables}))
     text = Text()

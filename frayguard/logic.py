@@ -31,7 +31,9 @@ class Expression:
         return self._tokens[self._position] if self._position < len(self._tokens) else (None, None)
 
     def _take(self):
-        token = self._peek()
+        if self._position >= len(self._tokens):
+            raise ValueError(f"unexpected end of Liberty function: {self.text}")
+        token = self._tokens[self._position]
         self._position += 1
         return token
 

@@ -49,19 +49,55 @@ def run(deck_text, folder, name="deck"):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise MeasureError(f"ngspice exit {result.returncode} in {deck}, see {log}")
+    # a control line that ngspice refuses (an alter with too many values) leaves the old value in place
+    refused = [line for line in text.splitlines() if REFUSED.search(line)]
+    if refused:
+        raise MeasureError(f"ngspice refused a line in {deck}: {refused[0].strip()!r}, see {log}")
     done.write_text(key)
     return text
 
 
-INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?', re.MULTILINE | re.IGNORECASE)
+REFUSED = re.compile(r"^\s*error\b|too many args|no such vector|syntax error", re.IGNORECASE)
+# .include FILE, and .lib FILE SECTION; a .lib line with one word opens a section
+INCLUDE = re.compile(r'^\.(?:include|inc[ \t]|lib[ \t]+(?="?[^"\s]+"?[ \t]+\w))[ \t]*"?([^"\s]+)"?',
+                     re.MULTILINE | re.IGNORECASE)
 
 
 def inputs_key(deck_text, folder):
-    """A run folder reuses its log only while the deck and every file it includes are unchanged."""
+    """A run folder reuses its log only while the deck, the .spiceinit lines and every file
+    the deck includes (model libraries and the files they include in turn) are unchanged."""
     digest = hashlib.sha256(deck_text.encode())
-    for name in INCLUDE.findall(deck_text):
-        digest.update((Path(folder) / name).read_bytes())
+    digest.update((Path(folder) / ".spiceinit").read_bytes())
+    for path in included_files(deck_text, Path(folder)):
+        digest.update(str(path).encode())
+        digest.update(file_digest(path))
     return digest.hexdigest()
+
+
+def included_files(text, folder, seen=None):
+    """Every file that .include and .lib lines reach from the text, depth first, each once."""
+    seen = [] if seen is None else seen
+    for name in INCLUDE.findall(text):
+        path = Path(name) if Path(name).is_absolute() else folder / name
+        path = path.resolve()
+        if path in seen:
+            continue
+        if not path.exists():
+            raise MeasureError(f"included file missing: {path}")
+        seen.append(path)
+        included_files(path.read_text(errors="replace"), path.parent, seen)
+    return seen
+
+
+_digests = {}
+
+
+def file_digest(path):
+    stat = path.stat()
+    key = (path, stat.st_mtime_ns, stat.st_size)
+    if key not in _digests:
+        _digests[key] = hashlib.sha256(path.read_bytes()).digest()
+    return _digests[key]
 
 
 def _environment():

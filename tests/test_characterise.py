@@ -15,21 +15,27 @@ def job_for(lib, short, arc_index=0, levels=None, slews=None, loads=None, folder
 
 # SLEW DERATE (R1)
 
+def measured(delay=20e-12, slew=30e-12, **changes):
+    """Measures of one edge as the deck prints them."""
+    values = {"d": delay, "t": slew, "e": 2e-15, "tc": 0.5e-9, "open": 0, "pk": 1e-4, "v": 0.0, "v0": 1.8,
+              "vc": 0.0, "n": 500}
+    values.update(changes)
+    return values
+
+
 def test_hdll_ramp_and_transition_are_scaled_by_the_derate():
     job = job_for("hdll", "nand3_4", slews=[0.05], loads=[0.01])
     assert job.thresholds.derate == 0.75
 
     # a 50 ps table slew is a 37.5 ps 20-80% ramp, 62.5 ps from rail to rail
     assert job.thresholds.ramp(50e-12) == pytest.approx(62.5e-12)
-    values = [float(word) for word in characterise.edge_points(job.point(0.05, 0.01, 1.8)).split()]
+    point = job.point(0.05, 0.01, 1.8)
+    values = [float(word) for word in characterise.edge_points(point, "rise").split()]
     times, levels = values[0::2], values[1::2]
     assert times[levels.index(1.8)] - times[1] == pytest.approx(62.5e-12)
 
     # a measured 20-80% time of 30 ps is written as 40 ps
-    point = job.point(0.05, 0.01, 1.8)
-    measured = {"d1": 20e-12, "t1": 30e-12, "e1": 0.0, "v1": 0.0, "d2": 25e-12, "t2": 30e-12, "e2": 0.0,
-                "v2": 1.8, "v0": 1.8}
-    delay, slew, _energy = characterise.edge_figures(measured, 1, "fall", 1e-14, 1.8, point, 0.0, job.thresholds,
+    delay, slew, _energy = characterise.edge_figures(measured(), "fall", 1e-14, 1.8, point, 0.0, job.thresholds,
                                                      "test")
     assert slew == pytest.approx(40e-12)
     assert delay == pytest.approx(20e-12)
@@ -94,10 +100,11 @@ def synthetic_values(job, delays):
     values = printed_levels(job.levels)
     for state_index, delay in enumerate(delays):
         tag = f"m0_{state_index}_0_0"
-        values.update({f"{tag}_d1": 10e-12 + state_index * 1e-12, f"{tag}_t1": 20e-12, f"{tag}_e1": 1e-15,
-                       f"{tag}_v1": 0.0, f"{tag}_d2": delay, f"{tag}_t2": delay * 2, f"{tag}_e2": 2e-15,
-                       f"{tag}_v2": 1.8, f"{tag}_v0": 1.8, f"s0_{state_index}_low": 1e-12,
-                       f"s0_{state_index}_high": 2e-12})
+        rise = measured(10e-12 + state_index * 1e-12, 20e-12, e=1e-15)
+        fall = measured(delay, delay * 2, e=2e-15, v=1.8, v0=0.0, vc=1.8)
+        values.update({f"{tag}_r_{name}": value for name, value in rise.items()})
+        values.update({f"{tag}_f_{name}": value for name, value in fall.items()})
+        values.update({f"s0_{state_index}_low": 1e-12, f"s0_{state_index}_high": 2e-12})
     return values
 
 
@@ -113,15 +120,66 @@ def test_table_holds_the_slowest_side_state(delays, slowest):
     assert result["slowest_state"]["rise"][0][0] == slowest
 
 
-def test_unsettled_output_fails():
+@pytest.mark.parametrize("delays,slowest", [([30e-12, 50e-12, 40e-12], 1), ([50e-12, 30e-12, 40e-12], 0),
+                                            ([30e-12, 40e-12, 50e-12], 2)])
+def test_state_jobs_join_to_the_slowest_state(delays, slowest):
+    """One job a side state gives the tables of one job over all states."""
     levels = corners.fixed("hd")[:1]
-    job = job_for("hd", "a21oi_2", arc_index=0, levels=levels, slews=[0.01], loads=[0.0005])
-    values = synthetic_values(job, [30e-12])
-    values["m0_0_0_0_v2"] = 1.8 * (1 - characterise.SETTLED) - 0.01
+    whole = job_for("hd", "a21oi_2", arc_index=2, levels=levels, slews=[0.01], loads=[0.0005])
+    parts = characterise.state_jobs(whole.cell, whole.arc, levels, [0.01], [0.0005], "/tmp/unused/job")
+    assert [part.arc.states for part in parts] == [[state] for state in whole.arc.states]
+    values = synthetic_values(whole, delays)
+    results = []
+    for index, part in enumerate(parts):
+        own = printed_levels(levels)
+        own.update({name.replace(f"m0_{index}_", "m0_0_", 1).replace(f"s0_{index}_", "s0_0_", 1): value
+                    for name, value in values.items() if name.startswith((f"m0_{index}_", f"s0_{index}_"))})
+        results.append(part.tables(own))
+    assert characterise.slowest(results) == whole.tables(values)
+    assert characterise.slowest(results)["tt_025C_1v80"]["slowest_state"]["rise"][0][0] == slowest
+
+
+def check_figures(job, **changes):
+    point = job.point(0.01, 0.0005, 1.8)
+    return characterise.edge_figures(measured(**changes), "fall", 5e-16, 1.8, point, 0.0, job.thresholds, "test")
+
+
+def test_unsettled_output_fails():
+    job = job_for("hd", "a21oi_2", arc_index=0, levels=corners.fixed("hd")[:1], slews=[0.01], loads=[0.0005])
     with pytest.raises(spice.MeasureError, match="not settled"):
-        job.tables(values)
-    values["m0_0_0_0_v2"] = 1.8 * (1 - characterise.SETTLED) + 0.01
-    job.tables(values)
+        check_figures(job, v=1.8 * characterise.SETTLED + 0.01)
+    check_figures(job, v=1.8 * characterise.SETTLED - 0.01)
+
+
+def test_delay_and_transition_just_past_their_range_fail():
+    job = job_for("hd", "a21oi_2", arc_index=0, levels=corners.fixed("hd")[:1], slews=[0.01], loads=[0.0005])
+    ramp = job.point(0.01, 0.0005, 1.8)["ramp"]
+    with pytest.raises(spice.MeasureError, match="out of range"):
+        check_figures(job, d=-ramp)
+    check_figures(job, d=-ramp * 0.999)
+    with pytest.raises(spice.MeasureError, match="out of range"):
+        check_figures(job, t=0.0)
+    check_figures(job, t=1e-15)
+
+
+def test_open_window_and_spent_step_count_fail():
+    job = job_for("hd", "a21oi_2", arc_index=0, levels=corners.fixed("hd")[:1], slews=[0.01], loads=[0.0005])
+    with pytest.raises(spice.MeasureError, match="window still open"):
+        check_figures(job, open=1)
+    with pytest.raises(spice.MeasureError, match="window still open"):
+        check_figures(job, pk=0.0)
+    with pytest.raises(spice.MeasureError, match="time points"):
+        check_figures(job, n=characterise.MAX_POINTS + 1)
+    check_figures(job, n=characterise.MAX_POINTS)
+
+
+def test_rising_output_energy_leaves_out_the_load_charge():
+    job = job_for("hd", "a21oi_2", arc_index=0, levels=corners.fixed("hd")[:1], slews=[0.01], loads=[0.0005])
+    point = job.point(0.01, 0.0005, 1.8)
+    values = measured(e=30e-15, tc=0.6e-9, v=1.8, v0=0.0, vc=1.79)
+    _delay, _slew, energy = characterise.edge_figures(values, "rise", 5e-15, 1.8, point, 1e-9, job.thresholds, "test")
+    # less the static power over the window and VDD x C x swing on the load
+    assert energy == pytest.approx(30e-15 - 1e-9 * (0.6e-9 - characterise.LEAD) - 1.8 * 5e-15 * 1.79)
 
 
 # ARCS FROM THE KIT STRUCTURE
@@ -151,21 +209,98 @@ def test_garbled_function_fails(text):
         Expression(text)
 
 
+@pytest.mark.parametrize("text", ["A &", "(A", "!", "A ^", ""])
+def test_truncated_function_fails(text):
+    with pytest.raises(ValueError, match="unexpected end"):
+        Expression(text)
+
+
+def test_take_past_the_end_fails():
+    function = Expression("A")
+    with pytest.raises(ValueError, match="unexpected end of Liberty function: A"):
+        function._take()
+
+
 # INPUT EDGES
 
-def test_edge_corners_keep_the_step_inside_each_edge():
+@pytest.mark.parametrize("edge,start,finish", [("rise", 0.0, 1.8), ("fall", 1.8, 0.0)])
+def test_edge_corners_keep_the_step_inside_each_edge(edge, start, finish):
     job = job_for("hd", "nand3_4", slews=[0.01], loads=[0.0005])
     point = job.point(0.01, 0.0005, 1.8)
-    values = [float(word) for word in characterise.edge_points(point).split()]
+    values = [float(word) for word in characterise.edge_points(point, edge).split()]
     times, levels = values[0::2], values[1::2]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    rise = [time for time, level in zip(times, levels) if time >= point["rise_at"] and time <= point["rise_at"] + point["ramp"]]
-    steps = [later - earlier for earlier, later in zip(rise, rise[1:])]
+    assert levels[0] == levels[1] == start and levels[-1] == finish
+    assert times[1] == characterise.LEAD and times[-1] == pytest.approx(characterise.LEAD + point["ramp"])
+    steps = [later - earlier for earlier, later in zip(times[1:], times[2:])]
     assert max(steps) <= 0.01e-9 / 20 * 1.0001
-    assert levels[-1] == 0 and max(levels) == 1.8
 
 
 def test_wide_edges_need_no_inner_corners():
     job = job_for("hd", "nand3_4", slews=[1.5], loads=[0.0005])
     point = job.point(1.5, 0.0005, 1.8)
-    assert len(characterise.edge_points(point).split()) == 2 * (1 + 2 + 2)
+    assert len(characterise.edge_points(point, "fall").split()) == 2 * 3
+
+
+def test_step_source_spans_the_settling_time():
+    job = job_for("hd", "nand3_4", slews=[0.2], loads=[0.02])
+    point = job.point(0.2, 0.02, 1.8)
+    values = [float(word) for word in characterise.step_source(point).strip("[] ").split()]
+    _low, _high, start, rise, fall, width, period, count = values
+    assert start == characterise.LEAD and rise == fall == width == characterise.TICK
+    assert period == 4 * characterise.TICK
+    assert start + count * period >= point["settled_at"] > start + (count - 1) * period
+    assert point["stop"] == pytest.approx(point["settled_at"] + characterise.TAIL)
+
+
+def test_no_step_over_5_ps_until_settled_then_free(tmp_path):
+    """ngspice itself: the breakpoints hold the step, and past them it grows."""
+    levels = corners.fixed("hd")[:1]
+    job = job_for("hd", "nand3_4", levels=levels, slews=[0.2], loads=[0.02], folder=tmp_path)
+    point = job.point(0.2, 0.02, 1.8)
+    lines = job.deck().split("\n")
+    first = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    lines.insert(first + 1, f"wrdata {tmp_path}/times.txt v(y)")
+    job.parse(spice.run("\n".join(lines), tmp_path, "delay"))
+    times = [float(line.split()[0]) for line in (tmp_path / "times.txt").read_text().splitlines()]
+    inside = [later - earlier for earlier, later in zip(times, times[1:])
+              if characterise.LEAD <= earlier < point["settled_at"]]
+    after = [later - earlier for earlier, later in zip(times, times[1:]) if earlier >= point["settled_at"]]
+    assert max(inside) <= characterise.TMAX * 1.001
+    assert max(after) > 100 * characterise.TMAX
+    assert times[-1] == pytest.approx(point["stop"])
+
+
+# LEAKAGE AND CAPACITANCE LIMITS
+
+def printed(values):
+    return "\n".join(f"@@ {name} = {value!r}" for name, value in values.items())
+
+
+@pytest.mark.parametrize("power,fails", [(0.0, True), (-1e-15, True), (1e-15, False)])
+def test_non_positive_leakage_fails(power, fails):
+    levels = corners.fixed("hd")[:1]
+    job = characterise.LeakageJob(cells.load_cell("hd", "a21oi_2"), levels, "/tmp/unused")
+    values = printed_levels(levels) | {name: 1e-12 for name in job.expected() if name.startswith("k")}
+    values["k0_3"] = power
+    if fails:
+        with pytest.raises(spice.MeasureError, match="non-positive static power"):
+            job.parse(printed(values))
+    else:
+        assert job.parse(printed(values))["tt_025C_1v80"]["leakage"][3]["value"] == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("charge,fails", [(0.0, True), (1e-20, False)])
+@pytest.mark.parametrize("edge", ["qr", "qf"])
+def test_non_positive_capacitance_fails(charge, fails, edge):
+    levels = corners.fixed("hd")[:1]
+    job = characterise.CapacitanceJob(cells.load_cell("hd", "a21oi_2"), levels, "/tmp/unused")
+    values = printed_levels(levels) | {name: (-1e-15 if name.endswith("qr") else 1e-15)
+                                       for name in job.expected() if name.startswith("c")}
+    # a rising edge draws charge out of the source, so its sign is the other way
+    values[f"c0_1_{edge}"] = -charge if edge == "qr" else charge
+    if fails:
+        with pytest.raises(spice.MeasureError, match="non-positive capacitance"):
+            job.parse(printed(values))
+    else:
+        assert job.parse(printed(values))["tt_025C_1v80"]["A2"] is not None

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from frayguard import devices, kit, spice
@@ -69,6 +71,50 @@ def test_constant_current_threshold_against_bsim(tmp_path):
     assert bsim["bsimn"] > 0 and bsim["bsimp"] > 0
     assert found["n"] == pytest.approx(bsim["bsimn"], rel=0.15)
     assert found["p"] == pytest.approx(bsim["bsimp"], rel=0.15)
+
+
+SWEEP = """\
+* drain current against gate voltage
+.lib "%(models)s" tt
+.temp 25
+vgn gn 0 0
+vgp gp 0 0
+vdn dn 0 0.05
+vdp dp 0 -0.05
+xn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15
+xp dp gp 0 0 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.control
+dc vgn 0 1.8 1m
+wrdata n.txt abs(i(vdn))
+dc vgp 0 -1.8 -1m
+wrdata p.txt abs(i(vdp))
+.endc
+.end
+"""
+
+
+def crossing(path, current):
+    pairs = (line.split() for line in path.read_text().splitlines())
+    rows = [(abs(float(gate)), float(drain)) for gate, drain in pairs]
+    for (gate, drain), (next_gate, next_drain) in zip(rows, rows[1:]):
+        if drain < current <= next_drain:
+            share = math.log(current / drain) / math.log(next_drain / drain)
+            return gate + share * (next_gate - gate)
+    raise AssertionError(f"{path.name}: the current never reaches {current:.3e} A")
+
+
+def test_threshold_current_scales_with_width_over_length(tmp_path):
+    found = devices.measure_thresholds(
+        [("n", "sky130_fd_pr__nfet_01v8", "w=3 l=0.15", "n"),
+         ("p", "sky130_fd_pr__pfet_01v8_hvt", "w=0.42 l=0.15", "p")], tmp_path / "threshold")
+    spice.run(SWEEP % {"models": kit.MODELS}, tmp_path / "sweep", "sweep")
+    for kind, width in (("n", 3), ("p", 0.42)):
+        expected = crossing(tmp_path / "sweep" / f"{kind}.txt", 100e-9 * width / 0.15)
+        # a criterion with W and L misplaced
+        wrong = crossing(tmp_path / "sweep" / f"{kind}.txt", 100e-9 / (width * 0.15))
+        gap = abs(expected - wrong)
+        assert gap > 0.03
+        assert found[kind] == pytest.approx(expected, abs=gap / 3)
 
 
 def test_aged_copy_rejects_two_delvto_lines():

@@ -2,9 +2,7 @@ import numpy as np
 import pytest
 
 from frayguard import cells, characterise, corners, kit, netlists, spice
-
-WAVES = "time v(y) v(pw) i(vpw) v(pb) i(vpb) v(nb) i(vnb)"
-
+from tests import direct
 
 @pytest.fixture(scope="module")
 def built_netlist():
@@ -14,13 +12,6 @@ def built_netlist():
     return path
 
 
-def read_waves(path):
-    data = np.loadtxt(path)
-    time = data[:, 0]
-    columns = data[:, 1::2]
-    return time, dict(zip(WAVES.split()[1:], columns.T))
-
-
 def integrate(time, values, start, end):
     inside = (time >= start) & (time <= end)
     grid = np.concatenate(([start], time[inside], [end]))
@@ -28,34 +19,27 @@ def integrate(time, values, start, end):
     return np.trapezoid(samples, grid)
 
 
-def test_internal_energy_of_one_a21oi_2_point(tmp_path, built_netlist):
+def test_rise_power_of_one_a21oi_2_point(tmp_path, built_netlist):
+    """A second simulation at a fixed 0.5 ps step, integrated here under the same closing rule, less
+    the charge put on the load, VDD x C x swing."""
     level = corners.fixed("hd")[0]
     cell = cells.load_cell("hd", "a21oi_2")
     arc = cell.arcs[0]
     slew, load = arc.index_1[2], arc.index_2[2]
     job = characterise.DelayJob(cell, arc, [level], [slew], [load], tmp_path / "job")
-    deck = job.deck().replace(".endc", f"wrdata {tmp_path}/waves.txt {WAVES.split(' ', 1)[1]}\n.endc", 1)
-    result = job.tables(spice.parse(spice.run(deck, tmp_path / "job", "delay"), job.expected(), prefix="@@ "))
-    tables = result[level.name]["tables"]
-
-    time, waves = read_waves(tmp_path / "waves.txt")
-    power = -(waves["v(pw)"] * waves["i(vpw)"] + waves["v(pb)"] * waves["i(vpb)"] + waves["v(nb)"] * waves["i(vnb)"])
+    tables = job.run()[level.name]["tables"]
     point = job.point(slew, load, level.vdd)
 
-    # input rises first, so the output falls in the first window and rises in the second; the
-    # static power of both states is nanowatts, under 0.1% of either energy over these windows
-    fall_end = point["fall_at"] * 0.9999
-    rise_end = point["stop"] * 0.9999
-    static = power[0]
-    assert abs(static) * (rise_end - point["rise_at"]) < 1e-3 * 1e-15
-    fall_energy = integrate(time, power, point["rise_at"], fall_end)
-    swing = np.interp(rise_end, time, waves["v(y)"]) - np.interp(fall_end, time, waves["v(y)"])
-    rise_energy = integrate(time, power, point["fall_at"], rise_end) - level.vdd * load * 1e-12 * swing
-
-    assert swing == pytest.approx(level.vdd, rel=0.02)
-    assert tables["fall_power"][0][0] == pytest.approx(fall_energy * 1e12, rel=0.02)
-    assert tables["rise_power"][0][0] == pytest.approx(rise_energy * 1e12, rel=0.02)
-    assert tables["rise_power"][0][0] > 0
+    waves = tmp_path / "waves.txt"
+    _delay, _slew, static = direct.edge(tmp_path / "direct", "hd", "a21oi_2", "A1", arc.states[0], "fall",
+                                        slew, load, level, stop=point["stop"], waves=waves)
+    energy, close = direct.window_energy(waves, static, fraction=characterise.CLOSE_FRACTION)
+    data = np.loadtxt(waves)
+    swing = np.interp(close, data[:, 0], data[:, 13]) - data[0, 13]
+    assert swing == pytest.approx(level.vdd, rel=0.01)
+    energy -= level.vdd * load * 1e-12 * swing
+    assert energy > 0
+    assert tables["rise_power"][0][0] == pytest.approx(energy * 1e12, rel=0.01)
 
 
 LEAKAGE_DECK = """\
@@ -101,23 +85,24 @@ def test_leakage_of_one_a21oi_2_state(tmp_path, built_netlist):
 
 
 def test_pin_capacitance_of_one_a21oi_2_pin(tmp_path, built_netlist):
+    """Charge into A1 from saved currents, each edge from its operating point."""
     level = corners.fixed("hd")[0]
     cell = cells.load_cell("hd", "a21oi_2")
     job = characterise.CapacitanceJob(cell, [level], tmp_path / "job")
-    deck = job.deck()
-    marker = "tran "
-    first = deck.index(marker)
-    end_of_line = deck.index("\n", first)
-    deck = deck[:end_of_line + 1] + f"wrdata {tmp_path}/pin.txt v(i_A1) i(vi_A1)\n" + deck[end_of_line + 1:]
-    result = job.parse(spice.run(deck, tmp_path / "job", "capacitance"))[level.name]["A1"]
+    lines = job.deck().split("\n")
+    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")][:2]
+    for edge, index in reversed(list(zip("rf", trans))):
+        lines.insert(index + 1, f"wrdata {tmp_path}/pin_{edge}.txt v(i_A1) i(vi_A1)")
+    result = job.parse(spice.run("\n".join(lines), tmp_path / "job", "capacitance"))[level.name]["A1"]
 
-    data = np.loadtxt(tmp_path / "pin.txt")
-    time, voltage, current = data[:, 0], data[:, 1], data[:, 3]
-    ramp, half = job.timing("A1")
-    rise_end = characterise.LEAD + half
-    charge_in = -integrate(time, current, characterise.LEAD, rise_end)
-    charge_out = integrate(time, current, rise_end, time[-1])
-    assert np.interp(rise_end, time, voltage) == pytest.approx(level.vdd, abs=1e-3)
-    assert result["rise_capacitance"] == pytest.approx(charge_in / level.vdd * 1e12, rel=0.01)
-    assert result["fall_capacitance"] == pytest.approx(charge_out / level.vdd * 1e12, rel=0.01)
+    _ramp, stop = job.timing("A1")
+    charges = {}
+    for edge in "rf":
+        data = np.loadtxt(tmp_path / f"pin_{edge}.txt")
+        time, voltage, current = data[:, 0], data[:, 1], data[:, 3]
+        assert voltage[0] == pytest.approx(0 if edge == "r" else level.vdd, abs=1e-6)
+        assert voltage[-1] == pytest.approx(level.vdd if edge == "r" else 0, abs=1e-3)
+        charges[edge] = integrate(time, current, characterise.LEAD, stop * 0.9999)
+    assert result["rise_capacitance"] == pytest.approx(-charges["r"] / level.vdd * 1e12, rel=0.01)
+    assert result["fall_capacitance"] == pytest.approx(charges["f"] / level.vdd * 1e12, rel=0.01)
     assert 1e-3 < result["rise_capacitance"] < 2e-2

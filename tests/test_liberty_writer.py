@@ -1,5 +1,6 @@
 import copy
 import json
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -63,20 +64,102 @@ def test_yosys_reads(tmp_path, lib):
 
 # MAX CAPACITANCE
 
-@pytest.mark.parametrize("loads", [(0.118, 0.104), (0.104, 0.118)])
-def test_max_capacitance_is_least_last_load(loads):
-    arcs = [{"index_2": [0.0006, 0.0021, load]} for load in loads]
-    assert liberty_writer.max_capacitance(arcs) == 0.104
+LOADS = [0.01, 0.02, 0.04]
+
+
+def transition_arc(rise_rows, fall_rows=None, loads=LOADS):
+    fall_rows = fall_rows or [[0.1] * len(loads)] * len(rise_rows)
+    return {"related_pin": "A", "output": "Y", "timing_type": "combinational", "when": None, "index_2": loads,
+            "tables": {"rise_transition": rise_rows, "fall_transition": fall_rows}}
+
+
+def test_max_capacitance_interpolates_between_loads():
+    arc = transition_arc([[0.2, 0.4, 0.8], [0.5, 1.0, 2.0]])
+    # the slower row passes 1.5 ns half way from 0.02 to 0.04 pF
+    assert liberty_writer.max_capacitance([arc], 1.5) == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("last,expected", [(1.4999, 0.04), (1.5001, 0.02 + 0.02 * (0.5 / 0.5001))])
+def test_max_capacitance_just_below_and_above_the_limit(last, expected):
+    arc = transition_arc([[0.5, 1.0, last]])
+    assert liberty_writer.max_capacitance([arc], 1.5) == pytest.approx(expected, rel=1e-9)
+
+
+def test_max_capacitance_never_reached_is_the_last_load():
+    assert liberty_writer.max_capacitance([transition_arc([[0.1, 0.2, 0.3]])], 1.5) == 0.04
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_written_max_capacitance(tmp_path, order):
-    tables = cell_tables("hd")
-    tables["arcs"] = tables["arcs"][::order]
-    last_loads = {arc["related_pin"]: arc["index_2"][-1] for arc in tables["arcs"]}
-    assert last_loads["B1"] < last_loads["A1"]
-    pin = output_pin(written(tmp_path, "hd", tables=tables), "hd")
-    assert pin["max_capacitance"] == last_loads["B1"]
+def test_max_capacitance_takes_the_slowest_arc(order):
+    slow = transition_arc([[0.5, 1.0, 2.0]])                      # rise reaches 1.5 ns at 0.03 pF
+    other = transition_arc([[0.1, 0.2, 0.3]], [[0.5, 1.2, 1.6]])  # fall reaches it at 0.035 pF
+    arcs = [slow, other][::order]
+    assert liberty_writer.max_capacitance(arcs, 1.5) == pytest.approx(0.03)
+    other["tables"]["fall_transition"] = [[0.5, 1.4, 1.9]]        # now at 0.024 pF, the slower
+    assert liberty_writer.max_capacitance(arcs, 1.5) == pytest.approx(0.024)
+
+
+@pytest.mark.parametrize("loads", [(0.118, 0.104), (0.104, 0.118)])
+def test_max_capacitance_never_past_any_last_load(loads):
+    arcs = [transition_arc([[0.1, 0.2, 0.3]], loads=[0.0006, 0.0021, load]) for load in loads]
+    assert liberty_writer.max_capacitance(arcs, 1.5) == 0.104
+
+
+def test_transition_past_the_limit_at_the_least_load_fails():
+    with pytest.raises(liberty_writer.TableError, match="least load"):
+        liberty_writer.max_capacitance([transition_arc([[1.6, 1.7, 1.8]])], 1.5)
+
+
+@pytest.mark.parametrize("lib", ["hd", "hdll"])
+def test_written_max_capacitance_and_max_transition(tmp_path, lib):
+    tables = cell_tables(lib)
+    path = written(tmp_path, lib, tables=tables)
+    library = liberty.parser.parse_liberty(path.read_text())
+    shipped = kit.shipped(kit.library(lib), [kit.library(lib).cell("a21oi_2")])
+    shipped_cell = shipped.get_group("cell", kit.library(lib).cell("a21oi_2"))
+    cell = library.get_group("cell", kit.library(lib).cell("a21oi_2"))
+    limit = min(float(shipped["default_max_transition"]), float(shipped_cell.get_group("pin", "Y")["max_transition"]))
+    assert cell.get_group("pin", "Y")["max_capacitance"] == pytest.approx(
+        liberty_writer.max_capacitance(tables["arcs"], limit), rel=1e-9)
+    for pin in ("A1", "A2", "B1", "Y"):
+        assert cell.get_group("pin", pin)["max_transition"] == shipped_cell.get_group("pin", pin)["max_transition"]
+
+
+# KEPT ATTRIBUTES
+
+@pytest.mark.parametrize("lib", ["hd", "hdll"])
+def test_shipped_attributes_are_kept(tmp_path, lib):
+    name = kit.library(lib).cell("a21oi_2")
+    cell = liberty.parser.parse_liberty(written(tmp_path, lib).read_text()).get_group("cell", name)
+    shipped = kit.shipped(kit.library(lib), [name]).get_group("cell", name)
+    assert kit.unquote(cell["cell_footprint"]) == kit.unquote(shipped["cell_footprint"])
+    assert kit.unquote(cell.get_group("pin", "A1")["clock"]) == "false"
+    assert kit.unquote(cell.get_group("pin", "Y")["power_down_function"]) == "(!VPWR + VGND)"
+    conditions = [(kit.unquote(group["related_pin"]), kit.unquote(group.get("sdf_cond")))
+                  for group in cell.get_group("pin", "Y").get_groups("timing")]
+    expected = [(kit.unquote(group["related_pin"]), kit.unquote(group.get("sdf_cond")))
+                for group in shipped.get_group("pin", "Y").get_groups("timing")]
+    assert sorted(conditions, key=str) == sorted(expected, key=str)
+
+
+def test_hdll_sdf_keeps_three_conditions_of_b1(tmp_path):
+    """OpenSTA's SDF of one hdll a21oi_2 holds one COND line for each of the three B1 arcs."""
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    library = written(tmp_path, "hdll")
+    cell = kit.library("hdll").cell("a21oi_2")
+    (tmp_path / "top.v").write_text(
+        "module top (a1, a2, b1, y);\n  input a1, a2, b1;\n  output y;\n"
+        f"  {cell} u0 (.A1(a1), .A2(a2), .B1(b1), .Y(y));\nendmodule\n")
+    script = tmp_path / "sdf.tcl"
+    script.write_text(f"read_liberty {library}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+                      f"write_sdf -no_timestamp {tmp_path / 'top.sdf'}\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    text = (tmp_path / "top.sdf").read_text()
+    conditions = re.findall(r"\(COND\s+(.*?)\s+\(IOPATH\s+B1\s+Y", text)
+    assert len(conditions) == 3, text
+    assert len(set(conditions)) == 3
+    assert len(re.findall(r"\(IOPATH\s+B1\s+Y", text)) == 3, "a B1 path without its condition"
 
 
 # HEADER
@@ -133,16 +216,31 @@ def no_tables(tables):
         arc["tables"] = {}
 
 
-@pytest.mark.parametrize("fault", [ragged, missing, not_a_number, no_tables])
-def test_broken_tables_fail(tmp_path, fault):
+def no_pbti(tables):
+    del tables["params"]["pbti"]
+
+
+def setup_arc(tables):
+    tables["arcs"][0]["timing_type"] = "setup_rising"
+
+
+def index_as_text(tables):
+    tables["arcs"][1]["index_1"] = ", ".join(str(value) for value in tables["arcs"][1]["index_1"])
+
+
+@pytest.mark.parametrize("fault,message", [
+    (ragged, "row 3"), (missing, "missing tables rise_transition"), (not_a_number, "finite"),
+    (no_tables, "no tables"), (no_pbti, "parameter pbti missing"), (setup_arc, "no Liberty form"),
+    (index_as_text, "index is not a list")])
+def test_broken_tables_fail(tmp_path, fault, message):
     tables = cell_tables("hd")
     fault(tables)
     source = tmp_path / "broken.json"
     source.write_text(json.dumps(tables))
-    with pytest.raises(liberty_writer.TableError):
+    with pytest.raises(liberty_writer.TableError, match=message):
         liberty_writer.read_tables(source)
 
-    with pytest.raises(liberty_writer.TableError):
+    with pytest.raises(liberty_writer.TableError, match=message):
         written(tmp_path, "hd", tables=tables)
     assert not (tmp_path / "hd.lib").exists()
 

@@ -50,3 +50,12 @@ def test_written_netlists_keep_the_schematic_ports():
                 pytest.fail(f"{path} missing: run python -m frayguard netlists first")
             header = [line for line in path.read_text().splitlines() if line.startswith(".subckt")][0]
             assert header.split()[2:] == kit.schematic_ports(lib, lib.cell(short))
+
+
+def test_capacitors_come_in_one_order():
+    from frayguard import extract
+    first = extract.ordered_capacitors(["C0 Y A 0.1f", "C1 VGND B 0.2f", "C2 A B 0.3f"])
+    second = extract.ordered_capacitors(["C5 A B 0.3f", "C9 A Y 0.1f", "C7 B VGND 0.2f"])
+    assert first == second == ["C0 A B 0.3f", "C1 A Y 0.1f", "C2 B VGND 0.2f"]
+    with pytest.raises(ValueError, match="not understood"):
+        extract.ordered_capacitors(["C0 A B"])

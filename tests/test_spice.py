@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from frayguard import spice
@@ -53,3 +55,44 @@ def test_a_changed_include_reruns_the_deck(tmp_path):
     model.write_text("r1 a 0 2k\n")
     second = spice.parse(spice.run(deck, tmp_path / "run"), ["i"], prefix="@@ ")
     assert second["i"] == pytest.approx(first["i"] / 2)
+
+
+def cached_current(tmp_path, model_text):
+    model = tmp_path / "model.lib"
+    model.write_text(model_text)
+    deck = (f'* cache\nv1 a 0 1\n.lib "{model}" typical\nr2 a 0 1k\n.control\nop\n'
+            'echo "@@ i = $&i(v1)"\n.endc\n.end\n')
+    return spice.parse(spice.run(deck, tmp_path / "run"), ["i"], prefix="@@ ")["i"]
+
+
+def test_a_changed_model_library_reruns_the_deck(tmp_path):
+    library = ".lib typical\nr1 a 0 1k\n.endl typical\n"
+    first = cached_current(tmp_path, library)
+    assert cached_current(tmp_path, library) == first
+    assert cached_current(tmp_path, library.replace("r1 a 0 1k", "r1 a 0 2k")) == pytest.approx(first * 0.75)
+
+
+def test_a_changed_spiceinit_line_reruns_the_deck(tmp_path, monkeypatch):
+    library = ".lib typical\nr1 a 0 1k\n.endl typical\n"
+    first = cached_current(tmp_path, library)
+    log = tmp_path / "run" / "deck.log"
+    log.write_text(re.sub(r"@@ i = \S+", "@@ i = 42", log.read_text()))
+    # the log is reused while nothing changed, so the planted figure comes back
+    assert cached_current(tmp_path, library) == 42
+    monkeypatch.setattr(spice.kit, "SPICEINIT", spice.kit.SPICEINIT + ["set filetype=ascii"])
+    assert cached_current(tmp_path, library) == pytest.approx(first)
+    assert "set filetype=ascii" in (tmp_path / "run" / ".spiceinit").read_text()
+
+
+def test_a_missing_included_file_fails(tmp_path):
+    deck = f'* cache\n.include "{tmp_path / "absent.spice"}"\n.end\n'
+    with pytest.raises(spice.MeasureError, match="included file missing"):
+        spice.run(deck, tmp_path / "run")
+
+
+def test_a_refused_alter_fails(tmp_path):
+    """ngspice refuses an alter with too many values and runs on with the old ones."""
+    values = " ".join(f"{index}e-12 0" for index in range(1000))
+    deck = f"* refused\nv1 a 0 pwl(0 0 1n 1)\nr1 a 0 1k\n.control\nalter @v1[pwl] = [ {values} ]\nop\n.endc\n.end\n"
+    with pytest.raises(spice.MeasureError, match="too many args"):
+        spice.run(deck, tmp_path / "run")

@@ -15,6 +15,10 @@ vpvbn pvbn 0 {vbn}
 
 * STIMULUS
 vin in 0 pwl(0 0 1 0)
+
+* BREAKPOINTS ONLY: a 1 mV triangle into a resistor, driving nothing
+vstep step 0 pulse(0 1e-3 0 1 1 1 4 1)
+rstep step 0 1k
 %{sides}
 
 * CELL UNDER TEST

@@ -1,0 +1,123 @@
+import csv
+from pathlib import Path
+
+import liberty.parser
+import numpy as np
+
+from frayguard import cells, corners, kit, netlists, spice
+from frayguard.logic import Expression
+
+CASES = Path(__file__).resolve().parent / "cases"
+LEAD = 100e-12
+DERATE = {"hd": 1.0, "hdll": 0.75}
+
+DECK = """\
+* one edge of {cell} from its DC operating point
+.lib "{models}" tt
+.include "{aged}"
+.include "{netlist}"
+.temp 25
+.option gmin=1e-15
+.param vdd={vdd} nbti={nbti} pbti={pbti} vbp={vbp} vbn={vbn}
+vpw pw 0 {{vdd}}
+vpb pb 0 {{vdd-vbp}}
+vnb nb 0 {{vbn}}
+vin in 0 pwl(0 {start} {lead} {start} {end_time} {end})
+{sides}
+x0 {nodes} {cell}
+cl y 0 {load}
+.control
+save v(in) v(y) v(pw) v(pb) v(nb) i(vpw) i(vpb) i(vnb)
+alter @vin[pwl] = [ 0 {end} 1 {end} ]
+op
+let static = -(v(pw)*i(vpw) + v(pb)*i(vpb) + v(nb)*i(vnb))
+echo "@@ static = $&static"
+alter @vin[pwl] = [ 0 {start} {lead} {start} {end_time} {end} ]
+tran {step} {stop} 0 {step}
+meas tran d trig v(in) val={half} {input_edge}=1 targ v(y) val={half} {output_edge}=1
+meas tran t trig v(y) val={first} {output_edge}=1 targ v(y) val={second} {output_edge}=1
+echo "@@ d = $&d"
+echo "@@ t = $&t"
+{write}
+.endc
+.end
+"""
+
+
+def edge(folder, lib, short, related, state, input_edge, slew_ns, load_pf, level, stop=None, step=0.5e-12,
+         waves=None):
+    """A second simulation of one input edge from its DC operating point, in a deck written here and
+    not by the characteriser, at a fixed small time step.
+
+    Returns the delay and the 20-80% transition divided by the library's derate (s), and the static
+    power of the state the edge leaves behind (W).
+    """
+    cell = cells.load_cell(lib, short)
+    output = next(iter(cell.outputs))
+    vdd = level.vdd
+    nodes = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb", related: "in", output: "y"}
+    nodes.update({pin: f"s_{pin}" for pin in state})
+    sides = "\n".join(f"vs_{pin} s_{pin} 0 {vdd if value else 0}" for pin, value in state.items())
+    ramp = DERATE[lib] * slew_ns * 1e-9 / 0.6
+    high = Expression(cell.outputs[output])({**state, related: 1})
+    rising_out = (input_edge == "rise") == high
+    start, end = (0, vdd) if input_edge == "rise" else (vdd, 0)
+    stop = stop or LEAD + ramp + 1e-9 + 100e-9 * load_pf
+    write = f"wrdata {waves} v(pw) i(vpw) v(pb) i(vpb) v(nb) i(vnb) v(y)" if waves else ""
+    deck = DECK.format(cell=cell.name, models=kit.MODELS, aged=netlists.AGED_MODELS,
+                       netlist=netlists.netlist_path(lib, cell.name), vdd=vdd, **level.params(),
+                       start=start, end=end, lead=LEAD, end_time=LEAD + ramp, sides=sides,
+                       nodes=" ".join(nodes[port] for port in cell.ports), load=load_pf * 1e-12,
+                       step=step, stop=stop, half=vdd / 2, input_edge=input_edge,
+                       output_edge="rise" if rising_out else "fall",
+                       first=(0.2 if rising_out else 0.8) * vdd, second=(0.8 if rising_out else 0.2) * vdd,
+                       write=write)
+    values = spice.parse(spice.run(deck, folder, "edge"), ["d", "t", "static"], prefix="@@ ")
+    return values["d"], values["t"] / DERATE[lib], values["static"]
+
+
+def window_energy(waves, static, start=LEAD, fraction=1e-3):
+    """Energy from all supplies over the window, less the static power over it, from saved currents.
+
+    The window closes where the power, less the static power, last falls through the fraction of its
+    peak after the start, interpolated between the two samples around that crossing.
+    """
+    data = np.loadtxt(waves)
+    time = data[:, 0]
+    power = -(data[:, 1] * data[:, 3] + data[:, 5] * data[:, 7] + data[:, 9] * data[:, 11])
+    excess = np.abs(power - static) * (time >= start)
+    limit = fraction * excess.max()
+    above = np.nonzero(excess > limit)[0][-1]
+    if above == len(time) - 1:
+        raise AssertionError("window still open at the end of the run")
+    share = (excess[above] - limit) / (excess[above] - excess[above + 1])
+    close = time[above] + share * (time[above + 1] - time[above])
+    inside = (time > start) & (time < close)
+    grid = np.concatenate(([start], time[inside], [close]))
+    energy = np.trapezoid(np.interp(grid, time, power), grid)
+    return energy - static * (close - start), close
+
+
+def held_out_points():
+    with open(CASES / "held_out_a21oi_2.csv") as handle:
+        return list(csv.DictReader(handle))
+
+
+def liberty_value(path, cell_name, related, when, table, slew, load):
+    """Bilinear lookup in a written library, as OpenSTA reads it inside the grid."""
+    from frayguard import refine
+    library = liberty.parser.parse_liberty(Path(path).read_text())
+    cell = library.get_group("cell", cell_name)
+    if cell is None:
+        return None
+    for timing in cell.get_group("pin", "Y").get_groups("timing"):
+        if kit.unquote(timing["related_pin"]) == related and (kit.unquote(timing.get("when")) or "") == when:
+            group = timing.get_groups(table)[0]
+            index_1 = [float(value) for value in group.get_array("index_1")[0]]
+            index_2 = [float(value) for value in group.get_array("index_2")[0]]
+            return refine.bilinear(index_1, index_2, group.get_array("values"), slew, load)
+    return None
+
+
+def level_of(lib, name):
+    return corners.by_name(lib, [name])[0]

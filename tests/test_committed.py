@@ -1,0 +1,45 @@
+from concurrent.futures import ThreadPoolExecutor
+
+import liberty.parser
+import pytest
+
+from frayguard import assemble, cells, corners, kit, netlists, refine
+from tests import direct
+
+
+@pytest.mark.parametrize("lib", ["hd", "hdll"])
+def test_max_capacitance_against_a_second_simulation(tmp_path, lib):
+    """At the written max_capacitance of a21oi_2 at nbti30, the slowest transition at the last slew is
+    the limit, within the 5% that the tables keep between grid points."""
+    netlist = netlists.netlist_path(lib, kit.library(lib).cell("a21oi_2"))
+    assert netlist.exists(), f"{netlist} missing: run python -m frayguard netlists first"
+    level = corners.by_name(lib, ["tt_025C_1v80_nbti30"])[0]
+    name = kit.library(lib).cell("a21oi_2")
+    library = liberty.parser.parse_liberty(assemble.committed_path(lib, level.name).read_text())
+    pin = library.get_group("cell", name).get_group("pin", "Y")
+    load = float(pin["max_capacitance"])
+    limit = min(float(library["default_max_transition"]), float(pin["max_transition"]))
+
+    # the arc and output edge whose table is slowest at that load
+    written = []
+    for timing in pin.get_groups("timing"):
+        for table in ("rise_transition", "fall_transition"):
+            group = timing.get_groups(table)[0]
+            index_1 = [float(value) for value in group.get_array("index_1")[0]]
+            index_2 = [float(value) for value in group.get_array("index_2")[0]]
+            value = refine.bilinear(index_1, index_2, group.get_array("values"), index_1[-1], load)
+            written.append((value, kit.unquote(timing["related_pin"]), kit.unquote(timing.get("when")) or "",
+                            table, index_1[-1]))
+    value, related, when, table, slew = max(written)
+    assert value == pytest.approx(limit, rel=1e-6)
+
+    arc = next(arc for arc in cells.load_cell(lib, "a21oi_2").arcs
+               if arc.related == related and (arc.when or "") == when)
+    # a21oi_2 is negative unate: a rising output comes from a falling input
+    edge = "fall" if table == "rise_transition" else "rise"
+    with ThreadPoolExecutor(max_workers=len(arc.states)) as pool:
+        transitions = list(pool.map(lambda pair: direct.edge(tmp_path / f"state{pair[0]}", lib, "a21oi_2", related,
+                                                             pair[1], edge, slew, load, level)[1],
+                                    enumerate(arc.states)))
+    print(f"\n{lib} {related} {when} {table} at {load:.5f} pF: {max(transitions) * 1e9:.4f} ns from rest, limit {limit} ns")
+    assert max(transitions) == pytest.approx(limit * 1e-9, rel=0.05)
