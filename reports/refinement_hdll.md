@@ -7,11 +7,11 @@ an axis. An arc whose worst centre then misses by more than 5% or 2 ps is left o
 
 | cell | arc | grid | passes | worst centre | status |
 |---|---|---|---|---|---|
-| a21oi_2 | A1->Y negative_unate when (A2&!B1) | 11 x 13 | 1 | fall_transition at tt_025C_1v80_nbti30, slew 0.0380918 ns, load 0.0006693 pF: +3.58% (+0.960 ps) | written |
-| a21oi_2 | A2->Y negative_unate when (A1&!B1) | 10 x 13 | 2 | cell_fall at tt_025C_1v80_nbti30, slew 0.202392 ns, load 0.0006693 pF: -2.38% (-1.501 ps) | written |
-| a21oi_2 | B1->Y negative_unate when (!A1&!A2) | 13 x 13 | 2 | cell_fall at tt_025C_1v80_nbti30, slew 1.39384 ns, load 0.0037099 pF: -2.42% (-0.820 ps) | written |
-| a21oi_2 | B1->Y negative_unate when (!A1&A2) | 13 x 13 | 2 | fall_transition at tt_025C_1v80_pbti10, slew 0.0380918 ns, load 0.0006693 pF: +6.33% (+0.850 ps) | written |
-| a21oi_2 | B1->Y negative_unate when (A1&!A2) | 13 x 13 | 2 | fall_transition at tt_025C_1v80_pbti10, slew 0.0380918 ns, load 0.0010079 pF: +5.68% (+1.041 ps) | written |
-| nand3_4 | A->Y negative_unate when (B&C) | 11 x 13 | 1 | cell_fall at tt_025C_1v80_nbti30, slew 0.863057 ns, load 0.00074515 pF: -2.45% (-1.588 ps) | written |
-| nand3_4 | B->Y negative_unate when (A&C) | 11 x 13 | 1 | cell_fall at tt_025C_1v80_nbti30, slew 0.863057 ns, load 0.0193498 pF: -1.95% (-3.690 ps) | written |
-| nand3_4 | C->Y negative_unate when (A&B) | 10 x 13 | 1 | fall_transition at tt_025C_1v80_pbti10, slew 0.0878035 ns, load 0.00074515 pF: +1.89% (+0.753 ps) | written |
+| a21oi_2 | A1->Y negative_unate when (A2&!B1) | 11 x 13 | 1 | fall_transition at tt_025C_1v80_nbti30, slew 0.0380918 ns, load 0.0006693 pF: +3.25% (+0.871 ps) | written |
+| a21oi_2 | A2->Y negative_unate when (A1&!B1) | 9 x 13 | 1 | cell_fall at tt_025C_1v80_nbti30, slew 0.202392 ns, load 0.0006693 pF: -2.42% (-1.527 ps) | written |
+| a21oi_2 | B1->Y negative_unate when (!A1&!A2) | 13 x 13 | 2 | cell_fall at tt_025C_1v80_nbti30, slew 1.39384 ns, load 0.0037099 pF: -2.42% (-0.819 ps) | written |
+| a21oi_2 | B1->Y negative_unate when (!A1&A2) | 13 x 13 | 2 | cell_fall at tt_025C_1v80_nbti30, slew 1.39384 ns, load 0.0037099 pF: -2.38% (-0.817 ps) | written |
+| a21oi_2 | B1->Y negative_unate when (A1&!A2) | 13 x 13 | 2 | fall_transition at tt_025C_1v80, slew 0.0380918 ns, load 0.0010079 pF: +5.29% (+0.978 ps) | written |
+| nand3_4 | A->Y negative_unate when (B&C) | 11 x 13 | 1 | cell_fall at tt_025C_1v80_nbti30, slew 0.863057 ns, load 0.00074515 pF: -2.46% (-1.596 ps) | written |
+| nand3_4 | B->Y negative_unate when (A&C) | 11 x 13 | 1 | cell_fall at tt_025C_1v80_nbti30, slew 0.863057 ns, load 0.0193498 pF: -1.95% (-3.693 ps) | written |
+| nand3_4 | C->Y negative_unate when (A&B) | 10 x 13 | 1 | fall_transition at tt_025C_1v80, slew 0.0878035 ns, load 0.00074515 pF: +2.09% (+0.772 ps) | written |

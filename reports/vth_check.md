@@ -1,6 +1,6 @@
 # Threshold check
 
-Made by `python -m frayguard check-vth` in 18.7 s on 12 netlists.
+Made by `python -m frayguard check-vth` in 26.2 s on 12 netlists.
 
 Every device of every written netlist is measured in ngspice at each fixed corner with the constant-current method, on its device line as written. A PMOS |Vth| must move by the corner's nbti and an NMOS Vth by its pbti, relative to the fresh corner. The error is the measured relative shift less the level, in percentage points of the fresh threshold. It must stay within 1% of a non-zero level, given in brackets, and within 0.01 points for a zero level.
 
