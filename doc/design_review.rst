@@ -1,10 +1,11 @@
 Design review findings
 ======================
 
-Each finding of the design review of the architecture, and each case of the second review of the
-plan, is listed with its failing case, its severity, what we did, and the test or run that covers it.
-A part that is not built yet is named as such and stands in signoff/pending with the rule it must
-keep. Findings of our own runs follow the review's, under F.
+Each finding of the design review of the architecture, each case of the second review of the plan,
+and each finding of the review of the first cells (a held-out draw, a trial in OpenSTA and Yosys, a
+reading of the code and a draw of mutants) is listed with its failing case, its severity, what we
+did, and the test or run that covers it. A part that is not built yet is named as such and stands in
+signoff/pending with the rule it must keep. Findings of our own runs follow the reviews', under F.
 
 .. list-table::
    :header-rows: 1
@@ -124,6 +125,122 @@ keep. Findings of our own runs follow the review's, under F.
      - Not built yet. rise_power and fall_power on CLK, measured with Q unchanged.
      - tests/test_review_cases.py::test_idle_clock_draws_energy_that_no_delay_arc_holds (the run);
        pending row frayguard:dfrtp_1:clock_power
+   * - C1
+     - hd a21oi_2 A1 to Y cell_rise at the least slew and 0.5 fF: 59.65 ps in the table and 65.93 ps
+       from DC (103.25 against 117.12 ps at nbti30). Both edges ran in one transient and the pull-up
+       stack node was still at 0.83 to 0.91 V when the falling input started. 12 of 672 held-out values
+       missed 5% or 2 ps, all rising outputs of a21oi_2.
+     - high
+     - Every input edge is its own transient from the DC operating point of its side state and input
+       level. The whole set was rebuilt (refinement, tables, Liberty).
+     - tests/test_settled_edges.py::test_cell_rise_from_rest_against_a_second_simulation (fresh and
+       nbti30, within 1%); test_held_out_point_from_rest (the twelve points, tests/cases/
+       held_out_a21oi_2.csv, against the committed libraries within 5% or 2 ps)
+   * - C2
+     - hd a21oi_2 A1 to Y fall_power at 0.5 fF: 3.14 fJ over a 0.56 ns window and 3.86 fJ over a
+       10.5 ns one, so the table's load trend came from the window length.
+     - medium
+     - One closing rule at every point (D1).
+     - as D1
+   * - D1
+     - An energy window "until every node has settled": the a21oi_2 stack node settles through the new
+       state's leakage in tens of microseconds.
+     - high
+     - The window closes where the power from all supplies, less the new state's static power, last
+       falls through 0.1% of its peak, interpolated between time points. Past the settling span the
+       step grows freely; a window still open at the end of the transient, or a transient of more than
+       20,000 time points, fails the job. The energy left after the window is in the README.
+     - tests/test_settled_edges.py::test_fall_power_against_saved_currents (0.5 fF and the last load,
+       against our own integration of currents saved at a fixed 0.5 ps step, within 1%);
+       test_product_window_closes_where_the_excess_falls_through_its_share,
+       test_product_window_just_inside_and_just_past_its_share,
+       test_window_is_the_same_in_a_run_ten_times_longer;
+       tests/test_characterise.py::test_open_window_and_spent_step_count_fail,
+       test_no_step_over_5_ps_until_settled_then_free
+   * - C3
+     - `liberty` after an earlier characterisation assembled leftover table files and logged them as
+       fresh.
+     - medium
+     - Each table file carries a digest of the code, decks, models, the cell's netlist and its arcs'
+       grids. `liberty` recomputes it and stops, naming the file, on any other file.
+     - tests/test_assemble.py::test_stale_or_garbled_table_file_stops_the_build,
+       test_table_file_of_this_run_is_used, test_key_follows_the_grid_and_the_netlist
+   * - C4
+     - An arc whose refinement failed was left out with no message, and a missing grid file fell back
+       to the kit's grid.
+     - medium
+     - A missing grid file or an arc without a grid is an error. `liberty` stops on any arc of the
+       kit's cell missing from the written cell unless signoff/pending has the row
+       frayguard:arc:LIB/CELL/ARC with its measured error.
+     - tests/test_assemble.py::test_missing_grid_file_stops_the_build,
+       test_arc_without_a_grid_stops_the_build, test_dropped_arc_needs_a_pending_row_with_its_error,
+       test_liberty_stops_on_a_dropped_arc_without_a_row
+   * - C5
+     - The run cache key left out the model library and the .spiceinit lines.
+     - medium
+     - The key covers the deck, the .spiceinit lines and every file that the deck's .include and .lib
+       lines reach, in turn. A control line that ngspice refuses (an alter with too many values, found
+       while building C1's decks) also fails the job.
+     - tests/test_spice.py::test_a_changed_model_library_reruns_the_deck,
+       test_a_changed_spiceinit_line_reruns_the_deck, test_a_refused_alter_fails
+   * - U1
+     - hd a21oi_2 at nbti30 reaches the 1.5 ns max_transition at 0.072 pF under a copied max_capacitance
+       of 0.128 pF (2.59 ns there).
+     - high
+     - At each corner an output's max_capacitance is the largest load at which every transition table
+       of the output stays within the smaller of default_max_transition and the pin's own
+       max_transition, read as Liberty interpolates, and never past a last load index. Every pin keeps
+       the kit's max_transition.
+     - tests/test_liberty_writer.py::test_max_capacitance_interpolates_between_loads,
+       test_max_capacitance_just_below_and_above_the_limit,
+       test_max_capacitance_never_reached_is_the_last_load, test_max_capacitance_takes_the_slowest_arc,
+       test_written_max_capacitance_and_max_transition
+   * - U2
+     - hdll a21oi_2 in OpenSTA's SDF: three unconditioned IOPATH B1 Y lines, because sdf_cond was
+       dropped; cell_footprint and max_transition were missing too.
+     - medium
+     - Every simple attribute of the shipped cell, pin, timing and internal_power group that our runs
+       do not give is written as shipped.
+     - tests/test_liberty_writer.py::test_hdll_sdf_keeps_three_conditions_of_b1,
+       test_shipped_attributes_are_kept
+   * - D2
+     - The power run at f = 1/D_spec puts the data inside the capture flop's setup time.
+     - high
+     - Not built yet (compensation). The rule, one power-run period that meets setup at every setting
+       with every capture checked, stands in the pending row.
+     - pending row frayguard:compensation:search
+   * - D3
+     - `abc -g` rebuilt a path cell from NAND gates in two probe designs, and ebufn_2 became a wire
+       without `tribuf`.
+     - medium
+     - Not built yet (path check).
+     - pending row frayguard:path:check
+   * - D4
+     - The plan's minimum CI sample would take 51 to 70 minutes on two cores.
+     - high
+     - The sample is sized from a measured two-core run of .ci/run (reports/runtime.md).
+     - .ci/run on a fresh clone under taskset -c 0,1 (reports/runtime.md)
+   * - D5
+     - A library with a21oi_2's function complemented maps to the same netlist, since only dfflibmap
+       reads the library.
+     - medium
+     - Not built yet (path check).
+     - pending row frayguard:path:check
+   * - M1
+     - Mutants that survived the tests (seed 4417): the writer's errors for a missing corner parameter,
+       a timing type with no Liberty form and an index that is not a list; assemble's read_cell; the
+       command dispatch; the unknown corner parameter; the threshold current as 100 nA / (W × L).
+     - medium
+     - A test for each.
+     - tests/test_liberty_writer.py::test_broken_tables_fail, tests/test_assemble.py::
+       test_written_cell_reads_back_as_its_tables, test_committed_library_reads_back,
+       tests/test_main.py, tests/test_corners.py::test_unknown_parameter_fails,
+       tests/test_devices.py::test_threshold_current_scales_with_width_over_length
+   * - M2
+     - A mutant of the Liberty function parser never ended and grew past 4 GiB.
+     - medium
+     - Reading past the last token is an error, so a parser loop cannot spin at the end of the text.
+     - tests/test_characterise.py::test_truncated_function_fails, test_take_past_the_end_fails
    * - F1
      - Every aged corner. A delvto offset of level × |Vth0| moves the constant-current threshold of a
        sky130 hvt PMOS by only 93 to 96% of the offset, and an NMOS threshold by 101 to 103%, since the
@@ -141,11 +258,14 @@ keep. Findings of our own runs follow the review's, under F.
        held the settling tail at 0.5 ps at the smallest slew: the two-core CI run of commit 99061e3 spent 422 s on
        hd a21oi_2 A1 to Y alone (13 × 13 at two corners), and its sample was on course for 50 minutes.
      - high
-     - The input edges are drawn with a corner every slew/20, each a breakpoint, and the transient's
-       maximum step is 5 ps. Against a 0.1 ps maximum step, delays moved by at most 0.08 ps,
-       transitions by 0.16 ps and energies by 0.2% at three grid corners of that arc.
+     - The input edges are drawn with a corner every slew/20, each a breakpoint. A 5 ps maximum step
+       for the whole transient then held the free tail of D1 too, so since D1 a breakpoint source
+       holds the step at 5 ps or less until the end of the settling span only. Against our own deck
+       at a fixed 0.1 ps step (tests/direct.py), at five points and both edges of hd a21oi_2 A1 to Y
+       at nbti30, delays moved by at most 0.052 ps and transitions by 0.141 ps (our comparison run of
+       2026-12-20, the deck's figures against tests/direct.py at those points).
      - tests/test_characterise.py::test_edge_corners_keep_the_step_inside_each_edge,
-       test_wide_edges_need_no_inner_corners; the comparison run named in the README
+       test_wide_edges_need_no_inner_corners, test_no_step_over_5_ps_until_settled_then_free
    * - F3
      - Every internal energy table. The static power was read from the transient at the end of each
        window, where slow internal nodes (the a21oi_2 pull-up stack) still drew 0.4 µW, so up to 0.5 fJ
@@ -154,4 +274,6 @@ keep. Findings of our own runs follow the review's, under F.
      - medium
      - The static power of each state comes from an operating point with the input low and high,
        printed once per level and side state.
-     - tests/test_energy.py::test_internal_energy_of_one_a21oi_2_point
+     - tests/test_energy.py::test_rise_power_of_one_a21oi_2_point,
+       tests/test_settled_edges.py::test_fall_power_against_saved_currents (both against currents
+       saved in a second simulation)

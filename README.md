@@ -81,34 +81,65 @@ FRAYGUARD_WORKERS to limit the process pool.
   reports/device_vth.csv. `check-vth` then measures every device of every written netlist at every
   corner and fails unless each PMOS threshold moved by nbti and each NMOS by pbti within 1% of the level.
 - Delay is taken from 50% of the input to 50% of the output and transition from 20% to 80% of the
-  output divided by the library's slew derate (hd 1.0, hdll 0.75); the input is a straight ramp whose
+  output divided by the library's slew derate (hd 1.0, hdll 0.75). The input is a straight ramp whose
   20 to 80% time is the derate times the table's slew. A table holds the slowest side state that its
-  `when` allows. Each table point is its own transient, with a settling window tied to its load. The
-  input is drawn with a corner every slew/20 along each edge, and every corner is a breakpoint, so no
-  time step inside an edge exceeds the smaller of slew/20 and 5 ps while the settling tail runs at 5 ps.
-  Internal energy is the energy from all supplies over the edge window, less the static power of the
-  state the edge leaves behind (from an operating point) over the window, less the charge put on the
-  load on a rising output.
-- Pin capacitance is the charge into the pin over one edge divided by VDD, with the first side state
-  of the pin's first arc and that arc's middle load. Leakage is the static power from all supplies at
-  every input state with gmin = 1e-15; cell_leakage_power is their mean.
+  `when` allows, and each side state of an arc runs as its own job.
+- Every table point and input edge is its own transient, which starts from the DC operating point of
+  its side state and input level. No node carries the history of an earlier edge.
+- Inside the input edge a corner of the ramp every slew/20 is a breakpoint. A breakpoint source (a
+  1 mV triangle into a resistor, driving nothing) adds one every 9 ps from the start of the edge to
+  the end of a settling span of ramp + 0.5 ns + 10 ns × load / last load, at which the output must be
+  within 2% of its rail. No time step inside the span exceeds 5 ps. After it the step grows freely
+  for another 50 ns, and a transient of more than 20,000 time points fails the job.
+- Internal energy is the energy from all supplies over a window that opens with the input edge and
+  closes where the supply power, less the static power of the state the edge leaves behind, last
+  falls through 0.1% of its peak (interpolated between time points). The static power of that state
+  comes from an operating point and is taken off over the window, and on a rising output so is
+  VDD × C × swing, the charge put on the load. A window still open at the end of the transient fails
+  the job.
+- Pin capacitance is the charge into the pin over one edge divided by VDD, each edge from its
+  operating point, with the first side state of the pin's first arc and that arc's middle load.
+  Leakage is the static power from all supplies at every input state with gmin = 1e-15;
+  cell_leakage_power is their mean.
 - Every level of a deck sets vdd, nbti, pbti, vbp and vbn, each with its own alterparam, and prints
-  them back; a level whose printed set differs from its corner is rejected.
+  them back; a level whose printed set differs from its corner is rejected. A control line that
+  ngspice refuses, such as an alter with too many values, fails the job.
 - Each arc's grid starts from the kit's index values. `refine` measures every grid-cell centre at every
   corner and adds arithmetic midpoints where a centre misses by more than 2.5% or 1 ps, at most three
   passes and 13 points an axis. The index lists are committed in liberty/grids/, and an arc whose worst
   centre still misses by more than 5% or 2 ps is left out of the library (reports/refinement_LIB.md).
+  A missing grid file, or an arc without a grid, is an error.
 
-The plan had the loads of a table row as parallel copies of the cell in one transient, with the
-maximum time step of the whole transient tied to the slew. Settling time grows with the load, so
-every copy stepped through the largest load's window, and at small slews it did so at steps of
-0.5 ps. In our probe runs on 8 cores on 2026-12-19, one point a transient, with its own window, took
-29 s against 115 s for hd nand3_4 A to Y on its 7 × 7 grid at one corner. The breakpoints along the
-edges then took hd a21oi_2 A1 to Y on its 13 × 13 grid at one corner to 33 s, where the two-core CI
-run of commit 99061e3 had spent 422 s on the same grid at two corners. Against a run at a 0.1 ps
-maximum step, the breakpoint runs differed by at most 0.16 ps in a transition, 0.08 ps in a delay
-and 0.2% in an energy, at three points of that grid (slew 10 ps with 2.2 fF and 128 fF, slew 1.5 ns
-with 0.5 fF).
+### Energy after the window
+
+The pull-up stack node of a21oi_2 drifts for microseconds after the output has fallen, through the
+leakage of the B1 pull-up, and the n-well junctions on that node draw charge from VPB all the while.
+For hd a21oi_2 A1 to Y fall_power at the least slew and 0.5 fF (fresh), the window closes at
+0.741 ns with 3.198 fJ. The deck run on to 50.7 ns draws another 0.963 fJ (30.1%) after the window,
+and a run ten times longer (507 ns) 1.285 fJ (40.2%), with the window unchanged
+(tests/test_settled_edges.py::test_window_is_the_same_in_a_run_ten_times_longer, which prints these
+figures; run of DATE on this commit's deck). The table holds the window's figure, the energy of the
+switching event itself. A longer window would move every fall_power with the leakage of one internal
+node rather than with the edge.
+
+### Liberty
+
+- The header copies the shipped tt header's units, thresholds, slew derate and templates.
+  driver_model is written as ramp.
+- Each output's max_capacitance, at each corner, is the largest load at which every transition table
+  of the output stays within the smaller of the library's default_max_transition and the pin's own
+  max_transition, read as Liberty interpolates between loads, and never past the last load index.
+  An output that passes the limit at the least load stops the build.
+- Every simple attribute of a shipped cell, pin, timing or internal_power group that our runs do not
+  give is written as shipped, among them cell_footprint, max_transition, clock, power_down_function
+  and sdf_cond, so OpenSTA's SDF keeps its COND lines.
+- Each table file of build/tables carries a digest of the code, the decks, the models, the cell's
+  netlist and its arcs' grids. `liberty` takes a table file only with the digest of this checkout and
+  stops, naming the file, on any other. Cells without a table file come from the committed library.
+- An arc of the kit's cell missing from a written cell stops `liberty` unless signoff/pending has the
+  row frayguard:arc:LIB/CELL/ARC with its measured error.
+- The run cache of each run folder is keyed on the deck, the .spiceinit lines and every file that the
+  deck's .include and .lib lines reach.
 
 ## Continuous integration
 
