@@ -8,7 +8,7 @@ from . import kit, netlists, spice
 from .logic import when_string
 
 TMAX = 5e-12            # longest time step until the output has settled
-TICK = 9e-12           # gap between the breakpoints of the step source
+TICK = 9e-12            # gap between the breakpoints of the step source
 LEAD = 100e-12          # time at rest before the input edge
 SETTLE = 0.5e-9         # settling span after the ramp, plus SETTLE_PER_LOAD times the load
 SETTLE_PER_LOAD = 10e-9  # per unit of the table's last load index
@@ -240,7 +240,8 @@ def state_jobs(cell, arc, levels, slews, loads, folder):
     folder = Path(folder)
     if len(arc.states) == 1:
         return [DelayJob(cell, arc, levels, slews, loads, folder)]
-    return [DelayJob(cell, replace(arc, states=[state]), levels, slews, loads, folder.with_name(f"{folder.name}_s{index}"))
+    return [DelayJob(cell, replace(arc, states=[state]), levels, slews, loads,
+                     folder.with_name(f"{folder.name}_s{index}"))
             for index, state in enumerate(arc.states)]
 
 

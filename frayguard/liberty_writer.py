@@ -399,7 +399,7 @@ MEASURED = {
 
 def kept_attributes(text, shipped, kind):
     """Every other simple attribute of a shipped group, such as cell_footprint, max_transition and sdf_cond."""
-    for attribute in shipped.attributes if shipped is not None else []:
+    for attribute in shipped.attributes:
         if attribute.name in MEASURED[kind]:
             continue
         value = attribute.value
@@ -448,7 +448,8 @@ def write_cell(text, tables, shipped_cell, templates, max_transition):
             arcs = [arc for arc in tables["arcs"] if arc["output"] == pin]
             shipped = shipped_pin(shipped_cell, pin)
             # the pin's own limit where the kit sets one tighter than the library's
-            limit = min([max_transition] + [float(value) for value in [shipped["max_transition"]] if value is not None])
+            own = shipped["max_transition"]
+            limit = max_transition if own is None else min(max_transition, float(own))
             with text.group("pin", pin):
                 text.attribute("direction", "output")
                 text.attribute("function", values["function"])
