@@ -34,14 +34,24 @@ signoff/pending.
 
 | library | kit median error, tt_025C_1v80 | arcs checked by signoff | verdict |
 |---|---|---|---|
-| hd | 5.26% | 253 of 253 pass | SIGNOFF OPEN, only the four cells not built yet |
-| hdll | 4.96% | 319 of 319 pass | SIGNOFF OPEN, only the four cells not built yet |
+| hd | 5.00% | 253 of 253 pass | SIGNOFF OPEN, only the four cells not built yet |
+| hdll | 4.79% | 319 of 319 pass | SIGNOFF OPEN, only the four cells not built yet |
 
 These figures are from `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the
-libraries of commit 59d4f87 (kit_median_error_tt_025C_1v80_extracted_pct in build/signoff/LIB/report.json;
-the bound is 10% on extracted netlists). Every arc passed its last refinement check; the worst centres
-are in reports/refinement_hd.md and reports/refinement_hdll.md. `check-vth` found every PMOS threshold
-moved by nbti and every NMOS threshold by pbti within 0.64% of the level (reports/vth_check.md).
+libraries of commit 22ec091, the set rebuilt with every edge from rest
+(kit_median_error_tt_025C_1v80_extracted_pct in build/signoff/LIB/report.json; the bound is 10% on
+extracted netlists). Before the rebuild, on the libraries of commit 59d4f87, they were 5.26% and
+4.96%. Every arc passed its last refinement check; the worst centres are in
+reports/refinement_hd.md and reports/refinement_hdll.md. `check-vth` found every PMOS threshold moved
+by nbti and every NMOS threshold by pbti within 0.64% of the level (reports/vth_check.md).
+
+The first review's twelve held-out points (tests/cases/held_out_a21oi_2.csv, all rising outputs of
+a21oi_2, 5.1% to 11.8% off before) now lie within 0.43% of our own deck run from rest
+(tests/direct.py, a fixed 0.5 ps step), the worst at hdll pbti10 A1 to Y cell_rise, 0.3106 ns and
+3.649 fF (tests/test_settled_edges.py::test_held_out_point_from_rest, our run of 2026-12-20 on the
+libraries of commit 22ec091). At the written max_capacitance of a21oi_2 at nbti30 (hd 0.0719 pF,
+hdll 0.0446 pF) a run from rest at the last slew gives a rise transition of 1.495 ns (hd, B1) and
+1.489 ns (hdll, A2), against limits of 1.5 and 1.489 ns (tests/test_committed.py, same run).
 
 ## Corners
 
@@ -118,7 +128,7 @@ For hd a21oi_2 A1 to Y fall_power at the least slew and 0.5 fF (fresh), the wind
 0.741 ns with 3.198 fJ. The deck run on to 50.7 ns draws another 0.963 fJ (30.1%) after the window,
 and a run ten times longer (507 ns) 1.285 fJ (40.2%), with the window unchanged
 (tests/test_settled_edges.py::test_window_is_the_same_in_a_run_ten_times_longer, which prints these
-figures; run of DATE on this commit's deck). The table holds the window's figure, the energy of the
+figures; our run of 2026-12-20 on the deck of commit ebdd71e). The table holds the window's figure, the energy of the
 switching event itself. A longer window would move every fall_power with the leakage of one internal
 node rather than with the edge.
 
@@ -149,3 +159,11 @@ whole libraries from the sample and the committed cells of the other corners, an
 on both libraries. Its rebuilt check compares the assembled libraries with the committed ones within
 1% or 0.5 ps. The faults check plants tests/faults/nmos_shift.patch in a copy of the project, which
 `check-vth` must catch. Step times are printed at the end of each run and recorded in reports/runtime.md.
+
+The sample is sized from a measured two-core run: .ci/run on a fresh clone of commit 3ec79a0 under
+`taskset -c 0,1` took 1,671 s, 1,012 s of them for the sample and 243 s for the tests
+(reports/runtime.md), against 45 minutes allowed. A table point now costs 1.3 to 1.6 times the CPU
+time it did before every edge ran from rest: 0.25 to 0.39 CPU s a point and side state at one
+corner, both edges, against 0.17 to 0.26 s (single jobs of hd a21oi_2 A1 and B1 and hdll nand3_4 A
+on one grid each, our runs of 2026-12-20 on an idle machine). Each edge is its own transient, and
+the energy window runs on past the output.
