@@ -59,6 +59,20 @@ def test_liberty_writes_every_corner(tmp_path, monkeypatch, calls):
     assert calls == []
 
 
+def test_liberty_commit_copies_what_it_wrote(tmp_path, monkeypatch, calls):
+    committed = tmp_path / "liberty"
+    shutil.copytree(assemble.COMMITTED / "hd", committed / "hd")
+    monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(assemble, "BUILT", tmp_path / "built")
+    monkeypatch.setattr(assemble, "COMMITTED", committed)
+    for path in (committed / "hd").glob("*.lib"):
+        path.write_text(path.read_text() + "/* older copy */\n")
+    assert main(["liberty", "--lib", "hd", "--commit"]) == 0
+    for path in sorted((tmp_path / "built" / "hd").glob("*.lib")):
+        assert (committed / "hd" / path.name).read_text() == path.read_text()
+    assert len(list((committed / "hd").glob("*.lib"))) == len(CORNERS)
+
+
 def test_check_vth(tmp_path, monkeypatch, calls):
     source = netlists.netlist_path("hd", "sky130_fd_sc_hd__nand3_4")
     assert source.exists(), f"{source} missing: run python -m frayguard netlists"
