@@ -3,7 +3,7 @@ import json
 
 import liberty.parser
 
-from . import cells, corners, kit, liberty_writer, netlists, pending
+from . import cells, corners, kit, liberty_writer, netlists, pending, spice
 from .cells import TIMING_TABLES
 
 COMMITTED = kit.ROOT / "liberty"
@@ -37,10 +37,13 @@ def tables_key(cell):
     for path in sorted(CODE.glob("*.py")) + sorted((CODE / "decks").glob("*.sp")):
         digest.update(path.name.encode())
         digest.update(path.read_bytes())
-    for path in (kit.MODELS, netlists.AGED_MODELS, netlists.netlist_path(cell.lib, cell.name)):
+    for path in (netlists.AGED_MODELS, netlists.netlist_path(cell.lib, cell.name)):
         if not path.exists():
             raise FileNotFoundError(f"{path} missing: run python -m frayguard netlists")
         digest.update(path.read_bytes())
+    # the model library and every file it reaches, as the run cache reads them
+    for path in spice.included_files(f'.lib "{kit.MODELS}" tt\n', kit.ROOT):
+        digest.update(spice.file_digest(path))
     digest.update(json.dumps([(arc.key, arc.index_1, arc.index_2) for arc in cell.arcs]).encode())
     return digest.hexdigest()
 

@@ -10,8 +10,9 @@ class DroppedArc(RuntimeError):
     pass
 
 
-def rows(path=PENDING):
+def rows(path=None):
     """Key and reason of every row of the pending list; a line without both is an error."""
+    path = PENDING if path is None else path
     found = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
@@ -24,15 +25,16 @@ def rows(path=PENDING):
 
 
 def dropped_arc_key(lib_name, cell_name, arc_key):
-    return f"frayguard:arc:{lib_name}/{cell_name.split('__', 1)[1]}/{arc_key}"
+    return f"frayguard:arc:{lib_name}/{kit.library(lib_name).short(cell_name)}/{arc_key}"
 
 
 def measured_error(entry):
     return f"{entry['worst_pct']:+.2f}%"
 
 
-def check_dropped(lib_name, cell_name, missing, grids, path=PENDING):
+def check_dropped(lib_name, cell_name, missing, grids, path=None):
     """Every arc of the kit left out of a written cell needs a pending row with its measured error."""
+    path = PENDING if path is None else path
     listed = rows(path) if missing else {}
     for arc_key in missing:
         entry = grids.get(cell_name, {}).get(arc_key)

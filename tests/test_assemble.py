@@ -156,7 +156,6 @@ def test_liberty_stops_on_a_dropped_arc_without_a_row(build, tmp_path, monkeypat
     monkeypatch.setattr(flow, "load_grids", lambda lib: grids)
     put_table(tables | {"key": current_key()})
     monkeypatch.setattr(pending, "PENDING", pending_file(tmp_path, []))
-    monkeypatch.setattr(pending.check_dropped, "__defaults__", (pending.PENDING,))
     with pytest.raises(pending.DroppedArc, match=arc_key):
         assemble.assemble("hd", [CELL])
 
