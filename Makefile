@@ -1,12 +1,14 @@
 PYTHON ?= .venv/bin/python
 LIBS = hd hdll
 SAMPLE_CORNERS = --corner tt_025C_1v80 --corner tt_025C_1v80_nbti25
+SAMPLE_CELLS = xor2_1 ebufn_2
 NETLISTS = build/netlists.done
 RUNTIME = reports/runtime.md
 LIBRARY_RUNTIME = reports/library_runtime.md
 export TMPDIR ?= /tmp
 
-.PHONY: venv netlists refine characterise commit-liberty library test sample check-vth signoff check
+.PHONY: venv netlists refine characterise commit-liberty library test sample check-vth check-read check-disable \
+	signoff check
 
 venv: .venv/done
 
@@ -38,7 +40,7 @@ library: venv
 	@printf '# Library run times\n\nWritten by make library, started %s on %s cores (nproc).\n\n| step | seconds |\n|---|---|\n' \
 	  "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(nproc)" > $(LIBRARY_RUNTIME)
 	@start=$$(date +%s); \
-	for step in netlists refine characterise commit-liberty check-vth; do \
+	for step in netlists refine characterise commit-liberty check-vth check-read check-disable; do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  printf '| %s | %d |\n' $$step $$(( $$(date +%s) - begin )) >> $(LIBRARY_RUNTIME); \
@@ -54,8 +56,15 @@ check-vth: $(NETLISTS)
 	$(PYTHON) -m frayguard check-vth
 
 sample: $(NETLISTS)
-	$(foreach lib,$(LIBS),$(PYTHON) -m frayguard characterise --lib $(lib) $(SAMPLE_CORNERS) &&) true
+	$(foreach lib,$(LIBS),$(PYTHON) -m frayguard characterise --lib $(lib) $(SAMPLE_CORNERS) --cells $(SAMPLE_CELLS) &&) true
 	$(foreach lib,$(LIBS),$(PYTHON) -m frayguard liberty --lib $(lib) &&) true
+
+# the libraries just assembled: OpenSTA's complaints, and each disable delay against its own run
+check-read:
+	$(PYTHON) -m frayguard check-read $(foreach lib,$(LIBS),--lib $(lib))
+
+check-disable:
+	$(PYTHON) -m frayguard check-disable $(foreach lib,$(LIBS),--lib $(lib)) --report reports/disable_check.md
 
 # both libraries are signed off even when the first fails
 signoff: sample
@@ -68,7 +77,7 @@ check: venv
 	@printf '# Run times\n\nWritten by make check, started %s on %s cores (nproc).\n\n| step | seconds |\n|---|---|\n' \
 	  "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(nproc)" > $(RUNTIME)
 	@start=$$(date +%s); status=0; \
-	for step in netlists test check-vth sample signoff; do \
+	for step in netlists test check-vth sample check-read check-disable signoff; do \
 	  begin=$$(date +%s); \
 	  if ! $(MAKE) --no-print-directory $$step; then status=1; printf '| %s | failed |\n' $$step >> $(RUNTIME); break; fi; \
 	  printf '| %s | %d |\n' $$step $$(( $$(date +%s) - begin )) >> $(RUNTIME); \

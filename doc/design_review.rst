@@ -30,10 +30,20 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - ebufn_2 TE_B to Z three_state_disable: with a capacitor alone Z floats at its rail and the
        measure never comes.
      - high
-     - Not built yet (ebufn_2 comes with issue 3). The rule stands in signoff/pending: a 10 kΩ pull
-       to the opposite rail, 50% of TE_B to Z moving 10% of VDD, cell_rise and cell_fall only, and
-       our own second simulation of one point.
-     - pending rows hd:liberty:…ebufn_2, hdll:liberty:…ebufn_2, frayguard:three_state_disable:check
+     - Disable arcs run with a 10 kΩ resistor to the opposite rail beside the load, and the delay is
+       taken from 50% of TE_B to Z leaving its operating-point level by 10% of VDD. They are written
+       with cell_rise and cell_fall only (0 to Z is a rise, 1 to Z a fall). Enable arcs start with Z
+       held at the opposite rail by a switch that opens as TE_B starts to fall. `check-disable`
+       compares one point of every disable table, at every corner of both libraries, with a
+       transient of its own deck (a fixed 0.5 ps step, the crossings found in numpy) within 5% or
+       2 ps, and fails when the run cannot be made.
+     - tests/test_characterise.py::test_three_state_arcs,
+       test_disable_tables_take_each_edge_from_its_own_state,
+       test_enable_deck_holds_the_output_until_the_edge, test_disable_measure_just_past_its_level,
+       test_disable_measure_without_its_crossing_fails; tests/test_disable_check.py (the rule at
+       4.9% and 5.1% and at 2 ps, a move just past and short of 10%, a missing library, cell or arc);
+       tests/test_energy.py::test_off_capacitance_of_ebufn_2_z; `python -m frayguard check-disable`
+       in make check (reports/disable_check.md)
    * - R3
      - CI on two cores: the whole set is 74 to 110 minutes against 60.
      - high
@@ -277,3 +287,74 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - tests/test_energy.py::test_rise_power_of_one_a21oi_2_point,
        tests/test_settled_edges.py::test_fall_power_against_saved_currents (both against currents
        saved in a second simulation)
+   * - F4
+     - hd mux2_1 A0 to X fall_power at nbti30, 23 ps and 0.5 fF. Once the step had grown, the supply
+       currents rang from one time point to the next (the trapezoidal method's ringing), at 0.23% of
+       the edge's peak power and alternating in sign, for the whole 50 ns run, so the energy window
+       never closed and the job failed.
+     - medium
+     - The closing rule reads the supply power averaged over each time step, which takes out the
+       point-to-point ringing. The energy is still integrated over the raw power. The window of that
+       point now closes at 2.67 ns.
+     - tests/test_settled_edges.py::test_fall_power_against_saved_currents and
+       tests/test_energy.py::test_rise_power_of_one_a21oi_2_point (tests/direct.py keeps the same
+       rule on currents saved at a fixed step)
+   * - F5
+     - hdll mux2_1 S to X cell_fall at nbti30, 10 ps and 0.5 fF: the output passed 20% of VDD at
+       0.721 ns, after the end of the settling span (0.655 ns), and hd mux2_1 S to X left 0.077 V at
+       the end of its span. The span of ramp + 0.5 ns + 10 ns × load / last load held for a21oi_2 and
+       nand3_4 only.
+     - medium
+     - The span is now ramp + 1.0 ns + 10 ns × load / last load. The job fails when the output passes
+       its last slew threshold after the span, where the step is no longer held at 5 ps, and the
+       output must be within 2% of its rail at the end of the run rather than at the end of the span.
+     - tests/test_characterise.py::test_output_edge_past_the_settling_span_fails,
+       test_unsettled_output_fails
+   * - F6
+     - The hd mux2_1 and xor2_1 give both senses of S (A, B) to X without a `when`, so our two arcs
+       of one pin would write two internal_power groups with the same related_pin and no `when`, and
+       the kit's hd ebufn_2 splits TE_B's internal_power by A while its timing arcs have no `when`.
+     - low
+     - Where two arcs of one pin share a timing `when`, each internal_power group takes the `when` of
+       its arc's side states (hd mux2_1 S: !A0&A1 and A0&!A1). The enable arc carries TE_B's energy
+       (rise_power with A high, fall_power with A low) in one group, and the disable arcs none.
+     - tests/test_liberty_writer.py::test_hd_non_unate_power_takes_the_when_of_its_states,
+       test_new_cells_read_back_as_written
+   * - F7
+     - OpenSTA 3.1 warns "missing rise_transition" and "missing fall_transition" (1210) for every
+       three_state_disable group without transition tables, so signoff's liberty check fails every
+       corner of both libraries on the disable arcs that R2 writes with cell_rise and cell_fall only.
+     - low
+     - The disable arcs keep cell_rise and cell_fall only. The item stands in signoff/pending as a
+       tool row, and `check-read` reads every built library in OpenSTA and fails on any complaint
+       other than a missing transition at a three_state_disable group.
+     - tests/test_readcheck.py; tests/test_liberty_writer.py::test_opensta_and_yosys_read_the_new_cells;
+       `python -m frayguard check-read` in make check
+   * - F8
+     - hd mux2_1 A0 to X rise_transition at tt_025C_1v80, 1.18 ns and 2.7 fF. The two side states
+       (A1 low and high) give delays within 0.2 ps of each other (0.2899 and 0.2897 ns at that centre)
+       and transitions 13% apart (0.069 and 0.078 ns). A transition table that took the state with
+       the longer delay jumped where the delays cross, and the arc missed its final refinement bound
+       at 13 points an axis (+6.53%, +4.5 ps).
+     - medium
+     - Each table holds its own largest value over the side states: the delay of the slowest state,
+       the largest transition and the largest energy. The table is then continuous, and the arc's
+       worst centre is -1.79% under the same runs. hd a21oi_2 and mux2_1 were refined again under
+       this rule.
+     - tests/test_characterise.py::test_each_table_holds_the_largest_of_its_states (both orders,
+       in one job and joined from one job a state)
+   * - F9
+     - signoff's arcs check of ebufn_2 TE_B to Z enable with A high, in both libraries: its run
+       disables the driver, pulls Z low for 1.5 ns and enables 0.12 ns after letting go, so the PMOS
+       stack node of the driver still holds 1.08 V from the disable (hdll, nbti25), where at the
+       operating point it sits at 0.58 V. Its rising edge is 5.0 to 7.5% faster than our table at
+       four points (hdll tt 149 against 141.8 ps, nbti25 147 against 136.8 ps, nbti30 179.4 against
+       167.4 ps; hd nbti25 156.1 against 148.6 ps) and its slew 5.0 and 7.6% slower at two (hd pbti10
+       and nbti30).
+     - medium
+     - None to the tables, which start every edge from rest, as every other measurement does. Tool
+       rows stand in signoff/pending, and our own check runs the six points in a second deck, from
+       rest and after a disable.
+     - tests/test_committed.py::test_enable_rise_from_rest_and_after_a_disable (from rest within
+       0.05 ps of every table value; after a disable 136.28 ps at hdll nbti25, 23 ps and 3.46 fF,
+       against signoff's 136.8 ps)

@@ -25,8 +25,11 @@ def main(argv=None):
     library.add_argument("--commit", action="store_true", help="copy the libraries into liberty/")
 
     commands.add_parser("check-vth", help="measure every device's threshold shift at every corner")
+    commands.add_parser("check-disable", help="compare the disable delays of ebufn_2 with a separate simulation")
+    check_read = commands.add_parser("check-read", help="read each built library in OpenSTA")
+    check_read.add_argument("--lib", action="append", required=True)
     arguments, rest = parser.parse_known_args(argv)
-    if rest and arguments.command != "check-vth":
+    if rest and arguments.command not in ("check-vth", "check-disable"):
         parser.error(f"unrecognised arguments: {' '.join(rest)}")
 
     if arguments.command == "netlists":
@@ -50,6 +53,12 @@ def main(argv=None):
                 target = assemble.COMMITTED / arguments.lib / path.name
                 target.parent.mkdir(parents=True, exist_ok=True)
                 shutil.copyfile(path, target)
+    elif arguments.command == "check-read":
+        from . import readcheck
+        return readcheck.main([item for lib in arguments.lib for item in ("--lib", lib)])
+    elif arguments.command == "check-disable":
+        from . import disablecheck
+        return disablecheck.main(rest, prog="python -m frayguard check-disable")
     elif arguments.command == "check-vth":
         from . import vthcheck
         return vthcheck.main(rest, prog="python -m frayguard check-vth")

@@ -4,7 +4,6 @@ import json
 import liberty.parser
 
 from . import cells, corners, kit, liberty_writer, netlists, pending, spice
-from .cells import TIMING_TABLES
 
 COMMITTED = kit.ROOT / "liberty"
 BUILT = kit.BUILD / "lib"
@@ -68,6 +67,8 @@ def _array(group, name):
 def read_cell(group, level, lib_name):
     """A cell of one of our own Liberty files, back in the form of a table file."""
     name = kit.unquote(group.args[0])
+    power_whens = {arc.key: arc.power_when
+                   for arc in cells.load_cell(lib_name, kit.library(lib_name).short(name)).arcs}
     inputs, outputs, arcs = {}, {}, []
     powers = {}
     for pin in group.get_groups("pin"):
@@ -78,25 +79,36 @@ def read_cell(group, level, lib_name):
                                 "fall_capacitance": float(pin["fall_capacitance"])}
             continue
         outputs[pin_name] = {"function": kit.unquote(pin["function"])}
+        if pin["three_state"] is not None:
+            outputs[pin_name].update({"three_state": kit.unquote(pin["three_state"]),
+                                      "rise_capacitance": float(pin["rise_capacitance"]),
+                                      "fall_capacitance": float(pin["fall_capacitance"])})
         for power in pin.get_groups("internal_power"):
             key = (kit.unquote(power["related_pin"]), kit.unquote(power.get("when")))
             powers[(pin_name,) + key] = power
         for timing in pin.get_groups("timing"):
             related = kit.unquote(timing["related_pin"])
             when = kit.unquote(timing.get("when"))
-            power = powers.get((pin_name, related, when))
-            if power is None:
-                raise ValueError(f"{name}: arc {related}->{pin_name} has no internal_power group")
-            first = timing.get_groups("cell_rise")[0]
-            tables = {table: _array(timing.get_groups(table)[0], "values") for table in TIMING_TABLES}
-            for table in ("rise_power", "fall_power"):
-                tables[table] = _array(power.get_groups(table)[0], "values")
-            arcs.append({"output": pin_name, "related_pin": related,
-                         "timing_type": kit.unquote(timing["timing_type"]),
-                         "timing_sense": kit.unquote(timing["timing_sense"]), "when": when,
-                         "index_1": [float(value) for value in first.get_array("index_1")[0]],
-                         "index_2": [float(value) for value in first.get_array("index_2")[0]],
-                         "tables": tables})
+            timing_type = kit.unquote(timing["timing_type"])
+            sense = kit.unquote(timing["timing_sense"])
+            key = cells.arc_key(related, pin_name, timing_type, sense, when)
+            timing_names, power_names = cells.arc_tables(timing_type)
+            first = timing.get_groups(timing_names[0])[0]
+            tables = {table: _array(timing.get_groups(table)[0], "values") for table in timing_names}
+            if power_names:
+                power = powers.get((pin_name, related, power_whens.get(key, when)))
+                if power is None:
+                    raise ValueError(f"{name}: arc {related}->{pin_name} has no internal_power group")
+                for table in power_names:
+                    tables[table] = _array(power.get_groups(table)[0], "values")
+            arc = {"output": pin_name, "related_pin": related, "timing_type": timing_type,
+                   "timing_sense": sense, "when": when,
+                   "index_1": [float(value) for value in first.get_array("index_1")[0]],
+                   "index_2": [float(value) for value in first.get_array("index_2")[0]],
+                   "tables": tables}
+            if power_whens.get(key, when) != when:
+                arc["power_when"] = power_whens[key]
+            arcs.append(arc)
     leakage = [{"when": kit.unquote(item["when"]), "value": float(item["value"])}
                for item in group.get_groups("leakage_power")]
     return {"generator": GENERATOR, "lib": lib_name, "cell": name, "corner": level.name,

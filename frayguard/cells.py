@@ -2,9 +2,28 @@ import itertools
 from dataclasses import dataclass, field
 
 from . import kit
-from .logic import Expression
+from .logic import Expression, when_string
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+OUTPUT_EDGES = ("rise", "fall")
+THREE_STATE_TYPES = ("three_state_enable", "three_state_enable_rise", "three_state_enable_fall",
+                     "three_state_disable", "three_state_disable_rise", "three_state_disable_fall")
+
+
+def arc_tables(timing_type):
+    """Timing and power tables that an arc of this type is written with, or None for a type we do not write."""
+    if timing_type not in ("combinational",) + THREE_STATE_TYPES:
+        return None
+    edges = OUTPUT_EDGES
+    if timing_type.endswith(("_rise", "_fall")):
+        edges = (timing_type.rsplit("_", 1)[1],)
+    timing = [f"cell_{edge}" for edge in edges]
+    power = ()
+    if not timing_type.startswith("three_state_disable"):
+        timing += [f"{edge}_transition" for edge in edges]
+        power = tuple(name for name in POWER_TABLES if name.split("_")[0] in edges)
+    return tuple(name for name in TIMING_TABLES if name in timing), power
 
 
 @dataclass
@@ -15,10 +34,42 @@ class Arc:
     timing_sense: str
     when: str | None
     states: list                 # side-input states, each {pin: 0 or 1}
-    edges: dict                  # input edge -> output edge, "rise" or "fall"
-    tables: tuple = TIMING_TABLES
+    edges: list                  # per state: input edge -> output edge, "rise" or "fall"
     index_1: list = field(default_factory=list)
     index_2: list = field(default_factory=list)
+    power_when: str | None = None   # when of the internal_power group
+
+    @property
+    def kind(self):
+        """delay, enable (Z held at the other rail until the edge) or disable (Z pulled away)."""
+        if self.timing_type.startswith("three_state_enable"):
+            return "enable"
+        if self.timing_type.startswith("three_state_disable"):
+            return "disable"
+        return "delay"
+
+    def cases(self):
+        """(state index, input edge, output edge) of every edge the arc is measured on."""
+        return [(index, edge, output) for index, edges in enumerate(self.edges) for edge, output in edges.items()]
+
+    @property
+    def output_edges(self):
+        found = {output for _index, _edge, output in self.cases()}
+        return tuple(edge for edge in OUTPUT_EDGES if edge in found)
+
+    @property
+    def tables(self):
+        """Timing tables the arc is written with: no transition for a disable arc."""
+        names = [f"cell_{edge}" for edge in self.output_edges]
+        if self.kind != "disable":
+            names += [f"{edge}_transition" for edge in self.output_edges]
+        return tuple(name for name in TIMING_TABLES if name in names)
+
+    @property
+    def power_tables(self):
+        if self.kind == "disable":
+            return ()
+        return tuple(f"{edge}_power" for edge in self.output_edges)
 
     @property
     def name(self):
@@ -48,15 +99,18 @@ class Cell:
     ports: list                  # schematic order
     arcs: list
     leakage_states: list
+    three_state: dict = field(default_factory=dict)   # output pin -> condition under which it floats
 
 
-def sensitised_states(function, related, others, sense, when):
-    """Side states in which the related pin moves the output with the given sense."""
+def sensitised_states(function, related, others, sense, when, floating=None):
+    """Side states in which the related pin moves the output with the given sense, the output driven."""
     states = []
     condition = Expression(when) if when else None
     for values in itertools.product((0, 1), repeat=len(others)):
         state = dict(zip(others, values))
         if condition and not condition(state):
+            continue
+        if floating and (floating({**state, related: 0}) or floating({**state, related: 1})):
             continue
         low = function({**state, related: 0})
         high = function({**state, related: 1})
@@ -75,13 +129,53 @@ def edges_for(function, related, state):
     return {"rise": "rise" if high else "fall", "fall": "fall" if high else "rise"}
 
 
+def three_state_arc(function, floating, related, others, timing_type, when):
+    """Side states and edges of an enable or disable arc.
+
+    An enable edge of the related pin turns the driver on, and the output leaves the other rail for
+    the level of its function. A disable edge turns it off: the output leaves its driven level, a
+    rise from 0 and a fall from 1. A _rise or _fall suffix keeps that output edge only.
+    """
+    enable = timing_type.startswith("three_state_enable")
+    only = timing_type.rsplit("_", 1)[1] if timing_type.endswith(("_rise", "_fall")) else None
+    condition = Expression(when) if when else None
+    states, edges = [], []
+    for values in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, values))
+        if condition and not condition(state):
+            continue
+        off = {level: floating({**state, related: level}) for level in (0, 1)}
+        if off[0] == off[1]:
+            continue
+        driven_level = 0 if off[1] else 1
+        edge = ("fall" if driven_level == 0 else "rise") if enable else ("rise" if driven_level == 0 else "fall")
+        high = function({**state, related: driven_level})
+        output = ("rise" if high else "fall") if enable else ("rise" if not high else "fall")
+        if only and output != only:
+            continue
+        states.append(state)
+        edges.append({edge: output})
+    return states, edges
+
+
+def power_when(arc, arcs):
+    """The when of an arc's internal_power group: its own, or that of its side states where two
+    arcs from one pin share a timing when (the non-unate arcs of a cell whose kit gives no when)."""
+    shared = [other for other in arcs if other.related == arc.related and other.output == arc.output
+              and other.when == arc.when and other.power_tables]
+    if arc.when or len(shared) < 2:
+        return arc.when
+    terms = [when_string(state) for state in arc.states]
+    return terms[0] if len(terms) == 1 else " | ".join(f"({term})" for term in terms)
+
+
 def load_cell(lib_name, short):
     lib = kit.library(lib_name)
     name = lib.cell(short)
     group = kit.shipped(lib).get_group("cell", name)
     if group is None:
         raise KeyError(f"{name} not in the shipped library")
-    inputs, outputs, arcs = [], {}, []
+    inputs, outputs, arcs, three_state = [], {}, [], {}
     pins = group.get_groups("pin")
     for pin in pins:
         direction = kit.unquote(pin["direction"])
@@ -89,30 +183,39 @@ def load_cell(lib_name, short):
             inputs.append(kit.unquote(pin.args[0]))
         elif direction == "output":
             outputs[kit.unquote(pin.args[0])] = kit.unquote(pin["function"])
+            if pin["three_state"] is not None:
+                three_state[kit.unquote(pin.args[0])] = kit.unquote(pin["three_state"])
     for pin in pins:
         output = kit.unquote(pin.args[0])
         if output not in outputs:
             continue
         function = Expression(outputs[output])
+        floating = Expression(three_state[output]) if output in three_state else None
         for timing in pin.get_groups("timing"):
             timing_type = kit.unquote(timing["timing_type"])
-            if timing_type != "combinational":
-                raise NotImplementedError(f"{name}: timing type {timing_type} is not characterised yet")
             related = kit.unquote(timing["related_pin"])
             sense = kit.unquote(timing["timing_sense"])
             when = kit.unquote(timing.get("when"))
             others = [pin_name for pin_name in inputs if pin_name != related]
-            states = sensitised_states(function, related, others, sense, when)
+            if timing_type == "combinational":
+                states = sensitised_states(function, related, others, sense, when, floating)
+                edges = [edges_for(function, related, state) for state in states]
+                if any(each != edges[0] for each in edges):
+                    raise ValueError(f"{name}: {related}->{output} has states of both senses")
+            elif timing_type in THREE_STATE_TYPES and floating is not None:
+                states, edges = three_state_arc(function, floating, related, others, timing_type, when)
+            else:
+                raise NotImplementedError(f"{name}: timing type {timing_type} is not characterised yet")
             if not states:
-                raise ValueError(f"{name}: no side state sensitises {related}->{output} ({sense}, when {when})")
-            edges = edges_for(function, related, states[0])
-            if any(edges_for(function, related, state) != edges for state in states):
-                raise ValueError(f"{name}: {related}->{output} has states of both senses")
-            table = timing.get_groups("cell_rise")[0]
+                raise ValueError(f"{name}: no side state sensitises {related}->{output} "
+                                 f"({timing_type}, {sense}, when {when})")
+            table = next(group for group in timing.groups if group.group_name in TIMING_TABLES)
             index_1 = [float(value) for value in table.get_array("index_1")[0]]
             index_2 = [float(value) for value in table.get_array("index_2")[0]]
             arcs.append(Arc(output, related, timing_type, sense, when, states, edges,
                             index_1=index_1, index_2=index_2))
+    for arc in arcs:
+        arc.power_when = power_when(arc, arcs)
     leakage_states = [dict(zip(inputs, values)) for values in itertools.product((0, 1), repeat=len(inputs))]
     return Cell(lib_name, name, kit.cell_area(lib, name), inputs, outputs,
-                kit.schematic_ports(lib, name), arcs, leakage_states)
+                kit.schematic_ports(lib, name), arcs, leakage_states, three_state)

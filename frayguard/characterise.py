@@ -1,3 +1,4 @@
+import itertools
 import math
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -5,20 +6,24 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, netlists, spice
-from .logic import when_string
+from .logic import Expression, when_string
 
 TMAX = 5e-12            # longest time step until the output has settled
 TICK = 9e-12            # gap between the breakpoints of the step source
 LEAD = 100e-12          # time at rest before the input edge
-SETTLE = 0.5e-9         # settling span after the ramp, plus SETTLE_PER_LOAD times the load
+SETTLE = 1.0e-9         # settling span after the ramp, plus SETTLE_PER_LOAD times the load
 SETTLE_PER_LOAD = 10e-9  # per unit of the table's last load index
 TAIL = 50e-9            # free-step run after the settling span, for the energy window
-SETTLED = 0.02          # output within 2% of its rail at the end of the settling span
+SETTLED = 0.02          # output within 2% of its rail at the end of the run
 CLOSE_FRACTION = 1e-3   # the energy window closes below this share of the edge's peak excess power
 MAX_POINTS = 20000      # time points a transient may take
 
+PULL = 10e3             # pull to the other rail beside the load on a disable arc
+DISABLE_MOVE = 0.1      # a disabled output has left its driven level by this share of VDD
+
 EDGES = ("rise", "fall")
-QUANTITIES = ("d", "t", "e", "tc", "open", "pk", "v", "v0", "vc", "n")
+QUANTITIES = ("d", "t", "x", "e", "tc", "open", "pk", "v", "v0", "vc", "n")
+DISABLE_QUANTITIES = ("d", "v", "v0", "n")
 
 
 @dataclass
@@ -100,39 +105,68 @@ class DelayJob:
             mapping.setdefault(pin, f"s_{pin}")
         for pin in self.cell.outputs:
             mapping.setdefault(pin, f"o_{pin}")
-        return ["vpw pw 0 {vdd}", "vpb pb 0 {vdd-vbp}", "vnb nb 0 {vbn}",
-                f"x0 {cell_nodes(self.cell, mapping)} {self.cell.name}",
-                "cl y 0 1e-15"]
+        lines = ["vpw pw 0 {vdd}", "vpb pb 0 {vdd-vbp}", "vnb nb 0 {vbn}",
+                 f"x0 {cell_nodes(self.cell, mapping)} {self.cell.name}",
+                 "cl y 0 1e-15"]
+        if self.arc.kind == "enable":
+            # the floating output is held at the other rail until the edge starts
+            lines += ["vhold hold 0 0", "vhctl hctl 0 pwl(0 1 1 1)", "shold y hold hctl 0 swhold",
+                      ".model swhold sw vt=0.5 vh=0 ron=1 roff=1e12"]
+        elif self.arc.kind == "disable":
+            lines += ["vpull pull 0 0", f"rpull y pull {PULL:g}"]
+        return lines
+
+    def quantities(self):
+        return DISABLE_QUANTITIES if self.arc.kind == "disable" else QUANTITIES
 
     def point(self, slew, load, vdd):
         ramp = self.thresholds.ramp(slew * 1e-9)
         settled_at = LEAD + settling_span(ramp, load, self.last_load)
-        return {"ramp": ramp, "settled_at": settled_at, "stop": settled_at + TAIL,
+        # a disable arc has no energy window, so its run ends with the settling span
+        tail = 0.0 if self.arc.kind == "disable" else TAIL
+        return {"ramp": ramp, "settled_at": settled_at, "stop": settled_at + tail,
                 "step": min(slew * 1e-9 / 20, TMAX), "vdd": vdd}
 
     def body(self):
         lines = []
+        kind = self.arc.kind
         for level_index, level in enumerate(self.levels):
             vdd = level.vdd
             lines += level_header(level_index, level)
             for state_index, state in enumerate(self.arc.states):
+                edges = self.arc.edges[state_index]
                 for pin, value in state.items():
                     lines.append(f"alter vs_{pin} dc = {vdd if value else 0}")
                 static = f"s{level_index}_{state_index}"
-                lines += self.static_power(static, vdd)
+                output_rises = set(edges.values()) == {"rise"}
+                if kind == "enable":
+                    lines.append(f"alter vhold dc = {0 if output_rises else vdd}")
+                    lines.append("alter @vhctl[pwl] = [ 0 0 1 0 ]")
+                elif kind == "disable":
+                    lines.append(f"alter vpull dc = {vdd if output_rises else 0}")
+                if kind != "disable":
+                    lines += self.static_power(static, vdd)
+                if kind == "enable":
+                    lines.append(f"alter @vhctl[pwl] = [ 0 1 {LEAD:.6e} 1 {LEAD + 1e-12:.6e} 0 ]")
                 if state_index == 0:
-                    lines += echo_params(level_index)
+                    # the parameters are read back from the vectors of an analysis
+                    lines += (["op"] if kind == "disable" else []) + echo_params(level_index)
                 for slew_index, slew in enumerate(self.slews):
                     for load_index, load in enumerate(self.loads):
                         point = self.point(slew, load, vdd)
                         lines.append(f"alter cl = {load * 1e-12:.6e}")
                         lines.append(f"alter @vstep[pulse] = {step_source(point)}")
                         for edge in EDGES:
+                            if edge not in edges:
+                                continue
                             tag = f"m{level_index}_{state_index}_{slew_index}_{load_index}_{edge[0]}"
                             after = f"{static}_{'high' if edge == 'rise' else 'low'}"
                             lines.append(f"alter @vin[pwl] = [ {edge_points(point, edge)} ]")
                             lines.append(f"tran {point['step'] / 2:.4e} {point['stop']:.6e} 0 {point['stop']:.6e}")
-                            lines += self.measures(tag, point, edge, after)
+                            if kind == "disable":
+                                lines += self.disable_measures(tag, point, edge, edges[edge])
+                            else:
+                                lines += self.measures(tag, point, edge, edges[edge], after)
         return "\n".join(lines)
 
     def static_power(self, tag, vdd):
@@ -145,10 +179,9 @@ class DelayJob:
                       f"echo \"@@ {tag}_{name} = $&{tag}_{name}\""]
         return lines
 
-    def measures(self, tag, point, input_edge, static):
+    def measures(self, tag, point, input_edge, output_edge, static):
         th = self.thresholds
         vdd = point["vdd"]
-        output_edge = self.arc.edges[input_edge]
         input_level = (th.input_rise if input_edge == "rise" else th.input_fall) * vdd
         output_level = (th.output_rise if output_edge == "rise" else th.output_fall) * vdd
         lower = (th.lower_rise if output_edge == "rise" else th.lower_fall) * vdd
@@ -158,16 +191,35 @@ class DelayJob:
             f"meas tran {tag}_d trig v(in) val={input_level:.6g} {input_edge}=1 "
             f"targ v(y) val={output_level:.6g} {output_edge}=1",
             f"meas tran {tag}_t trig v(y) val={first:.6g} {output_edge}=1 targ v(y) val={second:.6g} {output_edge}=1",
-            f"meas tran {tag}_v find v(y) at={point['settled_at']:.6e}",
+            f"meas tran {tag}_x when v(y)={second:.6g} {output_edge}=1",
+            f"let {tag}_v = v(y)[length(time) - 1]",
         ] + energy_window(tag, f"${static}", LEAD)
         lines += [f"echo \"@@ {tag}_{name} = $&{tag}_{name}\"" for name in QUANTITIES]
         # ngspice keeps every plot, and a deck of a thousand transients slows down as they pile up
         lines.append("destroy all")
         return lines
 
+    def disable_measures(self, tag, point, input_edge, output_edge):
+        """From the input's threshold to the output leaving its driven level by DISABLE_MOVE of VDD."""
+        th = self.thresholds
+        vdd = point["vdd"]
+        input_level = (th.input_rise if input_edge == "rise" else th.input_fall) * vdd
+        move = DISABLE_MOVE * vdd if output_edge == "rise" else -DISABLE_MOVE * vdd
+        lines = [f"let {tag}_v0 = v(y)[0]",
+                 f"let {tag}_n = length(time)",
+                 f"let level = {tag}_v0 + ({move:.6g})",
+                 f"meas tran {tag}_d trig v(in) val={input_level:.6g} {input_edge}=1 "
+                 f"targ v(y) val=$&level {output_edge}=1",
+                 f"let {tag}_v = v(y)[length(time) - 1]"]
+        lines += [f"echo \"@@ {tag}_{name} = $&{tag}_{name}\"" for name in DISABLE_QUANTITIES]
+        lines.append("destroy all")
+        return lines
+
     def deck(self):
         sides = [f"vs_{pin} s_{pin} 0 0" for pin in self.cell.inputs if pin != self.arc.related]
         saves = ["v(in)", "v(y)", "v(pw)", "v(pb)", "v(nb)", "i(vpw)", "i(vpb)", "i(vnb)"]
+        if self.arc.kind == "disable":
+            saves = ["v(in)", "v(y)"]
         saves += [f"v(p{name})" for name in PARAM_NAMES]
         return spice.render("delay.sp", arc=self.arc.name, sides="\n".join(sides),
                             copies="\n".join(self.copy_lines()), saves=" ".join(saves), body=self.body(),
@@ -180,12 +232,15 @@ class DelayJob:
         for level_index in range(len(self.levels)):
             names += [f"L{level_index}_{name}" for name in PARAM_NAMES]
             for state_index in range(len(self.arc.states)):
-                names += [f"s{level_index}_{state_index}_low", f"s{level_index}_{state_index}_high"]
+                if self.arc.kind != "disable":
+                    names += [f"s{level_index}_{state_index}_low", f"s{level_index}_{state_index}_high"]
                 for slew_index in range(len(self.slews)):
                     for load_index in range(len(self.loads)):
                         for edge in EDGES:
+                            if edge not in self.arc.edges[state_index]:
+                                continue
                             tag = f"m{level_index}_{state_index}_{slew_index}_{load_index}_{edge[0]}"
-                            names += [f"{tag}_{name}" for name in QUANTITIES]
+                            names += [f"{tag}_{name}" for name in self.quantities()]
         return names
 
     def run(self):
@@ -197,39 +252,47 @@ class DelayJob:
         return self.tables(values)
 
     def tables(self, values):
-        """Per level: the slowest side state of each edge at each point, with its slew and energy."""
+        """Per level, each table at each point holds its largest value over the side states.
+
+        A transition is the largest of the states, not the one of the state with the longest delay,
+        because two states whose delays cross give a table that jumps where they do (hd mux2_1 A0:
+        0.2899 against 0.2897 ns, with transitions of 0.069 and 0.078 ns).
+        """
         th = self.thresholds
+        arc = self.arc
         results = {}
         shape = (len(self.slews), len(self.loads))
         for level_index, level in enumerate(self.levels):
             check_level(values, level_index, level)
             vdd = level.vdd
-            tables = {name: np.zeros(shape) for name in ("cell_rise", "cell_fall", "rise_transition",
-                                                          "fall_transition", "rise_power", "fall_power")}
-            states = {"rise": np.zeros(shape, dtype=int), "fall": np.zeros(shape, dtype=int)}
+            tables = {name: np.zeros(shape) for name in arc.tables + arc.power_tables}
+            states = {edge: np.zeros(shape, dtype=int) for edge in arc.output_edges}
             for slew_index, slew_value in enumerate(self.slews):
                 for load_index, load in enumerate(self.loads):
                     point = self.point(slew_value, load, vdd)
-                    for input_edge in EDGES:
-                        output_edge = self.arc.edges[input_edge]
-                        best = None
-                        for state_index in range(len(self.arc.states)):
-                            tag = f"m{level_index}_{state_index}_{slew_index}_{load_index}_{input_edge[0]}"
-                            where = (f"{self.cell.name} {self.arc.name} level {level.name} state "
-                                     f"{self.arc.states[state_index]} slew {slew_value} load {load} input {input_edge}")
-                            measured = {name: values[f"{tag}_{name}"] for name in QUANTITIES}
+                    found = {}
+                    for state_index, input_edge, output_edge in arc.cases():
+                        tag = f"m{level_index}_{state_index}_{slew_index}_{load_index}_{input_edge[0]}"
+                        where = (f"{self.cell.name} {arc.name} level {level.name} state "
+                                 f"{arc.states[state_index]} slew {slew_value} load {load} input {input_edge}")
+                        measured = {name: values[f"{tag}_{name}"] for name in self.quantities()}
+                        if arc.kind == "disable":
+                            figures = (disable_delay(measured, output_edge, vdd, point, where), None, None)
+                        else:
                             static = values[f"s{level_index}_{state_index}_{'high' if input_edge == 'rise' else 'low'}"]
-                            delay, slew, energy = edge_figures(measured, output_edge, load * 1e-12, vdd, point,
-                                                               static, th, where)
-                            if best is None or delay > best[0]:
-                                best = (delay, slew, energy, state_index)
-                        delay_name = "cell_rise" if output_edge == "rise" else "cell_fall"
-                        slew_name = "rise_transition" if output_edge == "rise" else "fall_transition"
-                        power_name = "rise_power" if output_edge == "rise" else "fall_power"
-                        tables[delay_name][slew_index, load_index] = best[0] * 1e9
-                        tables[slew_name][slew_index, load_index] = best[1] * 1e9
-                        tables[power_name][slew_index, load_index] = best[2] * 1e12
-                        states[output_edge][slew_index, load_index] = best[3]
+                            figures = edge_figures(measured, output_edge, load * 1e-12, vdd, point, static, th, where)
+                        found.setdefault(output_edge, []).append((state_index, figures))
+                    for output_edge, cases in found.items():
+                        # the first of equal delays stands
+                        state_index, figures = max(cases, key=lambda case: case[1][0])
+                        tables[f"cell_{output_edge}"][slew_index, load_index] = figures[0] * 1e9
+                        if f"{output_edge}_transition" in tables:
+                            tables[f"{output_edge}_transition"][slew_index, load_index] = max(
+                                case[1][1] for case in cases) * 1e9
+                        if f"{output_edge}_power" in tables:
+                            tables[f"{output_edge}_power"][slew_index, load_index] = max(
+                                case[1][2] for case in cases) * 1e12
+                        states[output_edge][slew_index, load_index] = state_index
             results[level.name] = {"tables": {name: table.tolist() for name, table in tables.items()},
                                    "slowest_state": {edge: table.tolist() for edge, table in states.items()}}
         return results
@@ -240,15 +303,17 @@ def state_jobs(cell, arc, levels, slews, loads, folder):
     folder = Path(folder)
     if len(arc.states) == 1:
         return [DelayJob(cell, arc, levels, slews, loads, folder)]
-    return [DelayJob(cell, replace(arc, states=[state]), levels, slews, loads,
+    return [DelayJob(cell, replace(arc, states=[state], edges=[arc.edges[index]]), levels, slews, loads,
                      folder.with_name(f"{folder.name}_s{index}"))
             for index, state in enumerate(arc.states)]
 
 
 def slowest(results):
-    """Tables of the slowest state at each point and output edge, from the results of state_jobs in order.
+    """Tables of state_jobs joined in order, each table at each point its largest value over the states.
 
-    A later state replaces an earlier one only when its delay is strictly greater, as within one job.
+    The slowest state of a point is the one with the longest delay; a later state takes its place
+    only when its delay is strictly greater, as within one job. An output edge that only a later
+    state measures is taken from it whole.
     """
     if not results:
         raise ValueError("no state results to join")
@@ -256,15 +321,20 @@ def slowest(results):
         return results[0]
     joined = {}
     for level in results[0]:
-        tables = {name: np.array(table, dtype=float) for name, table in results[0][level]["tables"].items()}
-        states = {edge: np.zeros_like(tables["cell_rise"], dtype=int) for edge in ("rise", "fall")}
-        for index, result in enumerate(results[1:], 1):
+        tables, states = {}, {}
+        for index, result in enumerate(results):
             other = {name: np.array(table, dtype=float) for name, table in result[level]["tables"].items()}
             for edge in ("rise", "fall"):
-                slower = other[f"cell_{edge}"] > tables[f"cell_{edge}"]
-                for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power"):
-                    tables[name] = np.where(slower, other[name], tables[name])
-                states[edge] = np.where(slower, index, states[edge])
+                names = [name for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power") if name in other]
+                if f"cell_{edge}" not in other:
+                    continue
+                if f"cell_{edge}" not in tables:
+                    tables.update({name: other[name] for name in names})
+                    states[edge] = np.full(other[f"cell_{edge}"].shape, index, dtype=int)
+                    continue
+                states[edge] = np.where(other[f"cell_{edge}"] > tables[f"cell_{edge}"], index, states[edge])
+                for name in names:
+                    tables[name] = np.maximum(tables[name], other[name])
         joined[level] = {"tables": {name: table.tolist() for name, table in tables.items()},
                          "slowest_state": {edge: table.tolist() for edge, table in states.items()}}
     return joined
@@ -273,23 +343,30 @@ def slowest(results):
 def energy_window(tag, static, start):
     """ngspice lines that close the energy window of the transient just run and integrate over it.
 
-    The excess power is the power from all supplies less the static power of the state the edge
-    leaves behind. The window closes where the excess last falls through CLOSE_FRACTION of its
-    peak after the start, interpolated between the two time points around that crossing. A window
-    still open at the last time point is flagged in {tag}_open.
+    The excess power is the power from all supplies, averaged over each time step and taken at the
+    step's end, less the static power of the state the edge leaves behind. The window closes where the excess last falls through
+    CLOSE_FRACTION of its peak after the start, interpolated between the two steps around that
+    crossing. A window still open at the last step is flagged in {tag}_open.
+
+    The trapezoidal method leaves supply currents ringing from one time point to the next once the
+    step has grown (hd mux2_1 at nbti30: 0.23% of the peak, alternating in sign, for 50 ns), and the
+    mean over each step takes that out.
     """
     return [
         f"let {tag}_n = length(time)",
         "let power = -(v(pw)*i(vpw) + v(pb)*i(vpb) + v(nb)*i(vnb))",
-        f"let excess = abs(power - ({static})) * (time ge {start:.6e})",
+        "let steps = length(time) - 1",
+        "let stepped = (power[1,steps] + power[0,steps-1]) / 2",
+        "let ends = time[1,steps]",
+        f"let excess = abs(stepped - ({static})) * (ends ge {start:.6e})",
         f"let {tag}_pk = vecmax(excess)",
         f"let limit = {tag}_pk * {CLOSE_FRACTION:g}",
-        "let position = vector(length(time))",
+        "let position = vector(steps)",
         "let k_above = vecmax((excess gt limit) * position)",
-        f"let {tag}_open = k_above ge length(time) - 1",
+        f"let {tag}_open = k_above ge steps - 1",
         f"let k_below = k_above + 1 - {tag}_open",
-        f"let {tag}_tc = time[k_above] + (excess[k_above] - limit) / (excess[k_above] - excess[k_below] + 1e-30)"
-        " * (time[k_below] - time[k_above])",
+        f"let {tag}_tc = ends[k_above] + (excess[k_above] - limit) / (excess[k_above] - excess[k_below] + 1e-30)"
+        " * (ends[k_below] - ends[k_above])",
         f"meas tran {tag}_e integ power from={start:.6e} to=$&{tag}_tc",
         f"meas tran {tag}_vc find v(y) at=$&{tag}_tc",
         f"let {tag}_v0 = v(y)[0]",
@@ -308,9 +385,12 @@ def edge_figures(measured, output_edge, load, vdd, point, static, thresholds, wh
     rail = vdd if output_edge == "rise" else 0.0
     if measured["n"] > MAX_POINTS:
         raise spice.MeasureError(f"transient took {measured['n']:.0f} time points, more than {MAX_POINTS}: {where}")
+    # the crossings measured must lie where the step is held short
+    if measured["x"] > point["settled_at"]:
+        raise spice.MeasureError(f"output {output_edge} passes its last slew threshold at {measured['x']:.4e} s, "
+                                 f"after the settling span ends at {point['settled_at']:.4e} s: {where}")
     if abs(settled - rail) > SETTLED * vdd:
-        raise spice.MeasureError(f"output not settled at the end of the {output_edge} span "
-                                 f"({settled:.3f} V): {where}")
+        raise spice.MeasureError(f"output not settled at the end of the run ({settled:.3f} V): {where}")
     if slew <= 0 or delay <= -point["ramp"]:
         raise spice.MeasureError(f"transition {slew:.3e} s or delay {delay:.3e} s out of range: {where}")
     if measured["open"] or measured["pk"] <= 0:
@@ -320,6 +400,19 @@ def edge_figures(measured, output_edge, load, vdd, point, static, thresholds, wh
     if output_edge == "rise":
         energy -= vdd * load * (measured["vc"] - measured["v0"])
     return delay, slew / thresholds.derate, energy
+
+
+def disable_delay(measured, output_edge, vdd, point, where):
+    """Delay (s) of a disable edge; the output must end at the pull's rail, so the driver is off."""
+    if measured["n"] > MAX_POINTS:
+        raise spice.MeasureError(f"transient took {measured['n']:.0f} time points, more than {MAX_POINTS}: {where}")
+    rail = vdd if output_edge == "rise" else 0.0
+    if abs(measured["v"] - rail) > SETTLED * vdd:
+        raise spice.MeasureError(f"disabled output not at the pull's rail at the end of the span "
+                                 f"({measured['v']:.3f} V): {where}")
+    if measured["d"] <= -point["ramp"]:
+        raise spice.MeasureError(f"delay {measured['d']:.3e} s out of range: {where}")
+    return measured["d"]
 
 
 def check_level(values, level_index, level):
@@ -452,6 +545,101 @@ class CapacitanceJob:
             for pin_index, pin in enumerate(self.cell.inputs):
                 rise = -values[f"c{level_index}_{pin_index}_qr"] / level.vdd
                 fall = values[f"c{level_index}_{pin_index}_qf"] / level.vdd
+                if rise <= 0 or fall <= 0:
+                    raise spice.MeasureError(f"{self.cell.name} pin {pin} level {level.name}: "
+                                             f"non-positive capacitance {rise:.3e} F, {fall:.3e} F")
+                pins[pin] = {"rise_capacitance": rise * 1e12, "fall_capacitance": fall * 1e12}
+            results[level.name] = pins
+        return results
+
+
+class OffCapacitanceJob:
+    """Charge into each three-state output over one rising and one falling edge, the driver off.
+
+    The other pins are held in the first input state in which the output floats, and the pin is
+    driven by a ramp of the cell's least slew.
+    """
+
+    def __init__(self, cell, levels, folder):
+        self.cell = cell
+        self.levels = levels
+        self.folder = Path(folder)
+        self.thresholds = Thresholds.of(cell.lib)
+        self.pins = list(cell.three_state)
+        if not self.pins:
+            raise ValueError(f"{cell.name} has no three-state output")
+        self.states = {pin: self.off_state(pin) for pin in self.pins}
+        self.slew = min(arc.index_1[0] for arc in cell.arcs)
+
+    def off_state(self, pin):
+        floating = Expression(self.cell.three_state[pin])
+        for values in itertools.product((0, 1), repeat=len(self.cell.inputs)):
+            state = dict(zip(self.cell.inputs, values))
+            if floating(state):
+                return state
+        raise ValueError(f"{self.cell.name}: output {pin} never floats")
+
+    def deck(self):
+        mapping = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb"}
+        sources = []
+        for pin in self.cell.inputs:
+            mapping[pin] = f"i_{pin}"
+            sources.append(f"vi_{pin} i_{pin} 0 0")
+        for pin in self.cell.outputs:
+            mapping[pin] = f"o_{pin}"
+            if pin in self.pins:
+                sources.append(f"vo_{pin} o_{pin} 0 pulse(0 0 0 1e-12 1e-12 1 2)")
+        saves = [f"v(o_{pin})" for pin in self.pins] + [f"i(vo_{pin})" for pin in self.pins]
+        saves += [f"v(p{name})" for name in PARAM_NAMES]
+        return spice.render("capacitance.sp", sources="\n".join(sources), nodes=cell_nodes(self.cell, mapping),
+                            loads="", saves=" ".join(saves), body=self.body(),
+                            **deck_values(self.cell, self.levels))
+
+    def timing(self):
+        ramp = self.thresholds.ramp(self.slew * 1e-9)
+        return ramp, LEAD + ramp + SETTLE
+
+    def body(self):
+        lines = []
+        ramp, stop = self.timing()
+        step = min(self.slew * 1e-9 / 20, TMAX)
+        for level_index, level in enumerate(self.levels):
+            lines += level_header(level_index, level)
+            vdd = level.vdd
+            for pin_index, pin in enumerate(self.pins):
+                for other, value in self.states[pin].items():
+                    lines.append(f"alter vi_{other} dc = {vdd if value else 0}")
+                tag = f"z{level_index}_{pin_index}"
+                for edge, (start, end) in (("r", (0, vdd)), ("f", (vdd, 0))):
+                    lines.append(f"alter @vo_{pin}[pulse] = [ {start} {end} {LEAD:.6e} {ramp:.6e} {ramp:.6e} "
+                                 f"{4 * stop:.6e} {8 * stop:.6e} ]")
+                    lines.append(f"tran {step / 2:.4e} {stop:.6e} 0 {step:.4e}")
+                    if pin_index == 0 and edge == "r":
+                        lines += echo_params(level_index)
+                    lines += [f"meas tran {tag}_q{edge} integ i(vo_{pin}) from={LEAD:.6e} to={stop * 0.9999:.6e}",
+                              f"echo \"@@ {tag}_q{edge} = $&{tag}_q{edge}\""]
+        return "\n".join(lines)
+
+    def expected(self):
+        names = []
+        for level_index in range(len(self.levels)):
+            names += [f"L{level_index}_{name}" for name in PARAM_NAMES]
+            for pin_index in range(len(self.pins)):
+                names += [f"z{level_index}_{pin_index}_qr", f"z{level_index}_{pin_index}_qf"]
+        return names
+
+    def run(self):
+        return self.parse(spice.run(self.deck(), self.folder, "capacitance"))
+
+    def parse(self, text):
+        values = spice.parse(text, self.expected(), prefix="@@ ")
+        results = {}
+        for level_index, level in enumerate(self.levels):
+            check_level(values, level_index, level)
+            pins = {}
+            for pin_index, pin in enumerate(self.pins):
+                rise = -values[f"z{level_index}_{pin_index}_qr"] / level.vdd
+                fall = values[f"z{level_index}_{pin_index}_qf"] / level.vdd
                 if rise <= 0 or fall <= 0:
                     raise spice.MeasureError(f"{self.cell.name} pin {pin} level {level.name}: "
                                              f"non-positive capacitance {rise:.3e} F, {fall:.3e} F")

@@ -5,7 +5,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 from . import cells, corners, kit, refine
 from .assemble import table_path, tables_key
-from .characterise import CapacitanceJob, LeakageJob, slowest, state_jobs
+from .characterise import CapacitanceJob, LeakageJob, OffCapacitanceJob, slowest, state_jobs
 
 GRIDS = kit.ROOT / "liberty" / "grids"
 RUNS = kit.BUILD / "runs"
@@ -92,7 +92,8 @@ def delay_jobs(cell, arc, levels, slews, loads, kind="delay"):
 
 
 def cell_jobs(cell, levels):
-    """Delay jobs of every arc (one a side state), then capacitance and leakage; and each arc's span."""
+    """Delay jobs of every arc (one a side state), then capacitance, leakage and the capacitance of
+    three-state outputs; and each arc's span."""
     jobs, spans = [], []
     for arc in cell.arcs:
         group = delay_jobs(cell, arc, levels, arc.index_1, arc.index_2)
@@ -100,28 +101,40 @@ def cell_jobs(cell, levels):
         jobs += group
     jobs.append(CapacitanceJob(cell, levels, folder(cell, "capacitance", suffix(levels))))
     jobs.append(LeakageJob(cell, levels, folder(cell, "leakage", suffix(levels))))
+    if cell.three_state:
+        jobs.append(OffCapacitanceJob(cell, levels, folder(cell, "off_capacitance", suffix(levels))))
     return jobs, spans
 
 
 def assemble(cell, levels, results, spans):
     """Table files, one per corner, from the results of cell_jobs."""
     delay_results = [slowest(results[start:end]) for start, end in spans]
-    capacitance, leakage = results[-2], results[-1]
+    extra = results[spans[-1][1] if spans else 0:]
+    capacitance, leakage = extra[0], extra[1]
+    off = extra[2] if cell.three_state else {}
     key = tables_key(cell)
     documents = {}
     for level in levels:
         arcs = []
         for arc, result in zip(cell.arcs, delay_results):
-            arcs.append({"output": arc.output, "related_pin": arc.related, "timing_type": arc.timing_type,
-                         "timing_sense": arc.timing_sense, "when": arc.when,
-                         "index_1": arc.index_1, "index_2": arc.index_2,
-                         "tables": result[level.name]["tables"]})
+            entry = {"output": arc.output, "related_pin": arc.related, "timing_type": arc.timing_type,
+                     "timing_sense": arc.timing_sense, "when": arc.when,
+                     "index_1": arc.index_1, "index_2": arc.index_2,
+                     "tables": result[level.name]["tables"]}
+            if arc.power_when != arc.when:
+                entry["power_when"] = arc.power_when
+            arcs.append(entry)
+        outputs = {}
+        for pin, function in cell.outputs.items():
+            outputs[pin] = {"function": function}
+            if pin in cell.three_state:
+                outputs[pin].update({"three_state": cell.three_state[pin], **off[level.name][pin]})
         documents[level.name] = {
             "generator": "python -m frayguard characterise", "key": key,
             "lib": cell.lib, "cell": cell.name, "corner": level.name,
             "vdd": level.vdd, "params": level.params(), "area": cell.area,
             "inputs": capacitance[level.name],
-            "outputs": {pin: {"function": function} for pin, function in cell.outputs.items()},
+            "outputs": outputs,
             "leakage": leakage[level.name]["leakage"],
             "cell_leakage_power": leakage[level.name]["cell_leakage_power"],
             "arcs": arcs,
@@ -185,8 +198,8 @@ def refine_libraries(lib_names, shorts, passes=3, log=print):
         for position, entry in enumerate(pending):
             arc = entry["arc"]
             grid, centre = (slowest(results[start:end]) for start, end in spans[2 * position:2 * position + 2])
-            tables = {corner: {name: grid[corner]["tables"][name] for name in refine.TABLES} for corner in grid}
-            centres = {corner: {name: centre[corner]["tables"][name] for name in refine.TABLES} for corner in centre}
+            tables = {corner: {name: grid[corner]["tables"][name] for name in arc.tables} for corner in grid}
+            centres = {corner: {name: centre[corner]["tables"][name] for name in arc.tables} for corner in centre}
             entry["passes"] = number
             if number < passes:
                 step = refine.refine(arc.index_1, arc.index_2, tables, centres)
@@ -202,7 +215,13 @@ def refine_libraries(lib_names, shorts, passes=3, log=print):
 
 
 def write_grids(lib_name, entries):
+    """Write the refined cells into the grid file; cells refined in another run keep their entries."""
     document = {"generator": "python -m frayguard refine", "cells": {}}
+    path = grid_path(lib_name)
+    if path.exists():
+        document["cells"] = load_grids(lib_name)
+    for name in {entry["cell"].name for entry in entries}:
+        document["cells"][name] = {}
     for entry in entries:
         check = entry["check"]
         worst = check.worst
@@ -216,7 +235,8 @@ def write_grids(lib_name, entries):
             "worst_pct": round(float(worst.percent), 3),
             "worst_ps": round(float(worst.ps), 3),
         }
-    path = grid_path(lib_name)
+    order = {kit.library(lib_name).cell(short): index for index, short in enumerate(kit.CELLS)}
+    document["cells"] = dict(sorted(document["cells"].items(), key=lambda item: order.get(item[0], len(order))))
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(document, indent=1) + "\n")
     write_refinement_report(lib_name, document)

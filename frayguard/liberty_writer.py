@@ -4,14 +4,12 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from . import corners, kit
-from .cells import TIMING_TABLES
+from .cells import arc_tables
 from .logic import Expression
 
 GENERATOR = "python -m frayguard liberty"
 DRIVER_MODEL = "ramp"
 
-POWER_TABLES = ("rise_power", "fall_power")
-ARC_TABLES = {"combinational": TIMING_TABLES + POWER_TABLES}
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 POWER_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
 
@@ -97,9 +95,12 @@ def check_arc(arc, inputs, outputs, where):
     if arc["when"] is not None:
         pins_of(arc["when"], inputs, where)
 
-    wanted = ARC_TABLES.get(arc["timing_type"])
-    if wanted is None:
+    kinds = arc_tables(arc["timing_type"])
+    if kinds is None:
         raise TableError(f"{where}: timing type {arc['timing_type']} has no Liberty form in this writer")
+    wanted = kinds[0] + kinds[1]
+    if arc.get("power_when") is not None:
+        pins_of(arc["power_when"], inputs, where)
     tables = arc["tables"]
     if not isinstance(tables, dict) or not tables:
         raise TableError(f"{where}: no tables")
@@ -146,6 +147,12 @@ def check_tables(tables, source):
         if not isinstance(values.get("function"), str):
             raise TableError(f"{where}: output {pin} has no function")
         pins_of(values["function"], inputs, f"{where} output {pin}")
+        if "three_state" in values:
+            pins_of(values["three_state"], inputs, f"{where} output {pin} three_state")
+            for name in ("rise_capacitance", "fall_capacitance"):
+                if name not in values:
+                    raise TableError(f"{where}: three-state output {pin} has no {name}")
+                positive(values[name], f"{where} pin {pin} {name}")
 
     if not tables["leakage"]:
         raise TableError(f"{where}: no leakage states")
@@ -189,11 +196,14 @@ def max_capacitance(arcs, limit):
     """
     if not arcs:
         raise TableError("no arcs to bound max_capacitance")
+    arcs = [arc for arc in arcs if any(name in arc["tables"] for name in ("rise_transition", "fall_transition"))]
+    if not arcs:
+        raise TableError("no transition tables to bound max_capacitance")
     bound = min(float(arc["index_2"][-1]) for arc in arcs)
     for arc in arcs:
         loads = arc["index_2"]
         for name in ("rise_transition", "fall_transition"):
-            for row in arc["tables"][name]:
+            for row in arc["tables"].get(name, []):
                 if row[0] > limit:
                     raise TableError(f"{arc_name(arc)} {name}: {row[0]} ns at the least load is past "
                                      f"max_transition {limit} ns")
@@ -390,8 +400,8 @@ def write_arc_tables(text, arc, names, kind, templates):
 # shipped attributes that our own runs or the cell's tables give
 MEASURED = {
     "cell": {"area", "cell_leakage_power"},
-    "pin": {"direction", "function", "capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
-            "related_power_pin", "related_ground_pin"},
+    "pin": {"direction", "function", "three_state", "capacitance", "rise_capacitance", "fall_capacitance",
+            "max_capacitance", "related_power_pin", "related_ground_pin"},
     "timing": {"related_pin", "timing_sense", "timing_type", "when"},
     "internal_power": {"related_pin", "when"},
 }
@@ -399,6 +409,8 @@ MEASURED = {
 
 def kept_attributes(text, shipped, kind):
     """Every other simple attribute of a shipped group, such as cell_footprint, max_transition and sdf_cond."""
+    if shipped is None:
+        return
     for attribute in shipped.attributes:
         if attribute.name in MEASURED[kind]:
             continue
@@ -407,15 +419,32 @@ def kept_attributes(text, shipped, kind):
 
 
 def shipped_arc(shipped_pin, kind, arc):
-    """The shipped timing or internal_power group of an arc, matched on related_pin and when."""
-    found = [group for group in shipped_pin.get_groups(kind)
-             if kit.unquote(group["related_pin"]) == arc["related_pin"]
-             and kit.unquote(group.get("when")) == arc["when"]]
+    """The shipped timing or internal_power group of an arc, matched on related_pin and when.
+
+    Where our internal_power group has another when than the kit's (the kit's hd ebufn_2 splits
+    TE_B by A, ours follows the enable arc), it keeps no attribute, and the kit's groups of that
+    pin must have none to keep.
+    """
+    when = arc["when"] if kind == "timing" else power_when(arc)
+    related = [group for group in shipped_pin.get_groups(kind)
+               if kit.unquote(group["related_pin"]) == arc["related_pin"]]
+    found = [group for group in related if kit.unquote(group.get("when")) == when]
     if kind == "timing":
-        found = [group for group in found if kit.unquote(group["timing_type"]) == arc["timing_type"]]
+        found = [group for group in found if kit.unquote(group["timing_type"]) == arc["timing_type"]
+                 and kit.unquote(group["timing_sense"]) == arc["timing_sense"]]
+    elif not found:
+        extra = {attribute.name for group in related for attribute in group.attributes} - MEASURED[kind]
+        if extra:
+            raise TableError(f"{arc_name(arc)}: no shipped internal_power group with when {when}, "
+                             f"and the kit's keep {', '.join(sorted(extra))}")
+        return None
     if len(found) != 1:
         raise TableError(f"{arc_name(arc)}: {len(found)} shipped {kind} groups match")
     return found[0]
+
+
+def power_when(arc):
+    return arc.get("power_when", arc["when"])
 
 
 def write_cell(text, tables, shipped_cell, templates, max_transition):
@@ -453,6 +482,12 @@ def write_cell(text, tables, shipped_cell, templates, max_transition):
             with text.group("pin", pin):
                 text.attribute("direction", "output")
                 text.attribute("function", values["function"])
+                if "three_state" in values:
+                    # the pin's own load with the driver off
+                    text.attribute("three_state", values["three_state"])
+                    text.attribute("capacitance", (values["rise_capacitance"] + values["fall_capacitance"]) / 2)
+                    text.attribute("rise_capacitance", values["rise_capacitance"])
+                    text.attribute("fall_capacitance", values["fall_capacitance"])
                 text.attribute("max_capacitance", max_capacitance(arcs, limit))
                 text.attribute("related_power_pin", power)
                 text.attribute("related_ground_pin", ground)
@@ -465,14 +500,18 @@ def write_cell(text, tables, shipped_cell, templates, max_transition):
                         if arc["when"]:
                             text.attribute("when", arc["when"])
                         kept_attributes(text, shipped_arc(shipped, "timing", arc), "timing")
-                        write_arc_tables(text, arc, TIMING_TABLES, "lu_table_template", templates)
+                        write_arc_tables(text, arc, arc_tables(arc["timing_type"])[0], "lu_table_template",
+                                         templates)
                 for arc in arcs:
+                    names = arc_tables(arc["timing_type"])[1]
+                    if not names:
+                        continue
                     with text.group("internal_power"):
                         text.attribute("related_pin", arc["related_pin"])
-                        if arc["when"]:
-                            text.attribute("when", arc["when"])
+                        if power_when(arc):
+                            text.attribute("when", power_when(arc))
                         kept_attributes(text, shipped_arc(shipped, "internal_power", arc), "internal_power")
-                        write_arc_tables(text, arc, POWER_TABLES, "power_lut_template", templates)
+                        write_arc_tables(text, arc, names, "power_lut_template", templates)
 
 
 # LIBRARY

@@ -79,19 +79,21 @@ def edge(folder, lib, short, related, state, input_edge, slew_ns, load_pf, level
 def window_energy(waves, static, start=LEAD, fraction=1e-3):
     """Energy from all supplies over the window, less the static power over it, from saved currents.
 
-    The window closes where the power, less the static power, last falls through the fraction of its
-    peak after the start, interpolated between the two samples around that crossing.
+    The window closes where the power averaged over each step, less the static power, last falls
+    through the fraction of its peak after the start, interpolated between the two steps around that
+    crossing.
     """
     data = np.loadtxt(waves)
     time = data[:, 0]
     power = -(data[:, 1] * data[:, 3] + data[:, 5] * data[:, 7] + data[:, 9] * data[:, 11])
-    excess = np.abs(power - static) * (time >= start)
+    ends = time[1:]
+    excess = np.abs((power[1:] + power[:-1]) / 2 - static) * (ends >= start)
     limit = fraction * excess.max()
     above = np.nonzero(excess > limit)[0][-1]
-    if above == len(time) - 1:
+    if above == len(ends) - 1:
         raise AssertionError("window still open at the end of the run")
     share = (excess[above] - limit) / (excess[above] - excess[above + 1])
-    close = time[above] + share * (time[above + 1] - time[above])
+    close = ends[above] + share * (ends[above + 1] - ends[above])
     inside = (time > start) & (time < close)
     grid = np.concatenate(([start], time[inside], [close]))
     energy = np.trapezoid(np.interp(grid, time, power), grid)
@@ -121,3 +123,62 @@ def liberty_value(path, cell_name, related, when, table, slew, load):
 
 def level_of(lib, name):
     return corners.by_name(lib, [name])[0]
+
+
+ENABLE_DECK = """\
+* enable edge of {cell}, A high, Z rising from 0 V
+.lib "{models}" tt
+.include "{aged}"
+.include "{netlist}"
+.temp 25
+.option gmin=1e-15
+.param vdd={vdd} nbti={nbti} pbti={pbti} vbp={vbp} vbn={vbn}
+vpw pw 0 {{vdd}}
+vpb pb 0 {{vdd-vbp}}
+vnb nb 0 {{vbn}}
+va a 0 {vdd}
+vte te 0 pwl({te})
+cl z 0 {load}
+gpull z 0 value={{v(z) * v(pull)}}
+vpull pull 0 pwl({pull})
+x0 {nodes} {cell}
+{hold}
+.control
+save v(te) v(z)
+tran {step} {stop} 0 {step}
+meas tran d trig v(te) val={half} fall=1 targ v(z) val={half} rise=1
+meas tran t trig v(z) val={low} rise=1 targ v(z) val={high} rise=1
+echo "@@ d = $&d"
+echo "@@ t = $&t"
+.endc
+.end
+"""
+
+
+def enable_edge(folder, lib, level, slew_ns, load_pf, history=False, step=0.5e-12):
+    """Delay and transition (divided by the derate) of TE_B falling with A high, in a deck written
+    here. From rest, Z is held at 0 V by .ic through the
+    operating point (TE_B high) and let go at the start. With history, the cell starts driven (TE_B low),
+    is disabled, and Z is pulled low by 5 kOhm for 1.5 ns and let go 0.12 ns before the edge, the
+    sequence of signoff's enable runs."""
+    cell = cells.load_cell(lib, "ebufn_2")
+    vdd = level.vdd
+    ramp = DERATE[lib] * slew_ns * 1e-9 / 0.6
+    nodes = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb", "A": "a", "TE_B": "te", "Z": "z"}
+    if history:
+        start = 4.0e-9
+        te = f"0 0 1.97e-9 0 2.03e-9 {vdd} {start} {vdd} {start + ramp} 0"
+        pull = "0 0 2.43e-9 0 2.46e-9 2e-4 3.93e-9 2e-4 3.96e-9 0"
+        hold = ""
+    else:
+        start = LEAD
+        te = f"0 {vdd} {start} {vdd} {start + ramp} 0"
+        pull = "0 0 1 0"
+        hold = ".ic v(z)=0"
+    deck = ENABLE_DECK.format(cell=cell.name, models=kit.MODELS, aged=netlists.AGED_MODELS,
+                              netlist=netlists.netlist_path(lib, cell.name), vdd=vdd, **level.params(),
+                              te=te, load=load_pf * 1e-12, pull=pull, hold=hold,
+                              nodes=" ".join(nodes[port] for port in cell.ports), step=step,
+                              stop=start + ramp + 1.5e-9, half=vdd / 2, low=0.2 * vdd, high=0.8 * vdd)
+    values = spice.parse(spice.run(deck, folder, "enable"), ["d", "t"], prefix="@@ ")
+    return values["d"], values["t"] / DERATE[lib]

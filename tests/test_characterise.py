@@ -17,8 +17,8 @@ def job_for(lib, short, arc_index=0, levels=None, slews=None, loads=None, folder
 
 def measured(delay=20e-12, slew=30e-12, **changes):
     """Measures of one edge as the deck prints them."""
-    values = {"d": delay, "t": slew, "e": 2e-15, "tc": 0.5e-9, "open": 0, "pk": 1e-4, "v": 0.0, "v0": 1.8,
-              "vc": 0.0, "n": 500}
+    values = {"d": delay, "t": slew, "x": 0.2e-9, "e": 2e-15, "tc": 0.5e-9, "open": 0, "pk": 1e-4, "v": 0.0,
+              "v0": 1.8, "vc": 0.0, "n": 500}
     values.update(changes)
     return values
 
@@ -151,6 +151,14 @@ def test_unsettled_output_fails():
     check_figures(job, v=1.8 * characterise.SETTLED - 0.01)
 
 
+def test_output_edge_past_the_settling_span_fails():
+    job = job_for("hd", "a21oi_2", arc_index=0, levels=corners.fixed("hd")[:1], slews=[0.01], loads=[0.0005])
+    end = job.point(0.01, 0.0005, 1.8)["settled_at"]
+    with pytest.raises(spice.MeasureError, match="after the settling span"):
+        check_figures(job, x=end + 1e-13)
+    check_figures(job, x=end - 1e-13)
+
+
 def test_delay_and_transition_just_past_their_range_fail():
     job = job_for("hd", "a21oi_2", arc_index=0, levels=corners.fixed("hd")[:1], slews=[0.01], loads=[0.0005])
     ramp = job.point(0.01, 0.0005, 1.8)["ramp"]
@@ -191,7 +199,7 @@ def test_side_states_follow_the_when():
         [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]]
     assert [arc.states for arc in hdll.arcs if arc.related == "B1"] == [
         [{"A1": 0, "A2": 0}], [{"A1": 0, "A2": 1}], [{"A1": 1, "A2": 0}]]
-    assert all(arc.edges == {"rise": "fall", "fall": "rise"} for arc in hd.arcs)
+    assert all(edges == {"rise": "fall", "fall": "rise"} for arc in hd.arcs for edges in arc.edges)
 
 
 def test_liberty_function_evaluation():
@@ -304,3 +312,159 @@ def test_non_positive_capacitance_fails(charge, fails, edge):
             job.parse(printed(values))
     else:
         assert job.parse(printed(values))["tt_025C_1v80"]["A2"] is not None
+
+
+# NON-UNATE AND THREE-STATE ARCS
+
+def mux_values(job, delays):
+    """One point of hd mux2_1 A0 to X, whose two side states give the given delays on both edges."""
+    values = printed_levels(job.levels)
+    for state_index, delay in enumerate(delays):
+        tag = f"m0_{state_index}_0_0"
+        rise = measured(delay, 2 * delay, e=1e-15 * (state_index + 1), v=1.8, v0=0.0, vc=1.8)
+        fall = measured(delay + 5e-12, 3 * delay, e=2e-15 * (state_index + 1))
+        values.update({f"{tag}_r_{name}": value for name, value in rise.items()})
+        values.update({f"{tag}_f_{name}": value for name, value in fall.items()})
+        values.update({f"s0_{state_index}_low": 1e-12, f"s0_{state_index}_high": 2e-12})
+    return values
+
+
+@pytest.mark.parametrize("delays,slowest", [([30e-12, 50e-12], 1), ([50e-12, 30e-12], 0)])
+def test_mux_arc_holds_its_slowest_side_state(delays, slowest):
+    levels = corners.fixed("hd")[:1]
+    job = job_for("hd", "mux2_1", arc_index=0, levels=levels, slews=[0.01], loads=[0.0005])
+    assert job.arc.related == "A0" and job.arc.states == [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
+    values = mux_values(job, delays)
+    result = job.tables(values)["tt_025C_1v80"]
+    assert result["tables"]["cell_rise"][0][0] == pytest.approx(max(delays) * 1e9)
+    assert result["tables"]["cell_fall"][0][0] == pytest.approx((max(delays) + 5e-12) * 1e9)
+    assert result["tables"]["fall_transition"][0][0] == pytest.approx(3 * max(delays) * 1e9)
+    assert result["slowest_state"] == {"rise": [[slowest]], "fall": [[slowest]]}
+
+    # the same through one job a state
+    parts = characterise.state_jobs(job.cell, job.arc, levels, [0.01], [0.0005], "/tmp/unused/job")
+    results = []
+    for index, part in enumerate(parts):
+        own = printed_levels(levels)
+        own.update({name.replace(f"m0_{index}_", "m0_0_", 1).replace(f"s0_{index}_", "s0_0_", 1): value
+                    for name, value in values.items() if name.startswith((f"m0_{index}_", f"s0_{index}_"))})
+        results.append(part.tables(own))
+    assert characterise.slowest(results) == job.tables(values)
+
+
+def test_non_unate_arcs_split_by_sense():
+    mux = cells.load_cell("hd", "mux2_1")
+    select = [(arc.timing_sense, arc.states, arc.edges) for arc in mux.arcs if arc.related == "S"]
+    assert select == [("positive_unate", [{"A0": 0, "A1": 1}], [{"rise": "rise", "fall": "fall"}]),
+                      ("negative_unate", [{"A0": 1, "A1": 0}], [{"rise": "fall", "fall": "rise"}])]
+    xor = cells.load_cell("hdll", "xor2_1")
+    assert [(arc.related, arc.when, arc.states) for arc in xor.arcs] == [
+        ("A", "(!B)", [{"B": 0}]), ("A", "(B)", [{"B": 1}]), ("B", "(!A)", [{"A": 0}]), ("B", "(A)", [{"A": 1}])]
+
+
+def test_three_state_arcs():
+    hd = cells.load_cell("hd", "ebufn_2")
+    data, enable, disable = hd.arcs
+    # the data arc only where the driver is on
+    assert (data.related, data.states) == ("A", [{"TE_B": 0}])
+    # enable: TE_B falls, Z leaves the other rail for A; disable: TE_B rises, 0 to Z is a rise
+    assert (enable.kind, enable.states, enable.edges) == ("enable", [{"A": 0}, {"A": 1}],
+                                                          [{"fall": "fall"}, {"fall": "rise"}])
+    assert (disable.kind, disable.states, disable.edges) == ("disable", [{"A": 0}, {"A": 1}],
+                                                             [{"rise": "rise"}, {"rise": "fall"}])
+    assert disable.tables == ("cell_rise", "cell_fall") and disable.power_tables == ()
+    hdll = cells.load_cell("hdll", "ebufn_2")
+    assert [(arc.timing_type, arc.states, arc.tables) for arc in hdll.arcs[1:]] == [
+        ("three_state_enable_rise", [{"A": 1}], ("cell_rise", "rise_transition")),
+        ("three_state_enable_fall", [{"A": 0}], ("cell_fall", "fall_transition")),
+        ("three_state_disable_rise", [{"A": 0}], ("cell_rise",)),
+        ("three_state_disable_fall", [{"A": 1}], ("cell_fall",))]
+
+
+@pytest.mark.parametrize("delays", [(40e-12, 25e-12), (25e-12, 40e-12)])
+def test_disable_tables_take_each_edge_from_its_own_state(delays):
+    levels = corners.fixed("hd")[:1]
+    job = job_for("hd", "ebufn_2", arc_index=2, levels=levels, slews=[0.01], loads=[0.0032537])
+    values = printed_levels(levels)
+    for state_index, (delay, settled) in enumerate(zip(delays, (1.8, 0.0))):
+        values.update({f"m0_{state_index}_0_0_r_d": delay, f"m0_{state_index}_0_0_r_v": settled,
+                       f"m0_{state_index}_0_0_r_v0": 1.8 - settled, f"m0_{state_index}_0_0_r_n": 300})
+    assert sorted(job.expected()) == sorted(values)
+    result = job.tables(values)["tt_025C_1v80"]
+    assert result["tables"] == {"cell_rise": [[delays[0] * 1e9]], "cell_fall": [[delays[1] * 1e9]]}
+
+    # a driver still on leaves the output at its driven level
+    values["m0_1_0_0_r_v"] = 0.9
+    with pytest.raises(spice.MeasureError, match="pull's rail"):
+        job.tables(values)
+
+
+def test_enable_deck_holds_the_output_until_the_edge():
+    job = job_for("hd", "ebufn_2", arc_index=1, levels=corners.fixed("hd")[:1], slews=[0.01], loads=[0.0032537])
+    deck = job.deck()
+    assert "shold y hold hctl 0 swhold" in deck
+    state_one = deck.split("alter vs_A dc = 1.8", 1)[1]
+    # held at ground for a rising Z, released for the operating points of the new state
+    assert state_one.index("alter vhold dc = 0") < state_one.index("alter @vhctl[pwl] = [ 0 0 1 0 ]") \
+        < state_one.index("op") < state_one.index("alter @vhctl[pwl] = [ 0 1 1.000000e-10 1 1.010000e-10 0 ]") \
+        < state_one.index("tran")
+    assert "rpull" not in deck
+    disable = job_for("hd", "ebufn_2", arc_index=2, levels=corners.fixed("hd")[:1], slews=[0.01],
+                      loads=[0.0032537]).deck()
+    assert "rpull y pull 10000" in disable and "shold" not in disable
+
+
+def disable_measure(tmp_path, move):
+    """The disable measure lines on a made-up Z that falls by move x VDD from 1.75 V between 150 and 250 ps."""
+    job = job_for("hd", "ebufn_2", arc_index=2, levels=corners.fixed("hd")[:1], slews=[0.01], loads=[0.0032537])
+    point = job.point(0.01, 0.0032537, 1.8)
+    tag = "m0_1_0_0_r"
+    low = 1.75 - move * 1.8
+    deck = "\n".join(["* disable measure on made-up waveforms",
+                      "vin in 0 pwl(0 0 100p 0 120p 1.8)",
+                      f"vy y 0 pwl(0 1.75 150p 1.75 250p {low:.6f} 2n {low:.6f})",
+                      ".control", "tran 0.5p 1n",
+                      *job.disable_measures(tag, point, "rise", "fall"), ".endc", ".end", ""])
+    text = spice.run(deck, tmp_path / f"move_{move}", "disable")
+    return spice.parse(text, [f"{tag}_{name}" for name in characterise.DISABLE_QUANTITIES], prefix="@@ ")[f"{tag}_d"]
+
+
+def test_disable_measure_just_past_its_level(tmp_path):
+    # 0.18 V below 1.75 V is reached at 150 + 100 x 0.18 / 0.1818 ps; the input is at 50% at 110 ps
+    assert disable_measure(tmp_path, 0.101) == pytest.approx((150 + 100 * 0.18 / 0.1818 - 110) * 1e-12, abs=0.05e-12)
+
+
+def test_disable_measure_without_its_crossing_fails(tmp_path):
+    with pytest.raises(spice.MeasureError):
+        disable_measure(tmp_path, 0.099)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_table_holds_the_largest_of_its_states(order):
+    """Delays that nearly tie and transitions that do not: the transition is the larger one, not the
+    one of the state with the longer delay, so the table does not jump where the delays cross."""
+    levels = corners.fixed("hd")[:1]
+    job = job_for("hd", "mux2_1", arc_index=0, levels=levels, slews=[0.01], loads=[0.0005])
+    cases = [(50e-12, 30e-12, 1e-15), (49e-12, 40e-12, 3e-15)][::order]
+    values = printed_levels(levels)
+    for state_index, (delay, slew, energy) in enumerate(cases):
+        tag = f"m0_{state_index}_0_0"
+        values.update({f"{tag}_r_{name}": value for name, value in
+                       measured(delay, slew, e=energy, v=1.8, v0=0.0, vc=0.0).items()})
+        values.update({f"{tag}_f_{name}": value for name, value in measured(delay, slew, e=energy).items()})
+        values.update({f"s0_{state_index}_low": 0.0, f"s0_{state_index}_high": 0.0})
+    result = job.tables(values)["tt_025C_1v80"]
+    assert result["tables"]["cell_rise"][0][0] == pytest.approx(50e-3)
+    assert result["tables"]["rise_transition"][0][0] == pytest.approx(40e-3)
+    assert result["tables"]["fall_transition"][0][0] == pytest.approx(40e-3)
+    assert result["tables"]["rise_power"][0][0] == pytest.approx(3e-3)
+    assert result["slowest_state"]["rise"] == [[0 if order == 1 else 1]]
+
+    parts = characterise.state_jobs(job.cell, job.arc, levels, [0.01], [0.0005], "/tmp/unused/job")
+    results = []
+    for index, part in enumerate(parts):
+        own = printed_levels(levels)
+        own.update({name.replace(f"m0_{index}_", "m0_0_", 1).replace(f"s0_{index}_", "s0_0_", 1): value
+                    for name, value in values.items() if name.startswith((f"m0_{index}_", f"s0_{index}_"))})
+        results.append(part.tables(own))
+    assert characterise.slowest(results)["tt_025C_1v80"] == result

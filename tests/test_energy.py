@@ -106,3 +106,59 @@ def test_pin_capacitance_of_one_a21oi_2_pin(tmp_path, built_netlist):
     assert result["rise_capacitance"] == pytest.approx(-charges["r"] / level.vdd * 1e12, rel=0.01)
     assert result["fall_capacitance"] == pytest.approx(charges["f"] / level.vdd * 1e12, rel=0.01)
     assert 1e-3 < result["rise_capacitance"] < 2e-2
+
+
+OFF_DECK = """\
+* Z of {cell} driven by a ramp, TE_B at {te_b} V
+.lib "{models}" tt
+.include "{aged}"
+.include "{netlist}"
+.temp 25
+.option gmin=1e-15
+.param vdd=1.8 nbti=0 pbti=0 vbp=0 vbn=0
+vpw pw 0 1.8
+vpb pb 0 1.8
+vnb nb 0 0
+va a 0 0
+vte te 0 {te_b}
+vz z 0 pwl(0 {start} {lead} {start} {end_time} {end})
+x0 {nodes} {cell}
+.control
+save v(z) i(vz)
+tran 0.2p {stop} 0 0.2p
+wrdata {waves} v(z) i(vz)
+.endc
+.end
+"""
+
+
+def z_charge(folder, te_b, edge, ramp, stop):
+    cell = cells.load_cell("hd", "ebufn_2")
+    nodes = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb", "A": "a", "TE_B": "te", "Z": "z"}
+    start, end = (0, 1.8) if edge == "r" else (1.8, 0)
+    waves = folder / f"z_{edge}_{te_b}.txt"
+    deck = OFF_DECK.format(cell=cell.name, models=kit.MODELS, aged=netlists.AGED_MODELS,
+                           netlist=netlists.netlist_path("hd", cell.name), te_b=te_b,
+                           nodes=" ".join(nodes[port] for port in cell.ports), start=start, end=end,
+                           lead=characterise.LEAD, end_time=characterise.LEAD + ramp, stop=stop, waves=waves)
+    spice.run(deck, folder / f"{edge}_{te_b}", "z")
+    data = np.loadtxt(waves)
+    return integrate(data[:, 0], data[:, 3], characterise.LEAD, stop * 0.9999)
+
+
+def test_off_capacitance_of_ebufn_2_z(tmp_path, built_netlist):
+    """Z's capacitance with TE_B high against charge integrated by hand from a deck written here."""
+    level = corners.fixed("hd")[0]
+    job = characterise.OffCapacitanceJob(cells.load_cell("hd", "ebufn_2"), [level], tmp_path / "job")
+    assert job.states["Z"]["TE_B"] == 1
+    result = job.run()[level.name]["Z"]
+    ramp, stop = job.timing()
+    rise = -z_charge(tmp_path, 1.8, "r", ramp, stop) / 1.8 * 1e12
+    fall = z_charge(tmp_path, 1.8, "f", ramp, stop) / 1.8 * 1e12
+    assert result["rise_capacitance"] == pytest.approx(rise, rel=0.01)
+    assert result["fall_capacitance"] == pytest.approx(fall, rel=0.01)
+    assert 1e-3 < rise < 1e-2
+
+    # with the driver on, the ramp also carries the driver's current, many times the pin's charge
+    driven = -z_charge(tmp_path, 0.0, "r", ramp, stop) / 1.8 * 1e12
+    assert abs(driven) > 10 * rise

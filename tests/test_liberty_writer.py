@@ -8,8 +8,10 @@ from pathlib import Path
 import liberty.parser
 import pytest
 
-from frayguard import kit, liberty_writer
+from frayguard import assemble, kit, liberty_writer, readcheck
 from frayguard.corners import Level
+
+import synthetic
 
 CASES = Path(__file__).resolve().parent / "cases"
 FRESH = Level("tt_025C_1v80", 1.8)
@@ -249,3 +251,73 @@ def test_tables_of_another_corner_fail(tmp_path):
     aged = Level("tt_025C_1v80_nbti25", 1.8, nbti=0.25)
     with pytest.raises(liberty_writer.TableError, match="nbti"):
         written(tmp_path, "hd", aged, tables=cell_tables("hd") | {"corner": aged.name})
+
+
+# NON-UNATE AND THREE-STATE CELLS
+
+NEW_CELLS = ("mux2_1", "xor2_1", "ebufn_2")
+
+
+def new_cells_library(tmp_path, lib):
+    tables = [synthetic.cell_tables(lib, short) for short in NEW_CELLS]
+    return liberty_writer.write_library(lib, FRESH, tables, tmp_path / f"{lib}_new.lib"), tables
+
+
+@pytest.mark.parametrize("lib", ["hd", "hdll"])
+def test_opensta_and_yosys_read_the_new_cells(tmp_path, lib):
+    path, _tables = new_cells_library(tmp_path, lib)
+    lines = readcheck.complaints(path)
+    # OpenSTA asks for the transitions that the disable arcs do not carry, and nothing else
+    assert len(lines) == 2 and readcheck.unexpected(path, lines) == [], lines
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    assert result.returncode == 0 and "Imported 3 cell types" in result.stdout, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("lib", ["hd", "hdll"])
+def test_three_state_output_pin(tmp_path, lib):
+    path, _tables = new_cells_library(tmp_path, lib)
+    cell = liberty.parser.parse_liberty(path.read_text()).get_group("cell", kit.library(lib).cell("ebufn_2"))
+    pin = cell.get_group("pin", "Z")
+    assert kit.unquote(pin["three_state"]) == "(TE_B)"
+    assert kit.unquote(pin["function"]) == "(A)"
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (0.0021, 0.0023)
+    assert pin["capacitance"] == pytest.approx(0.0022)
+    for timing in pin.get_groups("timing"):
+        kind = kit.unquote(timing["timing_type"])
+        names = sorted(group.group_name for group in timing.groups)
+        if kind == "three_state_disable":
+            assert names == ["cell_fall", "cell_rise"]
+        elif kind == "three_state_disable_rise":
+            assert names == ["cell_rise"]
+        elif kind == "three_state_disable_fall":
+            assert names == ["cell_fall"]
+        elif kind == "three_state_enable_rise":
+            assert names == ["cell_rise", "rise_transition"]
+        elif kind == "three_state_enable_fall":
+            assert names == ["cell_fall", "fall_transition"]
+        else:
+            assert len(names) == 4, kind
+
+
+def test_hd_non_unate_power_takes_the_when_of_its_states(tmp_path):
+    """hd mux2_1 gives S to X in both senses without a when, so each internal_power group gets its state."""
+    path, _tables = new_cells_library(tmp_path, "hd")
+    library = liberty.parser.parse_liberty(path.read_text())
+    mux = library.get_group("cell", "sky130_fd_sc_hd__mux2_1").get_group("pin", "X")
+    powers = [(kit.unquote(group["related_pin"]), kit.unquote(group.get("when"))) for group in mux.get_groups("internal_power")]
+    assert powers == [("A0", None), ("A1", None), ("S", "!A0&A1"), ("S", "A0&!A1")]
+    ebufn = library.get_group("cell", "sky130_fd_sc_hd__ebufn_2").get_group("pin", "Z")
+    powers = [(kit.unquote(group["related_pin"]), kit.unquote(group.get("when"))) for group in ebufn.get_groups("internal_power")]
+    # the enable arc carries TE_B's energy, the disable arc none
+    assert powers == [("A", None), ("TE_B", None)]
+
+
+@pytest.mark.parametrize("lib", ["hd", "hdll"])
+def test_new_cells_read_back_as_written(tmp_path, lib):
+    path, tables = new_cells_library(tmp_path, lib)
+    library = liberty.parser.parse_liberty(path.read_text())
+    for expected in tables:
+        back = assemble.read_cell(library.get_group("cell", expected["cell"]), FRESH, lib)
+        assert back["outputs"] == expected["outputs"]
+        assert back["arcs"] == expected["arcs"]
+        assert back["inputs"] == expected["inputs"]

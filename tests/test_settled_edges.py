@@ -101,8 +101,10 @@ def test_window_closes_by_the_rule_and_not_by_the_load(tmp_path):
         rows.append(f"{time} 1.8 {time} {-power / 1.8} {time} 1.8 {time} 0 {time} 0 {time} 0 {time} 0 {time} 0")
     waves.write_text("\n".join(rows) + "\n")
     energy, close = direct.window_energy(waves, 1e-9, fraction=1e-3)
-    # exp(-t/tau) = 1e-3 at t = tau ln(1000), linear between 10 ps samples
-    assert close == pytest.approx(direct.LEAD + 1e-10 * math.log(1000), abs=2e-12)
+    # The mean over each 10 ps step, taken at the step's end, is exp(-t/tau) (1 + exp(dt/tau)) / 2 and
+    # peaks over the first step after 100 ps, so it passes 1e-3 of its peak one step after
+    # exp(-t/tau) passes 1e-3, at t = tau ln(1000) + dt.
+    assert close == pytest.approx(direct.LEAD + 1e-10 * math.log(1000) + 10e-12, abs=2e-12)
     assert energy == pytest.approx(1e-3 * 1e-10 * (1 - 1e-3), rel=0.02)
 
 
@@ -173,11 +175,12 @@ def run_window(tmp_path, end):
 
 
 def test_product_window_closes_where_the_excess_falls_through_its_share(tmp_path):
-    # 1 mA falling linearly to nothing: the 0.1% share of the 1.8 mW peak is passed 0.99 ps before 1.1 ns
+    # 1 mA falling linearly to nothing: the 0.1% share of the 1.8 mW peak is passed 0.99 ps before 1.1 ns,
+    # and the mean over each 1 ps step, taken at the step's end, passes it half a step later
     values = run_window(tmp_path, "0")
     assert values["open"] == 0
     assert values["pk"] == pytest.approx(1.8e-3, rel=1e-3)
-    assert values["tc"] == pytest.approx(1099.01e-12, abs=0.1e-12)
+    assert values["tc"] == pytest.approx(1099.51e-12, abs=0.1e-12)
     assert values["e"] == pytest.approx(1.8 * 1e-3 * (5e-12 + 0.5 * 990e-12 * (1 - 1e-6)), rel=2e-3)
 
 
@@ -185,11 +188,12 @@ def test_product_window_closes_where_the_excess_falls_through_its_share(tmp_path
 def test_product_window_just_inside_and_just_past_its_share(tmp_path, end, still_open):
     values = run_window(tmp_path, end)
     assert bool(values["open"]) == still_open
-    measured = {"d": 1e-11, "t": 1e-11, "v": 0.0, **values}
-    point = {"ramp": 1e-11, "stop": 3e-9}
+    measured = {"d": 1e-11, "t": 1e-11, "x": 1e-10, "v": 0.0, **values}
+    point = {"ramp": 1e-11, "stop": 3e-9, "settled_at": 2e-9}
     if still_open:
         with pytest.raises(characterise.spice.MeasureError, match="window still open"):
             characterise.edge_figures(measured, "fall", 1e-15, 1.8, point, 0.0, characterise.Thresholds(
                 1, 0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8), "test")
     else:
-        assert values["tc"] == pytest.approx(1100e-12, abs=1e-12)
+        # the step ending at the 1.1 ns corner still holds half a picosecond of ramp, the next does not
+        assert values["tc"] == pytest.approx(1101e-12, abs=0.1e-12)

@@ -28,25 +28,39 @@ is on the pending list (signoff/pending), which `make check` and CI print.
 
 ## Results
 
-Cells built so far: a21oi_2 and nand3_4, in both libraries at all four corners (liberty/). mux2_1,
-xor2_1, ebufn_2, dfrtp_1, the compensated corners and the path check are not built yet and stand in
-signoff/pending.
+Cells built so far: a21oi_2, mux2_1, xor2_1, nand3_4 and ebufn_2, in both libraries at all four
+corners (liberty/). dfrtp_1, the compensated corners and the path check are not built yet and stand
+in signoff/pending.
 
-| library | kit median error, tt_025C_1v80 | arcs checked by signoff | verdict |
-|---|---|---|---|
-| hd | 5.00% | 253 of 253 pass | SIGNOFF OPEN, only the four cells not built yet |
-| hdll | 4.79% | 319 of 319 pass | SIGNOFF OPEN, only the four cells not built yet |
+| library | kit median error, tt_025C_1v80 | furthest cell | arcs checked by signoff | verdict |
+|---|---|---|---|---|
+| hd | 7.11% | ebufn_2, 13.8% | 652 of 655 pass | SIGNOFF OPEN |
+| hdll | 7.07% | ebufn_2, 18.1% | 782 of 785 pass | SIGNOFF OPEN |
 
 These figures are from `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the
-libraries of commit 22ec091, the set rebuilt with every edge from rest
-(kit_median_error_tt_025C_1v80_extracted_pct in build/signoff/LIB/report.json; the bound is 10% on
-extracted netlists). Before the rebuild, on the libraries of commit 59d4f87, they were 5.26% and
-4.96%. Every arc passed its last refinement check; the worst centres are in
-reports/refinement_hd.md and reports/refinement_hdll.md. `check-vth` found every PMOS threshold moved
-by nbti and every NMOS threshold by pbti within 0.64% of the level (reports/vth_check.md).
+libraries committed with mux2_1, xor2_1 and ebufn_2 (kit_median_error_tt_025C_1v80_extracted_pct in
+build/signoff/LIB/report.json; the bound is 10% on extracted netlists). With a21oi_2 and nand3_4
+alone they were 5.00% and 4.79%. The new cells lie further from the kit's tables (medians per cell:
+hd mux2_1 9.3%, xor2_1 9.3%, ebufn_2 13.8%; hdll 7.8%, 9.6% and 18.1%), most of all in the
+transitions of ebufn_2's A to Z and mux2_1's rises. The extracted ebufn_2 drives its Z with its own
+drain junctions, 4.4 fF with the driver off against the kit's 2.75 fF pin capacitance, so its edges
+into small loads are slower than the kit's.
+
+Both verdicts are OPEN on dfrtp_1 and on two kinds of tool rows. OpenSTA warns at every
+three_state_disable group, which has no transition tables (design review F7, `check-read` stands
+in). Signoff's enable runs of ebufn_2 start 1.5 ns after a disable rather than from rest, and six of
+its items differ from our tables by 5.0 to 7.6% (F9). A second deck of our own gives the table's
+value from rest at each of those points within 0.05 ps, and signoff's value after a disable
+(tests/test_committed.py::test_enable_rise_from_rest_and_after_a_disable).
+
+Every arc of the new cells passed its last refinement check, the worst centres being in
+reports/refinement_hd.md and reports/refinement_hdll.md. `check-disable` found every written disable
+delay within 0.1% of its own second simulation, at the middle point of every disable table of both
+libraries at all four corners (reports/disable_check.md). `check-vth` found every PMOS threshold
+moved by nbti and every NMOS threshold by pbti within 0.64% of the level (reports/vth_check.md).
 
 The first review's twelve held-out points (tests/cases/held_out_a21oi_2.csv, all rising outputs of
-a21oi_2, 5.1% to 11.8% off before) now lie within 0.43% of our own deck run from rest
+a21oi_2, 5.1% to 11.8% off before) lie within 0.43% of our own deck run from rest
 (tests/direct.py, a fixed 0.5 ps step), the worst at hdll pbti10 A1 to Y cell_rise, 0.3106 ns and
 3.649 fF (tests/test_settled_edges.py::test_held_out_point_from_rest, our run of 2026-12-20 on the
 libraries of commit 22ec091). At the written max_capacitance of a21oi_2 at nbti30 (hd 0.0719 pF,
@@ -74,6 +88,8 @@ and signoff/hdll.limits.toml, which are never edited here.
 | characterisation | `python -m frayguard characterise --lib hd --corner all` | build/tables/LIB/CORNER/CELL.json |
 | Liberty | `python -m frayguard liberty --lib hd [--commit]` | build/lib/LIB/LIBRARY.lib (and liberty/LIB/) |
 | threshold check | `python -m frayguard check-vth` | reports/vth_check.md |
+| Liberty read check | `python -m frayguard check-read --lib hd --lib hdll` | (prints OpenSTA's complaints) |
+| disable check | `python -m frayguard check-disable --lib hd --lib hdll --report reports/disable_check.md` | reports/disable_check.md |
 
 Runs go in build/runs, one folder a job, each with the kit's .spiceinit and one thread. Set
 FRAYGUARD_WORKERS to limit the process pool.
@@ -92,23 +108,41 @@ FRAYGUARD_WORKERS to limit the process pool.
   corner and fails unless each PMOS threshold moved by nbti and each NMOS by pbti within 1% of the level.
 - Delay is taken from 50% of the input to 50% of the output and transition from 20% to 80% of the
   output divided by the library's slew derate (hd 1.0, hdll 0.75). The input is a straight ramp whose
-  20 to 80% time is the derate times the table's slew. A table holds the slowest side state that its
-  `when` allows, and each side state of an arc runs as its own job.
+  20 to 80% time is the derate times the table's slew. Each table holds, at each point, its largest
+  value over the side states that its `when` allows: the delay of the slowest state, and the largest
+  transition and energy, which may come from another state. Each side state of an arc runs as its
+  own job. An arc of each sense is its own
+  timing group, as the kit gives them (hd mux2_1 S to X and xor2_1 A and B to X in both senses,
+  without a `when`), and its side states are those that move the output in that sense. A state in
+  which a three-state output floats is never a side state of a combinational arc.
+- ebufn_2's TE_B to Z arcs follow the kit's timing types. An enable edge (TE_B falling) starts with Z
+  held at the other rail by a switch (1 Ω on, 1 TΩ off) that opens as the edge starts, and is then
+  measured as any delay arc. A disable edge (TE_B rising) runs with a 10 kΩ resistor to the other rail
+  beside the load, and its delay is taken from 50% of TE_B to Z leaving its operating-point level by
+  10% of VDD. The resistor fights the driver, so that level lies well inside the rails (hd ebufn_2
+  driven high sits at 1.03 V fresh), and at slow slews Z leaves it before TE_B reaches 50%, which gives
+  a negative delay (hd, nbti30, 1.5 ns slew: −0.81 ns). A disable arc gets cell_rise (0 to Z) and
+  cell_fall (1 to Z) only, and no internal energy.
 - Every table point and input edge is its own transient, which starts from the DC operating point of
   its side state and input level. No node carries the history of an earlier edge.
 - Inside the input edge a corner of the ramp every slew/20 is a breakpoint. A breakpoint source (a
   1 mV triangle into a resistor, driving nothing) adds one every 9 ps from the start of the edge to
-  the end of a settling span of ramp + 0.5 ns + 10 ns × load / last load, at which the output must be
-  within 2% of its rail. No time step inside the span exceeds 5 ps. After it the step grows freely
-  for another 50 ns, and a transient of more than 20,000 time points fails the job.
+  the end of a settling span of ramp + 1.0 ns + 10 ns × load / last load, and the output must pass
+  its last slew threshold inside that span. No time step inside the span exceeds 5 ps. After it the
+  step grows freely for another 50 ns, the output must end within 2% of its rail, and a transient of
+  more than 20,000 time points fails the job.
 - Internal energy is the energy from all supplies over a window that opens with the input edge and
-  closes where the supply power, less the static power of the state the edge leaves behind, last
-  falls through 0.1% of its peak (interpolated between time points). The static power of that state
+  closes where the supply power, averaged over each time step (at its end), less the static power of the state
+  the edge leaves behind, last falls through 0.1% of its peak (interpolated between steps). The mean
+  over a step takes out the point-to-point ringing of the trapezoidal method once the step has grown,
+  which kept one hd mux2_1 window open for the whole run. The static power of that state
   comes from an operating point and is taken off over the window, and on a rising output so is
   VDD × C × swing, the charge put on the load. A window still open at the end of the transient fails
   the job.
 - Pin capacitance is the charge into the pin over one edge divided by VDD, each edge from its
   operating point, with the first side state of the pin's first arc and that arc's middle load.
+  ebufn_2's Z gets its own capacitance the same way, driven by a ramp of the least slew with TE_B
+  high, so the driver is off.
   Leakage is the static power from all supplies at every input state with gmin = 1e-15;
   cell_leakage_power is their mean.
 - Every level of a deck sets vdd, nbti, pbti, vbp and vbn, each with its own alterparam, and prints
@@ -125,10 +159,10 @@ FRAYGUARD_WORKERS to limit the process pool.
 The pull-up stack node of a21oi_2 drifts for microseconds after the output has fallen, through the
 leakage of the B1 pull-up, and the n-well junctions on that node draw charge from VPB all the while.
 For hd a21oi_2 A1 to Y fall_power at the least slew and 0.5 fF (fresh), the window closes at
-0.741 ns with 3.198 fJ. The deck run on to 50.7 ns draws another 0.963 fJ (30.1%) after the window,
-and a run ten times longer (507 ns) 1.285 fJ (40.2%), with the window unchanged
+0.741 ns with 3.198 fJ. The deck run on to 51.2 ns draws another 0.963 fJ (30.1%) after the window,
+and a run ten times longer (512 ns) 1.287 fJ (40.3%), with the window unchanged
 (tests/test_settled_edges.py::test_window_is_the_same_in_a_run_ten_times_longer, which prints these
-figures; our run of 2026-12-20 on the deck of commit ebdd71e). The table holds the window's figure, the energy of the
+figures; our test run of 2026-12-20 on the code of the commit that added mux2_1, xor2_1 and ebufn_2). The table holds the window's figure, the energy of the
 switching event itself. A longer window would move every fall_power with the leakage of one internal
 node rather than with the edge.
 
@@ -142,7 +176,15 @@ node rather than with the edge.
   An output that passes the limit at the least load stops the build.
 - Every simple attribute of a shipped cell, pin, timing or internal_power group that our runs do not
   give is written as shipped, among them cell_footprint, max_transition, clock, power_down_function
-  and sdf_cond, so OpenSTA's SDF keeps its COND lines.
+  and sdf_cond, so OpenSTA's SDF keeps its COND lines. A three-state output gets the kit's
+  three_state and its own capacitance.
+- Each arc with internal energy gets its own internal_power group with the arc's `when`. Where two
+  arcs of one pin share a timing `when` (hd mux2_1 and xor2_1, both senses), each group takes the
+  `when` of its side states instead. TE_B's energy is that of the enable arc.
+- OpenSTA 3.1 warns of a missing rise_transition or fall_transition at every three_state_disable
+  group, because the disable arcs carry cell_rise and cell_fall only. `check-read` reads every built
+  library in OpenSTA and fails on any other complaint, and signoff's liberty check stands in
+  signoff/pending as a tool row for these warnings.
 - Each table file of build/tables carries a digest of the code, the decks, the models, the cell's
   netlist and its arcs' grids. `liberty` takes a table file only with the digest of this checkout and
   stops, naming the file, on any other. Cells without a table file come from the committed library.
@@ -153,12 +195,13 @@ node rather than with the edge.
 
 ## Continuous integration
 
-`.ci/run` makes a fresh venv and calls `make check`. CI characterises a fixed sample afresh, both
-cells of both libraries at tt_025C_1v80 and tt_025C_1v80_nbti25 on the committed grids, assembles
-whole libraries from the sample and the committed cells of the other corners, and runs `signoff run`
-on both libraries. Its rebuilt check compares the assembled libraries with the committed ones within
-1% or 0.5 ps. The faults check plants tests/faults/nmos_shift.patch in a copy of the project, which
-`check-vth` must catch. Step times are printed at the end of each run and recorded in reports/runtime.md.
+`.ci/run` makes a fresh venv and calls `make check`. CI characterises a fixed sample afresh, xor2_1
+and ebufn_2 of both libraries at tt_025C_1v80 and tt_025C_1v80_nbti25 on the committed grids,
+assembles whole libraries from the sample and the committed cells, and runs `check-read`,
+`check-disable` and `signoff run` on both libraries. Signoff's rebuilt check compares the assembled
+libraries with the committed ones within 1% or 0.5 ps. The faults check plants
+tests/faults/nmos_shift.patch in a copy of the project, which `check-vth` must catch. Step times are
+printed at the end of each run and recorded in reports/runtime.md.
 
 The sample is sized from a measured two-core run: .ci/run on a fresh clone of commit 3ec79a0 under
 `taskset -c 0,1` took 1,671 s, 1,012 s of them for the sample and 243 s for the tests
