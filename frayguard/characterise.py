@@ -458,6 +458,47 @@ def cell_nodes(cell, mapping):
     return " ".join(nodes)
 
 
+def charge_edges(tag, source, vdd, ramp, stop, step, echo):
+    """A rising and a falling ramp of one pin's source, each from the operating point of its starting
+    level, and the charge through the source over each; echo goes after the first transient."""
+    lines = []
+    for edge, (start, end) in (("r", (0, vdd)), ("f", (vdd, 0))):
+        lines.append(f"alter @{source}[pulse] = [ {start} {end} {LEAD:.6e} {ramp:.6e} {ramp:.6e} "
+                     f"{4 * stop:.6e} {8 * stop:.6e} ]")
+        lines.append(f"tran {step / 2:.4e} {stop:.6e} 0 {step:.4e}")
+        if edge == "r":
+            lines += echo
+        lines += [f"meas tran {tag}_q{edge} integ i({source}) from={LEAD:.6e} to={stop * 0.9999:.6e}",
+                  f"echo \"@@ {tag}_q{edge} = $&{tag}_q{edge}\""]
+    return lines
+
+
+def charge_names(levels, prefix, count):
+    names = []
+    for level_index in range(len(levels)):
+        names += [f"L{level_index}_{name}" for name in PARAM_NAMES]
+        for pin_index in range(count):
+            names += [f"{prefix}{level_index}_{pin_index}_qr", f"{prefix}{level_index}_{pin_index}_qf"]
+    return names
+
+
+def capacitances(values, levels, prefix, pins, cell_name):
+    """Rise and fall capacitance (pF) of each pin at each level, the charge of each edge over VDD."""
+    results = {}
+    for level_index, level in enumerate(levels):
+        check_level(values, level_index, level)
+        found = {}
+        for pin_index, pin in enumerate(pins):
+            rise = -values[f"{prefix}{level_index}_{pin_index}_qr"] / level.vdd
+            fall = values[f"{prefix}{level_index}_{pin_index}_qf"] / level.vdd
+            if rise <= 0 or fall <= 0:
+                raise spice.MeasureError(f"{cell_name} pin {pin} level {level.name}: "
+                                         f"non-positive capacitance {rise:.3e} F, {fall:.3e} F")
+            found[pin] = {"rise_capacitance": rise * 1e12, "fall_capacitance": fall * 1e12}
+        results[level.name] = found
+    return results
+
+
 class CapacitanceJob:
     """Charge into each input pin over one rising and one falling edge, divided by the swing."""
 
@@ -513,44 +554,19 @@ class CapacitanceJob:
                         lines.append(f"alter @vi_{other}[pulse] = [ {level_value} {level_value} 0 1e-12 1e-12 1 2 ]")
                 ramp, stop = self.timing(pin)
                 step = min(condition["slew"] * 1e-9 / 20, TMAX)
-                tag = f"c{level_index}_{pin_index}"
-                for edge, (start, end) in (("r", (0, vdd)), ("f", (vdd, 0))):
-                    # each edge from the operating point of its starting level
-                    lines.append(f"alter @vi_{pin}[pulse] = [ {start} {end} {LEAD:.6e} {ramp:.6e} {ramp:.6e} "
-                                 f"{4 * stop:.6e} {8 * stop:.6e} ]")
-                    lines.append(f"tran {step / 2:.4e} {stop:.6e} 0 {step:.4e}")
-                    if pin_index == 0 and edge == "r":
-                        lines += echo_params(level_index)
-                    lines += [f"meas tran {tag}_q{edge} integ i(vi_{pin}) from={LEAD:.6e} to={stop * 0.9999:.6e}",
-                              f"echo \"@@ {tag}_q{edge} = $&{tag}_q{edge}\""]
+                lines += charge_edges(f"c{level_index}_{pin_index}", f"vi_{pin}", vdd, ramp, stop, step,
+                                      echo_params(level_index) if pin_index == 0 else [])
         return "\n".join(lines)
 
     def expected(self):
-        names = []
-        for level_index in range(len(self.levels)):
-            names += [f"L{level_index}_{name}" for name in PARAM_NAMES]
-            for pin_index in range(len(self.cell.inputs)):
-                names += [f"c{level_index}_{pin_index}_qr", f"c{level_index}_{pin_index}_qf"]
-        return names
+        return charge_names(self.levels, "c", len(self.cell.inputs))
 
     def run(self):
         return self.parse(spice.run(self.deck(), self.folder, "capacitance"))
 
     def parse(self, text):
         values = spice.parse(text, self.expected(), prefix="@@ ")
-        results = {}
-        for level_index, level in enumerate(self.levels):
-            check_level(values, level_index, level)
-            pins = {}
-            for pin_index, pin in enumerate(self.cell.inputs):
-                rise = -values[f"c{level_index}_{pin_index}_qr"] / level.vdd
-                fall = values[f"c{level_index}_{pin_index}_qf"] / level.vdd
-                if rise <= 0 or fall <= 0:
-                    raise spice.MeasureError(f"{self.cell.name} pin {pin} level {level.name}: "
-                                             f"non-positive capacitance {rise:.3e} F, {fall:.3e} F")
-                pins[pin] = {"rise_capacitance": rise * 1e12, "fall_capacitance": fall * 1e12}
-            results[level.name] = pins
-        return results
+        return capacitances(values, self.levels, "c", self.cell.inputs, self.cell.name)
 
 
 class OffCapacitanceJob:
@@ -609,43 +625,19 @@ class OffCapacitanceJob:
             for pin_index, pin in enumerate(self.pins):
                 for other, value in self.states[pin].items():
                     lines.append(f"alter vi_{other} dc = {vdd if value else 0}")
-                tag = f"z{level_index}_{pin_index}"
-                for edge, (start, end) in (("r", (0, vdd)), ("f", (vdd, 0))):
-                    lines.append(f"alter @vo_{pin}[pulse] = [ {start} {end} {LEAD:.6e} {ramp:.6e} {ramp:.6e} "
-                                 f"{4 * stop:.6e} {8 * stop:.6e} ]")
-                    lines.append(f"tran {step / 2:.4e} {stop:.6e} 0 {step:.4e}")
-                    if pin_index == 0 and edge == "r":
-                        lines += echo_params(level_index)
-                    lines += [f"meas tran {tag}_q{edge} integ i(vo_{pin}) from={LEAD:.6e} to={stop * 0.9999:.6e}",
-                              f"echo \"@@ {tag}_q{edge} = $&{tag}_q{edge}\""]
+                lines += charge_edges(f"z{level_index}_{pin_index}", f"vo_{pin}", vdd, ramp, stop, step,
+                                      echo_params(level_index) if pin_index == 0 else [])
         return "\n".join(lines)
 
     def expected(self):
-        names = []
-        for level_index in range(len(self.levels)):
-            names += [f"L{level_index}_{name}" for name in PARAM_NAMES]
-            for pin_index in range(len(self.pins)):
-                names += [f"z{level_index}_{pin_index}_qr", f"z{level_index}_{pin_index}_qf"]
-        return names
+        return charge_names(self.levels, "z", len(self.pins))
 
     def run(self):
         return self.parse(spice.run(self.deck(), self.folder, "capacitance"))
 
     def parse(self, text):
         values = spice.parse(text, self.expected(), prefix="@@ ")
-        results = {}
-        for level_index, level in enumerate(self.levels):
-            check_level(values, level_index, level)
-            pins = {}
-            for pin_index, pin in enumerate(self.pins):
-                rise = -values[f"z{level_index}_{pin_index}_qr"] / level.vdd
-                fall = values[f"z{level_index}_{pin_index}_qf"] / level.vdd
-                if rise <= 0 or fall <= 0:
-                    raise spice.MeasureError(f"{self.cell.name} pin {pin} level {level.name}: "
-                                             f"non-positive capacitance {rise:.3e} F, {fall:.3e} F")
-                pins[pin] = {"rise_capacitance": rise * 1e12, "fall_capacitance": fall * 1e12}
-            results[level.name] = pins
-        return results
+        return capacitances(values, self.levels, "z", self.pins, self.cell.name)
 
 
 class LeakageJob:

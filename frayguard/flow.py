@@ -106,6 +106,16 @@ def cell_jobs(cell, levels):
     return jobs, spans
 
 
+def arc_entry(arc, index_1, index_2, tables):
+    """One arc of a table file."""
+    entry = {"output": arc.output, "related_pin": arc.related, "timing_type": arc.timing_type,
+             "timing_sense": arc.timing_sense, "when": arc.when, "index_1": index_1, "index_2": index_2,
+             "tables": tables}
+    if arc.power_when != arc.when:
+        entry["power_when"] = arc.power_when
+    return entry
+
+
 def assemble(cell, levels, results, spans):
     """Table files, one per corner, from the results of cell_jobs."""
     delay_results = [slowest(results[start:end]) for start, end in spans]
@@ -115,15 +125,8 @@ def assemble(cell, levels, results, spans):
     key = tables_key(cell)
     documents = {}
     for level in levels:
-        arcs = []
-        for arc, result in zip(cell.arcs, delay_results):
-            entry = {"output": arc.output, "related_pin": arc.related, "timing_type": arc.timing_type,
-                     "timing_sense": arc.timing_sense, "when": arc.when,
-                     "index_1": arc.index_1, "index_2": arc.index_2,
-                     "tables": result[level.name]["tables"]}
-            if arc.power_when != arc.when:
-                entry["power_when"] = arc.power_when
-            arcs.append(entry)
+        arcs = [arc_entry(arc, arc.index_1, arc.index_2, result[level.name]["tables"])
+                for arc, result in zip(cell.arcs, delay_results)]
         outputs = {}
         for pin, function in cell.outputs.items():
             outputs[pin] = {"function": function}

@@ -11,8 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 LEAD = 100e-12
 DERATE = {"hd": 1.0, "hdll": 0.75}
 
-DECK = """\
-* one edge of {cell} from its DC operating point
+HEADER = """\
 .lib "{models}" tt
 .include "{aged}"
 .include "{netlist}"
@@ -22,6 +21,11 @@ DECK = """\
 vpw pw 0 {{vdd}}
 vpb pb 0 {{vdd-vbp}}
 vnb nb 0 {{vbn}}
+"""
+
+DECK = """\
+* one edge of {cell} from its DC operating point
+""" + HEADER + """\
 vin in 0 pwl(0 {start} {lead} {start} {end_time} {end})
 {sides}
 x0 {nodes} {cell}
@@ -127,15 +131,7 @@ def level_of(lib, name):
 
 ENABLE_DECK = """\
 * enable edge of {cell}, A high, Z rising from 0 V
-.lib "{models}" tt
-.include "{aged}"
-.include "{netlist}"
-.temp 25
-.option gmin=1e-15
-.param vdd={vdd} nbti={nbti} pbti={pbti} vbp={vbp} vbn={vbn}
-vpw pw 0 {{vdd}}
-vpb pb 0 {{vdd-vbp}}
-vnb nb 0 {{vbn}}
+""" + HEADER + """\
 va a 0 {vdd}
 vte te 0 pwl({te})
 cl z 0 {load}

@@ -1,5 +1,4 @@
-"""Made-up table files of any kit cell, on small grids, for writer and reader tests."""
-from frayguard import cells, corners, kit
+from frayguard import cells, corners, flow, kit
 from frayguard.logic import when_string
 
 SLEWS = [0.01, 0.1, 1.5]
@@ -21,12 +20,7 @@ def cell_tables(lib, short, corner="tt_025C_1v80"):
                   "fall_transition": table(0.02, 0.3, 6.0, loads, offset),
                   "rise_power": table(0.02, 0.001, 0.01, loads, offset),
                   "fall_power": table(0.01, 0.001, 0.01, loads, offset)}
-        entry = {"output": arc.output, "related_pin": arc.related, "timing_type": arc.timing_type,
-                 "timing_sense": arc.timing_sense, "when": arc.when, "index_1": SLEWS, "index_2": loads,
-                 "tables": {name: values[name] for name in arc.tables + arc.power_tables}}
-        if arc.power_when != arc.when:
-            entry["power_when"] = arc.power_when
-        arcs.append(entry)
+        arcs.append(flow.arc_entry(arc, SLEWS, loads, {name: values[name] for name in arc.tables + arc.power_tables}))
     outputs = {}
     for pin, function in cell.outputs.items():
         outputs[pin] = {"function": function}
@@ -41,6 +35,3 @@ def cell_tables(lib, short, corner="tt_025C_1v80"):
             "outputs": outputs, "leakage": leakage,
             "cell_leakage_power": sum(item["value"] for item in leakage) / len(leakage), "arcs": arcs}
 
-
-def library_cells(lib):
-    return [kit.library(lib).cell(short) for short in ("mux2_1", "xor2_1", "ebufn_2")]

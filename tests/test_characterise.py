@@ -108,6 +108,18 @@ def synthetic_values(job, delays):
     return values
 
 
+def joined_by_state(job, values):
+    """The tables of one job a side state, each given its own state's measures, joined by slowest()."""
+    parts = characterise.state_jobs(job.cell, job.arc, job.levels, job.slews, job.loads, "/tmp/unused/job")
+    results = []
+    for index, part in enumerate(parts):
+        own = printed_levels(job.levels)
+        own.update({name.replace(f"m0_{index}_", "m0_0_", 1).replace(f"s0_{index}_", "s0_0_", 1): value
+                    for name, value in values.items() if name.startswith((f"m0_{index}_", f"s0_{index}_"))})
+        results.append(part.tables(own))
+    return characterise.slowest(results)
+
+
 @pytest.mark.parametrize("delays,slowest", [([30e-12, 50e-12, 40e-12], 1), ([50e-12, 30e-12, 40e-12], 0),
                                             ([30e-12, 40e-12, 50e-12], 2)])
 def test_table_holds_the_slowest_side_state(delays, slowest):
@@ -129,14 +141,9 @@ def test_state_jobs_join_to_the_slowest_state(delays, slowest):
     parts = characterise.state_jobs(whole.cell, whole.arc, levels, [0.01], [0.0005], "/tmp/unused/job")
     assert [part.arc.states for part in parts] == [[state] for state in whole.arc.states]
     values = synthetic_values(whole, delays)
-    results = []
-    for index, part in enumerate(parts):
-        own = printed_levels(levels)
-        own.update({name.replace(f"m0_{index}_", "m0_0_", 1).replace(f"s0_{index}_", "s0_0_", 1): value
-                    for name, value in values.items() if name.startswith((f"m0_{index}_", f"s0_{index}_"))})
-        results.append(part.tables(own))
-    assert characterise.slowest(results) == whole.tables(values)
-    assert characterise.slowest(results)["tt_025C_1v80"]["slowest_state"]["rise"][0][0] == slowest
+    joined = joined_by_state(whole, values)
+    assert joined == whole.tables(values)
+    assert joined["tt_025C_1v80"]["slowest_state"]["rise"][0][0] == slowest
 
 
 def check_figures(job, **changes):
@@ -342,14 +349,7 @@ def test_mux_arc_holds_its_slowest_side_state(delays, slowest):
     assert result["slowest_state"] == {"rise": [[slowest]], "fall": [[slowest]]}
 
     # the same through one job a state
-    parts = characterise.state_jobs(job.cell, job.arc, levels, [0.01], [0.0005], "/tmp/unused/job")
-    results = []
-    for index, part in enumerate(parts):
-        own = printed_levels(levels)
-        own.update({name.replace(f"m0_{index}_", "m0_0_", 1).replace(f"s0_{index}_", "s0_0_", 1): value
-                    for name, value in values.items() if name.startswith((f"m0_{index}_", f"s0_{index}_"))})
-        results.append(part.tables(own))
-    assert characterise.slowest(results) == job.tables(values)
+    assert joined_by_state(job, values) == job.tables(values)
 
 
 def test_non_unate_arcs_split_by_sense():
@@ -460,11 +460,4 @@ def test_each_table_holds_the_largest_of_its_states(order):
     assert result["tables"]["rise_power"][0][0] == pytest.approx(3e-3)
     assert result["slowest_state"]["rise"] == [[0 if order == 1 else 1]]
 
-    parts = characterise.state_jobs(job.cell, job.arc, levels, [0.01], [0.0005], "/tmp/unused/job")
-    results = []
-    for index, part in enumerate(parts):
-        own = printed_levels(levels)
-        own.update({name.replace(f"m0_{index}_", "m0_0_", 1).replace(f"s0_{index}_", "s0_0_", 1): value
-                    for name, value in values.items() if name.startswith((f"m0_{index}_", f"s0_{index}_"))})
-        results.append(part.tables(own))
-    assert characterise.slowest(results)["tt_025C_1v80"] == result
+    assert joined_by_state(job, values)["tt_025C_1v80"] == result

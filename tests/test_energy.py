@@ -147,7 +147,7 @@ def z_charge(folder, te_b, edge, ramp, stop):
 
 
 def test_off_capacitance_of_ebufn_2_z(tmp_path, built_netlist):
-    """Z's capacitance with TE_B high against charge integrated by hand from a deck written here."""
+    """Z's capacitance with TE_B high against the charge of a deck written here, integrated in the test."""
     level = corners.fixed("hd")[0]
     job = characterise.OffCapacitanceJob(cells.load_cell("hd", "ebufn_2"), [level], tmp_path / "job")
     assert job.states["Z"]["TE_B"] == 1
