@@ -321,3 +321,18 @@ def test_new_cells_read_back_as_written(tmp_path, lib):
         assert back["outputs"] == expected["outputs"]
         assert back["arcs"] == expected["arcs"]
         assert back["inputs"] == expected["inputs"]
+
+
+def shipped_pin_text(extra):
+    return liberty.parser.parse_liberty(
+        'library (x) { cell (c) { pin (Z) { internal_power () { related_pin : "TE_B"; when : "A"; '
+        + extra + ' } } } }').get_group("cell", "c").get_group("pin", "Z")
+
+
+def test_power_group_without_a_shipped_twin_keeps_nothing_or_fails():
+    arc = {"related_pin": "TE_B", "output": "Z", "timing_type": "three_state_enable", "when": None}
+    assert liberty_writer.shipped_arc(shipped_pin_text(""), "internal_power", arc) is None
+    with pytest.raises(liberty_writer.TableError, match="kit's keep power_level"):
+        liberty_writer.shipped_arc(shipped_pin_text('power_level : "VPWR";'), "internal_power", arc)
+    # a group of the same when is taken as before
+    assert liberty_writer.shipped_arc(shipped_pin_text(""), "internal_power", {**arc, "power_when": "A"}) is not None

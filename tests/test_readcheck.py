@@ -50,3 +50,14 @@ def test_missing_and_garbled_library_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(readcheck.ReadError, match="not on PATH"):
         readcheck.complaints(garbled)
+
+
+def test_main_fails_on_a_missing_library_and_passes_on_allowed_warnings(tmp_path, monkeypatch, library, capsys):
+    from frayguard import assemble
+    monkeypatch.setattr(assemble, "built_path", lambda lib, corner: tmp_path / f"{corner}.lib")
+    assert readcheck.main(["--lib", "hd"]) == 1
+    assert "missing" in capsys.readouterr().out
+    for corner in ("tt_025C_1v80", "tt_025C_1v80_nbti25", "tt_025C_1v80_nbti30", "tt_025C_1v80_pbti10"):
+        (tmp_path / f"{corner}.lib").write_text(library.read_text())
+    assert readcheck.main(["--lib", "hd"]) == 0
+    assert "check-read: PASS" in capsys.readouterr().out
