@@ -38,10 +38,11 @@ in signoff/pending.
 | hdll | 7.07% | ebufn_2, 18.1% | 782 of 785 pass | SIGNOFF OPEN |
 
 These figures are from `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the
-libraries committed with mux2_1, xor2_1 and ebufn_2 (kit_median_error_tt_025C_1v80_extracted_pct in
-build/signoff/LIB/report.json; the bound is 10% on extracted netlists). With a21oi_2 and nand3_4
-alone they were 5.00% and 4.79%. The new cells lie further from the kit's tables (medians per cell:
-hd mux2_1 9.3%, xor2_1 9.3%, ebufn_2 13.8%; hdll 7.8%, 9.6% and 18.1%), most of all in the
+libraries of commit 1afaf53, the first with mux2_1, xor2_1 and ebufn_2
+(kit_median_error_tt_025C_1v80_extracted_pct in build/signoff/LIB/report.json; the bound is 10% on
+extracted netlists). With a21oi_2 and nand3_4 alone they were 5.00% and 4.79%. The new cells lie
+further from the kit's tables (medians per cell: hd mux2_1 9.3%, xor2_1 9.3%, ebufn_2 13.8%; hdll
+7.8%, 9.6% and 18.1%, from build/signoff/LIB/models/reference.tt_025C_1v80.csv), most of all in the
 transitions of ebufn_2's A to Z and mux2_1's rises. The extracted ebufn_2 drives its Z with its own
 drain junctions, 4.4 fF with the driver off against the kit's 2.75 fF pin capacitance, so its edges
 into small loads are slower than the kit's.
