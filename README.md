@@ -204,10 +204,8 @@ libraries with the committed ones within 1% or 0.5 ps. The faults check plants
 tests/faults/nmos_shift.patch in a copy of the project, which `check-vth` must catch. Step times are
 printed at the end of each run and recorded in reports/runtime.md.
 
-The sample is sized from a measured two-core run: .ci/run on a fresh clone of commit 3ec79a0 under
-`taskset -c 0,1` took 1,671 s, 1,012 s of them for the sample and 243 s for the tests
-(reports/runtime.md), against 45 minutes allowed. A table point now costs 1.3 to 1.6 times the CPU
-time it did before every edge ran from rest: 0.25 to 0.39 CPU s a point and side state at one
-corner, both edges, against 0.17 to 0.26 s (single jobs of hd a21oi_2 A1 and B1 and hdll nand3_4 A
-on one grid each, our runs of 2026-12-20 on an idle machine). Each edge is its own transient, and
-the energy window runs on past the output.
+The sample is sized from a measured two-core run: .ci/run on a fresh clone of commit 1afaf53 under
+`taskset -c 0,1` took 1,416 s, 546 s of them for the sample, 359 s for the tests and 340 s for
+signoff (reports/runtime.md), against 45 minutes allowed. The sample covers a combinational cell and
+ebufn_2 in both libraries, at a fresh and an aged corner. dfrtp_1 and the path check are still to
+come, so the room left is kept for them rather than spent on more cells now.
