@@ -344,9 +344,10 @@ def energy_window(tag, static, start):
     """ngspice lines that close the energy window of the transient just run and integrate over it.
 
     The excess power is the power from all supplies, averaged over each time step and taken at the
-    step's end, less the static power of the state the edge leaves behind. The window closes where the excess last falls through
-    CLOSE_FRACTION of its peak after the start, interpolated between the two steps around that
-    crossing. A window still open at the last step is flagged in {tag}_open.
+    step's end, less the static power of the state the edge leaves behind. The window closes where
+    the excess last falls through CLOSE_FRACTION of its peak after the start, interpolated between
+    the two steps around that crossing. A window still open at the last step is flagged in
+    {tag}_open.
 
     The trapezoidal method leaves supply currents ringing from one time point to the next once the
     step has grown (hd mux2_1 at nbti30: 0.23% of the peak, alternating in sign, for 50 ns), and the
@@ -373,6 +374,11 @@ def energy_window(tag, static, start):
     ]
 
 
+def check_time_points(measured, where):
+    if measured["n"] > MAX_POINTS:
+        raise spice.MeasureError(f"transient took {measured['n']:.0f} time points, more than {MAX_POINTS}: {where}")
+
+
 def edge_figures(measured, output_edge, load, vdd, point, static, thresholds, where):
     """Delay (s), transition (s, divided by the derate) and internal energy (J) of one output edge.
 
@@ -383,8 +389,7 @@ def edge_figures(measured, output_edge, load, vdd, point, static, thresholds, wh
     delay, slew = measured["d"], measured["t"]
     settled = measured["v"]
     rail = vdd if output_edge == "rise" else 0.0
-    if measured["n"] > MAX_POINTS:
-        raise spice.MeasureError(f"transient took {measured['n']:.0f} time points, more than {MAX_POINTS}: {where}")
+    check_time_points(measured, where)
     # the crossings measured must lie where the step is held short
     if measured["x"] > point["settled_at"]:
         raise spice.MeasureError(f"output {output_edge} passes its last slew threshold at {measured['x']:.4e} s, "
@@ -404,8 +409,7 @@ def edge_figures(measured, output_edge, load, vdd, point, static, thresholds, wh
 
 def disable_delay(measured, output_edge, vdd, point, where):
     """Delay (s) of a disable edge; the output must end at the pull's rail, so the driver is off."""
-    if measured["n"] > MAX_POINTS:
-        raise spice.MeasureError(f"transient took {measured['n']:.0f} time points, more than {MAX_POINTS}: {where}")
+    check_time_points(measured, where)
     rail = vdd if output_edge == "rise" else 0.0
     if abs(measured["v"] - rail) > SETTLED * vdd:
         raise spice.MeasureError(f"disabled output not at the pull's rail at the end of the span "

@@ -461,3 +461,19 @@ def test_each_table_holds_the_largest_of_its_states(order):
     assert result["slowest_state"]["rise"] == [[0 if order == 1 else 1]]
 
     assert joined_by_state(job, values)["tt_025C_1v80"] == result
+
+
+def test_disable_delay_just_past_its_limits_fails():
+    job = job_for("hd", "ebufn_2", arc_index=2, levels=corners.fixed("hd")[:1], slews=[0.01], loads=[0.0032537])
+    point = job.point(0.01, 0.0032537, 1.8)
+    good = {"d": 30e-12, "v": 0.0, "v0": 1.03, "n": characterise.MAX_POINTS}
+    assert characterise.disable_delay(good, "fall", 1.8, point, "test") == 30e-12
+    with pytest.raises(spice.MeasureError, match="time points"):
+        characterise.disable_delay({**good, "n": characterise.MAX_POINTS + 1}, "fall", 1.8, point, "test")
+    with pytest.raises(spice.MeasureError, match="out of range"):
+        characterise.disable_delay({**good, "d": -point["ramp"] - 1e-15}, "fall", 1.8, point, "test")
+    assert characterise.disable_delay({**good, "d": -point["ramp"] + 1e-15}, "fall", 1.8, point, "test") < 0
+    # the pull's rail, just inside and just past 2% of VDD
+    characterise.disable_delay({**good, "v": 0.0359}, "fall", 1.8, point, "test")
+    with pytest.raises(spice.MeasureError, match="pull's rail"):
+        characterise.disable_delay({**good, "v": 0.0361}, "fall", 1.8, point, "test")
