@@ -1,14 +1,15 @@
 PYTHON ?= .venv/bin/python
 LIBS = hd hdll
 SAMPLE_CORNERS = --corner tt_025C_1v80 --corner tt_025C_1v80_nbti25
-SAMPLE_CELLS = xor2_1 ebufn_2
+SAMPLE_CELLS_hd = xor2_1 ebufn_2 dfrtp_1
+SAMPLE_CELLS_hdll = xor2_1 ebufn_2
 NETLISTS = build/netlists.done
 RUNTIME = reports/runtime.md
 LIBRARY_RUNTIME = reports/library_runtime.md
 export TMPDIR ?= /tmp
 
-.PHONY: venv netlists refine characterise commit-liberty library test sample check-vth check-read check-disable \
-	signoff check
+.PHONY: venv netlists refine centres characterise commit-liberty library test sample check-vth check-read \
+	check-disable check-constraints signoff check
 
 venv: .venv/done
 
@@ -30,6 +31,9 @@ $(NETLISTS): .venv/done $(wildcard frayguard/*.py) signoff/hd.limits.toml signof
 refine: $(NETLISTS)
 	$(PYTHON) -m frayguard refine $(foreach lib,$(LIBS),--lib $(lib))
 
+centres: $(NETLISTS)
+	$(PYTHON) -m frayguard centres $(foreach lib,$(LIBS),--lib $(lib))
+
 characterise: $(NETLISTS)
 	$(foreach lib,$(LIBS),$(PYTHON) -m frayguard characterise --lib $(lib) --corner all &&) true
 
@@ -40,7 +44,8 @@ library: venv
 	@printf '# Library run times\n\nWritten by make library, started %s on %s cores (nproc).\n\n| step | seconds |\n|---|---|\n' \
 	  "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(nproc)" > $(LIBRARY_RUNTIME)
 	@start=$$(date +%s); \
-	for step in netlists refine characterise commit-liberty check-vth check-read check-disable; do \
+	for step in netlists refine centres characterise commit-liberty check-vth check-read check-disable \
+	    check-constraints; do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  printf '| %s | %d |\n' $$step $$(( $$(date +%s) - begin )) >> $(LIBRARY_RUNTIME); \
@@ -56,7 +61,7 @@ check-vth: $(NETLISTS)
 	$(PYTHON) -m frayguard check-vth
 
 sample: $(NETLISTS)
-	$(foreach lib,$(LIBS),$(PYTHON) -m frayguard characterise --lib $(lib) $(SAMPLE_CORNERS) --cells $(SAMPLE_CELLS) &&) true
+	$(foreach lib,$(LIBS),$(PYTHON) -m frayguard characterise --lib $(lib) $(SAMPLE_CORNERS) --cells $(SAMPLE_CELLS_$(lib)) &&) true
 	$(foreach lib,$(LIBS),$(PYTHON) -m frayguard liberty --lib $(lib) &&) true
 
 # the libraries just assembled: OpenSTA's complaints, and each disable delay against its own run
@@ -65,6 +70,9 @@ check-read:
 
 check-disable:
 	$(PYTHON) -m frayguard check-disable $(foreach lib,$(LIBS),--lib $(lib)) --report reports/disable_check.md
+
+check-constraints:
+	$(PYTHON) -m frayguard check-constraints $(foreach lib,$(LIBS),--lib $(lib)) --report reports/constraint_check.md
 
 # both libraries are signed off even when the first fails
 signoff: sample
@@ -77,7 +85,7 @@ check: venv
 	@printf '# Run times\n\nWritten by make check, started %s on %s cores (nproc).\n\n| step | seconds |\n|---|---|\n' \
 	  "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(nproc)" > $(RUNTIME)
 	@start=$$(date +%s); status=0; \
-	for step in netlists test check-vth sample check-read check-disable signoff; do \
+	for step in netlists test check-vth sample check-read check-disable check-constraints signoff; do \
 	  begin=$$(date +%s); \
 	  if ! $(MAKE) --no-print-directory $$step; then status=1; printf '| %s | failed |\n' $$step >> $(RUNTIME); break; fi; \
 	  printf '| %s | %d |\n' $$step $$(( $$(date +%s) - begin )) >> $(RUNTIME); \

@@ -14,6 +14,10 @@ def main(argv=None):
     refine.add_argument("--lib", action="append", required=True)
     refine.add_argument("--cells", nargs="+", default=kit.BUILT_CELLS)
 
+    centres = commands.add_parser("centres", help="measure each flop constraint at its grid-cell centres")
+    centres.add_argument("--lib", action="append", required=True)
+    centres.add_argument("--cells", nargs="+", default=kit.BUILT_CELLS)
+
     characterise = commands.add_parser("characterise", help="characterise cells at some corners")
     characterise.add_argument("--lib", required=True)
     characterise.add_argument("--corner", action="append", help="a corner name, or all (the default)")
@@ -26,10 +30,11 @@ def main(argv=None):
 
     commands.add_parser("check-vth", help="measure every device's threshold shift at every corner")
     commands.add_parser("check-disable", help="compare the disable delays of ebufn_2 with a separate simulation")
+    commands.add_parser("check-constraints", help="simulate each flop constraint at its written value and 10% short")
     check_read = commands.add_parser("check-read", help="read each built library in OpenSTA")
     check_read.add_argument("--lib", action="append", required=True)
     arguments, rest = parser.parse_known_args(argv)
-    if rest and arguments.command not in ("check-vth", "check-disable"):
+    if rest and arguments.command not in ("check-vth", "check-disable", "check-constraints"):
         parser.error(f"unrecognised arguments: {' '.join(rest)}")
 
     if arguments.command == "netlists":
@@ -38,6 +43,9 @@ def main(argv=None):
     elif arguments.command == "refine":
         from . import flow
         flow.refine_libraries(arguments.lib, arguments.cells)
+    elif arguments.command == "centres":
+        from . import flow
+        flow.constraint_centres(arguments.lib, arguments.cells)
     elif arguments.command == "characterise":
         from . import corners, flow
         names = arguments.corner or ["all"]
@@ -59,6 +67,9 @@ def main(argv=None):
     elif arguments.command == "check-disable":
         from . import disablecheck
         return disablecheck.main(rest, prog="python -m frayguard check-disable")
+    elif arguments.command == "check-constraints":
+        from . import constraintcheck
+        return constraintcheck.main(rest, prog="python -m frayguard check-constraints")
     elif arguments.command == "check-vth":
         from . import vthcheck
         return vthcheck.main(rest, prog="python -m frayguard check-vth")

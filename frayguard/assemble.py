@@ -44,6 +44,8 @@ def tables_key(cell):
     for path in spice.included_files(f'.lib "{kit.MODELS}" tt\n', kit.ROOT):
         digest.update(spice.file_digest(path))
     digest.update(json.dumps([(arc.key, arc.index_1, arc.index_2) for arc in cell.arcs]).encode())
+    if cell.constraints:
+        digest.update(json.dumps([(item.key, item.index_1, item.index_2) for item in cell.constraints]).encode())
     return digest.hexdigest()
 
 
@@ -64,12 +66,41 @@ def _array(group, name):
     return [[float(value) for value in row] for row in group.get_array(name)]
 
 
+def _input_power(group):
+    power = {}
+    for name in cells.POWER_TABLES:
+        found = group.get_groups(name)
+        if found:
+            power.setdefault("index_1", _array(found[0], "index_1")[0])
+            power[name] = _array(found[0], "values")[0]
+    return power
+
+
+def _constraint(pin_name, timing):
+    names = [name for name in cells.CONSTRAINT_TABLES if timing.get_groups(name)]
+    first = timing.get_groups(names[0])[0]
+    flat = not first.get_attributes("index_2")
+    tables = {}
+    for name in names:
+        rows = _array(timing.get_groups(name)[0], "values")
+        tables[name] = rows[0] if flat else rows
+    return {"pin": pin_name, "related_pin": kit.unquote(timing["related_pin"]),
+            "timing_type": kit.unquote(timing["timing_type"]),
+            "index_1": _array(first, "index_1")[0], "index_2": None if flat else _array(first, "index_2")[0],
+            "tables": tables}
+
+
+def _flop(group):
+    return {"variables": [kit.unquote(name) for name in group.args], "clocked_on": kit.unquote(group["clocked_on"]),
+            "next_state": kit.unquote(group["next_state"]), "clear": kit.unquote(group.get("clear"))}
+
+
 def read_cell(group, level, lib_name):
     """A cell of one of our own Liberty files, back in the form of a table file."""
     name = kit.unquote(group.args[0])
     power_whens = {arc.key: arc.power_when
                    for arc in cells.load_cell(lib_name, kit.library(lib_name).short(name)).arcs}
-    inputs, outputs, arcs = {}, {}, []
+    inputs, outputs, arcs, constraints = {}, {}, [], []
     powers = {}
     for pin in group.get_groups("pin"):
         pin_name = kit.unquote(pin.args[0])
@@ -77,6 +108,10 @@ def read_cell(group, level, lib_name):
         if direction == "input":
             inputs[pin_name] = {"rise_capacitance": float(pin["rise_capacitance"]),
                                 "fall_capacitance": float(pin["fall_capacitance"])}
+            found = pin.get_groups("internal_power")
+            if found:
+                inputs[pin_name]["internal_power"] = _input_power(found[0])
+            constraints += [_constraint(pin_name, timing) for timing in pin.get_groups("timing")]
             continue
         outputs[pin_name] = {"function": kit.unquote(pin["function"])}
         if pin["three_state"] is not None:
@@ -92,7 +127,7 @@ def read_cell(group, level, lib_name):
             timing_type = kit.unquote(timing["timing_type"])
             sense = kit.unquote(timing["timing_sense"])
             key = cells.arc_key(related, pin_name, timing_type, sense, when)
-            timing_names, power_names = cells.arc_tables(timing_type)
+            timing_names, power_names = cells.arc_tables(timing_type, sense)
             first = timing.get_groups(timing_names[0])[0]
             tables = {table: _array(timing.get_groups(table)[0], "values") for table in timing_names}
             if power_names:
@@ -111,10 +146,16 @@ def read_cell(group, level, lib_name):
             arcs.append(arc)
     leakage = [{"when": kit.unquote(item["when"]), "value": float(item["value"])}
                for item in group.get_groups("leakage_power")]
-    return {"generator": GENERATOR, "lib": lib_name, "cell": name, "corner": level.name,
-            "vdd": level.vdd, "params": level.params(), "area": float(group["area"]),
-            "inputs": inputs, "outputs": outputs, "leakage": leakage,
-            "cell_leakage_power": float(group["cell_leakage_power"]), "arcs": arcs}
+    tables = {"generator": GENERATOR, "lib": lib_name, "cell": name, "corner": level.name,
+              "vdd": level.vdd, "params": level.params(), "area": float(group["area"]),
+              "inputs": inputs, "outputs": outputs, "leakage": leakage,
+              "cell_leakage_power": float(group["cell_leakage_power"]), "arcs": arcs}
+    flops = group.get_groups("ff")
+    if flops:
+        tables["flop"] = _flop(flops[0])
+    if flops or constraints:
+        tables["constraints"] = constraints
+    return tables
 
 
 def read_committed(lib_name, level):

@@ -298,13 +298,14 @@ class DelayJob:
         return results
 
 
-def state_jobs(cell, arc, levels, slews, loads, folder):
+def state_jobs(cell, arc, levels, slews, loads, folder, job=None):
     """One job a side state, so that the states of an arc run side by side; slowest() joins them."""
+    job = job or DelayJob
     folder = Path(folder)
     if len(arc.states) == 1:
-        return [DelayJob(cell, arc, levels, slews, loads, folder)]
-    return [DelayJob(cell, replace(arc, states=[state], edges=[arc.edges[index]]), levels, slews, loads,
-                     folder.with_name(f"{folder.name}_s{index}"))
+        return [job(cell, arc, levels, slews, loads, folder)]
+    return [job(cell, replace(arc, states=[state], edges=[arc.edges[index]]), levels, slews, loads,
+                folder.with_name(f"{folder.name}_s{index}"))
             for index, state in enumerate(arc.states)]
 
 
@@ -396,6 +397,8 @@ def edge_figures(measured, output_edge, load, vdd, point, static, thresholds, wh
                                  f"after the settling span ends at {point['settled_at']:.4e} s: {where}")
     if abs(settled - rail) > SETTLED * vdd:
         raise spice.MeasureError(f"output not settled at the end of the run ({settled:.3f} V): {where}")
+    if abs(measured["v0"] - (vdd - rail)) > SETTLED * vdd:
+        raise spice.MeasureError(f"output at {measured['v0']:.3f} V at the start, not at the other rail: {where}")
     if slew <= 0 or delay <= -point["ramp"]:
         raise spice.MeasureError(f"transition {slew:.3e} s or delay {delay:.3e} s out of range: {where}")
     if measured["open"] or measured["pk"] <= 0:
@@ -645,12 +648,20 @@ class OffCapacitanceJob:
 
 
 class LeakageJob:
-    """Static power from all supplies at every input state."""
+    """Static power from all supplies at every input state.
 
-    def __init__(self, cell, levels, folder):
+    For a flop, one job takes the states of one stored bit, set by a nodeset on the latch node,
+    and reads the stored output back at each operating point.
+    """
+
+    def __init__(self, cell, levels, folder, bit=None):
         self.cell = cell
         self.levels = levels
         self.folder = Path(folder)
+        self.bit = bit
+        self.states = cell.leakage_states
+        if bit is not None:
+            self.states = [state for state in cell.leakage_states if state[cell.stored] == bit]
 
     def deck(self):
         mapping = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb"}
@@ -660,6 +671,9 @@ class LeakageJob:
             sources.append(f"vi_{pin} i_{pin} 0 0")
         for pin in self.cell.outputs:
             mapping[pin] = f"o_{pin}"
+        if self.bit is not None:
+            from .flop import initial_lines
+            sources.append(initial_lines(self.cell, self.bit, self.bit, True)[1])
         return spice.render("leakage.sp", sources="\n".join(sources), nodes=cell_nodes(self.cell, mapping),
                             body=self.body(), **deck_values(self.cell, self.levels))
 
@@ -667,22 +681,31 @@ class LeakageJob:
         lines = []
         for level_index, level in enumerate(self.levels):
             lines += level_header(level_index, level)
-            for state_index, state in enumerate(self.cell.leakage_states):
+            for state_index, state in enumerate(self.states):
+                if self.bit is not None and state_index:
+                    # an operating point starts from the last one, where the nodeset no longer
+                    # holds a latch that the new inputs leave free (clock high, data changed)
+                    lines.append("reset")
                 for pin, value in state.items():
-                    lines.append(f"alter vi_{pin} dc = {level.vdd if value else 0}")
+                    if pin in self.cell.inputs:
+                        lines.append(f"alter vi_{pin} dc = {level.vdd if value else 0}")
                 lines.append("op")
                 if state_index == 0:
                     lines += echo_params(level_index)
                 tag = f"k{level_index}_{state_index}"
                 lines += [f"let {tag} = -(v(pw)*i(vpw) + v(pb)*i(vpb) + v(nb)*i(vnb))",
                           f"echo \"@@ {tag} = $&{tag}\""]
+                if self.bit is not None:
+                    lines += [f"let {tag}_q = v(o_{self.cell.stored})", f"echo \"@@ {tag}_q = $&{tag}_q\""]
         return "\n".join(lines)
 
     def expected(self):
         names = []
         for level_index in range(len(self.levels)):
             names += [f"L{level_index}_{name}" for name in PARAM_NAMES]
-            names += [f"k{level_index}_{index}" for index in range(len(self.cell.leakage_states))]
+            names += [f"k{level_index}_{index}" for index in range(len(self.states))]
+            if self.bit is not None:
+                names += [f"k{level_index}_{index}_q" for index in range(len(self.states))]
         return names
 
     def run(self):
@@ -694,11 +717,16 @@ class LeakageJob:
         for level_index, level in enumerate(self.levels):
             check_level(values, level_index, level)
             states = []
-            for state_index, state in enumerate(self.cell.leakage_states):
+            for state_index, state in enumerate(self.states):
                 power = values[f"k{level_index}_{state_index}"]
                 if power <= 0:
                     raise spice.MeasureError(f"{self.cell.name} level {level.name} state {state}: "
                                              f"non-positive static power {power:.3e} W")
+                if self.bit is not None:
+                    stored = values[f"k{level_index}_{state_index}_q"]
+                    if abs(stored - self.bit * level.vdd) > SETTLED * level.vdd:
+                        raise spice.MeasureError(f"{self.cell.name} level {level.name} state {state}: "
+                                                 f"{self.cell.stored} at {stored:.3f} V, not the stored {self.bit}")
                 states.append({"when": when_string(state), "value": power * 1e9})
             results[level.name] = {"leakage": states,
                                    "cell_leakage_power": sum(item["value"] for item in states) / len(states)}

@@ -3,9 +3,12 @@ import os
 import time
 from concurrent.futures import ProcessPoolExecutor
 
-from . import cells, corners, kit, refine
+import numpy as np
+
+from . import cells, constraints, corners, kit, refine
 from .assemble import table_path, tables_key
 from .characterise import CapacitanceJob, LeakageJob, OffCapacitanceJob, slowest, state_jobs
+from .flop import FlopCapacitanceJob, FlopDelayJob, PinEnergyJob, held_states
 
 GRIDS = kit.ROOT / "liberty" / "grids"
 RUNS = kit.BUILD / "runs"
@@ -88,17 +91,65 @@ def suffix(levels):
 
 
 def delay_jobs(cell, arc, levels, slews, loads, kind="delay"):
-    return state_jobs(cell, arc, levels, slews, loads, folder(cell, kind, f"{arc.key}_{suffix(levels)}"))
+    return state_jobs(cell, arc, levels, slews, loads, folder(cell, kind, f"{arc.key}_{suffix(levels)}"),
+                      FlopDelayJob if cell.flop else None)
+
+
+def fresh_level(lib_name):
+    """The corner without ageing or bias, which every constraint bracket is centred on."""
+    found = [level for level in corners.fixed(lib_name) if not any(level.params().values())]
+    if len(found) != 1:
+        raise ValueError(f"{lib_name}: {len(found)} corners without ageing or bias")
+    return found[0]
+
+
+def pin_slews(cell, pin):
+    """Slews of an input's own energy table: those of the arcs it starts, else of the clock's."""
+    related = [arc for arc in cell.arcs if arc.related == pin] or \
+        [arc for arc in cell.arcs if arc.related == cell.flop.clock]
+    return sorted({slew for arc in related for slew in arc.index_1})
+
+
+def constraint_load(cell):
+    """Output load of every constraint run: the least load of the clock arcs."""
+    return min(arc.index_2[0] for arc in cell.arcs if arc.timing_type == "rising_edge")
+
+
+def flop_jobs(cell, levels):
+    """Jobs of a flop beyond its arcs: energy of each input with the bit held, and every constraint table
+    in each side state, each with the part of the result it gives."""
+    jobs, parts = [], []
+    for pin in cell.inputs:
+        for (bit, master), states in held_states(cell, pin).items():
+            jobs.append(PinEnergyJob(cell, pin, states, bit, master, levels, pin_slews(cell, pin),
+                                     constraint_load(cell),
+                                     folder(cell, "energy", f"{pin}_{bit}{'_master' if master else ''}_{suffix(levels)}")))
+            parts.append(("energy", pin))
+    for bit in (0, 1):
+        jobs.append(LeakageJob(cell, levels, folder(cell, "leakage", f"{bit}_{suffix(levels)}"), bit))
+        parts.append(("leakage", bit))
+    fresh = fresh_level(cell.lib)
+    for constraint in cell.constraints:
+        for number, case in enumerate(constraints.cases(constraint, cell.flop)):
+            jobs.append(constraints.ConstraintJob(
+                cell, constraint, case, levels, fresh, constraint_load(cell),
+                folder(cell, "constraint", f"{constraint.key}_{case.table}_{number}_{suffix(levels)}")))
+            parts.append(("constraint", constraint, case))
+    return jobs, parts
 
 
 def cell_jobs(cell, levels):
     """Delay jobs of every arc (one a side state), then capacitance, leakage and the capacitance of
-    three-state outputs; and each arc's span."""
+    three-state outputs, or a flop's own jobs; and each arc's span."""
     jobs, spans = [], []
     for arc in cell.arcs:
         group = delay_jobs(cell, arc, levels, arc.index_1, arc.index_2)
         spans.append((len(jobs), len(jobs) + len(group)))
         jobs += group
+    if cell.flop:
+        jobs.append(FlopCapacitanceJob(cell, levels, folder(cell, "capacitance", suffix(levels))))
+        jobs += flop_jobs(cell, levels)[0]
+        return jobs, spans
     jobs.append(CapacitanceJob(cell, levels, folder(cell, "capacitance", suffix(levels))))
     jobs.append(LeakageJob(cell, levels, folder(cell, "leakage", suffix(levels))))
     if cell.three_state:
@@ -120,6 +171,8 @@ def assemble(cell, levels, results, spans):
     """Table files, one per corner, from the results of cell_jobs."""
     delay_results = [slowest(results[start:end]) for start, end in spans]
     extra = results[spans[-1][1] if spans else 0:]
+    if cell.flop:
+        return assemble_flop(cell, levels, delay_results, extra[0], extra[1:])
     capacitance, leakage = extra[0], extra[1]
     off = extra[2] if cell.three_state else {}
     key = tables_key(cell)
@@ -141,6 +194,74 @@ def assemble(cell, levels, results, spans):
             "leakage": leakage[level.name]["leakage"],
             "cell_leakage_power": leakage[level.name]["cell_leakage_power"],
             "arcs": arcs,
+        }
+    return documents
+
+
+def assemble_flop(cell, levels, delay_results, capacitance, results):
+    """Table files of a flop.
+
+    Each input's energy holds the largest over its states and stored bits. A clock or clear arc's
+    energy is that of the edge that moves the output less the energy of the same edge of that
+    pin with the output held, which Liberty counts on the pin whenever the pin toggles.
+    """
+    jobs, parts = flop_jobs(cell, levels)
+    energy, leakage, found = {}, {0: None, 1: None}, {}
+    for part, result in zip(parts, results):
+        if part[0] == "energy":
+            energy.setdefault(part[1], []).append(result)
+        elif part[0] == "leakage":
+            leakage[part[1]] = result
+        else:
+            found.setdefault(part[1].key, []).append((part[2], result))
+    key = tables_key(cell)
+    documents = {}
+    for level in levels:
+        inputs = {}
+        for pin in cell.inputs:
+            slews = pin_slews(cell, pin)
+            tables = {name: np.max([result[level.name][name] for result in energy[pin]], axis=0)
+                      for name in ("rise_power", "fall_power")}
+            inputs[pin] = {**capacitance[level.name][pin], "internal_power": {
+                "index_1": slews, **{name: table.tolist() for name, table in tables.items()}}}
+        arcs = []
+        for arc, result in zip(cell.arcs, delay_results):
+            tables = {name: np.array(table) for name, table in result[level.name]["tables"].items()}
+            power = inputs[arc.related]["internal_power"]
+            edge = "rise" if arc.timing_type == "rising_edge" else next(iter(arc.edges[0]))
+            held = dict(zip(power["index_1"], power[f"{edge}_power"]))
+            for name in arc.power_tables:
+                tables[name] = tables[name] - np.array([[held[slew]] * len(arc.index_2) for slew in arc.index_1])
+            arcs.append(arc_entry(arc, arc.index_1, arc.index_2, {name: table.tolist() for name, table in tables.items()}))
+        entries = []
+        for constraint in cell.constraints:
+            tables = {}
+            for case, result in found[constraint.key]:
+                values = np.array(result[level.name]["values"])
+                if constraint.index_2 is not None:
+                    values = values.reshape(len(constraint.index_1), len(constraint.index_2))
+                tables[case.table] = values if case.table not in tables else np.maximum(tables[case.table], values)
+            entries.append({"pin": constraint.pin, "related_pin": constraint.related,
+                            "timing_type": constraint.timing_type, "index_1": constraint.index_1,
+                            "index_2": constraint.index_2,
+                            "tables": {name: tables[name].tolist() for name in constraint.tables}})
+        states = {cells.when_string(state): state for state in cell.leakage_states}
+        measured = {item["when"]: item for bit in (0, 1) for item in leakage[bit][level.name]["leakage"]}
+        if set(measured) != set(states):
+            raise ValueError(f"{cell.name}: leakage states measured do not match the cell's")
+        ordered = [measured[when] for when in states]
+        documents[level.name] = {
+            "generator": "python -m frayguard characterise", "key": key,
+            "lib": cell.lib, "cell": cell.name, "corner": level.name,
+            "vdd": level.vdd, "params": level.params(), "area": cell.area,
+            "flop": {"variables": list(cell.flop.variables), "clocked_on": cell.flop.clocked_on,
+                     "next_state": cell.flop.next_state, "clear": cell.flop.clear},
+            "inputs": inputs,
+            "outputs": {pin: {"function": function} for pin, function in cell.outputs.items()},
+            "leakage": ordered,
+            "cell_leakage_power": sum(item["value"] for item in ordered) / len(ordered),
+            "arcs": arcs,
+            "constraints": entries,
         }
     return documents
 
@@ -259,5 +380,76 @@ def write_refinement_report(lib_name, document):
             lines.append(f"| {cell_name.split('__', 1)[1]} | {entry['arc']} | {len(entry['index_1'])} x "
                          f"{len(entry['index_2'])} | {entry['passes']} | {entry['worst']} | {status} |")
     path = kit.ROOT / "reports" / f"refinement_{lib_name}.md"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# CONSTRAINT CENTRES
+
+def constraint_centres(lib_names, shorts, log=print):
+    """Every constraint table of each flop at the centre of every grid cell at every corner, against
+    the linear value of the grid around it. The kit's three-point axes are kept, and the errors are
+    reported rather than refined."""
+    jobs, plan = [], []
+    for lib_name in lib_names:
+        levels = corners.fixed(lib_name)
+        fresh = fresh_level(lib_name)
+        for short in shorts:
+            cell = cells.load_cell(lib_name, short)
+            if not cell.flop:
+                continue
+            for constraint in cell.constraints:
+                middle = cells.Constraint(
+                    constraint.pin, constraint.related, constraint.timing_type, constraint.tables,
+                    list(refine.centres(constraint.index_1)),
+                    None if constraint.index_2 is None else list(refine.centres(constraint.index_2)))
+                for number, case in enumerate(constraints.cases(constraint, cell.flop)):
+                    for grid, kind in ((constraint, "constraint"), (middle, "constraint_centres")):
+                        jobs.append(constraints.ConstraintJob(
+                            cell, grid, case, levels, fresh, constraint_load(cell),
+                            folder(cell, kind, f"{constraint.key}_{case.table}_{number}_{suffix(levels)}")))
+                        plan.append((lib_name, cell, constraint, case.table, kind))
+    log(f"constraint centres: {len(jobs)} jobs")
+    results = run_all(jobs, log)
+
+    found = {}
+    for (lib_name, cell, constraint, table, kind), result in zip(plan, results):
+        entry = found.setdefault((lib_name, cell.name, constraint.key, table),
+                                 {"constraint": constraint, "grid": {}, "centres": {}})
+        side = entry["grid" if kind == "constraint" else "centres"]
+        for corner, values in result.items():
+            measured = np.asarray(values["values"])
+            side[corner] = measured if corner not in side else np.maximum(side[corner], measured)
+    rows = []
+    for (lib_name, cell_name, _key, table), entry in found.items():
+        constraint = entry["constraint"]
+        for corner in entry["grid"]:
+            grid, measured = entry["grid"][corner], entry["centres"][corner]
+            if constraint.index_2 is None:
+                interpolated = (grid[:-1] + grid[1:]) / 2
+            else:
+                grid = grid.reshape(len(constraint.index_1), len(constraint.index_2))
+                measured = measured.reshape(len(constraint.index_1) - 1, len(constraint.index_2) - 1)
+                interpolated = (grid[:-1, :-1] + grid[1:, :-1] + grid[:-1, 1:] + grid[1:, 1:]) / 4
+            error = (interpolated - measured).ravel()
+            worst = int(np.argmax(np.abs(error)))
+            rows.append((lib_name, cell_name, constraint.name, table, corner, float(error[worst]),
+                         float(measured.ravel()[worst])))
+    for lib_name in lib_names:
+        write_centre_report(lib_name, [row for row in rows if row[0] == lib_name])
+    return rows
+
+
+def write_centre_report(lib_name, rows):
+    lines = [f"# Constraint centres, {lib_name}", "",
+             "Written by `python -m frayguard centres`. Each constraint table keeps the kit's three-point axes and is",
+             "measured again at the centre of every grid cell at every corner, by the same bisection. The worst",
+             "centre of each table and corner is given against the value Liberty interpolates there.", "",
+             "| cell | constraint | table | corner | worst centre (ps) | measured there (ns) |",
+             "|---|---|---|---|---|---|"]
+    for _lib, cell_name, name, table, corner, error, measured in rows:
+        lines.append(f"| {cell_name.split('__', 1)[1]} | {name} | {table} | {corner} | {error * 1000:+.2f} | "
+                     f"{measured:.4f} |")
+    path = kit.ROOT / "reports" / f"constraint_centres_{lib_name}.md"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 
 CELLS = ["a21oi_2", "mux2_1", "xor2_1", "nand3_4", "ebufn_2", "dfrtp_1"]
-BUILT_CELLS = ["a21oi_2", "mux2_1", "xor2_1", "nand3_4", "ebufn_2"]
+BUILT_CELLS = ["a21oi_2", "mux2_1", "xor2_1", "nand3_4", "ebufn_2", "dfrtp_1"]
 
 
 @dataclass(frozen=True)

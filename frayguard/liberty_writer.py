@@ -4,7 +4,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from . import corners, kit
-from .cells import arc_tables
+from .cells import CONSTRAINT_TABLES, CONSTRAINT_TYPES, POWER_TABLES, SEQUENTIAL_TYPES, arc_tables
 from .logic import Expression
 
 GENERATOR = "python -m frayguard liberty"
@@ -12,10 +12,24 @@ DRIVER_MODEL = "ramp"
 
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 POWER_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
+INPUT_POWER_VARIABLES = ("input_transition_time",)
+CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
+PULSE_VARIABLES = ("related_pin_transition",)
+
+# kind and name pattern of the templates we add, in the kit's naming
+TEMPLATE_NAMES = {
+    DELAY_VARIABLES: ("lu_table_template", "del_1_{}_{}"),
+    POWER_VARIABLES: ("power_lut_template", "power_outputs_{}_{}"),
+    INPUT_POWER_VARIABLES: ("power_lut_template", "power_inputs_{}"),
+    CONSTRAINT_VARIABLES: ("lu_table_template", "vio_{}_{}_1"),
+    PULSE_VARIABLES: ("lu_table_template", "constraint_{}_0_1"),
+}
 
 TOP_KEYS = ("generator", "lib", "cell", "corner", "vdd", "params", "area", "inputs", "outputs",
             "leakage", "cell_leakage_power", "arcs")
 ARC_KEYS = ("output", "related_pin", "timing_type", "timing_sense", "when", "index_1", "index_2", "tables")
+CONSTRAINT_KEYS = ("pin", "related_pin", "timing_type", "index_1", "index_2", "tables")
+FLOP_KEYS = ("variables", "clocked_on", "next_state", "clear")
 
 UNITS = ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit", "pulling_resistance_unit")
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -69,14 +83,21 @@ def matrix(rows, index_1, index_2, where):
             finite(value, f"{where} row {number}")
 
 
-def pins_of(text, pins, where):
+def vector(values, index, where):
+    if not isinstance(values, list) or len(values) != len(index):
+        raise TableError(f"{where}: expected {len(index)} values")
+    for value in values:
+        finite(value, where)
+
+
+def pins_of(text, pins, where, known="inputs"):
     try:
         names = Expression(text).names()
     except ValueError as error:
         raise TableError(f"{where}: {error}") from None
     unknown = names - set(pins)
     if unknown:
-        raise TableError(f"{where}: {text} names pins that are not inputs: {', '.join(sorted(unknown))}")
+        raise TableError(f"{where}: {text} names {', '.join(sorted(unknown))}, which are not {known}")
 
 
 def arc_name(arc):
@@ -95,7 +116,7 @@ def check_arc(arc, inputs, outputs, where):
     if arc["when"] is not None:
         pins_of(arc["when"], inputs, where)
 
-    kinds = arc_tables(arc["timing_type"])
+    kinds = arc_tables(arc["timing_type"], arc["timing_sense"])
     if kinds is None:
         raise TableError(f"{where}: timing type {arc['timing_type']} has no Liberty form in this writer")
     wanted = kinds[0] + kinds[1]
@@ -115,6 +136,79 @@ def check_arc(arc, inputs, outputs, where):
     index_2 = axis(arc["index_2"], f"{where} index_2")
     for name in wanted:
         matrix(tables[name], index_1, index_2, f"{where} {name}")
+
+
+def check_flop(flop, inputs, outputs, where):
+    if not isinstance(flop, dict):
+        raise TableError(f"{where}: flop is not an object")
+    extra = sorted(set(flop) - set(FLOP_KEYS))
+    if extra:
+        raise TableError(f"{where}: flop keys {', '.join(extra)} are not written")
+    variables = flop.get("variables")
+    if (not isinstance(variables, list) or len(variables) not in (1, 2) or len(set(variables)) != len(variables)
+            or not all(isinstance(name, str) and name.isidentifier() for name in variables)):
+        raise TableError(f"{where}: flop variables must be one or two distinct names")
+    taken = set(variables) & (set(inputs) | set(outputs))
+    if taken:
+        raise TableError(f"{where}: flop variable {', '.join(sorted(taken))} is also a pin")
+    for key in ("clocked_on", "next_state"):
+        if not isinstance(flop.get(key), str):
+            raise TableError(f"{where}: flop has no {key}")
+        pins_of(flop[key], inputs, f"{where} flop {key}")
+    if flop.get("clear") is not None:
+        if not isinstance(flop["clear"], str):
+            raise TableError(f"{where}: flop clear is not text")
+        pins_of(flop["clear"], inputs, f"{where} flop clear")
+    return variables
+
+
+def check_input_power(power, where):
+    if not isinstance(power, dict):
+        raise TableError(f"{where}: internal_power is not an object")
+    index_1 = axis(power.get("index_1"), f"{where} index_1")
+    names = set(power) - {"index_1"}
+    if not names:
+        raise TableError(f"{where}: no power table")
+    extra = sorted(names - set(POWER_TABLES))
+    if extra:
+        raise TableError(f"{where}: tables {', '.join(extra)} are not written for an input")
+    for name in sorted(names):
+        vector(power[name], index_1, f"{where} {name}")
+
+
+def constraint_name(entry):
+    return f"{entry.get('pin')} {entry.get('timing_type')} {entry.get('related_pin')}"
+
+
+def check_constraint(entry, inputs, where):
+    missing = [key for key in CONSTRAINT_KEYS if key not in entry]
+    if missing:
+        raise TableError(f"{where}: missing {', '.join(missing)}")
+    for key in ("pin", "related_pin"):
+        if entry[key] not in inputs:
+            raise TableError(f"{where}: {entry[key]} is not an input of the cell")
+    if entry["timing_type"] not in CONSTRAINT_TYPES:
+        raise TableError(f"{where}: constraint type {entry['timing_type']} has no Liberty form in this writer")
+
+    tables = entry["tables"]
+    if not isinstance(tables, dict) or not tables:
+        raise TableError(f"{where}: no tables")
+    extra = sorted(set(tables) - set(CONSTRAINT_TABLES))
+    if extra:
+        raise TableError(f"{where}: tables {', '.join(extra)} are not constraint tables")
+
+    index_1 = axis(entry["index_1"], f"{where} index_1")
+    if entry["timing_type"] == "min_pulse_width":
+        flat = all(isinstance(values, list) and not any(isinstance(value, list) for value in values)
+                   for values in tables.values())
+        if entry["index_2"] is not None or not flat:
+            raise TableError(f"{where}: a pulse width takes 1-D tables over the related pin's transition")
+        for name, values in tables.items():
+            vector(values, index_1, f"{where} {name}")
+        return
+    index_2 = axis(entry["index_2"], f"{where} index_2")
+    for name, rows in tables.items():
+        matrix(rows, index_1, index_2, f"{where} {name}")
 
 
 def check_tables(tables, source):
@@ -143,10 +237,16 @@ def check_tables(tables, source):
             if name not in values:
                 raise TableError(f"{where}: pin {pin} has no {name}")
             positive(values[name], f"{where} pin {pin} {name}")
+        if "internal_power" in values:
+            check_input_power(values["internal_power"], f"{where} pin {pin} internal_power")
+
+    flop = tables.get("flop")
+    variables = [] if flop is None else check_flop(flop, inputs, outputs, where)
     for pin, values in outputs.items():
         if not isinstance(values.get("function"), str):
             raise TableError(f"{where}: output {pin} has no function")
-        pins_of(values["function"], inputs, f"{where} output {pin}")
+        pins_of(values["function"], [*inputs, *variables], f"{where} output {pin}",
+                "inputs or flop variables" if flop else "inputs")
         if "three_state" in values:
             pins_of(values["three_state"], inputs, f"{where} output {pin} three_state")
             for name in ("rise_capacitance", "fall_capacitance"):
@@ -159,7 +259,10 @@ def check_tables(tables, source):
     for state in tables["leakage"]:
         if not isinstance(state, dict) or not isinstance(state.get("when"), str):
             raise TableError(f"{where}: leakage state without a when")
-        pins_of(state["when"], inputs, f"{where} leakage")
+        if flop is None:
+            pins_of(state["when"], inputs, f"{where} leakage")
+        else:
+            pins_of(state["when"], [*inputs, *outputs], f"{where} leakage", "pins")
         finite(state.get("value"), f"{where} leakage when {state['when']}")
     finite(tables["cell_leakage_power"], f"{where} cell_leakage_power")
 
@@ -168,10 +271,25 @@ def check_tables(tables, source):
     for arc in tables["arcs"]:
         if not isinstance(arc, dict):
             raise TableError(f"{where}: an arc is not an object")
+        if arc.get("timing_type") in SEQUENTIAL_TYPES and flop is None:
+            raise TableError(f"{where} arc {arc_name(arc)}: a {arc['timing_type']} arc needs a flop")
         check_arc(arc, inputs, outputs, f"{where} arc {arc_name(arc)}")
     for pin in outputs:
         if not any(arc["output"] == pin for arc in tables["arcs"]):
             raise TableError(f"{where}: output {pin} has no arcs")
+
+    constraints = tables.get("constraints", [])
+    if not isinstance(constraints, list):
+        raise TableError(f"{where}: constraints is not a list")
+    seen = set()
+    for entry in constraints:
+        if not isinstance(entry, dict):
+            raise TableError(f"{where}: a constraint is not an object")
+        name = constraint_name(entry)
+        check_constraint(entry, inputs, f"{where} constraint {name}")
+        if name in seen:
+            raise TableError(f"{where}: constraint {name} given twice")
+        seen.add(name)
 
 
 def check_corner(tables, lib_name, level):
@@ -245,16 +363,20 @@ class Text:
         self.line(f"{name} : {value};")
 
     @contextmanager
-    def group(self, kind, name=None):
-        self.line(f"{kind} ({'' if name is None else quoted(name)}) {{")
+    def group(self, kind, *names):
+        self.line(f"{kind} ({','.join(quoted(name) for name in names)}) {{")
         self.depth += 1
         yield
         self.depth -= 1
         self.line("}")
 
     def table(self, kind, template, index_1, index_2, rows):
+        """A 2-D table, or a 1-D one where index_2 is None and rows is a list of numbers."""
         with self.group(kind, template):
             self.line(f"index_1({index_text(index_1)});")
+            if index_2 is None:
+                self.line(f"values({index_text(rows)});")
+                return
             self.line(f"index_2({index_text(index_2)});")
             rows = [index_text(row) for row in rows]
             self.line("values(" + rows[0] + (", \\" if len(rows) > 1 else ");"))
@@ -275,7 +397,7 @@ def template_shape(group):
 
 
 class Templates:
-    """Shipped table templates, plus one of the kit's naming for every grid size the kit lacks."""
+    """Shipped table templates, plus one of the kit's naming for every grid shape the kit lacks."""
 
     def __init__(self, header):
         self.shipped = [group for group in header.groups
@@ -286,18 +408,16 @@ class Templates:
             self.known.setdefault((group.group_name, *template_shape(group)), kit.unquote(group.args[0]))
         self.added = []
 
-    def name(self, kind, rows, columns):
-        if kind == "lu_table_template":
-            variables, name = DELAY_VARIABLES, f"del_1_{rows}_{columns}"
-        else:
-            variables, name = POWER_VARIABLES, f"power_outputs_{rows}_{columns}"
-        key = (kind, variables, (rows, columns))
+    def name(self, variables, *sizes):
+        kind, pattern = TEMPLATE_NAMES[variables]
+        key = (kind, variables, sizes)
         if key not in self.known:
+            name = pattern.format(*sizes)
             if name in self.names:
                 raise ValueError(f"template {name} of the shipped header has another shape")
             self.known[key] = name
             self.names.add(name)
-            self.added.append((kind, name, variables, (rows, columns)))
+            self.added.append((kind, name, variables, sizes))
         return self.known[key]
 
     def write(self, text):
@@ -391,10 +511,41 @@ def shipped_pin(shipped_cell, pin):
     return group
 
 
-def write_arc_tables(text, arc, names, kind, templates):
-    template = templates.name(kind, len(arc["index_1"]), len(arc["index_2"]))
+def write_arc_tables(text, arc, names, variables, templates):
+    template = templates.name(variables, len(arc["index_1"]), len(arc["index_2"]))
     for name in names:
         text.table(name, template, arc["index_1"], arc["index_2"], arc["tables"][name])
+
+
+def write_input_power(text, power, templates):
+    template = templates.name(INPUT_POWER_VARIABLES, len(power["index_1"]))
+    with text.group("internal_power"):
+        for name in POWER_TABLES:
+            if name in power:
+                text.table(name, template, power["index_1"], None, power[name])
+
+
+def shipped_constraint(shipped_pin, entry):
+    found = [group for group in shipped_pin.get_groups("timing")
+             if kit.unquote(group["related_pin"]) == entry["related_pin"]
+             and kit.unquote(group["timing_type"]) == entry["timing_type"]]
+    if len(found) != 1:
+        raise TableError(f"{constraint_name(entry)}: {len(found)} shipped timing groups match")
+    return found[0]
+
+
+def write_constraint(text, entry, shipped_pin, templates):
+    if entry["index_2"] is None:
+        template = templates.name(PULSE_VARIABLES, len(entry["index_1"]))
+    else:
+        template = templates.name(CONSTRAINT_VARIABLES, len(entry["index_1"]), len(entry["index_2"]))
+    with text.group("timing"):
+        text.attribute("related_pin", entry["related_pin"])
+        text.attribute("timing_type", entry["timing_type"])
+        kept_attributes(text, shipped_constraint(shipped_pin, entry), "timing")
+        for name in CONSTRAINT_TABLES:
+            if name in entry["tables"]:
+                text.table(name, template, entry["index_1"], entry["index_2"], entry["tables"][name])
 
 
 # shipped attributes that our own runs or the cell's tables give
@@ -458,12 +609,21 @@ def write_cell(text, tables, shipped_cell, templates, max_transition):
                 text.attribute("value", state["value"])
                 text.attribute("when", state["when"])
 
+        flop = tables.get("flop")
+        if flop:
+            with text.group("ff", *flop["variables"]):
+                if flop.get("clear"):
+                    text.attribute("clear", flop["clear"])
+                text.attribute("clocked_on", flop["clocked_on"])
+                text.attribute("next_state", flop["next_state"])
+
         for pin in pg_pins:
             with text.group("pg_pin", kit.unquote(pin.args[0])):
                 for attribute in pin.attributes:
                     text.attribute(attribute.name, kit.unquote(attribute.value))
 
         for pin, values in tables["inputs"].items():
+            shipped = shipped_pin(shipped_cell, pin)
             with text.group("pin", pin):
                 text.attribute("direction", "input")
                 text.attribute("capacitance", (values["rise_capacitance"] + values["fall_capacitance"]) / 2)
@@ -471,7 +631,12 @@ def write_cell(text, tables, shipped_cell, templates, max_transition):
                 text.attribute("fall_capacitance", values["fall_capacitance"])
                 text.attribute("related_power_pin", power)
                 text.attribute("related_ground_pin", ground)
-                kept_attributes(text, shipped_pin(shipped_cell, pin), "pin")
+                kept_attributes(text, shipped, "pin")
+                if "internal_power" in values:
+                    write_input_power(text, values["internal_power"], templates)
+                for entry in tables.get("constraints", []):
+                    if entry["pin"] == pin:
+                        write_constraint(text, entry, shipped, templates)
 
         for pin, values in tables["outputs"].items():
             arcs = [arc for arc in tables["arcs"] if arc["output"] == pin]
@@ -500,10 +665,10 @@ def write_cell(text, tables, shipped_cell, templates, max_transition):
                         if arc["when"]:
                             text.attribute("when", arc["when"])
                         kept_attributes(text, shipped_arc(shipped, "timing", arc), "timing")
-                        write_arc_tables(text, arc, arc_tables(arc["timing_type"])[0], "lu_table_template",
-                                         templates)
+                        write_arc_tables(text, arc, arc_tables(arc["timing_type"], arc["timing_sense"])[0],
+                                         DELAY_VARIABLES, templates)
                 for arc in arcs:
-                    names = arc_tables(arc["timing_type"])[1]
+                    names = arc_tables(arc["timing_type"], arc["timing_sense"])[1]
                     if not names:
                         continue
                     with text.group("internal_power"):
@@ -511,7 +676,7 @@ def write_cell(text, tables, shipped_cell, templates, max_transition):
                         if power_when(arc):
                             text.attribute("when", power_when(arc))
                         kept_attributes(text, shipped_arc(shipped, "internal_power", arc), "internal_power")
-                        write_arc_tables(text, arc, names, "power_lut_template", templates)
+                        write_arc_tables(text, arc, names, POWER_VARIABLES, templates)
 
 
 # LIBRARY

@@ -1,4 +1,5 @@
 import hashlib
+import json
 import math
 import re
 import subprocess
@@ -57,6 +58,103 @@ def run(deck_text, folder, name="deck"):
     return text
 
 
+class Session:
+    """One interactive ngspice process on a deck, fed control lines through a pipe.
+
+    A bisection picks each step from the last one, so its transients cannot be written into
+    one batch deck, and loading the kit's models again for every step would take 5 s each.
+    Every exchange is kept in the run folder. A later session on the same deck and inputs
+    replays the kept output while its commands match, and starts ngspice at the first command
+    that differs, sending the matching ones again so that its state is the same.
+    """
+
+    def __init__(self, deck_text, folder, name="session"):
+        self.folder = prepare(folder)
+        self.deck = self.folder / f"{name}.sp"
+        self.log = self.folder / f"{name}.log"
+        self.record = self.folder / f"{name}.exchanges.json"
+        self.deck_text = deck_text
+        self.key = inputs_key(deck_text, self.folder)
+        self.kept = []
+        if self.record.exists():
+            try:
+                document = json.loads(self.record.read_text())
+            except ValueError:
+                document = {}
+            if document.get("key") == self.key:
+                self.kept = document.get("exchanges", [])
+        self.exchanges = []
+        self.process = None
+        self.count = 0
+
+    def start(self):
+        self.deck.write_text(self.deck_text)
+        self.handle = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                        env=_environment())
+        for commands, _output in self.exchanges:
+            self.exchange(commands)
+
+    def exchange(self, commands):
+        self.count += 1
+        marker = f"@@ready {self.count}"
+        self.process.stdin.write(commands + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.handle.write("".join(lines))
+                raise MeasureError(f"ngspice stopped in {self.deck}, see {self.log}")
+            if line.startswith(marker):
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self.handle.write(text)
+        self.handle.flush()
+        # the prompt echoes each command; only ngspice's own lines are judged
+        refused = [line for line in lines if REFUSED.search(line) and not PROMPT.match(line)]
+        if refused:
+            raise MeasureError(f"ngspice refused a line in {self.deck}: {refused[0].strip()!r}, see {self.log}")
+        return text
+
+    def send(self, commands):
+        """Output of a block of control lines."""
+        position = len(self.exchanges)
+        if self.process is None and position < len(self.kept) and self.kept[position][0] == commands:
+            output = self.kept[position][1]
+        else:
+            if self.process is None:
+                self.start()
+            output = self.exchange(commands)
+        self.exchanges.append([commands, output])
+        return output
+
+    def close(self):
+        """Keep the exchanges of a session that ran to its end."""
+        if self.process is not None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+            self.handle.close()
+            self.process = None
+        self.record.write_text(json.dumps({"key": self.key, "exchanges": self.exchanges}))
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if kind is None:
+            self.close()
+        elif self.process is not None:
+            self.process.kill()
+            self.process.wait()
+            self.handle.close()
+            self.process = None
+
+
+PROMPT = re.compile(r"^(ngspice \d+ -> |> )")
 REFUSED = re.compile(r"^\s*error\b|too many args|no such vector|syntax error", re.IGNORECASE)
 # .include FILE, and .lib FILE SECTION; a .lib line with one word opens a section
 INCLUDE = re.compile(r'^\.(?:include|inc[ \t]|lib[ \t]+(?="?[^"\s]+"?[ \t]+\w))[ \t]*"?([^"\s]+)"?',

@@ -7,6 +7,8 @@ import pytest
 
 from frayguard import assemble, corners, flow, kit, liberty_writer, netlists, pending
 
+import synthetic
+
 CASES = Path(__file__).resolve().parent / "cases"
 FRESH = corners.fixed("hd")[0]
 CELL = "sky130_fd_sc_hd__a21oi_2"
@@ -53,6 +55,18 @@ def test_written_cell_reads_back_as_its_tables(tmp_path, lib):
         for name, rows in theirs["tables"].items():
             assert np.allclose(mine["tables"][name], rows, rtol=1e-9, atol=0), name
     assert back["cell_leakage_power"] == pytest.approx(tables["cell_leakage_power"])
+
+
+@pytest.mark.parametrize("lib", ["hd", "hdll"])
+def test_written_flop_reads_back_exactly(tmp_path, lib):
+    tables = synthetic.cell_tables(lib, "dfrtp_1") | {"generator": assemble.GENERATOR}
+    first = liberty_writer.write_library(lib, FRESH, [tables], tmp_path / "first.lib")
+    group = liberty.parser.parse_liberty(first.read_text()).get_group("cell", tables["cell"])
+    back = assemble.read_cell(group, FRESH, lib)
+    assert back == tables
+
+    second = liberty_writer.write_library(lib, FRESH, [back], tmp_path / "second.lib")
+    assert second.read_text() == first.read_text()
 
 
 def test_committed_library_reads_back(tmp_path, monkeypatch):

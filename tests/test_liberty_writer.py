@@ -336,3 +336,180 @@ def test_power_group_without_a_shipped_twin_keeps_nothing_or_fails():
         liberty_writer.shipped_arc(shipped_pin_text('power_level : "VPWR";'), "internal_power", arc)
     # a group of the same when is taken as before
     assert liberty_writer.shipped_arc(shipped_pin_text(""), "internal_power", {**arc, "power_when": "A"}) is not None
+
+
+# FLOPS
+
+def flop_library(tmp_path, lib, tables=None):
+    tables = tables or synthetic.cell_tables(lib, "dfrtp_1")
+    return liberty_writer.write_library(lib, FRESH, [tables], tmp_path / f"{lib}_flop.lib"), tables
+
+
+def flop_cell(path, lib):
+    return liberty.parser.parse_liberty(path.read_text()).get_group("cell", kit.library(lib).cell("dfrtp_1"))
+
+
+def constraint_of(tables, pin, timing_type):
+    (entry,) = [entry for entry in tables["constraints"] if entry["pin"] == pin and entry["timing_type"] == timing_type]
+    return entry
+
+
+def timing_of(cell, pin, timing_type):
+    (group,) = [group for group in cell.get_group("pin", pin).get_groups("timing")
+                if kit.unquote(group["timing_type"]) == timing_type]
+    return group
+
+
+def simple_attributes(group):
+    return {attribute.name: attribute.value if isinstance(attribute.value, (int, float)) else kit.unquote(attribute.value)
+            for attribute in group.attributes}
+
+
+def entries(tables):
+    return [value for values in tables.values() for row in values for value in (row if isinstance(row, list) else [row])]
+
+
+@pytest.mark.parametrize("lib", ["hd", "hdll"])
+def test_opensta_and_yosys_read_the_flop(tmp_path, lib):
+    path, tables = flop_library(tmp_path, lib)
+    assert readcheck.complaints(path) == []
+
+    script = tmp_path / "arcs.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell {tables['cell']}\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    arcs = set(re.findall(r"^ (\w+) -> (\w+)\n  (\S.*)$", output, re.MULTILINE))
+    assert arcs == {("CLK", "D", "setup"), ("CLK", "D", "hold"), ("CLK", "RESET_B", "recovery"),
+                    ("CLK", "RESET_B", "removal"), ("CLK", "CLK", "width"), ("RESET_B", "RESET_B", "width"),
+                    ("CLK", "Q", "Reg Clk to Q"), ("RESET_B", "Q", "Reg Set/Clr")}, output
+
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    assert result.returncode == 0 and "Imported 1 cell types" in result.stdout, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("lib", ["hd", "hdll"])
+def test_flop_groups_and_kept_attributes(tmp_path, lib):
+    path, tables = flop_library(tmp_path, lib)
+    cell = flop_cell(path, lib)
+    shipped = kit.shipped(kit.library(lib), [tables["cell"]]).get_group("cell", tables["cell"])
+    assert [group.group_name for group in cell.groups].index("ff") < \
+        [group.group_name for group in cell.groups].index("pg_pin")
+    (ff,) = cell.get_groups("ff")
+    assert [kit.unquote(name) for name in ff.args] == ["IQ", "IQ_N"]
+    assert {attribute.name: kit.unquote(attribute.value) for attribute in ff.attributes} == \
+        {"clear": "!RESET_B", "clocked_on": "CLK", "next_state": "D"}
+    assert kit.unquote(cell.get_group("pin", "CLK")["clock"]) == "true"
+    assert kit.unquote(cell.get_group("pin", "Q")["function"]) == "IQ"
+
+    # every simple attribute of a shipped constraint group is kept
+    for entry in tables["constraints"]:
+        mine, theirs = (timing_of(group, entry["pin"], entry["timing_type"]) for group in (cell, shipped))
+        assert simple_attributes(mine) == simple_attributes(theirs)
+
+
+@pytest.mark.parametrize("lib", ["hd", "hdll"])
+def test_flop_values_sit_where_written(tmp_path, lib):
+    """Every entry differs, so a swapped axis or a swapped rise and fall moves the value read here."""
+    path, tables = flop_library(tmp_path, lib)
+    cell = flop_cell(path, lib)
+
+    setup = constraint_of(tables, "D", "setup_rising")
+    assert len(set(entries(setup["tables"]))) == 18
+    table = timing_of(cell, "D", "setup_rising").get_groups("fall_constraint")[0]
+    assert kit.unquote(table.args[0]) == "vio_3_3_1"
+    assert list(table.get_array("index_1")[0]) == setup["index_1"]      # CLK transition
+    assert list(table.get_array("index_2")[0]) == setup["index_2"]      # D transition
+    assert table.get_array("values")[2][0] == setup["tables"]["fall_constraint"][2][0]
+
+    width = constraint_of(tables, "CLK", "min_pulse_width")
+    assert len(set(entries(width["tables"]))) == 6
+    table = timing_of(cell, "CLK", "min_pulse_width").get_groups("rise_constraint")[0]
+    assert kit.unquote(table.args[0]) == "constraint_3_0_1"
+    assert table.get_attributes("index_2") == []
+    assert table.get_array("values")[0][1] == width["tables"]["rise_constraint"][1]
+
+    power = tables["inputs"]["RESET_B"]["internal_power"]
+    assert len(set(power["rise_power"] + power["fall_power"])) == 6
+    (group,) = cell.get_group("pin", "RESET_B").get_groups("internal_power")
+    table = group.get_groups("fall_power")[0]
+    assert list(table.get_array("index_1")[0]) == power["index_1"]
+    assert table.get_array("values")[0][2] == power["fall_power"][2]
+
+
+def test_flop_templates_of_other_sizes(tmp_path):
+    tables = synthetic.cell_tables("hd", "dfrtp_1")
+    width = constraint_of(tables, "RESET_B", "min_pulse_width")
+    width["index_1"] = [0.01, 0.1, 0.5, 1.5]
+    width["tables"]["fall_constraint"] = [0.2, 0.25, 0.33, 0.51]
+    slews = [0.01, 0.023, 0.05, 0.11, 0.26, 0.6, 1.5]
+    tables["inputs"]["D"]["internal_power"] = {"index_1": slews, "rise_power": [0.001 * (1 + n) for n in range(7)],
+                                               "fall_power": [0.002 * (1 + n) for n in range(7)]}
+    path, _tables = flop_library(tmp_path, "hd", tables)
+    library = liberty.parser.parse_liberty(path.read_text())
+    added = library.get_group("lu_table_template", "constraint_4_0_1")
+    assert liberty_writer.template_shape(added) == (("related_pin_transition",), (4,))
+    added = library.get_group("power_lut_template", "power_inputs_3")
+    assert liberty_writer.template_shape(added) == (("input_transition_time",), (3,))
+    cell = library.get_group("cell", tables["cell"])
+    (power,) = cell.get_group("pin", "D").get_groups("internal_power")
+    assert kit.unquote(power.get_groups("rise_power")[0].args[0]) == "power_inputs_1"
+
+
+def constraint_on_output(tables):
+    constraint_of(tables, "D", "hold_rising")["pin"] = "Q"
+
+
+def unknown_constraint_type(tables):
+    constraint_of(tables, "D", "setup_rising")["timing_type"] = "setup_falling"
+
+
+def two_dimensional_width(tables):
+    width = constraint_of(tables, "CLK", "min_pulse_width")
+    width["tables"]["rise_constraint"] = [[0.1, 0.2, 0.3]] * 3
+
+
+def short_constraint_row(tables):
+    constraint_of(tables, "RESET_B", "recovery_rising")["tables"]["rise_constraint"][1].pop()
+
+
+def short_input_power(tables):
+    tables["inputs"]["CLK"]["internal_power"]["fall_power"].pop()
+
+
+def infinite_hold(tables):
+    constraint_of(tables, "D", "hold_rising")["tables"]["fall_constraint"][2][1] = float("inf")
+
+
+def unknown_leakage_name(tables):
+    tables["leakage"][3]["when"] = "!CLK&D&!RESET_B&!QN"
+
+
+def unknown_function_name(tables):
+    tables["outputs"]["Q"]["function"] = "IQX"
+
+
+@pytest.mark.parametrize("fault,message", [
+    (constraint_on_output, "Q is not an input"), (unknown_constraint_type, "setup_falling has no Liberty form"),
+    (two_dimensional_width, "1-D tables"), (short_constraint_row, "row 1 does not hold 3 values"),
+    (short_input_power, "fall_power: expected 3 values"), (infinite_hold, "finite"),
+    (unknown_leakage_name, "QN, which are not pins"), (unknown_function_name, "IQX, which are not inputs or flop")])
+def test_broken_flop_tables_fail(tmp_path, fault, message):
+    tables = synthetic.cell_tables("hd", "dfrtp_1")
+    liberty_writer.check_tables(tables, "synthetic")
+    fault(tables)
+    source = tmp_path / "broken.json"
+    source.write_text(json.dumps(tables))
+    with pytest.raises(liberty_writer.TableError, match=message):
+        liberty_writer.read_tables(source)
+
+
+def test_combinational_cell_takes_no_flop_names():
+    tables = cell_tables("hd")
+    tables["leakage"][0]["when"] += "&Y"
+    with pytest.raises(liberty_writer.TableError, match="Y, which are not inputs"):
+        liberty_writer.check_tables(tables, "leakage")
+    tables = cell_tables("hd")
+    tables["arcs"][0]["timing_type"] = "clear"
+    with pytest.raises(liberty_writer.TableError, match="needs a flop"):
+        liberty_writer.check_tables(tables, "clear arc")

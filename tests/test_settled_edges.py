@@ -188,7 +188,8 @@ def test_product_window_closes_where_the_excess_falls_through_its_share(tmp_path
 def test_product_window_just_inside_and_just_past_its_share(tmp_path, end, still_open):
     values = run_window(tmp_path, end)
     assert bool(values["open"]) == still_open
-    measured = {"d": 1e-11, "t": 1e-11, "x": 1e-10, "v": 0.0, **values}
+    # a falling output that starts at the upper rail, as the deck's constant node cannot show
+    measured = {"d": 1e-11, "t": 1e-11, "x": 1e-10, "v": 0.0, **values, "v0": 1.8}
     point = {"ramp": 1e-11, "stop": 3e-9, "settled_at": 2e-9}
     if still_open:
         with pytest.raises(characterise.spice.MeasureError, match="window still open"):

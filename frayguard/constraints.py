@@ -1,0 +1,434 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import spice
+from .characterise import LEAD, PARAM_NAMES, SETTLED, TMAX, Thresholds, check_level, cell_nodes, echo_params, \
+    level_header
+from .flop import initial_lines
+
+PUSH_OUT = 0.10          # a step may be this much slower than the reference, clock (or clear) to output
+STEPS = 10               # bisection steps inside the bracket
+WIDENINGS = 3            # times a bracket that does not straddle the limit may double
+STROBE_DELAYS = 3        # strobe after the last stimulus edge, in reference delays
+REFERENCE_SPAN = 3e-9    # run after the capturing edge of a reference transient
+LONG_PULSE = 2e-9        # low phase of the clock before the reference edge of a low pulse, plus its ramp
+FRESH_HALF = 0.25        # ns, half-width of the fresh corner's bracket, plus a quarter of the ramps
+AGED_HALF = 0.1          # ns, half-width around the fresh value, plus half its magnitude
+
+KINDS = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery",
+         "removal_rising": "removal", "min_pulse_width": "pulse"}
+
+
+class BracketError(RuntimeError):
+    pass
+
+
+# BISECTION
+
+class Bisection:
+    """Smallest passing value of one point: both ends of the bracket first, then STEPS halvings.
+
+    The ends must be a failing low end and a passing high end; otherwise the half-width doubles
+    about the same centre, at most WIDENINGS times. A pulse width never goes below its floor.
+    The value is the passing end of the last bracket.
+    """
+
+    def __init__(self, centre, half, floor=None, steps=STEPS, widenings=WIDENINGS):
+        if half <= 0:
+            raise ValueError(f"bracket half-width {half} is not positive")
+        self.centre, self.half, self.floor = centre, half, floor
+        self.steps, self.widenings = steps, widenings
+        self.widened = 0
+        self.taken = 0
+        self.low, self.high = self.ends()
+        self.phase = "ends"
+        self.history = []
+
+    def ends(self):
+        low = self.centre - self.half
+        if self.floor is not None:
+            low = max(self.floor, low)
+        return low, self.centre + self.half
+
+    def wanted(self):
+        if self.phase == "ends":
+            return [self.low, self.high]
+        if self.phase == "steps":
+            return [(self.low + self.high) / 2]
+        return []
+
+    def feed(self, passed):
+        offsets = self.wanted()
+        if len(passed) != len(offsets):
+            raise ValueError(f"{len(passed)} results for {len(offsets)} offsets")
+        self.history += list(zip(offsets, passed))
+        if self.phase == "ends":
+            low_passes, high_passes = passed
+            if not low_passes and high_passes:
+                self.phase = "steps" if self.steps else "done"
+                return
+            if self.widened == self.widenings:
+                raise BracketError(f"bracket {self.low:.4g} to {self.high:.4g} ns does not straddle the limit "
+                                   f"(low end {'passes' if low_passes else 'fails'}, high end "
+                                   f"{'passes' if high_passes else 'fails'}) after {self.widenings} widenings")
+            self.widened += 1
+            self.half *= 2
+            self.low, self.high = self.ends()
+            return
+        if self.phase != "steps":
+            raise ValueError("bisection already done")
+        middle = offsets[0]
+        if passed[0]:
+            self.high = middle
+        else:
+            self.low = middle
+        self.taken += 1
+        if self.taken == self.steps:
+            self.phase = "done"
+
+    @property
+    def done(self):
+        return self.phase == "done"
+
+    @property
+    def value(self):
+        if not self.done:
+            raise ValueError("bisection not finished")
+        return self.high
+
+
+# CLASSIFICATION
+
+def classify(kind, measured, reference, vdd, threshold, rises, where):
+    """Pass or fail of one step from the stored output at the strobe.
+
+    Removal passes while the output stays low up to the strobe. Every other kind passes when
+    the output has its new level at the strobe and the clock (or clear) to output delay is at
+    most PUSH_OUT slower than the reference. A runt pulse whose capturing edge never crosses its
+    threshold has no delay and fails.
+    """
+    if kind == "removal":
+        return measured["pk"] < threshold * vdd
+    if not arrived(measured, vdd, threshold, rises) or not measured["g"]:
+        return False
+    if not measured["r"]:
+        raise spice.MeasureError(f"output at its new level at the strobe without crossing it: {where}")
+    return measured["d"] <= (1 + PUSH_OUT) * reference
+
+
+def arrived(measured, vdd, threshold, rises):
+    """The output is past its threshold towards the new level at the strobe."""
+    level = threshold * vdd
+    return measured["s"] > level if rises else measured["s"] < level
+
+
+# STIMULUS
+
+@dataclass
+class Edge:
+    source: str          # ck, dt or rs
+    middle: float        # time of the 50% point, s
+    rises: bool
+    ramp: float          # full swing time, s
+    slew: float          # the table's slew, s
+
+
+def source_points(edges, start_level, vdd, shift):
+    """PWL points of one source, with a corner every slew/20 on each ramp where that is under TMAX."""
+    times = set()
+    for edge in edges:
+        begin = edge.middle - edge.ramp / 2
+        count = 1 if edge.slew / 20 >= TMAX else math.ceil(edge.ramp / (edge.slew / 20) - 1e-9)
+        times.update(begin + edge.ramp * index / count for index in range(count + 1))
+    # the peak of a runt pulse, where its two ramps meet, is a corner too
+    times.update((first.middle + second.middle) / 2 for first, second in zip(edges, edges[1:]))
+    points = [0.0, vdd * start_level]
+    for time in sorted(times):
+        points += [time + shift, vdd * level_of(edges, start_level, time)]
+    return " ".join(f"{value:.10g}" for value in points)
+
+
+def level_of(edges, start_level, time):
+    """Share of the swing at a time: a single edge, or a pulse whose second ramp clips the first."""
+    value = float(start_level)
+    for number, edge in enumerate(edges):
+        share = min(1.0, max(0.0, (time - (edge.middle - edge.ramp / 2)) / edge.ramp))
+        ramp_value = share if edge.rises else 1.0 - share
+        if number == 0:
+            value = ramp_value
+        elif edge.rises:
+            value = max(value, ramp_value)
+        else:
+            value = min(value, ramp_value)
+    return value
+
+
+@dataclass
+class Case:
+    """One table of one constraint in one side state: which source moves how, and what the output does."""
+    kind: str
+    table: str           # rise_constraint or fall_constraint
+    static: dict         # ck, dt, rs -> level wherever that source does not move
+    before: int          # stored bit at the start
+    after: int           # stored bit a passing step leaves
+    trigger: tuple       # (source, rises) of the edge the delay starts from
+
+    @property
+    def rises(self):
+        """The output edge watched: removal watches for the rise that a late release lets through."""
+        return True if self.kind == "removal" else bool(self.after)
+
+
+def cases(constraint, flop):
+    """The side states of one constraint table (Case list), each its own bisection."""
+    kind = KINDS[constraint.timing_type]
+    released = 1 - flop.clear_level
+    found = []
+    for table in constraint.tables:
+        rises = table == "rise_constraint"
+        if kind == "setup":
+            found.append(Case(kind, table, {"rs": released, "dt": int(rises)}, 1 - rises, int(rises), ("ck", True)))
+        elif kind == "hold":
+            captured = 1 - rises
+            found.append(Case(kind, table, {"rs": released, "dt": captured}, 1 - captured, captured, ("ck", True)))
+        elif kind in ("recovery", "removal"):
+            found.append(Case(kind, table, {"dt": 1, "rs": released}, 0, 1 if kind == "recovery" else 0,
+                              ("ck", True)))
+        elif constraint.pin == flop.clock:
+            for data in (0, 1):
+                found.append(Case(kind, table, {"dt": data, "rs": released}, 1 - data, data, ("ck", True)))
+        elif constraint.pin == flop.clear_pin:
+            for clock in (0, 1):
+                for data in (0, 1):
+                    found.append(Case(kind, table, {"ck": clock, "dt": data}, 1, 0, ("rs", flop.clear_level == 1)))
+        else:
+            raise NotImplementedError(f"{constraint.name}: no stimulus for this pin")
+    return found
+
+
+def stimulus(case, offset, related, constrained):
+    """Edges of each moving source for one offset (s); None gives the reference transient.
+
+    related and constrained are (ramp, slew) of the related and constrained pins. The capturing
+    edge (the clock rise, or the clear pin's assertion) has its 50% point at 0.
+    """
+    clock = Edge("ck", 0.0, True, *related)
+    kind = case.kind
+    if kind == "setup":
+        rises = case.table == "rise_constraint"
+        return [clock] + ([] if offset is None else [Edge("dt", -offset, rises, *constrained)])
+    if kind == "hold":
+        rises = case.table == "rise_constraint"
+        return [clock] + ([] if offset is None else [Edge("dt", offset, rises, *constrained)])
+    if kind == "recovery":
+        return [clock] + ([] if offset is None else [Edge("rs", -offset, True, *constrained)])
+    if kind == "removal":
+        return [clock] + ([] if offset is None else [Edge("rs", offset, True, *constrained)])
+    source, rises = case.trigger
+    first = Edge(source, 0.0, rises, *related)
+    if offset is None and case.table == "fall_constraint" and source == "ck":
+        # the reference starts as the steps do, the master holding the old bit with the clock high
+        offset = LONG_PULSE + related[0]
+    elif offset is None:
+        return [first]
+    if case.table == "rise_constraint":
+        # a high pulse: the capturing edge opens it
+        return [first, Edge(source, offset, False, *related)]
+    if source == "ck":
+        # a low pulse of the clock ends with the capturing rise
+        return [Edge(source, -offset, False, *related), first]
+    return [first, Edge(source, offset, True, *related)]
+
+
+def start_levels(case, edges):
+    """Level of each source at rest: a moving one before its first edge, the others as the case holds them."""
+    levels = dict(case.static)
+    for edge in reversed(edges):
+        levels[edge.source] = 0 if edge.rises else 1
+    return levels
+
+
+# JOB
+
+class ConstraintJob:
+    """One table of one constraint of a flop in one side state, at a set of corners, by bisection at
+    every grid point in one interactive ngspice session.
+
+    The fresh corner's bracket is centred on zero (a pulse width on its half-width); every other
+    corner's bracket is centred on the fresh value, so the fresh corner always runs first.
+    """
+
+    def __init__(self, cell, constraint, case, levels, fresh, load, folder):
+        self.cell = cell
+        self.constraint = constraint
+        self.case = case
+        self.levels = list(levels)
+        self.fresh = fresh
+        self.load = load
+        self.folder = Path(folder)
+        self.thresholds = Thresholds.of(cell.lib)
+        if constraint.index_2 is None:
+            self.points = [(slew, slew) for slew in constraint.index_1]
+        else:
+            self.points = [(related, constrained) for related in constraint.index_1 for constrained in constraint.index_2]
+
+    def deck(self):
+        flop = self.cell.flop
+        mapping = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb", flop.clock: "ck", flop.data: "dt",
+                   flop.clear_pin: "rs", self.cell.stored: "q"}
+        from .characterise import deck_values
+        return spice.render("constraint.sp", title=f"{self.constraint.name} {self.case.table} of {self.cell.name}, "
+                            f"side state {self.case.static}", nodes=cell_nodes(self.cell, mapping), load=f"{self.load * 1e-12:.6e}",
+                            initial=self.initial(),
+                            **deck_values(self.cell, self.levels))
+
+    def initial(self):
+        """The stored bit at the start, in the master too where the clock starts high."""
+        related, constrained = self.ramps(self.points[0])
+        clock_high = start_levels(self.case, stimulus(self.case, 1e-9, related, constrained))["ck"] == 1
+        return initial_lines(self.cell, self.case.before, self.case.before, clock_high)[0]
+
+    def ramps(self, point):
+        related, constrained = point
+        return ((self.thresholds.ramp(related * 1e-9), related * 1e-9),
+                (self.thresholds.ramp(constrained * 1e-9), constrained * 1e-9))
+
+    def bracket(self, point, fresh_value):
+        related, constrained = self.ramps(point)
+        floor = 0.0 if self.case.kind == "pulse" else None
+        if fresh_value is None:
+            half = FRESH_HALF + 0.25 * (related[0] + constrained[0]) * 1e9
+            centre = half if self.case.kind == "pulse" else 0.0
+        else:
+            half = AGED_HALF + 0.5 * abs(fresh_value)
+            centre = fresh_value
+        return Bisection(centre, half, floor)
+
+    def transient(self, tag, point, offset, vdd, reference):
+        """Control lines of one transient; reference is the reference delay (s), None for a reference run."""
+        related, constrained = self.ramps(point)
+        edges = stimulus(self.case, offset, related, constrained)
+        levels = start_levels(self.case, edges)
+        shift = LEAD - min(edge.middle - edge.ramp / 2 for edge in edges)
+        last = max(edge.middle for edge in edges) + shift
+        stop = (shift + REFERENCE_SPAN + related[0]) if reference is None else last + STROBE_DELAYS * reference
+        lines = []
+        for source in ("ck", "dt", "rs"):
+            moving = [edge for edge in edges if edge.source == source]
+            if moving:
+                lines.append(f"alter @v{source}[pwl] = [ {source_points(moving, levels[source], vdd, shift)} ]")
+            else:
+                level = vdd * levels[source]
+                lines.append(f"alter @v{source}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+        level = self.threshold() * vdd
+        source, trigger_rises = self.case.trigger
+        trigger_level = (self.thresholds.input_rise if trigger_rises else self.thresholds.input_fall) * vdd
+        output = "rise" if self.case.rises else "fall"
+        compare = "gt" if self.case.rises else "lt"
+        strobe = stop
+        lines += [f"tran {TMAX / 10:.4e} {stop + 10e-12:.6e} 0 {TMAX:.4e}",
+                  f"let {tag}_v0 = v(q)[0]",
+                  f"let {tag}_pk = vecmax(v(q))",
+                  f"meas tran {tag}_s find v(q) at={strobe:.6e}",
+                  f"let {tag}_r = vecmax(v(q) {compare} {level:.6g})",
+                  # a runt pulse may never cross the threshold of its capturing edge
+                  f"let {tag}_g = (vecmin(v({source})) lt {trigger_level:.6g}) * (vecmax(v({source})) gt {trigger_level:.6g})",
+                  f"let {tag}_d = 0",
+                  f"let timed = {tag}_r * {tag}_g",
+                  "if timed",
+                  f"meas tran {tag}_d trig v({source}) val={trigger_level:.6g} {'rise' if trigger_rises else 'fall'}=1 "
+                  f"targ v(q) val={level:.6g} {output}=1",
+                  "end"]
+        lines += [f"echo \"@@ {tag}_{name} = $&{tag}_{name}\"" for name in QUANTITIES]
+        lines.append("destroy all")
+        return lines, {"strobe": strobe, "shift": shift}
+
+    def threshold(self):
+        return self.thresholds.output_rise if self.case.rises else self.thresholds.output_fall
+
+    def check_start(self, measured, vdd, where):
+        if abs(measured["v0"] - self.case.before * vdd) > SETTLED * vdd:
+            raise spice.MeasureError(f"stored output at {measured['v0']:.3f} V at the start, not the bit "
+                                     f"{self.case.before}: {where}")
+
+    def run(self):
+        with spice.Session(self.deck(), self.folder, "constraint") as session:
+            return self.measure(session)
+
+    def measure(self, session):
+        order = [self.fresh] + [level for level in self.levels if level != self.fresh]
+        fresh_values = None
+        results = {}
+        for level_index, level in enumerate(order):
+            values, references = self.measure_level(session, level_index, level, fresh_values)
+            if level == self.fresh:
+                fresh_values = values
+            if level in self.levels:
+                results[level.name] = {"values": values, "references": references}
+        return results
+
+    def where(self, level, point, offset=None):
+        text = (f"{self.cell.name} {self.constraint.name} {self.case.table} state {self.case.static} "
+                f"level {level.name} slews {point[0]}/{point[1]} ns")
+        return text + (f" offset {offset * 1e9:.5g} ns" if offset is not None else " reference")
+
+    def measure_level(self, session, level_index, level, fresh_values):
+        vdd = level.vdd
+        threshold = self.threshold()
+        session.send("\n".join(level_header(level_index, level) + ["op"] + echo_params(level_index)))
+        printed = spice.parse(session.exchanges[-1][1], [f"L{level_index}_{name}" for name in PARAM_NAMES],
+                              prefix="@@ ")
+        check_level(printed, level_index, level)
+
+        # reference of every point, the capturing edge from rest
+        lines, tags = [], []
+        for point_index, point in enumerate(self.points):
+            tag = f"r{level_index}_{point_index}"
+            lines += self.transient(tag, point, None, vdd, None)[0]
+            tags.append(tag)
+        measured = self.read(session, lines, tags)
+        references = []
+        for point, tag in zip(self.points, tags):
+            where = self.where(level, point)
+            self.check_start(measured[tag], vdd, where)
+            # removal is judged by state, and its reference (the recovery's) only times the strobe
+            if not (arrived(measured[tag], vdd, threshold, self.case.rises) and measured[tag]["r"]
+                    and measured[tag]["g"]):
+                raise spice.MeasureError(f"reference run: output never reaches its new level: {where}")
+            references.append(measured[tag]["d"])
+
+        searches = [self.bracket(point, None if fresh_values is None else fresh_values[index])
+                    for index, point in enumerate(self.points)]
+        round_number = 0
+        while not all(search.done for search in searches):
+            round_number += 1
+            lines, plan = [], []
+            for point_index, (point, search) in enumerate(zip(self.points, searches)):
+                for offset_index, offset in enumerate(search.wanted()):
+                    tag = f"b{level_index}_{round_number}_{point_index}_{offset_index}"
+                    lines += self.transient(tag, point, offset * 1e-9, vdd, references[point_index])[0]
+                    plan.append((point_index, offset, tag))
+            measured = self.read(session, lines, [tag for _point, _offset, tag in plan])
+            outcomes = {}
+            for point_index, offset, tag in plan:
+                point = self.points[point_index]
+                where = self.where(level, point, offset * 1e-9)
+                self.check_start(measured[tag], vdd, where)
+                passed = classify(self.case.kind, measured[tag], references[point_index], vdd, threshold,
+                                  self.case.rises, where)
+                outcomes.setdefault(point_index, []).append(passed)
+            for point_index, passed in outcomes.items():
+                try:
+                    searches[point_index].feed(passed)
+                except BracketError as error:
+                    raise BracketError(f"{error}: {self.where(level, self.points[point_index])}") from None
+        return [search.value for search in searches], [reference * 1e9 for reference in references]
+
+    def read(self, session, lines, tags):
+        text = session.send("\n".join(lines))
+        values = spice.parse(text, [f"{tag}_{name}" for tag in tags for name in QUANTITIES], prefix="@@ ")
+        return {tag: {name: values[f"{tag}_{name}"] for name in QUANTITIES} for tag in tags}
+
+
+QUANTITIES = ("v0", "pk", "s", "r", "g", "d")

@@ -1,0 +1,36 @@
+* constraint check of %{cell}, stored bit %{bit} at the start%{master}
+.lib "%{models}" tt
+.include "%{aged}"
+.include "%{netlist}"
+.temp 25
+.option gmin=1e-15
+.param vdd=%{vdd} nbti=%{nbti} pbti=%{pbti} vbp=%{vbp} vbn=%{vbn}
+
+* CORNER PARAMETERS, PRINTED BACK AT EVERY CORNER
+vpvdd pvdd 0 {vdd}
+vpnbti pnbti 0 {nbti}
+vppbti ppbti 0 {pbti}
+vpvbp pvbp 0 {vbp}
+vpvbn pvbn 0 {vbn}
+
+* STIMULUS, REWRITTEN FOR EVERY TRANSIENT
+vck ck 0 pwl(0 0 1 0)
+vdt dt 0 pwl(0 0 1 0)
+vrs rs 0 pwl(0 0 1 0)
+
+* FLOP
+vpw pw 0 {vdd}
+vpb pb 0 {vdd-vbp}
+vnb nb 0 {vbn}
+x0 %{nodes} %{cell}
+cl q 0 %{load}
+
+* STORED BIT
+%{initial}
+
+.control
+set wr_singlescale
+set wr_vecnames
+%{runs}
+.endc
+.end

@@ -1,0 +1,194 @@
+import numpy as np
+import pytest
+
+from frayguard import cells, constraints, corners, kit, netlists, spice
+from frayguard.cells import Constraint
+from frayguard.constraints import Bisection, BracketError, classify
+
+import direct
+
+VDD = 1.8
+HALF = 0.5
+
+
+def step(strobe, delay=0.3e-9, crossed=1, triggered=1, peak=VDD):
+    return {"s": strobe, "d": delay, "r": crossed, "g": triggered, "pk": peak, "v0": 0.0}
+
+
+# CLASSIFIER
+
+@pytest.mark.parametrize("rises,level,expected", [
+    (True, 0.901, True), (True, 0.899, False), (False, 0.899, True), (False, 0.901, False)])
+def test_strobe_level_just_either_side_of_its_threshold(rises, level, expected):
+    assert classify("setup", step(level), 0.3e-9, VDD, HALF, rises, "case") is expected
+
+
+@pytest.mark.parametrize("reference,delay,expected", [
+    (0.30e-9, 0.3297e-9, True), (0.30e-9, 0.3303e-9, False),
+    (0.33e-9, 0.30e-9, True), (0.30e-9, 0.33e-9 * 1.001, False)])
+def test_push_out_of_ten_percent_in_both_orders(reference, delay, expected):
+    assert classify("hold", step(VDD, delay), reference, VDD, HALF, True, "case") is expected
+
+
+@pytest.mark.parametrize("peak,expected", [(0.899, True), (0.901, False)])
+def test_removal_passes_while_the_output_stays_low(peak, expected):
+    assert classify("removal", step(0.0, peak=peak), 0.3e-9, VDD, HALF, True, "case") is expected
+
+
+def test_runt_pulse_without_a_capturing_edge_fails():
+    assert classify("pulse", step(VDD, triggered=0), 0.3e-9, VDD, HALF, True, "case") is False
+
+
+def test_new_level_without_a_crossing_is_an_error():
+    with pytest.raises(spice.MeasureError, match="without crossing"):
+        classify("setup", step(VDD, crossed=0), 0.3e-9, VDD, HALF, True, "case")
+
+
+# STROBE LINES
+
+class Session:
+    """Stands in for ngspice: returns the given text for every block sent."""
+
+    def __init__(self, text):
+        self.text = text
+
+    def send(self, commands):
+        return self.text
+
+
+def measured_text(tag, **values):
+    return "\n".join(f"@@ {tag}_{name} = {value}" for name, value in values.items()) + "\n"
+
+
+def test_strobe_lines_read():
+    text = measured_text("b0_1_0_0", v0=0, pk=1.8, s=1.79, r=1, g=1, d=3.1e-10)
+    found = constraints.ConstraintJob.read(None, Session(text), [], ["b0_1_0_0"])
+    assert found["b0_1_0_0"]["s"] == pytest.approx(1.79)
+
+
+@pytest.mark.parametrize("text", [
+    measured_text("b0_1_0_0", v0=0, pk=1.8, r=1, g=1, d=3.1e-10),
+    measured_text("b0_1_0_0", v0=0, pk=1.8, s="1.7x9", r=1, g=1, d=3.1e-10),
+    measured_text("b0_1_0_0", v0=0, pk=1.8, s=1.79, r=1, g=1, d=3.1e-10).replace("@@ b0_1_0_0_s = 1.79",
+                                                                                  "@@ b0_1_0_0_s"),
+])
+def test_missing_or_garbled_strobe_line_fails(text):
+    with pytest.raises(spice.MeasureError):
+        constraints.ConstraintJob.read(None, Session(text), [], ["b0_1_0_0"])
+
+
+# BISECTION
+
+def bisect(search, limit):
+    """Run a bisection against a flop whose true limit is at limit (ns)."""
+    while not search.done:
+        search.feed([offset >= limit for offset in search.wanted()])
+    return search
+
+
+@pytest.mark.parametrize("limit", [-0.2133, 0.0417, 0.2499])
+def test_bisection_closes_on_the_limit_from_the_passing_side(limit):
+    search = bisect(Bisection(0.0, 0.25), limit)
+    assert len(search.history) == 2 + constraints.STEPS
+    assert limit <= search.value <= limit + 0.5 / 2 ** constraints.STEPS
+
+
+def test_bracket_that_does_not_straddle_widens_then_fails():
+    search = Bisection(0.0, 0.25)
+    with pytest.raises(BracketError, match="after 3 widenings"):
+        bisect(search, 2.5)
+    assert search.half == pytest.approx(2.0)
+    assert len(search.history) == 2 * (1 + constraints.WIDENINGS)
+
+
+@pytest.mark.parametrize("limit", [1.7, -1.7])
+def test_widened_bracket_still_finds_the_limit(limit):
+    search = bisect(Bisection(0.0, 0.25), limit)
+    assert search.widened == 3
+    assert limit <= search.value <= limit + 4.0 / 2 ** constraints.STEPS
+
+
+def test_pulse_bracket_keeps_its_floor():
+    search = bisect(Bisection(0.3, 0.3, floor=0.0), 0.9)
+    assert min(offset for offset, _passed in search.history) == 0.0
+    assert 0.9 <= search.value <= 0.9 + 1.5 / 2 ** constraints.STEPS
+
+
+def test_inverted_ends_never_close():
+    search = Bisection(0.0, 0.25)
+    with pytest.raises(BracketError, match="low end passes, high end fails"):
+        while not search.done:
+            search.feed([offset < 0.1 for offset in search.wanted()])
+
+
+# STIMULUS
+
+def test_runt_pulse_is_clipped_where_its_ramps_meet():
+    ramp = 1e-9
+    edges = [constraints.Edge("ck", 0.0, True, ramp, 0.6e-9), constraints.Edge("ck", 0.4e-9, False, ramp, 0.6e-9)]
+    assert constraints.level_of(edges, 0, 0.2e-9) == pytest.approx(0.5 + 0.4 / 2)
+    assert constraints.level_of(edges, 0, -0.6e-9) == 0.0
+    assert constraints.level_of(edges, 0, 1.0e-9) == 0.0
+    points = [float(value) for value in constraints.source_points(edges, 0, VDD, 1e-9).split()]
+    times, levels = points[0::2], points[1::2]
+    assert max(levels) == pytest.approx(VDD * 0.7)
+    assert times[levels.index(max(levels))] == pytest.approx(1.2e-9)
+
+
+# SECOND SIMULATION
+
+SWEEP_DECK = "* setup sweep of {cell}\n" + direct.HEADER + """\
+vck ck 0 pwl(0 0 {clock_start} 0 {clock_end} {vdd})
+vdt dt 0 pwl(0 0 {data_start} 0 {data_end} {vdd})
+vrs rs 0 {vdd}
+x0 ck dt rs 0 nb pb pw q {cell}
+cl q 0 0.5f
+.ic v(x0.{node})=0
+.control
+save v(ck) v(q)
+tran 0.05p {stop} 0 2p
+meas tran d trig v(ck) val={half} rise=1 targ v(q) val={half} rise=1
+echo "@@ d = $&d"
+.endc
+.end
+"""
+
+
+def swept_delay(folder, cell, node, offset, ramp):
+    """CLK to Q of one D-to-CLK offset (s), D rising, the 50% points of both edges 2 ns in."""
+    clock = 2e-9
+    data = clock - offset
+    text = SWEEP_DECK.format(cell=cell.name, node=node, vdd=VDD, half=VDD / 2, models=kit.MODELS,
+                             aged=netlists.AGED_MODELS, netlist=netlists.netlist_path("hd", cell.name),
+                             nbti=0, pbti=0, vbp=0, vbn=0,
+                             clock_start=clock - ramp / 2, clock_end=clock + ramp / 2,
+                             data_start=data - ramp / 2, data_end=data + ramp / 2, stop=clock + 2e-9)
+    return spice.parse(spice.run(text, folder, "sweep"), prefix="@@ ")["d"]
+
+
+def test_one_setup_value_against_a_hand_sweep_of_five_offsets(tmp_path):
+    """The bisection's setup (hd, D rising, both slews 0.5 ns, fresh) against CLK to Q swept by hand
+    at five offsets in a deck of the test's own: the 10% push-out is crossed between the two
+    offsets around it."""
+    cell = cells.load_cell("hd", "dfrtp_1")
+    fresh = corners.by_name("hd", ["tt_025C_1v80"])[0]
+    setup = next(item for item in cell.constraints if item.timing_type == "setup_rising")
+    single = Constraint(setup.pin, setup.related, setup.timing_type, ("rise_constraint",), [0.5], [0.5])
+    case = constraints.cases(single, cell.flop)[0]
+    job = constraints.ConstraintJob(cell, single, case, [fresh], fresh, 0.0005, tmp_path / "bisection")
+    result = job.run()[fresh.name]
+    value = result["values"][0] * 1e-9
+
+    from frayguard.flop import storage_node
+    node = storage_node(cell)
+    ramp = job.thresholds.ramp(0.5e-9)
+    reference = swept_delay(tmp_path / "reference", cell, node, 2e-9 - ramp, ramp)
+    assert reference == pytest.approx(result["references"][0] * 1e-9, rel=0.01)
+
+    offsets = value + np.array([-20e-12, -5e-12, 0.0, 5e-12, 20e-12])
+    delays = [swept_delay(tmp_path / f"sweep{index}", cell, node, offset, ramp) for index, offset in enumerate(offsets)]
+    pushed = np.array(delays) / reference - 1
+    assert pushed[0] > pushed[1] > pushed[3] > pushed[4]
+    assert pushed[1] > constraints.PUSH_OUT > pushed[3]
+    crossing = np.interp(constraints.PUSH_OUT, pushed[::-1], offsets[::-1])
+    assert crossing == pytest.approx(value, abs=2e-12)

@@ -155,6 +155,55 @@ FRAYGUARD_WORKERS to limit the process pool.
   centre still misses by more than 5% or 2 ps is left out of the library (reports/refinement_LIB.md).
   A missing grid file, or an arc without a grid, is an error.
 
+### The flop
+
+dfrtp_1 is measured with the same decks as the other cells where it can be, and with a bisection of
+its own for the constraints (frayguard/flop.py, frayguard/constraints.py).
+
+- An operating point does not set a stored bit, so each transient starts from an initial condition
+  on the slave latch node (two inverting stages before Q). Where the clock is high at the start the
+  master holds the bit and drives the slave through its transfer gate, and its output node is set as
+  well; set alone, the slave node was overwritten by the master as soon as the condition was
+  released (hd, clock high, D low, bit 1). A nodeset of the bit after the edge serves the operating
+  points of the static power, and every operating point reads Q back. Q at the start of every
+  transient must be at the bit the job sets.
+- CLK to Q (rising_edge) and RESET_B to Q (clear) are delay arcs with the side states that the
+  `when` allows, as for the combinational cells. hd gives one non-unate CLK arc and one clear arc
+  over the four CLK and D states. hdll splits both by `when`, as its kit does.
+- Each input's own internal energy is measured with Q held: CLK toggles with D equal to the bit, D in
+  either clock phase, RESET_B with the bit already cleared. Each table holds its largest value over
+  these states. Liberty adds a pin's energy whenever the pin toggles, so the energy of a CLK or
+  RESET_B edge that moves Q is written on the arc less that pin's own energy for the same edge. The
+  grid of an input's energy is the slew index of the arcs it starts (CLK's for D).
+- Leakage is taken at every input state with either stored bit, except a set bit under reset (12
+  states, Q in the `when`).
+- Constraints keep the kit's three-point axes (index_1 the related pin's transition, index_2 the
+  constrained pin's) and the output load is the least load of the CLK arcs. Each table point is a
+  bisection of 10 steps on the offset between 50% points, inside a bracket centred on zero at the
+  fresh corner (on its half-width for a pulse width, which never goes below zero) and on the fresh
+  value at every other corner. The half-width is 0.25 ns plus a quarter of the two ramps at the
+  fresh corner and 0.1 ns plus half the fresh value's magnitude at the others. A bracket whose low
+  end does not fail and high end pass doubles its half-width, at most three times, and then the job
+  fails. The written value is the passing end of the last bracket.
+- A step is classified by Q at a strobe time, three reference delays after the last input edge.
+  Setup, hold, recovery and both pulse widths pass when Q is past its 50% threshold towards its new
+  level at the strobe and the delay from the capturing edge (CLK rising, or RESET_B falling for its
+  own pulse width) is at most 10% longer than in the reference run. The reference moves the
+  constrained input at the start (setup, recovery), never (hold) or not at all after the capturing
+  edge (pulse widths); a low clock pulse's reference has a 2 ns low phase, so that it starts from
+  the same rest state as its steps. Removal passes while Q stays below its threshold until the
+  strobe, with D high. A pulse narrower than its ramp is a runt whose ramps meet at
+  0.5 + width/(2 × ramp) of the swing, and a runt whose capturing edge never crosses 50% fails.
+- The CLK pulse widths hold the larger of D low and D high, and RESET_B's the largest of the four
+  CLK and D states.
+- The bisection steps of one job run in one interactive ngspice process (`ngspice -p`), because
+  each step depends on the last and loading the kit's models takes about 5 s. Every exchange is
+  kept in the run folder, and a later run on the same deck replays it while its commands match.
+- `check-constraints` simulates the middle point of every constraint table of both libraries at
+  every corner in a deck of its own, with the crossings found in numpy: the flop must work at the
+  written value in every side state and fail 10% short of it in at least one
+  (reports/constraint_check.md).
+
 ### Energy after the window
 
 The pull-up stack node of a21oi_2 drifts for microseconds after the output has fallen, through the

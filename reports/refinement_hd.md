@@ -24,3 +24,5 @@ an axis. An arc whose worst centre then misses by more than 5% or 2 ps is left o
 | ebufn_2 | A->Z positive_unate | 9 x 10 | 1 | cell_rise at tt_025C_1v80, slew 0.202392 ns, load 0.00344262 pF: -1.50% (-2.582 ps) | written |
 | ebufn_2 | TE_B->Z negative_unate | 8 x 9 | 1 | fall_transition at tt_025C_1v80_nbti30, slew 0.466527 ns, load 0.00363154 pF: +1.90% (+0.753 ps) | written |
 | ebufn_2 | TE_B->Z positive_unate | 13 x 13 | 2 | cell_fall at tt_025C_1v80, slew 0.512581 ns, load 0.0715739 pF: -9.05% (-1.619 ps) | written |
+| dfrtp_1 | CLK->Q non_unate | 7 x 7 | 0 | cell_rise at tt_025C_1v80, slew 1.07537 ns, load 0.002425 pF: -1.54% (-7.893 ps) | written |
+| dfrtp_1 | RESET_B->Q positive_unate | 11 x 13 | 3 | fall_transition at tt_025C_1v80_nbti30, slew 0.328365 ns, load 0.0453514 pF: +1.75% (+3.957 ps) | written |

@@ -30,3 +30,9 @@ an axis. An arc whose worst centre then misses by more than 5% or 2 ps is left o
 | ebufn_2 | TE_B->Z negative_unate when (!A) | 7 x 7 | 0 | cell_fall at tt_025C_1v80_pbti10, slew 1.07537 ns, load 0.0038018 pF: -1.83% (-7.828 ps) | written |
 | ebufn_2 | TE_B->Z positive_unate when (!A) | 9 x 13 | 1 | cell_rise at tt_025C_1v80_nbti30, slew 0.202392 ns, load 0.0036325 pF: -1.74% (-1.339 ps) | written |
 | ebufn_2 | TE_B->Z positive_unate when (A) | 12 x 12 | 2 | cell_fall at tt_025C_1v80, slew 0.374419 ns, load 0.0235272 pF: -3.29% (-0.989 ps) | written |
+| dfrtp_1 | CLK->Q positive_unate when (D&RESET_B) | 7 x 7 | 0 | cell_rise at tt_025C_1v80, slew 1.07537 ns, load 0.0021848 pF: -1.34% (-6.962 ps) | written |
+| dfrtp_1 | CLK->Q negative_unate when (!D&RESET_B) | 7 x 7 | 0 | cell_fall at tt_025C_1v80, slew 1.07537 ns, load 0.0136355 pF: -1.29% (-8.142 ps) | written |
+| dfrtp_1 | RESET_B->Q positive_unate when (!CLK&!D) | 9 x 10 | 1 | fall_transition at tt_025C_1v80_nbti30, slew 0.558635 ns, load 0.0136355 pF: -2.02% (-3.298 ps) | written |
+| dfrtp_1 | RESET_B->Q positive_unate when (!CLK&D) | 9 x 10 | 1 | fall_transition at tt_025C_1v80_nbti30, slew 0.558635 ns, load 0.0136355 pF: -2.02% (-3.296 ps) | written |
+| dfrtp_1 | RESET_B->Q positive_unate when (CLK&!D) | 9 x 10 | 1 | fall_transition at tt_025C_1v80_nbti30, slew 1.28769 ns, load 0.000687275 pF: +1.99% (+1.388 ps) | written |
+| dfrtp_1 | RESET_B->Q positive_unate when (CLK&D) | 9 x 10 | 1 | fall_transition at tt_025C_1v80_nbti30, slew 1.28769 ns, load 0.000687275 pF: +1.99% (+1.388 ps) | written |
