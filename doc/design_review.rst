@@ -58,9 +58,26 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - dfrtp_1 setup and every bisection: on the failing side Q never moves, so a CLK to Q measure
        is missing.
      - high
-     - Not built yet (dfrtp_1 comes with issue 4). Steps are to be classified by the level of Q at a
-       strobe time.
-     - pending rows hd:liberty:…dfrtp_1, hdll:liberty:…dfrtp_1, frayguard:constraints:check
+     - Each bisection step is classified by Q at a strobe time, three reference delays after the
+       last input edge. Setup, hold, recovery and both pulse widths pass when Q is past its 50%
+       threshold towards the new level at the strobe and the delay from the capturing edge is at
+       most 10% longer than in a long-offset reference run; the delay is measured only where Q
+       crossed and the capturing edge crossed its own threshold (a runt pulse may not). Removal
+       passes while Q stays below its threshold until the strobe. Only a missing reference or strobe
+       line is an error. Each bisection takes 10 steps inside a bracket around the fresh value, and a
+       bracket whose low end does not fail and high end pass doubles at most three times, then the
+       job fails. `check-constraints` simulates the middle point of every table at every corner in
+       a deck of its own and needs the flop working at the written value and failing 10% short.
+     - tests/test_constraints.py: test_strobe_level_just_either_side_of_its_threshold (0.901 and
+       0.899 V, both edges), test_push_out_of_ten_percent_in_both_orders,
+       test_removal_passes_while_the_output_stays_low, test_runt_pulse_without_a_capturing_edge_fails,
+       test_missing_or_garbled_strobe_line_fails, test_missing_reference_is_an_error,
+       test_bracket_that_does_not_straddle_widens_then_fails, test_job_finds_the_limit_of_a_stand_in_flop,
+       test_one_setup_value_against_a_separate_sweep_of_five_offsets (hd, D rising, 0.5 ns slews: the
+       10% push-out crossed between the offsets 5 ps either side of the written value, within 2 ps of
+       it); tests/test_constraint_check.py; `check-constraints` on the libraries of commit 61ea191
+       (72 tables, reports/constraint_check.md); signoff's arcs check (36 constraint items a
+       library, all passing)
    * - R5
      - pbti10 after nbti30 in one deck keeps nbti = 0.30.
      - medium
@@ -358,3 +375,45 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - tests/test_committed.py::test_enable_rise_from_rest_and_after_a_disable (from rest within
        0.05 ps of every table value; after a disable 136.28 ps at hdll nbti25, 23 ps and 3.46 fF,
        against signoff's 136.8 ps)
+   * - F10
+     - dfrtp_1 with the clock high at the start (the clear arcs with CLK high, the low clock pulse,
+       RESET_B's pulse with CLK high): an initial condition on the slave latch node alone left the
+       master free in the operating point. In hd with D low and bit 1 the master settled at 0 and
+       overwrote the slave when the condition was released, and Q fell without an edge.
+     - high
+     - Where the clock is high at t = 0 the master's output node, joined to the slave node by the
+       transfer gate, gets the same initial condition. Both nodes are found from the netlist. Every
+       transient checks Q at t = 0 and every operating point reads Q back.
+     - tests/test_flop.py::test_slave_node_alone_loses_the_bit_with_the_clock_high and
+       test_clock_high_start_holds_the_bit_with_the_master_set (both libraries, both bits)
+   * - F11
+     - dfrtp_1 pulse widths at slews of 0.1 ns and more, where one PWL segment spans a ramp: a pulse
+       narrower than its ramp had no corner where its two ramps meet, so the runt was flattened at
+       width/ramp of the swing instead of peaking at 0.5 + width/(2 × ramp). Found by the second
+       implementation in `check-constraints` (hd CLK high pulse, 0.667 ns on a 0.833 ns ramp sent
+       as 1.44 V flat where it should peak at 1.62 V), before any pulse width was committed.
+     - medium
+     - The meeting point of consecutive edges of a source is a PWL corner. The pulse widths were
+       characterised again.
+     - tests/test_constraints.py::test_runt_pulse_is_clipped_where_its_ramps_meet;
+       `check-constraints` (reports/constraint_check.md)
+   * - F12
+     - dfrtp_1 leakage, state CLK high, D low, bit 1, after the state CLK low, D high: the operating
+       point started from the last one and lost the bit even with a nodeset on the slave node.
+     - medium
+     - Each state of a stored bit starts with `reset`, and both latch nodes take the nodeset. Q is
+       read back at every operating point, and a state whose Q is not the bit fails the job.
+     - the leakage jobs of every `characterise` of dfrtp_1; signoff's leakage items (within 0.01 pW
+       of its own runs at gmin 1e-15)
+   * - F13
+     - dfrtp_1 constraint tables between grid points: on the kit's three-point axes the bisection at
+       each grid-cell centre lies up to 50.9 ps (hd, CLK min_pulse_width fall_constraint, nbti30)
+       and 38.2 ps (hdll, the same table, nbti25) from the value Liberty interpolates, past the
+       refinement bound of 2.5% or 1 ps in every table. Signoff judges constraints at grid points
+       only.
+     - medium
+     - Not refined yet: the measured errors are written by `python -m frayguard centres` in every
+       `make library`, and the row frayguard:constraints:refinement stands in signoff/pending with
+       them. Refining to 13 points an axis would multiply the constraint runs up to 19 times.
+     - reports/constraint_centres_hd.md, reports/constraint_centres_hdll.md (`python -m frayguard
+       centres` on the code of commit 61ea191)

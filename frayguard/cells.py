@@ -165,14 +165,19 @@ class Cell:
     stored: str | None = None    # the output that shows the stored bit
 
 
-def sensitised_states(function, related, others, sense, when, floating=None):
-    """Side states in which the related pin moves the output with the given sense, the output driven."""
-    states = []
+def allowed_states(others, when):
+    """Every state of the other pins that a when allows, in counting order."""
     condition = Expression(when) if when else None
     for values in itertools.product((0, 1), repeat=len(others)):
         state = dict(zip(others, values))
-        if condition and not condition(state):
-            continue
+        if not condition or condition(state):
+            yield state
+
+
+def sensitised_states(function, related, others, sense, when, floating=None):
+    """Side states in which the related pin moves the output with the given sense, the output driven."""
+    states = []
+    for state in allowed_states(others, when):
         if floating and (floating({**state, related: 0}) or floating({**state, related: 1})):
             continue
         low = function({**state, related: 0})
@@ -201,12 +206,8 @@ def three_state_arc(function, floating, related, others, timing_type, when):
     """
     enable = timing_type.startswith("three_state_enable")
     only = timing_type.rsplit("_", 1)[1] if timing_type.endswith(("_rise", "_fall")) else None
-    condition = Expression(when) if when else None
     states, edges = [], []
-    for values in itertools.product((0, 1), repeat=len(others)):
-        state = dict(zip(others, values))
-        if condition and not condition(state):
-            continue
+    for state in allowed_states(others, when):
         off = {level: floating({**state, related: level}) for level in (0, 1)}
         if off[0] == off[1]:
             continue
@@ -222,17 +223,13 @@ def three_state_arc(function, floating, related, others, timing_type, when):
 
 
 def flop_arc(flop, related, others, timing_type, sense, when):
-    """Side states and edges of a rising_edge or clear arc, and the stored bit each edge starts from.
+    """Side states and edges of a rising_edge or clear arc.
 
-    A clock edge moves the output where the data differs from the bit stored before it; a clear edge
-    moves an output that holds 1 to 0, in every state of the other pins that its when allows.
+    A clock edge moves the output to the data's level, from the other bit; a clear edge moves an
+    output that holds 1 to 0, in every state of the other pins that its when allows.
     """
-    condition = Expression(when) if when else None
     states, edges = [], []
-    for values in itertools.product((0, 1), repeat=len(others)):
-        state = dict(zip(others, values))
-        if condition and not condition(state):
-            continue
+    for state in allowed_states(others, when):
         if timing_type == "rising_edge":
             if flop.cleared({**state, related: 1}):
                 continue

@@ -79,6 +79,17 @@ def stored_bits(arc):
     return (0, 1) if rises else (1, 0)
 
 
+def check_held(values, levels, count, bit, where):
+    """The stored output read back at the low and high operating point of every level and state."""
+    for level_index, level in enumerate(levels):
+        for state_index in range(count):
+            for name in ("low", "high"):
+                stored = values[f"s{level_index}_{state_index}_{name}_q"]
+                if abs(stored - bit * level.vdd) > SETTLED * level.vdd:
+                    raise spice.MeasureError(f"{where} level {level.name} state {state_index}: the stored output "
+                                             f"at {stored:.3f} V in the {name} operating point, not the bit {bit}")
+
+
 class FlopDelayJob(DelayJob):
     """A clock or clear arc of a flop. The stored bit is set by an initial condition on the latch
     node for the transient and by a nodeset for the operating points, which hold the bit after
@@ -108,15 +119,8 @@ class FlopDelayJob(DelayJob):
 
     def parse(self, text):
         values = spice.parse(text, self.expected(), prefix="@@ ")
-        after = stored_bits(self.arc)[1]
-        for level_index, level in enumerate(self.levels):
-            for state_index in range(len(self.arc.states)):
-                for name in ("low", "high"):
-                    stored = values[f"s{level_index}_{state_index}_{name}_q"]
-                    if abs(stored - after * level.vdd) > SETTLED * level.vdd:
-                        raise spice.MeasureError(f"{self.cell.name} {self.arc.name} level {level.name}: "
-                                                 f"{self.cell.stored} at {stored:.3f} V in an operating point, "
-                                                 f"not the stored {after}")
+        check_held(values, self.levels, len(self.arc.states), stored_bits(self.arc)[1],
+                   f"{self.cell.name} {self.arc.name}")
         return self.tables(values)
 
 
@@ -210,16 +214,11 @@ class PinEnergyJob:
         values = spice.parse(text, self.expected(), prefix="@@ ")
         results = {}
         rail = {0: 0.0, 1: 1.0}[self.bit]
+        check_held(values, self.levels, len(self.states), self.bit, f"{self.cell.name} pin {self.pin}")
         for level_index, level in enumerate(self.levels):
             check_level(values, level_index, level)
             tables = {"rise_power": [0.0] * len(self.slews), "fall_power": [0.0] * len(self.slews)}
             for state_index, state in enumerate(self.states):
-                for name in ("low", "high"):
-                    stored = values[f"s{level_index}_{state_index}_{name}_q"]
-                    if abs(stored - rail * level.vdd) > SETTLED * level.vdd:
-                        raise spice.MeasureError(f"{self.cell.name} pin {self.pin} level {level.name} state {state}: "
-                                                 f"{self.cell.stored} at {stored:.3f} V in an operating point, "
-                                                 f"not the stored {self.bit}")
                 for slew_index, slew in enumerate(self.slews):
                     for edge in ("rise", "fall"):
                         tag = f"m{level_index}_{state_index}_{slew_index}_{edge[0]}"

@@ -205,7 +205,7 @@ def assemble_flop(cell, levels, delay_results, capacitance, results):
     energy is that of the edge that moves the output less the energy of the same edge of that
     pin with the output held, which Liberty counts on the pin whenever the pin toggles.
     """
-    jobs, parts = flop_jobs(cell, levels)
+    parts = flop_jobs(cell, levels)[1]
     energy, leakage, found = {}, {0: None, 1: None}, {}
     for part, result in zip(parts, results):
         if part[0] == "energy":
@@ -424,20 +424,28 @@ def constraint_centres(lib_names, shorts, log=print):
     for (lib_name, cell_name, _key, table), entry in found.items():
         constraint = entry["constraint"]
         for corner in entry["grid"]:
-            grid, measured = entry["grid"][corner], entry["centres"][corner]
-            if constraint.index_2 is None:
-                interpolated = (grid[:-1] + grid[1:]) / 2
-            else:
-                grid = grid.reshape(len(constraint.index_1), len(constraint.index_2))
-                measured = measured.reshape(len(constraint.index_1) - 1, len(constraint.index_2) - 1)
-                interpolated = (grid[:-1, :-1] + grid[1:, :-1] + grid[:-1, 1:] + grid[1:, 1:]) / 4
-            error = (interpolated - measured).ravel()
+            error, measured = constraint_centre_errors(constraint, entry["grid"][corner], entry["centres"][corner])
             worst = int(np.argmax(np.abs(error)))
             rows.append((lib_name, cell_name, constraint.name, table, corner, float(error[worst]),
-                         float(measured.ravel()[worst])))
+                         float(measured[worst])))
     for lib_name in lib_names:
         write_centre_report(lib_name, [row for row in rows if row[0] == lib_name])
     return rows
+
+
+def constraint_centre_errors(constraint, grid, measured):
+    """Liberty's value at each grid-cell centre less the measured one, and the measured values, in row
+    order; grid and measured are flat, as a constraint job gives them."""
+    grid, measured = np.asarray(grid, dtype=float), np.asarray(measured, dtype=float)
+    if constraint.index_2 is None:
+        if grid.shape != (len(constraint.index_1),) or measured.shape != (len(constraint.index_1) - 1,):
+            raise ValueError(f"{constraint.name}: {grid.shape} grid and {measured.shape} centre values")
+        interpolated = (grid[:-1] + grid[1:]) / 2
+        return interpolated - measured, measured
+    errors = refine.centre_errors(constraint.index_1, constraint.index_2,
+                                  grid.reshape(len(constraint.index_1), len(constraint.index_2)),
+                                  measured.reshape(len(constraint.index_1) - 1, len(constraint.index_2) - 1))
+    return errors.error.ravel(), errors.measured.ravel()
 
 
 def write_centre_report(lib_name, rows):

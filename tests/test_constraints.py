@@ -77,6 +77,68 @@ def test_missing_or_garbled_strobe_line_fails(text):
         constraints.ConstraintJob.read(None, Session(text), [], ["b0_1_0_0"])
 
 
+class Flop:
+    """Stands in for ngspice in a whole job: prints the level's parameters back, and for every
+    transient the values that answer(tag) gives."""
+
+    def __init__(self, level, answer):
+        self.level = level
+        self.answer = answer
+        self.exchanges = []
+
+    def send(self, commands):
+        if "alterparam" in commands:
+            values = {"vdd": self.level.vdd, **self.level.params()}
+            text = "".join(f"@@ L0_{name} = {value}\n" for name, value in values.items())
+        else:
+            tags = [line.split()[1][:-3] for line in commands.splitlines() if line.startswith("let ")
+                    and line.split()[1].endswith("_v0")]
+            text = "".join(measured_text(tag, **self.answer(tag)) for tag in tags)
+        self.exchanges.append([commands, text])
+        return text
+
+
+def setup_job(tmp_path):
+    cell = cells.load_cell("hd", "dfrtp_1")
+    fresh = corners.by_name("hd", ["tt_025C_1v80"])[0]
+    setup = next(item for item in cell.constraints if item.timing_type == "setup_rising")
+    single = Constraint(setup.pin, setup.related, setup.timing_type, ("rise_constraint",), [0.5], [0.5])
+    case = constraints.cases(single, cell.flop)[0]
+    return constraints.ConstraintJob(cell, single, case, [fresh], fresh, 0.0005, tmp_path), fresh
+
+
+def test_missing_reference_is_an_error(tmp_path):
+    job, fresh = setup_job(tmp_path)
+    never = {"v0": 0.0, "pk": 0.0, "s": 0.0, "r": 0, "g": 1, "d": 0}
+    with pytest.raises(spice.MeasureError, match="reference run"):
+        job.measure(Flop(fresh, lambda tag: never))
+
+
+def test_job_finds_the_limit_of_a_stand_in_flop(tmp_path):
+    """A flop that captures with 3% push-out at offsets of 120 ps and more, and not at all below."""
+    job, fresh = setup_job(tmp_path)
+    offsets = {}
+
+    def answer(tag):
+        if tag.startswith("r"):
+            return {"v0": 0.0, "pk": VDD, "s": VDD, "r": 1, "g": 1, "d": 0.3e-9}
+        captured = offsets[tag] >= 0.120
+        return {"v0": 0.0, "pk": VDD if captured else 0.0, "s": VDD if captured else 0.0, "r": int(captured),
+                "g": 1, "d": 0.309e-9}
+
+    original = job.transient
+
+    def transient(tag, point, offset, vdd, reference):
+        if offset is not None:
+            offsets[tag] = offset * 1e9
+        return original(tag, point, offset, vdd, reference)
+
+    job.transient = transient
+    result = job.measure(Flop(fresh, answer))[fresh.name]
+    assert 0.120 <= result["values"][0] <= 0.120 + 2 * job.bracket((0.5, 0.5), None).half / 2 ** constraints.STEPS
+    assert result["references"] == [pytest.approx(0.3)]
+
+
 # BISECTION
 
 def bisect(search, limit):
@@ -166,10 +228,10 @@ def swept_delay(folder, cell, node, offset, ramp):
     return spice.parse(spice.run(text, folder, "sweep"), prefix="@@ ")["d"]
 
 
-def test_one_setup_value_against_a_hand_sweep_of_five_offsets(tmp_path):
-    """The bisection's setup (hd, D rising, both slews 0.5 ns, fresh) against CLK to Q swept by hand
-    at five offsets in a deck of the test's own: the 10% push-out is crossed between the two
-    offsets around it."""
+def test_one_setup_value_against_a_separate_sweep_of_five_offsets(tmp_path):
+    """The bisection's setup (hd, D rising, both slews 0.5 ns, fresh) against CLK to Q at five fixed
+    offsets in a deck of the test's own: the 10% push-out is crossed between the two offsets around
+    it."""
     cell = cells.load_cell("hd", "dfrtp_1")
     fresh = corners.by_name("hd", ["tt_025C_1v80"])[0]
     setup = next(item for item in cell.constraints if item.timing_type == "setup_rising")

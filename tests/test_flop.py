@@ -49,30 +49,38 @@ def test_held_states_never_move_the_output(cell):
 
 # REST STATE
 
-HOLD_DECK = "* the stored bit of {cell} with the clock high and no edge\n" + direct.HEADER + """\
-vck ck 0 {vdd}
+DECK = "* {title}\n" + direct.HEADER + """\
+vck ck 0 {clock}
 vdt dt 0 {data}
 vrs rs 0 {vdd}
 x0 ck dt rs 0 nb pb pw q {cell}
 cl q 0 0.5f
 {initial}
 .control
+{body}
+.endc
+.end
+"""
+
+HOLD = """\
 save v(q)
 tran 1p 3n
 let q0 = v(q)[0]
 let q1 = v(q)[length(time) - 1]
 echo "@@ q0 = $&q0"
 echo "@@ q1 = $&q1"
-.endc
-.end
 """
 
 
+def deck(cell, title, clock, data, initial, body):
+    return DECK.format(title=title.format(cell=cell.name), cell=cell.name, vdd=VDD, clock=clock, data=data,
+                       initial=initial, body=body, models=kit.MODELS, aged=netlists.AGED_MODELS,
+                       netlist=netlists.netlist_path(cell.lib, cell.name), nbti=0, pbti=0, vbp=0, vbn=0)
+
+
 def held(folder, cell, bit, master):
-    text = HOLD_DECK.format(cell=cell.name, vdd=VDD, data=VDD * (1 - bit), models=kit.MODELS,
-                            aged=netlists.AGED_MODELS, netlist=netlists.netlist_path(cell.lib, cell.name),
-                            nbti=0, pbti=0, vbp=0, vbn=0,
-                            initial=flop.initial_lines(cell, bit, bit, master)[0])
+    text = deck(cell, "the stored bit of {cell} with the clock high and no edge", VDD, VDD * (1 - bit),
+                flop.initial_lines(cell, bit, bit, master)[0], HOLD)
     return spice.parse(spice.run(text, folder, "hold"), prefix="@@ ")
 
 
@@ -93,14 +101,7 @@ def test_slave_node_alone_loses_the_bit_with_the_clock_high(tmp_path):
 
 # CLOCK ENERGY
 
-IDLE_DECK = "* idle clock edges of {cell}, data equal to the stored bit\n" + direct.HEADER + """\
-vck ck 0 pwl(0 {start} {lead} {start} {end_time} {end})
-vdt dt 0 {data}
-vrs rs 0 {vdd}
-x0 ck dt rs 0 nb pb pw q {cell}
-cl q 0 0.5f
-{initial}
-.control
+IDLE = """\
 save v(pw) v(pb) v(nb) i(vpw) i(vpb) i(vnb) v(q)
 tran 0.5p {stop} 0 5p
 let power = -(v(pw)*i(vpw) + v(pb)*i(vpb) + v(nb)*i(vnb))
@@ -110,8 +111,6 @@ let q1 = v(q)[length(time) - 1]
 echo "@@ e = $&e"
 echo "@@ late = $&late"
 echo "@@ q1 = $&q1"
-.endc
-.end
 """
 
 
@@ -121,11 +120,10 @@ def idle_energy(folder, cell, bit, edge, slew):
     ramp = slew / 0.6
     start, end = (0, VDD) if edge == "rise" else (VDD, 0)
     stop = 20e-9
-    text = IDLE_DECK.format(cell=cell.name, vdd=VDD, data=VDD * bit, start=start, end=end, lead=100e-12,
-                            end_time=100e-12 + ramp, stop=stop, stop_at=stop * 0.9999, late=15e-9,
-                            models=kit.MODELS, aged=netlists.AGED_MODELS,
-                            netlist=netlists.netlist_path(cell.lib, cell.name), nbti=0, pbti=0, vbp=0, vbn=0,
-                            initial=flop.initial_lines(cell, bit, bit, True)[0])
+    clock = f"pwl(0 {start} 100p {start} {100e-12 + ramp:.6g} {end})"
+    text = deck(cell, "idle clock edges of {cell}, data equal to the stored bit", clock, VDD * bit,
+                flop.initial_lines(cell, bit, bit, True)[0],
+                IDLE.format(stop=stop, stop_at=stop * 0.9999, late=15e-9))
     values = spice.parse(spice.run(text, folder, "idle"), prefix="@@ ")
     assert values["q1"] == pytest.approx(bit * VDD, abs=0.02)
     return values["e"] - values["late"] * stop * 0.9999

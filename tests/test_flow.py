@@ -1,3 +1,5 @@
+import pytest
+
 from frayguard import cells, flow
 
 
@@ -17,3 +19,22 @@ def test_committed_grids_apply_and_a_failed_arc_is_left_out():
 
 def test_tidy_rounds_midpoints():
     assert flow.tidy([0.030000000000000002, 0.1224740]) == [0.03, 0.122474]
+
+
+# CONSTRAINT CENTRES
+
+def test_constraint_centre_errors_on_a_table_whose_corners_all_differ():
+    from frayguard.cells import Constraint
+    setup = Constraint("D", "CLK", "setup_rising", ("rise_constraint",), [0.01, 0.5, 1.5], [0.01, 0.5, 1.5])
+    grid = [0.10, 0.20, 0.40, 0.00, 0.12, 0.30, -0.05, 0.07, 0.26]
+    measured = [0.09, 0.25, 0.04, 0.17]
+    error, found = flow.constraint_centre_errors(setup, grid, measured)
+    # centre of the last interval of both axes: (0.12 + 0.30 + 0.07 + 0.26) / 4 = 0.1875
+    assert error.tolist() == pytest.approx([0.105 - 0.09, 0.255 - 0.25, 0.035 - 0.04, 0.1875 - 0.17])
+    assert found.tolist() == measured
+
+    pulse = Constraint("CLK", "CLK", "min_pulse_width", ("rise_constraint",), [0.01, 0.5, 1.5])
+    error, _found = flow.constraint_centre_errors(pulse, [0.15, 0.31, 0.44], [0.25, 0.40])
+    assert error.tolist() == pytest.approx([0.23 - 0.25, 0.375 - 0.40])
+    with pytest.raises(ValueError):
+        flow.constraint_centre_errors(pulse, [0.15, 0.31], [0.25, 0.40])

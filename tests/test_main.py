@@ -20,6 +20,7 @@ def calls(monkeypatch):
     monkeypatch.setattr(netlists, "build", recorder("netlists"))
     monkeypatch.setattr(flow, "refine_libraries", recorder("refine"))
     monkeypatch.setattr(flow, "characterise", recorder("characterise"))
+    monkeypatch.setattr(flow, "constraint_centres", recorder("centres"))
     return found
 
 
@@ -31,6 +32,19 @@ def test_netlists(calls):
 def test_refine(calls):
     assert main(["refine", "--lib", "hd", "--lib", "hdll"]) == 0
     assert calls == [("refine", (["hd", "hdll"], kit.BUILT_CELLS), {})]
+
+
+def test_centres(calls):
+    assert main(["centres", "--lib", "hd", "--cells", "dfrtp_1"]) == 0
+    assert calls == [("centres", (["hd"], ["dfrtp_1"]), {})]
+
+
+def test_check_constraints_passes_its_arguments(monkeypatch, calls):
+    from frayguard import constraintcheck
+    seen = []
+    monkeypatch.setattr(constraintcheck, "main", lambda argv, prog: seen.append((argv, prog)) or 3)
+    assert main(["check-constraints", "--lib", "hd", "--report", "out.md"]) == 3
+    assert seen == [(["--lib", "hd", "--report", "out.md"], "python -m frayguard check-constraints")]
 
 
 def test_characterise_every_corner(calls):

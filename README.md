@@ -28,34 +28,48 @@ is on the pending list (signoff/pending), which `make check` and CI print.
 
 ## Results
 
-Cells built so far: a21oi_2, mux2_1, xor2_1, nand3_4 and ebufn_2, in both libraries at all four
-corners (liberty/). dfrtp_1, the compensated corners and the path check are not built yet and stand
+All six cells are built: a21oi_2, mux2_1, xor2_1, nand3_4, ebufn_2 and dfrtp_1, in both libraries at
+all four corners (liberty/). The compensated corners and the path check are not built yet and stand
 in signoff/pending.
 
-| library | kit median error, tt_025C_1v80 | furthest cell | arcs checked by signoff | verdict |
+| library | kit median error, tt_025C_1v80 | kit median of constraints | arcs checked by signoff | verdict |
 |---|---|---|---|---|
-| hd | 7.11% | ebufn_2, 13.8% | 652 of 655 pass | SIGNOFF OPEN |
-| hdll | 7.07% | ebufn_2, 18.1% | 782 of 785 pass | SIGNOFF OPEN |
+| hd | 6.77% | 14.6% | 778 of 781 pass | SIGNOFF OPEN |
+| hdll | 6.53% | 10.2% | 958 of 961 pass | SIGNOFF OPEN |
 
 These figures are from `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the
-libraries of commit 1afaf53, the first with mux2_1, xor2_1 and ebufn_2
-(kit_median_error_tt_025C_1v80_extracted_pct in build/signoff/LIB/report.json; the bound is 10% on
-extracted netlists). With a21oi_2 and nand3_4 alone they were 5.00% and 4.79%. The new cells lie
-further from the kit's tables (medians per cell: hd mux2_1 9.3%, xor2_1 9.3%, ebufn_2 13.8%; hdll
-7.8%, 9.6% and 18.1%, from build/signoff/LIB/models/reference.tt_025C_1v80.csv), most of all in the
-transitions of ebufn_2's A to Z and mux2_1's rises. The extracted ebufn_2 drives its Z with its own
-drain junctions, 4.4 fF with the driver off against the kit's 2.75 fF pin capacitance, so its edges
-into small loads are slower than the kit's.
+libraries of commit 61ea191, the first with dfrtp_1 (kit_median_error_tt_025C_1v80_extracted_pct
+and kit_median_error_tt_025C_1v80_constraints_pct in build/signoff/LIB/report.json; the bound is 10%
+on extracted netlists, and the constraints are not judged against the kit). With five cells the
+delay and slew medians were 7.11% and 7.07%, and with a21oi_2 and nand3_4 alone 5.00% and 4.79%.
+The furthest cell is ebufn_2 (medians per cell before dfrtp_1: hd mux2_1 9.3%, xor2_1 9.3%, ebufn_2
+13.8%; hdll 7.8%, 9.6% and 18.1%, from build/signoff/LIB/models/reference.tt_025C_1v80.csv), most of
+all in the transitions of ebufn_2's A to Z and mux2_1's rises. The extracted ebufn_2 drives its Z
+with its own drain junctions, 4.4 fF with the driver off against the kit's 2.75 fF pin capacitance,
+so its edges into small loads are slower than the kit's.
 
-Both verdicts are OPEN on dfrtp_1 and on two kinds of tool rows. OpenSTA warns at every
+Every arc of dfrtp_1 passes signoff at every corner of both libraries, its 36 constraint items
+among them (at one grid point the cell works at each setup, hold, recovery, removal and pulse width
+and is disturbed 30% short of it). Our constraints lie further from the kit's than the delays do
+(median 14.6% hd, 10.2% hdll). The kit's pulse widths at the 0.5 and 1.5 ns slews are the full
+ramp of the pulse (0.8333 and 2.5 ns in hd), while ours are the narrowest runt pulses whose
+capturing edge still passes with at most 10% push-out (0.31 and 0.44 ns for hd's high clock pulse,
+fresh).
+
+Both verdicts are OPEN on two kinds of tool rows. OpenSTA warns at every
 three_state_disable group, which has no transition tables (design review F7, `check-read` stands
 in). Signoff's enable runs of ebufn_2 start 1.5 ns after a disable rather than from rest, and six of
 its items differ from our tables by 5.0 to 7.6% (F9). A second deck of our own gives the table's
 value from rest at each of those points within 0.05 ps, and signoff's value after a disable
 (tests/test_committed.py::test_enable_rise_from_rest_and_after_a_disable).
 
-Every arc of the new cells passed its last refinement check, the worst centres being in
-reports/refinement_hd.md and reports/refinement_hdll.md. `check-disable` found every written disable
+Every arc passed its last refinement check, the worst centres being in reports/refinement_hd.md
+and reports/refinement_hdll.md. dfrtp_1's constraint tables keep the kit's three-point axes, and
+measured again at each grid-cell centre they lie up to 50.9 ps (hd) and 38.2 ps (hdll) from the value
+Liberty interpolates, both at a low clock pulse of an aged corner (reports/constraint_centres_LIB.md).
+That misses the refinement bound, and stands in signoff/pending. `check-constraints` found the flop
+working at the written value and failing 10% short of it at the middle point of all 72 constraint
+tables of both libraries and corners (reports/constraint_check.md). `check-disable` found every written disable
 delay within 0.1% of its own second simulation, at the middle point of every disable table of both
 libraries at all four corners (reports/disable_check.md). `check-vth` found every PMOS threshold
 moved by nbti and every NMOS threshold by pbti within 0.64% of the level (reports/vth_check.md).
@@ -91,6 +105,8 @@ and signoff/hdll.limits.toml, which are never edited here.
 | threshold check | `python -m frayguard check-vth` | reports/vth_check.md |
 | Liberty read check | `python -m frayguard check-read --lib hd --lib hdll` | (prints OpenSTA's complaints) |
 | disable check | `python -m frayguard check-disable --lib hd --lib hdll --report reports/disable_check.md` | reports/disable_check.md |
+| constraint centres | `python -m frayguard centres --lib hd --lib hdll` | reports/constraint_centres_LIB.md |
+| constraint check | `python -m frayguard check-constraints --lib hd --lib hdll --report reports/constraint_check.md` | reports/constraint_check.md |
 
 Runs go in build/runs, one folder a job, each with the kit's .spiceinit and one thread. Set
 FRAYGUARD_WORKERS to limit the process pool.
