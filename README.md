@@ -244,6 +244,9 @@ node rather than with the edge.
   give is written as shipped, among them cell_footprint, max_transition, clock, power_down_function
   and sdf_cond, so OpenSTA's SDF keeps its COND lines. A three-state output gets the kit's
   three_state and its own capacitance.
+- dfrtp_1 gets the kit's ff group, its constraints as timing groups on D, RESET_B and CLK with the
+  kit's templates for three-point axes (vio_3_3_1, constraint_3_0_1), and an internal_power group
+  on every input with its own energy over the pin's slews.
 - Each arc with internal energy gets its own internal_power group with the arc's `when`. Where two
   arcs of one pin share a timing `when` (hd mux2_1 and xor2_1, both senses), each group takes the
   `when` of its side states instead. TE_B's energy is that of the enable arc.
@@ -261,16 +264,18 @@ node rather than with the edge.
 
 ## Continuous integration
 
-`.ci/run` makes a fresh venv and calls `make check`. CI characterises a fixed sample afresh, xor2_1
-and ebufn_2 of both libraries at tt_025C_1v80 and tt_025C_1v80_nbti25 on the committed grids,
-assembles whole libraries from the sample and the committed cells, and runs `check-read`,
-`check-disable` and `signoff run` on both libraries. Signoff's rebuilt check compares the assembled
-libraries with the committed ones within 1% or 0.5 ps. The faults check plants
-tests/faults/nmos_shift.patch in a copy of the project, which `check-vth` must catch. Step times are
-printed at the end of each run and recorded in reports/runtime.md.
+`.ci/run` makes a fresh venv and calls `make check`. CI characterises a fixed sample afresh on the
+committed grids: xor2_1, ebufn_2 and dfrtp_1 of hd and xor2_1 and ebufn_2 of hdll, at tt_025C_1v80
+and tt_025C_1v80_nbti25. It assembles whole libraries from the sample and the committed cells, and
+runs `check-read`, `check-disable`, `check-constraints` and `signoff run` on both libraries.
+Signoff's rebuilt check compares the assembled libraries with the committed ones within 1% or
+0.5 ps. The faults check plants tests/faults/nmos_shift.patch in a copy of the project, which
+`check-vth` must catch. Step times are printed at the end of each run and recorded in
+reports/runtime.md.
 
-The sample is sized from a measured two-core run: .ci/run on a fresh clone of commit 1afaf53 under
-`taskset -c 0,1` took 1,416 s, 546 s of them for the sample, 359 s for the tests and 340 s for
-signoff (reports/runtime.md), against 45 minutes allowed. The sample covers a combinational cell and
-ebufn_2 in both libraries, at a fresh and an aged corner. dfrtp_1 and the path check are still to
-come, so the room left is kept for them rather than spent on more cells now.
+The sample is sized from a measured two-core run: .ci/run on a fresh clone of commit 61ea191 under
+`taskset -c 0,1` took 2,201 s, 1,125 s of them for the sample, 424 s for the tests and 386 s for
+signoff (reports/runtime.md), against 45 minutes allowed. dfrtp_1 is sampled in hd only, where its jobs
+take 1,080 s on the two workers, and ebufn_2 is kept in both libraries. Across the two libraries the sample covers
+a combinational cell, ebufn_2 and dfrtp_1, at a fresh and an aged corner; the compensated corner
+kind comes with the compensation search.
