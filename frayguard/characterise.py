@@ -170,14 +170,7 @@ class DelayJob:
         return "\n".join(lines)
 
     def static_power(self, tag, vdd):
-        """Power from all supplies at the operating point with the input low and with it high."""
-        lines = []
-        for name, value in (("low", 0), ("high", vdd)):
-            lines += [f"alter @vin[pwl] = [ 0 {value} 1 {value} ]", "op",
-                      f"let {tag}_{name} = -(v(pw)*i(vpw) + v(pb)*i(vpb) + v(nb)*i(vnb))",
-                      f"set {tag}_{name} = \"$&{tag}_{name}\"",
-                      f"echo \"@@ {tag}_{name} = $&{tag}_{name}\""]
-        return lines
+        return static_power(tag, vdd)
 
     def measures(self, tag, point, input_edge, output_edge, static):
         th = self.thresholds
@@ -296,6 +289,20 @@ class DelayJob:
             results[level.name] = {"tables": {name: table.tolist() for name, table in tables.items()},
                                    "slowest_state": {edge: table.tolist() for edge, table in states.items()}}
         return results
+
+
+def static_power(tag, vdd, read_back=False):
+    """Power from all supplies at the operating point with the input low and with it high; a flop's
+    job reads its stored output back at each."""
+    lines = []
+    for name, value in (("low", 0), ("high", vdd)):
+        lines += [f"alter @vin[pwl] = [ 0 {value} 1 {value} ]", "op",
+                  f"let {tag}_{name} = -(v(pw)*i(vpw) + v(pb)*i(vpb) + v(nb)*i(vnb))",
+                  f"set {tag}_{name} = \"$&{tag}_{name}\"",
+                  f"echo \"@@ {tag}_{name} = $&{tag}_{name}\""]
+        if read_back:
+            lines += [f"let {tag}_{name}_q = v(y)", f"echo \"@@ {tag}_{name}_q = $&{tag}_{name}_q\""]
+    return lines
 
 
 def state_jobs(cell, arc, levels, slews, loads, folder, job=None):
@@ -650,7 +657,7 @@ class OffCapacitanceJob:
 class LeakageJob:
     """Static power from all supplies at every input state.
 
-    For a flop, one job takes the states of one stored bit, set by a nodeset on the latch node,
+    For a flop, one job takes the states of one stored bit, set by a nodeset on the latch nodes,
     and reads the stored output back at each operating point.
     """
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import liberty.parser
 import numpy as np
 
-from . import cells, corners, flop, kit, netlists, spice
+from . import assemble, cells, corners, flop, kit, netlists, spice
 from .characterise import Thresholds
 
 CELL = "dfrtp_1"
@@ -47,7 +47,6 @@ PARAMS = ("vdd", "nbti", "pbti", "vbp", "vbn")
 VECTORS = ["v(ck)", "v(dt)", "v(rs)", "v(q)"]
 
 COMMAND = "python -m frayguard.constraintcheck"
-BUILT = kit.BUILD / "lib"
 RUNS = kit.BUILD / "runs"
 
 
@@ -164,14 +163,6 @@ class Point:
         return f"{self.lib} {self.corner} {self.name}"
 
 
-def library_name(lib_name, corner):
-    return f"{kit.library(lib_name).prefix}__{corner}"
-
-
-def built_path(lib_name, corner):
-    return BUILT / lib_name / f"{library_name(lib_name, corner)}.lib"
-
-
 def check_header(library, path, thresholds):
     time_unit = kit.unquote(library.get_attribute("time_unit"))
     load_unit = library.get_attribute("capacitive_load_unit")
@@ -241,7 +232,7 @@ def read_library(path, lib_name, corner, thresholds, tables=TABLES):
         library = liberty.parser.parse_liberty(path.read_text())
     except Exception as error:
         raise CheckError(f"{path}: not a Liberty file ({error})") from None
-    expected = library_name(lib_name, corner)
+    expected = assemble.library_name(lib_name, corner)
     if kit.unquote(library.args[0]) != expected:
         raise CheckError(f"{path}: library {kit.unquote(library.args[0])}, not {expected}")
     check_header(library, path, thresholds)
@@ -763,7 +754,7 @@ def main(argv=None, prog=COMMAND):
         except (OSError, ValueError) as error:
             failures.append(f"{lib_name}: {error}")
             continue
-        paths = {level.name: built_path(lib_name, level.name) for level in levels}
+        paths = {level.name: assemble.built_path(lib_name, level.name) for level in levels}
         found, missed = check_library(lib_name, levels, paths, RUNS / f"constraint_check_{lib_name}")
         for result in found:
             print(result.line())

@@ -3,8 +3,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import spice
-from .characterise import LEAD, PARAM_NAMES, SETTLED, TMAX, Thresholds, check_level, cell_nodes, echo_params, \
-    level_header
+from .characterise import (LEAD, PARAM_NAMES, SETTLED, TMAX, Thresholds, cell_nodes, check_level, deck_values,
+                           echo_params, level_header)
 from .flop import initial_lines
 
 PUSH_OUT = 0.10          # a step may be this much slower than the reference, clock (or clear) to output
@@ -277,7 +277,6 @@ class ConstraintJob:
         flop = self.cell.flop
         mapping = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb", flop.clock: "ck", flop.data: "dt",
                    flop.clear_pin: "rs", self.cell.stored: "q"}
-        from .characterise import deck_values
         return spice.render("constraint.sp", title=f"{self.constraint.name} {self.case.table} of {self.cell.name}, "
                             f"side state {self.case.static}", nodes=cell_nodes(self.cell, mapping), load=f"{self.load * 1e-12:.6e}",
                             initial=self.initial(),
@@ -326,11 +325,11 @@ class ConstraintJob:
         trigger_level = (self.thresholds.input_rise if trigger_rises else self.thresholds.input_fall) * vdd
         output = "rise" if self.case.rises else "fall"
         compare = "gt" if self.case.rises else "lt"
-        strobe = stop
+        # the run ends 10 ps past the strobe, which is its stop time
         lines += [f"tran {TMAX / 10:.4e} {stop + 10e-12:.6e} 0 {TMAX:.4e}",
                   f"let {tag}_v0 = v(q)[0]",
                   f"let {tag}_pk = vecmax(v(q))",
-                  f"meas tran {tag}_s find v(q) at={strobe:.6e}",
+                  f"meas tran {tag}_s find v(q) at={stop:.6e}",
                   f"let {tag}_r = vecmax(v(q) {compare} {level:.6g})",
                   # a runt pulse may never cross the threshold of its capturing edge
                   f"let {tag}_g = (vecmin(v({source})) lt {trigger_level:.6g}) * (vecmax(v({source})) gt {trigger_level:.6g})",
@@ -342,7 +341,7 @@ class ConstraintJob:
                   "end"]
         lines += [f"echo \"@@ {tag}_{name} = $&{tag}_{name}\"" for name in QUANTITIES]
         lines.append("destroy all")
-        return lines, {"strobe": strobe, "shift": shift}
+        return lines
 
     def threshold(self):
         return self.thresholds.output_rise if self.case.rises else self.thresholds.output_fall
@@ -376,16 +375,15 @@ class ConstraintJob:
     def measure_level(self, session, level_index, level, fresh_values):
         vdd = level.vdd
         threshold = self.threshold()
-        session.send("\n".join(level_header(level_index, level) + ["op"] + echo_params(level_index)))
-        printed = spice.parse(session.exchanges[-1][1], [f"L{level_index}_{name}" for name in PARAM_NAMES],
-                              prefix="@@ ")
+        text = session.send("\n".join(level_header(level_index, level) + ["op"] + echo_params(level_index)))
+        printed = spice.parse(text, [f"L{level_index}_{name}" for name in PARAM_NAMES], prefix="@@ ")
         check_level(printed, level_index, level)
 
         # reference of every point, the capturing edge from rest
         lines, tags = [], []
         for point_index, point in enumerate(self.points):
             tag = f"r{level_index}_{point_index}"
-            lines += self.transient(tag, point, None, vdd, None)[0]
+            lines += self.transient(tag, point, None, vdd, None)
             tags.append(tag)
         measured = self.read(session, lines, tags)
         references = []
@@ -407,7 +405,7 @@ class ConstraintJob:
             for point_index, (point, search) in enumerate(zip(self.points, searches)):
                 for offset_index, offset in enumerate(search.wanted()):
                     tag = f"b{level_index}_{round_number}_{point_index}_{offset_index}"
-                    lines += self.transient(tag, point, offset * 1e-9, vdd, references[point_index])[0]
+                    lines += self.transient(tag, point, offset * 1e-9, vdd, references[point_index])
                     plan.append((point_index, offset, tag))
             measured = self.read(session, lines, [tag for _point, _offset, tag in plan])
             outcomes = {}

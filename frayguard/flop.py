@@ -1,10 +1,11 @@
-import itertools
+import math
 from pathlib import Path
 
 from . import netlists, spice
-from .characterise import (CapacitanceJob, DelayJob, Thresholds, LEAD, QUANTITIES, TMAX, check_level, check_time_points,
-                           deck_values, echo_params, edge_points, energy_window, level_header, settling_span,
-                           step_source, cell_nodes, PARAM_NAMES, SETTLED)
+from .cells import allowed_states
+from .characterise import (LEAD, PARAM_NAMES, SETTLED, TAIL, TMAX, CapacitanceJob, DelayJob, Thresholds, cell_nodes,
+                           check_level, check_time_points, deck_values, echo_params, edge_points, energy_window,
+                           level_header, settling_span, static_power, step_source)
 
 SUPPLIES = {"VPWR", "VGND", "VPB", "VNB"}
 
@@ -104,14 +105,7 @@ class FlopDelayJob(DelayJob):
         return super().copy_lines() + initial_lines(self.cell, before, after, master)
 
     def static_power(self, tag, vdd):
-        """The operating points of the state after the edge, each with the stored output read back."""
-        lines = []
-        for line in super().static_power(tag, vdd):
-            lines.append(line)
-            if line.startswith("echo"):
-                name = line.split()[2]
-                lines += [f"let {name}_q = v(y)", f"echo \"@@ {name}_q = $&{name}_q\""]
-        return lines
+        return static_power(tag, vdd, read_back=True)
 
     def expected(self):
         names = super().expected()
@@ -143,7 +137,7 @@ class PinEnergyJob:
     def point(self, slew, vdd):
         ramp = self.thresholds.ramp(slew * 1e-9)
         settled_at = LEAD + settling_span(ramp, 0.0, 1.0)
-        return {"ramp": ramp, "settled_at": settled_at, "stop": settled_at + 50e-9,
+        return {"ramp": ramp, "settled_at": settled_at, "stop": settled_at + TAIL,
                 "step": min(slew * 1e-9 / 20, TMAX), "vdd": vdd}
 
     def deck(self):
@@ -172,12 +166,7 @@ class PinEnergyJob:
                 for pin, value in state.items():
                     lines.append(f"alter vs_{pin} dc = {vdd if value else 0}")
                 static = f"s{level_index}_{state_index}"
-                for name, value in (("low", 0), ("high", vdd)):
-                    lines += [f"alter @vin[pwl] = [ 0 {value} 1 {value} ]", "op",
-                              f"let {static}_{name} = -(v(pw)*i(vpw) + v(pb)*i(vpb) + v(nb)*i(vnb))",
-                              f"set {static}_{name} = \"$&{static}_{name}\"",
-                              f"echo \"@@ {static}_{name} = $&{static}_{name}\"",
-                              f"let {static}_{name}_q = v(y)", f"echo \"@@ {static}_{name}_q = $&{static}_{name}_q\""]
+                lines += static_power(static, vdd, read_back=True)
                 if state_index == 0:
                     lines += echo_params(level_index)
                 for slew_index, slew in enumerate(self.slews):
@@ -213,11 +202,10 @@ class PinEnergyJob:
     def parse(self, text):
         values = spice.parse(text, self.expected(), prefix="@@ ")
         results = {}
-        rail = {0: 0.0, 1: 1.0}[self.bit]
         check_held(values, self.levels, len(self.states), self.bit, f"{self.cell.name} pin {self.pin}")
         for level_index, level in enumerate(self.levels):
             check_level(values, level_index, level)
-            tables = {"rise_power": [0.0] * len(self.slews), "fall_power": [0.0] * len(self.slews)}
+            tables = {"rise_power": [-math.inf] * len(self.slews), "fall_power": [-math.inf] * len(self.slews)}
             for state_index, state in enumerate(self.states):
                 for slew_index, slew in enumerate(self.slews):
                     for edge in ("rise", "fall"):
@@ -226,10 +214,9 @@ class PinEnergyJob:
                         where = (f"{self.cell.name} pin {self.pin} {edge} level {level.name} state {state} "
                                  f"slew {slew}")
                         static = values[f"s{level_index}_{state_index}_{'high' if edge == 'rise' else 'low'}"]
-                        energy = held_energy(measured, rail * level.vdd, level.vdd, static, where)
+                        energy = held_energy(measured, self.bit * level.vdd, level.vdd, static, where)
                         name = f"{edge}_power"
-                        tables[name][slew_index] = max(tables[name][slew_index], energy * 1e12) \
-                            if state_index else energy * 1e12
+                        tables[name][slew_index] = max(tables[name][slew_index], energy * 1e12)
             results[level.name] = tables
         return results
 
@@ -258,8 +245,7 @@ def held_states(cell, pin):
     flop = cell.flop
     others = [other for other in cell.inputs if other != pin]
     found = {}
-    for values in itertools.product((0, 1), repeat=len(others)):
-        state = dict(zip(others, values))
+    for state in allowed_states(others, None):
         for bit in (0, 1):
             if pin != flop.clear_pin and any(flop.cleared({**state, pin: level}) for level in (0, 1)):
                 continue

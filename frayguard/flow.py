@@ -128,14 +128,19 @@ def flop_jobs(cell, levels):
     for bit in (0, 1):
         jobs.append(LeakageJob(cell, levels, folder(cell, "leakage", f"{bit}_{suffix(levels)}"), bit))
         parts.append(("leakage", bit))
-    fresh = fresh_level(cell.lib)
     for constraint in cell.constraints:
         for number, case in enumerate(constraints.cases(constraint, cell.flop)):
-            jobs.append(constraints.ConstraintJob(
-                cell, constraint, case, levels, fresh, constraint_load(cell),
-                folder(cell, "constraint", f"{constraint.key}_{case.table}_{number}_{suffix(levels)}")))
+            jobs.append(constraint_job(cell, constraint, constraint, number, case, levels, "constraint"))
             parts.append(("constraint", constraint, case))
     return jobs, parts
+
+
+def constraint_job(cell, constraint, grid, number, case, levels, kind):
+    """A bisection job of one constraint table and side state over a grid (the constraint's own, or its
+    centres); the folder is named after the constraint, so `centres` and `characterise` share runs."""
+    return constraints.ConstraintJob(
+        cell, grid, case, levels, fresh_level(cell.lib), constraint_load(cell),
+        folder(cell, kind, f"{constraint.key}_{case.table}_{number}_{suffix(levels)}"))
 
 
 def cell_jobs(cell, levels):
@@ -393,7 +398,6 @@ def constraint_centres(lib_names, shorts, log=print):
     jobs, plan = [], []
     for lib_name in lib_names:
         levels = corners.fixed(lib_name)
-        fresh = fresh_level(lib_name)
         for short in shorts:
             cell = cells.load_cell(lib_name, short)
             if not cell.flop:
@@ -405,9 +409,7 @@ def constraint_centres(lib_names, shorts, log=print):
                     None if constraint.index_2 is None else list(refine.centres(constraint.index_2)))
                 for number, case in enumerate(constraints.cases(constraint, cell.flop)):
                     for grid, kind in ((constraint, "constraint"), (middle, "constraint_centres")):
-                        jobs.append(constraints.ConstraintJob(
-                            cell, grid, case, levels, fresh, constraint_load(cell),
-                            folder(cell, kind, f"{constraint.key}_{case.table}_{number}_{suffix(levels)}")))
+                        jobs.append(constraint_job(cell, constraint, grid, number, case, levels, kind))
                         plan.append((lib_name, cell, constraint, case.table, kind))
     log(f"constraint centres: {len(jobs)} jobs")
     results = run_all(jobs, log)

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from frayguard import cells, constraintcheck, corners
+from frayguard import assemble, cells, constraintcheck, corners
 from frayguard.characterise import Thresholds
 
 CASE = Path(__file__).resolve().parent / "cases" / "constraint_hd_dfrtp_1.lib"
@@ -239,11 +239,11 @@ def test_setup_rise_in_ngspice(tmp_path, written, passes):
 # COMMAND
 
 def test_missing_libraries_fail_the_command(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(constraintcheck, "BUILT", tmp_path / "lib")
+    monkeypatch.setattr(assemble, "BUILT", tmp_path / "lib")
     monkeypatch.setattr(constraintcheck, "RUNS", tmp_path / "runs")
     report = tmp_path / "constraint_check.md"
     assert constraintcheck.main(["--lib", "hd", "--report", str(report)]) == 1
-    missing = constraintcheck.built_path("hd", FRESH)
+    missing = assemble.built_path("hd", FRESH)
     assert f"library missing: {missing}" in capsys.readouterr().err
     text = report.read_text()
     assert "Written by `python -m frayguard.constraintcheck --lib hd --report" in text

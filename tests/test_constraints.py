@@ -84,7 +84,6 @@ class Flop:
     def __init__(self, level, answer):
         self.level = level
         self.answer = answer
-        self.exchanges = []
 
     def send(self, commands):
         if "alterparam" in commands:
@@ -94,7 +93,6 @@ class Flop:
             tags = [line.split()[1][:-3] for line in commands.splitlines() if line.startswith("let ")
                     and line.split()[1].endswith("_v0")]
             text = "".join(measured_text(tag, **self.answer(tag)) for tag in tags)
-        self.exchanges.append([commands, text])
         return text
 
 

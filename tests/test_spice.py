@@ -96,3 +96,53 @@ def test_a_refused_alter_fails(tmp_path):
     deck = f"* refused\nv1 a 0 pwl(0 0 1n 1)\nr1 a 0 1k\n.control\nalter @v1[pwl] = [ {values} ]\nop\n.endc\n.end\n"
     with pytest.raises(spice.MeasureError, match="too many args"):
         spice.run(deck, tmp_path / "run")
+
+
+# INTERACTIVE SESSIONS
+
+DIVIDER = """* divider
+vin in 0 1
+r1 in out 1k
+r2 out 0 1k
+.control
+save v(out)
+.endc
+.end
+"""
+
+SET = "alter vin dc = 3"
+READ = 'op\nlet out = v(out)\necho "@@ out = $&out"'
+
+
+def read(text):
+    return spice.parse(text, ["out"], prefix="@@ ")["out"]
+
+
+def test_session_replays_what_it_kept_and_goes_live_where_the_commands_differ(tmp_path):
+    with spice.Session(DIVIDER, tmp_path) as session:
+        session.send(SET)
+        assert read(session.send(READ)) == pytest.approx(1.5)
+    assert (tmp_path / "session.exchanges.json").exists()
+
+    with spice.Session(DIVIDER, tmp_path) as session:
+        session.send(SET)
+        assert read(session.send(READ)) == pytest.approx(1.5)
+        assert session.process is None
+        # live from here, with the alter sent again first
+        assert read(session.send(READ.replace("op", "op\nop"))) == pytest.approx(1.5)
+        assert session.process is not None
+
+
+def test_session_on_another_deck_runs_live(tmp_path):
+    with spice.Session(DIVIDER, tmp_path) as session:
+        session.send(SET)
+    with spice.Session(DIVIDER.replace("r2 out 0 1k", "r2 out 0 3k"), tmp_path) as session:
+        session.send(SET)
+        assert read(session.send(READ)) == pytest.approx(2.25)
+
+
+def test_session_refused_line_fails(tmp_path):
+    with pytest.raises(spice.MeasureError, match="refused"):
+        with spice.Session(DIVIDER, tmp_path) as session:
+            session.send("let x = nothere")
+    assert not (tmp_path / "session.exchanges.json").exists()
