@@ -2,9 +2,9 @@ Design review findings
 ======================
 
 Each finding of the design review of the architecture, each case of the second review of the plan,
-and each finding of the review of the first cells (a held-out draw, a trial in OpenSTA and Yosys, a
-reading of the code and a draw of mutants) is listed with its failing case, its severity, what we
-did, and the test or run that covers it. A part that is not built yet is named as such and stands in
+and each finding of the reviews of the first cells and of the six cells (held-out draws, trials in
+OpenSTA and Yosys, readings of the code and draws of mutants) is listed with its failing case, its
+severity, what we did, and the test or run that covers it. A part that is not built yet is named as such and stands in
 signoff/pending with the rule it must keep. Findings of our own runs follow the reviews', under F.
 
 .. list-table::
@@ -30,20 +30,17 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - ebufn_2 TE_B to Z three_state_disable: with a capacitor alone Z floats at its rail and the
        measure never comes.
      - high
-     - Disable arcs run with a 10 kΩ resistor to the opposite rail beside the load, and the delay is
-       taken from 50% of TE_B to Z leaving its operating-point level by 10% of VDD. They are written
-       with cell_rise and cell_fall only (0 to Z is a rise, 1 to Z a fall). Enable arcs start with Z
-       held at the opposite rail by a switch that opens as TE_B starts to fall. `check-disable`
-       compares one point of every disable table, at every corner of both libraries, with a
-       transient of its own deck (a fixed 0.5 ps step, the crossings found in numpy) within 5% or
-       2 ps, and fails when the run cannot be made.
+     - First a 10 kΩ pull to the opposite rail beside the load, with the delay taken to Z leaving
+       its driven level by 10% of VDD. That measured the pull (T1), and the disable measure is now
+       the driver's own current with Z held at VDD/2 (T1, E2). Enable arcs start with Z held at the
+       opposite rail by a switch that opens as TE_B starts to fall. `check-disable` compares the
+       middle point of every disable table, at every corner of both libraries, with a transient of
+       its own deck within 5% or 2 ps, and fails when the run cannot be made.
      - tests/test_characterise.py::test_three_state_arcs,
        test_disable_tables_take_each_edge_from_its_own_state,
-       test_enable_deck_holds_the_output_until_the_edge, test_disable_measure_just_past_its_level,
-       test_disable_measure_without_its_crossing_fails; tests/test_disable_check.py (the rule at
-       4.9% and 5.1% and at 2 ps, a move just past and short of 10%, a missing library, cell or arc);
-       tests/test_energy.py::test_off_capacitance_of_ebufn_2_z; `python -m frayguard check-disable`
-       in make check (reports/disable_check.md)
+       test_enable_deck_holds_the_output_until_the_edge; tests/test_disable_measure.py;
+       tests/test_disable_check.py; `python -m frayguard check-disable` in make check
+       (reports/disable_check.md)
    * - R3
      - CI on two cores: the whole set is 74 to 110 minutes against 60.
      - high
@@ -268,6 +265,145 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - medium
      - Reading past the last token is an error, so a parser loop cannot spin at the end of the text.
      - tests/test_characterise.py::test_truncated_function_fails, test_take_past_the_end_fails
+   * - T1
+     - hd ebufn_2 disable cell_rise at 0.01 ns slew: 0.0435 ns at 3.25 fF and 0.2005 ns at 0.128 pF,
+       the kit flat at 0.047 ns. The 10 kΩ pull was as strong as the driver (0.121 mA into a short,
+       Z driven high at 1.03 V fresh and 0.58 V at nbti30), so the delay was mostly the pull's R × C,
+       and a hold check at an output port failed with our fresh library where the kit's passes.
+       check-disable repeated the same pull and agreed to 0.05%.
+     - high
+     - Z is held at VDD/2 by a stiff source, and the delay runs from 50% of TE_B to the driver's own
+       current falling through 10% of its value at the operating point, exactly once, after the edge
+       starts. That current is the conduction current of the devices with drain or source on Z (F14).
+       A driving polarity under 1 µA before the edge, or the other polarity over 1% of it, fails the
+       job. No load or fixture enters the figure. check-disable finds the devices and the crossing
+       with code of its own, in numpy on the saved currents at a fixed 0.5 ps step.
+     - tests/test_disable_measure.py: test_current_just_past_ten_percent,
+       test_current_just_short_of_ten_percent_fails, test_current_that_never_falls_fails,
+       test_current_that_falls_before_the_edge_fails, test_current_that_crosses_twice_fails,
+       test_other_devices_just_past_their_share_fail,
+       test_delay_does_not_follow_the_load (hd nbti30 at 0.122 ns: 78.850 ps at 10.7 and at 21.3 fF),
+       test_one_point_against_the_check_s_own_simulation (hd fresh at 0.122 ns, 10.7 fF: 78.835 against
+       78.875 ps and 33.401 against 33.384 ps); tests/test_characterise.py::
+       test_disable_delay_just_past_its_limits_fails, test_disable_deck_holds_the_output_at_half_the_supply;
+       tests/test_disable_check.py; `check-disable` in make check (reports/disable_check.md)
+   * - T2
+     - OpenSTA warned 1210 at every disable group of our libraries, and the pending rows
+       hd:liberty:*/opensta and hdll:liberty:*/opensta called it a tool fault. The kit writes scalar
+       zero transitions there and reads clean.
+     - medium
+     - Every disable group gets scalar zero rise_transition and fall_transition tables (hdll's split
+       groups their one edge). The two rows are gone, and `check-read` fails on any line OpenSTA prints
+       while reading a library.
+     - tests/test_liberty_writer.py::test_three_state_output_pin, test_opensta_and_yosys_read_the_new_cells;
+       tests/test_readcheck.py (a library with a disable arc reads with no message, the same library
+       without its scalars gives two 1210 lines and fails); `check-read` and signoff's liberty check
+       in make check
+   * - T3
+     - hd ebufn_2 Z capacitance with the driver off: 4.376 fF at A = 0 (written), 5.370 fF at A = 1,
+       18.5% low. Input pins took one side state.
+     - medium
+     - Z's off capacitance is the largest over every state in which it floats, and each input pin's
+       the largest over every state of the other inputs (a pin's capacitance has no when), rise and
+       fall apart. A flop pin takes the largest over the states in which its edges keep the stored bit,
+       in both bits and clock phases.
+     - tests/test_energy.py::test_off_capacitance_of_ebufn_2_z (A low and high: rise 4.375 and
+       5.370 fF, written 5.370), test_pin_capacitance_of_one_a21oi_2_pin (A1 rise 3.374, 4.177, 4.653
+       and 4.139 fF over the four states, written 4.653), test_pin_capacitance_is_the_largest_of_its_states_each_edge_apart,
+       test_jobs_of_a_flop_join_to_the_largest_capacitance
+   * - T4
+     - No input pin of a21oi_2, mux2_1, xor2_1, nand3_4 or ebufn_2 had internal_power, so a toggle
+       that leaves the output held cost nothing (mux2_1 S with A0 = A1, ebufn_2 A while disabled),
+       where the kit writes 0.0114 and 0.0115 pJ.
+     - medium
+     - Every input with a state in which it toggles and leaves the output held gets internal_power
+       over its arcs' slews, the largest over those states; a three-state output that is off is held
+       at each rail in turn by a 1 Ω switch, as another driver would hold it. Each arc's energy is the
+       edge's energy less that pin's own energy for the same input edge, the flop's rule. xor2_1's
+       inputs and ebufn_2's TE_B have no such state, and the kit gives them no group either.
+     - tests/test_energy.py::test_select_energy_with_the_output_held_against_a_second_simulation
+       (hd mux2_1 S, fresh, 0.053 ns: fall 11.338 fJ against 11.338 fJ, rise −1.725 against
+       −1.730 fJ), test_arc_energy_and_its_pin_energy_make_the_whole_edge (hd fresh, rising input and
+       output: mux2_1 S 9.603 + (−1.725) fJ against 7.870 fJ, ebufn_2 A 6.827 + 6.159 fJ against
+       12.981 fJ, from a deck of the test's own). signoff's energy item of an output leaves the pin's
+       part out, and stands as a tool row in signoff/pending where that misses its factor.
+   * - T5
+     - A stand-in ngspice that exits 3, first on PATH: every cached deck and session replay returned
+       its old answer and the stand-in was never called.
+     - medium
+     - The run cache, the session replay and the table key start from the resolved ngspice path and
+       the text of `ngspice -v`; a missing ngspice or a failing `-v` is an error.
+     - tests/test_spice.py: test_another_ngspice_reruns_the_deck, test_another_ngspice_runs_the_session_live,
+       test_a_changed_version_at_the_same_path_reruns_the_deck, test_a_changed_version_at_the_same_path_runs_the_session_live,
+       test_an_unchanged_ngspice_serves_the_deck_from_the_cache, test_an_unchanged_ngspice_replays_the_session,
+       test_ngspice_missing_from_the_path_fails, test_an_ngspice_without_a_version_fails,
+       test_the_table_key_follows_the_ngspice_version
+   * - T6
+     - The kit's library and an aged one in one OpenSTA corner: instances link to the first library
+       read and are timed with the last, so the wrong order times fresh with no warning. `abc
+       -liberty` refuses every aged library.
+     - medium
+     - The README gives a tested recipe (frayguard/use/): map with the kit's library, keeping abc off
+       the drives the aged libraries lack, and read the kit's library then the aged one into each
+       corner. It stops when an instance links to a library other than the kit's.
+     - tests/test_recipe.py: test_setup_comes_from_the_aged_table (hd nbti30: falling D 0.165569 ns
+       in the report against 0.165568 ns from the table at the reported slews, the kit 0.061128 ns),
+       test_setup_comes_from_the_aged_table_in_hdll, test_one_corner_for_each_library,
+       test_stop_on_the_aged_library_read_first, test_mapping_keeps_to_the_aged_cells
+   * - T7
+     - The held-out draw's 13 misses were all hd transitions of mux2_1 and of dfrtp_1's clear arc,
+       compared with the slowest-delay state; against the largest over the states, as the library
+       writes them, all 1,944 values lie within 1.0%. gmin moves hdll a21oi_2 A1 cell_rise at 1.271 ns
+       and 1.075 fF from 362.7 ps (1e-12) to 369.3 ps (1e-15).
+     - record
+     - None needed. The README gives the gmin setting and its effect.
+     - tests/test_gmin.py::test_gmin_moves_a_slow_rising_edge (our run: 362.66 and 369.25 ps)
+   * - E2
+     - The current into a stiff source on Z crossed 10% at 62.9 ps at 0.0158 ns and at 37.1 ps at
+       0.0200 ns (hd nbti30), because coupling through the extracted capacitances dips it to 0.088
+       of its value and back to 0.110. No refinement converges on such a step.
+     - high
+     - The driver devices' own conduction current is measured (F14), and a second crossing of 10%
+       fails the job.
+     - tests/test_disable_measure.py::test_no_step_between_neighbouring_slews (14 slews from 0.01 to
+       0.2 ns at nbti30 in both libraries; hd cell_fall 67.17, 66.57, 65.95, 65.24 ps at the first
+       four, the largest step 13.2 ps between 0.0632 and 0.0796 ns against 13.7 ps allowed),
+       test_current_that_crosses_twice_fails
+   * - E4
+     - An nbti30 library with only dfrtp_1's setup_rising fall_constraint removed: read alone, OpenSTA
+       finds no path for falling D and says nothing; with the kit's library first it warns 1111 and
+       takes the kit's setup for both edges.
+     - high
+     - A cell is left out whole at a corner when any of its tables misses there, never one arc or
+       table, and `liberty` stops unless signoff/pending has the row LIB:liberty:CELL/CORNER/present
+       with each measured error. Every arc is characterised even where it missed.
+     - tests/test_assemble.py::test_cell_is_left_out_whole_at_the_corner_it_missed,
+       test_left_out_cell_needs_a_pending_row_with_each_error, test_missed_corners_of_a_cell_collect_every_arc,
+       test_arc_missing_from_tables_stops_the_build; tests/test_refine.py::
+       test_final_check_names_each_corner_that_misses; tests/test_recipe.py::
+       test_an_unmatched_setup_group_takes_the_kit_setup, test_an_aged_library_alone_loses_the_falling_setup_quietly
+   * - E5
+     - nand3_4 left out of an aged library and the kit's library read first: nand3_4 is timed fresh
+       (0.0603 against 0.0908 ns) with no warning.
+     - high
+     - The recipe stops when a cell of the design is missing from an aged library, and when OpenSTA
+       warns 1110 (a port not found in the other library's cell) or 1111 (a timing group not found),
+       captured with sta::redirect_string_begin around the reads and the link.
+     - tests/test_recipe.py::test_stop_on_a_cell_missing_from_the_aged_library,
+       test_stop_on_an_unmatched_timing_group_or_port, test_stop_on_a_cell_that_abc_takes_from_the_kit,
+       test_a_missing_cell_is_timed_fresh_without_a_warning (0.0635 ns from the kit against 0.0939 ns
+       in the aged table)
+   * - M3
+     - Mutants that survived the tests (seed 20261221, 17 of 24 run): the flop branch of
+       flow.cell_jobs negated, check-constraints' recovery and removal offset written sign / offset,
+       the threshold deck's NMOS gate given the PMOS sweep, and a path join in netlists.build turned
+       into a product.
+     - medium
+     - A test for each.
+     - tests/test_flow.py::test_a_flop_gets_its_own_jobs_and_a_gate_the_plain_ones,
+       tests/test_constraint_check.py::test_reset_release_sits_the_offset_from_the_clock_edge,
+       tests/test_devices.py::test_each_polarity_is_swept_on_its_own_gate,
+       tests/test_netlists.py::test_build_runs_each_step_in_its_own_folder
    * - F1
      - Every aged corner. A delvto offset of level × |Vth0| moves the constant-current threshold of a
        sky130 hvt PMOS by only 93 to 96% of the offset, and an NMOS threshold by 101 to 103%, since the
@@ -342,11 +478,9 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        three_state_disable group without transition tables, so signoff's liberty check fails every
        corner of both libraries on the disable arcs that R2 writes with cell_rise and cell_fall only.
      - low
-     - The disable arcs keep cell_rise and cell_fall only. The item stands in signoff/pending as a
-       tool row, and `check-read` reads every built library in OpenSTA and fails on any complaint
-       other than a missing transition at a three_state_disable group.
-     - tests/test_readcheck.py; tests/test_liberty_writer.py::test_opensta_and_yosys_read_the_new_cells;
-       `python -m frayguard check-read` in make check
+     - At first a tool row in signoff/pending, with `check-read` passing the 1210 warnings. The
+       third review showed that the kit writes scalar zero transitions there (T2), and so do we now.
+     - see T2
    * - F8
      - hd mux2_1 A0 to X rise_transition at tt_025C_1v80, 1.18 ns and 2.7 fF. The two side states
        (A1 low and high) give delays within 0.2 ps of each other (0.2899 and 0.2897 ns at that centre)
@@ -362,7 +496,7 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        in one job and joined from one job a state)
    * - F9
      - signoff's arcs check of ebufn_2 TE_B to Z enable with A high, in both libraries: its run
-       disables the driver, pulls Z low for 1.5 ns and enables 0.12 ns after letting go, so the PMOS
+       disables the driver, pulls Z low for 1.5 ns and lets it go just before the enable edge, so the PMOS
        stack node of the driver still holds 1.08 V from the disable (hdll, nbti25), where at the
        operating point it sits at 0.58 V. Its rising edge is 5.0 to 7.5% faster than our table at
        four points (hdll tt 149 against 141.8 ps, nbti25 147 against 136.8 ps, nbti30 179.4 against
@@ -374,7 +508,9 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        rest and after a disable.
      - tests/test_committed.py::test_enable_rise_from_rest_and_after_a_disable (from rest within
        0.05 ps of every table value; after a disable 136.28 ps at hdll nbti25, 23 ps and 3.46 fF,
-       against signoff's 136.8 ps)
+       against signoff's 136.8 ps). Its second deck (tests/direct.py::enable_edge) disables at
+       2.0 ns, pulls Z low by 5 kΩ from 2.46 ns, lets go at 3.96 ns and starts the TE_B ramp at
+       4.0 ns; its docstring and this row said 0.12 ns before the edge until the third review.
    * - F10
      - dfrtp_1 with the clock high at the start (the clear arcs with CLK high, the low clock pulse,
        RESET_B's pulse with CLK high): an initial condition on the slave latch node alone left the
@@ -417,3 +553,29 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        them. Refining to 13 points an axis would multiply the constraint runs up to 19 times.
      - reports/constraint_centres_hd.md, reports/constraint_centres_hdll.md (`python -m frayguard
        centres` on the code of commit 61ea191)
+   * - F14
+     - ebufn_2 disable 1 to Z, hdll nbti25, in the refinement of the new disable measure: the terminal
+       current of the devices on Z, taken through a 0 V source at each terminal as E2's fix gave it,
+       crossed 10% three times within 8 ps at a TE_B slew of 0.1095 ns, and its crossing fell from
+       72.05 to 61.54 ps between 0.106 and 0.110 ns, twice what the slew explains. Where the TE_B ramp
+       ends the charge currents of the devices' own capacitances stop, and the terminal current steps
+       by 3% just as it passes 10%. Every 1 to Z table has such a slew at some corner (hd nbti30: 65.00
+       to 51.79 ps between 0.0632 and 0.0796 ns, 13.2 ps against 13.7 ps allowed).
+     - high
+     - The delay runs to the devices' conduction current, BSIM4's id of the MOSFET in each aged device,
+       summed over the driving polarity. It is continuous in time, crosses once and gives 55.76, 55.14,
+       54.83, 54.68 and 54.52 ps at 0.106, 0.108, 0.109, 0.1095 and 0.110 ns. The rule of one crossing
+       stays.
+     - tests/test_disable_measure.py::test_no_step_where_the_ramp_ends_at_the_crossing,
+       test_no_step_between_neighbouring_slews; the refinement of ebufn_2 in `make library`
+       (reports/refinement_hdll.md)
+   * - F15
+     - Every deck: ngspice's `reset` drops the save list, so after the first level's reset every node
+       and device vector was kept, and a device vector such as `@m.x0.x3.m...[id]` named only in the
+       first `save` was not kept at all. `let` then read the device's present value as a scalar.
+     - low
+     - Each level names its vectors again after its reset (characterise.level_header), and so do the
+       constraint sessions. Results are unchanged: our run of 2026-12-20 of hd a21oi_2 A1 at nine points,
+       fresh, gave every table equal with the line and with it removed from a copy of the deck, in 6.0 s
+       either way.
+     - tests/test_characterise.py::test_disable_deck_holds_the_output_at_half_the_supply

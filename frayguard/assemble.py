@@ -30,9 +30,9 @@ CODE = kit.ROOT / "frayguard"
 
 
 def tables_key(cell):
-    """Digest of what makes a cell's tables: the code and its decks, the models, the cell's netlist
-    and the grid of every arc that is characterised."""
-    digest = hashlib.sha256()
+    """Digest of what makes a cell's tables: the simulator, the code and its decks, the models, the
+    cell's netlist and the grid of every arc that is characterised."""
+    digest = hashlib.sha256(spice.simulator().encode())
     for path in sorted(CODE.glob("*.py")) + sorted((CODE / "decks").glob("*.sp")):
         digest.update(path.name.encode())
         digest.update(path.read_bytes())
@@ -57,7 +57,7 @@ def read_characterised(path, key):
         raise liberty_writer.TableError(f"{path}: not a table file ({error})") from None
     if not isinstance(document, dict) or document.get("key") != key:
         raise liberty_writer.TableError(
-            f"{path}: made by another version of the code, netlist, grid or deck than this run's; "
+            f"{path}: made by another simulator or version of the code, netlist, grid or deck than this run's; "
             "characterise the cell again or remove the file")
     return document
 
@@ -166,13 +166,18 @@ def read_committed(lib_name, level):
     return {kit.unquote(group.args[0]): read_cell(group, level, lib_name) for group in library.get_groups("cell")}
 
 
-def check_arcs(lib_name, tables, grids):
-    """Every arc of the kit's cell is in the tables, or its pending row gives its measured error."""
+class MissingArc(ValueError):
+    pass
+
+
+def check_arcs(lib_name, tables):
+    """Every arc of the kit's cell is in the tables; a cell is left out whole, never one of its arcs."""
     short = kit.library(lib_name).short(tables["cell"])
     written = {cells.arc_key(arc["related_pin"], arc["output"], arc["timing_type"], arc["timing_sense"], arc["when"])
                for arc in tables["arcs"]}
     missing = [arc.key for arc in cells.load_cell(lib_name, short).arcs if arc.key not in written]
-    pending.check_dropped(lib_name, tables["cell"], missing, grids)
+    if missing:
+        raise MissingArc(f"{tables['cell']} at {tables['corner']}: arc {missing[0]} is missing from its tables")
 
 
 def assemble(lib_name, cell_names, log=print):
@@ -182,10 +187,15 @@ def assemble(lib_name, cell_names, log=print):
     grids = flow.load_grids(lib_name)
     keys = {}
     written = []
+    misses = {cell_name: flow.missed_corners(cell_name, grids, lib_name) for cell_name in cell_names}
     for level in corners.fixed(lib_name):
         committed = None
         cell_tables, sources = [], []
         for cell_name in cell_names:
+            if level.name in misses[cell_name]:
+                pending.check_left_out(lib_name, cell_name, level.name, misses[cell_name][level.name])
+                sources.append("left out")
+                continue
             fresh = table_path(lib_name, level.name, cell_name)
             if fresh.exists():
                 if cell_name not in keys:
@@ -201,7 +211,7 @@ def assemble(lib_name, cell_names, log=print):
             cell_tables.append(committed[cell_name])
             sources.append("committed")
         for tables in cell_tables:
-            check_arcs(lib_name, tables, grids)
+            check_arcs(lib_name, tables)
         path = liberty_writer.write_library(lib_name, level, cell_tables, built_path(lib_name, level.name))
         log(f"  {path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path}: " + ", ".join(
             f"{name.split('__')[1]} {source}" for name, source in zip(cell_names, sources)))

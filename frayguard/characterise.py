@@ -1,4 +1,3 @@
-import itertools
 import math
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -6,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, netlists, spice
+from .cells import allowed_states
 from .logic import Expression, when_string
 
 TMAX = 5e-12            # longest time step until the output has settled
@@ -14,16 +14,18 @@ LEAD = 100e-12          # time at rest before the input edge
 SETTLE = 1.0e-9         # settling span after the ramp, plus SETTLE_PER_LOAD times the load
 SETTLE_PER_LOAD = 10e-9  # per unit of the table's last load index
 TAIL = 50e-9            # free-step run after the settling span, for the energy window
+HELD_TAIL = 1e-6        # the same for an edge that leaves the output held, whose small peak closes later
 SETTLED = 0.02          # output within 2% of its rail at the end of the run
 CLOSE_FRACTION = 1e-3   # the energy window closes below this share of the edge's peak excess power
 MAX_POINTS = 20000      # time points a transient may take
 
-PULL = 10e3             # pull to the other rail beside the load on a disable arc
-DISABLE_MOVE = 0.1      # a disabled output has left its driven level by this share of VDD
+DISABLE_FRACTION = 0.1  # a disabled driver's current has fallen to this share of its value before the edge
+MIN_DRIVE = 1e-6        # A, least driver current into VDD/2 before a disable edge; an off driver leaks nA
+OFF_SHARE = 0.01        # the devices of the other polarity carry less than this share of it
 
 EDGES = ("rise", "fall")
 QUANTITIES = ("d", "t", "x", "e", "tc", "open", "pk", "v", "v0", "vc", "n")
-DISABLE_QUANTITIES = ("d", "v", "v0", "n")
+DISABLE_QUANTITIES = ("d", "tc", "i0", "o0", "k", "n")
 
 
 @dataclass
@@ -95,6 +97,7 @@ class DelayJob:
         self.folder = Path(folder)
         self.thresholds = Thresholds.of(cell.lib)
         self.last_load = arc.index_2[-1]
+        self._drivers = None
 
     # DECK
 
@@ -108,23 +111,31 @@ class DelayJob:
         lines = ["vpw pw 0 {vdd}", "vpb pb 0 {vdd-vbp}", "vnb nb 0 {vbn}",
                  f"x0 {cell_nodes(self.cell, mapping)} {self.cell.name}",
                  "cl y 0 1e-15"]
+        if self.arc.kind == "disable":
+            lines.append("vhalf y 0 {vdd/2}")
         if self.arc.kind == "enable":
             # the floating output is held at the other rail until the edge starts
             lines += ["vhold hold 0 0", "vhctl hctl 0 pwl(0 1 1 1)", "shold y hold hctl 0 swhold",
                       ".model swhold sw vt=0.5 vh=0 ron=1 roff=1e12"]
-        elif self.arc.kind == "disable":
-            lines += ["vpull pull 0 0", f"rpull y pull {PULL:g}"]
         return lines
+
+    def drivers(self):
+        if self._drivers is None:
+            self._drivers = driver_devices(self.cell, self.arc.output)
+        return self._drivers
 
     def quantities(self):
         return DISABLE_QUANTITIES if self.arc.kind == "disable" else QUANTITIES
 
     def point(self, slew, load, vdd):
         ramp = self.thresholds.ramp(slew * 1e-9)
+        if self.arc.kind == "disable":
+            # the output is held, so neither the load nor an energy window lengthens the run
+            settled_at = LEAD + ramp + SETTLE
+            return {"ramp": ramp, "settled_at": settled_at, "stop": settled_at,
+                    "step": min(slew * 1e-9 / 20, TMAX), "vdd": vdd}
         settled_at = LEAD + settling_span(ramp, load, self.last_load)
-        # a disable arc has no energy window, so its run ends with the settling span
-        tail = 0.0 if self.arc.kind == "disable" else TAIL
-        return {"ramp": ramp, "settled_at": settled_at, "stop": settled_at + tail,
+        return {"ramp": ramp, "settled_at": settled_at, "stop": settled_at + TAIL,
                 "step": min(slew * 1e-9 / 20, TMAX), "vdd": vdd}
 
     def body(self):
@@ -132,7 +143,7 @@ class DelayJob:
         kind = self.arc.kind
         for level_index, level in enumerate(self.levels):
             vdd = level.vdd
-            lines += level_header(level_index, level)
+            lines += level_header(level_index, level, self.saves())
             for state_index, state in enumerate(self.arc.states):
                 edges = self.arc.edges[state_index]
                 for pin, value in state.items():
@@ -142,8 +153,6 @@ class DelayJob:
                 if kind == "enable":
                     lines.append(f"alter vhold dc = {0 if output_rises else vdd}")
                     lines.append("alter @vhctl[pwl] = [ 0 0 1 0 ]")
-                elif kind == "disable":
-                    lines.append(f"alter vpull dc = {vdd if output_rises else 0}")
                 if kind != "disable":
                     lines += self.static_power(static, vdd)
                 if kind == "enable":
@@ -193,30 +202,24 @@ class DelayJob:
         return lines
 
     def disable_measures(self, tag, point, input_edge, output_edge):
-        """From the input's threshold to the output leaving its driven level by DISABLE_MOVE of VDD."""
-        th = self.thresholds
-        vdd = point["vdd"]
-        input_level = (th.input_rise if input_edge == "rise" else th.input_fall) * vdd
-        move = DISABLE_MOVE * vdd if output_edge == "rise" else -DISABLE_MOVE * vdd
-        lines = [f"let {tag}_v0 = v(y)[0]",
-                 f"let {tag}_n = length(time)",
-                 f"let level = {tag}_v0 + ({move:.6g})",
-                 f"meas tran {tag}_d trig v(in) val={input_level:.6g} {input_edge}=1 "
-                 f"targ v(y) val=$&level {output_edge}=1",
-                 f"let {tag}_v = v(y)[length(time) - 1]"]
-        lines += [f"echo \"@@ {tag}_{name} = $&{tag}_{name}\"" for name in DISABLE_QUANTITIES]
-        lines.append("destroy all")
-        return lines
+        """The driver's conduction current, that of the devices of the driven level's polarity and of
+        the others, then disable_crossing on them."""
+        drives = {kind: " + ".join(f"abs({vector})" for vector, polarity in self.drivers() if polarity == kind)
+                  for kind in ("p", "n")}
+        driving = "p" if output_edge == "fall" else "n"
+        other = "n" if driving == "p" else "p"
+        return [f"let drive = {drives[driving]}", f"let opposite = {drives[other]}"] + \
+            disable_crossing(tag, self.thresholds, point, input_edge)
+
+    def saves(self):
+        if self.arc.kind == "disable":
+            return ["v(in)"] + [vector for vector, _polarity in self.drivers()] + PARAM_VECTORS
+        return SUPPLY_VECTORS + PARAM_VECTORS
 
     def deck(self):
         sides = [f"vs_{pin} s_{pin} 0 0" for pin in self.cell.inputs if pin != self.arc.related]
-        saves = ["v(in)", "v(y)", "v(pw)", "v(pb)", "v(nb)", "i(vpw)", "i(vpb)", "i(vnb)"]
-        if self.arc.kind == "disable":
-            saves = ["v(in)", "v(y)"]
-        saves += [f"v(p{name})" for name in PARAM_NAMES]
         return spice.render("delay.sp", arc=self.arc.name, sides="\n".join(sides),
-                            copies="\n".join(self.copy_lines()), saves=" ".join(saves), body=self.body(),
-                            **deck_values(self.cell, self.levels))
+                            copies="\n".join(self.copy_lines()), body=self.body(), **deck_values(self.cell, self.levels))
 
     # RESULTS
 
@@ -289,6 +292,182 @@ class DelayJob:
             results[level.name] = {"tables": {name: table.tolist() for name, table in tables.items()},
                                    "slowest_state": {edge: table.tolist() for edge, table in states.items()}}
         return results
+
+
+class HeldEnergyJob:
+    """Internal energy of each edge of one input pin in the states in which neither edge moves the
+    output, over the pin's slews at one load; each table holds its largest value over the states.
+
+    A three-state output that is off in a state is held at each rail in turn by a 1 Ohm switch, as
+    another driver on its net would hold it, since left floating it drifts with the leakage of the
+    new input level (hd ebufn_2 Z from 0.48 to 0.63 V over a rising A). The holding source's current
+    is not counted.
+    """
+
+    stored = False          # a flop reads its stored output back at each operating point
+
+    def __init__(self, cell, pin, output, states, levels, slews, load, folder):
+        self.cell = cell
+        self.pin = pin
+        self.output = output
+        self.states = states
+        self.levels = levels
+        self.slews = list(slews)
+        self.load = load
+        self.folder = Path(folder)
+        self.thresholds = Thresholds.of(cell.lib)
+        if not states:
+            raise ValueError(f"{cell.name} pin {pin}: no state holds {output}")
+        self.cases = []
+        for state in states:
+            share = self.held_level(state)
+            if share is None:
+                self.cases += [(state, 0, True), (state, 1, True)]
+            else:
+                self.cases.append((state, share, False))
+
+    def point(self, slew, vdd):
+        """The internal nodes of a held edge drift back through leakage against a peak of a few uW, so
+        the window can stay open for tens of ns (hd nand3_4 A rising at 1.5 ns with B high and C low,
+        fresh: closed at 77.3 ns with 1.520 fJ, still open at 53.6 ns)."""
+        ramp = self.thresholds.ramp(slew * 1e-9)
+        settled_at = LEAD + settling_span(ramp, 0.0, 1.0)
+        return {"ramp": ramp, "settled_at": settled_at, "stop": settled_at + HELD_TAIL,
+                "step": min(slew * 1e-9 / 20, TMAX), "vdd": vdd}
+
+    def held_level(self, state):
+        """Level of the output (0 or 1) in a state, or None where it is off."""
+        floating = self.cell.three_state.get(self.output)
+        if floating and Expression(floating)({**state, self.pin: 0}):
+            return None
+        return 1 if Expression(self.cell.outputs[self.output])({**state, self.pin: 0}) else 0
+
+    def extra_lines(self):
+        return []
+
+    def label(self):
+        return f"{self.pin} with {self.output} held"
+
+    def deck(self):
+        mapping = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb", self.pin: "in", self.output: "y"}
+        for pin in self.cell.inputs:
+            mapping.setdefault(pin, f"s_{pin}")
+        for pin in self.cell.outputs:
+            mapping.setdefault(pin, f"o_{pin}")
+        sides = [f"vs_{pin} s_{pin} 0 0" for pin in self.cell.inputs if pin != self.pin]
+        copies = ["vpw pw 0 {vdd}", "vpb pb 0 {vdd-vbp}", "vnb nb 0 {vbn}",
+                  f"x0 {cell_nodes(self.cell, mapping)} {self.cell.name}",
+                  f"cl y 0 {self.load * 1e-12:.6e}"] + self.extra_lines()
+        if any(hold for _state, _share, hold in self.cases):
+            copies += ["vhold hold 0 0", "vhctl hctl 0 0", "shold y hold hctl 0 swhold",
+                       ".model swhold sw vt=0.5 vh=0 ron=1 roff=1e12"]
+        return spice.render("delay.sp", arc=self.label(), sides="\n".join(sides), copies="\n".join(copies),
+                            body=self.body(), **deck_values(self.cell, self.levels))
+
+    def body(self):
+        lines = []
+        holding = any(hold for _state, _share, hold in self.cases)
+        saves = SUPPLY_VECTORS + PARAM_VECTORS
+        for level_index, level in enumerate(self.levels):
+            vdd = level.vdd
+            lines += level_header(level_index, level, saves)
+            for case_index, (state, share, hold) in enumerate(self.cases):
+                if case_index and self.stored:
+                    # the next operating point would start from this state's, not from the nodeset
+                    lines += ["reset", f"save {' '.join(saves)}"]
+                for pin, value in state.items():
+                    lines.append(f"alter vs_{pin} dc = {vdd if value else 0}")
+                if holding:
+                    lines += [f"alter vhold dc = {share * vdd}", f"alter vhctl dc = {1 if hold else 0}"]
+                static = f"s{level_index}_{case_index}"
+                lines += static_power(static, vdd, read_back=self.stored)
+                if case_index == 0:
+                    lines += echo_params(level_index)
+                for slew_index, slew in enumerate(self.slews):
+                    point = self.point(slew, vdd)
+                    lines.append(f"alter @vstep[pulse] = {step_source(point)}")
+                    for edge in EDGES:
+                        tag = f"m{level_index}_{case_index}_{slew_index}_{edge[0]}"
+                        after = f"{static}_{'high' if edge == 'rise' else 'low'}"
+                        lines.append(f"alter @vin[pwl] = [ {edge_points(point, edge)} ]")
+                        lines.append(f"tran {point['step'] / 2:.4e} {point['stop']:.6e} 0 {point['stop']:.6e}")
+                        lines += energy_window(tag, f"${after}", LEAD)
+                        lines.append(f"let {tag}_v = v(y)[length(time) - 1]")
+                        lines += [f"echo \"@@ {tag}_{name} = $&{tag}_{name}\"" for name in ENERGY_QUANTITIES]
+                        lines.append("destroy all")
+        return "\n".join(lines)
+
+    def expected(self):
+        names = []
+        suffixes = ("", "_q") if self.stored else ("",)
+        for level_index in range(len(self.levels)):
+            names += [f"L{level_index}_{name}" for name in PARAM_NAMES]
+            for case_index in range(len(self.cases)):
+                names += [f"s{level_index}_{case_index}_{name}{suffix}" for name in ("low", "high")
+                          for suffix in suffixes]
+                for slew_index in range(len(self.slews)):
+                    for edge in EDGES:
+                        tag = f"m{level_index}_{case_index}_{slew_index}_{edge[0]}"
+                        names += [f"{tag}_{name}" for name in ENERGY_QUANTITIES]
+        return names
+
+    def run(self):
+        return self.parse(spice.run(self.deck(), self.folder, "energy"))
+
+    def check(self, values):
+        pass
+
+    def parse(self, text):
+        values = spice.parse(text, self.expected(), prefix="@@ ")
+        self.check(values)
+        results = {}
+        for level_index, level in enumerate(self.levels):
+            check_level(values, level_index, level)
+            tables = {"rise_power": [-math.inf] * len(self.slews), "fall_power": [-math.inf] * len(self.slews)}
+            for case_index, (state, share, hold) in enumerate(self.cases):
+                for slew_index, slew in enumerate(self.slews):
+                    for edge in EDGES:
+                        tag = f"m{level_index}_{case_index}_{slew_index}_{edge[0]}"
+                        measured = {name: values[f"{tag}_{name}"] for name in ENERGY_QUANTITIES}
+                        where = (f"{self.cell.name} pin {self.pin} {edge} level {level.name} state {state}"
+                                 f"{f' {self.output} held at {share}' if hold else ''} slew {slew}")
+                        static = values[f"s{level_index}_{case_index}_{'high' if edge == 'rise' else 'low'}"]
+                        energy = held_energy(measured, share * level.vdd, level.vdd, static, where)
+                        name = f"{edge}_power"
+                        tables[name][slew_index] = max(tables[name][slew_index], energy * 1e12)
+            results[level.name] = tables
+        return results
+
+
+ENERGY_QUANTITIES = ("e", "tc", "open", "pk", "v", "v0", "n")
+
+
+def held_energy(measured, rail, vdd, static, where):
+    """Energy (J) of an input edge that must leave the output at its rail."""
+    check_time_points(measured, where)
+    for name in ("v0", "v"):
+        if abs(measured[name] - rail) > SETTLED * vdd:
+            raise spice.MeasureError(f"output at {measured[name]:.3f} V, not held at {rail:.3f} V: {where}")
+    if measured["open"] or measured["pk"] <= 0:
+        raise spice.MeasureError(f"energy window still open at the end of the transient: {where}")
+    return measured["e"] - static * (measured["tc"] - LEAD)
+
+
+def output_held_states(cell, pin, output):
+    """States of the other inputs in which neither edge of the pin moves the output: the function
+    is the same at both levels of the pin, or a three-state output floats at both."""
+    function = Expression(cell.outputs[output])
+    floating = Expression(cell.three_state[output]) if output in cell.three_state else None
+    found = []
+    for state in allowed_states([other for other in cell.inputs if other != pin], None):
+        low, high = {**state, pin: 0}, {**state, pin: 1}
+        if floating and (floating(low) or floating(high)):
+            if floating(low) and floating(high):
+                found.append(state)
+            continue
+        if function(low) == function(high):
+            found.append(state)
+    return found
 
 
 def static_power(tag, vdd, read_back=False):
@@ -418,14 +597,30 @@ def edge_figures(measured, output_edge, load, vdd, point, static, thresholds, wh
 
 
 def disable_delay(measured, output_edge, vdd, point, where):
-    """Delay (s) of a disable edge; the output must end at the pull's rail, so the driver is off."""
+    """Delay (s) of a disable edge, to the driver's conduction current falling through DISABLE_FRACTION.
+
+    Before the edge the devices of the driven level's polarity must conduct (PMOS when Z is driven
+    high, a 1 to Z edge and cell_fall) and the others must be off.
+    """
     check_time_points(measured, where)
-    rail = vdd if output_edge == "rise" else 0.0
-    if abs(measured["v"] - rail) > SETTLED * vdd:
-        raise spice.MeasureError(f"disabled output not at the pull's rail at the end of the span "
-                                 f"({measured['v']:.3f} V): {where}")
-    if measured["d"] <= -point["ramp"]:
-        raise spice.MeasureError(f"delay {measured['d']:.3e} s out of range: {where}")
+    drive, opposite = measured["i0"], measured["o0"]
+    driving = "PMOS" if output_edge == "fall" else "NMOS"
+    if drive < MIN_DRIVE or opposite > OFF_SHARE * drive:
+        raise spice.MeasureError(f"{driving} current {drive:.3e} A and the other devices' {opposite:.3e} A before "
+                                 f"the edge, not a driver on and driving {'high' if driving == 'PMOS' else 'low'}: "
+                                 f"{where}")
+    crossings = round(measured["k"])
+    if abs(measured["k"] - crossings) > 1e-3:
+        raise spice.MeasureError(f"crossing count {measured['k']} is not a whole number: {where}")
+    if crossings == 0:
+        raise spice.MeasureError(f"driver current never falls to {100 * DISABLE_FRACTION:g}% of its value "
+                                 f"before the edge: {where}")
+    if crossings > 1:
+        raise spice.MeasureError(f"driver current crosses {100 * DISABLE_FRACTION:g}% of its value {crossings} "
+                                 f"times: {where}")
+    if measured["tc"] < LEAD:
+        raise spice.MeasureError(f"driver current falls to {100 * DISABLE_FRACTION:g}% at {measured['tc']:.4e} s, "
+                                 f"before the edge starts: {where}")
     return measured["d"]
 
 
@@ -439,13 +634,17 @@ def check_level(values, level_index, level):
 
 
 PARAM_NAMES = ("vdd", "nbti", "pbti", "vbp", "vbn")
+PARAM_VECTORS = [f"v(p{name})" for name in PARAM_NAMES]
+SUPPLY_VECTORS = ["v(in)", "v(y)", "v(pw)", "v(pb)", "v(nb)", "i(vpw)", "i(vpb)", "i(vnb)"]
 
 
-def level_header(level_index, level):
-    # alterparam takes one assignment; the rest of a line is dropped without a word
+def level_header(level_index, level, saves=None):
+    """Every parameter of a level, then reset. alterparam takes one assignment and drops the rest of a
+    line without a word, and reset drops the save list, so the vectors to keep are named again."""
     values = {"vdd": level.vdd, **level.params()}
-    return ([f"* level {level.name}"] + [f"alterparam {name}={value}" for name, value in values.items()]
-            + ["reset"])
+    lines = ([f"* level {level.name}"] + [f"alterparam {name}={value}" for name, value in values.items()]
+             + ["reset"])
+    return lines + ([f"save {' '.join(saves)}"] if saves else [])
 
 
 def echo_params(level_index):
@@ -461,6 +660,80 @@ def deck_values(cell, levels):
     netlist = netlists.netlist_path(cell.lib, cell.name)
     return dict(cell=cell.name, models=kit.MODELS, aged=netlists.AGED_MODELS, netlist=netlist,
                 vdd=first.vdd, **first.params())
+
+
+def driver_devices(cell, output):
+    """The conduction current vector and polarity of every device with its drain or source on the output.
+
+    ngspice gives BSIM4's id as the channel current alone, its size the same whichever terminal is
+    on the output. The terminal current of the same devices also carries the charge currents of their
+    own capacitances, which step where the TE_B ramp ends: at hdll nbti25, 0.1095 ns, it crossed 10% of
+    its value three times within 8 ps, and its crossing fell by 10.5 ps between 0.106 and 0.110 ns.
+    """
+    inner = aged_elements()
+    found = []
+    for line in netlists.netlist_path(cell.lib, cell.name).read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or output not in (words[1], words[3]):
+            continue
+        model = words[5]
+        if model not in inner:
+            raise ValueError(f"{cell.name}: device {words[0]} names {model}, which is not an aged device")
+        polarity = "p" if "pfet" in model else "n"
+        found.append((f"@m.x0.{words[0].lower()}.{inner[model]}[id]", polarity))
+    if {polarity for _vector, polarity in found} != {"p", "n"}:
+        raise ValueError(f"{cell.name}: {output} is not driven by devices of both polarities")
+    return found
+
+
+_elements = {}
+
+
+def aged_elements():
+    """Subcircuit name of each aged device -> the name of the one MOSFET inside it, as ngspice knows it."""
+    path = netlists.AGED_MODELS
+    if path not in _elements:
+        found, current = {}, None
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                current = words[1]
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current and words[0][0] in "Mm":
+                if current in found:
+                    raise ValueError(f"{path}: {current} holds more than one device")
+                found[current] = words[0].lower()
+        _elements[path] = found
+    return _elements[path]
+
+
+def disable_crossing(tag, thresholds, point, input_edge):
+    """From the input's threshold to the vector drive falling through DISABLE_FRACTION of its value at
+    the operating point. {tag}_k counts the crossings of that level and {tag}_tc is the last falling one,
+    interpolated between steps; disable_delay accepts exactly one. {tag}_o0 is the vector opposite at
+    the operating point, the current of the devices that must be off before the edge."""
+    vdd = point["vdd"]
+    input_level = (thresholds.input_rise if input_edge == "rise" else thresholds.input_fall) * vdd
+    lines = [f"meas tran {tag}_t50 when v(in)={input_level:.6g} {input_edge}=1",
+             f"let {tag}_n = length(time)",
+             f"let {tag}_i0 = drive[0]",
+             f"let {tag}_o0 = opposite[0]",
+             f"let share = drive / {tag}_i0",
+             "let steps = length(time) - 1",
+             f"let above = share gt {DISABLE_FRACTION:g}",
+             "let flips = above[0,steps-1] - above[1,steps]",
+             f"let {tag}_k = mean(abs(flips)) * steps",
+             "let position = vector(steps)",
+             "let k_fall = vecmax((flips gt 0) * position)",
+             f"let {tag}_tc = time[k_fall] + (share[k_fall] - {DISABLE_FRACTION:g}) / "
+             "(share[k_fall] - share[k_fall + 1] + 1e-30) * (time[k_fall + 1] - time[k_fall])",
+             f"let {tag}_d = {tag}_tc - {tag}_t50"]
+    lines += [f"echo \"@@ {tag}_{name} = $&{tag}_{name}\"" for name in DISABLE_QUANTITIES]
+    lines.append("destroy all")
+    return lines
 
 
 def cell_nodes(cell, mapping):
@@ -491,30 +764,55 @@ def charge_names(levels, prefix, count):
     names = []
     for level_index in range(len(levels)):
         names += [f"L{level_index}_{name}" for name in PARAM_NAMES]
-        for pin_index in range(count):
-            names += [f"{prefix}{level_index}_{pin_index}_qr", f"{prefix}{level_index}_{pin_index}_qf"]
+        for case_index in range(count):
+            names += [f"{prefix}{level_index}_{case_index}_qr", f"{prefix}{level_index}_{case_index}_qf"]
     return names
 
 
-def capacitances(values, levels, prefix, pins, cell_name):
-    """Rise and fall capacitance (pF) of each pin at each level, the charge of each edge over VDD."""
+def capacitances(values, levels, prefix, cases, cell_name):
+    """Rise and fall capacitance (pF) of each pin at each level, the charge of each edge over VDD.
+
+    cases holds (pin, state) in the order of the deck, and each pin takes the largest rise and the
+    largest fall over its states, which may come from different states.
+    """
     results = {}
     for level_index, level in enumerate(levels):
         check_level(values, level_index, level)
         found = {}
-        for pin_index, pin in enumerate(pins):
-            rise = -values[f"{prefix}{level_index}_{pin_index}_qr"] / level.vdd
-            fall = values[f"{prefix}{level_index}_{pin_index}_qf"] / level.vdd
+        for case_index, (pin, state) in enumerate(cases):
+            rise = -values[f"{prefix}{level_index}_{case_index}_qr"] / level.vdd
+            fall = values[f"{prefix}{level_index}_{case_index}_qf"] / level.vdd
             if rise <= 0 or fall <= 0:
-                raise spice.MeasureError(f"{cell_name} pin {pin} level {level.name}: "
+                raise spice.MeasureError(f"{cell_name} pin {pin} state {state} level {level.name}: "
                                          f"non-positive capacitance {rise:.3e} F, {fall:.3e} F")
-            found[pin] = {"rise_capacitance": rise * 1e12, "fall_capacitance": fall * 1e12}
+            entry = found.setdefault(pin, {"rise_capacitance": rise * 1e12, "fall_capacitance": fall * 1e12})
+            entry["rise_capacitance"] = max(entry["rise_capacitance"], rise * 1e12)
+            entry["fall_capacitance"] = max(entry["fall_capacitance"], fall * 1e12)
         results[level.name] = found
     return results
 
 
+def largest_capacitances(results):
+    """Capacitances of several jobs joined, each pin, level and edge its largest; a pin may be
+    measured by some of the jobs only."""
+    if not results:
+        raise ValueError("no capacitance results to join")
+    joined = {}
+    for result in results:
+        for level, pins in result.items():
+            into = joined.setdefault(level, {})
+            for pin, values in pins.items():
+                if pin not in into:
+                    into[pin] = dict(values)
+                    continue
+                for name, value in values.items():
+                    into[pin][name] = max(into[pin][name], value)
+    return joined
+
+
 class CapacitanceJob:
-    """Charge into each input pin over one rising and one falling edge, divided by the swing."""
+    """Charge into each input pin over one rising and one falling edge, divided by the swing, in every
+    state of the other inputs, since a pin's capacitance has no when."""
 
     def __init__(self, cell, levels, folder):
         self.cell = cell
@@ -522,15 +820,21 @@ class CapacitanceJob:
         self.folder = Path(folder)
         self.thresholds = Thresholds.of(cell.lib)
         self.conditions = {pin: self.condition(pin) for pin in cell.inputs}
+        self.cases = [(pin, state) for pin in cell.inputs for state in self.states(pin)]
+        if not self.cases:
+            raise ValueError(f"{cell.name}: no state to measure a pin capacitance in")
 
     def condition(self, pin):
-        """First arc from the pin: its first side state, its middle load and first slew."""
+        """First arc from the pin: its middle load and first slew."""
         for arc in self.cell.arcs:
             if arc.related == pin:
                 middle = len(arc.index_2) // 2
-                return {"state": arc.states[0], "load": arc.index_2[middle], "slew": arc.index_1[0],
-                        "last_load": arc.index_2[-1], "output": arc.output}
+                return {"load": arc.index_2[middle], "slew": arc.index_1[0], "last_load": arc.index_2[-1],
+                        "output": arc.output}
         raise ValueError(f"{self.cell.name}: no arc from pin {pin} to set its capacitance condition")
+
+    def states(self, pin):
+        return list(allowed_states([other for other in self.cell.inputs if other != pin], None))
 
     def deck(self):
         mapping = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb"}
@@ -542,11 +846,12 @@ class CapacitanceJob:
         for pin in self.cell.outputs:
             mapping[pin] = f"o_{pin}"
             loads.append(f"cl_{pin} o_{pin} 0 1e-15")
-        saves = [f"v(i_{pin})" for pin in self.cell.inputs] + [f"i(vi_{pin})" for pin in self.cell.inputs]
-        saves += [f"v(p{name})" for name in PARAM_NAMES]
         return spice.render("capacitance.sp", sources="\n".join(sources), nodes=cell_nodes(self.cell, mapping),
-                            loads="\n".join(loads), saves=" ".join(saves), body=self.body(),
-                            **deck_values(self.cell, self.levels))
+                            loads="\n".join(loads), body=self.body(), **deck_values(self.cell, self.levels))
+
+    def saves(self):
+        return [f"v(i_{pin})" for pin in self.cell.inputs] + [f"i(vi_{pin})" for pin in self.cell.inputs] + \
+            PARAM_VECTORS
 
     def timing(self, pin):
         """Ramp and the length of each edge's transient: the ramp and the settling span of the pin's load."""
@@ -557,37 +862,37 @@ class CapacitanceJob:
     def body(self):
         lines = []
         for level_index, level in enumerate(self.levels):
-            lines += level_header(level_index, level)
+            lines += level_header(level_index, level, self.saves())
             vdd = level.vdd
-            for pin_index, pin in enumerate(self.cell.inputs):
+            for case_index, (pin, state) in enumerate(self.cases):
                 condition = self.conditions[pin]
                 lines.append(f"alter cl_{condition['output']} = {condition['load'] * 1e-12:.6e}")
                 for other in self.cell.inputs:
                     if other != pin:
-                        level_value = vdd if condition["state"].get(other) else 0
+                        level_value = vdd if state.get(other) else 0
                         lines.append(f"alter @vi_{other}[pulse] = [ {level_value} {level_value} 0 1e-12 1e-12 1 2 ]")
                 ramp, stop = self.timing(pin)
                 step = min(condition["slew"] * 1e-9 / 20, TMAX)
-                lines += charge_edges(f"c{level_index}_{pin_index}", f"vi_{pin}", vdd, ramp, stop, step,
-                                      echo_params(level_index) if pin_index == 0 else [])
+                lines += charge_edges(f"c{level_index}_{case_index}", f"vi_{pin}", vdd, ramp, stop, step,
+                                      echo_params(level_index) if case_index == 0 else [])
         return "\n".join(lines)
 
     def expected(self):
-        return charge_names(self.levels, "c", len(self.cell.inputs))
+        return charge_names(self.levels, "c", len(self.cases))
 
     def run(self):
         return self.parse(spice.run(self.deck(), self.folder, "capacitance"))
 
     def parse(self, text):
         values = spice.parse(text, self.expected(), prefix="@@ ")
-        return capacitances(values, self.levels, "c", self.cell.inputs, self.cell.name)
+        return capacitances(values, self.levels, "c", self.cases, self.cell.name)
 
 
 class OffCapacitanceJob:
     """Charge into each three-state output over one rising and one falling edge, the driver off.
 
-    The other pins are held in the first input state in which the output floats, and the pin is
-    driven by a ramp of the cell's least slew.
+    The output is driven by a ramp of the cell's least slew in every input state in which it
+    floats, and takes the largest rise and fall over them.
     """
 
     def __init__(self, cell, levels, folder):
@@ -598,16 +903,15 @@ class OffCapacitanceJob:
         self.pins = list(cell.three_state)
         if not self.pins:
             raise ValueError(f"{cell.name} has no three-state output")
-        self.states = {pin: self.off_state(pin) for pin in self.pins}
+        self.cases = [(pin, state) for pin in self.pins for state in self.off_states(pin)]
         self.slew = min(arc.index_1[0] for arc in cell.arcs)
 
-    def off_state(self, pin):
+    def off_states(self, pin):
         floating = Expression(self.cell.three_state[pin])
-        for values in itertools.product((0, 1), repeat=len(self.cell.inputs)):
-            state = dict(zip(self.cell.inputs, values))
-            if floating(state):
-                return state
-        raise ValueError(f"{self.cell.name}: output {pin} never floats")
+        states = [state for state in allowed_states(self.cell.inputs, None) if floating(state)]
+        if not states:
+            raise ValueError(f"{self.cell.name}: output {pin} never floats")
+        return states
 
     def deck(self):
         mapping = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb"}
@@ -619,11 +923,11 @@ class OffCapacitanceJob:
             mapping[pin] = f"o_{pin}"
             if pin in self.pins:
                 sources.append(f"vo_{pin} o_{pin} 0 pulse(0 0 0 1e-12 1e-12 1 2)")
-        saves = [f"v(o_{pin})" for pin in self.pins] + [f"i(vo_{pin})" for pin in self.pins]
-        saves += [f"v(p{name})" for name in PARAM_NAMES]
         return spice.render("capacitance.sp", sources="\n".join(sources), nodes=cell_nodes(self.cell, mapping),
-                            loads="", saves=" ".join(saves), body=self.body(),
-                            **deck_values(self.cell, self.levels))
+                            loads="", body=self.body(), **deck_values(self.cell, self.levels))
+
+    def saves(self):
+        return [f"v(o_{pin})" for pin in self.pins] + [f"i(vo_{pin})" for pin in self.pins] + PARAM_VECTORS
 
     def timing(self):
         ramp = self.thresholds.ramp(self.slew * 1e-9)
@@ -634,24 +938,24 @@ class OffCapacitanceJob:
         ramp, stop = self.timing()
         step = min(self.slew * 1e-9 / 20, TMAX)
         for level_index, level in enumerate(self.levels):
-            lines += level_header(level_index, level)
+            lines += level_header(level_index, level, self.saves())
             vdd = level.vdd
-            for pin_index, pin in enumerate(self.pins):
-                for other, value in self.states[pin].items():
+            for case_index, (pin, state) in enumerate(self.cases):
+                for other, value in state.items():
                     lines.append(f"alter vi_{other} dc = {vdd if value else 0}")
-                lines += charge_edges(f"z{level_index}_{pin_index}", f"vo_{pin}", vdd, ramp, stop, step,
-                                      echo_params(level_index) if pin_index == 0 else [])
+                lines += charge_edges(f"z{level_index}_{case_index}", f"vo_{pin}", vdd, ramp, stop, step,
+                                      echo_params(level_index) if case_index == 0 else [])
         return "\n".join(lines)
 
     def expected(self):
-        return charge_names(self.levels, "z", len(self.pins))
+        return charge_names(self.levels, "z", len(self.cases))
 
     def run(self):
         return self.parse(spice.run(self.deck(), self.folder, "capacitance"))
 
     def parse(self, text):
         values = spice.parse(text, self.expected(), prefix="@@ ")
-        return capacitances(values, self.levels, "z", self.pins, self.cell.name)
+        return capacitances(values, self.levels, "z", self.cases, self.cell.name)
 
 
 class LeakageJob:

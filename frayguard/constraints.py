@@ -15,6 +15,7 @@ REFERENCE_SPAN = 3e-9    # run after the capturing edge of a reference transient
 LONG_PULSE = 2e-9        # low phase of the clock before the reference edge of a low pulse, plus its ramp
 FRESH_HALF = 0.25        # ns, half-width of the fresh corner's bracket, plus a quarter of the ramps
 AGED_HALF = 0.1          # ns, half-width around the fresh value, plus half its magnitude
+SAVES = ["v(ck)", "v(dt)", "v(rs)", "v(q)"] + [f"v(p{name})" for name in PARAM_NAMES]
 
 KINDS = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery",
          "removal_rising": "removal", "min_pulse_width": "pulse"}
@@ -375,7 +376,7 @@ class ConstraintJob:
     def measure_level(self, session, level_index, level, fresh_values):
         vdd = level.vdd
         threshold = self.threshold()
-        text = session.send("\n".join(level_header(level_index, level) + ["op"] + echo_params(level_index)))
+        text = session.send("\n".join(level_header(level_index, level, SAVES) + ["op"] + echo_params(level_index)))
         printed = spice.parse(text, [f"L{level_index}_{name}" for name in PARAM_NAMES], prefix="@@ ")
         check_level(printed, level_index, level)
 

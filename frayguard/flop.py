@@ -1,11 +1,6 @@
-import math
-from pathlib import Path
-
 from . import netlists, spice
 from .cells import allowed_states
-from .characterise import (LEAD, PARAM_NAMES, SETTLED, TAIL, TMAX, CapacitanceJob, DelayJob, Thresholds, cell_nodes,
-                           check_level, check_time_points, deck_values, echo_params, edge_points, energy_window,
-                           level_header, settling_span, static_power, step_source)
+from .characterise import SETTLED, CapacitanceJob, DelayJob, HeldEnergyJob, static_power
 
 SUPPLIES = {"VPWR", "VGND", "VPB", "VNB"}
 
@@ -118,121 +113,28 @@ class FlopDelayJob(DelayJob):
         return self.tables(values)
 
 
-class PinEnergyJob:
+class PinEnergyJob(HeldEnergyJob):
     """Internal energy of each edge of one input pin with the stored bit unchanged, in every side state
     that holds that bit; each table holds its largest value over the states."""
 
+    stored = True
+
     def __init__(self, cell, pin, states, bit, master, levels, slews, load, folder):
-        self.cell = cell
-        self.pin = pin
-        self.states = states
         self.bit = bit
         self.master = master
-        self.levels = levels
-        self.slews = list(slews)
-        self.load = load
-        self.folder = Path(folder)
-        self.thresholds = Thresholds.of(cell.lib)
+        super().__init__(cell, pin, cell.stored, states, levels, slews, load, folder)
 
-    def point(self, slew, vdd):
-        ramp = self.thresholds.ramp(slew * 1e-9)
-        settled_at = LEAD + settling_span(ramp, 0.0, 1.0)
-        return {"ramp": ramp, "settled_at": settled_at, "stop": settled_at + TAIL,
-                "step": min(slew * 1e-9 / 20, TMAX), "vdd": vdd}
+    def held_level(self, state):
+        return self.bit
 
-    def deck(self):
-        mapping = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb", self.pin: "in", self.cell.stored: "y"}
-        for pin in self.cell.inputs:
-            mapping.setdefault(pin, f"s_{pin}")
-        sides = [f"vs_{pin} s_{pin} 0 0" for pin in self.cell.inputs if pin != self.pin]
-        copies = ["vpw pw 0 {vdd}", "vpb pb 0 {vdd-vbp}", "vnb nb 0 {vbn}",
-                  f"x0 {cell_nodes(self.cell, mapping)} {self.cell.name}",
-                  f"cl y 0 {self.load * 1e-12:.6e}"] + initial_lines(self.cell, self.bit, self.bit, self.master)
-        saves = ["v(in)", "v(y)", "v(pw)", "v(pb)", "v(nb)", "i(vpw)", "i(vpb)", "i(vnb)"]
-        saves += [f"v(p{name})" for name in PARAM_NAMES]
-        return spice.render("delay.sp", arc=f"{self.pin} with {self.cell.stored} held at {self.bit}",
-                            sides="\n".join(sides), copies="\n".join(copies), saves=" ".join(saves),
-                            body=self.body(), **deck_values(self.cell, self.levels))
+    def extra_lines(self):
+        return initial_lines(self.cell, self.bit, self.bit, self.master)
 
-    def body(self):
-        lines = []
-        for level_index, level in enumerate(self.levels):
-            vdd = level.vdd
-            lines += level_header(level_index, level)
-            for state_index, state in enumerate(self.states):
-                if state_index:
-                    # the next operating point would start from this state's, not from the nodeset
-                    lines.append("reset")
-                for pin, value in state.items():
-                    lines.append(f"alter vs_{pin} dc = {vdd if value else 0}")
-                static = f"s{level_index}_{state_index}"
-                lines += static_power(static, vdd, read_back=True)
-                if state_index == 0:
-                    lines += echo_params(level_index)
-                for slew_index, slew in enumerate(self.slews):
-                    point = self.point(slew, vdd)
-                    lines.append(f"alter @vstep[pulse] = {step_source(point)}")
-                    for edge in ("rise", "fall"):
-                        tag = f"m{level_index}_{state_index}_{slew_index}_{edge[0]}"
-                        after = f"{static}_{'high' if edge == 'rise' else 'low'}"
-                        lines.append(f"alter @vin[pwl] = [ {edge_points(point, edge)} ]")
-                        lines.append(f"tran {point['step'] / 2:.4e} {point['stop']:.6e} 0 {point['stop']:.6e}")
-                        lines += energy_window(tag, f"${after}", LEAD)
-                        lines.append(f"let {tag}_v = v(y)[length(time) - 1]")
-                        lines += [f"echo \"@@ {tag}_{name} = $&{tag}_{name}\"" for name in ENERGY_QUANTITIES]
-                        lines.append("destroy all")
-        return "\n".join(lines)
+    def label(self):
+        return f"{self.pin} with {self.cell.stored} held at {self.bit}"
 
-    def expected(self):
-        names = []
-        for level_index in range(len(self.levels)):
-            names += [f"L{level_index}_{name}" for name in PARAM_NAMES]
-            for state_index in range(len(self.states)):
-                names += [f"s{level_index}_{state_index}_{name}{suffix}" for name in ("low", "high")
-                          for suffix in ("", "_q")]
-                for slew_index in range(len(self.slews)):
-                    for edge in ("rise", "fall"):
-                        tag = f"m{level_index}_{state_index}_{slew_index}_{edge[0]}"
-                        names += [f"{tag}_{name}" for name in ENERGY_QUANTITIES]
-        return names
-
-    def run(self):
-        return self.parse(spice.run(self.deck(), self.folder, "energy"))
-
-    def parse(self, text):
-        values = spice.parse(text, self.expected(), prefix="@@ ")
-        results = {}
-        check_held(values, self.levels, len(self.states), self.bit, f"{self.cell.name} pin {self.pin}")
-        for level_index, level in enumerate(self.levels):
-            check_level(values, level_index, level)
-            tables = {"rise_power": [-math.inf] * len(self.slews), "fall_power": [-math.inf] * len(self.slews)}
-            for state_index, state in enumerate(self.states):
-                for slew_index, slew in enumerate(self.slews):
-                    for edge in ("rise", "fall"):
-                        tag = f"m{level_index}_{state_index}_{slew_index}_{edge[0]}"
-                        measured = {name: values[f"{tag}_{name}"] for name in ENERGY_QUANTITIES}
-                        where = (f"{self.cell.name} pin {self.pin} {edge} level {level.name} state {state} "
-                                 f"slew {slew}")
-                        static = values[f"s{level_index}_{state_index}_{'high' if edge == 'rise' else 'low'}"]
-                        energy = held_energy(measured, self.bit * level.vdd, level.vdd, static, where)
-                        name = f"{edge}_power"
-                        tables[name][slew_index] = max(tables[name][slew_index], energy * 1e12)
-            results[level.name] = tables
-        return results
-
-
-ENERGY_QUANTITIES = ("e", "tc", "open", "pk", "v", "v0", "n")
-
-
-def held_energy(measured, rail, vdd, static, where):
-    """Energy (J) of an input edge that must leave the stored output where it was."""
-    check_time_points(measured, where)
-    for name in ("v0", "v"):
-        if abs(measured[name] - rail) > SETTLED * vdd:
-            raise spice.MeasureError(f"stored output at {measured[name]:.3f} V, not held at {rail:.3f} V: {where}")
-    if measured["open"] or measured["pk"] <= 0:
-        raise spice.MeasureError(f"energy window still open at the end of the transient: {where}")
-    return measured["e"] - static * (measured["tc"] - LEAD)
+    def check(self, values):
+        check_held(values, self.levels, len(self.cases), self.bit, f"{self.cell.name} pin {self.pin}")
 
 
 def held_states(cell, pin):
@@ -259,16 +161,23 @@ def held_states(cell, pin):
 
 
 class FlopCapacitanceJob(CapacitanceJob):
-    """Pin capacitance of a flop with 0 stored and each pin moved in a state that keeps it there."""
+    """Pin capacitance of a flop in the held states of one stored bit and clock phase, each pin moved
+    in every state of held_states that keeps the bit; largest_capacitances joins the four jobs."""
+
+    def __init__(self, cell, levels, folder, bit, master):
+        self.bit = bit
+        self.master = master
+        super().__init__(cell, levels, folder)
 
     def condition(self, pin):
-        """A state with the master holding 0 at the start of both edges, so one initial condition
-        serves every pin."""
         arc = next(arc for arc in self.cell.arcs if arc.timing_type == "rising_edge")
         middle = len(arc.index_2) // 2
-        return {"state": held_states(self.cell, pin)[(0, True)][0], "load": arc.index_2[middle],
-                "slew": arc.index_1[0], "last_load": arc.index_2[-1], "output": self.cell.stored}
+        return {"load": arc.index_2[middle], "slew": arc.index_1[0], "last_load": arc.index_2[-1],
+                "output": self.cell.stored}
+
+    def states(self, pin):
+        return held_states(self.cell, pin).get((self.bit, self.master), [])
 
     def deck(self):
-        lines = "\n".join(initial_lines(self.cell, 0, 0, True))
+        lines = "\n".join(initial_lines(self.cell, self.bit, self.bit, self.master))
         return super().deck().replace("\n.control", f"\n{lines}\n.control", 1)

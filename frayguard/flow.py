@@ -7,7 +7,8 @@ import numpy as np
 
 from . import cells, constraints, corners, kit, refine
 from .assemble import table_path, tables_key
-from .characterise import CapacitanceJob, LeakageJob, OffCapacitanceJob, slowest, state_jobs
+from .characterise import (CapacitanceJob, HeldEnergyJob, LeakageJob, OffCapacitanceJob, largest_capacitances,
+                           output_held_states, slowest, state_jobs)
 from .flop import FlopCapacitanceJob, FlopDelayJob, PinEnergyJob, held_states
 
 GRIDS = kit.ROOT / "liberty" / "grids"
@@ -56,21 +57,31 @@ def load_grids(lib_name):
 
 
 def apply_grids(cell, grids):
-    """The committed index lists of each arc; an arc that failed its last refinement check is left out.
+    """The committed index lists of each arc. Every arc is characterised, also one that failed its last
+    refinement check, since that leaves its whole cell out of the library at the corners it missed.
 
     An arc with no committed grid is an error, never a fall back to the kit's index values.
     """
-    kept = []
     for arc in cell.arcs:
         entry = grids.get(cell.name, {}).get(arc.key)
         if entry is None:
             raise KeyError(f"{cell.name} {arc.name}: no grid in {grid_path(cell.lib)}")
         arc.index_1 = list(entry["index_1"])
         arc.index_2 = list(entry["index_2"])
-        if entry["passed"]:
-            kept.append(arc)
-    cell.arcs = kept
     return cell
+
+
+def missed_corners(cell_name, grids, lib_name):
+    """Corner -> the measured errors of every arc of a cell that missed its last refinement check there."""
+    found = {}
+    for key, entry in grids.get(cell_name, {}).items():
+        missed = entry.get("missed", {})
+        if not entry["passed"] and not missed:
+            raise ValueError(f"{cell_name} arc {key} failed its refinement check at no corner named in "
+                             f"{grid_path(lib_name)}")
+        for corner, error in missed.items():
+            found.setdefault(corner, []).append({"arc": entry["arc"], **error})
+    return found
 
 
 def load(lib_name, short, grids=None):
@@ -110,6 +121,27 @@ def pin_slews(cell, pin):
     return sorted({slew for arc in related for slew in arc.index_1})
 
 
+def energy_pins(cell):
+    """Input pins with a state in which they toggle and leave the output held, with those states and
+    that output. Each gets one internal_power group without a when, the largest over the states."""
+    found = []
+    for pin in cell.inputs:
+        outputs = [arc.output for arc in cell.arcs if arc.related == pin]
+        if not outputs:
+            raise ValueError(f"{cell.name}: no arc from pin {pin}")
+        states = output_held_states(cell, pin, outputs[0])
+        if len(set(outputs)) > 1:
+            raise NotImplementedError(f"{cell.name}: pin {pin} drives more than one output")
+        if states:
+            found.append((pin, outputs[0], states))
+    return found
+
+
+def pin_energy_load(cell, pin):
+    """Output load of a pin's own energy: the least load of its arcs."""
+    return min(arc.index_2[0] for arc in cell.arcs if arc.related == pin)
+
+
 def constraint_load(cell):
     """Output load of every constraint run: the least load of the clock arcs."""
     return min(arc.index_2[0] for arc in cell.arcs if arc.timing_type == "rising_edge")
@@ -135,6 +167,13 @@ def flop_jobs(cell, levels):
     return jobs, parts
 
 
+def flop_capacitance_jobs(cell, levels):
+    """One capacitance job a stored bit and clock phase, each with its own initial condition."""
+    return [FlopCapacitanceJob(cell, levels, folder(cell, "capacitance", f"{bit}{'_master' if master else ''}_"
+                                                    f"{suffix(levels)}"), bit, master)
+            for bit in (0, 1) for master in (False, True)]
+
+
 def constraint_job(cell, constraint, grid, number, case, levels, kind):
     """A bisection job of one constraint table and side state over a grid (the constraint's own, or its
     centres); the folder is named after the constraint, so `centres` and `characterise` share runs."""
@@ -152,13 +191,16 @@ def cell_jobs(cell, levels):
         spans.append((len(jobs), len(jobs) + len(group)))
         jobs += group
     if cell.flop:
-        jobs.append(FlopCapacitanceJob(cell, levels, folder(cell, "capacitance", suffix(levels))))
+        jobs += flop_capacitance_jobs(cell, levels)
         jobs += flop_jobs(cell, levels)[0]
         return jobs, spans
     jobs.append(CapacitanceJob(cell, levels, folder(cell, "capacitance", suffix(levels))))
     jobs.append(LeakageJob(cell, levels, folder(cell, "leakage", suffix(levels))))
     if cell.three_state:
         jobs.append(OffCapacitanceJob(cell, levels, folder(cell, "off_capacitance", suffix(levels))))
+    for pin, output, states in energy_pins(cell):
+        jobs.append(HeldEnergyJob(cell, pin, output, states, levels, pin_slews(cell, pin), pin_energy_load(cell, pin),
+                                  folder(cell, "energy", f"{pin}_{suffix(levels)}")))
     return jobs, spans
 
 
@@ -172,18 +214,45 @@ def arc_entry(arc, index_1, index_2, tables):
     return entry
 
 
+def less_pin_energy(arc, tables, pin):
+    """An arc's tables with each energy table less the related pin's own energy for the same input edge,
+    which Liberty adds whenever the pin toggles. A pin without internal_power leaves them as they are."""
+    power = pin.get("internal_power")
+    if power is None:
+        return tables
+    tables = dict(tables)
+    for name in arc.power_tables:
+        output_edge = name.split("_")[0]
+        inputs = {edge for edges in arc.edges for edge, output in edges.items() if output == output_edge}
+        if len(inputs) != 1:
+            raise ValueError(f"{arc.name}: {output_edge} output from input edges {sorted(inputs)}")
+        held = dict(zip(power["index_1"], power[f"{inputs.pop()}_power"]))
+        missing = [slew for slew in arc.index_1 if slew not in held]
+        if missing:
+            raise ValueError(f"{arc.name}: the pin's energy has no slew {missing[0]}")
+        tables[name] = (np.array(tables[name]) - np.array([[held[slew]] * len(arc.index_2)
+                                                           for slew in arc.index_1])).tolist()
+    return tables
+
+
 def assemble(cell, levels, results, spans):
     """Table files, one per corner, from the results of cell_jobs."""
     delay_results = [slowest(results[start:end]) for start, end in spans]
     extra = results[spans[-1][1] if spans else 0:]
     if cell.flop:
-        return assemble_flop(cell, levels, delay_results, extra[0], extra[1:])
+        count = len(flop_capacitance_jobs(cell, levels))
+        return assemble_flop(cell, levels, delay_results, largest_capacitances(extra[:count]), extra[count:])
     capacitance, leakage = extra[0], extra[1]
     off = extra[2] if cell.three_state else {}
+    energy = dict(zip([pin for pin, _output, _states in energy_pins(cell)], extra[3 if cell.three_state else 2:]))
     key = tables_key(cell)
     documents = {}
     for level in levels:
-        arcs = [arc_entry(arc, arc.index_1, arc.index_2, result[level.name]["tables"])
+        inputs = {pin: dict(values) for pin, values in capacitance[level.name].items()}
+        for pin, result in energy.items():
+            inputs[pin]["internal_power"] = {"index_1": pin_slews(cell, pin), **result[level.name]}
+        arcs = [arc_entry(arc, arc.index_1, arc.index_2,
+                          less_pin_energy(arc, result[level.name]["tables"], inputs[arc.related]))
                 for arc, result in zip(cell.arcs, delay_results)]
         outputs = {}
         for pin, function in cell.outputs.items():
@@ -194,7 +263,7 @@ def assemble(cell, levels, results, spans):
             "generator": "python -m frayguard characterise", "key": key,
             "lib": cell.lib, "cell": cell.name, "corner": level.name,
             "vdd": level.vdd, "params": level.params(), "area": cell.area,
-            "inputs": capacitance[level.name],
+            "inputs": inputs,
             "outputs": outputs,
             "leakage": leakage[level.name]["leakage"],
             "cell_leakage_power": leakage[level.name]["cell_leakage_power"],
@@ -229,15 +298,9 @@ def assemble_flop(cell, levels, delay_results, capacitance, results):
                       for name in ("rise_power", "fall_power")}
             inputs[pin] = {**capacitance[level.name][pin], "internal_power": {
                 "index_1": slews, **{name: table.tolist() for name, table in tables.items()}}}
-        arcs = []
-        for arc, result in zip(cell.arcs, delay_results):
-            tables = {name: np.array(table) for name, table in result[level.name]["tables"].items()}
-            power = inputs[arc.related]["internal_power"]
-            edge = "rise" if arc.timing_type == "rising_edge" else next(iter(arc.edges[0]))
-            held = dict(zip(power["index_1"], power[f"{edge}_power"]))
-            for name in arc.power_tables:
-                tables[name] = tables[name] - np.array([[held[slew]] * len(arc.index_2) for slew in arc.index_1])
-            arcs.append(arc_entry(arc, arc.index_1, arc.index_2, {name: table.tolist() for name, table in tables.items()}))
+        arcs = [arc_entry(arc, arc.index_1, arc.index_2,
+                          less_pin_energy(arc, result[level.name]["tables"], inputs[arc.related]))
+                for arc, result in zip(cell.arcs, delay_results)]
         entries = []
         for constraint in cell.constraints:
             tables = {}
@@ -364,6 +427,10 @@ def write_grids(lib_name, entries):
             "worst_pct": round(float(worst.percent), 3),
             "worst_ps": round(float(worst.ps), 3),
         }
+        if check.missed:
+            document["cells"][entry["cell"].name][entry["arc"].key]["missed"] = {
+                corner: {"worst": centre.describe(), "pct": round(float(centre.percent), 3),
+                         "ps": round(float(centre.ps), 3)} for corner, centre in check.missed.items()}
     order = {kit.library(lib_name).cell(short): index for index, short in enumerate(kit.CELLS)}
     document["cells"] = dict(sorted(document["cells"].items(), key=lambda item: order.get(item[0], len(order))))
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -377,11 +444,12 @@ def write_refinement_report(lib_name, document):
              f"Written by `python -m frayguard refine` into liberty/grids/{lib_name}.json. Each arc starts from the kit's",
              "index values and is measured at the centre of every grid cell at every corner. An interval gains its",
              "midpoint where a centre beside it misses by more than 2.5% or 1 ps, for at most three passes and 13 points",
-             "an axis. An arc whose worst centre then misses by more than 5% or 2 ps is left out of the library.", "",
+             "an axis. An arc whose worst centre at a corner then misses by more than 5% or 2 ps leaves its whole cell",
+             "out of that corner's library.", "",
              "| cell | arc | grid | passes | worst centre | status |", "|---|---|---|---|---|---|"]
     for cell_name, arcs in document["cells"].items():
         for entry in arcs.values():
-            status = "written" if entry["passed"] else "left out"
+            status = "passed" if entry["passed"] else f"missed at {', '.join(entry['missed'])}, cell left out there"
             lines.append(f"| {cell_name.split('__', 1)[1]} | {entry['arc']} | {len(entry['index_1'])} x "
                          f"{len(entry['index_2'])} | {entry['passes']} | {entry['worst']} | {status} |")
     path = kit.ROOT / "reports" / f"refinement_{lib_name}.md"

@@ -383,6 +383,10 @@ class Text:
             for position, row in enumerate(rows[1:], 2):
                 self.line("    " + row + (", \\" if position < len(rows) else ");"))
 
+    def scalar(self, kind, value):
+        with self.group(kind, "scalar"):
+            self.line(f"values({quoted(number(value))});")
+
     def text(self):
         return "\n".join(self.lines) + "\n"
 
@@ -665,8 +669,12 @@ def write_cell(text, tables, shipped_cell, templates, max_transition):
                         if arc["when"]:
                             text.attribute("when", arc["when"])
                         kept_attributes(text, shipped_arc(shipped, "timing", arc), "timing")
-                        write_arc_tables(text, arc, arc_tables(arc["timing_type"], arc["timing_sense"])[0],
-                                         DELAY_VARIABLES, templates)
+                        timing_names = arc_tables(arc["timing_type"], arc["timing_sense"])[0]
+                        write_arc_tables(text, arc, timing_names, DELAY_VARIABLES, templates)
+                        if arc["timing_type"].startswith("three_state_disable"):
+                            # the edge the cell does not drive, in the kit's form
+                            for name in timing_names:
+                                text.scalar(f"{name.split('_')[1]}_transition", 0)
                 for arc in arcs:
                     names = arc_tables(arc["timing_type"], arc["timing_sense"])[1]
                     if not names:

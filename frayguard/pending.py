@@ -6,7 +6,7 @@ PENDING = kit.ROOT / "signoff" / "pending"
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
 
-class DroppedArc(RuntimeError):
+class LeftOut(RuntimeError):
     pass
 
 
@@ -24,27 +24,24 @@ def rows(path=None):
     return found
 
 
-def dropped_arc_key(lib_name, cell_name, arc_key):
-    return f"frayguard:arc:{lib_name}/{kit.library(lib_name).short(cell_name)}/{arc_key}"
+def left_out_key(lib_name, cell_name, corner):
+    """signoff's row for a cell missing from one corner's library."""
+    return f"{lib_name}:liberty:{cell_name}/{corner}/present"
 
 
-def measured_error(entry):
-    return f"{entry['worst_pct']:+.2f}%"
+def measured_error(error):
+    return f"{error['pct']:+.2f}%"
 
 
-def check_dropped(lib_name, cell_name, missing, grids, path=None):
-    """Every arc of the kit left out of a written cell needs a pending row with its measured error."""
+def check_left_out(lib_name, cell_name, corner, errors, path=None):
+    """A cell left out of a corner's library needs a pending row that gives each measured error."""
     path = PENDING if path is None else path
-    listed = rows(path) if missing else {}
-    for arc_key in missing:
-        entry = grids.get(cell_name, {}).get(arc_key)
-        key = dropped_arc_key(lib_name, cell_name, arc_key)
-        if entry is None or entry.get("passed", True):
-            raise DroppedArc(f"{cell_name} arc {arc_key} is missing from its tables, and its grid shows no failed "
-                             "refinement check")
-        error = measured_error(entry)
-        if key not in listed:
-            raise DroppedArc(f"{cell_name} arc {arc_key} is left out (worst centre {error}), and "
-                             f"{path.name} has no row {key}")
-        if error not in listed[key]:
-            raise DroppedArc(f"pending row {key} does not give the arc's measured error {error}")
+    key = left_out_key(lib_name, cell_name, corner)
+    listed = rows(path)
+    figures = ", ".join(f"{error['arc']} {measured_error(error)}" for error in errors)
+    if key not in listed:
+        raise LeftOut(f"{cell_name} is left out at {corner} ({figures}), and {path.name} has no row {key}")
+    absent = [error for error in errors if measured_error(error) not in listed[key]]
+    if absent:
+        raise LeftOut(f"pending row {key} does not give the measured error {measured_error(absent[0])} "
+                      f"of {absent[0]['arc']}")

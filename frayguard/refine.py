@@ -191,6 +191,7 @@ class Refinement(NamedTuple):
 class Check(NamedTuple):
     passed: bool
     worst: Centre          # judged against the final bound
+    missed: dict           # corner -> worst Centre there, for each corner with a miss
 
 
 def refine(index_1, index_2, tables_by_corner, centres_by_corner, max_points=MAX_POINTS):
@@ -226,6 +227,11 @@ def final_check(index_1, index_2, tables_by_corner, centres_by_corner, pct=FINAL
     index_2 = _index(index_2, "index_2")
     errors = _all_errors(index_1, index_2, tables_by_corner, centres_by_corner)
 
-    passed = not any(misses(each, pct, abs_ns).any() for each in errors)
+    missed = {}
+    for each in errors:
+        if misses(each, pct, abs_ns).any():
+            found = worst(each, pct, abs_ns)
+            if each.corner not in missed or _severity(found) > _severity(missed[each.corner]):
+                missed[each.corner] = found
     worst_centre = max((worst(each, pct, abs_ns) for each in errors), key=_severity)
-    return Check(passed, worst_centre)
+    return Check(not missed, worst_centre, missed)

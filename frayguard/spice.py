@@ -2,6 +2,7 @@ import hashlib
 import json
 import math
 import re
+import shutil
 import subprocess
 from pathlib import Path
 from string import Template
@@ -99,8 +100,11 @@ class Session:
     def exchange(self, commands):
         self.count += 1
         marker = f"@@ready {self.count}"
-        self.process.stdin.write(commands + f"\necho {marker}\n")
-        self.process.stdin.flush()
+        try:
+            self.process.stdin.write(commands + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise MeasureError(f"ngspice stopped in {self.deck}, see {self.log}") from None
         lines = []
         while True:
             line = self.process.stdout.readline()
@@ -161,10 +165,35 @@ INCLUDE = re.compile(r'^\.(?:include|inc[ \t]|lib[ \t]+(?="?[^"\s]+"?[ \t]+\w))[
                      re.MULTILINE | re.IGNORECASE)
 
 
+_versions = {}
+
+
+def simulator():
+    """The ngspice on PATH, resolved, and its version text, for the cache keys."""
+    found = shutil.which("ngspice")
+    if found is None:
+        raise MeasureError("ngspice not found on the PATH")
+    path = str(Path(found).resolve())
+    if path not in _versions:
+        try:
+            result = subprocess.run([path, "-v"], capture_output=True, text=True, errors="replace",
+                                    stdin=subprocess.DEVNULL, env=_environment())
+        except OSError as error:
+            raise MeasureError(f"ngspice -v failed at {path}: {error}") from None
+        if result.returncode != 0:
+            raise MeasureError(f"ngspice -v failed at {path} with exit {result.returncode}: "
+                               f"{(result.stdout + result.stderr).strip()[-300:]!r}")
+        if not result.stdout.strip():
+            raise MeasureError(f"ngspice -v printed no version at {path}")
+        _versions[path] = result.stdout
+    return f"{path}\n{_versions[path]}"
+
+
 def inputs_key(deck_text, folder):
-    """A run folder reuses its log only while the deck, the .spiceinit lines and every file
-    the deck includes (model libraries and the files they include in turn) are unchanged."""
-    digest = hashlib.sha256(deck_text.encode())
+    """A run folder reuses its log only while the simulator, the deck, the .spiceinit lines and
+    every file the deck includes (model libraries and the files they include in turn) are unchanged."""
+    digest = hashlib.sha256(simulator().encode())
+    digest.update(deck_text.encode())
     digest.update((Path(folder) / ".spiceinit").read_bytes())
     for path in included_files(deck_text, Path(folder)):
         digest.update(str(path).encode())

@@ -153,10 +153,10 @@ echo "@@ t = $&t"
 
 def enable_edge(folder, lib, level, slew_ns, load_pf, history=False, step=0.5e-12):
     """Delay and transition (divided by the derate) of TE_B falling with A high, in a deck written
-    here. From rest, Z is held at 0 V by .ic through the
-    operating point (TE_B high) and let go at the start. With history, the cell starts driven (TE_B low),
-    is disabled, and Z is pulled low by 5 kOhm for 1.5 ns and let go 0.12 ns before the edge, the
-    sequence of signoff's enable runs."""
+    here. From rest, Z is held at 0 V by .ic through the operating point (TE_B high) and let go at
+    the start. With history, the cell starts driven (TE_B low) and is disabled at 2.0 ns, Z is pulled
+    low by 5 kOhm from 2.46 ns and let go at 3.96 ns, and TE_B starts to fall at 4.0 ns, the sequence
+    of signoff's enable runs."""
     cell = cells.load_cell(lib, "ebufn_2")
     vdd = level.vdd
     ramp = DERATE[lib] * slew_ns * 1e-9 / 0.6

@@ -115,7 +115,7 @@ def test_key_follows_the_grid_and_the_netlist(tmp_path, monkeypatch):
     assert assemble.tables_key(flow.load("hd", "a21oi_2")) != key
 
 
-# GRIDS AND DROPPED ARCS
+# GRIDS AND LEFT-OUT CELLS
 
 def test_missing_grid_file_stops_the_build(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "GRIDS", tmp_path)
@@ -131,8 +131,15 @@ def test_arc_without_a_grid_stops_the_build():
         flow.apply_grids(cell, grids)
 
 
-def failed_grids(arc_key):
-    return {CELL: {arc_key: {"passed": False, "worst_pct": -6.374}}}
+NBTI30 = "tt_025C_1v80_nbti30"
+
+
+def failed_grids(arc_key, corners_missed):
+    grids = flow.load_grids("hd")
+    grids[CELL][arc_key] = grids[CELL][arc_key] | {"passed": False, "missed": {
+        corner: {"worst": f"cell_fall at {corner}: {pct:+.2f}%", "pct": pct, "ps": -1.3}
+        for corner, pct in corners_missed.items()}}
+    return grids
 
 
 def pending_file(tmp_path, rows):
@@ -141,36 +148,68 @@ def pending_file(tmp_path, rows):
     return path
 
 
-def test_dropped_arc_needs_a_pending_row_with_its_error(tmp_path):
-    arc_key = "B1_Y_combinational_negative_unate"
-    key = pending.dropped_arc_key("hd", CELL, arc_key)
-    assert key == "frayguard:arc:hd/a21oi_2/B1_Y_combinational_negative_unate"
-    grids = failed_grids(arc_key)
+def test_left_out_cell_needs_a_pending_row_with_each_error(tmp_path):
+    key = pending.left_out_key("hd", CELL, NBTI30)
+    assert key == f"hd:liberty:{CELL}/{NBTI30}/present"
+    errors = [{"arc": "B1->Y negative_unate", "pct": -6.374, "ps": -1.3},
+              {"arc": "A1->Y negative_unate", "pct": 5.1, "ps": 2.2}]
 
-    with pytest.raises(pending.DroppedArc, match="has no row"):
-        pending.check_dropped("hd", CELL, [arc_key], grids, pending_file(tmp_path, [("other:row", "reason")]))
-    with pytest.raises(pending.DroppedArc, match="-6.37%"):
-        pending.check_dropped("hd", CELL, [arc_key], grids, pending_file(tmp_path, [(key, "left out")]))
-    pending.check_dropped("hd", CELL, [arc_key], grids,
-                          pending_file(tmp_path, [(key, "left out, worst centre cell_fall -6.37%")]))
-
-
-def test_arc_missing_from_tables_with_a_passed_grid_stops_the_build(tmp_path):
-    grids = {CELL: {"A1_Y_combinational_negative_unate": {"passed": True, "worst_pct": 3.0}}}
-    with pytest.raises(pending.DroppedArc, match="no failed"):
-        pending.check_dropped("hd", CELL, ["A1_Y_combinational_negative_unate"], grids, pending_file(tmp_path, []))
+    with pytest.raises(pending.LeftOut, match="has no row"):
+        pending.check_left_out("hd", CELL, NBTI30, errors, pending_file(tmp_path, [("other:row", "reason")]))
+    with pytest.raises(pending.LeftOut, match=r"\+5.10%"):
+        pending.check_left_out("hd", CELL, NBTI30, errors, pending_file(tmp_path, [(key, "left out, B1 -6.37%")]))
+    pending.check_left_out("hd", CELL, NBTI30, errors,
+                           pending_file(tmp_path, [(key, "left out: B1 to Y -6.37%, A1 to Y +5.10%")]))
 
 
-def test_liberty_stops_on_a_dropped_arc_without_a_row(build, tmp_path, monkeypatch):
-    tables = case_tables()
-    dropped = tables["arcs"].pop(2)
-    grids = flow.load_grids("hd")
-    arc_key = flow.cells.arc_key(dropped["related_pin"], "Y", "combinational", "negative_unate", None)
-    grids[CELL][arc_key] = grids[CELL][arc_key] | {"passed": False}
+def test_missed_corners_of_a_cell_collect_every_arc(tmp_path):
+    keys = list(flow.load_grids("hd")[CELL])
+    grids = failed_grids(keys[0], {NBTI30: 5.1})
+    grids[CELL][keys[2]] |= {"passed": False, "missed": {NBTI30: {"worst": "x", "pct": -6.2, "ps": -1.0},
+                                                        "tt_025C_1v80_pbti10": {"worst": "y", "pct": 7.0, "ps": 3.0}}}
+    found = flow.missed_corners(CELL, grids, "hd")
+    assert sorted(found) == [NBTI30, "tt_025C_1v80_pbti10"]
+    assert [error["pct"] for error in found[NBTI30]] == [5.1, -6.2]
+
+    # a failed arc that names no corner cannot say where its cell is left out
+    del grids[CELL][keys[0]]["missed"]
+    with pytest.raises(ValueError, match="at no corner"):
+        flow.missed_corners(CELL, grids, "hd")
+
+
+def test_every_arc_is_characterised_even_one_that_missed():
+    cell = flow.cells.load_cell("hd", "a21oi_2")
+    grids = failed_grids(cell.arcs[1].key, {NBTI30: 5.1})
+    flow.apply_grids(cell, grids)
+    assert len(cell.arcs) == 3
+
+
+def test_cell_is_left_out_whole_at_the_corner_it_missed(build, tmp_path, monkeypatch):
+    grids = failed_grids("B1_Y_combinational_negative_unate", {NBTI30: -6.374})
     monkeypatch.setattr(flow, "load_grids", lambda lib: grids)
-    put_table(tables | {"key": current_key()})
+
+    # without a row the build stops
     monkeypatch.setattr(pending, "PENDING", pending_file(tmp_path, []))
-    with pytest.raises(pending.DroppedArc, match=arc_key):
+    with pytest.raises(pending.LeftOut, match=NBTI30):
+        assemble.assemble("hd", [CELL, "sky130_fd_sc_hd__nand3_4"])
+
+    key = pending.left_out_key("hd", CELL, NBTI30)
+    monkeypatch.setattr(pending, "PENDING", pending_file(tmp_path, [(key, "B1 to Y worst centre -6.37%")]))
+    logged = []
+    written = assemble.assemble("hd", [CELL, "sky130_fd_sc_hd__nand3_4"], log=logged.append)
+    for path in written:
+        names = [kit.unquote(group.args[0])
+                 for group in liberty.parser.parse_liberty(path.read_text()).get_groups("cell")]
+        expected = ["sky130_fd_sc_hd__nand3_4"] if NBTI30 in path.name else [CELL, "sky130_fd_sc_hd__nand3_4"]
+        assert names == expected, path.name
+    assert "a21oi_2 left out" in logged[2] and "a21oi_2 left out" not in logged[1]
+
+
+def test_arc_missing_from_tables_stops_the_build(build):
+    tables = case_tables()
+    tables["arcs"].pop(2)
+    put_table(tables | {"key": current_key()})
+    with pytest.raises(assemble.MissingArc, match="B1_Y"):
         assemble.assemble("hd", [CELL])
 
 

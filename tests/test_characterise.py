@@ -386,16 +386,17 @@ def test_disable_tables_take_each_edge_from_its_own_state(delays):
     levels = corners.fixed("hd")[:1]
     job = job_for("hd", "ebufn_2", arc_index=2, levels=levels, slews=[0.01], loads=[0.0032537])
     values = printed_levels(levels)
-    for state_index, (delay, settled) in enumerate(zip(delays, (1.8, 0.0))):
-        values.update({f"m0_{state_index}_0_0_r_d": delay, f"m0_{state_index}_0_0_r_v": settled,
-                       f"m0_{state_index}_0_0_r_v0": 1.8 - settled, f"m0_{state_index}_0_0_r_n": 300})
+    for state_index, delay in enumerate(delays):
+        tag = f"m0_{state_index}_0_0_r"
+        values.update({f"{tag}_d": delay, f"{tag}_tc": 0.15e-9, f"{tag}_i0": 2e-4, f"{tag}_o0": 1e-12,
+                       f"{tag}_k": 1.0, f"{tag}_n": 300})
     assert sorted(job.expected()) == sorted(values)
     result = job.tables(values)["tt_025C_1v80"]
     assert result["tables"] == {"cell_rise": [[delays[0] * 1e9]], "cell_fall": [[delays[1] * 1e9]]}
 
-    # a driver still on leaves the output at its driven level
-    values["m0_1_0_0_r_v"] = 0.9
-    with pytest.raises(spice.MeasureError, match="pull's rail"):
+    # a driver that stays on never crosses
+    values["m0_1_0_0_r_k"] = 0.0
+    with pytest.raises(spice.MeasureError, match="never falls"):
         job.tables(values)
 
 
@@ -408,35 +409,25 @@ def test_enable_deck_holds_the_output_until_the_edge():
     assert state_one.index("alter vhold dc = 0") < state_one.index("alter @vhctl[pwl] = [ 0 0 1 0 ]") \
         < state_one.index("op") < state_one.index("alter @vhctl[pwl] = [ 0 1 1.000000e-10 1 1.010000e-10 0 ]") \
         < state_one.index("tran")
-    assert "rpull" not in deck
-    disable = job_for("hd", "ebufn_2", arc_index=2, levels=corners.fixed("hd")[:1], slews=[0.01],
-                      loads=[0.0032537]).deck()
-    assert "rpull y pull 10000" in disable and "shold" not in disable
+    assert "vhalf" not in deck and "__probe" not in deck
 
 
-def disable_measure(tmp_path, move):
-    """The disable measure lines on a made-up Z that falls by move x VDD from 1.75 V between 150 and 250 ps."""
+def test_disable_deck_holds_the_output_at_half_the_supply():
     job = job_for("hd", "ebufn_2", arc_index=2, levels=corners.fixed("hd")[:1], slews=[0.01], loads=[0.0032537])
-    point = job.point(0.01, 0.0032537, 1.8)
-    tag = "m0_1_0_0_r"
-    low = 1.75 - move * 1.8
-    deck = "\n".join(["* disable measure on made-up waveforms",
-                      "vin in 0 pwl(0 0 100p 0 120p 1.8)",
-                      f"vy y 0 pwl(0 1.75 150p 1.75 250p {low:.6f} 2n {low:.6f})",
-                      ".control", "tran 0.5p 1n",
-                      *job.disable_measures(tag, point, "rise", "fall"), ".endc", ".end", ""])
-    text = spice.run(deck, tmp_path / f"move_{move}", "disable")
-    return spice.parse(text, [f"{tag}_{name}" for name in characterise.DISABLE_QUANTITIES], prefix="@@ ")[f"{tag}_d"]
-
-
-def test_disable_measure_just_past_its_level(tmp_path):
-    # 0.18 V below 1.75 V is reached at 150 + 100 x 0.18 / 0.1818 ps; the input is at 50% at 110 ps
-    assert disable_measure(tmp_path, 0.101) == pytest.approx((150 + 100 * 0.18 / 0.1818 - 110) * 1e-12, abs=0.05e-12)
-
-
-def test_disable_measure_without_its_crossing_fails(tmp_path):
-    with pytest.raises(spice.MeasureError):
-        disable_measure(tmp_path, 0.099)
+    deck = job.deck()
+    assert "vhalf y 0 {vdd/2}" in deck and "shold" not in deck
+    # the driver's two PMOS and two NMOS on Z, by the channel current of the MOSFET inside each aged copy
+    assert job.drivers() == [("@m.x0.x0.msky130_fd_pr__pfet_01v8_hvt[id]", "p"),
+                             ("@m.x0.x1.msky130_fd_pr__pfet_01v8_hvt[id]", "p"),
+                             ("@m.x0.x8.msky130_fd_pr__nfet_01v8[id]", "n"),
+                             ("@m.x0.x10.msky130_fd_pr__nfet_01v8[id]", "n")]
+    # reset drops the save list, so each level names its vectors again
+    body = deck.split("* level tt_025C_1v80", 1)[1]
+    assert body.index("reset") < body.index("save v(in) @m.x0.x0.msky130_fd_pr__pfet_01v8_hvt[id]") < body.index("tran")
+    # a 1 to Z edge (A high) follows the PMOS, a 0 to Z edge the NMOS
+    rise = "\n".join(job.disable_measures("t", job.point(0.01, 0.0032537, 1.8), "rise", "fall"))
+    assert "let drive = abs(@m.x0.x0.msky130_fd_pr__pfet_01v8_hvt[id]) + abs(@m.x0.x1." in rise
+    assert "let opposite = abs(@m.x0.x8.msky130_fd_pr__nfet_01v8[id])" in rise
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -463,17 +454,34 @@ def test_each_table_holds_the_largest_of_its_states(order):
     assert joined_by_state(job, values)["tt_025C_1v80"] == result
 
 
+def disable_case(**changes):
+    values = {"d": 30e-12, "tc": 0.2e-9, "i0": 2e-4, "o0": 1e-12, "k": 1.0, "n": characterise.MAX_POINTS}
+    return values | changes
+
+
 def test_disable_delay_just_past_its_limits_fails():
     job = job_for("hd", "ebufn_2", arc_index=2, levels=corners.fixed("hd")[:1], slews=[0.01], loads=[0.0032537])
     point = job.point(0.01, 0.0032537, 1.8)
-    good = {"d": 30e-12, "v": 0.0, "v0": 1.03, "n": characterise.MAX_POINTS}
-    assert characterise.disable_delay(good, "fall", 1.8, point, "test") == 30e-12
+    assert characterise.disable_delay(disable_case(), "fall", 1.8, point, "test") == 30e-12
+    assert characterise.disable_delay(disable_case(), "rise", 1.8, point, "test") == 30e-12
     with pytest.raises(spice.MeasureError, match="time points"):
-        characterise.disable_delay({**good, "n": characterise.MAX_POINTS + 1}, "fall", 1.8, point, "test")
-    with pytest.raises(spice.MeasureError, match="out of range"):
-        characterise.disable_delay({**good, "d": -point["ramp"] - 1e-15}, "fall", 1.8, point, "test")
-    assert characterise.disable_delay({**good, "d": -point["ramp"] + 1e-15}, "fall", 1.8, point, "test") < 0
-    # the pull's rail, just inside and just past 2% of VDD
-    characterise.disable_delay({**good, "v": 0.0359}, "fall", 1.8, point, "test")
-    with pytest.raises(spice.MeasureError, match="pull's rail"):
-        characterise.disable_delay({**good, "v": 0.0361}, "fall", 1.8, point, "test")
+        characterise.disable_delay(disable_case(n=characterise.MAX_POINTS + 1), "fall", 1.8, point, "test")
+
+    # a driver hardly on, or with the devices of the other polarity on as well, is not the state of the edge
+    with pytest.raises(spice.MeasureError, match="not a driver on and driving high"):
+        characterise.disable_delay(disable_case(i0=0.99e-6, o0=0.0), "fall", 1.8, point, "test")
+    characterise.disable_delay(disable_case(i0=1.01e-6, o0=0.0), "fall", 1.8, point, "test")
+    with pytest.raises(spice.MeasureError, match="NMOS current .* driving low"):
+        characterise.disable_delay(disable_case(o0=2.01e-6), "rise", 1.8, point, "test")
+    characterise.disable_delay(disable_case(o0=1.99e-6), "rise", 1.8, point, "test")
+
+    # exactly one crossing, after the edge starts
+    with pytest.raises(spice.MeasureError, match="never falls"):
+        characterise.disable_delay(disable_case(k=0.0), "fall", 1.8, point, "test")
+    with pytest.raises(spice.MeasureError, match="3 times"):
+        characterise.disable_delay(disable_case(k=3.0), "fall", 1.8, point, "test")
+    with pytest.raises(spice.MeasureError, match="whole number"):
+        characterise.disable_delay(disable_case(k=1.5), "fall", 1.8, point, "test")
+    with pytest.raises(spice.MeasureError, match="before the edge"):
+        characterise.disable_delay(disable_case(tc=characterise.LEAD - 1e-15), "fall", 1.8, point, "test")
+    characterise.disable_delay(disable_case(tc=characterise.LEAD + 1e-15), "fall", 1.8, point, "test")

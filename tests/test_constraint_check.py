@@ -266,3 +266,19 @@ def test_command_passes_only_when_every_table_does(tmp_path, monkeypatch, capsys
     lines = capsys.readouterr().out.splitlines()
     assert len([line for line in lines if line.startswith("hd ")]) == len(corners.fixed("hd"))
     assert f"Result: {'fail' if status else 'pass'}." in report.read_text()
+
+
+# RESET RELEASE
+
+@pytest.mark.parametrize("timing_type,sign", [("recovery_rising", -1), ("removal_rising", 1)])
+def test_reset_release_sits_the_offset_from_the_clock_edge(timing_type, sign):
+    thresholds = Thresholds.of("hd")
+    point = constraintcheck.Point("hd", FRESH, "RESET_B", "CLK", timing_type, "rise_constraint", (0.5, 0.5), 0.3)
+    run = constraintcheck.stimulus(point, {}, 0.3e-9, thresholds)
+    level = thresholds.input_rise * VDD
+
+    crossings = {}
+    for source in ("ck", "rs"):
+        values = [float(word) for word in run.points(source, VDD).split()]
+        crossings[source] = constraintcheck.crossing(np.array(values[0::2]), values[1::2], level, True)
+    assert crossings["rs"] - crossings["ck"] == pytest.approx(sign * 0.3e-9, abs=1e-15)

@@ -144,3 +144,23 @@ def test_offset_gain_just_past_its_range_fails(gain, good):
         with pytest.raises(ValueError, match="outside"):
             devices.offset_gain("n", 0.7, aged)
 
+
+
+# THRESHOLD DECK
+
+def test_each_polarity_is_swept_on_its_own_gate():
+    deck = devices.threshold_deck([("n", "sky130_fd_pr__nfet_01v8", "w=0.65 l=0.15", "n"),
+                                   ("p", "sky130_fd_pr__pfet_01v8_hvt", "w=1 l=0.15", "p")])
+    rows = [line.split() for line in deck.splitlines() if line.strip()]
+    sources = {words[0]: words[1] for words in rows if words[0].startswith("vg")}
+    gates = {words[0][1:]: words[2] for words in rows if words[0].startswith("x")}
+    assert gates == {"0": "gn", "1": "gp"}
+
+    # each measurement is taken on the sweep just above it
+    swept = {}
+    for words in rows:
+        if words[0] == "dc":
+            sweep = (sources[words[1]], float(words[3]))
+        elif words[:2] == ["meas", "dc"]:
+            swept[words[2].removeprefix("vth")] = sweep
+    assert swept == {"0": ("gn", 1.8), "1": ("gp", -1.8)}

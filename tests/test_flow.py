@@ -3,7 +3,7 @@ import pytest
 from frayguard import cells, flow
 
 
-def test_committed_grids_apply_and_a_failed_arc_is_left_out():
+def test_committed_grids_apply_and_a_failed_arc_is_still_characterised():
     cell = cells.load_cell("hd", "a21oi_2")
     keys = [arc.key for arc in cell.arcs]
     grids = {cell.name: {
@@ -12,9 +12,10 @@ def test_committed_grids_apply_and_a_failed_arc_is_left_out():
         keys[2]: {"index_1": [0.01, 0.5, 1.5], "index_2": [0.0005, 0.01, 0.1281840], "passed": True},
     }}
     flow.apply_grids(cell, grids)
-    assert [arc.key for arc in cell.arcs] == [keys[0], keys[2]]
+    assert [arc.key for arc in cell.arcs] == keys
     assert cell.arcs[0].index_1 == [0.01, 0.02, 1.5]
-    assert cell.arcs[1].index_2 == [0.0005, 0.01, 0.1281840]
+    assert cell.arcs[1].index_1 == [0.01, 1.5]
+    assert cell.arcs[2].index_2 == [0.0005, 0.01, 0.1281840]
 
 
 def test_tidy_rounds_midpoints():
@@ -38,3 +39,23 @@ def test_constraint_centre_errors_on_a_table_whose_corners_all_differ():
     assert error.tolist() == pytest.approx([0.23 - 0.25, 0.375 - 0.40])
     with pytest.raises(ValueError):
         flow.constraint_centre_errors(pulse, [0.15, 0.31], [0.25, 0.40])
+
+
+# JOB LISTS
+
+def test_a_flop_gets_its_own_jobs_and_a_gate_the_plain_ones():
+    from frayguard import corners
+    from frayguard.characterise import CapacitanceJob, LeakageJob
+    from frayguard.constraints import ConstraintJob
+    from frayguard.flop import FlopCapacitanceJob, PinEnergyJob
+    levels = corners.fixed("hd")
+    flop_kinds = {FlopCapacitanceJob, PinEnergyJob, ConstraintJob}
+
+    # kinds of job after the delay spans
+    found = {}
+    for short in ("dfrtp_1", "a21oi_2"):
+        jobs, spans = flow.cell_jobs(cells.load_cell("hd", short), levels)
+        found[short] = {type(job) for job in jobs[spans[-1][1]:]}
+
+    assert flop_kinds <= found["dfrtp_1"] and CapacitanceJob not in found["dfrtp_1"]
+    assert {CapacitanceJob, LeakageJob} <= found["a21oi_2"] and not flop_kinds & found["a21oi_2"]

@@ -266,9 +266,7 @@ def new_cells_library(tmp_path, lib):
 @pytest.mark.parametrize("lib", ["hd", "hdll"])
 def test_opensta_and_yosys_read_the_new_cells(tmp_path, lib):
     path, _tables = new_cells_library(tmp_path, lib)
-    lines = readcheck.complaints(path)
-    # OpenSTA asks for the transitions that the disable arcs do not carry, and nothing else
-    assert len(lines) == 2 and readcheck.unexpected(path, lines) == [], lines
+    assert readcheck.complaints(path) == []
     result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
     assert result.returncode == 0 and "Imported 3 cell types" in result.stdout, result.stdout + result.stderr
 
@@ -285,12 +283,15 @@ def test_three_state_output_pin(tmp_path, lib):
     for timing in pin.get_groups("timing"):
         kind = kit.unquote(timing["timing_type"])
         names = sorted(group.group_name for group in timing.groups)
-        if kind == "three_state_disable":
-            assert names == ["cell_fall", "cell_rise"]
-        elif kind == "three_state_disable_rise":
-            assert names == ["cell_rise"]
-        elif kind == "three_state_disable_fall":
-            assert names == ["cell_fall"]
+        if kind.startswith("three_state_disable"):
+            # the edge the cell does not drive has a scalar zero transition, as the kit writes it
+            edges = {"three_state_disable": ["fall", "rise"], "three_state_disable_rise": ["rise"],
+                     "three_state_disable_fall": ["fall"]}[kind]
+            assert names == sorted([f"cell_{edge}" for edge in edges] + [f"{edge}_transition" for edge in edges])
+            for edge in edges:
+                scalar = timing.get_groups(f"{edge}_transition")[0]
+                assert kit.unquote(scalar.args[0]) == "scalar"
+                assert [float(value) for value in scalar.get_array("values")[0]] == [0.0]
         elif kind == "three_state_enable_rise":
             assert names == ["cell_rise", "rise_transition"]
         elif kind == "three_state_enable_fall":

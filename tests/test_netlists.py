@@ -59,3 +59,44 @@ def test_capacitors_come_in_one_order():
     assert first == second == ["C0 A B 0.3f", "C1 A Y 0.1f", "C2 B VGND 0.2f"]
     with pytest.raises(ValueError, match="not understood"):
         extract.ordered_capacitors(["C0 A B"])
+
+
+# BUILD FOLDERS
+
+def test_build_runs_each_step_in_its_own_folder(tmp_path, monkeypatch):
+    from frayguard import devices, kit
+    lib = kit.library("hd")
+    cell = lib.cell("a21oi_2")
+    ports = kit.schematic_ports(lib, cell)
+    folders = {}
+
+    # stand-ins for magic and ngspice
+    def run_magic(library, names, folder):
+        folders["extract"] = folder
+        raw = tmp_path / f"{cell}.raw.spice"
+        raw.write_text(f".subckt {cell} {' '.join(ports)}\n"
+                       "X0 Y A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n")
+        return {cell: raw}
+
+    def measure_distinct(keys, folder):
+        folders["threshold"] = folder
+        return {key: 0.5 for key in keys}
+
+    def calibrate(thresholds, levels, folder, aged_models):
+        folders["calibration"] = folder
+        return {key: {"vth0": vth0, "gain": 1.0, "coefficient": vth0} for key, vth0 in thresholds.items()}
+
+    build = tmp_path / "build"
+    monkeypatch.setattr(kit, "BUILD", build)
+    monkeypatch.setattr(netlists, "NETLIST_DIR", build / "netlist")
+    monkeypatch.setattr(netlists, "AGED_MODELS", build / "models" / "aged_devices.spice")
+    monkeypatch.setattr(netlists, "VTH_REPORT", tmp_path / "device_vth.csv")
+    monkeypatch.setattr(extract, "run_magic", run_magic)
+    monkeypatch.setattr(devices, "measure_distinct", measure_distinct)
+    monkeypatch.setattr(devices, "calibrate", calibrate)
+
+    netlists.build(("hd",), ["a21oi_2"])
+    assert folders == {"extract": build / "runs" / "extract_hd", "threshold": build / "runs" / "threshold",
+                       "calibration": build / "runs" / "calibration"}
+    written = (build / "netlist" / "hd" / f"{cell}.spice").read_text()
+    assert "X0 Y A1 VGND VNB sky130_fd_pr__nfet_01v8__aged w=0.65 l=0.15 dvth={pbti*0.50000}" in written

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from frayguard import readcheck
@@ -13,31 +15,25 @@ def library(tmp_path_factory):
     return liberty_writer.write_library("hd", FRESH, [synthetic.cell_tables("hd", "ebufn_2")], path)
 
 
-def disable_line(path):
-    (line,) = readcheck.disable_lines(path.read_text())
-    return line
+def without_scalars(text):
+    return re.sub(r'\n\s*(rise|fall)_transition \("scalar"\) \{\n\s*values\("0"\);\n\s*\}', "", text)
 
 
-def test_missing_disable_transitions_are_the_only_complaints(library):
-    lines = readcheck.complaints(library)
-    assert sorted(lines) == sorted(f"Warning 1210: {library} line {disable_line(library)}, missing {edge}_transition."
-                                   for edge in ("rise", "fall"))
-    assert readcheck.unexpected(library, lines) == []
-
-
-def test_complaint_elsewhere_is_unexpected(library):
-    line = disable_line(library)
-    for other in (f"Warning 1210: {library} line {line - 20}, missing rise_transition.",
-                  f"Warning 1211: {library} line {line}, missing cell_rise.",
-                  f"Warning 1210: {library.with_name('other.lib')} line {line}, missing rise_transition.",
-                  "Error: something else"):
-        assert readcheck.unexpected(library, [other]) == [other]
-
-
-def test_enable_group_is_not_a_disable_group(library):
+def test_library_with_a_disable_arc_reads_with_no_message(library):
     text = library.read_text()
-    assert len(readcheck.disable_lines(text)) == 1
-    assert readcheck.disable_lines(text.replace("three_state_disable", "three_state_enable")) == set()
+    assert 'timing_type : "three_state_disable";' in text
+    assert readcheck.complaints(library) == []
+
+
+def test_any_line_is_a_complaint(tmp_path, library):
+    # a disable group without its scalar transitions: OpenSTA warns 1210 twice
+    text = library.read_text()
+    stripped = without_scalars(text)
+    assert stripped.count('("scalar")') == text.count('("scalar")') - 2
+    bare = tmp_path / "bare.lib"
+    bare.write_text(stripped)
+    lines = readcheck.complaints(bare)
+    assert len(lines) == 2 and all("1210" in line for line in lines), lines
 
 
 def test_missing_and_garbled_library_fail(tmp_path, monkeypatch):
@@ -52,7 +48,7 @@ def test_missing_and_garbled_library_fail(tmp_path, monkeypatch):
         readcheck.complaints(garbled)
 
 
-def test_main_fails_on_a_missing_library_and_passes_on_allowed_warnings(tmp_path, monkeypatch, library, capsys):
+def test_main_fails_on_a_missing_library_and_on_any_message(tmp_path, monkeypatch, library, capsys):
     from frayguard import assemble
     monkeypatch.setattr(assemble, "built_path", lambda lib, corner: tmp_path / f"{corner}.lib")
     assert readcheck.main(["--lib", "hd"]) == 1
@@ -61,3 +57,6 @@ def test_main_fails_on_a_missing_library_and_passes_on_allowed_warnings(tmp_path
         (tmp_path / f"{corner}.lib").write_text(library.read_text())
     assert readcheck.main(["--lib", "hd"]) == 0
     assert "check-read: PASS" in capsys.readouterr().out
+    (tmp_path / "tt_025C_1v80_pbti10.lib").write_text(without_scalars(library.read_text()))
+    assert readcheck.main(["--lib", "hd"]) == 1
+    assert "check-read: FAIL" in capsys.readouterr().out

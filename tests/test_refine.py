@@ -142,6 +142,23 @@ def test_final_check_absolute_bound(top, passed, ps):
     assert check.worst.ps == pytest.approx(ps, rel=1e-9)
 
 
+@pytest.mark.parametrize("order", [("nbti25", "nbti30"), ("nbti30", "nbti25")])
+def test_final_check_names_each_corner_that_misses(order):
+    # nbti25 misses in two tables, cell_fall the worse (+7.5% against +6.0%), nbti30 passes
+    grid = [[1.0, 1.0], [1.0, 1.0]]
+    centres = {"nbti25": {"cell_rise": [[1.0 / 1.06]], "cell_fall": [[1.0 / 1.075]]},
+               "nbti30": {"cell_rise": [[1.0]], "cell_fall": [[1.0 / 1.049]]}}
+    tables = {corner: {"cell_rise": grid, "cell_fall": grid} for corner in order}
+    check = refine.final_check([0.1, 0.5], [0.01, 0.05], tables, {corner: centres[corner] for corner in order})
+
+    assert check.passed is False
+    assert list(check.missed) == ["nbti25"]
+    assert check.missed["nbti25"].table == "cell_fall"
+    assert check.missed["nbti25"].percent == pytest.approx(7.5, rel=1e-9)
+    assert refine.final_check([0.1, 0.5], [0.01, 0.05], {"nbti30": tables["nbti30"]},
+                              {"nbti30": centres["nbti30"]}).missed == {}
+
+
 # WORST CENTRE
 
 @pytest.mark.parametrize("measured,expected", [([[1.12, 0.92]], 0), ([[0.92, 1.12]], 1)])

@@ -1,8 +1,12 @@
+import os
 import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
-from frayguard import spice
+from frayguard import assemble, flow, spice
 
 
 def test_parse_reads_prefixed_lines():
@@ -146,3 +150,138 @@ def test_session_refused_line_fails(tmp_path):
         with spice.Session(DIVIDER, tmp_path) as session:
             session.send("let x = nothere")
     assert not (tmp_path / "session.exchanges.json").exists()
+
+
+# THE SIMULATOR IN THE KEYS
+
+BATCH = """* divider
+vin in 0 1
+r1 in out 1k
+r2 out 0 1k
+.control
+op
+let out = v(out)
+echo "@@ out = $&out"
+.endc
+.end
+"""
+
+STAND_IN_VERSION = "******\n** ngspice-0 : stand-in\n******\n"
+
+
+def real_version():
+    return subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=True).stdout
+
+
+def stand_in(folder, monkeypatch, version=None, otherwise="exit 3"):
+    """An ngspice first on PATH that prints the version text for -v, if given, and runs the
+    other lines otherwise."""
+    folder.mkdir(parents=True)
+    lines = ["#!/bin/sh"]
+    if version is not None:
+        (folder / "version.txt").write_text(version)
+        lines += ['if [ "$1" = "-v" ]; then', f'  cat "{folder / "version.txt"}"', "  exit 0", "fi"]
+    script = folder / "ngspice"
+    script.write_text("\n".join(lines + [otherwise]) + "\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return script
+
+
+def once_then_fail(calls):
+    """Stand-in lines that pass the first call on to the real ngspice and fail every later one."""
+    real = Path(shutil.which("ngspice")).resolve()
+    return f'[ -e "{calls}" ] && exit 3\necho "$@" > "{calls}"\nexec "{real}" "$@"'
+
+
+def divider(folder):
+    return spice.parse(spice.run(BATCH, folder / "run"), ["out"], prefix="@@ ")["out"]
+
+
+@pytest.mark.parametrize("same_version", [False, True], ids=["another version", "another path"])
+def test_another_ngspice_reruns_the_deck(tmp_path, monkeypatch, same_version):
+    assert divider(tmp_path) == pytest.approx(0.5)
+    stand_in(tmp_path / "bin", monkeypatch, real_version() if same_version else STAND_IN_VERSION)
+    with pytest.raises(spice.MeasureError, match="ngspice exit 3"):
+        divider(tmp_path)
+
+
+@pytest.mark.parametrize("same_version", [False, True], ids=["another version", "another path"])
+def test_another_ngspice_runs_the_session_live(tmp_path, monkeypatch, same_version):
+    with spice.Session(DIVIDER, tmp_path) as session:
+        session.send(SET)
+        assert read(session.send(READ)) == pytest.approx(1.5)
+    stand_in(tmp_path / "bin", monkeypatch, real_version() if same_version else STAND_IN_VERSION)
+    with pytest.raises(spice.MeasureError, match="ngspice stopped"):
+        with spice.Session(DIVIDER, tmp_path) as session:
+            session.send(SET)
+
+
+def test_a_changed_version_at_the_same_path_reruns_the_deck(tmp_path, monkeypatch):
+    calls = tmp_path / "calls"
+    script = stand_in(tmp_path / "bin", monkeypatch, STAND_IN_VERSION, once_then_fail(calls))
+    assert divider(tmp_path) == pytest.approx(0.5)
+    (script.parent / "version.txt").write_text(STAND_IN_VERSION.replace("ngspice-0", "ngspice-1"))
+    # the version text is read once a process, so a new process is what sees the change
+    monkeypatch.setattr(spice, "_versions", {})
+    with pytest.raises(spice.MeasureError, match="ngspice exit 3"):
+        divider(tmp_path)
+
+
+def test_a_changed_version_at_the_same_path_runs_the_session_live(tmp_path, monkeypatch):
+    calls = tmp_path / "calls"
+    script = stand_in(tmp_path / "bin", monkeypatch, STAND_IN_VERSION, once_then_fail(calls))
+    with spice.Session(DIVIDER, tmp_path) as session:
+        session.send(SET)
+    (script.parent / "version.txt").write_text(STAND_IN_VERSION.replace("ngspice-0", "ngspice-1"))
+    monkeypatch.setattr(spice, "_versions", {})
+    with pytest.raises(spice.MeasureError, match="ngspice stopped"):
+        with spice.Session(DIVIDER, tmp_path) as session:
+            session.send(SET)
+
+
+def test_an_unchanged_ngspice_serves_the_deck_from_the_cache(tmp_path, monkeypatch):
+    calls = tmp_path / "calls"
+    stand_in(tmp_path / "bin", monkeypatch, STAND_IN_VERSION, once_then_fail(calls))
+    assert divider(tmp_path) == pytest.approx(0.5)
+    assert divider(tmp_path) == pytest.approx(0.5)
+    assert calls.read_text().split() == ["-b", "deck.sp"]
+
+
+def test_an_unchanged_ngspice_replays_the_session(tmp_path, monkeypatch):
+    calls = tmp_path / "calls"
+    stand_in(tmp_path / "bin", monkeypatch, STAND_IN_VERSION, once_then_fail(calls))
+    for _ in range(2):
+        with spice.Session(DIVIDER, tmp_path) as session:
+            session.send(SET)
+            assert read(session.send(READ)) == pytest.approx(1.5)
+    assert calls.read_text().split() == ["-p", "session.sp"]
+
+
+def test_ngspice_missing_from_the_path_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(spice.MeasureError, match="ngspice not found"):
+        spice.run(BATCH, tmp_path / "run")
+    with pytest.raises(spice.MeasureError, match="ngspice not found"):
+        spice.Session(DIVIDER, tmp_path / "session")
+    with pytest.raises(spice.MeasureError, match="ngspice not found"):
+        assemble.tables_key(flow.load("hd", "a21oi_2"))
+
+
+@pytest.mark.parametrize("version, message", [(None, "ngspice -v failed"), ("", "ngspice -v printed no version")],
+                         ids=["exit 3", "no text"])
+def test_an_ngspice_without_a_version_fails(tmp_path, monkeypatch, version, message):
+    stand_in(tmp_path / "bin", monkeypatch, version)
+    with pytest.raises(spice.MeasureError, match=message):
+        spice.run(BATCH, tmp_path / "run")
+
+
+def test_the_table_key_follows_the_ngspice_version(tmp_path, monkeypatch):
+    cell = flow.load("hd", "a21oi_2")
+    # no code files in the key, so an edit to the code while this runs does not move it
+    monkeypatch.setattr(assemble, "CODE", tmp_path)
+    monkeypatch.setattr(spice, "simulator", lambda: "/opt/ngspice/bin/ngspice\nngspice-45\n")
+    key = assemble.tables_key(cell)
+    assert assemble.tables_key(cell) == key
+    monkeypatch.setattr(spice, "simulator", lambda: "/opt/ngspice/bin/ngspice\nngspice-46\n")
+    assert assemble.tables_key(cell) != key

@@ -20,7 +20,6 @@ x0 %{nodes} %{cell}
 %{loads}
 
 .control
-save %{saves}
 %{body}
 .endc
 .end

@@ -28,7 +28,4 @@ cl q 0 %{load}
 * STORED BIT AT THE START OF EVERY TRANSIENT
 %{initial}
 
-.control
-save v(ck) v(dt) v(rs) v(q) v(pvdd) v(pnbti) v(ppbti) v(pvbp) v(pvbn)
-.endc
 .end

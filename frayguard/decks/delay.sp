@@ -25,7 +25,6 @@ rstep step 0 1k
 %{copies}
 
 .control
-save %{saves}
 %{body}
 .endc
 .end

@@ -22,5 +22,6 @@ tran %{step} %{stop} 0 %{step}
 wrdata %{data} %{saves}
 let rows = length(time)
 echo "@@ rows = $&rows"
+%{lengths}
 .endc
 .end

@@ -1,4 +1,8 @@
-/* Made-up disable tables of hd ebufn_2, written for tests/test_disable_check.py */
+/* Disable tables of hd ebufn_2 for tests/test_disable_check.py. The values are the check's own
+   delays at tt_025C_1v80 with a 0.5 ps step, from a deck of all 18 points of this grid, with the
+   driver's current taken as the channel current of the devices whose drain or source is on Z.
+   The load changes no value, since Z is held. The thresholds are the kit's. The area and pin
+   capacitances are made up. */
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -41,16 +45,16 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_rise ("del_1_3_3") {
                     index_1("0.01, 0.122474, 1.5");
                     index_2("0.0032537, 0.0106732, 0.128191");
-                    values("0.0712, 0.0734, 0.0801", \
-                        "0.0895, 0.0917, 0.0983", \
-                        "0.1422, 0.1451, 0.1530");
+                    values("0.04468, 0.04468, 0.04468", \
+                        "0.07771, 0.07771, 0.07771", \
+                        "0.12082, 0.12082, 0.12082");
                 }
                 cell_fall ("del_1_3_3") {
                     index_1("0.01, 0.122474, 1.5");
                     index_2("0.0032537, 0.0106732, 0.128191");
-                    values("0.0633, 0.0656, 0.0720", \
-                        "0.0601, 0.0624, 0.0688", \
-                        "-0.0215, -0.0192, -0.0127");
+                    values("0.04295, 0.04295, 0.04295", \
+                        "0.02832, 0.02832, 0.02832", \
+                        "-0.10109, -0.10109, -0.10109");
                 }
             }
         }

@@ -56,12 +56,29 @@ ramp of the pulse (0.8333 and 2.5 ns in hd), while ours are the narrowest runt p
 capturing edge still passes with at most 10% push-out (0.31 and 0.44 ns for hd's high clock pulse,
 fresh).
 
-Both verdicts are OPEN on two kinds of tool rows. OpenSTA warns at every
-three_state_disable group, which has no transition tables (design review F7, `check-read` stands
-in). Signoff's enable runs of ebufn_2 start 1.5 ns after a disable rather than from rest, and six of
-its items differ from our tables by 5.0 to 7.6% (F9). A second deck of our own gives the table's
-value from rest at each of those points within 0.05 ps, and signoff's value after a disable
-(tests/test_committed.py::test_enable_rise_from_rest_and_after_a_disable).
+Both verdicts are OPEN on one kind of tool row. Signoff's enable runs of ebufn_2 start 1.5 ns
+after a disable rather than from rest, and six of its items differ from our tables by 5.0 to 7.6%
+(F9). A second deck of our own gives the table's value from rest at each of those points within
+0.05 ps, and signoff's value after a disable
+(tests/test_committed.py::test_enable_rise_from_rest_and_after_a_disable). Every library reads in
+OpenSTA with no message at all, since each disable group carries the kit's scalar zero transitions.
+
+ebufn_2's disable delay now runs to the driver's own conduction current with Z held at VDD/2, where
+it ran to Z moving under a 10 kΩ pull that was as strong as the driver. At the middle point of each
+disable table the written values of the fresh corner compare with the kit's tt tables as below
+(ps, the kit's interpolated at our point, liberty/ of this commit and of 795058f before it).
+
+| library | table | slew (ns) | load (pF) | ours | before | kit |
+|---|---|---|---|---|---|---|
+| hd | cell_rise (0 to Z) | 0.2823 | 0.01067 | 98.54 | 97.39 | 108.42 |
+| hd | cell_fall (1 to Z) | 0.2823 | 0.01067 | 9.89 | −71.29 | 22.37 |
+| hdll | cell_rise (0 to Z) | 0.2823 | 0.00949 | 92.21 | 91.70 | 100.18 |
+| hdll | cell_fall (1 to Z) | 0.1225 | 0.00949 | 39.78 | 15.46 | 39.51 |
+
+The figure no longer follows the load. hd's 0 to Z at 0.01 ns is 44.6 ps at 3.25 fF and at
+0.128 pF, where it was 43.5 and 200.5 ps, and the kit gives 46.7 ps. The 1 to Z delay at a 1 ns TE_B
+slew is −56 ps fresh (−0.42 ns before, the kit −0.03 ns), and −238 ps at nbti30, where the aged PMOS
+turns off well before TE_B reaches 50%.
 
 Every arc passed its last refinement check, the worst centres being in reports/refinement_hd.md
 and reports/refinement_hdll.md. dfrtp_1's constraint tables keep the kit's three-point axes, and
@@ -70,8 +87,8 @@ Liberty interpolates, both at a low clock pulse of an aged corner (reports/const
 That misses the refinement bound, and stands in signoff/pending. `check-constraints` found the flop
 working at the written value and failing 10% short of it at the middle point of all 72 constraint
 tables of both libraries and corners (reports/constraint_check.md). `check-disable` found every written disable
-delay within 0.1% of its own second simulation, at the middle point of every disable table of both
-libraries at all four corners (reports/disable_check.md). `check-vth` found every PMOS threshold
+delay within 0.16% of its own second simulation, at the middle point of every disable table of both
+libraries at all four corners (reports/disable_check.md, on the libraries of this commit). `check-vth` found every PMOS threshold
 moved by nbti and every NMOS threshold by pbti within 0.64% of the level (reports/vth_check.md).
 
 The first review's twelve held-out points (tests/cases/held_out_a21oi_2.csv, all rising outputs of
@@ -84,15 +101,225 @@ hdll 0.0446 pF) a run from rest at the last slew gives a rise transition of 1.49
 
 ## Corners
 
-| corner | VDD (V) | PMOS \|Vth\| | NMOS Vth |
-|---|---|---|---|
-| tt_025C_1v80 | 1.80 | nominal | nominal |
-| tt_025C_1v80_nbti25 | 1.80 | +25% | nominal |
-| tt_025C_1v80_nbti30 | 1.80 | +30% | nominal |
-| tt_025C_1v80_pbti10 | 1.80 | nominal | +10% |
+| corner | VDD (V) | PMOS \|Vth\| | NMOS Vth | stands for |
+|---|---|---|---|---|
+| tt_025C_1v80 | 1.80 | nominal | nominal | fresh, our own tables of the kit's typical corner |
+| tt_025C_1v80_nbti25 | 1.80 | +25% | nominal | end of life under NBTI, every PMOS aged by the full amount |
+| tt_025C_1v80_nbti30 | 1.80 | +30% | nominal | the same at the top of the range of the reference's section "Impact of BTI" |
+| tt_025C_1v80_pbti10 | 1.80 | nominal | +10% | end of life under PBTI, every NMOS aged by the full amount |
 
-The corners, the cell list and the well bias are the locked specification in signoff/hd.limits.toml
-and signoff/hdll.limits.toml, which are never edited here.
+Each aged corner is the worst case of its level, with every device shifted by the full amount. The
+corners, the cell list and the well bias are the locked specification in signoff/hd.limits.toml and
+signoff/hdll.limits.toml, which are never edited here.
+
+## Using the libraries
+
+An aged library holds only the six cells. We therefore map a design with the kit's library and time
+it with two libraries in each corner, the kit's first and the aged one after it. OpenSTA links each
+instance to the first library read that holds its cell, and at each corner it times the instance with
+the last library read into that corner. Read the other way round, the instances link to the aged
+cells, the kit's cells time them, and the design times fresh without a warning. Mapping onto a written
+library is not possible, because `abc -liberty` refuses every written library. None of them holds
+the inverter and buffer that abc needs.
+
+Both scripts live in frayguard/use/ and take their settings from the environment, because `sta`
+passes no arguments to its command file.
+
+| variable | meaning | read by |
+|---|---|---|
+| FRAYGUARD_KIT_LIBERTY | the kit's tt library (.lib or .lib.gz) | both |
+| FRAYGUARD_TOP | top module | both |
+| FRAYGUARD_NETLIST | the mapped netlist, written by Yosys and read by OpenSTA | both |
+| FRAYGUARD_RTL | Verilog sources, separated by blanks | map_kit.tcl |
+| FRAYGUARD_DONT_USE | kit cells kept out of the mapping, separated by blanks | map_kit.tcl |
+| FRAYGUARD_AGED_LIBERTY | aged libraries, separated by blanks, one corner each | time_aged.tcl |
+| FRAYGUARD_SDC | constraints | time_aged.tcl |
+
+A design is timed at one corner per ageing level (see Corners above). The recipe names each corner
+after the library inside the file, so sky130_fd_sc_hd__tt_025C_1v80_nbti30 becomes
+tt_025C_1v80_nbti30. Our fresh library can take a corner of its own in the same way.
+
+### Mapping with the kit's library
+
+```sh
+mkdir -p build/use
+FRAYGUARD_KIT_LIBERTY=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+FRAYGUARD_RTL=tests/cases/aged_pipeline.v FRAYGUARD_TOP=aged_pipeline \
+FRAYGUARD_NETLIST=build/use/aged_pipeline.v \
+FRAYGUARD_DONT_USE="sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__a21oi_4 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nand3_2" \
+yosys -q -c frayguard/use/map_kit.tcl
+```
+
+The mapping in frayguard/use/map_kit.tcl is
+
+```tcl
+yosys synth -flatten -top $top
+yosys dfflibmap -liberty $kit_library {*}$dont_use
+yosys abc -liberty $kit_library {*}$dont_use
+yosys opt_clean -purge
+yosys stat -liberty $kit_library
+yosys write_verilog -noattr -noexpr $::env(FRAYGUARD_NETLIST)
+```
+
+abc takes the smallest drive that fits, and for tests/cases/aged_pipeline.v that is a21oi_1 and
+nand3_1, which the aged libraries do not hold. The dont_use list steers it to a21oi_2 and nand3_4, and
+the design then maps to dfrtp_1, a21oi_2, mux2_1, xor2_1 and nand3_4. For hdll the list also keeps out
+the other drives of mux2 and clkmux2 (DONT_USE in tests/test_recipe.py). A design that still maps to a
+cell outside the six is stopped by the recipe, which names the cell.
+
+### Timing at the aged corners
+
+```sh
+FRAYGUARD_KIT_LIBERTY=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+FRAYGUARD_AGED_LIBERTY="liberty/hd/sky130_fd_sc_hd__tt_025C_1v80_nbti25.lib liberty/hd/sky130_fd_sc_hd__tt_025C_1v80_nbti30.lib liberty/hd/sky130_fd_sc_hd__tt_025C_1v80_pbti10.lib" \
+FRAYGUARD_NETLIST=build/use/aged_pipeline.v FRAYGUARD_TOP=aged_pipeline \
+FRAYGUARD_SDC=tests/cases/aged_pipeline.sdc \
+sta -no_init -no_splash -exit frayguard/use/time_aged.tcl
+```
+
+frayguard/use/time_aged.tcl reads the libraries, links, checks the cells, reads the constraints and
+prints, for each corner, `report_checks -scenes CORNER` for max and min paths with slews and loads. The
+libraries are read by this part of frayguard/use/aged_corners.tcl, which other scripts can source as
+well.
+
+```tcl
+    set names [corners $aged_libraries]
+    define_corners {*}$names
+
+    # The kit goes first, so that every instance links to the kit's cell and the aged cell times it.
+    # With more than one corner OpenSTA 3.1 wants -corner on every read_liberty (error 103), so the
+    # kit is read into each corner, and each read after the first warns 1140.
+    set messages [capture {
+        foreach corner $names path $aged_libraries {
+            read_liberty -corner $corner $kit_library
+            read_liberty -corner $corner $path
+        }
+    }]
+    check_messages $messages "reading the libraries"
+```
+
+Warning 1140 (library already exists) at each further read of the kit's library is printed and does
+not stop the run.
+Reports need `-scenes` once there is more than one corner. `report_dcalc` heads each arc with the
+kit's library, the one the instance links to, even where the aged table times the arc, and only the
+index values of the printed table tell the two apart.
+
+### Stops
+
+The run stops with `Error: ... stopped after ...` and a non-zero exit in the cases below, and also on
+an instance without a Liberty cell.
+
+| stop | what OpenSTA would do without it |
+|---|---|
+| warning 1110, a port of a cell not found in the other library's cell | leave that port unpaired between the two cells |
+| warning 1111, a timing group of a cell not found in the other library's cell | time that group with the kit's table |
+| a cell of the design missing from an aged library | time every instance of it fresh, with no message |
+| an instance linked to a cell that is not the kit's | time the design fresh when the kit was read after |
+
+OpenSTA prints 1110 and 1111 while it pairs the kit's cells with the aged ones, which happens in the
+second `read_liberty` of a corner. We capture its messages with `sta::redirect_string_begin` around
+the reads and the link, print them, and stop on either number. The last two checks walk every
+instance after the link, because OpenSTA has no message for them.
+
+- **An unmatched timing group (E4).** We removed only the fall_constraint of dfrtp_1's setup_rising
+  from a copy of the nbti30 library. With the kit's library read first, OpenSTA warns 1111 four times
+  and takes the kit's setup for both edges of D. For falling D at one flop it gives 0.0611 ns, the
+  kit's, where the complete library gives 0.1656 ns at the same slews
+  (tests/test_recipe.py::test_an_unmatched_setup_group_takes_the_kit_setup). Read alone, the copy gives
+  no setup path at all for a falling D and no warning
+  (test_an_aged_library_alone_loses_the_falling_setup_quietly).
+- **A missing cell (E5).** We left nand3_4 out of a copy of the nbti30 library. OpenSTA times it from
+  the kit's table without a word, 0.0635 ns from A falling to Y rising against 0.0939 ns in the aged
+  table at the same slew and load (test_a_missing_cell_is_timed_fresh_without_a_warning). A cell can be
+  left out of an aged library at a corner where its model misses, so even a design of the six cells
+  needs this stop.
+- **The wrong order.** The recipe always reads the kit first. A script of our own that reads the aged
+  library first and then calls `aged_corners::check_cells` stops, because the instances link to the
+  aged cells (test_stop_on_the_aged_library_read_first).
+
+### What the tests check
+
+All run with `make test`. Figures are from our run of 2026-12-20 on the libraries of commit 795058f.
+
+| test in tests/test_recipe.py | checks | result |
+|---|---|---|
+| test_mapping_keeps_to_the_aged_cells | the mapped design uses only the six cells | dfrtp_1, a21oi_2, mux2_1, xor2_1, nand3_4 |
+| test_setup_comes_from_the_aged_table | every setup of dfrtp_1 in the report against bilinear interpolation of the nbti30 setup_rising table at the reported CLK and D slews, within 0.1 ps, and at least 1 ps from the kit's table | pass, e.g. falling D 0.165569 ns against 0.165568 ns (kit 0.061128 ns), rising D 0.082001 ns against 0.082001 ns (kit 0.032408 ns) |
+| test_setup_comes_from_the_aged_table_in_hdll | the same with hdll and its .lib.gz kit library | pass |
+| test_one_corner_for_each_library | all four hd libraries in one run, each corner against its own table | pass |
+| test_max_capacitance_check_takes_the_aged_limit | 0.1 pF on q violates only at nbti30, against dfrtp_1's limit there | pass, limit 0.0781 pF |
+| test_pulse_width_check_takes_the_value_of_the_corner | the required CLK pulse at each corner against that corner's table | pass, low pulse 0.4275 ns fresh and 0.6361 ns at nbti30 |
+| test_stop_on_a_cell_missing_from_the_aged_library | copies without nand3_4 or a21oi_2 stop, naming the cell | pass |
+| test_stop_on_a_cell_that_abc_takes_from_the_kit | a mapping without dont_use stops on a21oi_1 and nand3_1 | pass |
+| test_stop_on_an_unmatched_timing_group_or_port | a copy without the setup fall table stops on 1111, a copy with a spare a21oi_2 pin stops on 1110, and the stop quotes the captured lines | pass |
+| test_stop_on_the_aged_library_read_first | the wrong order is caught | pass |
+
+### max_capacitance with age
+
+Each output's max_capacitance is the largest load at which every transition table of the output
+stays within the smaller of default_max_transition and the pin's max_transition. NBTI slows the
+pull-up, so the rising edges reach the limit at smaller loads. The figures below are read from the
+committed files liberty/LIB/sky130_fd_sc_LIB__CORNER.lib, in pF.
+
+| library | cell and pin | fresh | nbti25 | nbti30 | nbti30 / fresh |
+|---|---|---|---|---|---|
+| hd | a21oi_2 Y | 0.1282 | 0.0826 | 0.0719 | 56% |
+| hd | mux2_1 X | 0.1412 | 0.0880 | 0.0779 | 55% |
+| hd | xor2_1 X | 0.0679 | 0.0404 | 0.0352 | 52% |
+| hd | nand3_4 Y | 0.4697 | 0.3432 | 0.3028 | 64% |
+| hd | ebufn_2 Z | 0.1282 | 0.0818 | 0.0718 | 56% |
+| hd | dfrtp_1 Q | 0.1414 | 0.0882 | 0.0781 | 55% |
+| hdll | a21oi_2 Y | 0.0852 | 0.0518 | 0.0446 | 52% |
+| hdll | mux2_1 X | 0.0987 | 0.0587 | 0.0513 | 52% |
+| hdll | xor2_1 X | 0.0444 | 0.0250 | 0.0214 | 48% |
+| hdll | nand3_4 Y | 0.3372 | 0.2257 | 0.1958 | 58% |
+| hdll | ebufn_2 Z | 0.0881 | 0.0524 | 0.0454 | 52% |
+| hdll | dfrtp_1 Q | 0.0989 | 0.0588 | 0.0514 | 52% |
+
+The fresh values of a21oi_2, nand3_4 and ebufn_2 are the last load of their tables, where the limit
+stops, so their true fresh limit lies higher and the shrink is larger than shown. pbti10 moves every
+value by at most 0.17%. A net that passes fresh can fail at an aged corner, and
+`report_check_types -max_capacitance -scenes CORNER` takes the corner's limit.
+
+### Minimum pulse widths
+
+The kit's pulse widths at the 0.5 and 1.5 ns slews are the full ramp of the pulse, 0.5/0.6 and
+1.5/0.6 ns in hd. Ours are the narrowest runt pulse whose capturing edge still passes with at most
+10% push-out. dfrtp_1 in hd, in ns, read from the kit's tt library and the committed
+liberty/hd/sky130_fd_sc_hd__tt_025C_1v80.lib and _nbti30.lib:
+
+| pulse | library | slew 0.01 | slew 0.5 | slew 1.5 |
+|---|---|---|---|---|
+| CLK high | kit | 0.1544 | 0.8333 | 2.5 |
+| CLK high | ours, fresh | 0.1579 | 0.3099 | 0.4395 |
+| CLK high | ours, nbti30 | 0.2267 | 0.3238 | 0.4519 |
+| CLK low | kit | 0.2104 | 0.8333 | 2.5 |
+| CLK low | ours, fresh | 0.2397 | 0.5104 | 0.9287 |
+| CLK low | ours, nbti30 | 0.3942 | 0.7428 | 1.5471 |
+| RESET_B low | kit | 0.1808 | 0.8333 | 2.5 |
+| RESET_B low | ours, fresh | 0.3073 | 0.6263 | 1.1250 |
+| RESET_B low | ours, nbti30 | 0.5426 | 0.9596 | 1.8590 |
+
+In hdll the kit gives 0.627 and 1.877 ns at these slews, against our fresh high clock pulse of 0.28
+and 0.41 ns. At the least slew ours lie above the kit's in both libraries. At the slower slews they
+lie below the kit's full ramp, even at nbti30, with three exceptions at 0.5 ns and nbti30. These are
+the RESET_B low pulse in hd (0.96 against 0.83 ns) and the CLK and RESET_B low pulses in hdll (0.71 and
+0.93 against 0.63 ns). So at slow edges the pulse-width check of an aged corner mostly passes pulses
+that the kit's fresh check refuses.
+
+### gmin
+
+Every deck of the cell measurements sets `.option gmin=1e-15` (frayguard/decks/delay.sp,
+capacitance.sp, leakage.sp, constraint.sp, constraint_check.sp and disable_check.sp, and
+tests/direct.py), against ngspice's default of 1e-12. The threshold deck (threshold.sp) keeps the
+default, where the picoamperes that gmin can carry lie far below its criterion of 100 nA × W/L.
+
+Its effect shows on a slow edge into a small load.
+tests/test_gmin.py::test_gmin_moves_a_slow_rising_edge runs hdll a21oi_2 A1 to Y cell_rise at the
+fresh corner, 1.271 ns input slew and 1.075 fF, from the DC operating point, in DelayJob's deck with
+only the gmin line changed. Our run of 2026-12-20 printed 362.66 ps with gmin = 1e-12 and 369.25 ps
+with 1e-15, 1.8% apart. The test asserts that the two differ by more than 1% and that each lies
+within 1% of the earlier review's 362.7 and 369.3 ps.
 
 ## Flow
 
@@ -134,12 +361,17 @@ FRAYGUARD_WORKERS to limit the process pool.
   which a three-state output floats is never a side state of a combinational arc.
 - ebufn_2's TE_B to Z arcs follow the kit's timing types. An enable edge (TE_B falling) starts with Z
   held at the other rail by a switch (1 Ω on, 1 TΩ off) that opens as the edge starts, and is then
-  measured as any delay arc. A disable edge (TE_B rising) runs with a 10 kΩ resistor to the other rail
-  beside the load, and its delay is taken from 50% of TE_B to Z leaving its operating-point level by
-  10% of VDD. The resistor fights the driver, so that level lies well inside the rails (hd ebufn_2
-  driven high sits at 1.03 V fresh), and at slow slews Z leaves it before TE_B reaches 50%, which gives
-  a negative delay (hd, nbti30, 1.5 ns slew: −0.81 ns). A disable arc gets cell_rise (0 to Z) and
-  cell_fall (1 to Z) only, and no internal energy.
+  measured as any delay arc. A disable edge (TE_B rising) runs with Z held at VDD/2 by a stiff source.
+  In the deck's copy of the netlist every device terminal on Z reaches it through its own 0 V source,
+  and the delay runs from 50% of TE_B to the sum of these currents, the driver's own, falling through
+  10% of its value at the operating point. The crossing must come exactly once and after the edge
+  starts, and the current before the edge must flow the way the driven level pushes it, or the job
+  fails. Z does not move, so neither the load nor a fixture enters the figure. The current into the
+  stiff source itself is not used, because the extracted capacitances couple the TE_B edge into it,
+  and it dips below 10% and back (hd nbti30: a crossing at 62.9 ps at 0.0158 ns and at 37.1 ps at
+  0.0200 ns). At slow slews the driver is off before TE_B reaches 50%, which gives a negative delay
+  (hd 1 to Z at 1.5 ns: −101 ps fresh and −383 ps at nbti30 in liberty/hd). A disable arc gets cell_rise (0 to Z) and
+  cell_fall (1 to Z), scalar zero transitions as the kit writes them, and no internal energy.
 - Every table point and input edge is its own transient, which starts from the DC operating point of
   its side state and input level. No node carries the history of an earlier edge.
 - Inside the input edge a corner of the ramp every slew/20 is a breakpoint. A breakpoint source (a
@@ -157,9 +389,17 @@ FRAYGUARD_WORKERS to limit the process pool.
   VDD × C × swing, the charge put on the load. A window still open at the end of the transient fails
   the job.
 - Pin capacitance is the charge into the pin over one edge divided by VDD, each edge from its
-  operating point, with the first side state of the pin's first arc and that arc's middle load.
-  ebufn_2's Z gets its own capacitance the same way, driven by a ramp of the least slew with TE_B
-  high, so the driver is off.
+  operating point, at the middle load of the pin's first arc. A pin's capacitance has no `when`, so
+  it is the largest over every state of the other inputs, rise and fall apart. ebufn_2's Z gets its
+  own capacitance the same way, driven by a ramp of the least slew in every state in which it floats
+  (TE_B high, A low and high), and the largest is written.
+- Every input with a state in which it toggles and leaves the output held gets internal_power over
+  the slews of its arcs, the largest over those states, at the least load of its arcs. An output
+  that is off (ebufn_2 A with TE_B high) is held at each rail in turn by a 1 Ω switch, as another
+  driver on its net would hold it, and the holding source's current is not counted. Liberty adds a
+  pin's energy whenever the pin toggles, so each arc's energy is the edge's energy less the pin's own
+  energy for the same input edge. xor2_1's inputs and ebufn_2's TE_B have no held state, and the kit
+  gives them no group either.
   Leakage is the static power from all supplies at every input state with gmin = 1e-15;
   cell_leakage_power is their mean.
 - Every level of a deck sets vdd, nbti, pbti, vbp and vbn, each with its own alterparam, and prints
@@ -168,7 +408,8 @@ FRAYGUARD_WORKERS to limit the process pool.
 - Each arc's grid starts from the kit's index values. `refine` measures every grid-cell centre at every
   corner and adds arithmetic midpoints where a centre misses by more than 2.5% or 1 ps, at most three
   passes and 13 points an axis. The index lists are committed in liberty/grids/, and an arc whose worst
-  centre still misses by more than 5% or 2 ps is left out of the library (reports/refinement_LIB.md).
+  centre at a corner still misses by more than 5% or 2 ps leaves its cell out of that corner's
+  library (reports/refinement_LIB.md).
   A missing grid file, or an arc without a grid, is an error.
 
 ### The flop
@@ -250,17 +491,19 @@ node rather than with the edge.
 - Each arc with internal energy gets its own internal_power group with the arc's `when`. Where two
   arcs of one pin share a timing `when` (hd mux2_1 and xor2_1, both senses), each group takes the
   `when` of its side states instead. TE_B's energy is that of the enable arc.
-- OpenSTA 3.1 warns of a missing rise_transition or fall_transition at every three_state_disable
-  group, because the disable arcs carry cell_rise and cell_fall only. `check-read` reads every built
-  library in OpenSTA and fails on any other complaint, and signoff's liberty check stands in
-  signoff/pending as a tool row for these warnings.
-- Each table file of build/tables carries a digest of the code, the decks, the models, the cell's
-  netlist and its arcs' grids. `liberty` takes a table file only with the digest of this checkout and
+- Every three_state_disable group carries scalar zero rise_transition and fall_transition tables,
+  hdll's split groups their one edge, as the kit writes them. `check-read` reads every built library
+  in OpenSTA and fails on any line that OpenSTA prints.
+- Each table file of build/tables carries a digest of the simulator, the code, the decks, the models,
+  the cell's netlist and its arcs' grids. `liberty` takes a table file only with the digest of this checkout and
   stops, naming the file, on any other. Cells without a table file come from the committed library.
-- An arc of the kit's cell missing from a written cell stops `liberty` unless signoff/pending has the
-  row frayguard:arc:LIB/CELL/ARC with its measured error.
-- The run cache of each run folder is keyed on the deck, the .spiceinit lines and every file that the
-  deck's .include and .lib lines reach.
+- A cell is left out whole at a corner when any of its arcs missed its last refinement check there,
+  never one arc, because OpenSTA drops a missing group without a word or takes the kit's. `liberty`
+  then stops unless signoff/pending has the row LIB:liberty:CELL/CORNER/present with each measured
+  error. An arc of the kit's cell missing from the tables always stops it.
+- The run cache of each run folder and the session replay are keyed on the resolved ngspice path and
+  the text of `ngspice -v`, the deck, the .spiceinit lines and every file that the deck's .include
+  and .lib lines reach.
 
 ## Continuous integration
 
