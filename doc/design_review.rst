@@ -295,7 +295,8 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - Every disable group gets scalar zero rise_transition and fall_transition tables (hdll's split
        groups their one edge). The two rows are gone, and `check-read` fails on any line OpenSTA prints
        while reading a library.
-     - tests/test_liberty_writer.py::test_three_state_output_pin, test_opensta_and_yosys_read_the_new_cells;
+     - tests/test_committed.py::test_every_committed_library_reads_in_opensta_with_no_message;
+       tests/test_liberty_writer.py::test_three_state_output_pin, test_opensta_and_yosys_read_the_new_cells;
        tests/test_readcheck.py (a library with a disable arc reads with no message, the same library
        without its scalars gives two 1210 lines and fails); `check-read` and signoff's liberty check
        in make check

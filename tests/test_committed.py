@@ -82,3 +82,10 @@ def test_enable_rise_from_rest_and_after_a_disable(tmp_path):
               f"{rest * 1e12:.2f} ps, after a disable {history * 1e12:.2f} ps")
         assert abs(written - rest) <= max(0.05 * rest, 2e-12)
         assert abs(history - rest) > 0.03 * rest
+
+
+@pytest.mark.parametrize("lib", ["hd", "hdll"])
+def test_every_committed_library_reads_in_opensta_with_no_message(lib):
+    from frayguard import readcheck
+    for level in corners.fixed(lib):
+        assert readcheck.complaints(assemble.committed_path(lib, level.name)) == [], level.name

@@ -260,7 +260,9 @@ def test_select_energy_with_the_output_held_against_a_second_simulation(tmp_path
     slew = 0.0531329
     job, load = select_energy_job(tmp_path / "job", level, slew)
     result = job.run()[level.name]
-    stop = job.point(slew, level.vdd)["stop"]
+    # the job runs 1 us on a growing step; at a fixed 0.5 ps step 10 ns past the span is enough here,
+    # since every window of these edges closes within 0.7 ns, and window_energy fails on one still open
+    stop = job.point(slew, level.vdd)["settled_at"] + 10e-9
     for edge in ("rise", "fall"):
         second = [held_select_energy(tmp_path / f"{edge}{data}", level, data, edge, slew, load, stop)
                   for data in (0, 1)]

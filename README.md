@@ -34,19 +34,21 @@ in signoff/pending.
 
 | library | kit median error, tt_025C_1v80 | kit median of constraints | arcs checked by signoff | verdict |
 |---|---|---|---|---|
-| hd | 6.77% | 14.6% | 778 of 781 pass | SIGNOFF OPEN |
-| hdll | 6.53% | 10.2% | 958 of 961 pass | SIGNOFF OPEN |
+| hd | 6.77% | 14.6% | 812 of 821 pass | SIGNOFF OPEN |
+| hdll | 6.53% | 10.2% | 994 of 1001 pass | SIGNOFF OPEN |
 
 These figures are from `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the
-libraries of commit 61ea191, the first with dfrtp_1 (kit_median_error_tt_025C_1v80_extracted_pct
-and kit_median_error_tt_025C_1v80_constraints_pct in build/signoff/LIB/report.json; the bound is 10%
-on extracted netlists, and the constraints are not judged against the kit). With five cells the
-delay and slew medians were 7.11% and 7.07%, and with a21oi_2 and nand3_4 alone 5.00% and 4.79%.
-The furthest cell is ebufn_2 (medians per cell before dfrtp_1: hd mux2_1 9.3%, xor2_1 9.3%, ebufn_2
+libraries of commit b73991b (kit_median_error_tt_025C_1v80_extracted_pct and
+kit_median_error_tt_025C_1v80_constraints_pct in build/signoff/LIB/report.json; the bound is 10% on
+extracted netlists, and the constraints are not judged against the kit). The medians are the same
+as on the libraries of commit 61ea191, the first with dfrtp_1, since the disable arcs, the
+capacitances and the energies that changed since do not enter them. With five cells the delay and
+slew medians were 7.11% and 7.07%, and with a21oi_2 and nand3_4 alone 5.00% and 4.79%. The arcs
+items grew by the input pins' energies. The furthest cell is ebufn_2 (medians per cell before dfrtp_1: hd mux2_1 9.3%, xor2_1 9.3%, ebufn_2
 13.8%; hdll 7.8%, 9.6% and 18.1%, from build/signoff/LIB/models/reference.tt_025C_1v80.csv), most of
 all in the transitions of ebufn_2's A to Z and mux2_1's rises. The extracted ebufn_2 drives its Z
-with its own drain junctions, 4.4 fF with the driver off against the kit's 2.75 fF pin capacitance,
-so its edges into small loads are slower than the kit's.
+with its own drain junctions, 5.37 fF with the driver off (hd fresh, the larger of A low and high, in liberty/hd)
+against the kit's 2.75 fF pin capacitance, so its edges into small loads are slower than the kit's.
 
 Every arc of dfrtp_1 passes signoff at every corner of both libraries, its 36 constraint items
 among them (at one grid point the cell works at each setup, hold, recovery, removal and pulse width
@@ -56,17 +58,24 @@ ramp of the pulse (0.8333 and 2.5 ns in hd), while ours are the narrowest runt p
 capturing edge still passes with at most 10% push-out (0.31 and 0.44 ns for hd's high clock pulse,
 fresh).
 
-Both verdicts are OPEN on one kind of tool row. Signoff's enable runs of ebufn_2 start 1.5 ns
-after a disable rather than from rest, and six of its items differ from our tables by 5.0 to 7.6%
-(F9). A second deck of our own gives the table's value from rest at each of those points within
-0.05 ps, and signoff's value after a disable
+Both verdicts are OPEN on two kinds of tool rows. Signoff's energy item of an output compares the
+output's internal_power alone with the energy of the whole edge, while Liberty adds the related
+pin's own internal_power whenever it toggles. Our arcs now leave that part on the pin, as the kit's
+libraries do, and eight items miss the item's factor of 1.35, all where the pin's own part is
+large (ebufn_2 Z from A at every corner of both libraries, hd mux2_1 X from S at nbti30 and
+nand3_4 Y from A at nbti25). hd ebufn_2 fresh gives 11.14 fJ on Z and 21.38 fJ on A against
+signoff's 32.46 fJ for the whole edge, and
+tests/test_energy.py::test_arc_energy_and_its_pin_energy_make_the_whole_edge stands in. Signoff's
+enable runs of ebufn_2 start 1.5 ns after a disable rather than from rest, and six of its items
+differ from our tables by 5.0 to 7.6% (F9). A second deck of our own gives the table's value from
+rest at each of those points within 0.05 ps, and signoff's value after a disable
 (tests/test_committed.py::test_enable_rise_from_rest_and_after_a_disable). Every library reads in
 OpenSTA with no message at all, since each disable group carries the kit's scalar zero transitions.
 
 ebufn_2's disable delay now runs to the driver's own conduction current with Z held at VDD/2, where
 it ran to Z moving under a 10 kΩ pull that was as strong as the driver. At the middle point of each
 disable table the written values of the fresh corner compare with the kit's tt tables as below
-(ps, the kit's interpolated at our point, liberty/ of this commit and of 795058f before it).
+(ps, the kit's interpolated at our point, liberty/ of commit b73991b and of 795058f before it).
 
 | library | table | slew (ns) | load (pF) | ours | before | kit |
 |---|---|---|---|---|---|---|
@@ -88,7 +97,7 @@ That misses the refinement bound, and stands in signoff/pending. `check-constrai
 working at the written value and failing 10% short of it at the middle point of all 72 constraint
 tables of both libraries and corners (reports/constraint_check.md). `check-disable` found every written disable
 delay within 0.16% of its own second simulation, at the middle point of every disable table of both
-libraries at all four corners (reports/disable_check.md, on the libraries of this commit). `check-vth` found every PMOS threshold
+libraries at all four corners (reports/disable_check.md, on the libraries of commit b73991b). `check-vth` found every PMOS threshold
 moved by nbti and every NMOS threshold by pbti within 0.64% of the level (reports/vth_check.md).
 
 The first review's twelve held-out points (tests/cases/held_out_a21oi_2.csv, all rising outputs of
@@ -239,7 +248,7 @@ instance after the link, because OpenSTA has no message for them.
 
 ### What the tests check
 
-All run with `make test`. Figures are from our run of 2026-12-20 on the libraries of commit 795058f.
+All run with `make test`. Figures are from our test run of 2026-12-20 on the libraries of commit b73991b.
 
 | test in tests/test_recipe.py | checks | result |
 |---|---|---|
@@ -361,25 +370,28 @@ FRAYGUARD_WORKERS to limit the process pool.
   which a three-state output floats is never a side state of a combinational arc.
 - ebufn_2's TE_B to Z arcs follow the kit's timing types. An enable edge (TE_B falling) starts with Z
   held at the other rail by a switch (1 Ω on, 1 TΩ off) that opens as the edge starts, and is then
-  measured as any delay arc. A disable edge (TE_B rising) runs with Z held at VDD/2 by a stiff source.
-  In the deck's copy of the netlist every device terminal on Z reaches it through its own 0 V source,
-  and the delay runs from 50% of TE_B to the sum of these currents, the driver's own, falling through
-  10% of its value at the operating point. The crossing must come exactly once and after the edge
-  starts, and the current before the edge must flow the way the driven level pushes it, or the job
-  fails. Z does not move, so neither the load nor a fixture enters the figure. The current into the
-  stiff source itself is not used, because the extracted capacitances couple the TE_B edge into it,
-  and it dips below 10% and back (hd nbti30: a crossing at 62.9 ps at 0.0158 ns and at 37.1 ps at
-  0.0200 ns). At slow slews the driver is off before TE_B reaches 50%, which gives a negative delay
-  (hd 1 to Z at 1.5 ns: −101 ps fresh and −383 ps at nbti30 in liberty/hd). A disable arc gets cell_rise (0 to Z) and
-  cell_fall (1 to Z), scalar zero transitions as the kit writes them, and no internal energy.
+  measured as any delay arc. A disable edge (TE_B rising) runs with Z held at VDD/2 by a stiff source,
+  and the delay runs from 50% of TE_B to the driver's own current falling through 10% of its value at
+  the operating point. That current is the conduction current (BSIM4's id) of the devices with drain
+  or source on Z, summed over the polarity that drives the level before the edge. The crossing must
+  come exactly once and after the edge starts, the driving devices must carry at least 1 µA and the
+  others under 1% of it before the edge, or the job fails. Z does not move, so neither the load nor a
+  fixture enters the figure. The current into the stiff source is not used, because the extracted
+  capacitances couple the TE_B edge into it and it dips below 10% and back (hd nbti30: a crossing at
+  62.9 ps at 0.0158 ns and at 37.1 ps at 0.0200 ns). Neither is the terminal current of the devices,
+  whose own charge currents step where the TE_B ramp ends (design review F14). At slow slews the
+  driver is off before TE_B reaches 50%, which gives a negative delay (hd 1 to Z at 1.5 ns: −101 ps
+  fresh and −383 ps at nbti30 in liberty/hd). A disable arc gets cell_rise (0 to Z) and cell_fall
+  (1 to Z), scalar zero transitions as the kit writes them, and no internal energy.
 - Every table point and input edge is its own transient, which starts from the DC operating point of
   its side state and input level. No node carries the history of an earlier edge.
 - Inside the input edge a corner of the ramp every slew/20 is a breakpoint. A breakpoint source (a
   1 mV triangle into a resistor, driving nothing) adds one every 9 ps from the start of the edge to
   the end of a settling span of ramp + 1.0 ns + 10 ns × load / last load, and the output must pass
   its last slew threshold inside that span. No time step inside the span exceeds 5 ps. After it the
-  step grows freely for another 50 ns, the output must end within 2% of its rail, and a transient of
-  more than 20,000 time points fails the job.
+  step grows freely for another 50 ns (1 µs for an input's own energy, whose small peak lets the
+  drift of the internal nodes hold the window open for tens of ns), the output must end within 2% of
+  its rail, and a transient of more than 20,000 time points fails the job.
 - Internal energy is the energy from all supplies over a window that opens with the input edge and
   closes where the supply power, averaged over each time step (at its end), less the static power of the state
   the edge leaves behind, last falls through 0.1% of its peak (interpolated between steps). The mean
@@ -432,6 +444,8 @@ its own for the constraints (frayguard/flop.py, frayguard/constraints.py).
   these states. Liberty adds a pin's energy whenever the pin toggles, so the energy of a CLK or
   RESET_B edge that moves Q is written on the arc less that pin's own energy for the same edge. The
   grid of an input's energy is the slew index of the arcs it starts (CLK's for D).
+- Each pin's capacitance is the largest over the states in which its edges keep the stored bit, with
+  either bit and either clock phase, one job a bit and phase with its own initial condition.
 - Leakage is taken at every input state with either stored bit, except a set bit under reset (12
   states, Q in the `when`).
 - Constraints keep the kit's three-point axes (index_1 the related pin's transition, index_2 the
