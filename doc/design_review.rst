@@ -580,3 +580,14 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        fresh, gave every table equal with the line and with it removed from a copy of the deck, in 6.0 s
        either way.
      - tests/test_characterise.py::test_disable_deck_holds_the_output_at_half_the_supply
+   * - F16
+     - hd nand3_4 A's own energy, rising at 1.5 ns with B high and C low, fresh: the window was still
+       open at the end of the run, 53.6 ns, and the job stopped. With the output held the edge's peak
+       excess power is a few µW, and the internal nodes' drift through leakage stays above 0.1% of it
+       for tens of ns.
+     - medium
+     - An input's own energy runs 1 µs on its freely growing step, where a delay arc runs 50 ns. In our
+       run of 2026-12-20 the window closed at 77.3 ns with 1.520 fJ in runs of 500 ns and of 5 µs alike,
+       at 1,761 and 1,764 time points against 1,758 for 50 ns.
+     - the energy jobs of every `characterise` (a window still open fails the job);
+       tests/test_energy.py::test_select_energy_with_the_output_held_against_a_second_simulation

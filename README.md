@@ -524,15 +524,16 @@ node rather than with the edge.
 `.ci/run` makes a fresh venv and calls `make check`. CI characterises a fixed sample afresh on the
 committed grids: xor2_1, ebufn_2 and dfrtp_1 of hd and xor2_1 and ebufn_2 of hdll, at tt_025C_1v80
 and tt_025C_1v80_nbti25. It assembles whole libraries from the sample and the committed cells, and
-runs `check-read`, `check-disable`, `check-constraints` and `signoff run` on both libraries.
+runs `check-read` (any line OpenSTA prints fails it), `check-disable`, `check-constraints` and
+`signoff run` on both libraries.
 Signoff's rebuilt check compares the assembled libraries with the committed ones within 1% or
 0.5 ps. The faults check plants tests/faults/nmos_shift.patch in a copy of the project, which
 `check-vth` must catch. Step times are printed at the end of each run and recorded in
 reports/runtime.md.
 
-The sample is sized from a measured two-core run: .ci/run on a fresh clone of commit 61ea191 under
-`taskset -c 0,1` took 2,201 s, 1,125 s of them for the sample, 424 s for the tests and 386 s for
-signoff (reports/runtime.md), against 45 minutes allowed. dfrtp_1 is sampled in hd only, where its jobs
-take 1,080 s on the two workers, and ebufn_2 is kept in both libraries. Across the two libraries the sample covers
-a combinational cell, ebufn_2 and dfrtp_1, at a fresh and an aged corner; the compensated corner
-kind comes with the compensation search.
+The sample is sized from a measured two-core run: .ci/run on a fresh clone of commit 4416cdd under
+`taskset -c 0,1` took 2,369 s, 1,015 s of them for the sample, 680 s for the tests and 406 s for
+signoff (reports/runtime.md), against 60 minutes allowed and 45 kept. dfrtp_1 is sampled in hd
+only, where its jobs take 968 s on the two workers, and ebufn_2 is kept in both libraries. Across
+the two libraries the sample covers a combinational cell, ebufn_2 and dfrtp_1, at a fresh and an
+aged corner; the compensated corner kind comes with the compensation search.
