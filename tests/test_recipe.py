@@ -424,8 +424,7 @@ def test_an_aged_library_alone_loses_the_falling_setup_quietly(tmp_path, netlist
         "report_checks -path_delay max -fall_to [get_pins */D] -group_path_count 100 -digits 6",
         "puts \"=== rise\"",
         "report_checks -path_delay max -rise_to [get_pins */D] -group_path_count 100 -digits 6"])
-    assert not [line for line in output.splitlines() if line.startswith(("Warning", "Error"))
-                and not line.startswith("Warning 1210:")], output
+    assert not [line for line in output.splitlines() if line.startswith(("Warning", "Error"))], output
     falling, rising = output.split("=== fall", 1)[1].split("=== rise", 1)
     assert falling.strip() == "No paths found.", falling
     assert rising.count("library setup time") == 4, rising
