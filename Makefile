@@ -8,7 +8,7 @@ RUNTIME = reports/runtime.md
 LIBRARY_RUNTIME = reports/library_runtime.md
 export TMPDIR ?= /tmp
 
-.PHONY: venv netlists refine centres characterise commit-liberty library test sample check-vth check-read \
+.PHONY: venv netlists refine refine-constraints characterise commit-liberty library test sample check-vth check-read \
 	check-disable check-constraints signoff check
 
 venv: .venv/done
@@ -31,8 +31,8 @@ $(NETLISTS): .venv/done $(wildcard frayguard/*.py) signoff/hd.limits.toml signof
 refine: $(NETLISTS)
 	$(PYTHON) -m frayguard refine $(foreach lib,$(LIBS),--lib $(lib))
 
-centres: $(NETLISTS)
-	$(PYTHON) -m frayguard centres $(foreach lib,$(LIBS),--lib $(lib))
+refine-constraints: $(NETLISTS)
+	$(PYTHON) -m frayguard refine-constraints $(foreach lib,$(LIBS),--lib $(lib))
 
 characterise: $(NETLISTS)
 	$(foreach lib,$(LIBS),$(PYTHON) -m frayguard characterise --lib $(lib) --corner all &&) true
@@ -44,7 +44,7 @@ library: venv
 	@printf '# Library run times\n\nWritten by make library, started %s on %s cores (nproc).\n\n| step | seconds |\n|---|---|\n' \
 	  "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(nproc)" > $(LIBRARY_RUNTIME)
 	@start=$$(date +%s); \
-	for step in netlists refine centres characterise commit-liberty check-vth check-read check-disable \
+	for step in netlists refine refine-constraints characterise commit-liberty check-vth check-read check-disable \
 	    check-constraints; do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \

@@ -359,6 +359,25 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - record
      - None needed. The README gives the gmin setting and its effect.
      - tests/test_gmin.py::test_gmin_moves_a_slow_rising_edge (our run: 362.66 and 369.25 ps)
+   * - E1
+     - Constraint tables refined to 13 × 13 grow from 63 points a corner to 1,053, at 2.7 to 5.3 CPU s
+       a point: 41 to 63 minutes more CI on two cores for two corners, 19 to 29 CPU hours in make library.
+     - high
+     - CI re-runs only the kit's points of each refined table, which stay on every refined axis (the
+       sample's hd dfrtp_1 at tt_025C_1v80 and tt_025C_1v80_nbti25), and `characterise` writes them
+       into the committed refined table; a committed value moved by more than the search's final
+       interval of 0.25 ps stops the build, and signoff's rebuilt check compares the rest.
+       `check-constraints` runs one centre of each written table. A refinement keeps every point it has
+       measured and brackets each new one about its predicted value, and the search interpolates the
+       reciprocal push-out. At the kit's points of hd dfrtp_1 (fresh and nbti25, 156 points,
+       four workers) a point took 2.71 CPU s with ten halvings and takes 3.07 CPU s with the 0.25 ps
+       search. The 11,620 points that refinement added took 1.51 s each in the refine-constraints
+       run of reports/library_runtime.md, 5.3 CPU hours for both libraries with the kit's points.
+     - tests/test_constraint_refine.py::test_the_run_replaces_the_kit_points_of_the_refined_table,
+       test_a_committed_value_may_move_by_the_final_interval_only,
+       test_refinement_measures_each_point_once_and_brackets_it_about_its_prediction;
+       tests/test_constraints.py::test_interpolating_search_finds_the_push_out_limit_in_fewer_runs;
+       reports/runtime.md (@@E1RUN@@)
    * - E2
      - The current into a stiff source on Z crossed 10% at 62.9 ps at 0.0158 ns and at 37.1 ps at
        0.0200 ns (hd nbti30), because coupling through the extracted capacitances dips it to 0.088
@@ -370,6 +389,18 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        0.2 ns at nbti30 in both libraries; hd cell_fall 67.17, 66.57, 65.95, 65.24 ps at the first
        four, the largest step 13.2 ps between 0.0632 and 0.0796 ns against 13.7 ps allowed),
        test_current_that_crosses_twice_fails
+   * - E3
+     - Ten halvings of a 3 ns bracket end at 2.93 ps, so a third of the centres would miss the 1 ps
+       trigger from quantisation alone.
+     - high
+     - Each search ends when its last failing and passing runs are at most 0.25 ps apart, and its step
+       count follows from its bracket (at most three steps for each halving the bracket needs, plus
+       two). At the kit's points of hd dfrtp_1, fresh and nbti25, the values moved by −2.56 to
+       +0.22 ps from those of the ten halvings, within the old interval.
+     - tests/test_constraints.py::test_step_count_follows_from_the_bracket,
+       test_search_ends_at_an_interval_of_a_quarter_picosecond,
+       test_search_agrees_with_a_fine_bisection_at_one_point_of_each_kind (setup, hold, recovery,
+       removal and pulse width, each within 0.25 ps of a bisection to 0.1 ps)
    * - E4
      - An nbti30 library with only dfrtp_1's setup_rising fall_constraint removed: read alone, OpenSTA
        finds no path for falling D and says nothing; with the kit's library first it warns 1111 and
@@ -405,6 +436,17 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        tests/test_constraint_check.py::test_reset_release_sits_the_offset_from_the_clock_edge,
        tests/test_devices.py::test_each_polarity_is_swept_on_its_own_gate,
        tests/test_netlists.py::test_build_runs_each_step_in_its_own_folder
+   * - M4
+     - Mutants that survived the tests (seed 20261221): the CLK pulse-width case's starting bit written
+       `1 + data` (the deck then fails with a KeyError), and the pulse-shape test in
+       `constraints.stimulus` negated (a CLK rise_constraint becomes a low pulse, a RESET_B pulse two
+       falling edges). No test built a pulse-width stimulus or deck.
+     - medium
+     - Tests of every pulse-width case, its edges, its control lines and its deck in both libraries, and
+       one ngspice run of the high clock pulse. Each mutant, applied to a copy, fails them (7 and 47
+       of 71 tests).
+     - tests/test_pulse_stimulus.py::test_clock_pulse_cases, test_clock_high_pulse_opens_on_the_capturing_rise,
+       test_pulse_deck_starts_from_its_stored_bit, test_high_clock_pulse_from_ngspice
    * - F1
      - Every aged corner. A delvto offset of level × |Vth0| moves the constant-current threshold of a
        sky130 hvt PMOS by only 93 to 96% of the offset, and an NMOS threshold by 101 to 103%, since the
@@ -544,16 +586,25 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        of its own runs at gmin 1e-15)
    * - F13
      - dfrtp_1 constraint tables between grid points: on the kit's three-point axes the bisection at
-       each grid-cell centre lies up to 50.9 ps (hd, CLK min_pulse_width fall_constraint, nbti30)
+       each grid-cell centre lay up to 50.9 ps (hd, CLK min_pulse_width fall_constraint, nbti30)
        and 38.2 ps (hdll, the same table, nbti25) from the value Liberty interpolates, past the
        refinement bound of 2.5% or 1 ps in every table. Signoff judges constraints at grid points
        only.
-     - medium
-     - Not refined yet: the measured errors are written by `python -m frayguard centres` in every
-       `make library`, and the row frayguard:constraints:refinement stands in signoff/pending with
-       them. Refining to 13 points an axis would multiply the constraint runs up to 19 times.
-     - reports/constraint_centres_hd.md, reports/constraint_centres_hdll.md (`python -m frayguard
-       centres` on the code of commit 61ea191)
+     - high
+     - Each constraint group is refined on its own axes by the delay tables' rule, every centre at
+       every corner found by the same search as the grid points (`python -m frayguard
+       refine-constraints`), and the index lists and refined tables are committed. After three passes
+       every table but one lies within 5% or 2 ps of all its centres, with worst centres of 8.6 ps
+       (1.4%, hd CLK pulse width) and 17.8 ps (2.2%, hdll RESET_B pulse width). hd's D setup_rising
+       rise_constraint at tt_025C_1v80 misses by +5.59% (+3.63 ps), so dfrtp_1 is left out of hd's
+       tt_025C_1v80 library with a pending row giving that error (E4). `check-constraints` runs one
+       centre of every written table against Liberty's interpolation within 5% or 2 ps and judges the
+       centre report. The row frayguard:constraints:refinement is gone.
+     - tests/test_constraint_refine.py (the worse of two tables in either order, 4.9% kept and 5.1%
+       left out, a left-out cell without its pending row, interpolation off the grid in both axes and
+       in the last interval); tests/test_constraint_check.py (centres, the centre report missing or
+       garbled); reports/constraint_centres_hd.md and reports/constraint_centres_hdll.md (the
+       refine-constraints run of reports/library_runtime.md); reports/constraint_check.md
    * - F14
      - ebufn_2 disable 1 to Z, hdll nbti25, in the refinement of the new disable measure: the terminal
        current of the devices on Z, taken through a 0 V source at each terminal as E2's fix gave it,
@@ -591,3 +642,11 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        at 1,761 and 1,764 time points against 1,758 for 50 ns.
      - the energy jobs of every `characterise` (a window still open fails the job);
        tests/test_energy.py::test_select_energy_with_the_output_held_against_a_second_simulation
+   * - F17
+     - The first refinement of the constraint tables stalled with every ngspice idle: a search round of
+       64 centres is a block of control lines larger than the pipes, ngspice echoes each line it reads,
+       and with the whole block written before any output was read both processes waited on each other.
+     - high
+     - The session writes each block from a second thread while it reads the output.
+     - tests/test_spice.py::test_a_block_larger_than_the_pipes_comes_back_whole (6,000 lines; it stalls
+       on a copy with the old writer)

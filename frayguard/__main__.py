@@ -14,7 +14,7 @@ def main(argv=None):
     refine.add_argument("--lib", action="append", required=True)
     refine.add_argument("--cells", nargs="+", default=kit.BUILT_CELLS)
 
-    centres = commands.add_parser("centres", help="measure each flop constraint at its grid-cell centres")
+    centres = commands.add_parser("refine-constraints", help="refine each flop constraint's axes at every corner")
     centres.add_argument("--lib", action="append", required=True)
     centres.add_argument("--cells", nargs="+", default=kit.BUILT_CELLS)
 
@@ -43,9 +43,9 @@ def main(argv=None):
     elif arguments.command == "refine":
         from . import flow
         flow.refine_libraries(arguments.lib, arguments.cells)
-    elif arguments.command == "centres":
+    elif arguments.command == "refine-constraints":
         from . import flow
-        flow.constraint_centres(arguments.lib, arguments.cells)
+        flow.refine_constraints(arguments.lib, arguments.cells)
     elif arguments.command == "characterise":
         from . import corners, flow
         names = arguments.corner or ["all"]

@@ -45,7 +45,11 @@ def tables_key(cell):
         digest.update(spice.file_digest(path))
     digest.update(json.dumps([(arc.key, arc.index_1, arc.index_2) for arc in cell.arcs]).encode())
     if cell.constraints:
+        from .flow import load_constraint_grids
+
         digest.update(json.dumps([(item.key, item.index_1, item.index_2) for item in cell.constraints]).encode())
+        # the refined axes and the values that the run's own points join
+        digest.update(json.dumps(load_constraint_grids(cell.lib, cell), sort_keys=True).encode())
     return digest.hexdigest()
 
 
@@ -187,7 +191,9 @@ def assemble(lib_name, cell_names, log=print):
     grids = flow.load_grids(lib_name)
     keys = {}
     written = []
-    misses = {cell_name: flow.missed_corners(cell_name, grids, lib_name) for cell_name in cell_names}
+    refined = flow.load_constraint_document(lib_name)
+    misses = {cell_name: flow.missed_corners(cell_name, grids, lib_name, refined.get(cell_name))
+              for cell_name in cell_names}
     for level in corners.fixed(lib_name):
         committed = None
         cell_tables, sources = [], []

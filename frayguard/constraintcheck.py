@@ -3,7 +3,7 @@ import math
 import shutil
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import liberty.parser
@@ -27,6 +27,8 @@ TAIL = 3e-9             # run after the last ramp, longer than any strobe
 LONG_LOW = 2e-9         # low phase of a low clock pulse's reference, plus its ramp
 STEP = 5e-12            # transient step ceiling
 START = 0.02            # share of VDD that Q may be off its stored bit at t=0
+CENTRE_SHARE = 0.05     # share of Liberty's value that a centre's constraint may be off it
+CENTRE_FLOOR = 0.002    # ns, the least such bound
 
 TABLES = (
     (DATA, CLOCK, "setup_rising", "rise_constraint"),
@@ -45,9 +47,11 @@ HEADER = {"derate": "slew_derate_from_library",
           "lower_rise": "slew_lower_threshold_pct_rise", "upper_rise": "slew_upper_threshold_pct_rise"}
 PARAMS = ("vdd", "nbti", "pbti", "vbp", "vbn")
 VECTORS = ["v(ck)", "v(dt)", "v(rs)", "v(q)"]
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 COMMAND = "python -m frayguard.constraintcheck"
 RUNS = kit.BUILD / "runs"
+CENTRES = kit.ROOT / "reports"
 
 
 class CheckError(RuntimeError):
@@ -133,7 +137,8 @@ def check_start(output, bit, vdd, where):
 
 
 def table_passes(at_value, short):
-    """Every state passes at the written value, and at least one fails 10% short of it."""
+    """Every state passes at the written value, or at V + tol for a centre, and at least one fails 10% short
+    of it, or at V - tol."""
     return bool(at_value) and all(outcome.passed for outcome in at_value) \
         and any(not outcome.passed for outcome in short)
 
@@ -149,10 +154,23 @@ class Point:
     timing_type: str
     table: str
     slews: tuple            # ns, related pin's then constrained pin's
-    value: float            # ns, as written
+    value: float            # ns, as written, or Liberty's interpolation at a centre
+    centre: bool = False    # a grid-cell centre rather than the middle grid point
+
+    @property
+    def tolerance(self):
+        return max(CENTRE_SHARE * abs(self.value), CENTRE_FLOOR)
+
+    @property
+    def upper(self):
+        """ns, where every state must pass"""
+        return self.value + self.tolerance if self.centre else self.value
 
     @property
     def short(self):
+        """ns, where at least one state must fail"""
+        if self.centre:
+            return self.value - self.tolerance
         return self.value - SHORT * abs(self.value)
 
     @property
@@ -160,7 +178,7 @@ class Point:
         return f"{self.pin} {self.timing_type} {self.table}"
 
     def where(self):
-        return f"{self.lib} {self.corner} {self.name}"
+        return f"{self.lib} {self.corner} {self.name}" + (" centre" if self.centre else "")
 
 
 def check_header(library, path, thresholds):
@@ -171,17 +189,18 @@ def check_header(library, path, thresholds):
     if not (isinstance(load_unit, list) and len(load_unit) == 2 and str(load_unit[0]) == "1"
             and kit.unquote(load_unit[1]).lower() == "pf"):
         raise CheckError(f"{path}: capacitive_load_unit is {load_unit}, not (1, pf)")
-    for field, name in HEADER.items():
+    for attribute, name in HEADER.items():
         value = library.get_attribute(name)
         if value is None:
             raise CheckError(f"{path}: {name} missing from the header")
-        wanted = getattr(thresholds, field)
-        written = float(value) if field == "derate" else float(value) / 100
+        wanted = getattr(thresholds, attribute)
+        written = float(value) if attribute == "derate" else float(value) / 100
         if abs(written - wanted) > 1e-9:
             raise CheckError(f"{path}: {name} is {value}, the stimulus assumes {wanted:g}")
 
 
-def middle(group, two_axes, where):
+def read_table(group, two_axes, where):
+    """Axes and values of one written table; a pulse width's one axis gives one row of values."""
     try:
         index_1 = [float(value) for value in group.get_array("index_1")[0]]
         values = np.array(group.get_array("values"), dtype=float)
@@ -191,11 +210,53 @@ def middle(group, two_axes, where):
     shape = (len(index_1), len(index_2)) if two_axes else (1, len(index_1))
     if not index_1 or values.shape != shape:
         raise CheckError(f"{where}: values are {values.shape}, not {shape}")
-    first = len(index_1) // 2
     if two_axes:
-        second = len(index_2) // 2
-        return (index_1[first], index_2[second]), float(values[first, second])
-    return (index_1[first], index_1[first]), float(values[0, first])
+        return (index_1, index_2), values
+    return (index_1,), values[0]
+
+
+def middle(axes, values):
+    at = tuple(len(axis) // 2 for axis in axes)
+    slews = tuple(axis[index] for axis, index in zip(axes, at))
+    return slews if len(slews) == 2 else slews * 2, float(values[at])
+
+
+def interpolate(axes, values, point, where="table"):
+    """Liberty's value of a table at a point inside its grid, linear between neighbouring points on each
+    axis in turn (bilinear for two axes)."""
+    values = np.asarray(values, dtype=float)
+    if not axes:
+        if values.ndim:
+            raise CheckError(f"{where}: values have more axes than the index")
+        return float(values)
+    axis = np.asarray(axes[0], dtype=float)
+    at = point[0]
+    if axis.size < 2 or np.any(np.diff(axis) <= 0):
+        raise CheckError(f"{where}: index {axis.tolist()} is not increasing")
+    if not values.ndim or values.shape[0] != axis.size:
+        raise CheckError(f"{where}: values are {values.shape}, the index has {axis.size} points")
+    if not axis[0] <= at <= axis[-1]:
+        raise CheckError(f"{where}: {at:g} lies outside the index ({axis[0]:g} to {axis[-1]:g})")
+    lower = min(int(np.searchsorted(axis, at, side="right")) - 1, axis.size - 2)
+    share = (at - axis[lower]) / (axis[lower + 1] - axis[lower])
+    below = interpolate(axes[1:], values[lower], point[1:], where)
+    above = interpolate(axes[1:], values[lower + 1], point[1:], where)
+    return float(below + share * (above - below))
+
+
+def centre_of(axis, where):
+    """Midpoint of the interval just below the middle point."""
+    upper = len(axis) // 2
+    if upper < 1:
+        raise CheckError(f"{where}: {len(axis)} point index, no grid cell")
+    return (axis[upper - 1] + axis[upper]) / 2
+
+
+def grid_centre(axes, values, where):
+    """Slews and Liberty's value at the centre of the grid cell just below the middle point."""
+    point = tuple(centre_of(axis, where) for axis in axes)
+    value = interpolate(axes, values, point, where)
+    return point if len(point) == 2 else point * 2, value
 
 
 def timing_groups(cell, pin_name):
@@ -223,8 +284,8 @@ def output_load(cell, where):
     return load
 
 
-def read_library(path, lib_name, corner, thresholds, tables=TABLES):
-    """Q's load and the middle grid point of every constraint table of the flop in one written library."""
+def open_library(path, lib_name, corner, thresholds):
+    """The flop's cell group in one written library, None where the library leaves it out."""
     path = Path(path)
     if not path.exists():
         raise CheckError(f"library missing: {path}")
@@ -239,27 +300,209 @@ def read_library(path, lib_name, corner, thresholds, tables=TABLES):
 
     name = kit.library(lib_name).cell(CELL)
     found = [group for group in library.get_groups("cell") if kit.unquote(group.args[0]) == name]
-    if not found:
-        raise CheckError(f"{path}: cell {name} missing")
-    cell = found[0]
-    load = output_load(cell, f"{path}: {name}")
+    return found[0] if found else None
 
+
+def read_cell(cell, where, lib_name, corner, tables=TABLES):
+    """Q's load, and the middle grid point and one grid-cell centre of every constraint table."""
+    load = output_load(cell, where)
     points = []
     for pin, related, timing_type, table in tables:
-        where = f"{path}: {name} {pin} {timing_type} {table}"
+        place = f"{where} {pin} {timing_type} {table}"
         groups = [group for timing in timing_groups(cell, pin)
                   if kit.unquote(timing.get("related_pin")) == related
                   and kit.unquote(timing.get("timing_type")) == timing_type
                   for group in timing.get_groups(table)]
         if len(groups) != 1:
-            raise CheckError(f"{where}: {len(groups)} tables, not one" if groups else f"{where}: table missing")
-        slews, value = middle(groups[0], timing_type != "min_pulse_width", where)
+            raise CheckError(f"{place}: {len(groups)} tables, not one" if groups else f"{place}: table missing")
+        axes, values = read_table(groups[0], timing_type != "min_pulse_width", place)
+        slews, value = middle(axes, values)
         if not math.isfinite(value) or min(slews) <= 0:
-            raise CheckError(f"{where}: middle point unusable (slews {slews}, value {value})")
+            raise CheckError(f"{place}: middle point unusable (slews {slews}, value {value})")
         if timing_type == "min_pulse_width" and value <= 0:
-            raise CheckError(f"{where}: pulse width {value} ns is not positive")
+            raise CheckError(f"{place}: pulse width {value} ns is not positive")
         points.append(Point(lib_name, corner, pin, related, timing_type, table, slews, value))
+
+        slews, value = grid_centre(axes, values, place)
+        centre = Point(lib_name, corner, pin, related, timing_type, table, slews, value, centre=True)
+        if not math.isfinite(value) or min(slews) <= 0:
+            raise CheckError(f"{place}: centre unusable (slews {slews}, value {value})")
+        if timing_type == "min_pulse_width" and centre.short <= 0:
+            raise CheckError(f"{place}: centre pulse width {value:.4f} ns less its tolerance "
+                             f"{1000 * centre.tolerance:.2f} ps is not positive, so the check cannot bound it")
+        points.append(centre)
     return load, points
+
+
+def read_library(path, lib_name, corner, thresholds, tables=TABLES):
+    """Q's load, and the middle grid point and one grid-cell centre of every constraint table of the flop
+    in one written library."""
+    cell = open_library(path, lib_name, corner, thresholds)
+    name = kit.library(lib_name).cell(CELL)
+    if cell is None:
+        raise CheckError(f"{path}: cell {name} missing")
+    return read_cell(cell, f"{path}: {name}", lib_name, corner, tables)
+
+
+def written_grids(cell, where):
+    """Axis lengths of every constraint table written in the cell, by (constraint, table)."""
+    found = {}
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            timing_type = kit.unquote(timing.get("timing_type"))
+            constraint = f"{kit.unquote(pin.args[0])} {timing_type} {kit.unquote(timing.get('related_pin'))}"
+            for group in timing.groups:
+                if group.group_name not in CONSTRAINT_TABLES:
+                    continue
+                key = (constraint, group.group_name)
+                if key in found:
+                    raise CheckError(f"{where} {constraint} {group.group_name}: written twice")
+                axes, _values = read_table(group, timing_type != "min_pulse_width",
+                                           f"{where} {constraint} {group.group_name}")
+                found[key] = tuple(len(axis) for axis in axes)
+    return found
+
+
+# CENTRE REPORT
+
+CENTRE_COLUMNS = ("cell", "constraint", "grid", "passes", "table", "corner", "worst centre (ps)", "(%)",
+                  "measured there (ns)", "status")
+WITHIN = "within 5% or 2 ps"
+MISSED = "MISSED, cell left out"
+
+
+@dataclass(frozen=True)
+class CentreRow:
+    line: int
+    cell: str
+    constraint: str         # pin, timing type and related pin
+    grid: tuple             # points an axis
+    passes: int
+    table: str
+    corner: str
+    ps: float               # worst centre
+    percent: float
+    measured: float         # ns
+    missed: bool
+
+    @property
+    def key(self):
+        return self.constraint, self.table, self.corner
+
+    def within(self):
+        return abs(self.ps) <= 1000 * CENTRE_FLOOR or abs(self.percent) <= 100 * CENTRE_SHARE
+
+    def grid_text(self):
+        return " x ".join(str(size) for size in self.grid)
+
+    def describe(self):
+        return f"{self.cell} {self.constraint} {self.table} at {self.corner}"
+
+
+def centre_path(lib_name):
+    return CENTRES / f"constraint_centres_{lib_name}.md"
+
+
+def parse_number(text, where, finite=True):
+    try:
+        value = float(text)
+    except ValueError:
+        raise CheckError(f"{where}: {text!r} is not a number") from None
+    # a zero measured value gives an infinite %
+    if math.isnan(value) or (finite and math.isinf(value)):
+        raise CheckError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def parse_centre_row(text, line, where):
+    if not (text.startswith("|") and text.endswith("|")):
+        raise CheckError(f"{where}: not a table row")
+    words = [word.strip() for word in text[1:-1].split("|")]
+    if len(words) != len(CENTRE_COLUMNS):
+        raise CheckError(f"{where}: {len(words)} cells, not {len(CENTRE_COLUMNS)}")
+    cell, constraint, grid, passes, table, corner, ps, percent, measured, status = words
+    sizes = grid.split(" x ")
+    if len(sizes) not in (1, 2) or not all(size.isdigit() and int(size) > 1 for size in sizes):
+        raise CheckError(f"{where}: grid {grid!r} is not N or N x N")
+    if not passes.isdigit():
+        raise CheckError(f"{where}: passes {passes!r} is not a count")
+    if table not in CONSTRAINT_TABLES:
+        raise CheckError(f"{where}: table {table!r} is not {' or '.join(CONSTRAINT_TABLES)}")
+    if status not in (WITHIN, MISSED):
+        raise CheckError(f"{where}: status {status!r} is neither {WITHIN!r} nor {MISSED!r}")
+    if len(constraint.split()) != 3:
+        raise CheckError(f"{where}: constraint {constraint!r} is not pin, timing type and related pin")
+    return CentreRow(line, cell, constraint, tuple(int(size) for size in sizes), int(passes), table, corner,
+                     parse_number(ps, where), parse_number(percent, where, finite=False),
+                     parse_number(measured, where), status == MISSED)
+
+
+def read_centre_report(path, lib_name):
+    """The flop's rows of the refinement's centre report, by (constraint, table, corner)."""
+    path = Path(path)
+    if not path.exists():
+        raise CheckError(f"centre report missing: {path} (python -m frayguard refine-constraints writes it)")
+    lines = path.read_text(errors="replace").splitlines()
+    title = f"# Constraint centres, {lib_name}"
+    if not lines or lines[0].strip() != title:
+        raise CheckError(f"{path}: first line is not {title!r}")
+    header = "| " + " | ".join(CENTRE_COLUMNS) + " |"
+    starts = [number for number, line in enumerate(lines) if line.strip() == header]
+    if not starts:
+        raise CheckError(f"{path}: no table with the columns {header}")
+    if len(starts) > 1:
+        raise CheckError(f"{path}: {len(starts)} tables with the columns {header}, not one")
+    start = starts[0]
+    if start + 1 >= len(lines) or lines[start + 1].replace(" ", "") != "|" + "---|" * len(CENTRE_COLUMNS):
+        raise CheckError(f"{path}: line {start + 2} does not rule off the table header")
+
+    # the table ends the report, so every later line is one of its rows
+    rows = {}
+    for number, line in enumerate(lines[start + 2:], start + 3):
+        if not line.strip():
+            continue
+        row = parse_centre_row(line.strip(), number, f"{path} line {number}")
+        if row.cell != CELL:
+            continue
+        if row.key in rows:
+            raise CheckError(f"{path} line {number}: {row.describe()} is also on line {rows[row.key].line}")
+        rows[row.key] = row
+    return rows
+
+
+def judge_centre_rows(rows, corner, grids, path):
+    """Failures of one corner's written constraint tables against their centre report rows, and how many
+    rows were judged."""
+    failures = []
+    for (constraint, table), grid in sorted(grids.items()):
+        row = rows.get((constraint, table, corner))
+        where = f"{path}: {CELL} {constraint} {table} at {corner}"
+        if row is None:
+            failures.append(f"{where}: no row for this written table")
+            continue
+        written = " x ".join(str(size) for size in grid)
+        if row.grid != grid:
+            failures.append(f"{where} (line {row.line}): grid {row.grid_text()}, the written table is {written}")
+        if row.missed:
+            failures.append(f"{where} (line {row.line}): {MISSED}, but the corner's library still has the cell")
+        elif not row.within():
+            failures.append(f"{where} (line {row.line}): worst centre {row.ps:+.2f} ps ({row.percent:+.2f}%) "
+                            f"misses {100 * CENTRE_SHARE:g}% or {1000 * CENTRE_FLOOR:g} ps")
+    return failures, sum((constraint, table, corner) in rows for constraint, table in grids)
+
+
+def missed_rows(rows, corner):
+    return [row for row in rows.values() if row.corner == corner and row.missed]
+
+
+@dataclass
+class CentreCheck:
+    """The centre report of one library as this check read it."""
+    lib: str
+    path: Path
+    read: bool = False
+    judged: int = 0
+    left_out: list = field(default_factory=list)    # (corner, CentreRow MISSED there)
 
 
 # STIMULUS
@@ -421,7 +664,7 @@ def cases(points, thresholds):
     for point in points:
         for state in side_states(point):
             found.append(Case(point, tuple(state.items()), stimulus(point, state, None, thresholds),
-                              stimulus(point, state, point.value * 1e-9, thresholds),
+                              stimulus(point, state, point.upper * 1e-9, thresholds),
                               stimulus(point, state, point.short * 1e-9, thresholds)))
     return found
 
@@ -618,13 +861,18 @@ class Result:
         return "(" + ", ".join(f"{slew:g}" for slew in slews) + ")"
 
     def line(self):
+        verdict = "pass" if self.passes() else "FAIL"
+        if self.point.centre:
+            return (f"{self.point.where()} {self.point_text()} ns: Liberty {self.point.value:.4f} ns, tol "
+                    f"{1000 * self.point.tolerance:.2f} ps, at V+tol {self.value_text()}, at V-tol "
+                    f"{self.short_text()}: {verdict}")
         return (f"{self.point.where()} {self.point_text()} ns: written {self.point.value:.4f} ns, "
                 f"at the value {self.value_text()}, 10% short {self.short_text()}, worst push-out "
-                f"{self.push_out_text()}: {'pass' if self.passes() else 'FAIL'}")
+                f"{self.push_out_text()}: {verdict}")
 
 
 def judge(case, waves, index, thresholds, vdd):
-    """Outcomes of one side state at the written value and 10% short of it."""
+    """Outcomes of one side state at the written value and 10% short of it, or at V + tol and V - tol."""
     where = case.point.where() + (f" state {case.label()}" if case.state else "")
     runs = {"reference": case.reference, "value": case.at_value, "short": case.short}
     for kind, run in runs.items():
@@ -647,21 +895,47 @@ def judge(case, waves, index, thresholds, vdd):
     return outcomes
 
 
-def check_library(lib_name, levels, paths, folder, tables=TABLES):
-    """Results and failures of every corner of one library; paths gives each corner's written library."""
+def check_library(lib_name, levels, paths, folder, centres, tables=TABLES):
+    """Results, failures and the centre report's check of every corner of one library; paths gives each
+    corner's written library, centres the refinement's centre report."""
+    report = CentreCheck(lib_name, Path(centres))
     try:
         cell = cells.load_cell(lib_name, CELL)
         thresholds = Thresholds.of(lib_name)
     except (KeyError, ValueError, OSError, NotImplementedError) as error:
-        return [], [f"{lib_name}: {CELL} not loaded from the kit ({error})"]
+        return [], [f"{lib_name}: {CELL} not loaded from the kit ({error})"], report
     flop_pins = (cell.flop.clock, cell.flop.data, cell.flop.clear_pin, cell.stored) if cell.flop else None
     if flop_pins != (CLOCK, DATA, CLEAR, OUTPUT):
-        return [], [f"{lib_name}: {cell.name} is not a flop with pins {CLOCK}, {DATA}, {CLEAR} and {OUTPUT}"]
+        return [], [f"{lib_name}: {cell.name} is not a flop with pins {CLOCK}, {DATA}, {CLEAR} and {OUTPUT}"], \
+            report
 
     failures, plan, found = [], [], []
+    try:
+        rows = read_centre_report(report.path, lib_name)
+        report.read = True
+    except CheckError as error:
+        rows = None
+        failures.append(f"{lib_name}: {error}")
+
     for level in levels:
+        path = Path(paths[level.name])
         try:
-            load, points = read_library(paths[level.name], lib_name, level.name, thresholds, tables)
+            written = open_library(path, lib_name, level.name, thresholds)
+            if written is None:
+                # a cell is left out of a corner only for a centre that missed there
+                missed = missed_rows(rows or {}, level.name)
+                if not missed:
+                    reason = "the centre report was not read" if rows is None else \
+                        f"{report.path} has no {MISSED} row for it at this corner"
+                    raise CheckError(f"{path}: cell {cell.name} missing, and {reason}")
+                report.left_out.append((level.name, missed[0]))
+                continue
+            where = f"{path}: {cell.name}"
+            if rows is not None:
+                missed, judged = judge_centre_rows(rows, level.name, written_grids(written, where), report.path)
+                failures += [f"{lib_name} {level.name}: {failure}" for failure in missed]
+                report.judged += judged
+            load, points = read_cell(written, where, lib_name, level.name, tables)
         except CheckError as error:
             failures.append(f"{lib_name} {level.name}: {error}")
             continue
@@ -671,12 +945,12 @@ def check_library(lib_name, levels, paths, folder, tables=TABLES):
         plan.append((level, load, runs))
         found.append(corner_cases)
     if not plan:
-        return [], failures
+        return [], failures, report
 
     try:
         waves = simulate(cell, plan, folder)
     except CheckError as error:
-        return [], failures + [f"{lib_name}: {error}"]
+        return [], failures + [f"{lib_name}: {error}"], report
 
     results = []
     for index, ((level, _load, _runs), corner_cases) in enumerate(zip(plan, found)):
@@ -691,20 +965,40 @@ def check_library(lib_name, levels, paths, folder, tables=TABLES):
             failures.append(f"{lib_name} {level.name}: {error}")
             continue
         results += corner_results.values()
-    return results, failures
+    return results, failures, report
 
 
 # REPORT
 
-def write_report(results, failures, path, command, seconds):
+def shown(path):
+    path = Path(path)
+    return str(path.relative_to(kit.ROOT)) if path.is_relative_to(kit.ROOT) else str(path)
+
+
+def centre_lines(centres):
+    lines = []
+    for report in centres:
+        if not report.read:
+            lines.append(f"- {report.lib}: {shown(report.path)} was not read.")
+            continue
+        lines.append(f"- {report.lib}: {shown(report.path)}, {report.judged} rows judged against the written "
+                     "tables.")
+        lines += [f"- {report.lib} {corner}: {CELL} left out, not simulated, as line {row.line} of the report says "
+                  f"{row.constraint} {row.table} missed there." for corner, row in report.left_out]
+    return lines
+
+
+def write_report(results, failures, path, command, seconds, centres=()):
     verdict = "pass" if results and not failures and all(result.passes() for result in results) else "fail"
+    share, floor = f"{100 * CENTRE_SHARE:g}%", f"{1000 * CENTRE_FLOOR:g} ps"
     lines = ["# Constraint check", "",
              f"Written by `{command}` in {seconds:.0f} s.", "",
              f"We check the written constraints of {CELL} with ngspice runs of our own, which share no stimulus, "
              "bisection or classification code with the characteriser. Each table is read at its middle grid "
-             "point (index 1 of each axis of the 3-point grids). The flop is run in every side state at the "
-             "written value and 10% short of it (value - 0.1 x |value|), and every run is judged in numpy "
-             "from its waveform.", "",
+             "point (index n // 2 of an axis of n points) and at the centre of the grid cell just below it "
+             "(the midpoints of the intervals from index n // 2 - 1 to n // 2). The flop is run in every side "
+             "state at the middle point's written value and 10% short of it (value - 0.1 x |value|), and at "
+             "the centre about Liberty's value there. Every run is judged in numpy from its waveform.", "",
              "- Inputs are straight ramps, and offsets are taken between their input threshold points. A pulse "
              "narrower than its ramp is a runt, whose two ramps are clipped where they meet.",
              f"- {OUTPUT} carries the first load index of the {CLOCK} to {OUTPUT} tables, and the stored bit "
@@ -714,22 +1008,47 @@ def write_report(results, failures, path, command, seconds):
              f"at most {100 * PUSH_OUT:g}% longer than the reference run's.",
              f"- Removal passes while {OUTPUT} stays below its threshold up to the strobe.",
              "- A table passes when every state passes at the written value and at least one fails 10% short "
-             "of it.", "",
+             "of it.",
+             "- At a centre, V is Liberty's linear interpolation of the written table (bilinear for two axes) "
+             f"and tol is the larger of {share} of |V| and {floor}. The centre passes when every state passes "
+             "at V + tol and at least one fails at V - tol, so the true constraint there lies within tol of V.",
+             "",
              "The point gives the slews of the related and the constrained pin. The worst push-out is the "
              "largest delay increase over the reference at the written value.", "",
+             "## Middle grid points", "",
              "| library | corner | table | point (ns) | written (ns) | at value | 10% short | worst push-out |",
              "|---|---|---|---|---|---|---|---|"]
     for result in results:
         point = result.point
+        if point.centre:
+            continue
         lines.append(f"| {point.lib} | {point.corner} | {point.name} | {result.point_text()} | {point.value:.4f} "
                      f"| {result.value_text()} | {result.short_text()} | {result.push_out_text()} |")
+    lines += ["", "## Grid-cell centres", "",
+              "| library | corner | table | point (ns) | Liberty's value (ns) | tol (ps) | at V+tol | at V-tol "
+              "| verdict |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        point = result.point
+        if not point.centre:
+            continue
+        lines.append(f"| {point.lib} | {point.corner} | {point.name} | {result.point_text()} | {point.value:.4f} "
+                     f"| {1000 * point.tolerance:.2f} | {result.value_text()} | {result.short_text()} "
+                     f"| {'pass' if result.passes() else 'FAIL'} |")
+    lines += ["", "## Centre report", "",
+              f"We read the refinement's centre report of each library. Every constraint table of {CELL} written "
+              f"at a corner needs its row there, with a worst centre within {share} or {floor}, that status, and "
+              "the written table's grid. A corner whose library leaves the cell out needs a row that missed "
+              "there, and is not simulated.", ""]
+    lines += centre_lines(centres) or ["- No report was read."]
     lines += ["", f"Result: {verdict}."]
     if failures:
-        lines += ["", "These could not be checked:", ""]
+        lines += ["", "These failed or could not be checked:", ""]
         lines += [f"- {failure}" for failure in failures]
     lines += ["", "## Not checked", "",
-              "Only the middle grid point of each table is simulated, so the other points of the grids are "
-              "not checked here."]
+              "We simulate only the middle grid point and one grid-cell centre of each table. The other grid "
+              "points and centres are measured by the characteriser's refinement and reported in "
+              "reports/constraint_centres_LIB.md, which this check reads but does not simulate again."]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -740,14 +1059,15 @@ def write_report(results, failures, path, command, seconds):
 
 def main(argv=None, prog=COMMAND):
     parser = argparse.ArgumentParser(prog=prog, description=f"check the written constraints of {CELL} "
-                                     "against separate simulations at the written value and 10% short of it")
+                                     "against separate simulations at the written value and 10% short of it, "
+                                     "and at one grid-cell centre a table about Liberty's value there")
     parser.add_argument("--lib", action="append", required=True, choices=list(kit.LIBRARIES))
     parser.add_argument("--report", type=Path)
     arguments = parser.parse_args(argv)
     command = " ".join([prog] + list(argv if argv is not None else sys.argv[1:]))
     start = time.monotonic()
 
-    results, failures = [], []
+    results, failures, centres = [], [], []
     for lib_name in dict.fromkeys(arguments.lib):
         try:
             levels = corners.fixed(lib_name)
@@ -755,22 +1075,29 @@ def main(argv=None, prog=COMMAND):
             failures.append(f"{lib_name}: {error}")
             continue
         paths = {level.name: assemble.built_path(lib_name, level.name) for level in levels}
-        found, missed = check_library(lib_name, levels, paths, RUNS / f"constraint_check_{lib_name}")
+        found, missed, report = check_library(lib_name, levels, paths, RUNS / f"constraint_check_{lib_name}",
+                                              centre_path(lib_name))
         for result in found:
             print(result.line())
+        for corner, row in report.left_out:
+            print(f"{lib_name} {corner}: {CELL} left out and not simulated, as {report.path} line {row.line} "
+                  f"has {row.constraint} {row.table} missed there")
         for failure in missed:
             print(f"constraintcheck: FAIL, {failure}", file=sys.stderr)
         results += found
         failures += missed
+        centres.append(report)
 
     if arguments.report:
-        write_report(results, failures, arguments.report, command, time.monotonic() - start)
+        write_report(results, failures, arguments.report, command, time.monotonic() - start, centres)
     failed = [result for result in results if not result.passes()]
     if failures or failed or not results:
-        print(f"constraintcheck: FAIL, {len(failed)} of {len(results)} tables failed, "
-              f"{len(failures)} could not be checked", file=sys.stderr)
+        print(f"constraintcheck: FAIL, {len(failed)} of {len(results)} points failed, "
+              f"{len(failures)} other failures", file=sys.stderr)
         return 1
-    print(f"constraintcheck: pass, {len(results)} tables")
+    middles = sum(not result.point.centre for result in results)
+    print(f"constraintcheck: pass, {middles} middle points and {len(results) - middles} centres, "
+          f"{sum(report.judged for report in centres)} centre report rows")
     return 0
 
 

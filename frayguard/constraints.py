@@ -8,8 +8,10 @@ from .characterise import (LEAD, PARAM_NAMES, SETTLED, TMAX, Thresholds, cell_no
 from .flop import initial_lines
 
 PUSH_OUT = 0.10          # a step may be this much slower than the reference, clock (or clear) to output
-STEPS = 10               # bisection steps inside the bracket
-WIDENINGS = 3            # times a bracket that does not straddle the limit may double
+RESOLUTION = 0.25e-3     # ns, the largest interval a search may end with (E3)
+WIDENINGS = 3            # times a bracket about its own corner's first guess may double
+PREDICTED_HALF = 0.004   # ns, least half-width of a bracket about a value predicted from measured neighbours
+PREDICTED_WIDENINGS = 6  # times a predicted bracket may double
 STROBE_DELAYS = 3        # strobe after the last stimulus edge, in reference delays
 REFERENCE_SPAN = 3e-9    # run after the capturing edge of a reference transient
 LONG_PULSE = 2e-9        # low phase of the clock before the reference edge of a low pulse, plus its ramp
@@ -25,25 +27,50 @@ class BracketError(RuntimeError):
     pass
 
 
-# BISECTION
+# SEARCH
 
-class Bisection:
-    """Smallest passing value of one point: both ends of the bracket first, then STEPS halvings.
+def step_limit(width, resolution):
+    """Halvings that take an interval of this width (ns) to the resolution."""
+    return max(0, math.ceil(math.log2(width / resolution) - 1e-12))
 
-    The ends must be a failing low end and a passing high end; otherwise the half-width doubles
-    about the same centre, at most WIDENINGS times. A pulse width never goes below its floor.
-    The value is the passing end of the last bracket.
+
+class Search:
+    """Smallest passing value of one point, to an interval of at most `resolution` ns.
+
+    Both ends of the bracket are run first. They must be a failing low end and a passing high end;
+    otherwise the bracket doubles about the same centre, at most `widenings` times, and an end that
+    has already been run is kept (both ends passing: the low end becomes the new high end). A pulse
+    width never goes below its floor.
+
+    Inside the bracket a step is a halving, or, where both ends carry a score (see `score`), a run at
+    the score's linear zero, or a pair of runs `resolution` apart about it once the zero lies within
+    `resolution` of an end: a pair that straddles the limit ends the search. An end that stays put
+    through two such single runs has its score halved (Illinois). Where two steps leave more than
+    half the interval they started from, the next step is a halving, so a search needs at most three
+    steps for each halving its bracket needs, plus two, and fails after that. With `secant` False
+    every step is a halving, a plain bisection.
+    The value is the passing end of the last interval.
     """
 
-    def __init__(self, centre, half, floor=None, steps=STEPS, widenings=WIDENINGS):
+    def __init__(self, centre, half, floor=None, resolution=RESOLUTION, widenings=WIDENINGS, secant=True):
         if half <= 0:
             raise ValueError(f"bracket half-width {half} is not positive")
+        if resolution <= 0:
+            raise ValueError(f"resolution {resolution} is not positive")
         self.centre, self.half, self.floor = centre, half, floor
-        self.steps, self.widenings = steps, widenings
+        self.resolution, self.widenings, self.secant = resolution, widenings, secant
         self.widened = 0
         self.taken = 0
+        self.limit = None
         self.low, self.high = self.ends()
+        self.low_score = self.high_score = None
         self.phase = "ends"
+        self.running = "both"
+        self.probes = [self.low, self.high]
+        self.halve_next = False
+        self.last_moved = None
+        self.probes_kind = "ends"
+        self.widths = []
         self.history = []
 
     def ends(self):
@@ -53,40 +80,110 @@ class Bisection:
         return low, self.centre + self.half
 
     def wanted(self):
-        if self.phase == "ends":
-            return [self.low, self.high]
-        if self.phase == "steps":
-            return [(self.low + self.high) / 2]
-        return []
+        return list(self.probes) if self.phase != "done" else []
 
-    def feed(self, passed):
-        offsets = self.wanted()
-        if len(passed) != len(offsets):
-            raise ValueError(f"{len(passed)} results for {len(offsets)} offsets")
-        self.history += list(zip(offsets, passed))
-        if self.phase == "ends":
-            low_passes, high_passes = passed
-            if not low_passes and high_passes:
-                self.phase = "steps" if self.steps else "done"
-                return
-            if self.widened == self.widenings:
-                raise BracketError(f"bracket {self.low:.4g} to {self.high:.4g} ns does not straddle the limit "
-                                   f"(low end {'passes' if low_passes else 'fails'}, high end "
-                                   f"{'passes' if high_passes else 'fails'}) after {self.widenings} widenings")
-            self.widened += 1
-            self.half *= 2
-            self.low, self.high = self.ends()
-            return
-        if self.phase != "steps":
-            raise ValueError("bisection already done")
-        middle = offsets[0]
-        if passed[0]:
-            self.high = middle
+    @staticmethod
+    def _outcome(item):
+        if isinstance(item, tuple):
+            passed, score = item
         else:
-            self.low = middle
+            passed, score = item, None
+        return bool(passed), (None if score is None else float(score))
+
+    def feed(self, results):
+        offsets = self.wanted()
+        if self.phase == "done":
+            raise ValueError("search already done")
+        if len(results) != len(offsets):
+            raise ValueError(f"{len(results)} results for {len(offsets)} offsets")
+        outcomes = [self._outcome(item) for item in results]
+        self.history += [(offset, passed) for offset, (passed, _score) in zip(offsets, outcomes)]
+        if self.phase == "ends":
+            self._feed_ends(outcomes)
+        else:
+            self._feed_step(offsets, outcomes)
+        if self.phase == "steps":
+            self._plan()
+
+    def _feed_ends(self, outcomes):
+        # an end kept from the bracket before counts as run
+        if self.running == "both":
+            (low_passes, low_score), (high_passes, high_score) = outcomes
+        elif self.running == "low":
+            (low_passes, low_score), (high_passes, high_score) = outcomes[0], (True, self.high_score)
+        else:
+            (low_passes, low_score), (high_passes, high_score) = (False, self.low_score), outcomes[0]
+        if not low_passes and high_passes:
+            self.low_score, self.high_score = low_score, high_score
+            self.phase = "steps"
+            self.widths = [self.high - self.low]
+            self.limit = 3 * step_limit(self.high - self.low, self.resolution) + 2
+            return
+        if self.widened == self.widenings:
+            raise BracketError(f"bracket {self.low:.4g} to {self.high:.4g} ns does not straddle the limit "
+                               f"(low end {'passes' if low_passes else 'fails'}, high end "
+                               f"{'passes' if high_passes else 'fails'}) after {self.widenings} widenings")
+        self.widened += 1
+        self.half *= 2
+        low, high = self.ends()
+        if low_passes and high_passes:
+            if low >= self.low:
+                raise BracketError(f"the low end {self.low:.4g} ns passes at the floor of the bracket")
+            self.high, self.high_score = self.low, low_score
+            self.low, self.running, self.probes = low, "low", [low]
+        elif not low_passes and not high_passes:
+            self.low, self.low_score = self.high, high_score
+            self.high, self.running, self.probes = high, "high", [high]
+        else:
+            self.low, self.high, self.running, self.probes = low, high, "both", [low, high]
+
+    def _feed_step(self, offsets, outcomes):
+        before = (self.low, self.high)
+        ordered = sorted(zip(offsets, outcomes))
+        for (low, (low_passes, _score)), (high, (high_passes, _other)) in zip(ordered, ordered[1:]):
+            if low_passes and not high_passes:
+                raise BracketError(f"a run at {high:.6g} ns fails above one that passes at {low:.6g} ns")
+        for offset, (passed, score) in ordered:
+            if passed:
+                if offset < self.high:
+                    self.high, self.high_score = offset, score
+                break
+            if offset > self.low:
+                self.low, self.low_score = offset, score
         self.taken += 1
-        if self.taken == self.steps:
-            self.phase = "done"
+        moved = "high" if self.high != before[1] else "low"
+        if len(offsets) == 1 and self.probes_kind == "interpolated" and self.last_moved == moved:
+            if moved == "high":
+                self.low_score /= 2
+            else:
+                self.high_score /= 2
+        self.last_moved = moved if self.probes_kind == "interpolated" else None
+        # two steps that leave more than half the interval are followed by a halving
+        self.widths.append(self.high - self.low)
+        self.halve_next = len(self.widths) >= 3 and self.widths[-1] > self.widths[-3] / 2 \
+            and self.probes_kind != "halving"
+        if self.taken > self.limit:
+            raise BracketError(f"no interval of {self.resolution * 1e3:g} ps after {self.limit} steps "
+                               f"({self.low:.6g} to {self.high:.6g} ns)")
+
+    def _plan(self):
+        width = self.high - self.low
+        if width <= self.resolution * (1 + 1e-9):
+            self.phase, self.probes = "done", []
+            return
+        scored = self.low_score is not None and self.high_score is not None and self.high_score >= 0 \
+            and self.low_score < 0
+        if not (self.secant and scored and not self.halve_next and width > 1.25 * self.resolution):
+            self.probes, self.probes_kind = [(self.low + self.high) / 2], "halving"
+            return
+        # regula falsi; the score of an end that stays put through two such steps is halved (Illinois)
+        zero = self.low + width * -self.low_score / (self.high_score - self.low_score)
+        if min(zero - self.low, self.high - zero) > self.resolution and width > 4 * self.resolution:
+            self.probes, self.probes_kind = [zero], "interpolated"
+            return
+        edge = self.resolution / 8
+        first = min(max(zero - self.resolution / 2, self.low + edge), self.high - edge - self.resolution)
+        self.probes, self.probes_kind = [first, first + self.resolution], "pair"
 
     @property
     def done(self):
@@ -95,7 +192,7 @@ class Bisection:
     @property
     def value(self):
         if not self.done:
-            raise ValueError("bisection not finished")
+            raise ValueError("search not finished")
         return self.high
 
 
@@ -116,6 +213,20 @@ def classify(kind, measured, reference, vdd, threshold, rises, where):
     if not measured["r"]:
         raise spice.MeasureError(f"output at its new level at the strobe without crossing it: {where}")
     return measured["d"] <= (1 + PUSH_OUT) * reference
+
+
+def score(kind, measured, reference, vdd, threshold, rises):
+    """What a search may interpolate between two steps whose output arrives: the reciprocal of the
+    push-out less that of its limit, 1/p - 1/PUSH_OUT for p = delay/reference - 1, which is positive
+    where a step passes and negative where it fails, and near linear in the offset where the delay
+    grows as the offset nears the point where the output no longer switches. None where the output
+    never arrives, where it is not pushed out at all, or where the kind is judged by state."""
+    if kind == "removal" or not (arrived(measured, vdd, threshold, rises) and measured["g"] and measured["r"]):
+        return None
+    push_out = measured["d"] / reference - 1
+    if push_out <= 0:
+        return None
+    return 1 / push_out - 1 / PUSH_OUT
 
 
 def arrived(measured, vdd, threshold, rises):
@@ -182,7 +293,7 @@ class Case:
 
 
 def cases(constraint, flop):
-    """The side states of one constraint table (Case list), each its own bisection."""
+    """The side states of one constraint table (Case list), each its own search."""
     kind = KINDS[constraint.timing_type]
     released = 1 - flop.clear_level
     found = []
@@ -252,15 +363,23 @@ def start_levels(case, edges):
 
 # JOB
 
-class ConstraintJob:
-    """One table of one constraint of a flop in one side state, at a set of corners, by bisection at
-    every grid point in one interactive ngspice session.
+def grid_points(constraint):
+    """(related, constrained) slews of every point of a table in row order; a pulse width's are equal."""
+    if constraint.index_2 is None:
+        return [(slew, slew) for slew in constraint.index_1]
+    return [(related, constrained) for related in constraint.index_1 for constrained in constraint.index_2]
 
-    The fresh corner's bracket is centred on zero (a pulse width on its half-width); every other
-    corner's bracket is centred on the fresh value, so the fresh corner always runs first.
+
+class ConstraintJob:
+    """One table of one constraint of a flop in one side state, at a set of corners, by a search at
+    every point (the table's grid, or the points given) in one interactive ngspice session.
+
+    A point given a predicted value (in refinement, from the measured grid around it) has its
+    bracket about that value. Otherwise the fresh corner's bracket is centred on zero (a pulse width
+    on its half-width), and every other corner's on the fresh value, so the fresh corner runs first.
     """
 
-    def __init__(self, cell, constraint, case, levels, fresh, load, folder):
+    def __init__(self, cell, constraint, case, levels, fresh, load, folder, points=None, predictions=None):
         self.cell = cell
         self.constraint = constraint
         self.case = case
@@ -269,10 +388,12 @@ class ConstraintJob:
         self.load = load
         self.folder = Path(folder)
         self.thresholds = Thresholds.of(cell.lib)
-        if constraint.index_2 is None:
-            self.points = [(slew, slew) for slew in constraint.index_1]
-        else:
-            self.points = [(related, constrained) for related in constraint.index_1 for constrained in constraint.index_2]
+        self.points = grid_points(constraint) if points is None else [tuple(point) for point in points]
+        # corner -> (centre, half-width) in ns of each point's bracket, or None where none is predicted
+        self.predictions = predictions or {}
+        for name, predicted in self.predictions.items():
+            if len(predicted) != len(self.points):
+                raise ValueError(f"{name}: {len(predicted)} predictions for {len(self.points)} points")
 
     def deck(self):
         flop = self.cell.flop
@@ -294,16 +415,22 @@ class ConstraintJob:
         return ((self.thresholds.ramp(related * 1e-9), related * 1e-9),
                 (self.thresholds.ramp(constrained * 1e-9), constrained * 1e-9))
 
-    def bracket(self, point, fresh_value):
+    def bracket(self, point, fresh_value, predicted=None):
+        """A point's search: about a value predicted from measured neighbours where one is given, else
+        about zero at the fresh corner and about the fresh value at any other."""
         related, constrained = self.ramps(point)
         floor = 0.0 if self.case.kind == "pulse" else None
+        if predicted is not None:
+            centre, half = predicted
+            return Search(centre, max(PREDICTED_HALF, half), floor, widenings=PREDICTED_WIDENINGS,
+                          secant=self.case.kind != "removal")
         if fresh_value is None:
             half = FRESH_HALF + 0.25 * (related[0] + constrained[0]) * 1e9
             centre = half if self.case.kind == "pulse" else 0.0
         else:
             half = AGED_HALF + 0.5 * abs(fresh_value)
             centre = fresh_value
-        return Bisection(centre, half, floor)
+        return Search(centre, half, floor, secant=self.case.kind != "removal")
 
     def transient(self, tag, point, offset, vdd, reference):
         """Control lines of one transient; reference is the reference delay (s), None for a reference run."""
@@ -357,7 +484,12 @@ class ConstraintJob:
             return self.measure(session)
 
     def measure(self, session):
-        order = [self.fresh] + [level for level in self.levels if level != self.fresh]
+        # a corner with a predicted bracket at every point needs no fresh values first
+        if all(self.predictions.get(level.name) and None not in self.predictions[level.name]
+               for level in self.levels):
+            order = list(self.levels)
+        else:
+            order = [self.fresh] + [level for level in self.levels if level != self.fresh]
         fresh_values = None
         results = {}
         for level_index, level in enumerate(order):
@@ -397,7 +529,8 @@ class ConstraintJob:
                 raise spice.MeasureError(f"reference run: output never reaches its new level: {where}")
             references.append(measured[tag]["d"])
 
-        searches = [self.bracket(point, None if fresh_values is None else fresh_values[index])
+        predicted = self.predictions.get(level.name, [None] * len(self.points))
+        searches = [self.bracket(point, None if fresh_values is None else fresh_values[index], predicted[index])
                     for index, point in enumerate(self.points)]
         round_number = 0
         while not all(search.done for search in searches):
@@ -416,7 +549,9 @@ class ConstraintJob:
                 self.check_start(measured[tag], vdd, where)
                 passed = classify(self.case.kind, measured[tag], references[point_index], vdd, threshold,
                                   self.case.rises, where)
-                outcomes.setdefault(point_index, []).append(passed)
+                outcomes.setdefault(point_index, []).append(
+                    (passed, score(self.case.kind, measured[tag], references[point_index], vdd, threshold,
+                                   self.case.rises)))
             for point_index, passed in outcomes.items():
                 try:
                     searches[point_index].feed(passed)

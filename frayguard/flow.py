@@ -71,16 +71,20 @@ def apply_grids(cell, grids):
     return cell
 
 
-def missed_corners(cell_name, grids, lib_name):
-    """Corner -> the measured errors of every arc of a cell that missed its last refinement check there."""
+def missed_corners(cell_name, grids, lib_name, constraint_grids=None):
+    """Corner -> the measured errors of every arc and constraint table of a cell that missed its last
+    refinement check there."""
     found = {}
-    for key, entry in grids.get(cell_name, {}).items():
-        missed = entry.get("missed", {})
-        if not entry["passed"] and not missed:
-            raise ValueError(f"{cell_name} arc {key} failed its refinement check at no corner named in "
-                             f"{grid_path(lib_name)}")
-        for corner, error in missed.items():
-            found.setdefault(corner, []).append({"arc": entry["arc"], **error})
+    groups = [("constraint", "constraint", (constraint_grids or {}).items()),
+              ("arc", "arc", grids.get(cell_name, {}).items())]
+    for kind, name, entries in groups:
+        for key, entry in entries:
+            missed = entry.get("missed", {})
+            if not entry["passed"] and not missed:
+                raise ValueError(f"{cell_name} {kind} {key} failed its refinement check at no corner named in "
+                                 f"{grid_path(lib_name)}")
+            for corner, error in missed.items():
+                found.setdefault(corner, []).append({"arc": entry[name], **error})
     return found
 
 
@@ -280,6 +284,7 @@ def assemble_flop(cell, levels, delay_results, capacitance, results):
     pin with the output held, which Liberty counts on the pin whenever the pin toggles.
     """
     parts = flop_jobs(cell, levels)[1]
+    refined = load_constraint_grids(cell.lib, cell)
     energy, leakage, found = {}, {0: None, 1: None}, {}
     for part, result in zip(parts, results):
         if part[0] == "energy":
@@ -309,10 +314,12 @@ def assemble_flop(cell, levels, delay_results, capacitance, results):
                 if constraint.index_2 is not None:
                     values = values.reshape(len(constraint.index_1), len(constraint.index_2))
                 tables[case.table] = values if case.table not in tables else np.maximum(tables[case.table], values)
+            entry = refined[constraint.key]
             entries.append({"pin": constraint.pin, "related_pin": constraint.related,
-                            "timing_type": constraint.timing_type, "index_1": constraint.index_1,
-                            "index_2": constraint.index_2,
-                            "tables": {name: tables[name].tolist() for name in constraint.tables}})
+                            "timing_type": constraint.timing_type, "index_1": entry["index_1"],
+                            "index_2": entry["index_2"],
+                            "tables": {name: on_refined_axes(constraint, entry, level.name, name, tables[name])
+                                       for name in constraint.tables}})
         states = {cells.when_string(state): state for state in cell.leakage_states}
         measured = {item["when"]: item for bit in (0, 1) for item in leakage[bit][level.name]["leakage"]}
         if set(measured) != set(states):
@@ -332,6 +339,46 @@ def assemble_flop(cell, levels, delay_results, capacitance, results):
             "constraints": entries,
         }
     return documents
+
+
+def axis_positions(axis, points, where):
+    """Where each of the kit's index values sits on a refined axis, which keeps every one of them."""
+    found = []
+    for value in points:
+        hits = [index for index, item in enumerate(axis) if abs(item - value) <= 1e-9 * max(1.0, abs(value))]
+        if len(hits) != 1:
+            raise ValueError(f"{where}: index value {value} is not on the refined axis {axis}")
+        found.append(hits[0])
+    return found
+
+
+def on_refined_axes(constraint, entry, corner, name, measured):
+    """A constraint table on its refined axes: the committed refinement's values, with the kit's own
+    points (which stay on every refined axis) taken from this run. A committed value that this run
+    moves by more than the search's final interval stops the build."""
+    where = f"{constraint.name} {name} at {corner}"
+    tables = entry.get("tables", {}).get(corner)
+    if tables is None or name not in tables:
+        raise KeyError(f"{where}: the refined grid has no values at this corner")
+    table = np.array(tables[name], dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    rows = axis_positions(entry["index_1"], constraint.index_1, where)
+    if constraint.index_2 is None:
+        if entry["index_2"] is not None or table.shape != (len(entry["index_1"]),):
+            raise ValueError(f"{where}: refined table of shape {table.shape} for a pulse width")
+        place = (np.array(rows),)
+    else:
+        columns = axis_positions(entry["index_2"], constraint.index_2, where)
+        if table.shape != (len(entry["index_1"]), len(entry["index_2"])):
+            raise ValueError(f"{where}: refined table of shape {table.shape} on axes of "
+                             f"{len(entry['index_1'])} x {len(entry['index_2'])}")
+        place = np.ix_(rows, columns)
+    moved = np.abs(table[place] - measured)
+    if moved.max() > constraints.RESOLUTION + 1e-9:
+        raise ValueError(f"{where}: this run moves a committed value by {moved.max() * 1e3:.3f} ps, more than the "
+                         f"search's final interval of {constraints.RESOLUTION * 1e3:g} ps")
+    table[place] = measured
+    return table.tolist()
 
 
 def characterise(lib_name, corner_names, shorts, log=print):
@@ -412,6 +459,9 @@ def write_grids(lib_name, entries):
     path = grid_path(lib_name)
     if path.exists():
         document["cells"] = load_grids(lib_name)
+        refined = load_constraint_document(lib_name)
+        if refined:
+            document["constraints"] = refined
     for name in {entry["cell"].name for entry in entries}:
         document["cells"][name] = {}
     for entry in entries:
@@ -457,77 +507,283 @@ def write_refinement_report(lib_name, document):
     return path
 
 
-# CONSTRAINT CENTRES
+# CONSTRAINT REFINEMENT
 
-def constraint_centres(lib_names, shorts, log=print):
-    """Every constraint table of each flop at the centre of every grid cell at every corner, against
-    the linear value of the grid around it. The kit's three-point axes are kept, and the errors are
-    reported rather than refined."""
-    jobs, plan = [], []
+CENTRE_HALF = 0.01      # ns, half-width of the first centres' brackets, about the grid's linear value
+
+
+def point_key(point):
+    return tuple(tidy(point))
+
+
+def table_points(index_1, index_2):
+    """(related, constrained) slews of each point of a table in row order; a pulse width's are equal."""
+    if index_2 is None:
+        return [point_key((slew, slew)) for slew in index_1]
+    return [point_key((related, constrained)) for related in index_1 for constrained in index_2]
+
+
+def centre_axes(index_1, index_2):
+    return tidy(refine.centres(index_1)), None if index_2 is None else tidy(refine.centres(index_2))
+
+
+def grid_values(known, index_1, index_2):
+    """A table of measured values on these axes, from a point -> value map."""
+    values = [known[point] for point in table_points(index_1, index_2)]
+    return values if index_2 is None else np.reshape(values, (len(index_1), len(index_2))).tolist()
+
+
+def interpolate(known, index_1, index_2, point):
+    """Liberty's linear value of a table at a point, from the measured values of its grid."""
+    table = grid_values(known, index_1, index_2)
+    if index_2 is None:
+        return float(np.interp(point[0], index_1, table))
+    return refine.bilinear(index_1, index_2, table, *point)
+
+
+def cell_of(index, value):
+    """Interval of an axis that holds a value, the last one for its end."""
+    return min(int(np.searchsorted(index, value, side="right")) - 1, len(index) - 2)
+
+
+def parent_error(known, index_1, index_2, point):
+    """|linear value less measured value| at the centre of the grid cell of these axes that holds a point."""
+    i = cell_of(index_1, point[0])
+    middle_1 = tidy([(index_1[i] + index_1[i + 1]) / 2])[0]
+    if index_2 is None:
+        centre = (middle_1, middle_1)
+    else:
+        j = cell_of(index_2, point[1])
+        centre = (middle_1, tidy([(index_2[j] + index_2[j + 1]) / 2])[0])
+    return abs(interpolate(known, index_1, index_2, centre) - known[point_key(centre)])
+
+
+class ConstraintGroup:
+    """One constraint of a flop (its rise and fall tables share their axes) through its refinement:
+    the axes, every value measured so far in each side state at each corner, and the outcome."""
+
+    def __init__(self, lib_name, cell, constraint, levels):
+        self.lib, self.cell, self.constraint, self.levels = lib_name, cell, constraint, levels
+        self.cases = constraints.cases(constraint, cell.flop)
+        self.known = [{level.name: {} for level in levels} for _case in self.cases]
+        self.history = []           # axes of each pass before this one
+        self.passes = 0
+        self.done = False
+        self.check = None
+
+    @property
+    def axes(self):
+        return self.constraint.index_1, self.constraint.index_2
+
+    def needed(self, points, number):
+        return [point for point in points if point not in self.known[number][self.levels[0].name]]
+
+    def tables(self, index_1, index_2):
+        """Each table at each corner on these axes: the largest over its side states."""
+        found = {}
+        for level in self.levels:
+            tables = {}
+            for number, case in enumerate(self.cases):
+                values = np.asarray(grid_values(self.known[number][level.name], index_1, index_2))
+                tables[case.table] = values if case.table not in tables else np.maximum(tables[case.table], values)
+            found[level.name] = {name: tables[name].tolist() for name in self.constraint.tables}
+        return found
+
+    def predictions(self, number, points, stage):
+        """Bracket of each point at each corner about the linear value of the grid measured before it:
+        the last pass's grid for new grid points, this pass's for centres."""
+        if not self.history:
+            if stage == "grid":
+                return None
+            source, parents = self.axes, None
+        else:
+            source, parents = (self.history[-1] if stage == "grid" else self.axes), self.history[-1]
+        found = {}
+        for level in self.levels:
+            known = self.known[number][level.name]
+            rows = []
+            for point in points:
+                centre = interpolate(known, *source, point)
+                if parents is None:
+                    half = CENTRE_HALF
+                else:
+                    error = parent_error(known, *parents, point)
+                    half = error if stage == "grid" else error / 2
+                rows.append((centre, max(constraints.PREDICTED_HALF, half)))
+            found[level.name] = rows
+        return found
+
+
+def constraint_groups(lib_names, shorts):
+    groups = []
     for lib_name in lib_names:
         levels = corners.fixed(lib_name)
         for short in shorts:
             cell = cells.load_cell(lib_name, short)
-            if not cell.flop:
-                continue
-            for constraint in cell.constraints:
-                middle = cells.Constraint(
-                    constraint.pin, constraint.related, constraint.timing_type, constraint.tables,
-                    list(refine.centres(constraint.index_1)),
-                    None if constraint.index_2 is None else list(refine.centres(constraint.index_2)))
-                for number, case in enumerate(constraints.cases(constraint, cell.flop)):
-                    for grid, kind in ((constraint, "constraint"), (middle, "constraint_centres")):
-                        jobs.append(constraint_job(cell, constraint, grid, number, case, levels, kind))
-                        plan.append((lib_name, cell, constraint, case.table, kind))
-    log(f"constraint centres: {len(jobs)} jobs")
-    results = run_all(jobs, log)
+            if cell.flop:
+                groups += [ConstraintGroup(lib_name, cell, constraint, levels) for constraint in cell.constraints]
+    return groups
 
-    found = {}
-    for (lib_name, cell, constraint, table, kind), result in zip(plan, results):
-        entry = found.setdefault((lib_name, cell.name, constraint.key, table),
-                                 {"constraint": constraint, "grid": {}, "centres": {}})
-        side = entry["grid" if kind == "constraint" else "centres"]
-        for corner, values in result.items():
-            measured = np.asarray(values["values"])
-            side[corner] = measured if corner not in side else np.maximum(side[corner], measured)
-    rows = []
-    for (lib_name, cell_name, _key, table), entry in found.items():
-        constraint = entry["constraint"]
-        for corner in entry["grid"]:
-            error, measured = constraint_centre_errors(constraint, entry["grid"][corner], entry["centres"][corner])
-            worst = int(np.argmax(np.abs(error)))
-            rows.append((lib_name, cell_name, constraint.name, table, corner, float(error[worst]),
-                         float(measured[worst])))
+
+def measure_stage(groups, number, stage, log):
+    """Measure the points of one stage (the grid, or its centres) that no earlier stage measured."""
+    jobs, plan = [], []
+    for group in groups:
+        cell, constraint = group.cell, group.constraint
+        points = table_points(*group.axes) if stage == "grid" else table_points(*centre_axes(*group.axes))
+        for case_number, case in enumerate(group.cases):
+            needed = group.needed(points, case_number)
+            if not needed:
+                continue
+            if number == 0 and stage == "grid":
+                # the kit's own points, the very job that `characterise` runs
+                jobs.append(constraint_job(cell, constraint, constraint, case_number, case, group.levels,
+                                           "constraint"))
+                plan.append((group, case_number, needed, group.levels))
+                continue
+            predicted = group.predictions(case_number, needed, stage)
+            # a job a corner where every point has its own bracket, so corners run side by side
+            split = [group.levels] if predicted is None else [[level] for level in group.levels]
+            for levels in split:
+                tag = f"{constraint.key}_{case.table}_{case_number}_p{number}_{stage}_{suffix(levels)}"
+                jobs.append(constraints.ConstraintJob(
+                    cell, constraint, case, levels, fresh_level(cell.lib), constraint_load(cell),
+                    folder(cell, "constraint_refine", tag), points=needed,
+                    predictions=None if predicted is None else {level.name: predicted[level.name]
+                                                                for level in levels}))
+                plan.append((group, case_number, needed, levels))
+    log(f"constraint refinement pass {number + 1}, {stage}: {len(jobs)} jobs, "
+        f"{sum(len(job.points) * len(job.levels) for job in jobs)} points")
+    results = run_all(jobs, log)
+    for (group, case_number, needed, levels), result in zip(plan, results):
+        for level in levels:
+            values = result[level.name]["values"]
+            if len(values) != len(needed):
+                raise ValueError(f"{group.constraint.name}: {len(values)} values for {len(needed)} points")
+            group.known[case_number][level.name].update(zip(needed, values))
+
+
+def refine_constraints(lib_names, shorts, passes=3, log=print):
+    """Refine each constraint group of each flop on its own axes by the rule of the delay tables, each
+    centre measured by the same search as the grid points, then check its centres against the final
+    bound. Points measured in an earlier pass are kept: a centre becomes a grid point when both of its
+    intervals split."""
+    groups = constraint_groups(lib_names, shorts)
+    for number in range(passes + 1):
+        pending = [group for group in groups if not group.done]
+        if not pending:
+            break
+        for stage in ("grid", "centres"):
+            measure_stage(pending, number, stage, log)
+        for group in pending:
+            index_1, index_2 = group.axes
+            tables = group.tables(index_1, index_2)
+            centres = group.tables(*centre_axes(index_1, index_2))
+            group.passes = number
+            if number < passes:
+                step = refine.refine_constraint(index_1, index_2, tables, centres)
+                grown = len(step.index_1) > len(index_1) or (index_2 is not None and len(step.index_2) > len(index_2))
+                if grown:
+                    group.history.append((index_1, index_2))
+                    group.constraint.index_1 = tidy(step.index_1)
+                    group.constraint.index_2 = None if index_2 is None else tidy(step.index_2)
+                    continue
+            group.check = refine.check_constraint(index_1, index_2, tables, centres)
+            group.tables_written = tables
+            group.centre_rows = centre_rows(group, tables, centres)
+            group.done = True
     for lib_name in lib_names:
-        write_centre_report(lib_name, [row for row in rows if row[0] == lib_name])
+        write_constraint_grids(lib_name, [group for group in groups if group.lib == lib_name])
+    return groups
+
+
+def centre_rows(group, tables, centres):
+    """Worst centre of each table at each corner, against the final bound."""
+    rows = []
+    index_1, index_2 = group.axes
+    for corner in tables:
+        for name in group.constraint.tables:
+            errors = refine.constraint_errors(index_1, index_2, tables[corner][name], centres[corner][name],
+                                              name, corner)
+            worst = refine.worst(errors, refine.FINAL_PCT, refine.FINAL_NS)
+            rows.append({"table": name, "corner": corner, "pct": round(worst.percent, 3),
+                         "ps": round(worst.ps, 3), "measured": round(worst.measured, 6),
+                         "passed": bool(worst.ratio <= 1), "worst": refine.describe_constraint(worst, index_2 is None)})
     return rows
 
 
-def constraint_centre_errors(constraint, grid, measured):
-    """Liberty's value at each grid-cell centre less the measured one, and the measured values, in row
-    order; grid and measured are flat, as a constraint job gives them."""
-    grid, measured = np.asarray(grid, dtype=float), np.asarray(measured, dtype=float)
-    if constraint.index_2 is None:
-        if grid.shape != (len(constraint.index_1),) or measured.shape != (len(constraint.index_1) - 1,):
-            raise ValueError(f"{constraint.name}: {grid.shape} grid and {measured.shape} centre values")
-        interpolated = (grid[:-1] + grid[1:]) / 2
-        return interpolated - measured, measured
-    errors = refine.centre_errors(constraint.index_1, constraint.index_2,
-                                  grid.reshape(len(constraint.index_1), len(constraint.index_2)),
-                                  measured.reshape(len(constraint.index_1) - 1, len(constraint.index_2) - 1))
-    return errors.error.ravel(), errors.measured.ravel()
+def constraint_entry(group):
+    check = group.check
+    index_1, index_2 = group.axes
+    entry = {"constraint": group.constraint.name, "index_1": index_1, "index_2": index_2,
+             "passes": group.passes, "passed": bool(check.passed),
+             "worst": refine.describe_constraint(check.worst, index_2 is None),
+             "worst_pct": round(float(check.worst.percent), 3), "worst_ps": round(float(check.worst.ps), 3),
+             "centres": group.centre_rows, "tables": group.tables_written}
+    if check.missed:
+        entry["missed"] = {corner: {"worst": refine.describe_constraint(centre, index_2 is None),
+                                    "pct": round(float(centre.percent), 3), "ps": round(float(centre.ps), 3)}
+                           for corner, centre in check.missed.items()}
+    return entry
 
 
-def write_centre_report(lib_name, rows):
+def write_constraint_grids(lib_name, groups):
+    """The refined constraint groups into the grid file, beside the arcs; other cells keep theirs."""
+    path = grid_path(lib_name)
+    document = json.loads(path.read_text()) if path.exists() else {"generator": "python -m frayguard refine",
+                                                                  "cells": {}}
+    found = document.setdefault("constraints", {})
+    for name in {group.cell.name for group in groups}:
+        found[name] = {}
+    for group in groups:
+        found[group.cell.name][group.constraint.key] = constraint_entry(group)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(document, indent=1) + "\n")
+    write_centre_report(lib_name, found)
+    return path
+
+
+def load_constraint_document(lib_name):
+    """Cell -> constraint key -> refined group, of every flop in the grid file."""
+    path = grid_path(lib_name)
+    if not path.exists():
+        raise FileNotFoundError(f"grid file missing: {path} (python -m frayguard refine writes it)")
+    try:
+        return json.loads(path.read_text()).get("constraints", {})
+    except ValueError as error:
+        raise ValueError(f"grid file {path} cannot be read: {error}") from None
+
+
+def load_constraint_grids(lib_name, cell):
+    """The refined constraint groups of a flop from the grid file; a flop without them is an error."""
+    found = load_constraint_document(lib_name).get(cell.name)
+    path = grid_path(lib_name)
+    if found is None:
+        raise KeyError(f"{cell.name}: no refined constraints in {path}")
+    for constraint in cell.constraints:
+        if constraint.key not in found:
+            raise KeyError(f"{cell.name} {constraint.name}: no refined constraint in {path}")
+    return found
+
+
+def write_centre_report(lib_name, found):
     lines = [f"# Constraint centres, {lib_name}", "",
-             "Written by `python -m frayguard centres`. Each constraint table keeps the kit's three-point axes and is",
-             "measured again at the centre of every grid cell at every corner, by the same bisection. The worst",
-             "centre of each table and corner is given against the value Liberty interpolates there.", "",
-             "| cell | constraint | table | corner | worst centre (ps) | measured there (ns) |",
-             "|---|---|---|---|---|---|"]
-    for _lib, cell_name, name, table, corner, error, measured in rows:
-        lines.append(f"| {cell_name.split('__', 1)[1]} | {name} | {table} | {corner} | {error * 1000:+.2f} | "
-                     f"{measured:.4f} |")
+             "Written by `python -m frayguard refine-constraints` into liberty/grids/" + lib_name + ".json. Each",
+             "constraint group starts from the kit's three-point axes and is measured at the centre of every grid",
+             "cell at every corner by the same search as its grid points, to an interval of at most 0.25 ps. An",
+             "interval gains its midpoint where a centre beside it misses by more than 2.5% or 1 ps, for at most",
+             "three passes and 13 points an axis. A table whose worst centre then misses 5% or 2 ps leaves the",
+             "cell out of that corner's library. The worst centre of each table at each corner is given against",
+             "the value Liberty interpolates there, on the final axes.", "",
+             "| cell | constraint | grid | passes | table | corner | worst centre (ps) | (%) | measured there (ns) "
+             "| status |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for cell_name, groups in found.items():
+        for entry in groups.values():
+            grid = f"{len(entry['index_1'])}" + ("" if entry["index_2"] is None else f" x {len(entry['index_2'])}")
+            for row in entry["centres"]:
+                lines.append(f"| {cell_name.split('__', 1)[1]} | {entry['constraint']} | {grid} | {entry['passes']} "
+                             f"| {row['table']} | {row['corner']} | {row['ps']:+.2f} | {row['pct']:+.2f} | "
+                             f"{row['measured']:.4f} | {'within 5% or 2 ps' if row['passed'] else 'MISSED, cell left out'} |")
     path = kit.ROOT / "reports" / f"constraint_centres_{lib_name}.md"
     path.write_text("\n".join(lines) + "\n")
     return path

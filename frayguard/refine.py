@@ -4,6 +4,7 @@ from typing import NamedTuple
 import numpy as np
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 REFINE_PCT = 2.5
 REFINE_NS = 0.001
 FINAL_PCT = 5.0
@@ -159,7 +160,7 @@ def worst(errors, pct=REFINE_PCT, abs_ns=REFINE_NS):
     return _centre(errors, i, j, ratio[first])
 
 
-def _all_errors(index_1, index_2, tables_by_corner, centres_by_corner):
+def _all_errors(index_1, index_2, tables_by_corner, centres_by_corner, names=TABLES):
     if not tables_by_corner:
         raise ValueError("no corners to check")
     if set(tables_by_corner) != set(centres_by_corner):
@@ -171,10 +172,10 @@ def _all_errors(index_1, index_2, tables_by_corner, centres_by_corner):
         measured = centres_by_corner[corner]
         if set(tables) != set(measured):
             raise ValueError(f"{corner}: grid tables {sorted(tables)} differ from centre tables {sorted(measured)}")
-        unknown = set(tables) - set(TABLES)
+        unknown = set(tables) - set(names)
         if unknown or not tables:
-            raise ValueError(f"{corner}: tables {sorted(tables)} must be some of {', '.join(TABLES)}")
-        for name in TABLES:
+            raise ValueError(f"{corner}: tables {sorted(tables)} must be some of {', '.join(names)}")
+        for name in names:
             if name in tables:
                 errors.append(centre_errors(index_1, index_2, tables[name], measured[name], name, corner))
     return errors
@@ -194,11 +195,11 @@ class Check(NamedTuple):
     missed: dict           # corner -> worst Centre there, for each corner with a miss
 
 
-def refine(index_1, index_2, tables_by_corner, centres_by_corner, max_points=MAX_POINTS):
+def refine(index_1, index_2, tables_by_corner, centres_by_corner, max_points=MAX_POINTS, names=TABLES):
     """One refinement pass of an arc over all its tables and corners."""
     index_1 = _index(index_1, "index_1")
     index_2 = _index(index_2, "index_2")
-    errors = _all_errors(index_1, index_2, tables_by_corner, centres_by_corner)
+    errors = _all_errors(index_1, index_2, tables_by_corner, centres_by_corner, names)
 
     missed = []
     for each in errors:
@@ -221,11 +222,12 @@ def _split(index, intervals, max_points):
     return sorted(float(point) for point in [*index, *midpoints])
 
 
-def final_check(index_1, index_2, tables_by_corner, centres_by_corner, pct=FINAL_PCT, abs_ns=FINAL_NS):
+def final_check(index_1, index_2, tables_by_corner, centres_by_corner, pct=FINAL_PCT, abs_ns=FINAL_NS,
+                names=TABLES):
     """Pass or fail of an arc after its last pass, with its worst centre over all tables and corners."""
     index_1 = _index(index_1, "index_1")
     index_2 = _index(index_2, "index_2")
-    errors = _all_errors(index_1, index_2, tables_by_corner, centres_by_corner)
+    errors = _all_errors(index_1, index_2, tables_by_corner, centres_by_corner, names)
 
     missed = {}
     for each in errors:
@@ -235,3 +237,55 @@ def final_check(index_1, index_2, tables_by_corner, centres_by_corner, pct=FINAL
                 missed[each.corner] = found
     worst_centre = max((worst(each, pct, abs_ns) for each in errors), key=_severity)
     return Check(not missed, worst_centre, missed)
+
+
+# CONSTRAINT TABLES
+
+# A pulse width has one axis; it is judged as a table of two equal columns over this second axis,
+# whose centre errors are then those of the one axis, and whose own intervals are never split.
+ONE_AXIS = (0.0, 1.0)
+
+
+def _two_axes(index_2, tables_by_corner, centres_by_corner):
+    if index_2 is not None:
+        return index_2, tables_by_corner, centres_by_corner
+    tables = {corner: {name: [[value, value] for value in _row(values, name)] for name, values in tables.items()}
+              for corner, tables in tables_by_corner.items()}
+    centres = {corner: {name: [[value] for value in _row(values, name)] for name, values in tables.items()}
+               for corner, tables in centres_by_corner.items()}
+    return list(ONE_AXIS), tables, centres
+
+
+def _row(values, name):
+    row = np.asarray(values, dtype=float)
+    if row.ndim != 1:
+        raise ValueError(f"{name} of a pulse width has shape {row.shape}, not one row")
+    return row.tolist()
+
+
+def refine_constraint(index_1, index_2, tables_by_corner, centres_by_corner, max_points=MAX_POINTS):
+    """One refinement pass of a constraint group (its rise and fall tables at every corner) on its own
+    axes: index_1 the related pin's slew, index_2 the constrained pin's, None for a pulse width."""
+    axis_2, tables, centres = _two_axes(index_2, tables_by_corner, centres_by_corner)
+    step = refine(index_1, axis_2, tables, centres, max_points, CONSTRAINT_TABLES)
+    return Refinement(step.index_1, None if index_2 is None else step.index_2, step.missed)
+
+
+def check_constraint(index_1, index_2, tables_by_corner, centres_by_corner, pct=FINAL_PCT, abs_ns=FINAL_NS):
+    """Pass or fail of a constraint group after its last pass, with its worst centre."""
+    axis_2, tables, centres = _two_axes(index_2, tables_by_corner, centres_by_corner)
+    return final_check(index_1, axis_2, tables, centres, pct, abs_ns, CONSTRAINT_TABLES)
+
+
+def constraint_errors(index_1, index_2, grid_table, centre_table, table="", corner=""):
+    """Centre errors of one constraint table; a pulse width's arrays have shape (n - 1, 1)."""
+    axis_2, tables, centres = _two_axes(index_2, {corner: {table or "t": grid_table}},
+                                        {corner: {table or "t": centre_table}})
+    return centre_errors(index_1, axis_2, tables[corner][table or "t"], centres[corner][table or "t"], table, corner)
+
+
+def describe_constraint(centre, one_axis):
+    """A constraint table's centre in words: the related pin's slew, and the constrained pin's."""
+    related, constrained = centre.point
+    where = f"slew {related:g} ns" if one_axis else f"slews {related:g} and {constrained:g} ns"
+    return f"{centre.table} at {centre.corner}, {where}: {centre.percent:+.2f}% ({centre.ps:+.3f} ps)"

@@ -4,6 +4,7 @@ import math
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 from string import Template
 
@@ -62,7 +63,7 @@ def run(deck_text, folder, name="deck"):
 class Session:
     """One interactive ngspice process on a deck, fed control lines through a pipe.
 
-    A bisection picks each step from the last one, so its transients cannot be written into
+    A constraint search picks each step from the last one, so its transients cannot be written into
     one batch deck, and loading the kit's models again for every step would take 5 s each.
     Every exchange is kept in the run folder. A later session on the same deck and inputs
     replays the kept output while its commands match, and starts ngspice at the first command
@@ -100,20 +101,24 @@ class Session:
     def exchange(self, commands):
         self.count += 1
         marker = f"@@ready {self.count}"
-        try:
-            self.process.stdin.write(commands + f"\necho {marker}\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise MeasureError(f"ngspice stopped in {self.deck}, see {self.log}") from None
+        # ngspice echoes every line it reads, so a block larger than the pipes would stall both
+        # processes if the whole block were written before the output is read
+        broken = []
+        writer = threading.Thread(target=self.write, args=(commands + f"\necho {marker}\n", broken))
+        writer.start()
         lines = []
         while True:
             line = self.process.stdout.readline()
             if not line:
+                writer.join()
                 self.handle.write("".join(lines))
                 raise MeasureError(f"ngspice stopped in {self.deck}, see {self.log}")
             if line.startswith(marker):
                 break
             lines.append(line)
+        writer.join()
+        if broken:
+            raise MeasureError(f"ngspice stopped in {self.deck}, see {self.log}")
         text = "".join(lines)
         self.handle.write(text)
         self.handle.flush()
@@ -122,6 +127,13 @@ class Session:
         if refused:
             raise MeasureError(f"ngspice refused a line in {self.deck}: {refused[0].strip()!r}, see {self.log}")
         return text
+
+    def write(self, text, broken):
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            broken.append(True)
 
     def send(self, commands):
         """Output of a block of control lines."""

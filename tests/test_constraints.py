@@ -3,7 +3,7 @@ import pytest
 
 from frayguard import cells, constraints, corners, kit, netlists, spice
 from frayguard.cells import Constraint
-from frayguard.constraints import Bisection, BracketError, classify
+from frayguard.constraints import BracketError, Search, classify
 
 import direct
 
@@ -133,52 +133,138 @@ def test_job_finds_the_limit_of_a_stand_in_flop(tmp_path):
 
     job.transient = transient
     result = job.measure(Flop(fresh, answer))[fresh.name]
-    assert 0.120 <= result["values"][0] <= 0.120 + 2 * job.bracket((0.5, 0.5), None).half / 2 ** constraints.STEPS
+    assert 0.120 <= result["values"][0] <= 0.120 + constraints.RESOLUTION
     assert result["references"] == [pytest.approx(0.3)]
 
 
-# BISECTION
+# SEARCH
 
 def bisect(search, limit):
-    """Run a bisection against a flop whose true limit is at limit (ns)."""
+    """Run a search against a flop whose true limit is at limit (ns)."""
     while not search.done:
         search.feed([offset >= limit for offset in search.wanted()])
     return search
 
 
+def push_out(search, start, knee, reference=0.3):
+    """Run a search against a flop whose delay grows as 1 + knee/(offset - start) of the reference
+    beyond start (ns), and which does not capture at all at or below it."""
+    while not search.done:
+        results = []
+        for offset in search.wanted():
+            if offset <= start:
+                results.append((False, None))
+                continue
+            delay = reference * (1 + knee / (offset - start))
+            results.append((delay <= (1 + constraints.PUSH_OUT) * reference,
+                            1 / (delay / reference - 1) - 1 / constraints.PUSH_OUT))
+        search.feed(results)
+    return search, start + knee / constraints.PUSH_OUT
+
+
 @pytest.mark.parametrize("limit", [-0.2133, 0.0417, 0.2499])
 def test_bisection_closes_on_the_limit_from_the_passing_side(limit):
-    search = bisect(Bisection(0.0, 0.25), limit)
-    assert len(search.history) == 2 + constraints.STEPS
-    assert limit <= search.value <= limit + 0.5 / 2 ** constraints.STEPS
+    search = bisect(Search(0.0, 0.25, secant=False), limit)
+    steps = constraints.step_limit(0.5, constraints.RESOLUTION)
+    assert steps == 11
+    assert len(search.history) == 2 + steps
+    assert limit <= search.value <= limit + constraints.RESOLUTION
+
+
+@pytest.mark.parametrize("width,steps", [(0.25e-3, 0), (0.2501e-3, 1), (0.5e-3, 1), (0.5001e-3, 2), (3.0, 14)])
+def test_step_count_follows_from_the_bracket(width, steps):
+    assert constraints.step_limit(width, constraints.RESOLUTION) == steps
+
+
+def test_search_ends_at_an_interval_of_a_quarter_picosecond():
+    search = bisect(Search(0.0, 1.5), 0.123456)
+    assert search.high - search.low <= constraints.RESOLUTION
+    assert 0.123456 <= search.value <= 0.123456 + constraints.RESOLUTION
+
+
+@pytest.mark.parametrize("start,knee", [(-0.2, 0.0004), (0.05, 0.003), (0.2, 0.001)])
+def test_interpolating_search_finds_the_push_out_limit_in_fewer_runs(start, knee):
+    interpolated, limit = push_out(Search(0.0, 0.5), start, knee)
+    halved, _limit = push_out(Search(0.0, 0.5, secant=False), start, knee)
+    for search in (interpolated, halved):
+        assert limit <= search.value <= limit + constraints.RESOLUTION
+    assert len(interpolated.history) < len(halved.history)
+
+
+def test_a_pair_that_straddles_ends_the_search():
+    search = Search(0.10, 0.0004)
+    search.feed([(False, -2.0), (True, 2.0)])
+    assert search.wanted() == pytest.approx([0.10 - constraints.RESOLUTION / 2, 0.10 + constraints.RESOLUTION / 2])
+    search.feed([(False, -0.01), (True, 0.01)])
+    assert search.done and search.value == pytest.approx(0.10 + constraints.RESOLUTION / 2)
+
+
+def test_a_wide_bracket_runs_the_interpolated_zero_alone():
+    search = Search(0.10, 0.004)
+    search.feed([(False, -3.0), (True, 1.0)])
+    assert search.wanted() == [pytest.approx(0.096 + 0.008 * 0.75)]
+
+
+def test_without_scores_every_step_is_a_halving():
+    search = Search(0.0, 0.25)
+    search.feed([(False, None), (True, 3.0)])
+    assert search.wanted() == [0.0]
 
 
 def test_bracket_that_does_not_straddle_widens_then_fails():
-    search = Bisection(0.0, 0.25)
+    search = Search(0.0, 0.25)
     with pytest.raises(BracketError, match="after 3 widenings"):
         bisect(search, 2.5)
     assert search.half == pytest.approx(2.0)
-    assert len(search.history) == 2 * (1 + constraints.WIDENINGS)
+    # both ends at first, then only the new end of each wider bracket
+    assert len(search.history) == 2 + constraints.WIDENINGS
 
 
 @pytest.mark.parametrize("limit", [1.7, -1.7])
 def test_widened_bracket_still_finds_the_limit(limit):
-    search = bisect(Bisection(0.0, 0.25), limit)
+    search = bisect(Search(0.0, 0.25), limit)
     assert search.widened == 3
-    assert limit <= search.value <= limit + 4.0 / 2 ** constraints.STEPS
+    assert limit <= search.value <= limit + constraints.RESOLUTION
+
+
+def test_widening_keeps_the_end_already_run():
+    search = Search(0.0, 0.25)
+    search.feed([True, True])
+    assert search.wanted() == [pytest.approx(-0.5)]
+    search.feed([False])
+    assert (search.low, search.high) == (pytest.approx(-0.5), pytest.approx(-0.25))
 
 
 def test_pulse_bracket_keeps_its_floor():
-    search = bisect(Bisection(0.3, 0.3, floor=0.0), 0.9)
+    search = bisect(Search(0.3, 0.3, floor=0.0), 0.9)
     assert min(offset for offset, _passed in search.history) == 0.0
-    assert 0.9 <= search.value <= 0.9 + 1.5 / 2 ** constraints.STEPS
+    assert 0.9 <= search.value <= 0.9 + constraints.RESOLUTION
+
+
+def test_a_floor_that_passes_fails():
+    search = Search(0.3, 0.3, floor=0.0)
+    with pytest.raises(BracketError, match="floor"):
+        bisect(search, -0.1)
 
 
 def test_inverted_ends_never_close():
-    search = Bisection(0.0, 0.25)
+    search = Search(0.0, 0.25)
     with pytest.raises(BracketError, match="low end passes, high end fails"):
         while not search.done:
             search.feed([offset < 0.1 for offset in search.wanted()])
+
+
+@pytest.mark.parametrize("outcomes,fails", [([(True, 0.5), (False, -0.5)], True),
+                                             ([(False, -0.5), (True, 0.5)], False)])
+def test_a_pair_that_fails_above_its_pass_fails(outcomes, fails):
+    search = Search(0.10, 0.0004)
+    search.feed([(False, -2.0), (True, 2.0)])
+    if fails:
+        with pytest.raises(BracketError, match="fails above"):
+            search.feed(outcomes)
+    else:
+        search.feed(outcomes)
+        assert search.done
 
 
 # STIMULUS
@@ -252,3 +338,35 @@ def test_one_setup_value_against_a_separate_sweep_of_five_offsets(tmp_path):
     assert pushed[1] > constraints.PUSH_OUT > pushed[3]
     crossing = np.interp(constraints.PUSH_OUT, pushed[::-1], offsets[::-1])
     assert crossing == pytest.approx(value, abs=2e-12)
+
+
+# SEARCH AGAINST A FINE BISECTION
+
+class FineBisection(constraints.ConstraintJob):
+    """The same job with every step a halving, down to a 0.1 ps interval."""
+
+    def bracket(self, point, fresh_value, predicted=None):
+        search = super().bracket(point, fresh_value, predicted)
+        return Search(search.centre, search.half, search.floor, resolution=0.0001, secant=False)
+
+
+KIND_TABLES = [("setup_rising", "D", "fall_constraint", 0), ("hold_rising", "D", "rise_constraint", 0),
+               ("recovery_rising", "RESET_B", "rise_constraint", 0), ("removal_rising", "RESET_B", "rise_constraint", 0),
+               ("min_pulse_width", "CLK", "rise_constraint", 1)]
+
+
+@pytest.mark.parametrize("timing_type,pin,table,number", KIND_TABLES)
+def test_search_agrees_with_a_fine_bisection_at_one_point_of_each_kind(tmp_path, timing_type, pin, table, number):
+    """hd dfrtp_1, fresh, the kit's least slews: the search's value lies within its final interval of
+    the value of a bisection run to a 0.1 ps interval."""
+    cell = cells.load_cell("hd", "dfrtp_1")
+    fresh = corners.by_name("hd", ["tt_025C_1v80"])[0]
+    kit_group = next(item for item in cell.constraints if item.timing_type == timing_type and item.pin == pin)
+    single = Constraint(kit_group.pin, kit_group.related, timing_type, (table,), [0.01],
+                        None if kit_group.index_2 is None else [0.01])
+    case = [item for item in constraints.cases(single, cell.flop) if item.table == table][number]
+    found = {}
+    for name, job_class in (("search", constraints.ConstraintJob), ("bisection", FineBisection)):
+        job = job_class(cell, single, case, [fresh], fresh, 0.0005, tmp_path / name)
+        found[name] = job.run()[fresh.name]["values"][0]
+    assert abs(found["search"] - found["bisection"]) <= constraints.RESOLUTION

@@ -25,20 +25,19 @@ def test_tidy_rounds_midpoints():
 # CONSTRAINT CENTRES
 
 def test_constraint_centre_errors_on_a_table_whose_corners_all_differ():
-    from frayguard.cells import Constraint
-    setup = Constraint("D", "CLK", "setup_rising", ("rise_constraint",), [0.01, 0.5, 1.5], [0.01, 0.5, 1.5])
-    grid = [0.10, 0.20, 0.40, 0.00, 0.12, 0.30, -0.05, 0.07, 0.26]
-    measured = [0.09, 0.25, 0.04, 0.17]
-    error, found = flow.constraint_centre_errors(setup, grid, measured)
+    from frayguard import refine
+    axis = [0.01, 0.5, 1.5]
+    grid = [[0.10, 0.20, 0.40], [0.00, 0.12, 0.30], [-0.05, 0.07, 0.26]]
+    measured = [[0.09, 0.25], [0.04, 0.17]]
+    errors = refine.constraint_errors(axis, axis, grid, measured, "rise_constraint")
     # centre of the last interval of both axes: (0.12 + 0.30 + 0.07 + 0.26) / 4 = 0.1875
-    assert error.tolist() == pytest.approx([0.105 - 0.09, 0.255 - 0.25, 0.035 - 0.04, 0.1875 - 0.17])
-    assert found.tolist() == measured
+    assert errors.error.ravel().tolist() == pytest.approx([0.105 - 0.09, 0.255 - 0.25, 0.035 - 0.04, 0.1875 - 0.17])
+    assert errors.measured.tolist() == measured
 
-    pulse = Constraint("CLK", "CLK", "min_pulse_width", ("rise_constraint",), [0.01, 0.5, 1.5])
-    error, _found = flow.constraint_centre_errors(pulse, [0.15, 0.31, 0.44], [0.25, 0.40])
-    assert error.tolist() == pytest.approx([0.23 - 0.25, 0.375 - 0.40])
+    errors = refine.constraint_errors(axis, None, [0.15, 0.31, 0.44], [0.25, 0.40], "rise_constraint")
+    assert errors.error.ravel().tolist() == pytest.approx([0.23 - 0.25, 0.375 - 0.40])
     with pytest.raises(ValueError):
-        flow.constraint_centre_errors(pulse, [0.15, 0.31], [0.25, 0.40])
+        refine.constraint_errors(axis, None, [0.15, 0.31], [0.25, 0.40])
 
 
 # JOB LISTS

@@ -20,7 +20,7 @@ def calls(monkeypatch):
     monkeypatch.setattr(netlists, "build", recorder("netlists"))
     monkeypatch.setattr(flow, "refine_libraries", recorder("refine"))
     monkeypatch.setattr(flow, "characterise", recorder("characterise"))
-    monkeypatch.setattr(flow, "constraint_centres", recorder("centres"))
+    monkeypatch.setattr(flow, "refine_constraints", recorder("refine-constraints"))
     return found
 
 
@@ -34,9 +34,9 @@ def test_refine(calls):
     assert calls == [("refine", (["hd", "hdll"], kit.BUILT_CELLS), {})]
 
 
-def test_centres(calls):
-    assert main(["centres", "--lib", "hd", "--cells", "dfrtp_1"]) == 0
-    assert calls == [("centres", (["hd"], ["dfrtp_1"]), {})]
+def test_refine_constraints(calls):
+    assert main(["refine-constraints", "--lib", "hd", "--cells", "dfrtp_1"]) == 0
+    assert calls == [("refine-constraints", (["hd"], ["dfrtp_1"]), {})]
 
 
 def test_check_constraints_passes_its_arguments(monkeypatch, calls):
@@ -65,11 +65,16 @@ def test_liberty_writes_every_corner(tmp_path, monkeypatch, calls):
     assert main(["liberty", "--lib", "hd"]) == 0
     written = sorted(tmp_path.rglob("*.lib"))
     assert [path.name for path in written] == sorted(f"sky130_fd_sc_hd__{name}.lib" for name in CORNERS)
+    # a cell that missed a refinement check at a corner is left out of that corner alone
+    grids, refined = flow.load_grids("hd"), flow.load_constraint_document("hd")
+    names = [f"sky130_fd_sc_hd__{short}" for short in kit.BUILT_CELLS]
+    missed = {name: flow.missed_corners(name, grids, "hd", refined.get(name)) for name in names}
     for path in written:
         library = liberty.parser.parse_liberty(path.read_text())
         assert kit.unquote(library.args[0]) == path.stem
+        corner = path.stem.split("__", 1)[1]
         assert {kit.unquote(cell.args[0]) for cell in library.get_groups("cell")} == {
-            f"sky130_fd_sc_hd__{short}" for short in kit.BUILT_CELLS}
+            name for name in names if corner not in missed[name]}
     assert calls == []
 
 

@@ -17,6 +17,7 @@ HD = kit.library("hd")
 FLOP = HD.cell("dfrtp_1")
 TOP = "aged_pipeline"
 NBTI30 = "tt_025C_1v80_nbti30"
+PBTI10 = "tt_025C_1v80_pbti10"
 CORNERS = ["tt_025C_1v80", "tt_025C_1v80_nbti25", NBTI30, "tt_025C_1v80_pbti10"]
 NBTI30_LIBRARY = ROOT / "liberty" / "hd" / f"sky130_fd_sc_hd__{NBTI30}.lib"
 # abc takes these drives unless told not to, and the aged libraries do not hold them
@@ -176,13 +177,24 @@ def test_setup_comes_from_the_aged_table_in_hdll(tmp_path, capsys):
 
 
 def test_one_corner_for_each_library(tmp_path, netlist, capsys):
-    libraries = {corner: ROOT / "liberty" / "hd" / f"sky130_fd_sc_hd__{corner}.lib" for corner in CORNERS}
+    # hd's dfrtp_1 is left out of its tt_025C_1v80 library, so that corner is timed below
+    corners = CORNERS[1:]
+    libraries = {corner: ROOT / "liberty" / "hd" / f"sky130_fd_sc_hd__{corner}.lib" for corner in corners}
     status, output = time_aged(tmp_path, netlist, list(libraries.values()))
     assert status == 0, f"sta exit {status}:\n{output}"
     reports = corner_reports(output)
-    assert list(reports) == CORNERS, f"corners reported: {list(reports)}"
+    assert list(reports) == corners, f"corners reported: {list(reports)}"
     for corner, path in libraries.items():
-        check_against_tables(reports[corner], path, capsys, aged=corner != "tt_025C_1v80")
+        check_against_tables(reports[corner], path, capsys)
+
+
+def test_the_committed_library_that_leaves_the_flop_out_stops_the_recipe(tmp_path, netlist):
+    fresh = ROOT / "liberty" / "hd" / f"sky130_fd_sc_hd__{CORNERS[0]}.lib"
+    assert FLOP not in fresh.read_text()
+    status, output = time_aged(tmp_path, netlist, [fresh, NBTI30_LIBRARY])
+    assert status != 0, output
+    assert f"{FLOP} is missing from the aged library of corner {CORNERS[0]}" in stop_message(output)
+    assert "=== corner" not in output
 
 
 def recipe_script(folder, netlist, libraries, lines):
@@ -206,8 +218,8 @@ def flop_pin(path, pin):
 
 
 def test_max_capacitance_check_takes_the_aged_limit(tmp_path, netlist):
-    """0.1 pF on q lies between dfrtp_1's fresh limit on Q and its nbti30 limit."""
-    libraries = [ROOT / "liberty" / "hd" / f"sky130_fd_sc_hd__{corner}.lib" for corner in ("tt_025C_1v80", NBTI30)]
+    """0.1 pF on q lies between dfrtp_1's pbti10 limit on Q and its nbti30 limit."""
+    libraries = [ROOT / "liberty" / "hd" / f"sky130_fd_sc_hd__{corner}.lib" for corner in (PBTI10, NBTI30)]
     limits = [float(flop_pin(path, "Q")["max_capacitance"]) for path in libraries]
     assert limits[1] < 0.1 < limits[0], f"dfrtp_1 Q limits {limits}"
     reports = recipe_script(tmp_path, netlist, libraries, [
@@ -216,7 +228,7 @@ def test_max_capacitance_check_takes_the_aged_limit(tmp_path, netlist):
         "    puts \"=== corner $corner\"",
         "    report_check_types -max_capacitance -violators -scenes $corner -digits 6",
         "}"])
-    assert "VIOLATED" not in reports["tt_025C_1v80"], reports["tt_025C_1v80"]
+    assert "VIOLATED" not in reports[PBTI10], reports[PBTI10]
     violation = re.search(rf"^(\S+)/Q\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) \(VIOLATED\)", reports[NBTI30],
                           re.MULTILINE)
     assert violation, reports[NBTI30]
@@ -225,13 +237,13 @@ def test_max_capacitance_check_takes_the_aged_limit(tmp_path, netlist):
 
 
 def test_pulse_width_check_takes_the_value_of_the_corner(tmp_path, netlist, capsys):
-    libraries = [ROOT / "liberty" / "hd" / f"sky130_fd_sc_hd__{corner}.lib" for corner in ("tt_025C_1v80", NBTI30)]
+    libraries = [ROOT / "liberty" / "hd" / f"sky130_fd_sc_hd__{corner}.lib" for corner in (PBTI10, NBTI30)]
     reports = recipe_script(tmp_path, netlist, libraries, [
         "foreach corner $corners {",
         "    puts \"=== corner $corner\"",
         "    report_check_types -min_pulse_width -verbose -scenes $corner -digits 6",
         "}"])
-    for path, corner in zip(libraries, ("tt_025C_1v80", NBTI30)):
+    for path, corner in zip(libraries, (PBTI10, NBTI30)):
         report = reports[corner]
         required = re.search(rf"^\s*({NUMBER})\s+required pulse width \((high|low)\)", report, re.MULTILINE)
         assert required, report

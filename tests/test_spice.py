@@ -1,3 +1,4 @@
+import threading
 import os
 import re
 import shutil
@@ -285,3 +286,20 @@ def test_the_table_key_follows_the_ngspice_version(tmp_path, monkeypatch):
     assert assemble.tables_key(cell) == key
     monkeypatch.setattr(spice, "simulator", lambda: "/opt/ngspice/bin/ngspice\nngspice-46\n")
     assert assemble.tables_key(cell) != key
+
+
+def test_a_block_larger_than_the_pipes_comes_back_whole(tmp_path):
+    """ngspice echoes each line it reads: a block of 200 kB must not stall the two processes."""
+    block = "\n".join(f"echo \"@@ line{index} = {index}\"" for index in range(6000))
+    found = {}
+
+    def talk():
+        with spice.Session(DIVIDER, tmp_path) as session:
+            found["text"] = session.send(block)
+
+    worker = threading.Thread(target=talk, daemon=True)
+    worker.start()
+    worker.join(120)
+    assert not worker.is_alive(), "the session stalled on a large block"
+    values = spice.parse(found["text"], [f"line{index}" for index in range(6000)], prefix="@@ ")
+    assert values["line5999"] == 5999

@@ -29,31 +29,34 @@ is on the pending list (signoff/pending), which `make check` and CI print.
 ## Results
 
 All six cells are built: a21oi_2, mux2_1, xor2_1, nand3_4, ebufn_2 and dfrtp_1, in both libraries at
-all four corners (liberty/). The compensated corners and the path check are not built yet and stand
-in signoff/pending.
+all four corners (liberty/), except hd's dfrtp_1 at tt_025C_1v80, which is left out because one of
+its setup tables misses at a grid-cell centre (below). The compensated corners and the path check
+are not built yet and stand in signoff/pending.
 
 | library | kit median error, tt_025C_1v80 | kit median of constraints | arcs checked by signoff | verdict |
 |---|---|---|---|---|
-| hd | 6.77% | 14.6% | 812 of 821 pass | SIGNOFF OPEN |
-| hdll | 6.53% | 10.2% | 994 of 1001 pass | SIGNOFF OPEN |
+| hd | 7.11% | none (dfrtp_1 left out) | 781 of 790 pass | SIGNOFF OPEN |
+| hdll | 6.53% | 13.3% | 994 of 1001 pass | SIGNOFF OPEN |
 
 These figures are from `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the
-libraries of commit b73991b (kit_median_error_tt_025C_1v80_extracted_pct and
+libraries with refined constraint tables (kit_median_error_tt_025C_1v80_extracted_pct and
 kit_median_error_tt_025C_1v80_constraints_pct in build/signoff/LIB/report.json; the bound is 10% on
-extracted netlists, and the constraints are not judged against the kit). The medians are the same
-as on the libraries of commit 61ea191, the first with dfrtp_1, since the disable arcs, the
-capacitances and the energies that changed since do not enter them. With five cells the delay and
-slew medians were 7.11% and 7.07%, and with a21oi_2 and nand3_4 alone 5.00% and 4.79%. The arcs
-items grew by the input pins' energies. The furthest cell is ebufn_2 (medians per cell before dfrtp_1: hd mux2_1 9.3%, xor2_1 9.3%, ebufn_2
+extracted netlists, and the constraints are not judged against the kit). hd's delay and slew median
+was 6.77% with dfrtp_1 in its tt_025C_1v80 library, and it is 7.11% without it, the same as with the
+five other cells alone before dfrtp_1 was built. Signoff compares every point of our tables with the
+kit's table interpolated there. At the 63 kit points of hdll's refined constraint tables the median is
+10.1% (10.2% before refinement, from models/reference.tt_025C_1v80.csv), and over all 631 points it is
+13.3%, because between its three points the kit's table is a straight line. With a21oi_2 and nand3_4
+alone the delay and slew medians were 5.00% and 4.79%. The furthest cell is ebufn_2 (medians per cell before dfrtp_1: hd mux2_1 9.3%, xor2_1 9.3%, ebufn_2
 13.8%; hdll 7.8%, 9.6% and 18.1%, from build/signoff/LIB/models/reference.tt_025C_1v80.csv), most of
 all in the transitions of ebufn_2's A to Z and mux2_1's rises. The extracted ebufn_2 drives its Z
 with its own drain junctions, 5.37 fF with the driver off (hd fresh, the larger of A low and high, in liberty/hd)
 against the kit's 2.75 fF pin capacitance, so its edges into small loads are slower than the kit's.
 
-Every arc of dfrtp_1 passes signoff at every corner of both libraries, its 36 constraint items
-among them (at one grid point the cell works at each setup, hold, recovery, removal and pulse width
-and is disturbed 30% short of it). Our constraints lie further from the kit's than the delays do
-(median 14.6% hd, 10.2% hdll). The kit's pulse widths at the 0.5 and 1.5 ns slews are the full
+Every arc of dfrtp_1 passes signoff at every corner where it is written, its constraint items among
+them (27 in hd, 36 in hdll: at one grid point the cell works at each setup, hold, recovery, removal
+and pulse width and is disturbed 30% short of it). Our constraints lie further from the kit's than
+the delays do. The kit's pulse widths at the 0.5 and 1.5 ns slews are the full
 ramp of the pulse (0.8333 and 2.5 ns in hd), while ours are the narrowest runt pulses whose
 capturing edge still passes with at most 10% push-out (0.31 and 0.44 ns for hd's high clock pulse,
 fresh).
@@ -90,12 +93,22 @@ slew is −56 ps fresh (−0.42 ns before, the kit −0.03 ns), and −238 ps at
 turns off well before TE_B reaches 50%.
 
 Every arc passed its last refinement check, the worst centres being in reports/refinement_hd.md
-and reports/refinement_hdll.md. dfrtp_1's constraint tables keep the kit's three-point axes, and
-measured again at each grid-cell centre they lie up to 50.9 ps (hd) and 38.2 ps (hdll) from the value
-Liberty interpolates, both at a low clock pulse of an aged corner (reports/constraint_centres_LIB.md).
-That misses the refinement bound, and stands in signoff/pending. `check-constraints` found the flop
-working at the written value and failing 10% short of it at the middle point of all 72 constraint
-tables of both libraries and corners (reports/constraint_check.md). `check-disable` found every written disable
+and reports/refinement_hdll.md. dfrtp_1's constraint tables were refined on their own axes
+(reports/constraint_centres_LIB.md, from the `refine-constraints` run in reports/library_runtime.md).
+On the kit's three-point axes their centres had missed by up to 50.9 ps (hd) and 38.2 ps (hdll).
+After three passes every table of hdll and every table of hd but one lies within 5% or 2 ps of its
+centres at every corner. hd's D setup_rising rise_constraint at tt_025C_1v80 misses by +5.59%
+(+3.63 ps at CLK slew 0.07125 ns and D slew 0.040625 ns), so dfrtp_1 is left out of hd's
+tt_025C_1v80 library and stands in signoff/pending by name with that error.
+
+| library | CLK pulse width | setup | hold | recovery | removal | RESET_B pulse width |
+|---|---|---|---|---|---|---|
+| hd | 7 | 13 × 10 | 13 × 13 | 13 × 11 | 8 × 6 | 6 |
+| hdll | 6 | 13 × 9 | 13 × 10 | 10 × 9 | 6 × 5 | 5 |
+
+`check-constraints` found the flop working at the written value and failing 10% short of it at the
+middle point of all 63 written constraint tables of both libraries and corners, and each table's
+value at one grid-cell centre within 5% or 2 ps of Liberty's there (reports/constraint_check.md). `check-disable` found every written disable
 delay within 0.16% of its own second simulation, at the middle point of every disable table of both
 libraries at all four corners (reports/disable_check.md, on the libraries of commit b73991b). `check-vth` found every PMOS threshold
 moved by nbti and every NMOS threshold by pbti within 0.64% of the level (reports/vth_check.md).
@@ -146,7 +159,8 @@ passes no arguments to its command file.
 
 A design is timed at one corner per ageing level (see Corners above). The recipe names each corner
 after the library inside the file, so sky130_fd_sc_hd__tt_025C_1v80_nbti30 becomes
-tt_025C_1v80_nbti30. Our fresh library can take a corner of its own in the same way.
+tt_025C_1v80_nbti30. Our fresh library can take a corner of its own in the same way, except hd's,
+which leaves dfrtp_1 out and so stops the recipe on any design with a flop.
 
 ### Mapping with the kit's library
 
@@ -248,16 +262,18 @@ instance after the link, because OpenSTA has no message for them.
 
 ### What the tests check
 
-All run with `make test`. Figures are from our test run of 2026-12-20 on the libraries of commit b73991b.
+All run with `make test`. Figures are from our test run of 2026-12-21 on the libraries with refined
+constraint tables.
 
 | test in tests/test_recipe.py | checks | result |
 |---|---|---|
 | test_mapping_keeps_to_the_aged_cells | the mapped design uses only the six cells | dfrtp_1, a21oi_2, mux2_1, xor2_1, nand3_4 |
-| test_setup_comes_from_the_aged_table | every setup of dfrtp_1 in the report against bilinear interpolation of the nbti30 setup_rising table at the reported CLK and D slews, within 0.1 ps, and at least 1 ps from the kit's table | pass, e.g. falling D 0.165569 ns against 0.165568 ns (kit 0.061128 ns), rising D 0.082001 ns against 0.082001 ns (kit 0.032408 ns) |
+| test_setup_comes_from_the_aged_table | every setup of dfrtp_1 in the report against bilinear interpolation of the nbti30 setup_rising table at the reported CLK and D slews, within 0.1 ps, and at least 1 ps from the kit's table | pass, e.g. falling D 0.149793 ns against 0.149793 ns (kit 0.061128 ns), rising D 0.075000 ns against 0.075000 ns (kit 0.032409 ns) |
 | test_setup_comes_from_the_aged_table_in_hdll | the same with hdll and its .lib.gz kit library | pass |
-| test_one_corner_for_each_library | all four hd libraries in one run, each corner against its own table | pass |
-| test_max_capacitance_check_takes_the_aged_limit | 0.1 pF on q violates only at nbti30, against dfrtp_1's limit there | pass, limit 0.0781 pF |
-| test_pulse_width_check_takes_the_value_of_the_corner | the required CLK pulse at each corner against that corner's table | pass, low pulse 0.4275 ns fresh and 0.6361 ns at nbti30 |
+| test_one_corner_for_each_library | the three hd libraries that hold dfrtp_1 (nbti25, nbti30, pbti10) in one run, each corner against its own table | pass |
+| test_the_committed_library_that_leaves_the_flop_out_stops_the_recipe | hd's tt_025C_1v80 library, without dfrtp_1, stops the recipe naming the cell | pass |
+| test_max_capacitance_check_takes_the_aged_limit | 0.1 pF on q violates at nbti30 and not at pbti10, against dfrtp_1's limit there | pass, limit 0.0781 pF |
+| test_pulse_width_check_takes_the_value_of_the_corner | the required CLK pulse at each corner against that corner's table | pass, low pulse 0.4238 ns at pbti10 and 0.6049 ns at nbti30 |
 | test_stop_on_a_cell_missing_from_the_aged_library | copies without nand3_4 or a21oi_2 stop, naming the cell | pass |
 | test_stop_on_a_cell_that_abc_takes_from_the_kit | a mapping without dont_use stops on a21oi_1 and nand3_1 | pass |
 | test_stop_on_an_unmatched_timing_group_or_port | a copy without the setup fall table stops on 1111, a copy with a spare a21oi_2 pin stops on 1110, and the stop quotes the captured lines | pass |
@@ -277,7 +293,7 @@ committed files liberty/LIB/sky130_fd_sc_LIB__CORNER.lib, in pF.
 | hd | xor2_1 X | 0.0679 | 0.0404 | 0.0352 | 52% |
 | hd | nand3_4 Y | 0.4697 | 0.3432 | 0.3028 | 64% |
 | hd | ebufn_2 Z | 0.1282 | 0.0818 | 0.0718 | 56% |
-| hd | dfrtp_1 Q | 0.1414 | 0.0882 | 0.0781 | 55% |
+| hd | dfrtp_1 Q | left out | 0.0882 | 0.0781 | |
 | hdll | a21oi_2 Y | 0.0852 | 0.0518 | 0.0446 | 52% |
 | hdll | mux2_1 X | 0.0987 | 0.0587 | 0.0513 | 52% |
 | hdll | xor2_1 X | 0.0444 | 0.0250 | 0.0214 | 48% |
@@ -294,20 +310,20 @@ value by at most 0.17%. A net that passes fresh can fail at an aged corner, and
 
 The kit's pulse widths at the 0.5 and 1.5 ns slews are the full ramp of the pulse, 0.5/0.6 and
 1.5/0.6 ns in hd. Ours are the narrowest runt pulse whose capturing edge still passes with at most
-10% push-out. dfrtp_1 in hd, in ns, read from the kit's tt library and the committed
-liberty/hd/sky130_fd_sc_hd__tt_025C_1v80.lib and _nbti30.lib:
+10% push-out. dfrtp_1 in hd, in ns, read from the kit's tt library and from our refined tables in
+liberty/grids/hd.json (the fresh corner's are there, though the cell is left out of that library):
 
 | pulse | library | slew 0.01 | slew 0.5 | slew 1.5 |
 |---|---|---|---|---|
 | CLK high | kit | 0.1544 | 0.8333 | 2.5 |
-| CLK high | ours, fresh | 0.1579 | 0.3099 | 0.4395 |
-| CLK high | ours, nbti30 | 0.2267 | 0.3238 | 0.4519 |
+| CLK high | ours, fresh | 0.1580 | 0.3092 | 0.4381 |
+| CLK high | ours, nbti30 | 0.2267 | 0.3239 | 0.4519 |
 | CLK low | kit | 0.2104 | 0.8333 | 2.5 |
-| CLK low | ours, fresh | 0.2397 | 0.5104 | 0.9287 |
-| CLK low | ours, nbti30 | 0.3942 | 0.7428 | 1.5471 |
+| CLK low | ours, fresh | 0.2393 | 0.5101 | 0.9283 |
+| CLK low | ours, nbti30 | 0.3939 | 0.7428 | 1.5468 |
 | RESET_B low | kit | 0.1808 | 0.8333 | 2.5 |
-| RESET_B low | ours, fresh | 0.3073 | 0.6263 | 1.1250 |
-| RESET_B low | ours, nbti30 | 0.5426 | 0.9596 | 1.8590 |
+| RESET_B low | ours, fresh | 0.3073 | 0.6252 | 1.1224 |
+| RESET_B low | ours, nbti30 | 0.5426 | 0.9590 | 1.8582 |
 
 In hdll the kit gives 0.627 and 1.877 ns at these slews, against our fresh high clock pulse of 0.28
 and 0.41 ns. At the least slew ours lie above the kit's in both libraries. At the slower slews they
@@ -341,7 +357,7 @@ within 1% of the earlier review's 362.7 and 369.3 ps.
 | threshold check | `python -m frayguard check-vth` | reports/vth_check.md |
 | Liberty read check | `python -m frayguard check-read --lib hd --lib hdll` | (prints OpenSTA's complaints) |
 | disable check | `python -m frayguard check-disable --lib hd --lib hdll --report reports/disable_check.md` | reports/disable_check.md |
-| constraint centres | `python -m frayguard centres --lib hd --lib hdll` | reports/constraint_centres_LIB.md |
+| constraint refinement | `python -m frayguard refine-constraints --lib hd --lib hdll` | liberty/grids/LIB.json, reports/constraint_centres_LIB.md |
 | constraint check | `python -m frayguard check-constraints --lib hd --lib hdll --report reports/constraint_check.md` | reports/constraint_check.md |
 
 Runs go in build/runs, one folder a job, each with the kit's .spiceinit and one thread. Set
@@ -426,7 +442,7 @@ FRAYGUARD_WORKERS to limit the process pool.
 
 ### The flop
 
-dfrtp_1 is measured with the same decks as the other cells where it can be, and with a bisection of
+dfrtp_1 is measured with the same decks as the other cells where it can be, and with a search of
 its own for the constraints (frayguard/flop.py, frayguard/constraints.py).
 
 - An operating point does not set a stored bit, so each transient starts from an initial condition
@@ -448,14 +464,35 @@ its own for the constraints (frayguard/flop.py, frayguard/constraints.py).
   either bit and either clock phase, one job a bit and phase with its own initial condition.
 - Leakage is taken at every input state with either stored bit, except a set bit under reset (12
   states, Q in the `when`).
-- Constraints keep the kit's three-point axes (index_1 the related pin's transition, index_2 the
-  constrained pin's) and the output load is the least load of the CLK arcs. Each table point is a
-  bisection of 10 steps on the offset between 50% points, inside a bracket centred on zero at the
-  fresh corner (on its half-width for a pulse width, which never goes below zero) and on the fresh
-  value at every other corner. The half-width is 0.25 ns plus a quarter of the two ramps at the
-  fresh corner and 0.1 ns plus half the fresh value's magnitude at the others. A bracket whose low
-  end does not fail and high end pass doubles its half-width, at most three times, and then the job
-  fails. The written value is the passing end of the last bracket.
+- The output load of every constraint run is the least load of the CLK arcs. index_1 is the related
+  pin's transition and index_2 the constrained pin's. Each table point is a search on the offset
+  between 50% points that ends when the interval between its last failing and passing runs is at most
+  0.25 ps, so its step count follows from its bracket. At the kit's points the bracket is centred on
+  zero at the fresh corner (on its half-width for a pulse width, which never goes below zero) and on
+  the fresh value at every other corner. The half-width is 0.25 ns plus a quarter of the two ramps
+  at the fresh corner and 0.1 ns plus half the fresh value's magnitude at the others. A bracket whose
+  low end does not fail and high end pass doubles, at most three times, keeping the end already run,
+  and then the job fails. The written value is the passing end of the last interval.
+- Inside the bracket a step is a halving, or a run at the linear zero of the reciprocal push-out,
+  1/p − 10 for p = delay/reference − 1, where both ends of the interval have an output that arrived.
+  That quantity is close to linear in the offset near the limit, where the delay grows as the offset
+  nears the point where Q no longer switches. Once the zero lies within 0.25 ps of an end, a pair of
+  runs 0.25 ps apart about it ends the search when it straddles the limit. Two steps that leave more
+  than half the interval are followed by a halving. Removal is judged by state and always halves.
+- Each constraint group (the rise and fall tables of one timing group) is refined on its own axes by
+  the rule of the delay tables (`python -m frayguard refine-constraints`): every grid-cell centre is
+  measured at every corner by the same search, and an interval gains its midpoint where a centre
+  beside it misses by more than 2.5% or 1 ps, at most three passes and 13 points an axis. A point
+  measured in an earlier pass is kept, since an old centre becomes a grid point where both of its
+  intervals split. A new point's bracket is centred on the linear value of the grid measured before
+  it (the last pass's grid for a new grid point, this pass's for a centre), with a half-width of the
+  error at the centre of the old grid cell that holds it (half that for a centre), at least 4 ps,
+  doubling at most six times. The index lists and the refined tables of every corner are committed in
+  liberty/grids/LIB.json. A table whose worst centre still misses 5% or 2 ps after the last pass
+  leaves dfrtp_1 out of that corner's library, as a missed arc does (reports/constraint_centres_LIB.md).
+- `characterise` runs the kit's points of each constraint table only, which stay on every refined axis,
+  and writes them into the committed refined table. A value that moves by more than 0.25 ps, the
+  search's final interval, stops the build.
 - A step is classified by Q at a strobe time, three reference delays after the last input edge.
   Setup, hold, recovery and both pulse widths pass when Q is past its 50% threshold towards its new
   level at the strobe and the delay from the capturing edge (CLK rising, or RESET_B falling for its
@@ -467,12 +504,16 @@ its own for the constraints (frayguard/flop.py, frayguard/constraints.py).
   0.5 + width/(2 × ramp) of the swing, and a runt whose capturing edge never crosses 50% fails.
 - The CLK pulse widths hold the larger of D low and D high, and RESET_B's the largest of the four
   CLK and D states.
-- The bisection steps of one job run in one interactive ngspice process (`ngspice -p`), because
+- The search steps of one job run in one interactive ngspice process (`ngspice -p`), because
   each step depends on the last and loading the kit's models takes about 5 s. Every exchange is
   kept in the run folder, and a later run on the same deck replays it while its commands match.
-- `check-constraints` simulates the middle point of every constraint table of both libraries at
-  every corner in a deck of its own, with the crossings found in numpy: the flop must work at the
-  written value in every side state and fail 10% short of it in at least one
+- `check-constraints` simulates, in a deck of its own with the crossings found in numpy, the middle
+  point of every written constraint table at every corner of both libraries, where the flop must work
+  at the written value in every side state and fail 10% short of it in at least one. It also runs one
+  grid-cell centre of each table (the cell just below the middle point on each axis), where the flop
+  must work in every state at Liberty's value there plus the larger of 5% and 2 ps, and fail in one
+  at that value less the same. It reads reports/constraint_centres_LIB.md and fails on a written table
+  without a row there, on a row outside 5% or 2 ps, and on a garbled or missing report
   (reports/constraint_check.md).
 
 ### Energy after the window
@@ -499,9 +540,10 @@ node rather than with the edge.
   give is written as shipped, among them cell_footprint, max_transition, clock, power_down_function
   and sdf_cond, so OpenSTA's SDF keeps its COND lines. A three-state output gets the kit's
   three_state and its own capacitance.
-- dfrtp_1 gets the kit's ff group, its constraints as timing groups on D, RESET_B and CLK with the
-  kit's templates for three-point axes (vio_3_3_1, constraint_3_0_1), and an internal_power group
-  on every input with its own energy over the pin's slews.
+- dfrtp_1 gets the kit's ff group, its constraints as timing groups on D, RESET_B and CLK on their
+  refined axes, with templates in the kit's naming (vio_N1_N2_1, constraint_N_0_1) added to the header
+  for every shape the kit lacks, and an internal_power group on every input with its own energy over
+  the pin's slews.
 - Each arc with internal energy gets its own internal_power group with the arc's `when`. Where two
   arcs of one pin share a timing `when` (hd mux2_1 and xor2_1, both senses), each group takes the
   `when` of its side states instead. TE_B's energy is that of the enable arc.
@@ -523,9 +565,12 @@ node rather than with the edge.
 
 `.ci/run` makes a fresh venv and calls `make check`. CI characterises a fixed sample afresh on the
 committed grids: xor2_1, ebufn_2 and dfrtp_1 of hd and xor2_1 and ebufn_2 of hdll, at tt_025C_1v80
-and tt_025C_1v80_nbti25. It assembles whole libraries from the sample and the committed cells, and
-runs `check-read` (any line OpenSTA prints fails it), `check-disable`, `check-constraints` and
-`signoff run` on both libraries.
+and tt_025C_1v80_nbti25. For dfrtp_1's constraint tables the sample re-runs only the kit's own
+points, which stay on every refined axis, and writes them into the committed refined tables; a
+committed value that moves by more than 0.25 ps stops it. It assembles whole libraries from the sample
+and the committed cells (hd's dfrtp_1 stays out of tt_025C_1v80), and runs `check-read` (any line
+OpenSTA prints fails it), `check-disable`, `check-constraints` (a middle point and one grid-cell
+centre of every written constraint table) and `signoff run` on both libraries.
 Signoff's rebuilt check compares the assembled libraries with the committed ones within 1% or
 0.5 ps. The faults check plants tests/faults/nmos_shift.patch in a copy of the project, which
 `check-vth` must catch. Step times are printed at the end of each run and recorded in

@@ -1,44 +1,48 @@
 # Constraint centres, hd
 
-Written by `python -m frayguard centres`. Each constraint table keeps the kit's three-point axes and is
-measured again at the centre of every grid cell at every corner, by the same bisection. The worst
-centre of each table and corner is given against the value Liberty interpolates there.
+Written by `python -m frayguard refine-constraints` into liberty/grids/hd.json. Each
+constraint group starts from the kit's three-point axes and is measured at the centre of every grid
+cell at every corner by the same search as its grid points, to an interval of at most 0.25 ps. An
+interval gains its midpoint where a centre beside it misses by more than 2.5% or 1 ps, for at most
+three passes and 13 points an axis. A table whose worst centre then misses 5% or 2 ps leaves the
+cell out of that corner's library. The worst centre of each table at each corner is given against
+the value Liberty interpolates there, on the final axes.
 
-| cell | constraint | table | corner | worst centre (ps) | measured there (ns) |
-|---|---|---|---|---|---|
-| dfrtp_1 | CLK min_pulse_width CLK | rise_constraint | tt_025C_1v80 | -21.00 | 0.3957 |
-| dfrtp_1 | CLK min_pulse_width CLK | rise_constraint | tt_025C_1v80_nbti25 | -20.64 | 0.4050 |
-| dfrtp_1 | CLK min_pulse_width CLK | rise_constraint | tt_025C_1v80_nbti30 | -20.58 | 0.4085 |
-| dfrtp_1 | CLK min_pulse_width CLK | rise_constraint | tt_025C_1v80_pbti10 | -23.01 | 0.5167 |
-| dfrtp_1 | CLK min_pulse_width CLK | fall_constraint | tt_025C_1v80 | -21.00 | 0.7406 |
-| dfrtp_1 | CLK min_pulse_width CLK | fall_constraint | tt_025C_1v80_nbti25 | +46.07 | 0.4797 |
-| dfrtp_1 | CLK min_pulse_width CLK | fall_constraint | tt_025C_1v80_nbti30 | +50.92 | 0.5176 |
-| dfrtp_1 | CLK min_pulse_width CLK | fall_constraint | tt_025C_1v80_pbti10 | -24.41 | 0.7369 |
-| dfrtp_1 | D setup_rising CLK | rise_constraint | tt_025C_1v80 | +12.72 | 0.1721 |
-| dfrtp_1 | D setup_rising CLK | rise_constraint | tt_025C_1v80_nbti25 | +12.68 | 0.1972 |
-| dfrtp_1 | D setup_rising CLK | rise_constraint | tt_025C_1v80_nbti30 | +12.24 | 0.2084 |
-| dfrtp_1 | D setup_rising CLK | rise_constraint | tt_025C_1v80_pbti10 | +10.86 | 0.2259 |
-| dfrtp_1 | D setup_rising CLK | fall_constraint | tt_025C_1v80 | +11.71 | 0.1427 |
-| dfrtp_1 | D setup_rising CLK | fall_constraint | tt_025C_1v80_nbti25 | +18.58 | 0.2294 |
-| dfrtp_1 | D setup_rising CLK | fall_constraint | tt_025C_1v80_nbti30 | +19.39 | 0.2572 |
-| dfrtp_1 | D setup_rising CLK | fall_constraint | tt_025C_1v80_pbti10 | +10.59 | 0.1310 |
-| dfrtp_1 | D hold_rising CLK | rise_constraint | tt_025C_1v80 | +9.36 | -0.0332 |
-| dfrtp_1 | D hold_rising CLK | rise_constraint | tt_025C_1v80_nbti25 | +6.64 | -0.0448 |
-| dfrtp_1 | D hold_rising CLK | rise_constraint | tt_025C_1v80_nbti30 | -6.51 | -0.1272 |
-| dfrtp_1 | D hold_rising CLK | rise_constraint | tt_025C_1v80_pbti10 | +7.04 | 0.0012 |
-| dfrtp_1 | D hold_rising CLK | fall_constraint | tt_025C_1v80 | -6.82 | -0.0768 |
-| dfrtp_1 | D hold_rising CLK | fall_constraint | tt_025C_1v80_nbti25 | -14.01 | -0.1246 |
-| dfrtp_1 | D hold_rising CLK | fall_constraint | tt_025C_1v80_nbti30 | -15.22 | -0.1368 |
-| dfrtp_1 | D hold_rising CLK | fall_constraint | tt_025C_1v80_pbti10 | +5.81 | -0.3001 |
-| dfrtp_1 | RESET_B recovery_rising CLK | rise_constraint | tt_025C_1v80 | +27.67 | -0.0166 |
-| dfrtp_1 | RESET_B recovery_rising CLK | rise_constraint | tt_025C_1v80_nbti25 | +25.73 | -0.1236 |
-| dfrtp_1 | RESET_B recovery_rising CLK | rise_constraint | tt_025C_1v80_nbti30 | +25.13 | -0.1575 |
-| dfrtp_1 | RESET_B recovery_rising CLK | rise_constraint | tt_025C_1v80_pbti10 | +24.41 | 0.0012 |
-| dfrtp_1 | RESET_B removal_rising CLK | rise_constraint | tt_025C_1v80 | -26.86 | 0.6476 |
-| dfrtp_1 | RESET_B removal_rising CLK | rise_constraint | tt_025C_1v80_nbti25 | -22.22 | 0.8703 |
-| dfrtp_1 | RESET_B removal_rising CLK | rise_constraint | tt_025C_1v80_nbti30 | -18.95 | 0.9282 |
-| dfrtp_1 | RESET_B removal_rising CLK | rise_constraint | tt_025C_1v80_pbti10 | -25.88 | 0.6617 |
-| dfrtp_1 | RESET_B min_pulse_width RESET_B | fall_constraint | tt_025C_1v80 | -21.48 | 0.8971 |
-| dfrtp_1 | RESET_B min_pulse_width RESET_B | fall_constraint | tt_025C_1v80_nbti25 | +20.42 | 0.6645 |
-| dfrtp_1 | RESET_B min_pulse_width RESET_B | fall_constraint | tt_025C_1v80_nbti30 | +23.94 | 0.7271 |
-| dfrtp_1 | RESET_B min_pulse_width RESET_B | fall_constraint | tt_025C_1v80_pbti10 | -24.27 | 0.8907 |
+| cell | constraint | grid | passes | table | corner | worst centre (ps) | (%) | measured there (ns) | status |
+|---|---|---|---|---|---|---|---|---|---|
+| dfrtp_1 | CLK min_pulse_width CLK | 7 | 3 | rise_constraint | tt_025C_1v80 | -7.21 | -2.01 | 0.3591 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 7 | 3 | fall_constraint | tt_025C_1v80 | -7.93 | -1.25 | 0.6334 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 7 | 3 | rise_constraint | tt_025C_1v80_nbti25 | -7.15 | -1.94 | 0.3695 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 7 | 3 | fall_constraint | tt_025C_1v80_nbti25 | +4.48 | +1.03 | 0.4328 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 7 | 3 | rise_constraint | tt_025C_1v80_nbti30 | -6.77 | -1.82 | 0.3727 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 7 | 3 | fall_constraint | tt_025C_1v80_nbti30 | -8.07 | -0.84 | 0.9643 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 7 | 3 | rise_constraint | tt_025C_1v80_pbti10 | -7.98 | -1.76 | 0.4529 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 7 | 3 | fall_constraint | tt_025C_1v80_pbti10 | -8.62 | -1.36 | 0.6337 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80 | +3.63 | +5.59 | 0.0649 | MISSED, cell left out |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80 | +1.78 | +3.16 | 0.0563 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti25 | +1.93 | +3.17 | 0.0611 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti25 | +1.54 | +2.88 | 0.0534 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti30 | +1.99 | +2.78 | 0.0715 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti30 | +1.70 | +2.12 | 0.0803 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_pbti10 | +3.26 | +4.71 | 0.0692 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_pbti10 | +1.55 | +3.13 | 0.0498 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 13 | 3 | rise_constraint | tt_025C_1v80 | -0.59 | -1.51 | -0.0393 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 13 | 3 | fall_constraint | tt_025C_1v80 | -1.10 | -3.10 | -0.0355 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 13 | 3 | rise_constraint | tt_025C_1v80_nbti25 | -0.62 | -1.49 | -0.0417 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 13 | 3 | fall_constraint | tt_025C_1v80_nbti25 | -1.23 | -34.23 | -0.0036 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 13 | 3 | rise_constraint | tt_025C_1v80_nbti30 | -0.62 | -1.47 | -0.0421 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 13 | 3 | fall_constraint | tt_025C_1v80_nbti30 | -1.36 | -10.37 | -0.0131 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 13 | 3 | rise_constraint | tt_025C_1v80_pbti10 | +0.85 | +1.79 | -0.0476 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 13 | 3 | fall_constraint | tt_025C_1v80_pbti10 | +0.99 | +2.65 | -0.0375 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B recovery_rising CLK | 13 x 11 | 3 | rise_constraint | tt_025C_1v80 | +1.32 | +4.45 | -0.0297 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B recovery_rising CLK | 13 x 11 | 3 | rise_constraint | tt_025C_1v80_nbti25 | +0.91 | +2.08 | 0.0438 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B recovery_rising CLK | 13 x 11 | 3 | rise_constraint | tt_025C_1v80_nbti30 | +0.80 | +2.04 | 0.0391 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B recovery_rising CLK | 13 x 11 | 3 | rise_constraint | tt_025C_1v80_pbti10 | +1.46 | +3.48 | -0.0418 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B removal_rising CLK | 8 x 6 | 3 | rise_constraint | tt_025C_1v80 | +4.75 | +1.62 | 0.2935 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B removal_rising CLK | 8 x 6 | 3 | rise_constraint | tt_025C_1v80_nbti25 | +6.05 | +1.46 | 0.4148 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B removal_rising CLK | 8 x 6 | 3 | rise_constraint | tt_025C_1v80_nbti30 | +6.57 | +1.44 | 0.4548 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B removal_rising CLK | 8 x 6 | 3 | rise_constraint | tt_025C_1v80_pbti10 | +5.07 | +1.67 | 0.3042 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B min_pulse_width RESET_B | 6 | 2 | fall_constraint | tt_025C_1v80 | +5.88 | +1.75 | 0.3355 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B min_pulse_width RESET_B | 6 | 2 | fall_constraint | tt_025C_1v80_nbti25 | +9.49 | +1.86 | 0.5111 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B min_pulse_width RESET_B | 6 | 2 | fall_constraint | tt_025C_1v80_nbti30 | +10.12 | +1.78 | 0.5696 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B min_pulse_width RESET_B | 6 | 2 | fall_constraint | tt_025C_1v80_pbti10 | +5.91 | +1.75 | 0.3383 | within 5% or 2 ps |

@@ -1,44 +1,48 @@
 # Constraint centres, hdll
 
-Written by `python -m frayguard centres`. Each constraint table keeps the kit's three-point axes and is
-measured again at the centre of every grid cell at every corner, by the same bisection. The worst
-centre of each table and corner is given against the value Liberty interpolates there.
+Written by `python -m frayguard refine-constraints` into liberty/grids/hdll.json. Each
+constraint group starts from the kit's three-point axes and is measured at the centre of every grid
+cell at every corner by the same search as its grid points, to an interval of at most 0.25 ps. An
+interval gains its midpoint where a centre beside it misses by more than 2.5% or 1 ps, for at most
+three passes and 13 points an axis. A table whose worst centre then misses 5% or 2 ps leaves the
+cell out of that corner's library. The worst centre of each table at each corner is given against
+the value Liberty interpolates there, on the final axes.
 
-| cell | constraint | table | corner | worst centre (ps) | measured there (ns) |
-|---|---|---|---|---|---|
-| dfrtp_1 | CLK min_pulse_width CLK | rise_constraint | tt_025C_1v80 | -17.52 | 0.3640 |
-| dfrtp_1 | CLK min_pulse_width CLK | rise_constraint | tt_025C_1v80_nbti25 | -16.07 | 0.3756 |
-| dfrtp_1 | CLK min_pulse_width CLK | rise_constraint | tt_025C_1v80_nbti30 | -15.39 | 0.3800 |
-| dfrtp_1 | CLK min_pulse_width CLK | rise_constraint | tt_025C_1v80_pbti10 | -18.51 | 0.4588 |
-| dfrtp_1 | CLK min_pulse_width CLK | fall_constraint | tt_025C_1v80 | +30.91 | 0.3502 |
-| dfrtp_1 | CLK min_pulse_width CLK | fall_constraint | tt_025C_1v80_nbti25 | +38.16 | 0.5001 |
-| dfrtp_1 | CLK min_pulse_width CLK | fall_constraint | tt_025C_1v80_nbti30 | +35.41 | 0.5533 |
-| dfrtp_1 | CLK min_pulse_width CLK | fall_constraint | tt_025C_1v80_pbti10 | +36.84 | 0.3561 |
-| dfrtp_1 | D setup_rising CLK | rise_constraint | tt_025C_1v80 | +8.52 | 0.1781 |
-| dfrtp_1 | D setup_rising CLK | rise_constraint | tt_025C_1v80_nbti25 | +8.66 | 0.1316 |
-| dfrtp_1 | D setup_rising CLK | rise_constraint | tt_025C_1v80_nbti30 | +8.01 | 0.1491 |
-| dfrtp_1 | D setup_rising CLK | rise_constraint | tt_025C_1v80_pbti10 | +8.65 | 0.0988 |
-| dfrtp_1 | D setup_rising CLK | fall_constraint | tt_025C_1v80 | +11.52 | 0.1351 |
-| dfrtp_1 | D setup_rising CLK | fall_constraint | tt_025C_1v80_nbti25 | +14.34 | 0.2271 |
-| dfrtp_1 | D setup_rising CLK | fall_constraint | tt_025C_1v80_nbti30 | +14.55 | 0.2582 |
-| dfrtp_1 | D setup_rising CLK | fall_constraint | tt_025C_1v80_pbti10 | +9.15 | 0.1289 |
-| dfrtp_1 | D hold_rising CLK | rise_constraint | tt_025C_1v80 | -4.48 | -0.1267 |
-| dfrtp_1 | D hold_rising CLK | rise_constraint | tt_025C_1v80_nbti25 | -4.94 | -0.1296 |
-| dfrtp_1 | D hold_rising CLK | rise_constraint | tt_025C_1v80_nbti30 | -4.80 | -0.1305 |
-| dfrtp_1 | D hold_rising CLK | rise_constraint | tt_025C_1v80_pbti10 | -3.35 | -0.1672 |
-| dfrtp_1 | D hold_rising CLK | fall_constraint | tt_025C_1v80 | -7.69 | -0.0672 |
-| dfrtp_1 | D hold_rising CLK | fall_constraint | tt_025C_1v80_nbti25 | -12.63 | -0.1089 |
-| dfrtp_1 | D hold_rising CLK | fall_constraint | tt_025C_1v80_nbti30 | -13.67 | -0.1209 |
-| dfrtp_1 | D hold_rising CLK | fall_constraint | tt_025C_1v80_pbti10 | -5.91 | -0.0528 |
-| dfrtp_1 | RESET_B recovery_rising CLK | rise_constraint | tt_025C_1v80 | +17.82 | -0.0903 |
-| dfrtp_1 | RESET_B recovery_rising CLK | rise_constraint | tt_025C_1v80_nbti25 | +17.23 | -0.3319 |
-| dfrtp_1 | RESET_B recovery_rising CLK | rise_constraint | tt_025C_1v80_nbti30 | +17.99 | -0.3702 |
-| dfrtp_1 | RESET_B recovery_rising CLK | rise_constraint | tt_025C_1v80_pbti10 | +15.63 | -0.2484 |
-| dfrtp_1 | RESET_B removal_rising CLK | rise_constraint | tt_025C_1v80 | -17.87 | 0.5995 |
-| dfrtp_1 | RESET_B removal_rising CLK | rise_constraint | tt_025C_1v80_nbti25 | -10.46 | 0.9025 |
-| dfrtp_1 | RESET_B removal_rising CLK | rise_constraint | tt_025C_1v80_nbti30 | +9.65 | 0.6109 |
-| dfrtp_1 | RESET_B removal_rising CLK | rise_constraint | tt_025C_1v80_pbti10 | -17.95 | 0.7445 |
-| dfrtp_1 | RESET_B min_pulse_width RESET_B | fall_constraint | tt_025C_1v80 | -17.70 | 0.8323 |
-| dfrtp_1 | RESET_B min_pulse_width RESET_B | fall_constraint | tt_025C_1v80_nbti25 | +23.10 | 0.6811 |
-| dfrtp_1 | RESET_B min_pulse_width RESET_B | fall_constraint | tt_025C_1v80_nbti30 | +26.47 | 0.7551 |
-| dfrtp_1 | RESET_B min_pulse_width RESET_B | fall_constraint | tt_025C_1v80_pbti10 | -17.32 | 0.8293 |
+| cell | constraint | grid | passes | table | corner | worst centre (ps) | (%) | measured there (ns) | status |
+|---|---|---|---|---|---|---|---|---|---|
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | rise_constraint | tt_025C_1v80 | -6.01 | -1.83 | 0.3275 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | fall_constraint | tt_025C_1v80 | +4.55 | +1.66 | 0.2747 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | rise_constraint | tt_025C_1v80_nbti25 | -4.98 | -1.47 | 0.3398 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | fall_constraint | tt_025C_1v80_nbti25 | +5.41 | +1.27 | 0.4242 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | rise_constraint | tt_025C_1v80_nbti30 | -4.32 | -1.25 | 0.3444 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | fall_constraint | tt_025C_1v80_nbti30 | +5.79 | +1.22 | 0.4770 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | rise_constraint | tt_025C_1v80_pbti10 | +3.05 | +1.65 | 0.1847 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | fall_constraint | tt_025C_1v80_pbti10 | +4.18 | +1.44 | 0.2900 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80 | +1.53 | +2.94 | 0.0522 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80 | +1.01 | +2.66 | -0.0378 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80_nbti25 | +1.41 | +1.47 | 0.0959 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80_nbti25 | +1.14 | +2.05 | 0.0556 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80_nbti30 | +1.35 | +1.18 | 0.1142 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80_nbti30 | +1.24 | +1.42 | 0.0869 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80_pbti10 | +1.43 | +2.69 | 0.0531 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80_pbti10 | +0.90 | +2.24 | 0.0403 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80 | +0.79 | +1.93 | -0.0406 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80 | -0.96 | -23.86 | -0.0040 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti25 | -0.66 | -3.21 | -0.0204 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti25 | -1.09 | -3.04 | -0.0360 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti30 | +0.75 | +1.74 | -0.0434 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti30 | -1.42 | -2.93 | 0.0486 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_pbti10 | -0.94 | -5.71 | -0.0164 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_pbti10 | +0.81 | +2.80 | -0.0288 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B recovery_rising CLK | 10 x 9 | 3 | rise_constraint | tt_025C_1v80 | +0.97 | +2.44 | -0.0397 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B recovery_rising CLK | 10 x 9 | 3 | rise_constraint | tt_025C_1v80_nbti25 | -2.88 | -0.95 | -0.3024 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B recovery_rising CLK | 10 x 9 | 3 | rise_constraint | tt_025C_1v80_nbti30 | -3.35 | -0.93 | -0.3591 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B recovery_rising CLK | 10 x 9 | 3 | rise_constraint | tt_025C_1v80_pbti10 | +1.67 | +2.32 | -0.0720 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B removal_rising CLK | 6 x 5 | 2 | rise_constraint | tt_025C_1v80 | +7.53 | +2.25 | 0.3340 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B removal_rising CLK | 6 x 5 | 2 | rise_constraint | tt_025C_1v80_nbti25 | +9.93 | +2.05 | 0.4842 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B removal_rising CLK | 6 x 5 | 2 | rise_constraint | tt_025C_1v80_nbti30 | +10.56 | +1.98 | 0.5346 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B removal_rising CLK | 6 x 5 | 2 | rise_constraint | tt_025C_1v80_pbti10 | +8.06 | +2.33 | 0.3458 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B min_pulse_width RESET_B | 5 | 2 | fall_constraint | tt_025C_1v80 | -17.19 | -2.07 | 0.8308 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B min_pulse_width RESET_B | 5 | 2 | fall_constraint | tt_025C_1v80_nbti25 | +8.35 | +1.46 | 0.5732 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B min_pulse_width RESET_B | 5 | 2 | fall_constraint | tt_025C_1v80_nbti30 | +9.09 | +1.41 | 0.6456 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B min_pulse_width RESET_B | 5 | 2 | fall_constraint | tt_025C_1v80_pbti10 | -17.81 | -2.15 | 0.8292 | within 5% or 2 ps |
