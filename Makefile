@@ -54,8 +54,19 @@ library: venv
 
 # CHECKS
 
+# the tests in two processes, since each test's ngspice run takes one core; the first list holds
+# about half the run time of the whole
+TESTS_FIRST = $(addprefix tests/test_,$(addsuffix .py,assemble characterise constraint_check constraint_refine \
+	constraints corners devices energy))
+TESTS_SECOND = $(filter-out $(TESTS_FIRST),$(sort $(wildcard tests/test_*.py)))
+
 test: $(NETLISTS)
-	$(PYTHON) -m pytest -q
+	@mkdir -p build; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_FIRST) > build/tests_first.log 2>&1 & first=$$!; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_SECOND); second=$$?; \
+	wait $$first; status=$$?; \
+	echo "=== $(words $(TESTS_FIRST)) test files run beside these"; cat build/tests_first.log; \
+	[ $$status -eq 0 ] && [ $$second -eq 0 ]
 
 check-vth: $(NETLISTS)
 	$(PYTHON) -m frayguard check-vth

@@ -1,8 +1,10 @@
 import argparse
 import math
+import os
 import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -784,17 +786,30 @@ def read_waveform(path, rows):
     return times, {name: table[:, column] for column, name in enumerate(VECTORS, 1)}
 
 
+def run_deck(deck, folder):
+    """A deck's printed lines, or the error that stopped it."""
+    try:
+        return spice.run(deck.text, folder, deck.name)
+    except (spice.MeasureError, OSError) as error:
+        return error
+
+
 def simulate(cell, plan, folder):
     """Waveforms of every run, by (level index, run)."""
     if shutil.which("ngspice") is None:
         raise CheckError("ngspice not found on the PATH")
     folder = Path(folder)
+    found = decks(cell, plan)
+    # one deck a core, each in its own run folder
+    with ThreadPoolExecutor(max_workers=max(1, min(len(found), len(os.sched_getaffinity(0))))) as pool:
+        logs = list(pool.map(lambda deck: run_deck(deck, folder / deck.name), found))
     waves = {}
-    for deck in decks(cell, plan):
+    for deck, log in zip(found, logs):
         expected = [f"c{index}_{name}" for index, _level in deck.levels for name in PARAMS + ("load",)]
         expected += [f"{tag}_rows" for tag in deck.tags.values()]
         try:
-            log = spice.run(deck.text, folder, deck.name)
+            if isinstance(log, Exception):
+                raise log
             printed = spice.parse(log, expected, prefix="@@ ")
         except (spice.MeasureError, OSError) as error:
             raise CheckError(f"deck {deck.name}: {error}") from None
@@ -812,7 +827,7 @@ def simulate(cell, plan, folder):
             rows = printed[f"{tag}_rows"]
             if rows != int(rows):
                 raise CheckError(f"deck {deck.name}: {tag} printed {rows} rows")
-            times, vectors = read_waveform(folder / f"{deck.name}_{tag}.data", int(rows))
+            times, vectors = read_waveform(folder / deck.name / f"{deck.name}_{tag}.data", int(rows))
             stop = key[1].stop
             if times[-1] < stop - 1e-15:
                 raise CheckError(f"deck {deck.name}: {tag} ends at {times[-1] * 1e9:.4f} ns, not {stop * 1e9:.4f} ns")

@@ -363,11 +363,11 @@ def start_levels(case, edges):
 
 # JOB
 
-def grid_points(constraint):
+def grid_points(index_1, index_2):
     """(related, constrained) slews of every point of a table in row order; a pulse width's are equal."""
-    if constraint.index_2 is None:
-        return [(slew, slew) for slew in constraint.index_1]
-    return [(related, constrained) for related in constraint.index_1 for constrained in constraint.index_2]
+    if index_2 is None:
+        return [(slew, slew) for slew in index_1]
+    return [(related, constrained) for related in index_1 for constrained in index_2]
 
 
 class ConstraintJob:
@@ -388,7 +388,8 @@ class ConstraintJob:
         self.load = load
         self.folder = Path(folder)
         self.thresholds = Thresholds.of(cell.lib)
-        self.points = grid_points(constraint) if points is None else [tuple(point) for point in points]
+        self.points = (grid_points(constraint.index_1, constraint.index_2) if points is None
+                       else [tuple(point) for point in points])
         # corner -> (centre, half-width) in ns of each point's bracket, or None where none is predicted
         self.predictions = predictions or {}
         for name, predicted in self.predictions.items():

@@ -1,8 +1,10 @@
 import argparse
 import math
+import os
 import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -522,6 +524,15 @@ def check_corner(lib_name, level, path, folder):
     return [Result(point, delay * 1e9) for point, delay in zip(points, delays)]
 
 
+def corner_outcome(lib_name, level):
+    """The results of one corner, or the error that stopped it."""
+    try:
+        return check_corner(lib_name, level, assemble.built_path(lib_name, level.name),
+                            RUNS / f"disable_check_{lib_name}_{level.name}")
+    except CheckError as error:
+        return error
+
+
 # REPORT
 
 def write_report(results, failures, path, command, seconds):
@@ -582,13 +593,13 @@ def main(argv=None, prog=COMMAND):
         except (OSError, ValueError) as error:
             failures.append(f"{lib_name}: {error}")
             continue
-        for level in levels:
-            try:
-                found = check_corner(lib_name, level, assemble.built_path(lib_name, level.name),
-                                     RUNS / f"disable_check_{lib_name}")
-            except CheckError as error:
-                failures.append(f"{lib_name} {level.name}: {error}")
-                print(f"disablecheck: {lib_name} {level.name}: FAIL, {error}", file=sys.stderr)
+        # one corner a core, each in its own run folder
+        with ThreadPoolExecutor(max_workers=max(1, min(len(levels), len(os.sched_getaffinity(0))))) as pool:
+            outcomes = list(pool.map(lambda level: corner_outcome(lib_name, level), levels))
+        for level, found in zip(levels, outcomes):
+            if isinstance(found, CheckError):
+                failures.append(f"{lib_name} {level.name}: {found}")
+                print(f"disablecheck: {lib_name} {level.name}: FAIL, {found}", file=sys.stderr)
                 continue
             for result in found:
                 print(result.line())

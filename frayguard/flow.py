@@ -517,10 +517,7 @@ def point_key(point):
 
 
 def table_points(index_1, index_2):
-    """(related, constrained) slews of each point of a table in row order; a pulse width's are equal."""
-    if index_2 is None:
-        return [point_key((slew, slew)) for slew in index_1]
-    return [point_key((related, constrained)) for related in index_1 for constrained in index_2]
+    return [point_key(point) for point in constraints.grid_points(index_1, index_2)]
 
 
 def centre_axes(index_1, index_2):
@@ -548,13 +545,9 @@ def cell_of(index, value):
 
 def parent_error(known, index_1, index_2, point):
     """|linear value less measured value| at the centre of the grid cell of these axes that holds a point."""
-    i = cell_of(index_1, point[0])
-    middle_1 = tidy([(index_1[i] + index_1[i + 1]) / 2])[0]
-    if index_2 is None:
-        centre = (middle_1, middle_1)
-    else:
-        j = cell_of(index_2, point[1])
-        centre = (middle_1, tidy([(index_2[j] + index_2[j + 1]) / 2])[0])
+    middles = centre_axes(index_1, index_2)
+    first = middles[0][cell_of(index_1, point[0])]
+    centre = (first, first) if index_2 is None else (first, middles[1][cell_of(index_2, point[1])])
     return abs(interpolate(known, index_1, index_2, centre) - known[point_key(centre)])
 
 
@@ -570,6 +563,8 @@ class ConstraintGroup:
         self.passes = 0
         self.done = False
         self.check = None
+        self.tables_written = None  # corner -> table -> values on the final axes
+        self.centre_rows = None
 
     @property
     def axes(self):

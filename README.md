@@ -352,12 +352,12 @@ within 1% of the earlier review's 362.7 and 369.3 ps.
 |---|---|---|
 | netlists | `python -m frayguard netlists` | build/netlist/LIB/CELL.spice, build/models/aged_devices.spice, reports/device_vth.csv |
 | refinement | `python -m frayguard refine --lib hd --lib hdll` | liberty/grids/LIB.json |
+| constraint refinement | `python -m frayguard refine-constraints --lib hd --lib hdll` | liberty/grids/LIB.json, reports/constraint_centres_LIB.md |
 | characterisation | `python -m frayguard characterise --lib hd --corner all` | build/tables/LIB/CORNER/CELL.json |
 | Liberty | `python -m frayguard liberty --lib hd [--commit]` | build/lib/LIB/LIBRARY.lib (and liberty/LIB/) |
 | threshold check | `python -m frayguard check-vth` | reports/vth_check.md |
 | Liberty read check | `python -m frayguard check-read --lib hd --lib hdll` | (prints OpenSTA's complaints) |
 | disable check | `python -m frayguard check-disable --lib hd --lib hdll --report reports/disable_check.md` | reports/disable_check.md |
-| constraint refinement | `python -m frayguard refine-constraints --lib hd --lib hdll` | liberty/grids/LIB.json, reports/constraint_centres_LIB.md |
 | constraint check | `python -m frayguard check-constraints --lib hd --lib hdll --report reports/constraint_check.md` | reports/constraint_check.md |
 
 Runs go in build/runs, one folder a job, each with the kit's .spiceinit and one thread. Set
