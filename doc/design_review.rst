@@ -377,7 +377,8 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        test_a_committed_value_may_move_by_the_final_interval_only,
        test_refinement_measures_each_point_once_and_brackets_it_about_its_prediction;
        tests/test_constraints.py::test_interpolating_search_finds_the_push_out_limit_in_fewer_runs;
-       reports/runtime.md (@@E1RUN@@)
+       reports/runtime.md (.ci/run of commit 632c668 on two cores,
+       2,103 s)
    * - E2
      - The current into a stiff source on Z crossed 10% at 62.9 ps at 0.0158 ns and at 37.1 ps at
        0.0200 ns (hd nbti30), because coupling through the extracted capacitances dips it to 0.088

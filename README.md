@@ -576,9 +576,22 @@ Signoff's rebuilt check compares the assembled libraries with the committed ones
 `check-vth` must catch. Step times are printed at the end of each run and recorded in
 reports/runtime.md.
 
-The sample is sized from a measured two-core run: .ci/run on a fresh clone of commit 4416cdd under
-`taskset -c 0,1` took 2,369 s, 1,015 s of them for the sample, 680 s for the tests and 406 s for
+The sample is sized from a measured two-core run: .ci/run on a fresh clone of commit 632c668 under
+`taskset -c 0,1` took 2,103 s, 1,008 s of them for the sample, 427 s for the tests and 452 s for
 signoff (reports/runtime.md), against 60 minutes allowed and 45 kept. dfrtp_1 is sampled in hd
-only, where its jobs take 968 s on the two workers, and ebufn_2 is kept in both libraries. Across
+only, where its jobs take 993 s on the two workers, and ebufn_2 is kept in both libraries. Across
 the two libraries the sample covers a combinational cell, ebufn_2 and dfrtp_1, at a fresh and an
-aged corner; the compensated corner kind comes with the compensation search.
+aged corner; the compensated corner kind comes with the compensation search. `make test` runs the
+tests in two pytest processes side by side, the first on a fixed list of files that held about half
+the run time, because each test's ngspice run takes one core.
+
+### Budgets
+
+| item | figure | from |
+|---|---|---|
+| CI on two cores | 2,103 s (tests 427, sample 1,008, check-constraints 85, check-disable 27, signoff 452) | reports/runtime.md, .ci/run of 632c668 |
+| CI on two cores, tests in one process | 2,781 s (tests 763, check-constraints 193) | .ci/run of 21efaaa |
+| one constraint point at the kit's points, ten halvings to 2.93 ps | 2.71 CPU s | hd dfrtp_1, fresh and nbti25, 156 points on four workers |
+| the same points, search to 0.25 ps | 3.07 CPU s | the same points and workers |
+| one point that refinement added, bracketed about its predicted value | 1.51 s of job time | refine-constraints run, reports/library_runtime.md |
+| constraint refinement of dfrtp_1, both libraries, four corners | 12,244 points, 19,248 s of job time, about 40 min on 8 cores | reports/library_runtime.md |

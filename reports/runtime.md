@@ -1,26 +1,27 @@
 # Run times
 
-Written by make check, started 2026-12-20 21:46 UTC on 2 cores (nproc). This run was `.ci/run` on
-a fresh clone of commit 4416cdd beside a copy of shared/, with an empty HOME, under `taskset -c 0,1`.
-The whole of .ci/run took 2,369 s: about 39 s for the venv and 2,330 s for `make check`.
+Written by make check, started 2026-12-21 02:28 UTC on 2 cores (nproc). This run was `.ci/run` on
+a fresh clone of commit 632c668 beside a copy of shared/, with an empty HOME, under `taskset -c 0,1`.
+The whole of .ci/run took 2,103 s: about 29 s for the venv and 2,074 s for `make check`.
 
 | step | seconds |
 |---|---|
-| netlists | 25 |
-| test | 680 |
-| check-vth | 66 |
-| sample | 1015 |
+| netlists | 18 |
+| test | 427 |
+| check-vth | 56 |
+| sample | 1008 |
 | check-read | 1 |
-| check-disable | 43 |
-| check-constraints | 94 |
-| signoff | 406 |
-| total | 2330 |
+| check-disable | 27 |
+| check-constraints | 85 |
+| signoff | 452 |
+| total | 2074 |
 
-The sample is xor2_1, ebufn_2 and dfrtp_1 of hd and xor2_1 and ebufn_2 of hdll, at tt_025C_1v80 and
-tt_025C_1v80_nbti25 on the committed grids. The jobs of hd add up to 1,475 s on the two workers,
-968 s of them dfrtp_1's, and those of hdll to 524 s (job times printed in the log). Both libraries
-passed `check-read` with no message, `check-disable` (16 points), `check-constraints` (72 tables) and
-the rebuilt check, and ended SIGNOFF OPEN on the tool rows only (arcs 812 of 821 in hd and 994 of
-1001 in hdll). The run before it, of commit b73991b, took 3,119 s, 1,339 s of them for the tests, of
-which one held-energy test took 762 s at a fixed 0.5 ps step over the job's 1 µs; that test's second
-deck now runs 10 ns past the settling span.
+The tests ran in two processes side by side, 427 s and 411 s. The sample is xor2_1, ebufn_2 and
+dfrtp_1 of hd and xor2_1 and ebufn_2 of hdll, at tt_025C_1v80 and tt_025C_1v80_nbti25 on the
+committed grids, dfrtp_1's constraints at the kit's points only. The jobs of hd add up to 1,490 s on
+the two workers, 993 s of them dfrtp_1's, and those of hdll to 486 s (job times printed in the log).
+Both libraries passed `check-read` with no message, `check-disable` (16 points), `check-constraints`
+(63 middle points and 63 centres) and the rebuilt check, and ended SIGNOFF OPEN on pending rows only
+(arcs 781 of 790 in hd and 994 of 1001 in hdll, and hd's dfrtp_1 missing from tt_025C_1v80). The run
+before it, of commit 21efaaa, took 2,781 s, with the tests in one process (763 s) and the two checks'
+decks one after another (check-constraints 193 s, check-disable 62 s).
