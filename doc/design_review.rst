@@ -412,7 +412,9 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        with each measured error. Every arc is characterised even where it missed.
      - tests/test_assemble.py::test_cell_is_left_out_whole_at_the_corner_it_missed,
        test_left_out_cell_needs_a_pending_row_with_each_error, test_missed_corners_of_a_cell_collect_every_arc,
-       test_arc_missing_from_tables_stops_the_build; tests/test_refine.py::
+       test_arc_missing_from_tables_stops_the_build; tests/test_constraint_refine.py::
+       test_a_missed_constraint_leaves_the_cell_out_at_its_corner,
+       test_a_cell_left_out_for_a_constraint_needs_its_pending_row; tests/test_refine.py::
        test_final_check_names_each_corner_that_misses; tests/test_recipe.py::
        test_an_unmatched_setup_group_takes_the_kit_setup, test_an_aged_library_alone_loses_the_falling_setup_quietly
    * - E5

@@ -1009,7 +1009,7 @@ def write_report(results, failures, path, command, seconds, centres=()):
     lines = ["# Constraint check", "",
              f"Written by `{command}` in {seconds:.0f} s.", "",
              f"We check the written constraints of {CELL} with ngspice runs of our own, which share no stimulus, "
-             "bisection or classification code with the characteriser. Each table is read at its middle grid "
+             "search or classification code with the characteriser. Each table is read at its middle grid "
              "point (index n // 2 of an axis of n points) and at the centre of the grid cell just below it "
              "(the midpoints of the intervals from index n // 2 - 1 to n // 2). The flop is run in every side "
              "state at the middle point's written value and 10% short of it (value - 0.1 x |value|), and at "

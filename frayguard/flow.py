@@ -166,7 +166,7 @@ def flop_jobs(cell, levels):
         parts.append(("leakage", bit))
     for constraint in cell.constraints:
         for number, case in enumerate(constraints.cases(constraint, cell.flop)):
-            jobs.append(constraint_job(cell, constraint, constraint, number, case, levels, "constraint"))
+            jobs.append(constraint_job(cell, constraint, number, case, levels))
             parts.append(("constraint", constraint, case))
     return jobs, parts
 
@@ -178,12 +178,12 @@ def flop_capacitance_jobs(cell, levels):
             for bit in (0, 1) for master in (False, True)]
 
 
-def constraint_job(cell, constraint, grid, number, case, levels, kind):
-    """A bisection job of one constraint table and side state over a grid (the constraint's own, or its
-    centres); the folder is named after the constraint, so `centres` and `characterise` share runs."""
+def constraint_job(cell, constraint, number, case, levels):
+    """A search job of one constraint table and side state at the kit's points; the refinement's first
+    pass runs the very same job, so it and `characterise` share runs."""
     return constraints.ConstraintJob(
-        cell, grid, case, levels, fresh_level(cell.lib), constraint_load(cell),
-        folder(cell, kind, f"{constraint.key}_{case.table}_{number}_{suffix(levels)}"))
+        cell, constraint, case, levels, fresh_level(cell.lib), constraint_load(cell),
+        folder(cell, "constraint", f"{constraint.key}_{case.table}_{number}_{suffix(levels)}"))
 
 
 def cell_jobs(cell, levels):
@@ -308,12 +308,10 @@ def assemble_flop(cell, levels, delay_results, capacitance, results):
                 for arc, result in zip(cell.arcs, delay_results)]
         entries = []
         for constraint in cell.constraints:
-            tables = {}
-            for case, result in found[constraint.key]:
-                values = np.array(result[level.name]["values"])
-                if constraint.index_2 is not None:
-                    values = values.reshape(len(constraint.index_1), len(constraint.index_2))
-                tables[case.table] = values if case.table not in tables else np.maximum(tables[case.table], values)
+            shape = (len(constraint.index_1),) if constraint.index_2 is None else \
+                (len(constraint.index_1), len(constraint.index_2))
+            tables = largest_over_states((case.table, np.reshape(result[level.name]["values"], shape))
+                                         for case, result in found[constraint.key])
             entry = refined[constraint.key]
             entries.append({"pin": constraint.pin, "related_pin": constraint.related,
                             "timing_type": constraint.timing_type, "index_1": entry["index_1"],
@@ -339,6 +337,15 @@ def assemble_flop(cell, levels, delay_results, capacitance, results):
             "constraints": entries,
         }
     return documents
+
+
+def largest_over_states(found):
+    """Table name -> the largest values over the side states, from (table name, values) pairs."""
+    tables = {}
+    for name, values in found:
+        values = np.asarray(values, dtype=float)
+        tables[name] = values if name not in tables else np.maximum(tables[name], values)
+    return tables
 
 
 def axis_positions(axis, points, where):
@@ -538,16 +545,11 @@ def interpolate(known, index_1, index_2, point):
     return refine.bilinear(index_1, index_2, table, *point)
 
 
-def cell_of(index, value):
-    """Interval of an axis that holds a value, the last one for its end."""
-    return min(int(np.searchsorted(index, value, side="right")) - 1, len(index) - 2)
-
-
 def parent_error(known, index_1, index_2, point):
     """|linear value less measured value| at the centre of the grid cell of these axes that holds a point."""
     middles = centre_axes(index_1, index_2)
-    first = middles[0][cell_of(index_1, point[0])]
-    centre = (first, first) if index_2 is None else (first, middles[1][cell_of(index_2, point[1])])
+    first = middles[0][refine.interval(index_1, point[0])]
+    centre = (first, first) if index_2 is None else (first, middles[1][refine.interval(index_2, point[1])])
     return abs(interpolate(known, index_1, index_2, centre) - known[point_key(centre)])
 
 
@@ -577,10 +579,8 @@ class ConstraintGroup:
         """Each table at each corner on these axes: the largest over its side states."""
         found = {}
         for level in self.levels:
-            tables = {}
-            for number, case in enumerate(self.cases):
-                values = np.asarray(grid_values(self.known[number][level.name], index_1, index_2))
-                tables[case.table] = values if case.table not in tables else np.maximum(tables[case.table], values)
+            tables = largest_over_states((case.table, grid_values(self.known[number][level.name], index_1, index_2))
+                                         for number, case in enumerate(self.cases))
             found[level.name] = {name: tables[name].tolist() for name in self.constraint.tables}
         return found
 
@@ -632,8 +632,7 @@ def measure_stage(groups, number, stage, log):
                 continue
             if number == 0 and stage == "grid":
                 # the kit's own points, the very job that `characterise` runs
-                jobs.append(constraint_job(cell, constraint, constraint, case_number, case, group.levels,
-                                           "constraint"))
+                jobs.append(constraint_job(cell, constraint, case_number, case, group.levels))
                 plan.append((group, case_number, needed, group.levels))
                 continue
             predicted = group.predictions(case_number, needed, stage)

@@ -49,13 +49,19 @@ def bilinear(index_1, index_2, table, x, y):
     return float(low + u * (high - low))
 
 
-def _locate(index, value, name):
+def interval(index, value, name="value"):
+    """Interval of an axis that holds a value, the last one for its end; outside the axis is an error."""
+    index = np.asarray(index, dtype=float)
     if not index[0] <= value <= index[-1]:
         raise ValueError(f"{name} {value} lies outside the grid ({index[0]} to {index[-1]}), "
                          "and tables are never extrapolated")
-    interval = min(int(np.searchsorted(index, value, side="right")) - 1, index.size - 2)
-    fraction = (value - index[interval]) / (index[interval + 1] - index[interval])
-    return interval, fraction
+    return min(int(np.searchsorted(index, value, side="right")) - 1, index.size - 2)
+
+
+def _locate(index, value, name):
+    found = interval(index, value, name)
+    fraction = (value - index[found]) / (index[found + 1] - index[found])
+    return found, fraction
 
 
 def centres(index):

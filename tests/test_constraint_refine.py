@@ -96,8 +96,8 @@ def test_interpolation_off_the_grid_in_both_axes_and_in_the_last_interval():
     # every corner differs: a plane plus a cross term
     known = known_table(lambda x, y: 0.1 + 0.2 * x - 0.05 * y + 0.3 * x * y)
     for x, y in [(0.3, 0.2), (1.2, 0.07), (1.4, 1.1), (0.05, 1.4)]:
-        i = flow.cell_of(INDEX_1, x)
-        j = flow.cell_of(INDEX_2, y)
+        i = refine.interval(INDEX_1, x)
+        j = refine.interval(INDEX_2, y)
         x0, x1, y0, y1 = INDEX_1[i], INDEX_1[i + 1], INDEX_2[j], INDEX_2[j + 1]
         t, u = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
         corner = {(a, b): known[flow.point_key((a, b))] for a in (x0, x1) for b in (y0, y1)}
@@ -105,7 +105,7 @@ def test_interpolation_off_the_grid_in_both_axes_and_in_the_last_interval():
                 + (1 - t) * u * corner[x0, y1] + t * u * corner[x1, y1])
         assert flow.interpolate(known, INDEX_1, INDEX_2, (x, y)) == pytest.approx(hand, abs=1e-12)
     # the last interval of both axes, whose far end is the last index value
-    assert flow.cell_of(INDEX_1, 1.5) == 2 and flow.cell_of(INDEX_2, 1.5) == 3
+    assert refine.interval(INDEX_1, 1.5) == 2 and refine.interval(INDEX_2, 1.5) == 3
     assert flow.interpolate(known, INDEX_1, INDEX_2, (1.5, 1.5)) == pytest.approx(known[(1.5, 1.5)])
 
 

@@ -1,8 +1,8 @@
 # Constraint check
 
-Written by `python -m frayguard check-constraints --lib hd --lib hdll --report reports/constraint_check.md` in 179 s.
+Written by `python -m frayguard check-constraints --lib hd --lib hdll --report reports/constraint_check.md` in 5 s.
 
-We check the written constraints of dfrtp_1 with ngspice runs of our own, which share no stimulus, bisection or classification code with the characteriser. Each table is read at its middle grid point (index n // 2 of an axis of n points) and at the centre of the grid cell just below it (the midpoints of the intervals from index n // 2 - 1 to n // 2). The flop is run in every side state at the middle point's written value and 10% short of it (value - 0.1 x |value|), and at the centre about Liberty's value there. Every run is judged in numpy from its waveform.
+We check the written constraints of dfrtp_1 with ngspice runs of our own, which share no stimulus, search or classification code with the characteriser. Each table is read at its middle grid point (index n // 2 of an axis of n points) and at the centre of the grid cell just below it (the midpoints of the intervals from index n // 2 - 1 to n // 2). The flop is run in every side state at the middle point's written value and 10% short of it (value - 0.1 x |value|), and at the centre about Liberty's value there. Every run is judged in numpy from its waveform.
 
 - Inputs are straight ramps, and offsets are taken between their input threshold points. A pulse narrower than its ramp is a runt, whose two ramps are clipped where they meet.
 - Q carries the first load index of the CLK to Q tables, and the stored bit at t=0 is set by an initial condition.
