@@ -588,11 +588,11 @@ class ConstraintGroup:
         """Bracket of each point at each corner about the linear value of the grid measured before it:
         the last pass's grid for new grid points, this pass's for centres."""
         if not self.history:
-            if stage == "grid":
+            if stage != "centres":
                 return None
             source, parents = self.axes, None
         else:
-            source, parents = (self.history[-1] if stage == "grid" else self.axes), self.history[-1]
+            source, parents = (self.axes if stage == "centres" else self.history[-1]), self.history[-1]
         found = {}
         for level in self.levels:
             known = self.known[number][level.name]
@@ -603,7 +603,7 @@ class ConstraintGroup:
                     half = CENTRE_HALF
                 else:
                     error = parent_error(known, *parents, point)
-                    half = error if stage == "grid" else error / 2
+                    half = error / 2 if stage == "centres" else error
                 rows.append((centre, max(constraints.PREDICTED_HALF, half)))
             found[level.name] = rows
         return found
@@ -625,7 +625,7 @@ def measure_stage(groups, number, stage, log):
     jobs, plan = [], []
     for group in groups:
         cell, constraint = group.cell, group.constraint
-        points = table_points(*group.axes) if stage == "grid" else table_points(*centre_axes(*group.axes))
+        points = table_points(*centre_axes(*group.axes)) if stage == "centres" else table_points(*group.axes)
         for case_number, case in enumerate(group.cases):
             needed = group.needed(points, case_number)
             if not needed:
@@ -669,6 +669,7 @@ def refine_constraints(lib_names, shorts, passes=3, log=print):
             break
         for stage in ("grid", "centres"):
             measure_stage(pending, number, stage, log)
+        crowded = []
         for group in pending:
             index_1, index_2 = group.axes
             tables = group.tables(index_1, index_2)
@@ -676,19 +677,44 @@ def refine_constraints(lib_names, shorts, passes=3, log=print):
             group.passes = number
             if number < passes:
                 step = refine.refine_constraint(index_1, index_2, tables, centres)
-                grown = len(step.index_1) > len(index_1) or (index_2 is not None and len(step.index_2) > len(index_2))
-                if grown:
+                if step.added_1 or step.added_2:
                     group.history.append((index_1, index_2))
                     group.constraint.index_1 = tidy(step.index_1)
                     group.constraint.index_2 = None if index_2 is None else tidy(step.index_2)
+                    if step.crowded:
+                        crowded.append((group, step))
                     continue
             group.check = refine.check_constraint(index_1, index_2, tables, centres)
             group.tables_written = tables
             group.centre_rows = centre_rows(group, tables, centres)
             group.done = True
+
+        # an axis asked for more midpoints than its room: measure them all, keep the worst of its own
+        if crowded:
+            measure_stage([group for group, _step in crowded], number, "candidates", log)
+            for group, step in crowded:
+                keep_midpoints(group, step, log)
     for lib_name in lib_names:
         write_constraint_grids(lib_name, [group for group in groups if group.lib == lib_name])
     return groups
+
+
+def keep_midpoints(group, step, log=print):
+    """Trim each crowded axis of a group to its room, from the grid measured on every midpoint asked for."""
+    (old_1, old_2), (wide_1, wide_2) = group.history[-1], group.axes
+    tables = [np.reshape(values, (len(wide_1), -1))
+              for corner in group.tables(wide_1, wide_2).values() for values in corner.values()]
+    index_1, index_2 = wide_1, wide_2
+    if step.added_1 > step.room_1:
+        index_1 = refine.choose_midpoints(old_1, wide_1, step.room_1,
+                                          [table[:, j].tolist() for table in tables for j in range(table.shape[1])])
+    if wide_2 is not None and step.added_2 > step.room_2:
+        index_2 = refine.choose_midpoints(old_2, wide_2, step.room_2,
+                                          [table[i, :].tolist() for table in tables for i in range(table.shape[0])])
+    group.constraint.index_1 = tidy(index_1)
+    group.constraint.index_2 = None if index_2 is None else tidy(index_2)
+    log(f"{group.cell.name} {group.constraint.name}: kept {len(index_1)} of {len(wide_1)} related slews"
+        + ("" if wide_2 is None else f", {len(index_2)} of {len(wide_2)} constrained slews"))
 
 
 def centre_rows(group, tables, centres):

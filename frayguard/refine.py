@@ -269,12 +269,70 @@ def _row(values, name):
     return row.tolist()
 
 
+class ConstraintRefinement(NamedTuple):
+    index_1: list          # ns, sorted, with every midpoint that a missed centre asks for
+    index_2: list          # None for a pulse width
+    missed: list           # Centre at the refinement bound, worst first
+    room_1: int            # midpoints that each axis can still take
+    room_2: int
+    added_1: int           # midpoints asked for
+    added_2: int
+
+    @property
+    def crowded(self):
+        return self.added_1 > self.room_1 or self.added_2 > self.room_2
+
+
 def refine_constraint(index_1, index_2, tables_by_corner, centres_by_corner, max_points=MAX_POINTS):
     """One refinement pass of a constraint group (its rise and fall tables at every corner) on its own
-    axes: index_1 the related pin's slew, index_2 the constrained pin's, None for a pulse width."""
+    axes: index_1 the related pin's slew, index_2 the constrained pin's, None for a pulse width. Each axis
+    gets every midpoint that a missed centre asks for, with the room it has left; where it asks for more
+    than its room, `choose_midpoints` keeps those whose own axis misses most once they are measured."""
     axis_2, tables, centres = _two_axes(index_2, tables_by_corner, centres_by_corner)
-    step = refine(index_1, axis_2, tables, centres, max_points, CONSTRAINT_TABLES)
-    return Refinement(step.index_1, None if index_2 is None else step.index_2, step.missed)
+    every = 2 * max(len(index_1), len(axis_2))
+    step = refine(index_1, axis_2, tables, centres, every, CONSTRAINT_TABLES)
+    added_2 = 0 if index_2 is None else len(step.index_2) - len(axis_2)
+    return ConstraintRefinement(step.index_1, None if index_2 is None else step.index_2, step.missed,
+                                max(max_points - len(index_1), 0), max(max_points - len(axis_2), 0),
+                                len(step.index_1) - len(index_1), added_2)
+
+
+def choose_midpoints(old_index, wide_index, room, rows):
+    """The midpoints of a crowded axis to keep: the `room` whose measured values lie furthest from the
+    straight line between their neighbours, against the refinement bound, over every row across the other
+    axis, table and corner. A centre's error is the sum of both axes' errors, so a centre that misses
+    through the other axis alone would otherwise take room from an interval that needs it.
+
+    rows: lists of values on wide_index. Returns the kept index, sorted."""
+    old_index = _index(old_index, "old index")
+    wide_index = _index(wide_index, "widened index")
+    kept = [point for point in wide_index if np.isclose(old_index, point, rtol=0, atol=1e-12).any()]
+    if len(kept) != old_index.size:
+        raise ValueError(f"widened index {wide_index.tolist()} lacks a point of {old_index.tolist()}")
+    midpoints = [k for k, point in enumerate(wide_index)
+                 if not np.isclose(old_index, point, rtol=0, atol=1e-12).any()]
+    if room >= len(midpoints):
+        return wide_index.tolist()
+    if not rows:
+        raise ValueError("no rows to judge the midpoints on")
+
+    scores = []
+    for k in midpoints:
+        if k == 0 or k == wide_index.size - 1:
+            raise ValueError(f"midpoint {wide_index[k]} has no neighbour on one side")
+        below, above = wide_index[k - 1], wide_index[k + 1]
+        if not np.isclose(wide_index[k], (below + above) / 2, rtol=1e-7, atol=0):
+            raise ValueError(f"{wide_index[k]} is not the midpoint of {below} and {above}")
+        worst = (0.0, 0.0)
+        for row in rows:
+            values = _table(row, (wide_index.size,), "row")
+            error = (values[k - 1] + values[k + 1]) / 2 - values[k]
+            bound = max(REFINE_PCT / 100 * abs(values[k]), REFINE_NS)
+            worst = max(worst, (abs(error) / bound, abs(error)))
+        scores.append((worst, -k, k))
+
+    chosen = {k for _score, _order, k in sorted(scores, reverse=True)[:room]}
+    return [float(point) for k, point in enumerate(wide_index) if k not in midpoints or k in chosen]
 
 
 def check_constraint(index_1, index_2, tables_by_corner, centres_by_corner, pct=FINAL_PCT, abs_ns=FINAL_NS):

@@ -245,3 +245,89 @@ def test_refinement_measures_each_point_once_and_brackets_it_about_its_predictio
         assert np.shape(entry["tables"][FRESH][group.constraint.tables[0]]) == shape
     setup = next(group for group in groups if group.constraint.timing_type == "setup_rising")
     assert len(setup.constraint.index_1) > 3
+
+
+# A CROWDED AXIS
+
+def test_a_crowded_axis_is_widened_with_every_midpoint_it_asks_for():
+    # both axes hold 12 points, so each has room for one midpoint and asks for two
+    axis = [0.01 * 2 ** k for k in range(12)]
+    grid = [[0.2] * 12 for _ in range(12)]
+    centres = [[0.2] * 11 for _ in range(11)]
+    centres[0][0] = centres[5][5] = 0.19
+    step = refine.refine_constraint(axis, axis, {FRESH: {"rise_constraint": grid}},
+                                    {FRESH: {"rise_constraint": centres}})
+    assert step.crowded and (step.room_1, step.added_1) == (1, 2) and (step.room_2, step.added_2) == (1, 2)
+    assert len(step.index_1) == 14 and len(step.index_2) == 14
+
+
+def test_an_uncrowded_axis_is_not_crowded():
+    tables, centres = group_tables([flat(0.2), flat(0.2)], [centre_table(0.005), centre_table(0.0)])
+    step = refine.refine_constraint(AXIS, AXIS, tables, centres)
+    assert not step.crowded and step.added_1 == 1 and step.room_1 == 10
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_room_goes_to_the_midpoint_whose_own_axis_misses_most(order):
+    # two midpoints, room for one: the first lies 3 ps off its neighbours' line, the second 1.5 ps
+    old = [0.0, 1.0, 2.0]
+    wide = [0.0, 0.5, 1.0, 1.5, 2.0]
+    bent = [0.1, 0.097, 0.1, 0.1015, 0.1]
+    row = bent if order == 0 else bent[::-1]
+    kept = refine.choose_midpoints(old, wide, 1, [[0.1] * 5, row])
+    assert kept == ([0.0, 0.5, 1.0, 2.0] if order == 0 else [0.0, 1.0, 1.5, 2.0])
+
+
+@pytest.mark.parametrize("off_ns,first", [(0.00099, False), (0.00101, True)])
+def test_a_midpoint_just_past_one_picosecond_outranks_one_just_inside(off_ns, first):
+    # the bound is 2.5% or 1 ps; the other midpoint lies exactly 1 ps off its line
+    wide = [0.0, 0.5, 1.0, 1.5, 2.0]
+    row = [0.02, 0.02 - off_ns, 0.02, 0.019, 0.02]
+    kept = refine.choose_midpoints([0.0, 1.0, 2.0], wide, 1, [row])
+    assert (0.5 in kept) is first and (1.5 in kept) is not first
+
+
+def test_room_for_every_midpoint_keeps_them_all():
+    wide = [0.0, 0.5, 1.0, 1.5, 2.0]
+    assert refine.choose_midpoints([0.0, 1.0, 2.0], wide, 2, []) == wide
+
+
+@pytest.mark.parametrize("wide,message", [([0.0, 0.5, 2.0], "lacks a point"),
+                                          ([0.0, 0.4, 1.0, 2.0], "not the midpoint")])
+def test_a_garbled_widened_axis_fails(wide, message):
+    with pytest.raises(ValueError, match=message):
+        refine.choose_midpoints([0.0, 1.0, 2.0], wide, 0, [[0.1] * len(wide)])
+
+
+def test_a_row_of_the_wrong_length_fails():
+    with pytest.raises(ValueError, match="shape"):
+        refine.choose_midpoints([0.0, 1.0, 2.0], [0.0, 0.5, 1.0, 1.5, 2.0], 1, [[0.1] * 4])
+
+
+class CrowdedGroup:
+    """A group after a pass that asked for two related-slew midpoints with room for one."""
+
+    def __init__(self, bent_row):
+        self.history = [([0.0, 1.0, 2.0], [0.01, 0.5])]
+        self.constraint = type("Constraint", (), {"index_1": [0.0, 0.5, 1.0, 1.5, 2.0], "index_2": [0.01, 0.5],
+                                                  "name": "D setup_rising CLK"})()
+        self.cell = type("Cell", (), {"name": CELL})()
+        self.bent_row = bent_row
+
+    @property
+    def axes(self):
+        return self.constraint.index_1, self.constraint.index_2
+
+    def tables(self, index_1, index_2):
+        rows = [[0.1, 0.1] for _ in index_1]
+        rows[self.bent_row] = [0.095, 0.1]
+        return {FRESH: {"rise_constraint": rows, "fall_constraint": [[0.2, 0.2] for _ in index_1]}}
+
+
+@pytest.mark.parametrize("bent_row,kept", [(1, 0.5), (3, 1.5)])
+def test_a_crowded_group_keeps_the_midpoint_whose_row_bends(bent_row, kept):
+    group = CrowdedGroup(bent_row)
+    step = refine.ConstraintRefinement(group.constraint.index_1, group.constraint.index_2, [], 1, 11, 2, 0)
+    flow.keep_midpoints(group, step, log=lambda text: None)
+    assert group.constraint.index_1 == sorted([0.0, 1.0, 2.0, kept])
+    assert group.constraint.index_2 == [0.01, 0.5]

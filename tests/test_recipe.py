@@ -177,20 +177,19 @@ def test_setup_comes_from_the_aged_table_in_hdll(tmp_path, capsys):
 
 
 def test_one_corner_for_each_library(tmp_path, netlist, capsys):
-    # hd's dfrtp_1 is left out of its tt_025C_1v80 library, so that corner is timed below
-    corners = CORNERS[1:]
+    corners = CORNERS
     libraries = {corner: ROOT / "liberty" / "hd" / f"sky130_fd_sc_hd__{corner}.lib" for corner in corners}
     status, output = time_aged(tmp_path, netlist, list(libraries.values()))
     assert status == 0, f"sta exit {status}:\n{output}"
     reports = corner_reports(output)
     assert list(reports) == corners, f"corners reported: {list(reports)}"
     for corner, path in libraries.items():
-        check_against_tables(reports[corner], path, capsys)
+        check_against_tables(reports[corner], path, capsys, aged=corner != CORNERS[0])
 
 
-def test_the_committed_library_that_leaves_the_flop_out_stops_the_recipe(tmp_path, netlist):
-    fresh = ROOT / "liberty" / "hd" / f"sky130_fd_sc_hd__{CORNERS[0]}.lib"
-    assert FLOP not in fresh.read_text()
+def test_a_library_that_leaves_the_flop_out_stops_the_recipe(tmp_path, netlist):
+    fresh = altered_copy(tmp_path, ROOT / "liberty" / "hd" / f"sky130_fd_sc_hd__{CORNERS[0]}.lib",
+                         without_cell("dfrtp_1"))
     status, output = time_aged(tmp_path, netlist, [fresh, NBTI30_LIBRARY])
     assert status != 0, output
     assert f"{FLOP} is missing from the aged library of corner {CORNERS[0]}" in stop_message(output)

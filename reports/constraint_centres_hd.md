@@ -18,14 +18,14 @@ the value Liberty interpolates there, on the final axes.
 | dfrtp_1 | CLK min_pulse_width CLK | 7 | 3 | fall_constraint | tt_025C_1v80_nbti30 | -8.07 | -0.84 | 0.9643 | within 5% or 2 ps |
 | dfrtp_1 | CLK min_pulse_width CLK | 7 | 3 | rise_constraint | tt_025C_1v80_pbti10 | -7.98 | -1.76 | 0.4529 | within 5% or 2 ps |
 | dfrtp_1 | CLK min_pulse_width CLK | 7 | 3 | fall_constraint | tt_025C_1v80_pbti10 | -8.62 | -1.36 | 0.6337 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80 | +3.63 | +5.59 | 0.0649 | MISSED, cell left out |
-| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80 | +1.78 | +3.16 | 0.0563 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti25 | +1.93 | +3.17 | 0.0611 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti25 | +1.54 | +2.88 | 0.0534 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti30 | +1.99 | +2.78 | 0.0715 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti30 | +1.70 | +2.12 | 0.0803 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_pbti10 | +3.26 | +4.71 | 0.0692 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_pbti10 | +1.55 | +3.13 | 0.0498 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80 | -0.99 | -1.98 | 0.0501 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80 | +1.22 | +4.20 | -0.0290 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti25 | -0.76 | -0.91 | 0.0838 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti25 | +1.41 | +3.49 | 0.0402 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti30 | +0.39 | +0.86 | 0.0457 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti30 | +1.46 | +2.47 | 0.0589 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_pbti10 | -0.85 | -2.81 | 0.0305 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_pbti10 | +0.91 | +2.93 | -0.0311 | within 5% or 2 ps |
 | dfrtp_1 | D hold_rising CLK | 13 x 13 | 3 | rise_constraint | tt_025C_1v80 | -0.59 | -1.51 | -0.0393 | within 5% or 2 ps |
 | dfrtp_1 | D hold_rising CLK | 13 x 13 | 3 | fall_constraint | tt_025C_1v80 | -1.10 | -3.10 | -0.0355 | within 5% or 2 ps |
 | dfrtp_1 | D hold_rising CLK | 13 x 13 | 3 | rise_constraint | tt_025C_1v80_nbti25 | -0.62 | -1.49 | -0.0417 | within 5% or 2 ps |

@@ -19,20 +19,20 @@ the value Liberty interpolates there, on the final axes.
 | dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | rise_constraint | tt_025C_1v80_pbti10 | +3.05 | +1.65 | 0.1847 | within 5% or 2 ps |
 | dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | fall_constraint | tt_025C_1v80_pbti10 | +4.18 | +1.44 | 0.2900 | within 5% or 2 ps |
 | dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80 | +1.53 | +2.94 | 0.0522 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80 | +1.01 | +2.66 | -0.0378 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80 | +1.02 | +3.12 | 0.0328 | within 5% or 2 ps |
 | dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80_nbti25 | +1.41 | +1.47 | 0.0959 | within 5% or 2 ps |
 | dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80_nbti25 | +1.14 | +2.05 | 0.0556 | within 5% or 2 ps |
 | dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80_nbti30 | +1.35 | +1.18 | 0.1142 | within 5% or 2 ps |
 | dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80_nbti30 | +1.24 | +1.42 | 0.0869 | within 5% or 2 ps |
 | dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80_pbti10 | +1.43 | +2.69 | 0.0531 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80_pbti10 | +0.90 | +2.24 | 0.0403 | within 5% or 2 ps |
-| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80 | +0.79 | +1.93 | -0.0406 | within 5% or 2 ps |
-| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80 | -0.96 | -23.86 | -0.0040 | within 5% or 2 ps |
-| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti25 | -0.66 | -3.21 | -0.0204 | within 5% or 2 ps |
-| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti25 | -1.09 | -3.04 | -0.0360 | within 5% or 2 ps |
-| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti30 | +0.75 | +1.74 | -0.0434 | within 5% or 2 ps |
-| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti30 | -1.42 | -2.93 | 0.0486 | within 5% or 2 ps |
-| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_pbti10 | -0.94 | -5.71 | -0.0164 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80_pbti10 | +0.79 | +2.32 | 0.0341 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80 | -0.62 | -1.48 | -0.0422 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80 | -0.82 | -4.90 | 0.0167 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti25 | +0.75 | +1.41 | -0.0531 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti25 | -1.16 | -7.14 | -0.0162 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti30 | +0.75 | +1.40 | -0.0534 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti30 | -1.30 | -4.89 | -0.0267 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_pbti10 | +0.69 | +1.47 | -0.0472 | within 5% or 2 ps |
 | dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_pbti10 | +0.81 | +2.80 | -0.0288 | within 5% or 2 ps |
 | dfrtp_1 | RESET_B recovery_rising CLK | 10 x 9 | 3 | rise_constraint | tt_025C_1v80 | +0.97 | +2.44 | -0.0397 | within 5% or 2 ps |
 | dfrtp_1 | RESET_B recovery_rising CLK | 10 x 9 | 3 | rise_constraint | tt_025C_1v80_nbti25 | -2.88 | -0.95 | -0.3024 | within 5% or 2 ps |

@@ -1,6 +1,6 @@
 # Constraint check
 
-Written by `python -m frayguard check-constraints --lib hd --lib hdll --report reports/constraint_check.md` in 5 s.
+Written by `python -m frayguard check-constraints --lib hd --lib hdll --report reports/constraint_check.md` in 67 s.
 
 We check the written constraints of dfrtp_1 with ngspice runs of our own, which share no stimulus, search or classification code with the characteriser. Each table is read at its middle grid point (index n // 2 of an axis of n points) and at the centre of the grid cell just below it (the midpoints of the intervals from index n // 2 - 1 to n // 2). The flop is run in every side state at the middle point's written value and 10% short of it (value - 0.1 x |value|), and at the centre about Liberty's value there. Every run is judged in numpy from its waveform.
 
@@ -17,8 +17,17 @@ The point gives the slews of the related and the constrained pin. The worst push
 
 | library | corner | table | point (ns) | written (ns) | at value | 10% short | worst push-out |
 |---|---|---|---|---|---|---|---|
-| hd | tt_025C_1v80_nbti25 | D setup_rising rise_constraint | (0.625, 0.5) | 0.1186 | pass | fails (push-out +18.3%, 1.800 V at the strobe) | +9.9% |
-| hd | tt_025C_1v80_nbti25 | D setup_rising fall_constraint | (0.625, 0.5) | 0.3159 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80 | D setup_rising rise_constraint | (0.3775, 0.5) | 0.1141 | pass | fails (push-out +20.4%, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80 | D setup_rising fall_constraint | (0.3775, 0.5) | 0.2253 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80 | D hold_rising rise_constraint | (0.5, 0.3775) | -0.0617 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.8% |
+| hd | tt_025C_1v80 | D hold_rising fall_constraint | (0.5, 0.3775) | -0.0916 | pass | fails (push-out +14.2%, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80 | RESET_B recovery_rising rise_constraint | (0.43875, 0.875) | -0.1049 | pass | fails (push-out +10.8%, 1.800 V at the strobe) | +10.0% |
+| hd | tt_025C_1v80 | RESET_B removal_rising rise_constraint | (0.3775, 0.5) | 0.5243 | pass | fails (Q peaks at 1.800 V) | Q peak 0.003 V |
+| hd | tt_025C_1v80 | CLK min_pulse_width rise_constraint | (0.255) | 0.2364 | pass | fails (D=0: push-out +15.6%, 0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.8% |
+| hd | tt_025C_1v80 | CLK min_pulse_width fall_constraint | (0.255) | 0.3622 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.8% |
+| hd | tt_025C_1v80 | RESET_B min_pulse_width fall_constraint | (0.5) | 0.6252 | pass | fails (CLK=1 D=0: push-out +8.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +8.0%, 1.800 V at the strobe) | +1.8% |
+| hd | tt_025C_1v80_nbti25 | D setup_rising rise_constraint | (0.3775, 0.5) | 0.1341 | pass | fails (push-out +17.4%, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80_nbti25 | D setup_rising fall_constraint | (0.3775, 0.5) | 0.3432 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
 | hd | tt_025C_1v80_nbti25 | D hold_rising rise_constraint | (0.5, 0.3775) | -0.0665 | pass | fails (no Q edge, 1.800 V at the strobe) | +10.0% |
 | hd | tt_025C_1v80_nbti25 | D hold_rising fall_constraint | (0.5, 0.3775) | -0.1553 | pass | fails (push-out +14.5%, 1.800 V at the strobe) | +10.0% |
 | hd | tt_025C_1v80_nbti25 | RESET_B recovery_rising rise_constraint | (0.43875, 0.875) | -0.2048 | pass | fails (push-out +11.6%, 1.800 V at the strobe) | +10.0% |
@@ -26,8 +35,8 @@ The point gives the slews of the related and the constrained pin. The worst push
 | hd | tt_025C_1v80_nbti25 | CLK min_pulse_width rise_constraint | (0.255) | 0.2527 | pass | fails (D=1: no Q edge, 0.000 V at the strobe) | +9.9% |
 | hd | tt_025C_1v80_nbti25 | CLK min_pulse_width fall_constraint | (0.255) | 0.4796 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.8% |
 | hd | tt_025C_1v80_nbti25 | RESET_B min_pulse_width fall_constraint | (0.5) | 0.8856 | pass | fails (CLK=1 D=0: push-out +2.3%, 1.800 V at the strobe; CLK=1 D=1: push-out +2.3%, 1.800 V at the strobe) | -0.0% |
-| hd | tt_025C_1v80_nbti30 | D setup_rising rise_constraint | (0.625, 0.5) | 0.1248 | pass | fails (push-out +17.2%, 1.800 V at the strobe) | +9.9% |
-| hd | tt_025C_1v80_nbti30 | D setup_rising fall_constraint | (0.625, 0.5) | 0.3492 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80_nbti30 | D setup_rising rise_constraint | (0.3775, 0.5) | 0.1425 | pass | fails (push-out +16.3%, 1.800 V at the strobe) | +10.0% |
+| hd | tt_025C_1v80_nbti30 | D setup_rising fall_constraint | (0.3775, 0.5) | 0.3756 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
 | hd | tt_025C_1v80_nbti30 | D hold_rising rise_constraint | (0.5, 0.3775) | -0.0669 | pass | fails (no Q edge, 1.800 V at the strobe) | +10.0% |
 | hd | tt_025C_1v80_nbti30 | D hold_rising fall_constraint | (0.5, 0.3775) | -0.1705 | pass | fails (push-out +14.7%, 1.800 V at the strobe) | +10.0% |
 | hd | tt_025C_1v80_nbti30 | RESET_B recovery_rising rise_constraint | (0.43875, 0.875) | -0.2367 | pass | fails (push-out +11.9%, 1.800 V at the strobe) | +10.0% |
@@ -35,8 +44,8 @@ The point gives the slews of the related and the constrained pin. The worst push
 | hd | tt_025C_1v80_nbti30 | CLK min_pulse_width rise_constraint | (0.255) | 0.2602 | pass | fails (D=1: no Q edge, 0.000 V at the strobe) | +10.0% |
 | hd | tt_025C_1v80_nbti30 | CLK min_pulse_width fall_constraint | (0.255) | 0.5176 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.6% |
 | hd | tt_025C_1v80_nbti30 | RESET_B min_pulse_width fall_constraint | (0.5) | 0.9590 | pass | fails (CLK=1 D=0: push-out +0.5%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.5%, 1.800 V at the strobe) | +0.0% |
-| hd | tt_025C_1v80_pbti10 | D setup_rising rise_constraint | (0.625, 0.5) | 0.1043 | pass | fails (push-out +18.6%, 1.800 V at the strobe) | +9.9% |
-| hd | tt_025C_1v80_pbti10 | D setup_rising fall_constraint | (0.625, 0.5) | 0.1570 | pass | fails (push-out +46.8%, 0.000 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80_pbti10 | D setup_rising rise_constraint | (0.3775, 0.5) | 0.1311 | pass | fails (push-out +22.1%, 1.800 V at the strobe) | +9.8% |
+| hd | tt_025C_1v80_pbti10 | D setup_rising fall_constraint | (0.3775, 0.5) | 0.2052 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
 | hd | tt_025C_1v80_pbti10 | D hold_rising rise_constraint | (0.5, 0.3775) | -0.0616 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.7% |
 | hd | tt_025C_1v80_pbti10 | D hold_rising fall_constraint | (0.5, 0.3775) | -0.0588 | pass | fails (push-out +12.1%, 1.800 V at the strobe) | +9.9% |
 | hd | tt_025C_1v80_pbti10 | RESET_B recovery_rising rise_constraint | (0.43875, 0.875) | -0.1068 | pass | fails (push-out +10.8%, 1.800 V at the strobe) | +10.0% |
@@ -85,8 +94,17 @@ The point gives the slews of the related and the constrained pin. The worst push
 
 | library | corner | table | point (ns) | Liberty's value (ns) | tol (ps) | at V+tol | at V-tol | verdict |
 |---|---|---|---|---|---|---|---|---|
-| hd | tt_025C_1v80_nbti25 | D setup_rising rise_constraint | (0.5625, 0.43875) | 0.1131 | 5.65 | pass | fails (push-out +13.6%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti25 | D setup_rising fall_constraint | (0.5625, 0.43875) | 0.2892 | 14.46 | pass | fails (push-out +31.1%, -0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80 | D setup_rising rise_constraint | (0.346875, 0.43875) | 0.1087 | 5.43 | pass | fails (push-out +15.0%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80 | D setup_rising fall_constraint | (0.346875, 0.43875) | 0.2051 | 10.26 | pass | fails (push-out +22.4%, -0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80 | D hold_rising rise_constraint | (0.43875, 0.346875) | -0.0607 | 3.04 | pass | fails (push-out +51.0%, -0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80 | D hold_rising fall_constraint | (0.43875, 0.346875) | -0.0874 | 4.37 | pass | fails (push-out +11.9%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80 | RESET_B recovery_rising rise_constraint | (0.408125, 0.8125) | -0.1152 | 5.76 | pass | fails (push-out +10.4%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80 | RESET_B removal_rising rise_constraint | (0.31625, 0.3775) | 0.4702 | 23.51 | pass | fails (Q peaks at 1.800 V) | pass |
+| hd | tt_025C_1v80 | CLK min_pulse_width rise_constraint | (0.19375) | 0.2114 | 10.57 | pass | fails (D=1: no Q edge, 0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80 | CLK min_pulse_width fall_constraint | (0.19375) | 0.3195 | 15.97 | pass | fails (D=0: no Q edge, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80 | RESET_B min_pulse_width fall_constraint | (0.3775) | 0.5432 | 27.16 | pass | fails (CLK=1 D=0: push-out +3.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +3.0%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti25 | D setup_rising rise_constraint | (0.346875, 0.43875) | 0.1288 | 6.44 | pass | fails (push-out +13.1%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti25 | D setup_rising fall_constraint | (0.346875, 0.43875) | 0.3146 | 15.73 | pass | fails (push-out +38.0%, 0.000 V at the strobe) | pass |
 | hd | tt_025C_1v80_nbti25 | D hold_rising rise_constraint | (0.43875, 0.346875) | -0.0649 | 3.25 | pass | fails (push-out +32.6%, 0.000 V at the strobe) | pass |
 | hd | tt_025C_1v80_nbti25 | D hold_rising fall_constraint | (0.43875, 0.346875) | -0.1468 | 7.34 | pass | fails (push-out +12.2%, 1.800 V at the strobe) | pass |
 | hd | tt_025C_1v80_nbti25 | RESET_B recovery_rising rise_constraint | (0.408125, 0.8125) | -0.2132 | 10.66 | pass | fails (push-out +10.8%, 1.800 V at the strobe) | pass |
@@ -94,8 +112,8 @@ The point gives the slews of the related and the constrained pin. The worst push
 | hd | tt_025C_1v80_nbti25 | CLK min_pulse_width rise_constraint | (0.19375) | 0.2362 | 11.81 | pass | fails (D=1: push-out +25.8%, 1.800 V at the strobe) | pass |
 | hd | tt_025C_1v80_nbti25 | CLK min_pulse_width fall_constraint | (0.19375) | 0.4372 | 21.86 | pass | fails (D=0: no Q edge, 1.800 V at the strobe) | pass |
 | hd | tt_025C_1v80_nbti25 | RESET_B min_pulse_width fall_constraint | (0.3775) | 0.7748 | 38.74 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti30 | D setup_rising rise_constraint | (0.5625, 0.43875) | 0.1196 | 5.98 | pass | fails (push-out +12.9%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti30 | D setup_rising fall_constraint | (0.5625, 0.43875) | 0.3210 | 16.05 | pass | fails (push-out +33.9%, -0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti30 | D setup_rising rise_constraint | (0.346875, 0.43875) | 0.1377 | 6.88 | pass | fails (push-out +12.5%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti30 | D setup_rising fall_constraint | (0.346875, 0.43875) | 0.3457 | 17.28 | pass | fails (push-out +40.4%, 0.000 V at the strobe) | pass |
 | hd | tt_025C_1v80_nbti30 | D hold_rising rise_constraint | (0.43875, 0.346875) | -0.0653 | 3.27 | pass | fails (push-out +32.2%, 0.000 V at the strobe) | pass |
 | hd | tt_025C_1v80_nbti30 | D hold_rising fall_constraint | (0.43875, 0.346875) | -0.1613 | 8.07 | pass | fails (push-out +12.3%, 1.800 V at the strobe) | pass |
 | hd | tt_025C_1v80_nbti30 | RESET_B recovery_rising rise_constraint | (0.408125, 0.8125) | -0.2447 | 12.24 | pass | fails (push-out +11.0%, 1.800 V at the strobe) | pass |
@@ -103,8 +121,8 @@ The point gives the slews of the related and the constrained pin. The worst push
 | hd | tt_025C_1v80_nbti30 | CLK min_pulse_width rise_constraint | (0.19375) | 0.2470 | 12.35 | pass | fails (D=1: push-out +22.4%, 1.800 V at the strobe) | pass |
 | hd | tt_025C_1v80_nbti30 | CLK min_pulse_width fall_constraint | (0.19375) | 0.4762 | 23.81 | pass | fails (D=0: no Q edge, 1.800 V at the strobe) | pass |
 | hd | tt_025C_1v80_nbti30 | RESET_B min_pulse_width fall_constraint | (0.3775) | 0.8430 | 42.15 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_pbti10 | D setup_rising rise_constraint | (0.5625, 0.43875) | 0.0986 | 4.93 | pass | fails (push-out +14.2%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_pbti10 | D setup_rising fall_constraint | (0.5625, 0.43875) | 0.1437 | 7.18 | pass | fails (push-out +16.0%, 0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80_pbti10 | D setup_rising rise_constraint | (0.346875, 0.43875) | 0.1232 | 6.16 | pass | fails (push-out +15.7%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_pbti10 | D setup_rising fall_constraint | (0.346875, 0.43875) | 0.1874 | 9.37 | pass | fails (push-out +18.8%, 0.000 V at the strobe) | pass |
 | hd | tt_025C_1v80_pbti10 | D hold_rising rise_constraint | (0.43875, 0.346875) | -0.0621 | 3.10 | pass | fails (push-out +29.6%, 0.000 V at the strobe) | pass |
 | hd | tt_025C_1v80_pbti10 | D hold_rising fall_constraint | (0.43875, 0.346875) | -0.0583 | 2.91 | pass | fails (push-out +11.1%, 1.800 V at the strobe) | pass |
 | hd | tt_025C_1v80_pbti10 | RESET_B recovery_rising rise_constraint | (0.408125, 0.8125) | -0.1174 | 5.87 | pass | fails (push-out +10.4%, 1.800 V at the strobe) | pass |
@@ -153,8 +171,7 @@ The point gives the slews of the related and the constrained pin. The worst push
 
 We read the refinement's centre report of each library. Every constraint table of dfrtp_1 written at a corner needs its row there, with a worst centre within 5% or 2 ps, that status, and the written table's grid. A corner whose library leaves the cell out needs a row that missed there, and is not simulated.
 
-- hd: reports/constraint_centres_hd.md, 27 rows judged against the written tables.
-- hd tt_025C_1v80: dfrtp_1 left out, not simulated, as line 21 of the report says D setup_rising CLK rise_constraint missed there.
+- hd: reports/constraint_centres_hd.md, 36 rows judged against the written tables.
 - hdll: reports/constraint_centres_hdll.md, 36 rows judged against the written tables.
 
 Result: pass.
