@@ -9,7 +9,7 @@ LIBRARY_RUNTIME = reports/library_runtime.md
 export TMPDIR ?= /tmp
 
 .PHONY: venv netlists refine refine-constraints characterise commit-liberty library test sample check-vth check-read \
-	check-disable check-constraints signoff check
+	check-disable check-constraints path signoff check
 
 venv: .venv/done
 
@@ -45,7 +45,7 @@ library: venv
 	  "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(nproc)" > $(LIBRARY_RUNTIME)
 	@start=$$(date +%s); \
 	for step in netlists refine refine-constraints characterise commit-liberty check-vth check-read check-disable \
-	    check-constraints; do \
+	    check-constraints path; do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  printf '| %s | %d |\n' $$step $$(( $$(date +%s) - begin )) >> $(LIBRARY_RUNTIME); \
@@ -85,6 +85,10 @@ check-disable:
 check-constraints:
 	$(PYTHON) -m frayguard check-constraints $(foreach lib,$(LIBS),--lib $(lib)) --report reports/constraint_check.md
 
+# the registered path mapped, proved, placed and timed with every written library, against ngspice
+path:
+	$(PYTHON) -m frayguard path $(foreach lib,$(LIBS),--lib $(lib))
+
 # both libraries are signed off even when the first fails
 signoff: sample
 	status=0; for lib in $(LIBS); do \
@@ -96,7 +100,7 @@ check: venv
 	@printf '# Run times\n\nWritten by make check, started %s on %s cores (nproc).\n\n| step | seconds |\n|---|---|\n' \
 	  "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(nproc)" > $(RUNTIME)
 	@start=$$(date +%s); status=0; \
-	for step in netlists test check-vth sample check-read check-disable check-constraints signoff; do \
+	for step in netlists test check-vth sample check-read check-disable check-constraints path signoff; do \
 	  begin=$$(date +%s); \
 	  if ! $(MAKE) --no-print-directory $$step; then status=1; printf '| %s | failed |\n' $$step >> $(RUNTIME); break; fi; \
 	  printf '| %s | %d |\n' $$step $$(( $$(date +%s) - begin )) >> $(RUNTIME); \

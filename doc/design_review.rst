@@ -99,8 +99,11 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
    * - R7
      - Path check with a tied-input inverter and side inputs faster than the table's.
      - medium
-     - Not built yet (path check). The techmap rule and case analysis stand in the pending row.
-     - pending row frayguard:path:check
+     - The techmap drives a nand3_4 inverter on A with B and C tied high, and a two-input NAND ties C
+       high. Each side input of the timed path is a port held in the one state that sensitises its
+       arc, so the state its table holds, in the deck and through `set_case_analysis` in OpenSTA.
+     - tests/test_timedpath.py::test_the_mapped_case_holds_the_six_cells_and_an_ebufn_on_the_output;
+       `python -m frayguard path` in make check (reports/paths.md)
    * - R8
      - Compensation search cost, about 1,950 path transients without a budget line.
      - medium
@@ -124,9 +127,11 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        case 1). Held for the plan, which does not say which edge Q launches; found by reading, not
        simulated, since the path is not built.
      - high
-     - Not built yet. The rule stands in the pending row: D, fresh and aged, is the slower of the two
-       launch polarities, in the search and in CI.
-     - pending row frayguard:compensation:search
+     - The path check runs both launch polarities at every fixed corner and holds each within 10%, and
+       reports/paths.md marks the slower. The search is not built yet, and its rule stands in the
+       pending row: D, fresh and aged, is the slower of the two, in the search and in CI.
+     - tests/test_timedpath.py::test_the_slower_polarity_in_either_order; reports/paths.md; pending
+       row frayguard:compensation:search
    * - S2
      - min_pulse_width converges on the flop's metastable limit (case 2). Held for the plan, whose
        pulse-width step has no limit on added delay; found by reading.
@@ -237,8 +242,12 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - `abc -g` rebuilt a path cell from NAND gates in two probe designs, and ebufn_2 became a wire
        without `tribuf`.
      - medium
-     - Not built yet (path check).
-     - pending row frayguard:path:check
+     - The four path cells are instantiated in the RTL, `tribuf` runs before synthesis, and the path
+       step fails when OpenSTA's worst path lacks any of them, when no ebufn_2 drives an output, or
+       when a cell outside the six is mapped.
+     - tests/test_timedpath.py::test_the_worst_path_runs_through_the_four_cells,
+       test_a_worst_path_without_one_of_the_four_fails, test_no_ebufn_on_an_output_fails,
+       test_a_cell_outside_the_six_fails, test_the_mapping_holds_only_the_six_cells
    * - D4
      - The plan's minimum CI sample would take 51 to 70 minutes on two cores.
      - high
@@ -248,8 +257,14 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - A library with a21oi_2's function complemented maps to the same netlist, since only dfflibmap
        reads the library.
      - medium
-     - Not built yet (path check).
-     - pending row frayguard:path:check
+     - Yosys proves the mapped netlist equal to the RTL, the RTL with the cell table's functions and
+       the netlist with the written library's. The proof runs twice, with a floating output read as
+       0 and as 1, because Yosys has no proof model of a three-state buffer and reading it as
+       undefined let an ebufn_2 enable of the wrong sense pass. An unproven equivalence fails.
+     - tests/test_timedpath.py::test_a_complemented_function_in_the_library_fails_the_proof,
+       test_an_enable_of_the_wrong_sense_in_the_library_fails_the_proof,
+       test_a_swapped_cell_fails_the_proof (each a patch applied to a copy),
+       test_the_mapped_case_is_proved_equal_to_the_rtl
    * - M1
      - Mutants that survived the tests (seed 4417): the writer's errors for a missing corner parameter,
        a timing type with no Liberty form and an index that is not a list; assemble's read_cell; the
@@ -597,10 +612,11 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - Each constraint group is refined on its own axes by the delay tables' rule, every centre at
        every corner found by the same search as the grid points (`python -m frayguard
        refine-constraints`), and the index lists and refined tables are committed. After three passes
-       every table but one lies within 5% or 2 ps of all its centres, with worst centres of 8.6 ps
-       (1.4%, hd CLK pulse width) and 17.8 ps (2.2%, hdll RESET_B pulse width). hd's D setup_rising
-       rise_constraint at tt_025C_1v80 misses by +5.59% (+3.63 ps), so dfrtp_1 is left out of hd's
-       tt_025C_1v80 library with a pending row giving that error (E4). `check-constraints` runs one
+       every table lies within 5% or 2 ps of all its centres, with worst centres of 8.6 ps
+       (1.4%, hd CLK pulse width) and 17.8 ps (2.2%, hdll RESET_B pulse width), as before F18. hd's D setup_rising
+       rise_constraint at tt_025C_1v80 first missed by +5.59% (+3.63 ps) and left dfrtp_1 out of hd's
+       tt_025C_1v80 library, until a crowded axis kept its midpoints by their own error (F18).
+       `check-constraints` runs one
        centre of every written table against Liberty's interpolation within 5% or 2 ps and judges the
        centre report. The row frayguard:constraints:refinement is gone.
      - tests/test_constraint_refine.py (the worse of two tables in either order, 4.9% kept and 5.1%
@@ -653,3 +669,46 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - The session writes each block from a second thread while it reads the output.
      - tests/test_spice.py::test_a_block_larger_than_the_pipes_comes_back_whole (6,000 lines; it stalls
        on a copy with the old writer)
+   * - F18
+     - hd dfrtp_1 D setup_rising rise_constraint at tt_025C_1v80, CLK slew 0.07125 ns and D slew
+       0.040625 ns: +5.59% (+3.63 ps) after three passes, so dfrtp_1 was left out of hd's fresh
+       library. In the third pass the CLK axis had room for four of its eight midpoints, and the room
+       went to the intervals of the worst centres. A centre's error is the sum of both axes' errors,
+       and the midpoints taken (1.125 and 1.375 ns among them) lay within 0.74 ps of their neighbours'
+       line at every D slew of every table and corner, so those centres had missed through the D axis,
+       which was split in the same pass.
+     - high
+     - Where an axis asks for more midpoints than its room, refine-constraints measures all of them
+       across the whole other axis and keeps the ones furthest from their neighbours' line against
+       2.5% or 1 ps (refine.choose_midpoints). It crowded hd's and hdll's setup and hold axes in the
+       third pass (17 or 15 related slews asked for, 13 kept). hd's setup CLK axis now holds 0.07125
+       and 0.19375 ns in place of 1.125 and 1.375 ns, and every table of both libraries lies within 5%
+       or 2 ps at every centre and corner, hd's setup worst at 1.41 ps (3.49%). The run took 19,738 s
+       of job time for 13,220 points on seven workers (reports/library_runtime.md). The delay arcs keep
+       the order of their worst centres, and none of them missed.
+     - tests/test_constraint_refine.py::test_the_room_goes_to_the_midpoint_whose_own_axis_misses_most
+       (in either order), test_a_midpoint_just_past_one_picosecond_outranks_one_just_inside,
+       test_a_crowded_group_keeps_the_midpoint_whose_row_bends, test_a_garbled_widened_axis_fails;
+       reports/constraint_centres_hd.md and reports/constraint_centres_hdll.md
+   * - F19
+     - The path's SPEF (hd, nbti25, tests/cases/path_hd.spef): OpenROAD's writer leaves out of *CAP the
+       capacitance that `estimate_parasitics -global_routing` puts on each pin node, half of each
+       pin-to-grid segment, while the *D_NET total still counts it. 15.4 fF of the 69.1 fF in the 22
+       nets' totals is missing, and exactly half of the total on five nets (capture, mux_x, nand_b,
+       nand_c, _0_). OpenROAD issue 11482 describes the same.
+     - low
+     - None in the SPEF, whose split between pins is not written. OpenSTA and our deck read the same
+       *CAP and *RES lines, so the comparison is of one network. In our probe the missing part, spread
+       evenly over each net's pins, made OpenSTA's arrivals 2.4% (D rising) and 2.2% (D falling) later
+       on that case. The reader keeps the total apart (spef.Net.total) and never uses it.
+     - tests/test_spef.py (the hand sum of one net's lines); README, Timed path
+   * - F20
+     - The path's rising launch run from a reset released 1.5 ns before the clock edge (hdll,
+       tt_025C_1v80): D came out 1.5 ps (0.15%) longer than from an operating point that holds the
+       launch flop's 0, so the figure moved with the wait after the reset.
+     - low
+     - Every flop's bit is held on its slave latch node in the operating point (an initial condition,
+       as the characteriser sets a flop's bit) and the reset stays high, so both launch polarities start
+       from rest. D with the clock edge at 2 ns and at 4 ns agrees within 0.1 ps.
+     - tests/test_timedpath.py::test_d_does_not_move_with_the_wait_before_the_edge
+

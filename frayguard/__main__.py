@@ -31,10 +31,11 @@ def main(argv=None):
     commands.add_parser("check-vth", help="measure every device's threshold shift at every corner")
     commands.add_parser("check-disable", help="compare the disable delays of ebufn_2 with a separate simulation")
     commands.add_parser("check-constraints", help="simulate each flop constraint at its written value and 10% short")
+    commands.add_parser("path", help="time the registered path in OpenSTA against ngspice at every fixed corner")
     check_read = commands.add_parser("check-read", help="read each built library in OpenSTA")
     check_read.add_argument("--lib", action="append", required=True)
     arguments, rest = parser.parse_known_args(argv)
-    if rest and arguments.command not in ("check-vth", "check-disable", "check-constraints"):
+    if rest and arguments.command not in ("check-vth", "check-disable", "check-constraints", "path"):
         parser.error(f"unrecognised arguments: {' '.join(rest)}")
 
     if arguments.command == "netlists":
@@ -70,6 +71,9 @@ def main(argv=None):
     elif arguments.command == "check-constraints":
         from . import constraintcheck
         return constraintcheck.main(rest, prog="python -m frayguard check-constraints")
+    elif arguments.command == "path":
+        from . import timedpath
+        return timedpath.main(rest, prog="python -m frayguard path")
     elif arguments.command == "check-vth":
         from . import vthcheck
         return vthcheck.main(rest, prog="python -m frayguard check-vth")

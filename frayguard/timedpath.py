@@ -1,0 +1,652 @@
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import textwrap
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from . import assemble, cells, corners, flop, kit, netlists, spef, spice
+from .characterise import Thresholds
+from .flow import workers
+
+HERE = Path(__file__).resolve().parent / "path"
+DECK = "path.sp"
+TOP = "registered_path"
+BUILD = kit.BUILD / "path"
+REPORT = kit.ROOT / "reports" / "paths.md"
+TECH_LEF = kit.PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+
+# the hdll cells sit on the sky130hd metal stack and unithd site, so both take this platform's layer RC
+PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd"
+
+CLOCK_SLEW = 0.1            # ns, the clock port's slew in OpenSTA
+LIMIT = 0.10                # |OpenSTA arrival - D| over D
+SDF_LIMIT = 0.01            # arrival with the SDF annotated against Liberty and SPEF
+PATH_CELLS = ("a21oi_2", "xor2_1", "nand3_4", "mux2_1")
+SIX = tuple(kit.CELLS)
+
+# side inputs of the timed path, each in the one state that sensitises its arc
+SIDES = {"aoi_a2": 1, "aoi_b1": 0, "xor_b": 0, "nand_b": 1, "nand_c": 1, "mux_a0": 0, "mux_a1": 1}
+
+# transient, ns
+CLOCK_EDGE = 2.0
+SETTLE = 8.0
+MAX_STEP = 0.005
+
+
+class PathError(RuntimeError):
+    pass
+
+
+# TOOLS
+
+def run_tool(command, folder, settings, name):
+    """One tool run in the path's folder, its settings in the environment; a non-zero exit fails."""
+    if shutil.which(command[0]) is None:
+        raise PathError(f"{command[0]} is not on PATH, and the {name} step needs it")
+    environment = {**os.environ, **{key: str(value) for key, value in settings.items()}}
+    result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    log = Path(folder) / f"{name}.log"
+    log.write_text(output)
+    if result.returncode != 0:
+        tail = "\n".join(output.strip().splitlines()[-8:])
+        raise PathError(f"{name}: {command[0]} exit {result.returncode}, see {log}\n{tail}")
+    return output
+
+
+# NETLIST
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    pins: dict              # pin -> net name, or "1'b0" / "1'b1"
+
+
+@dataclass
+class Netlist:
+    module: str
+    ports: dict             # name -> input or output
+    instances: list = field(default_factory=list)
+
+    def cells(self):
+        return sorted({instance.cell for instance in self.instances})
+
+    def driver(self, net, library):
+        """The instance whose output pin drives a net."""
+        found = [instance for instance in self.instances
+                 for pin, name in instance.pins.items() if name == net and pin in library.outputs(instance.cell)]
+        if len(found) != 1:
+            raise PathError(f"net {net} has {len(found)} drivers in the mapped netlist")
+        return found[0]
+
+
+IDENTIFIER = r"[A-Za-z_][A-Za-z0-9_$]*"
+CONSTANTS = ("1'b0", "1'b1")
+
+
+def read_netlist(path):
+    """A flat netlist as Yosys writes it: ports, wires and cell instances with named connections."""
+    path = Path(path)
+    if not path.exists():
+        raise PathError(f"mapped netlist {path} missing")
+    text = re.sub(r"/\*.*?\*/", "", path.read_text(), flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+    modules = re.findall(rf"\bmodule\s+({IDENTIFIER})\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, flags=re.S)
+    if len(modules) != 1:
+        raise PathError(f"{path}: {len(modules)} modules, expected one flat module")
+    module, _header, body = modules[0]
+    netlist = Netlist(module, {})
+    for statement in (part.strip() for part in body.split(";")):
+        if not statement:
+            continue
+        words = statement.split()
+        if words[0] in ("input", "output"):
+            if len(words) != 2 or not re.fullmatch(IDENTIFIER, words[1]):
+                raise PathError(f"{path}: port declaration {statement!r} is not one scalar port")
+            netlist.ports[words[1]] = words[0]
+        elif words[0] == "wire":
+            if len(words) != 2 or not re.fullmatch(IDENTIFIER, words[1]):
+                raise PathError(f"{path}: wire declaration {statement!r} is not one scalar wire")
+        elif words[0] == "assign":
+            raise PathError(f"{path}: {statement!r}; a mapped netlist joins nets only through cells")
+        else:
+            netlist.instances.append(_instance(statement, path))
+    if not netlist.instances:
+        raise PathError(f"{path}: no cell instances")
+    return netlist
+
+
+def _instance(statement, path):
+    found = re.fullmatch(rf"({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)", statement, flags=re.S)
+    if not found:
+        raise PathError(f"{path}: cannot read {statement!r}")
+    cell, name, body = found.groups()
+    pins = {}
+    for part in (piece.strip() for piece in body.split(",")):
+        connection = re.fullmatch(rf"\.({IDENTIFIER})\s*\(\s*({IDENTIFIER}|1'b[01])?\s*\)", part)
+        if not connection:
+            raise PathError(f"{path}: cannot read the connection {part!r} of {name}")
+        pin, net = connection.groups()
+        if net is None:
+            raise PathError(f"{path}: pin {pin} of {name} is left open")
+        pins[pin] = net
+    return Instance(name, cell, pins)
+
+
+# CELLS OF THE WRITTEN LIBRARY
+
+@dataclass(frozen=True)
+class CellPorts:
+    """Subcircuit ports of each extracted cell netlist and the outputs of each cell."""
+    lib_name: str
+
+    def subcircuit(self, cell):
+        path = netlists.netlist_path(self.lib_name, cell)
+        if not path.exists():
+            raise PathError(f"cell netlist {path} missing; run python -m frayguard netlists")
+        for line in path.read_text().splitlines():
+            if line.lower().startswith(".subckt"):
+                words = line.split()
+                if words[1] != cell:
+                    raise PathError(f"{path} holds {words[1]}, not {cell}")
+                return path, words[2:]
+        raise PathError(f"{path} has no .subckt line")
+
+    def outputs(self, cell):
+        return cell_outputs(self.lib_name, cell)
+
+
+@lru_cache(maxsize=None)
+def cell_outputs(lib_name, cell):
+    return frozenset(cells.load_cell(lib_name, kit.library(lib_name).short(cell)).outputs)
+
+
+def check_cells(netlist, lib_name):
+    """Only the six cells, and an ebufn_2 on an output port."""
+    lib = kit.library(lib_name)
+    allowed = {lib.cell(short) for short in SIX}
+    outside = [cell for cell in netlist.cells() if cell not in allowed]
+    if outside:
+        raise PathError(f"the mapped netlist holds cells outside the six: {', '.join(outside)}")
+    outputs = {name for name, direction in netlist.ports.items() if direction == "output"}
+    driven = [instance for instance in netlist.instances
+              if instance.cell == lib.cell("ebufn_2") and instance.pins.get("Z") in outputs]
+    if not driven:
+        raise PathError("no ebufn_2 drives an output of the mapped netlist")
+
+
+# YOSYS
+
+def map_design(lib_name, liberty, folder):
+    lib = kit.library(lib_name)
+    netlist = folder / f"{TOP}.v"
+    netlist.unlink(missing_ok=True)
+    run_tool(["yosys", "-q", "-c", str(HERE / "map.tcl")], folder,
+             {"FRAYGUARD_LIBERTY": liberty, "FRAYGUARD_PREFIX": lib.prefix, "FRAYGUARD_NETLIST": netlist}, "map")
+    mapped = read_netlist(netlist)
+    check_cells(mapped, lib_name)
+    return netlist, mapped
+
+
+PROVEN = re.compile(r"Of those cells (\d+) are proven and (\d+) are unproven")
+
+
+def prove(lib_name, liberty, netlist, folder):
+    """The mapped netlist against the RTL, the cells' functions read from the written library."""
+    try:
+        output = run_tool(["yosys", "-c", str(HERE / "equiv.tcl")], folder,
+                          {"FRAYGUARD_LIBERTY": liberty, "FRAYGUARD_PREFIX": kit.library(lib_name).prefix,
+                           "FRAYGUARD_NETLIST": netlist}, "equiv")
+    except PathError as error:
+        if shutil.which("yosys") is None:
+            raise
+        raise PathError(f"equivalence of {netlist} not proven: {error}") from error
+    counts = [(int(proven), int(unproven)) for proven, unproven in PROVEN.findall(output)]
+    if len(counts) != 2 or any(unproven or not proven for proven, unproven in counts):
+        raise PathError(f"equivalence of {netlist} not proven in both proofs: {counts}, see {folder / 'equiv.log'}")
+    return counts
+
+
+# OPENROAD
+
+def place(lib_name, liberty, netlist, folder):
+    spef_path, def_path = folder / f"{TOP}.spef", folder / f"{TOP}.def"
+    spef_path.unlink(missing_ok=True)
+    run_tool(["openroad", "-no_init", "-no_splash", "-exit", str(HERE / "place.tcl")], folder,
+             {"FRAYGUARD_TECH_LEF": TECH_LEF, "FRAYGUARD_CELL_LEF": kit.library(lib_name).lef,
+              "FRAYGUARD_LIBERTY": liberty, "FRAYGUARD_NETLIST": netlist, "FRAYGUARD_PLATFORM": PLATFORM,
+              "FRAYGUARD_SPEF": spef_path, "FRAYGUARD_DEF": def_path}, "place")
+    if not spef_path.exists():
+        raise PathError(f"OpenROAD wrote no SPEF at {spef_path}")
+    return spef_path
+
+
+# OPENSTA
+
+@dataclass(frozen=True)
+class StaPath:
+    edge: str               # rise or fall at the capture flop's D
+    arrival: float          # ns, from the launch flop's CLK pin (50%) to the capture flop's D (50%)
+    cells: tuple            # cell of each instance on the data path, in order
+    startpoint: str
+
+
+def sta_paths(report, edge=None):
+    """Data paths of an OpenSTA JSON report; a missing, empty or garbled report fails."""
+    report = Path(report)
+    if not report.exists():
+        raise PathError(f"OpenSTA report {report} missing")
+    try:
+        checks = json.loads(report.read_text())["checks"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise PathError(f"OpenSTA report {report} cannot be read: {error}") from error
+    if not checks:
+        raise PathError(f"OpenSTA report {report} holds no path")
+    paths = []
+    for check in checks:
+        try:
+            clock = check["source_clock_path"][-1]["arrival"]
+            points = check["source_path"]
+            arrival = check["data_arrival_time"]
+            cells_on = []
+            for point in points:
+                if point["instance"] and (not cells_on or cells_on[-1][0] != point["instance"]):
+                    cells_on.append((point["instance"], point["cell"]))
+            paths.append(StaPath(edge or "", 1e9 * (float(arrival) - float(clock)),
+                                 tuple(cell for _instance, cell in cells_on), check["startpoint"]))
+        except (KeyError, IndexError, TypeError, ValueError) as error:
+            raise PathError(f"OpenSTA report {report} lacks a field: {error}") from error
+    return paths
+
+
+def time_path(liberty, netlist, spef_path, folder, sdf_out=None, sdf_in=None):
+    """One OpenSTA session: the worst path and the capture flop's D rising and falling. Any warning fails."""
+    reports = folder / ("sdf_reports" if sdf_in else "reports")
+    reports.mkdir(parents=True, exist_ok=True)
+    for stale in reports.glob("*.json"):
+        stale.unlink()
+    settings = {"FRAYGUARD_LIBERTY": liberty, "FRAYGUARD_NETLIST": netlist, "FRAYGUARD_SPEF": spef_path,
+                "FRAYGUARD_CLOCK_SLEW": f"{CLOCK_SLEW:g}", "FRAYGUARD_REPORTS": reports,
+                "FRAYGUARD_SIDES": " ".join(f"{port} {level}" for port, level in SIDES.items())}
+    if sdf_out:
+        settings["FRAYGUARD_SDF_OUT"] = sdf_out
+    if sdf_in:
+        settings["FRAYGUARD_SDF_IN"] = sdf_in
+    name = "sta_sdf" if sdf_in else "sta"
+    output = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(HERE / "time_path.tcl")], folder, settings, name)
+    complaints = [line for line in output.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
+    if complaints:
+        raise PathError(f"OpenSTA complained in {folder / (name + '.log')}: {complaints[0].strip()}")
+    worst = sta_paths(reports / "worst.json")
+    edges = {edge: sta_paths(reports / f"{edge}.json", edge)[0] for edge in ("rise", "fall")}
+    launch = re.findall(r"^launch (\S+)$", output, flags=re.M)
+    if len(launch) != 1:
+        raise PathError(f"OpenSTA did not name the launch flop, see {folder / (name + '.log')}")
+    for edge, path in edges.items():
+        if not path.startpoint.startswith(launch[0] + "/"):
+            raise PathError(f"OpenSTA's path to D {edge} starts at {path.startpoint}, not at the launch flop "
+                            f"{launch[0]}")
+    return worst[0], edges
+
+
+def check_worst(worst, lib_name):
+    lib = kit.library(lib_name)
+    missing = [short for short in PATH_CELLS if lib.cell(short) not in worst.cells]
+    if missing:
+        raise PathError(f"OpenSTA's worst path from {worst.startpoint} lacks {', '.join(missing)}: "
+                        f"{' '.join(worst.cells)}")
+
+
+def check_sdf(edges, annotated, limit=SDF_LIMIT):
+    """Each edge's arrival with the SDF annotated against the one from Liberty and SPEF."""
+    for edge, path in edges.items():
+        other = annotated[edge].arrival
+        if abs(other - path.arrival) > limit * abs(path.arrival):
+            raise PathError(f"D {edge}: {other:.4f} ns with the SDF against {path.arrival:.4f} ns from Liberty "
+                            f"and SPEF, beyond {100 * limit:g}%")
+
+
+# TRANSISTOR-LEVEL RUN
+
+def node(name):
+    """A SPICE node for a SPEF node or net name."""
+    return "n_" + re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def check_nodes(parasitics, netlist):
+    """Two SPEF or netlist names must never become one SPICE node."""
+    names = set(netlist.ports) | {net for instance in netlist.instances for net in instance.pins.values()}
+    for found in parasitics.nets.values():
+        names |= {name for name, _direction in found.pins}
+        names |= {where for where, _farads in found.grounded}
+        names |= {end for first, second, _value in found.resistors + found.coupled for end in (first, second)}
+    seen = {}
+    for name in sorted(names - set(CONSTANTS)):
+        other = seen.setdefault(node(name), name)
+        if other != name:
+            raise PathError(f"{other} and {name} would both be the SPICE node {node(name)}")
+
+
+def pin_node(parasitics, net, instance, pin):
+    found = parasitics.nets.get(net)
+    if found is None:
+        return node(net)
+    name = f"{instance}{parasitics.delimiter}{pin}"
+    if name not in {pin_name for pin_name, _direction in found.pins}:
+        raise PathError(f"SPEF net {net} does not list the pin {name}")
+    return node(name)
+
+
+def port_node(parasitics, port):
+    found = parasitics.nets.get(port)
+    if found is None:
+        return node(port)
+    if port not in {name for name, _direction in found.pins}:
+        raise PathError(f"SPEF net {port} does not list its port")
+    return node(port)
+
+
+def wire_lines(parasitics, netlist):
+    """Every SPEF resistor and capacitor as a SPICE element; a net of two or more pins must have its RC."""
+    used = {}
+    for instance in netlist.instances:
+        for net in instance.pins.values():
+            if net not in CONSTANTS:
+                used[net] = used.get(net, 0) + 1
+    for port in netlist.ports:
+        used[port] = used.get(port, 0) + 1
+    lines, seen, coupled = [], set(), set()
+    for net, count in sorted(used.items()):
+        found = parasitics.nets.get(net)
+        if found is None:
+            if count > 1:
+                raise PathError(f"net {net} joins {count} pins but the SPEF has no parasitics for it")
+            continue
+        for number, (first, second, ohms) in enumerate(found.resistors):
+            lines.append(f"r{len(seen)}_{number} {node(first)} {node(second)} {ohms:.6g}")
+        for number, (where, farads) in enumerate(found.grounded):
+            lines.append(f"c{len(seen)}_{number} {node(where)} 0 {farads:.6g}")
+        # a coupling capacitor is listed under both of its nets
+        for number, (first, second, farads) in enumerate(found.coupled):
+            pair = frozenset((first, second))
+            if pair not in coupled:
+                coupled.add(pair)
+                lines.append(f"cc{len(seen)}_{number} {node(first)} {node(second)} {farads:.6g}")
+        seen.add(net)
+    return lines
+
+
+def instance_lines(netlist, parasitics, ports):
+    rails = {"VPWR": "pw", "VGND": "0", "VPB": "pb", "VNB": "nb"}
+    constants = {"1'b0": "0", "1'b1": "pw"}
+    lines, used = [], set()
+    for instance in netlist.instances:
+        _path, order = ports.subcircuit(instance.cell)
+        nodes = []
+        for pin in order:
+            if pin in rails:
+                nodes.append(rails[pin])
+            elif pin not in instance.pins:
+                raise PathError(f"{instance.name}: pin {pin} of {instance.cell} is not connected")
+            elif instance.pins[pin] in constants:
+                nodes.append(constants[instance.pins[pin]])
+            else:
+                nodes.append(pin_node(parasitics, instance.pins[pin], instance.name, pin))
+        extra = set(instance.pins) - set(order)
+        if extra:
+            raise PathError(f"{instance.name}: {instance.cell} has no pins {sorted(extra)}")
+        lines.append(f"x{instance.name.lower()} {' '.join(nodes)} {instance.cell}")
+        used.add(instance.cell)
+    return lines, sorted(used)
+
+
+def ramp(start, rise, low, high):
+    return f"pwl(0 {low} {start:.6g}n {low} {start + rise:.6g}n {high})"
+
+
+def stimulus_lines(netlist, parasitics, polarity, thresholds):
+    """Clock, reset, data, enable and side inputs. The launch flop moves to the data's level at the edge."""
+    full = thresholds.ramp(CLOCK_SLEW)
+    lines = [f"vclk {port_node(parasitics, 'clk')} 0 {ramp(CLOCK_EDGE, full, '0', '{vdd}')}",
+             f"vrst {port_node(parasitics, 'rst_n')} 0 {{vdd}}",
+             f"vdata {port_node(parasitics, 'data')} 0 {'{vdd}' if polarity == 'rise' else '0'}",
+             f"venable {port_node(parasitics, 'enable_n')} 0 0"]
+    for port, level in SIDES.items():
+        lines.append(f"v{port} {port_node(parasitics, port)} 0 {'{vdd}' if level else '0'}")
+    missing = set(netlist.ports) - {"clk", "rst_n", "data", "enable_n", "out", *SIDES}
+    if missing:
+        raise PathError(f"inputs {sorted(missing)} of the mapped netlist have no source")
+    return lines
+
+
+def stored_lines(lib_name, netlist, library, polarity):
+    """Every flop's bit, held on its slave latch node during the operating point as the characteriser
+    holds it, since an operating point does not set a stored bit. The launch flop holds the level it
+    leaves, and the capture flop the level its D has before the edge, so that it stays still. A reset
+    released before the edge moved the rising D by 1.5 ps (design review F20), so no reset is used."""
+    latch = flop.storage_node(cells.load_cell(lib_name, "dfrtp_1"))
+    leaving = 0 if polarity == "rise" else 1
+    bits = {"launch": leaving, "capture": leaving, "parity": 0}
+    lines = []
+    for net, bit in bits.items():
+        instance = netlist.driver(net, library)
+        lines.append(f".ic v(x{instance.name.lower()}.{latch})={'{vdd}' if bit else '0'}")
+    return lines
+
+
+def spice_deck(lib_name, level, netlist, parasitics, polarity):
+    library = CellPorts(lib_name)
+    launch = netlist.driver("launch", library)
+    capture = netlist.driver("capture", library)
+    thresholds = Thresholds.of(lib_name)
+    check_nodes(parasitics, netlist)
+    instances, used = instance_lines(netlist, parasitics, library)
+    clock_pin = pin_node(parasitics, launch.pins["CLK"], launch.name, "CLK")
+    data_pin = pin_node(parasitics, capture.pins["D"], capture.name, "D")
+    stop = CLOCK_EDGE + SETTLE
+    return spice.render(
+        DECK, lib=lib_name, corner=level.name, models=kit.MODELS, aged=netlists.AGED_MODELS,
+        netlists="\n".join(f'.include "{library.subcircuit(cell)[0]}"' for cell in used),
+        vdd=f"{level.vdd:g}", nbti=f"{level.nbti:g}", pbti=f"{level.pbti:g}", vbp=f"{level.vbp:g}",
+        vbn=f"{level.vbn:g}", stimulus="\n".join(stimulus_lines(netlist, parasitics, polarity, thresholds)),
+        instances="\n".join(instances), wires="\n".join(wire_lines(parasitics, netlist)),
+        stored="\n".join(stored_lines(lib_name, netlist, library, polarity)),
+        step=f"{MAX_STEP:g}n", stop=f"{stop:g}n", after=f"{CLOCK_EDGE:g}n", clock=clock_pin, data=data_pin,
+        launch_q=pin_node(parasitics, "launch", launch.name, "Q"), edge=polarity,
+        clock_half=f"{thresholds.input_rise:g}*{level.vdd:g}",
+        data_half=f"{(thresholds.output_rise if polarity == 'rise' else thresholds.output_fall):g}*{level.vdd:g}")
+
+
+def measure(text, level, polarity):
+    """D from the printed measures; a missing measure, a wrong corner or a launch that did not move fails."""
+    names = ["clock_50", "data_50", "launch_50", "data_start", "data_end",
+             "p_vdd", "p_nbti", "p_pbti", "p_vbp", "p_vbn"]
+    values = spice.parse(text, names, prefix="@@ ")
+    for name, value in {"vdd": level.vdd, **level.params()}.items():
+        if abs(values[f"p_{name}"] - value) > 1e-9:
+            raise spice.MeasureError(f"{level.name} ran with {name} = {values[f'p_{name}']}, not {value}")
+    start, end = (0.0, level.vdd) if polarity == "rise" else (level.vdd, 0.0)
+    for name, expected in (("data_start", start), ("data_end", end)):
+        if abs(values[name] - expected) > 0.1 * level.vdd:
+            raise spice.MeasureError(f"{level.name} {polarity}: capture D at {values[name]:.3f} V for {name}, "
+                                     f"expected {expected:g} V")
+    if not values["clock_50"] < values["launch_50"] < values["data_50"]:
+        raise spice.MeasureError(f"{level.name} {polarity}: the edges at CLK {values['clock_50']:.4g} s, launch Q "
+                                 f"{values['launch_50']:.4g} s and D {values['data_50']:.4g} s are out of order")
+    return 1e9 * (values["data_50"] - values["clock_50"])
+
+
+def run_spice(lib_name, level, netlist, parasitics, folder):
+    delays = {}
+    for polarity in ("rise", "fall"):
+        deck = spice_deck(lib_name, level, netlist, parasitics, polarity)
+        text = spice.run(deck, folder / f"spice_{polarity}", name="path")
+        delays[polarity] = measure(text, level, polarity)
+    return delays
+
+
+# COMPARISON
+
+def slower(delays):
+    """The polarity with the larger D, and D."""
+    if set(delays) != {"rise", "fall"}:
+        raise PathError(f"D needs both launch polarities, got {sorted(delays)}")
+    edge = max(delays, key=lambda name: (delays[name], name == "fall"))
+    return edge, delays[edge]
+
+
+def error(arrival, delay):
+    if arrival is None or delay is None or delay <= 0:
+        raise PathError(f"cannot compare an arrival of {arrival} ns with a D of {delay} ns")
+    return (arrival - delay) / delay
+
+
+def passes(arrival, delay, limit=LIMIT):
+    return abs(error(arrival, delay)) <= limit
+
+
+# ONE CORNER
+
+@dataclass
+class CornerResult:
+    lib: str
+    corner: str
+    delays: dict            # polarity -> D, ns
+    arrivals: dict          # polarity -> OpenSTA arrival, ns
+    cells: tuple
+    sdf_arrivals: dict
+    seconds: float
+
+    def errors(self):
+        return {edge: error(self.arrivals[edge], self.delays[edge]) for edge in self.delays}
+
+    def passed(self):
+        return all(abs(value) <= LIMIT for value in self.errors().values())
+
+
+def run_corner(lib_name, level, log=print):
+    start = time.time()
+    liberty = assemble.built_path(lib_name, level.name)
+    if not liberty.exists():
+        raise PathError(f"written library {liberty} missing")
+    folder = BUILD / lib_name / level.name
+    folder.mkdir(parents=True, exist_ok=True)
+
+    netlist_path, netlist = map_design(lib_name, liberty, folder)
+    prove(lib_name, liberty, netlist_path, folder)
+    spef_path = place(lib_name, liberty, netlist_path, folder)
+    parasitics = spef.read(spef_path)
+
+    sdf = folder / f"{TOP}.sdf"
+    sdf.unlink(missing_ok=True)
+    worst, edges = time_path(liberty, netlist_path, spef_path, folder, sdf_out=sdf)
+    check_worst(worst, lib_name)
+    if not sdf.exists():
+        raise PathError(f"OpenSTA wrote no SDF at {sdf}")
+    _worst, annotated = time_path(liberty, netlist_path, spef_path, folder, sdf_in=sdf)
+    check_sdf(edges, annotated)
+
+    delays = run_spice(lib_name, level, netlist, parasitics, folder)
+    result = CornerResult(lib_name, level.name, delays, {edge: path.arrival for edge, path in edges.items()},
+                          worst.cells, {edge: path.arrival for edge, path in annotated.items()}, time.time() - start)
+    for edge in ("rise", "fall"):
+        log(f"path {lib_name} {level.name} D {edge}: SPICE {delays[edge]:.4f} ns, OpenSTA {result.arrivals[edge]:.4f} "
+            f"ns ({100 * result.errors()[edge]:+.2f}%)")
+    return result
+
+
+# REPORT
+
+def commit():
+    """The checkout's commit, marked when its tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=kit.ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside a git checkout"
+    return f"{head} with uncommitted changes" if dirty else head
+
+
+def write_report(results, started, path=REPORT):
+    intro = (
+        f"Written by `python -m frayguard path`, started {started} on {len(os.sched_getaffinity(0))} cores, "
+        f"at commit {commit()}. "
+        "The registered design in frayguard/path/ is mapped by Yosys onto each written library, proved equal to "
+        "its RTL with the library's functions, placed and globally routed by OpenROAD on the kit's LEF, and timed "
+        f"by OpenSTA from the Liberty and the SPEF with a clock slew of {CLOCK_SLEW:g} ns. The same netlist is run "
+        "in ngspice from the extracted aged cell netlists with the SPEF's resistors and capacitors. D runs from "
+        "the launch flop's CLK pin (50%) to the capture flop's D (50%), for each edge at D. A launch that rises "
+        "makes D rise. The error is OpenSTA's arrival less D, over D, and must stay within "
+        f"{100 * LIMIT:g}%. The SDF column is OpenSTA's arrival in a second session that reads the SDF it wrote.")
+    lines = [
+        "# Timed path",
+        "",
+        *textwrap.wrap(intro, 100),
+        "",
+        "| library | corner | edge at D | D (ns) | OpenSTA (ns) | error | with SDF (ns) | slower |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        slow, _delay = slower(result.delays)
+        for edge in ("rise", "fall"):
+            lines.append(f"| {result.lib} | {result.corner} | {edge} | {result.delays[edge]:.4f} | "
+                         f"{result.arrivals[edge]:.4f} | {100 * result.errors()[edge]:+.2f}% | "
+                         f"{result.sdf_arrivals[edge]:.4f} | {'yes' if edge == slow else ''} |")
+    lines += ["", "Cells on OpenSTA's worst path:", ""]
+    for result in results:
+        shorts = " ".join(cell.split("__", 1)[1] for cell in result.cells)
+        lines.append(f"- {result.lib} {result.corner}: {shorts}")
+    worst = {}
+    for result in results:
+        for value in result.errors().values():
+            if abs(value) > abs(worst.get(result.lib, 0.0)):
+                worst[result.lib] = value
+    lines += ["", "Worst error: " + ", ".join(f"{lib} {100 * value:+.2f}%" for lib, value in worst.items()) + ".", ""]
+    path.write_text("\n".join(lines))
+    return path
+
+
+# COMMAND
+
+def main(argv=None, prog="python -m frayguard path"):
+    parser = argparse.ArgumentParser(prog=prog, description="time the registered path in OpenSTA and in ngspice "
+                                                            "at every fixed corner")
+    parser.add_argument("--lib", action="append", required=True)
+    parser.add_argument("--corner", action="append", help="a fixed corner (default: all four)")
+    parser.add_argument("--report", type=Path, default=REPORT)
+    arguments = parser.parse_args(argv)
+
+    started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    jobs = [(lib_name, level) for lib_name in arguments.lib
+            for level in (corners.by_name(lib_name, arguments.corner) if arguments.corner else corners.fixed(lib_name))]
+
+    # each corner in its own folder, one ngspice run at a time in each
+    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), workers()))) as pool:
+        futures = [pool.submit(run_corner, lib_name, level) for lib_name, level in jobs]
+    results, failed = [], False
+    for (lib_name, level), future in zip(jobs, futures):
+        try:
+            result = future.result()
+        except (PathError, spef.SpefError, spice.MeasureError, OSError, ValueError) as problem:
+            print(f"path {lib_name} {level.name}: FAIL {problem}")
+            failed = True
+            continue
+        results.append(result)
+        verdict = "PASS" if result.passed() else f"FAIL, OpenSTA beyond {100 * LIMIT:g}% of D"
+        print(f"path {lib_name} {level.name}: {verdict} ({result.seconds:.0f} s)")
+        failed = failed or not result.passed()
+    if results:
+        write_report(results, started, arguments.report)
+    print("path: " + ("FAIL" if failed else "PASS"))
+    return 1 if failed else 0

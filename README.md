@@ -18,35 +18,37 @@ Two commands, from a clone:
 | command | what it does |
 |---|---|
 | `make library` | the main job: netlists, grid refinement, every corner of both libraries, Liberty into liberty/ |
-| `make check` | the tests: unit tests, the threshold check, a fixed sample characterised afresh, `signoff run` for both libraries |
+| `make check` | the tests: unit tests, the threshold check, a fixed sample characterised afresh, the timed path, `signoff run` for both libraries |
 
 Both create the venv (.venv, with numpy, scipy, liberty-parser and pytest) on first use. The
-machine needs ngspice, Magic, Yosys, OpenSTA (`sta`), the sky130A kit and sky130_fd_sc_hdll in
-$PDK_ROOT, and `signoff`, the sign-off command that judges what the project builds. Only a last line
+machine needs ngspice, Magic, Yosys, OpenSTA (`sta`), OpenROAD (`openroad`) with the installed flow's
+sky130hd platform in $FLOW_HOME/platforms, `patch` for the tests, the sky130A kit and sky130_fd_sc_hdll
+in $PDK_ROOT, and `signoff`, the sign-off command that judges what the project builds. Only a last line
 of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list (signoff/pending), which `make check` and CI print.
 
 ## Results
 
 All six cells are built: a21oi_2, mux2_1, xor2_1, nand3_4, ebufn_2 and dfrtp_1, in both libraries at
-all four corners (liberty/), except hd's dfrtp_1 at tt_025C_1v80, which is left out because one of
-its setup tables misses at a grid-cell centre (below). The compensated corners and the path check
-are not built yet and stand in signoff/pending.
+all four corners (liberty/). The registered path is timed in OpenSTA against ngspice at the four
+corners of both libraries, within 3.2% everywhere (Timed path, below). The compensated corners are not
+built yet and stand in signoff/pending.
 
 | library | kit median error, tt_025C_1v80 | kit median of constraints | arcs checked by signoff | verdict |
 |---|---|---|---|---|
-| hd | 7.11% | none (dfrtp_1 left out) | 781 of 790 pass | SIGNOFF OPEN |
-| hdll | 6.53% | 13.3% | 994 of 1001 pass | SIGNOFF OPEN |
+| hd | 6.77% | 15.0% | 812 of 821 pass | SIGNOFF OPEN |
+| hdll | 6.53% | 12.9% | 994 of 1001 pass | SIGNOFF OPEN |
 
 These figures are from `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the
 libraries with refined constraint tables (kit_median_error_tt_025C_1v80_extracted_pct and
 kit_median_error_tt_025C_1v80_constraints_pct in build/signoff/LIB/report.json; the bound is 10% on
 extracted netlists, and the constraints are not judged against the kit). hd's delay and slew median
-was 6.77% with dfrtp_1 in its tt_025C_1v80 library, and it is 7.11% without it, the same as with the
-five other cells alone before dfrtp_1 was built. Signoff compares every point of our tables with the
-kit's table interpolated there. At the 63 kit points of hdll's refined constraint tables the median is
-10.1% (10.2% before refinement, from models/reference.tt_025C_1v80.csv), and over all 631 points it is
-13.3%, because between its three points the kit's table is a straight line. With a21oi_2 and nand3_4
+is 6.77% with dfrtp_1 in its tt_025C_1v80 library, and was 7.11% while dfrtp_1 was left out, the same
+as with the five other cells alone. Signoff compares every point of our tables with the kit's table
+interpolated there. At the 63 kit points of the refined constraint tables the median is 14.8% in hd
+and 10.1% in hdll (14.6% and 10.2% before refinement, from models/reference.tt_025C_1v80.csv), and
+over all 809 and 631 points it is 15.0% and 12.9%, because between its three points the kit's table
+is a straight line. With a21oi_2 and nand3_4
 alone the delay and slew medians were 5.00% and 4.79%. The furthest cell is ebufn_2 (medians per cell before dfrtp_1: hd mux2_1 9.3%, xor2_1 9.3%, ebufn_2
 13.8%; hdll 7.8%, 9.6% and 18.1%, from build/signoff/LIB/models/reference.tt_025C_1v80.csv), most of
 all in the transitions of ebufn_2's A to Z and mux2_1's rises. The extracted ebufn_2 drives its Z
@@ -54,7 +56,7 @@ with its own drain junctions, 5.37 fF with the driver off (hd fresh, the larger 
 against the kit's 2.75 fF pin capacitance, so its edges into small loads are slower than the kit's.
 
 Every arc of dfrtp_1 passes signoff at every corner where it is written, its constraint items among
-them (27 in hd, 36 in hdll: at one grid point the cell works at each setup, hold, recovery, removal
+them (36 in each library: at one grid point the cell works at each setup, hold, recovery, removal
 and pulse width and is disturbed 30% short of it). Our constraints lie further from the kit's than
 the delays do. The kit's pulse widths at the 0.5 and 1.5 ns slews are the full
 ramp of the pulse (0.8333 and 2.5 ns in hd), while ours are the narrowest runt pulses whose
@@ -96,10 +98,12 @@ Every arc passed its last refinement check, the worst centres being in reports/r
 and reports/refinement_hdll.md. dfrtp_1's constraint tables were refined on their own axes
 (reports/constraint_centres_LIB.md, from the `refine-constraints` run in reports/library_runtime.md).
 On the kit's three-point axes their centres had missed by up to 50.9 ps (hd) and 38.2 ps (hdll).
-After three passes every table of hdll and every table of hd but one lies within 5% or 2 ps of its
-centres at every corner. hd's D setup_rising rise_constraint at tt_025C_1v80 misses by +5.59%
-(+3.63 ps at CLK slew 0.07125 ns and D slew 0.040625 ns), so dfrtp_1 is left out of hd's
-tt_025C_1v80 library and stands in signoff/pending by name with that error.
+After three passes every table of both libraries lies within 5% or 2 ps of its centres at every
+corner. hd's D setup_rising rise_constraint at tt_025C_1v80 first missed by +5.59% (+3.63 ps at CLK
+slew 0.07125 ns and D slew 0.040625 ns), which left dfrtp_1 out of hd's fresh library. Its CLK axis
+had spent its last room on intervals whose centres missed through the D axis. A crowded axis now
+keeps the midpoints whose own line misses most once they are measured (design review F18), and the
+same table's worst centre is now −0.99 ps (−1.98%).
 
 | library | CLK pulse width | setup | hold | recovery | removal | RESET_B pulse width |
 |---|---|---|---|---|---|---|
@@ -107,7 +111,7 @@ tt_025C_1v80 library and stands in signoff/pending by name with that error.
 | hdll | 6 | 13 × 9 | 13 × 10 | 10 × 9 | 6 × 5 | 5 |
 
 `check-constraints` found the flop working at the written value and failing 10% short of it at the
-middle point of all 63 written constraint tables of both libraries and corners, and each table's
+middle point of all 72 written constraint tables of both libraries and corners, and each table's
 value at one grid-cell centre within 5% or 2 ps of Liberty's there (reports/constraint_check.md). `check-disable` found every written disable
 delay within 0.16% of its own second simulation, at the middle point of every disable table of both
 libraries at all four corners (reports/disable_check.md, on the libraries of commit b73991b). `check-vth` found every PMOS threshold
@@ -311,7 +315,7 @@ value by at most 0.17%. A net that passes fresh can fail at an aged corner, and
 The kit's pulse widths at the 0.5 and 1.5 ns slews are the full ramp of the pulse, 0.5/0.6 and
 1.5/0.6 ns in hd. Ours are the narrowest runt pulse whose capturing edge still passes with at most
 10% push-out. dfrtp_1 in hd, in ns, read from the kit's tt library and from our refined tables in
-liberty/grids/hd.json (the fresh corner's are there, though the cell is left out of that library):
+liberty/grids/hd.json:
 
 | pulse | library | slew 0.01 | slew 0.5 | slew 1.5 |
 |---|---|---|---|---|
@@ -346,6 +350,73 @@ only the gmin line changed. Our run of 2026-12-20 printed 362.66 ps with gmin = 
 with 1e-15, 1.8% apart. The test asserts that the two differ by more than 1% and that each lies
 within 1% of the earlier review's 362.7 and 369.3 ps.
 
+## Timed path
+
+The third proof is a registered path timed in OpenSTA against its own transistor-level run, with
+each written library. The design (frayguard/path/registered_path.v) has three dfrtp_1 flops. The
+path from the launch flop to the capture flop runs through a21oi_2 (A1), xor2_1 (A), nand3_4 (A) and
+mux2_1 (S), instantiated in the RTL because `abc -g` rebuilt such cells from NAND gates in probe
+designs (design review D3). A parity flop gives the mapper some logic of its own, and ebufn_2 drives
+the output. The side inputs of the path are ports, each held in the one state that sensitises its
+arc, which is therefore the state that its table holds:
+
+| port | level | arc it sensitises |
+|---|---|---|
+| aoi_a2, aoi_b1 | 1, 0 | a21oi_2 A1 to Y |
+| xor_b | 0 | xor2_1 A to X, positive unate |
+| nand_b, nand_c | 1, 1 | nand3_4 A to Y |
+| mux_a0, mux_a1 | 0, 1 | mux2_1 S to X, positive unate |
+
+`python -m frayguard path --lib hd --lib hdll` takes every written library (build/lib/LIB/) through
+these steps, each corner in its own folder under build/path/LIB/CORNER/:
+
+1. Yosys maps the design (frayguard/path/map.tcl): `tribuf` before synthesis, `dfflibmap` on the
+   library, `abc -g NAND,AOI3,XOR,MUX`, and a techmap (cells_map.v) onto the six cells. An inverter is
+   a nand3_4 driven on A with B and C tied high, and a two-input NAND ties C high. ABC's Liberty mapper
+   cannot be used, because the six cells hold no inverter. Constants stay constants. Any Yosys error
+   or a cell outside the six fails the step, and so does an output with no ebufn_2 on it.
+2. Yosys proves the mapped netlist equal to the RTL (equiv.tcl). The RTL side takes the cell table's
+   functions (cells.v) and the netlist side reads the written library's functions, so a wrong
+   function in the library fails the proof (design review D5). Yosys has no proof model of a
+   three-state buffer, so the proof runs twice with a floating output read as 0 and then as 1, which
+   together cover the enable. An unproven equivalence fails.
+3. OpenROAD places the netlist on the kit's LEF (floorplan, global and detailed placement, global
+   routing) with the layer RC of the installed flow's sky130hd platform, and writes the SPEF with
+   `estimate_parasitics -global_routing` (place.tcl). hdll uses its own cell LEF on the same tech LEF
+   and unithd site.
+4. OpenSTA reads the Liberty, the netlist and the SPEF, with a propagated clock of 0.1 ns slew and
+   the side inputs set by `set_case_analysis`, and writes the SDF (time_path.tcl). The worst path must
+   hold all four path cells. A second session reads the SDF as well, and its arrivals must agree
+   with the first's within 1%. Any warning of either session fails the step.
+5. ngspice runs the mapped netlist from the extracted aged cell netlists that signoff simulates, with
+   every resistor and capacitor of the SPEF, the corner's vdd, nbti, pbti, vbp and vbn, and a clock
+   ramp whose 20 to 80% time is the derate times 0.1 ns. Constants are tied to the rails. The rising
+   launch starts from the reset state, and the falling one from a stored 1 held on each flop's slave
+   latch node in the operating point, so each runs from rest. D is the time from the launch flop's
+   CLK pin (50%) to the capture flop's D (50%).
+6. OpenSTA's arrival at the same pin, less the clock's arrival at the launch flop's CLK pin, must
+   agree with D within 10% of D for both edges at every corner. This is an accuracy gate, and a miss
+   fails `make check`.
+
+reports/paths.md gives D, the arrival and the error of each library, corner and edge, and names its
+run. In that run the falling edge at D is the slower at every corner, and OpenSTA is later than
+ngspice at every corner and edge, by 1.2 to 1.7% for D falling and 2.7 to 3.2% for D rising:
+
+| library | corner | D falling (ns) | OpenSTA (ns) | error | D rising (ns) | OpenSTA (ns) | error |
+|---|---|---|---|---|---|---|---|
+| hd | tt_025C_1v80 | 1.3237 | 1.3459 | +1.67% | 0.9263 | 0.9557 | +3.17% |
+| hd | tt_025C_1v80_nbti25 | 1.8847 | 1.9139 | +1.55% | 1.2128 | 1.2479 | +2.89% |
+| hd | tt_025C_1v80_nbti30 | 2.0706 | 2.1029 | +1.56% | 1.3074 | 1.3429 | +2.71% |
+| hd | tt_025C_1v80_pbti10 | 1.3957 | 1.4189 | +1.66% | 0.9885 | 1.0179 | +2.97% |
+| hdll | tt_025C_1v80 | 1.4683 | 1.4899 | +1.47% | 1.0060 | 1.0379 | +3.18% |
+| hdll | tt_025C_1v80_nbti25 | 2.1744 | 2.2019 | +1.26% | 1.3620 | 1.3999 | +2.78% |
+| hdll | tt_025C_1v80_nbti30 | 2.4124 | 2.4409 | +1.18% | 1.4825 | 1.5219 | +2.66% |
+| hdll | tt_025C_1v80_pbti10 | 1.5453 | 1.5699 | +1.60% | 1.0718 | 1.1049 | +3.10% |
+
+The path ages by 56% (hd) and 64% (hdll) at nbti30 on its slower edge, and by 5% at pbti10. OpenROAD's SPEF writer leaves the capacitance of each pin node out of the *CAP lines, although the
+*D_NET total counts it (design review F19). OpenSTA and our deck read the same lines, so the
+comparison holds, but the wires carry less capacitance than OpenROAD estimated.
+
 ## Flow
 
 | step | command | writes |
@@ -359,6 +430,7 @@ within 1% of the earlier review's 362.7 and 369.3 ps.
 | Liberty read check | `python -m frayguard check-read --lib hd --lib hdll` | (prints OpenSTA's complaints) |
 | disable check | `python -m frayguard check-disable --lib hd --lib hdll --report reports/disable_check.md` | reports/disable_check.md |
 | constraint check | `python -m frayguard check-constraints --lib hd --lib hdll --report reports/constraint_check.md` | reports/constraint_check.md |
+| timed path | `python -m frayguard path --lib hd --lib hdll` | build/path/LIB/CORNER/ (netlist, SPEF, SDF, decks), reports/paths.md |
 
 Runs go in build/runs, one folder a job, each with the kit's .spiceinit and one thread. Set
 FRAYGUARD_WORKERS to limit the process pool.
@@ -487,8 +559,12 @@ its own for the constraints (frayguard/flop.py, frayguard/constraints.py).
   intervals split. A new point's bracket is centred on the linear value of the grid measured before
   it (the last pass's grid for a new grid point, this pass's for a centre), with a half-width of the
   error at the centre of the old grid cell that holds it (half that for a centre), at least 4 ps,
-  doubling at most six times. The index lists and the refined tables of every corner are committed in
-  liberty/grids/LIB.json. A table whose worst centre still misses 5% or 2 ps after the last pass
+  doubling at most six times. Where an axis asks for more midpoints than its 13 points leave room for,
+  all of them are measured across the whole other axis, and the axis keeps those that lie furthest
+  from the straight line between their neighbours, against 2.5% or 1 ps. A centre's error is the sum
+  of both axes' errors, so the order of the centres alone gave the room to intervals whose centres
+  missed through the other axis (design review F18). The index lists and the refined tables of every
+  corner are committed in liberty/grids/LIB.json. A table whose worst centre still misses 5% or 2 ps after the last pass
   leaves dfrtp_1 out of that corner's library, as a missed arc does (reports/constraint_centres_LIB.md).
 - `characterise` runs the kit's points of each constraint table only, which stay on every refined axis,
   and writes them into the committed refined table. A value that moves by more than 0.25 ps, the
@@ -568,9 +644,9 @@ committed grids: xor2_1, ebufn_2 and dfrtp_1 of hd and xor2_1 and ebufn_2 of hdl
 and tt_025C_1v80_nbti25. For dfrtp_1's constraint tables the sample re-runs only the kit's own
 points, which stay on every refined axis, and writes them into the committed refined tables; a
 committed value that moves by more than 0.25 ps stops it. It assembles whole libraries from the sample
-and the committed cells (hd's dfrtp_1 stays out of tt_025C_1v80), and runs `check-read` (any line
-OpenSTA prints fails it), `check-disable`, `check-constraints` (a middle point and one grid-cell
-centre of every written constraint table) and `signoff run` on both libraries.
+and the committed cells, and runs `check-read` (any line OpenSTA prints fails it), `check-disable`,
+`check-constraints` (a middle point and one grid-cell centre of every written constraint table), the
+timed path at the four corners of both libraries and `signoff run` on both libraries.
 Signoff's rebuilt check compares the assembled libraries with the committed ones within 1% or
 0.5 ps. The faults check plants tests/faults/nmos_shift.patch in a copy of the project, which
 `check-vth` must catch. Step times are printed at the end of each run and recorded in
