@@ -261,9 +261,9 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        the netlist with the written library's. The proof runs twice, with a floating output read as
        0 and as 1, because Yosys has no proof model of a three-state buffer and reading it as
        undefined let an ebufn_2 enable of the wrong sense pass. An unproven equivalence fails.
-     - tests/test_timedpath.py::test_a_complemented_function_in_the_library_fails_the_proof,
-       test_an_enable_of_the_wrong_sense_in_the_library_fails_the_proof,
-       test_a_swapped_cell_fails_the_proof (each a patch applied to a copy),
+     - tests/test_timedpath.py::test_a_wrong_function_in_the_library_fails_the_proof (a complemented
+       a21oi_2 and an ebufn_2 enable of the wrong sense), test_a_swapped_cell_fails_the_proof (each a
+       patch applied to a copy),
        test_the_mapped_case_is_proved_equal_to_the_rtl
    * - M1
      - Mutants that survived the tests (seed 4417): the writer's errors for a missing corner parameter,

@@ -306,11 +306,10 @@ def choose_midpoints(old_index, wide_index, room, rows):
     rows: lists of values on wide_index. Returns the kept index, sorted."""
     old_index = _index(old_index, "old index")
     wide_index = _index(wide_index, "widened index")
-    kept = [point for point in wide_index if np.isclose(old_index, point, rtol=0, atol=1e-12).any()]
-    if len(kept) != old_index.size:
+    old = [bool(np.isclose(old_index, point, rtol=0, atol=1e-12).any()) for point in wide_index]
+    if sum(old) != old_index.size:
         raise ValueError(f"widened index {wide_index.tolist()} lacks a point of {old_index.tolist()}")
-    midpoints = [k for k, point in enumerate(wide_index)
-                 if not np.isclose(old_index, point, rtol=0, atol=1e-12).any()]
+    midpoints = [k for k, found in enumerate(old) if not found]
     if room >= len(midpoints):
         return wide_index.tolist()
     if not rows:

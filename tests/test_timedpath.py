@@ -165,22 +165,25 @@ def test_the_mapped_case_is_proved_equal_to_the_rtl(tmp_path):
     assert timedpath.prove("hd", LIBRARY, NETLIST, tmp_path) == [(23, 0), (23, 0)]
 
 
+def patched_copy(tmp_path, source, relative, patch):
+    copy = tmp_path / relative / source.name
+    copy.parent.mkdir(parents=True)
+    shutil.copyfile(source, copy)
+    apply_patch(CASES / patch, tmp_path)
+    return copy
+
+
 def test_a_swapped_cell_fails_the_proof(tmp_path):
     tool("yosys")
-    (tmp_path / "tests" / "cases").mkdir(parents=True)
-    copy = tmp_path / "tests" / "cases" / NETLIST.name
-    shutil.copyfile(NETLIST, copy)
-    apply_patch(CASES / "path_swapped_cell.patch", tmp_path)
+    copy = patched_copy(tmp_path, NETLIST, "tests/cases", "path_swapped_cell.patch")
     with pytest.raises(timedpath.PathError, match="not proven"):
         timedpath.prove("hd", LIBRARY, copy, tmp_path)
 
 
-def test_a_complemented_function_in_the_library_fails_the_proof(tmp_path):
+@pytest.mark.parametrize("patch", ["path_complemented_function.patch", "path_enable_sense.patch"])
+def test_a_wrong_function_in_the_library_fails_the_proof(tmp_path, patch):
     tool("yosys")
-    (tmp_path / "liberty" / "hd").mkdir(parents=True)
-    copy = tmp_path / "liberty" / "hd" / LIBRARY.name
-    shutil.copyfile(LIBRARY, copy)
-    apply_patch(CASES / "path_complemented_function.patch", tmp_path)
+    copy = patched_copy(tmp_path, LIBRARY, "liberty/hd", patch)
     with pytest.raises(timedpath.PathError, match="not proven"):
         timedpath.prove("hd", copy, NETLIST, tmp_path)
 
@@ -256,16 +259,6 @@ def test_d_does_not_move_with_the_wait_before_the_edge(tmp_path, monkeypatch):
         deck = timedpath.spice_deck("hd", level(), netlist, parasitics, "fall")
         found.append(timedpath.measure(spice.run(deck, tmp_path / f"wait_{edge:g}", "path"), level(), "fall"))
     assert found[1] == pytest.approx(found[0], abs=1e-4)
-
-
-def test_an_enable_of_the_wrong_sense_in_the_library_fails_the_proof(tmp_path):
-    tool("yosys")
-    (tmp_path / "liberty" / "hd").mkdir(parents=True)
-    copy = tmp_path / "liberty" / "hd" / LIBRARY.name
-    shutil.copyfile(LIBRARY, copy)
-    apply_patch(CASES / "path_enable_sense.patch", tmp_path)
-    with pytest.raises(timedpath.PathError, match="not proven"):
-        timedpath.prove("hd", copy, NETLIST, tmp_path)
 
 
 def test_the_report_marks_the_slower_edge_and_the_worst_error(tmp_path):

@@ -274,8 +274,8 @@ constraint tables.
 | test_mapping_keeps_to_the_aged_cells | the mapped design uses only the six cells | dfrtp_1, a21oi_2, mux2_1, xor2_1, nand3_4 |
 | test_setup_comes_from_the_aged_table | every setup of dfrtp_1 in the report against bilinear interpolation of the nbti30 setup_rising table at the reported CLK and D slews, within 0.1 ps, and at least 1 ps from the kit's table | pass, e.g. falling D 0.149793 ns against 0.149793 ns (kit 0.061128 ns), rising D 0.075000 ns against 0.075000 ns (kit 0.032409 ns) |
 | test_setup_comes_from_the_aged_table_in_hdll | the same with hdll and its .lib.gz kit library | pass |
-| test_one_corner_for_each_library | the three hd libraries that hold dfrtp_1 (nbti25, nbti30, pbti10) in one run, each corner against its own table | pass |
-| test_the_committed_library_that_leaves_the_flop_out_stops_the_recipe | hd's tt_025C_1v80 library, without dfrtp_1, stops the recipe naming the cell | pass |
+| test_one_corner_for_each_library | the four hd libraries in one run, each corner against its own table | pass |
+| test_a_library_that_leaves_the_flop_out_stops_the_recipe | a copy of hd's tt_025C_1v80 library without dfrtp_1 stops the recipe naming the cell | pass |
 | test_max_capacitance_check_takes_the_aged_limit | 0.1 pF on q violates at nbti30 and not at pbti10, against dfrtp_1's limit there | pass, limit 0.0781 pF |
 | test_pulse_width_check_takes_the_value_of_the_corner | the required CLK pulse at each corner against that corner's table | pass, low pulse 0.4238 ns at pbti10 and 0.6049 ns at nbti30 |
 | test_stop_on_a_cell_missing_from_the_aged_library | copies without nand3_4 or a21oi_2 stop, naming the cell | pass |
