@@ -711,4 +711,16 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        as the characteriser sets a flop's bit) and the reset stays high, so both launch polarities start
        from rest. D with the clock edge at 2 ns and at 4 ns agrees within 0.1 ps.
      - tests/test_timedpath.py::test_d_does_not_move_with_the_wait_before_the_edge
+   * - F21
+     - The path at hd tt_025C_1v80, D rising: OpenSTA 29 ps later than ngspice (+3.2%), and at every
+       fixed corner of both libraries the rising edge at D is 2.7 to 3.2% late against 1.2 to 1.7% for
+       the falling one. With a measure at every pin of the path, nand3_4 A to Y rising took 72.5 ps in
+       ngspice and 87.4 ps in OpenSTA, 15 ps of the 29. A straight ramp of the slew OpenSTA gave that
+       input (0.1193 ns) into the same 6.85 fF gives 87.8 ps from rest (tests/direct.py), against 87.4 ps
+       in our table.
+     - record
+     - None needed in the tables: the gap is the shape of xor2_1's falling output, which a table of ramp
+       inputs cannot hold. The path check's bound of 10% stands.
+     - the stage table of reports/paths.md (`python -m frayguard path`, which measures every pin of
+       OpenSTA's path); the ramp run by tests/direct.py in our probe of 2026-12-21
 

@@ -238,6 +238,7 @@ class StaPath:
     arrival: float          # ns, from the launch flop's CLK pin (50%) to the capture flop's D (50%)
     cells: tuple            # cell of each instance on the data path, in order
     startpoint: str
+    points: tuple = ()      # (pin, arrival in ns from the launch flop's CLK pin) along the data path
 
 
 def sta_paths(report, edge=None):
@@ -261,8 +262,9 @@ def sta_paths(report, edge=None):
             for point in points:
                 if point["instance"] and (not cells_on or cells_on[-1][0] != point["instance"]):
                     cells_on.append((point["instance"], point["cell"]))
+            pins = tuple((point["pin"], 1e9 * (float(point["arrival"]) - float(clock))) for point in points)
             paths.append(StaPath(edge or "", 1e9 * (float(arrival) - float(clock)),
-                                 tuple(cell for _instance, cell in cells_on), check["startpoint"]))
+                                 tuple(cell for _instance, cell in cells_on), check["startpoint"], pins))
         except (KeyError, IndexError, TypeError, ValueError) as error:
             raise PathError(f"OpenSTA report {report} lacks a field: {error}") from error
     return paths
@@ -443,7 +445,21 @@ def stored_lines(lib_name, netlist, library, polarity):
     return lines
 
 
-def spice_deck(lib_name, level, netlist, parasitics, polarity):
+def pin_measures(netlist, parasitics, pins, level):
+    """A 50% crossing after the clock edge at each instance pin of OpenSTA's path, named p0, p1 and so on."""
+    instances = {instance.name: instance for instance in netlist.instances}
+    lines = []
+    for number, pin in enumerate(pins):
+        name, _, port = pin.partition("/")
+        if name not in instances or port not in instances[name].pins:
+            raise PathError(f"OpenSTA's path pin {pin} is not in the mapped netlist")
+        where = pin_node(parasitics, instances[name].pins[port], name, port)
+        lines += [f"meas tran p{number} when v({where})={level.vdd / 2:g} cross=1 td={CLOCK_EDGE:g}n",
+                  f'echo "@@ p{number} = $&p{number}"']
+    return lines
+
+
+def spice_deck(lib_name, level, netlist, parasitics, polarity, pins=()):
     library = CellPorts(lib_name)
     launch = netlist.driver("launch", library)
     capture = netlist.driver("capture", library)
@@ -461,15 +477,17 @@ def spice_deck(lib_name, level, netlist, parasitics, polarity):
         instances="\n".join(instances), wires="\n".join(wire_lines(parasitics, netlist)),
         stored="\n".join(stored_lines(lib_name, netlist, library, polarity)),
         step=f"{MAX_STEP:g}n", stop=f"{stop:g}n", after=f"{CLOCK_EDGE:g}n", clock=clock_pin, data=data_pin,
+        pins="\n".join(pin_measures(netlist, parasitics, pins, level)),
         launch_q=pin_node(parasitics, "launch", launch.name, "Q"), edge=polarity,
         clock_half=f"{thresholds.input_rise:g}*{level.vdd:g}",
         data_half=f"{(thresholds.output_rise if polarity == 'rise' else thresholds.output_fall):g}*{level.vdd:g}")
 
 
-def measure(text, level, polarity):
-    """D from the printed measures; a missing measure, a wrong corner or a launch that did not move fails."""
+def measure(text, level, polarity, pins=0):
+    """D from the printed measures, and with `pins` the crossing at each path pin after the launch clock
+    pin's, in ns; a missing measure, a wrong corner or a launch that did not move fails."""
     names = ["clock_50", "data_50", "launch_50", "data_start", "data_end",
-             "p_vdd", "p_nbti", "p_pbti", "p_vbp", "p_vbn"]
+             "p_vdd", "p_nbti", "p_pbti", "p_vbp", "p_vbn", *(f"p{number}" for number in range(pins))]
     values = spice.parse(text, names, prefix="@@ ")
     for name, value in {"vdd": level.vdd, **level.params()}.items():
         if abs(values[f"p_{name}"] - value) > 1e-9:
@@ -482,16 +500,33 @@ def measure(text, level, polarity):
     if not values["clock_50"] < values["launch_50"] < values["data_50"]:
         raise spice.MeasureError(f"{level.name} {polarity}: the edges at CLK {values['clock_50']:.4g} s, launch Q "
                                  f"{values['launch_50']:.4g} s and D {values['data_50']:.4g} s are out of order")
-    return 1e9 * (values["data_50"] - values["clock_50"])
+    delay = 1e9 * (values["data_50"] - values["clock_50"])
+    if not pins:
+        return delay
+    return delay, [1e9 * (values[f"p{number}"] - values["clock_50"]) for number in range(pins)]
 
 
-def run_spice(lib_name, level, netlist, parasitics, folder):
-    delays = {}
+def run_spice(lib_name, level, netlist, parasitics, folder, edges):
+    """D of each launch polarity, and each pin of OpenSTA's path for that edge as (pin, ngspice, OpenSTA)."""
+    delays, stages = {}, {}
     for polarity in ("rise", "fall"):
-        deck = spice_deck(lib_name, level, netlist, parasitics, polarity)
+        points = edges[polarity].points
+        deck = spice_deck(lib_name, level, netlist, parasitics, polarity, [pin for pin, _arrival in points])
         text = spice.run(deck, folder / f"spice_{polarity}", name="path")
-        delays[polarity] = measure(text, level, polarity)
-    return delays
+        delays[polarity], times = measure(text, level, polarity, len(points))
+        stages[polarity] = [(pin, time_ns, arrival) for (pin, arrival), time_ns in zip(points, times)]
+    return delays, stages
+
+
+def worst_stage(points):
+    """The stage (a cell, or the wire before a pin) whose delay differs most between ngspice and OpenSTA,
+    the first from the launch clock pin: (pin it ends at, ngspice ns, OpenSTA ns)."""
+    if not points:
+        raise PathError("a path without pins has no stage")
+    stages = [points[0]] + [(pin, spice_ns - before_spice, sta_ns - before_sta)
+                            for (_before, before_spice, before_sta), (pin, spice_ns, sta_ns)
+                            in zip(points, points[1:])]
+    return max(stages, key=lambda stage: abs(stage[2] - stage[1]))
 
 
 # COMPARISON
@@ -525,6 +560,7 @@ class CornerResult:
     cells: tuple
     sdf_arrivals: dict
     seconds: float
+    stages: dict = field(default_factory=dict)   # polarity -> [(pin, ngspice ns, OpenSTA ns)] along the path
 
     def errors(self):
         return {edge: error(self.arrivals[edge], self.delays[edge]) for edge in self.delays}
@@ -555,9 +591,10 @@ def run_corner(lib_name, level, log=print):
     _worst, annotated = time_path(liberty, netlist_path, spef_path, folder, sdf_in=sdf)
     check_sdf(edges, annotated)
 
-    delays = run_spice(lib_name, level, netlist, parasitics, folder)
+    delays, stages = run_spice(lib_name, level, netlist, parasitics, folder, edges)
     result = CornerResult(lib_name, level.name, delays, {edge: path.arrival for edge, path in edges.items()},
-                          worst.cells, {edge: path.arrival for edge, path in annotated.items()}, time.time() - start)
+                          worst.cells, {edge: path.arrival for edge, path in annotated.items()}, time.time() - start,
+                          stages)
     for edge in ("rise", "fall"):
         log(f"path {lib_name} {level.name} D {edge}: SPICE {delays[edge]:.4f} ns, OpenSTA {result.arrivals[edge]:.4f} "
             f"ns ({100 * result.errors()[edge]:+.2f}%)")
@@ -603,6 +640,15 @@ def write_report(results, started, path=REPORT):
             lines.append(f"| {result.lib} | {result.corner} | {edge} | {result.delays[edge]:.4f} | "
                          f"{result.arrivals[edge]:.4f} | {100 * result.errors()[edge]:+.2f}% | "
                          f"{result.sdf_arrivals[edge]:.4f} | {'yes' if edge == slow else ''} |")
+    lines += ["", "The stage of each run whose delay differs most between ngspice and OpenSTA, a cell from its "
+              "input pin to the pin named or the wire before it (ps):", "",
+              "| library | corner | edge at D | stage ending at | ngspice | OpenSTA | difference |",
+              "|---|---|---|---|---|---|---|"]
+    for result in results:
+        for edge in ("rise", "fall"):
+            pin, spice_ns, sta_ns = worst_stage(result.stages[edge])
+            lines.append(f"| {result.lib} | {result.corner} | {edge} | {pin} | {1000 * spice_ns:.1f} | "
+                         f"{1000 * sta_ns:.1f} | {1000 * (sta_ns - spice_ns):+.1f} |")
     lines += ["", "Cells on OpenSTA's worst path:", ""]
     for result in results:
         shorts = " ".join(cell.split("__", 1)[1] for cell in result.cells)

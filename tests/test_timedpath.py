@@ -70,10 +70,14 @@ def test_a_garbled_or_empty_opensta_report_fails(tmp_path, text, message):
 def test_the_arrival_runs_from_the_launch_clock_pin(tmp_path):
     check = {"startpoint": "_6_/Q", "data_arrival_time": 1.25e-9,
              "source_clock_path": [{"arrival": 0.0}, {"arrival": 0.05e-9}],
-             "source_path": [{"instance": "_6_", "cell": "dff"}, {"instance": "u1", "cell": "nand"},
-                             {"instance": "u1", "cell": "nand"}, {"instance": "_7_", "cell": "dff"}]}
+             "source_path": [{"instance": "_6_", "cell": "dff", "pin": "_6_/Q", "arrival": 0.45e-9},
+                             {"instance": "u1", "cell": "nand", "pin": "u1/A", "arrival": 0.46e-9},
+                             {"instance": "u1", "cell": "nand", "pin": "u1/Y", "arrival": 1.2e-9},
+                             {"instance": "_7_", "cell": "dff", "pin": "_7_/D", "arrival": 1.25e-9}]}
     path = timedpath.sta_paths(write_report(tmp_path, json.dumps({"checks": [check]})), "rise")[0]
     assert path.arrival == pytest.approx(1.2) and path.cells == ("dff", "nand", "dff")
+    assert [pin for pin, _arrival in path.points] == ["_6_/Q", "u1/A", "u1/Y", "_7_/D"]
+    assert path.points[0][1] == pytest.approx(0.4) and path.points[-1][1] == pytest.approx(1.2)
 
 
 def printed(values):
@@ -262,9 +266,46 @@ def test_d_does_not_move_with_the_wait_before_the_edge(tmp_path, monkeypatch):
 
 
 def test_the_report_marks_the_slower_edge_and_the_worst_error(tmp_path):
+    stages = {edge: [("_6_/Q", 0.4, 0.41), ("_7_/D", delay, delay + 0.02)]
+              for edge, delay in (("rise", 1.2), ("fall", 1.9))}
     results = [timedpath.CornerResult("hd", NBTI25, {"rise": 1.2, "fall": 1.9}, {"rise": 1.25, "fall": 1.92},
-                                      (kit.library("hd").cell("dfrtp_1"),), {"rise": 1.25, "fall": 1.92}, 30.0)]
+                                      (kit.library("hd").cell("dfrtp_1"),), {"rise": 1.25, "fall": 1.92}, 30.0,
+                                      stages)]
     text = timedpath.write_report(results, "2026-12-21 00:00 UTC", tmp_path / "paths.md").read_text()
     assert f"| hd | {NBTI25} | fall | 1.9000 | 1.9200 | +1.05% | 1.9200 | yes |" in text
     assert f"| hd | {NBTI25} | rise | 1.2000 | 1.2500 | +4.17% | 1.2500 |  |" in text
     assert "Worst error: hd +4.17%." in text
+    assert f"| hd | {NBTI25} | fall | _7_/D | 1500.0 | 1510.0 | +10.0 |" in text
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_worst_stage_in_either_order(order):
+    # stage gaps of 2 ps (the flop) and 15 ps (the nand), then 15 ps and 2 ps the other way round
+    gaps = [0.002, 0.015] if order == 0 else [0.015, 0.002]
+    points = [("_6_/Q", 0.4, 0.4 + gaps[0]), ("path_nand/A", 0.5, 0.5 + gaps[0]),
+              ("path_nand/Y", 0.6, 0.6 + gaps[0] + gaps[1])]
+    pin, spice_ns, sta_ns = timedpath.worst_stage(points)
+    if order == 0:
+        assert pin == "path_nand/Y" and sta_ns - spice_ns == pytest.approx(0.015)
+    else:
+        assert pin == "_6_/Q" and sta_ns - spice_ns == pytest.approx(0.015)
+
+
+def test_a_path_without_pins_has_no_stage():
+    with pytest.raises(timedpath.PathError, match="no stage"):
+        timedpath.worst_stage([])
+
+
+def test_the_pin_crossings_from_the_printed_measures():
+    values = {**MEASURES, "p0": 2.45e-9, "p1": 3.3e-9}
+    delay, times = timedpath.measure(printed(values), level(), "rise", 2)
+    assert delay == pytest.approx(1.25) and times == pytest.approx([0.4, 1.25])
+    del values["p1"]
+    with pytest.raises((spice.MeasureError, ValueError)):
+        timedpath.measure(printed(values), level(), "rise", 2)
+
+
+def test_a_path_pin_outside_the_netlist_fails():
+    netlist = timedpath.read_netlist(NETLIST)
+    with pytest.raises(timedpath.PathError, match="path_nand/Z is not in the mapped netlist"):
+        timedpath.pin_measures(netlist, spef.read(SPEF), ["path_nand/Z"], level())

@@ -52,5 +52,6 @@ echo "@@ p_nbti = $&p_nbti"
 echo "@@ p_pbti = $&p_pbti"
 echo "@@ p_vbp = $&p_vbp"
 echo "@@ p_vbn = $&p_vbn"
+%{pins}
 .endc
 .end

@@ -413,7 +413,16 @@ ngspice at every corner and edge, by 1.2 to 1.7% for D falling and 2.7 to 3.2% f
 | hdll | tt_025C_1v80_nbti30 | 2.4124 | 2.4409 | +1.18% | 1.4825 | 1.5219 | +2.66% |
 | hdll | tt_025C_1v80_pbti10 | 1.5453 | 1.5699 | +1.60% | 1.0718 | 1.1049 | +3.10% |
 
-The path ages by 56% (hd) and 64% (hdll) at nbti30 on its slower edge, and by 5% at pbti10. OpenROAD's SPEF writer leaves the capacitance of each pin node out of the *CAP lines, although the
+The path ages by 56% (hd) and 64% (hdll) at nbti30 on its slower edge, and by 5% at pbti10.
+
+The deck also measures the 50% crossing at every pin of OpenSTA's path, and reports/paths.md gives
+the stage of each run that differs most. Most of the gap on the rising edge at D is one stage: at hd
+tt_025C_1v80, nand3_4 A to Y rising after xor2_1's falling output takes 72.5 ps in ngspice against
+87.4 ps in OpenSTA, 15 of the path's 29 ps. Our table is right for a ramp: a ramp of the same
+0.1193 ns slew into the same 6.85 fF gives 87.8 ps from rest (tests/direct.py, our probe of
+2026-12-21). xor2_1's real falling output is not a ramp, and a table of ramp inputs cannot carry its
+shape (design review F21). At the aged corners the launch flop's CLK to Q on the rising edge and
+xor2_1's rising output on the falling edge differ most, by 13 to 24 ps. OpenROAD's SPEF writer leaves the capacitance of each pin node out of the *CAP lines, although the
 *D_NET total counts it (design review F19). OpenSTA and our deck read the same lines, so the
 comparison holds, but the wires carry less capacitance than OpenROAD estimated.
 
