@@ -1,6 +1,6 @@
 # Timed path
 
-Written by `python -m frayguard path`, started 2026-12-21 05:36 UTC on 8 cores, at commit c7b526b.
+Written by `python -m frayguard path`, started 2026-12-21 06:28 UTC on 8 cores, at commit 50007a9.
 The registered design in frayguard/path/ is mapped by Yosys onto each written library, proved equal
 to its RTL with the library's functions, placed and globally routed by OpenROAD on the kit's LEF,
 and timed by OpenSTA from the Liberty and the SPEF with a clock slew of 0.1 ns. The same netlist is
@@ -27,6 +27,27 @@ launch that rises makes D rise. The error is OpenSTA's arrival less D, over D, a
 | hdll | tt_025C_1v80_nbti30 | fall | 2.4124 | 2.4409 | +1.18% | 2.4409 | yes |
 | hdll | tt_025C_1v80_pbti10 | rise | 1.0718 | 1.1049 | +3.10% | 1.1049 |  |
 | hdll | tt_025C_1v80_pbti10 | fall | 1.5453 | 1.5699 | +1.60% | 1.5699 | yes |
+
+The stage of each run whose delay differs most between ngspice and OpenSTA, a cell from its input pin to the pin named or the wire before it (ps):
+
+| library | corner | edge at D | stage ending at | ngspice | OpenSTA | difference |
+|---|---|---|---|---|---|---|
+| hd | tt_025C_1v80 | rise | path_nand/Y | 72.5 | 87.4 | +14.9 |
+| hd | tt_025C_1v80 | fall | path_xor/X | 311.1 | 323.0 | +11.9 |
+| hd | tt_025C_1v80_nbti25 | rise | _6_/Q | 550.3 | 563.4 | +13.1 |
+| hd | tt_025C_1v80_nbti25 | fall | path_xor/X | 480.5 | 500.6 | +20.1 |
+| hd | tt_025C_1v80_nbti30 | rise | _6_/Q | 594.1 | 609.0 | +14.9 |
+| hd | tt_025C_1v80_nbti30 | fall | path_xor/X | 538.7 | 562.4 | +23.7 |
+| hd | tt_025C_1v80_pbti10 | rise | path_nand/Y | 74.8 | 92.0 | +17.1 |
+| hd | tt_025C_1v80_pbti10 | fall | path_xor/X | 317.4 | 330.3 | +12.9 |
+| hdll | tt_025C_1v80 | rise | path_nand/Y | 79.7 | 94.2 | +14.5 |
+| hdll | tt_025C_1v80 | fall | path_xor/X | 348.4 | 358.4 | +10.0 |
+| hdll | tt_025C_1v80_nbti25 | rise | _6_/Q | 606.7 | 620.8 | +14.1 |
+| hdll | tt_025C_1v80_nbti25 | fall | path_xor/X | 554.3 | 575.7 | +21.4 |
+| hdll | tt_025C_1v80_nbti30 | rise | _6_/Q | 662.0 | 678.4 | +16.4 |
+| hdll | tt_025C_1v80_nbti30 | fall | path_xor/X | 626.0 | 650.0 | +24.0 |
+| hdll | tt_025C_1v80_pbti10 | rise | path_nand/Y | 82.4 | 99.6 | +17.2 |
+| hdll | tt_025C_1v80_pbti10 | fall | path_xor/X | 354.5 | 366.3 | +11.8 |
 
 Cells on OpenSTA's worst path:
 
