@@ -136,9 +136,12 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - min_pulse_width converges on the flop's metastable limit (case 2). Held for the plan, whose
        pulse-width step has no limit on added delay; found by reading.
      - high
-     - Not built yet. A step must also keep CLK to Q (or RESET_B to Q) within 10% of a long-pulse
-       reference run.
-     - pending row frayguard:min_pulse_width:push_out
+     - A pulse-width step passes only when the capturing edge's delay to Q (CLK to Q, or RESET_B to Q
+       for its own pulse) is at most 10% longer than in a long-pulse reference run, as setup, hold and
+       recovery are judged. Built with dfrtp_1 (commit 61ea191), whose commit removed the pending row.
+     - tests/test_constraints.py::test_push_out_of_ten_percent_in_both_orders,
+       test_search_agrees_with_a_fine_bisection_at_one_point_of_each_kind; tests/test_pulse_stimulus.py;
+       `check-constraints` (reports/constraint_check.md)
    * - S3
      - Nothing checks that the committed compensation setting has the least power (case 3). Held for
        the plan; found by reading.
@@ -151,9 +154,11 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        writes internal power on delay arcs only. Our run of the hd dfrtp_1 netlist at the fresh corner,
        clocked at 100 MHz with D = Q = 0, drew 43 fJ a cycle above leakage, which no arc of the plan holds.
      - medium
-     - Not built yet. rise_power and fall_power on CLK, measured with Q unchanged.
+     - CLK gets rise_power and fall_power measured with Q unchanged, in every side state that holds the
+       bit, as every input's own energy is. Built with dfrtp_1 (commit 61ea191), whose commit removed
+       the pending row.
      - tests/test_review_cases.py::test_idle_clock_draws_energy_that_no_delay_arc_holds (the run);
-       pending row frayguard:dfrtp_1:clock_power
+       tests/test_flop.py::test_clock_energy_with_idle_data_against_a_long_window
    * - C1
      - hd a21oi_2 A1 to Y cell_rise at the least slew and 0.5 fF: 59.65 ps in the table and 65.93 ps
        from DC (103.25 against 117.12 ps at nbti30). Both edges ran in one transient and the pull-up

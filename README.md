@@ -40,7 +40,7 @@ built yet and stand in signoff/pending.
 | hdll | 6.53% | 12.9% | 994 of 1001 pass | SIGNOFF OPEN |
 
 These figures are from `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the
-libraries with refined constraint tables (kit_median_error_tt_025C_1v80_extracted_pct and
+libraries of commit d997594, and CI's run of fd6497a gave the same arcs and medians (kit_median_error_tt_025C_1v80_extracted_pct and
 kit_median_error_tt_025C_1v80_constraints_pct in build/signoff/LIB/report.json; the bound is 10% on
 extracted netlists, and the constraints are not judged against the kit). hd's delay and slew median
 is 6.77% with dfrtp_1 in its tt_025C_1v80 library, and was 7.11% while dfrtp_1 was left out, the same
@@ -390,16 +390,17 @@ these steps, each corner in its own folder under build/path/LIB/CORNER/:
    with the first's within 1%. Any warning of either session fails the step.
 5. ngspice runs the mapped netlist from the extracted aged cell netlists that signoff simulates, with
    every resistor and capacitor of the SPEF, the corner's vdd, nbti, pbti, vbp and vbn, and a clock
-   ramp whose 20 to 80% time is the derate times 0.1 ns. Constants are tied to the rails. The rising
-   launch starts from the reset state, and the falling one from a stored 1 held on each flop's slave
-   latch node in the operating point, so each runs from rest. D is the time from the launch flop's
-   CLK pin (50%) to the capture flop's D (50%).
+   ramp whose 20 to 80% time is the derate times 0.1 ns. Constants are tied to the rails. An operating
+   point does not set a stored bit, so each flop's bit is held on its slave latch node in the operating
+   point, as the characteriser sets a flop's bit, and the reset stays high. Each launch polarity is its
+   own transient from rest (design review F20). D is the time from the launch flop's CLK pin (50%) to
+   the capture flop's D (50%).
 6. OpenSTA's arrival at the same pin, less the clock's arrival at the launch flop's CLK pin, must
    agree with D within 10% of D for both edges at every corner. This is an accuracy gate, and a miss
    fails `make check`.
 
 reports/paths.md gives D, the arrival and the error of each library, corner and edge, and names its
-run. In that run the falling edge at D is the slower at every corner, and OpenSTA is later than
+run (commit 50007a9). In that run the falling edge at D is the slower at every corner, and OpenSTA is later than
 ngspice at every corner and edge, by 1.2 to 1.7% for D falling and 2.7 to 3.2% for D rising:
 
 | library | corner | D falling (ns) | OpenSTA (ns) | error | D rising (ns) | OpenSTA (ns) | error |
@@ -422,7 +423,9 @@ tt_025C_1v80, nand3_4 A to Y rising after xor2_1's falling output takes 72.5 ps 
 0.1193 ns slew into the same 6.85 fF gives 87.8 ps from rest (tests/direct.py, our probe of
 2026-12-21). xor2_1's real falling output is not a ramp, and a table of ramp inputs cannot carry its
 shape (design review F21). At the aged corners the launch flop's CLK to Q on the rising edge and
-xor2_1's rising output on the falling edge differ most, by 13 to 24 ps. OpenROAD's SPEF writer leaves the capacitance of each pin node out of the *CAP lines, although the
+xor2_1's rising output on the falling edge differ most, by 13 to 24 ps.
+
+OpenROAD's SPEF writer leaves the capacitance of each pin node out of the *CAP lines, although the
 *D_NET total counts it (design review F19). OpenSTA and our deck read the same lines, so the
 comparison holds, but the wires carry less capacitance than OpenROAD estimated.
 
@@ -661,9 +664,10 @@ Signoff's rebuilt check compares the assembled libraries with the committed ones
 `check-vth` must catch. Step times are printed at the end of each run and recorded in
 reports/runtime.md.
 
-The sample is sized from a measured two-core run: .ci/run on a fresh clone of commit 632c668 under
-`taskset -c 0,1` took 2,103 s, 1,008 s of them for the sample, 427 s for the tests and 452 s for
-signoff (reports/runtime.md), against 60 minutes allowed and 45 kept. dfrtp_1 is sampled in hd
+The sample is sized from a measured two-core run: .ci/run on a fresh clone of commit fd6497a under
+`taskset -c 0,1` took 2,624 s, 1,268 s of them for the sample, 487 s for the tests, 117 s for the
+timed path and 481 s for signoff (reports/runtime.md), against 60 minutes allowed and 45 kept. The
+same sample took 1,008 s in the run of 632c668, with the same cells, corners and decks. dfrtp_1 is sampled in hd
 only, where its jobs take 993 s on the two workers, and ebufn_2 is kept in both libraries. Across
 the two libraries the sample covers a combinational cell, ebufn_2 and dfrtp_1, at a fresh and an
 aged corner; the compensated corner kind comes with the compensation search. `make test` runs the
@@ -674,9 +678,11 @@ the run time, because each test's ngspice run takes one core.
 
 | item | figure | from |
 |---|---|---|
-| CI on two cores | 2,103 s (tests 427, sample 1,008, check-constraints 85, check-disable 27, signoff 452) | reports/runtime.md, .ci/run of 632c668 |
+| CI on two cores | 2,624 s (tests 487, sample 1,268, check-constraints 116, check-disable 31, path 117, signoff 481) | reports/runtime.md, .ci/run of fd6497a |
+| CI on two cores, before the timed path | 2,103 s (tests 427, sample 1,008, check-constraints 85, check-disable 27, signoff 452) | .ci/run of 632c668 |
+| timed path, one corner (mapping, proof, placement, two OpenSTA sessions, two ngspice runs) | 25 to 34 s | the path step of that run, two workers |
 | CI on two cores, tests in one process | 2,781 s (tests 763, check-constraints 193) | .ci/run of 21efaaa |
 | one constraint point at the kit's points, ten halvings to 2.93 ps | 2.71 CPU s | hd dfrtp_1, fresh and nbti25, 156 points on four workers |
 | the same points, search to 0.25 ps | 3.07 CPU s | the same points and workers |
-| one point that refinement added, bracketed about its predicted value | 1.51 s of job time | refine-constraints run, reports/library_runtime.md |
-| constraint refinement of dfrtp_1, both libraries, four corners | 12,244 points, 19,248 s of job time, about 40 min on 8 cores | reports/library_runtime.md |
+| one point that refinement added, bracketed about its predicted value | 1.51 s of job time | refine-constraints run of 2026-12-20 (reports/library_runtime.md of commit d00e92f) |
+| constraint refinement of dfrtp_1, both libraries, four corners | 13,220 points, 19,738 s of job time, 2,909 s on 7 workers | reports/library_runtime.md |
