@@ -46,10 +46,14 @@ class PathError(RuntimeError):
 
 # TOOLS
 
+def need(program, name):
+    if shutil.which(program) is None:
+        raise PathError(f"{program} is not on PATH, and the {name} step needs it")
+
+
 def run_tool(command, folder, settings, name):
     """One tool run in the path's folder, its settings in the environment; a non-zero exit fails."""
-    if shutil.which(command[0]) is None:
-        raise PathError(f"{command[0]} is not on PATH, and the {name} step needs it")
+    need(command[0], name)
     environment = {**os.environ, **{key: str(value) for key, value in settings.items()}}
     result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
@@ -146,28 +150,26 @@ def _instance(statement, path):
 
 @dataclass(frozen=True)
 class CellPorts:
-    """Subcircuit ports of each extracted cell netlist and the outputs of each cell."""
+    """The extracted netlist of each cell, its ports in the kit's schematic order as the netlists are
+    written, and its outputs."""
     lib_name: str
 
-    def subcircuit(self, cell):
+    def netlist(self, cell):
         path = netlists.netlist_path(self.lib_name, cell)
         if not path.exists():
             raise PathError(f"cell netlist {path} missing; run python -m frayguard netlists")
-        for line in path.read_text().splitlines():
-            if line.lower().startswith(".subckt"):
-                words = line.split()
-                if words[1] != cell:
-                    raise PathError(f"{path} holds {words[1]}, not {cell}")
-                return path, words[2:]
-        raise PathError(f"{path} has no .subckt line")
+        return path
+
+    def ports(self, cell):
+        return load(self.lib_name, cell).ports
 
     def outputs(self, cell):
-        return cell_outputs(self.lib_name, cell)
+        return set(load(self.lib_name, cell).outputs)
 
 
 @lru_cache(maxsize=None)
-def cell_outputs(lib_name, cell):
-    return frozenset(cells.load_cell(lib_name, kit.library(lib_name).short(cell)).outputs)
+def load(lib_name, cell):
+    return cells.load_cell(lib_name, kit.library(lib_name).short(cell))
 
 
 def check_cells(netlist, lib_name):
@@ -202,13 +204,12 @@ PROVEN = re.compile(r"Of those cells (\d+) are proven and (\d+) are unproven")
 
 def prove(lib_name, liberty, netlist, folder):
     """The mapped netlist against the RTL, the cells' functions read from the written library."""
+    need("yosys", "equiv")
     try:
         output = run_tool(["yosys", "-c", str(HERE / "equiv.tcl")], folder,
                           {"FRAYGUARD_LIBERTY": liberty, "FRAYGUARD_PREFIX": kit.library(lib_name).prefix,
                            "FRAYGUARD_NETLIST": netlist}, "equiv")
     except PathError as error:
-        if shutil.which("yosys") is None:
-            raise
         raise PathError(f"equivalence of {netlist} not proven: {error}") from error
     counts = [(int(proven), int(unproven)) for proven, unproven in PROVEN.findall(output)]
     if len(counts) != 2 or any(unproven or not proven for proven, unproven in counts):
@@ -338,23 +339,22 @@ def check_nodes(parasitics, netlist):
             raise PathError(f"{other} and {name} would both be the SPICE node {node(name)}")
 
 
-def pin_node(parasitics, net, instance, pin):
+def listed_node(parasitics, net, name):
+    """The node of a pin or port of a net, which its SPEF net must list; a net without parasitics is one node."""
     found = parasitics.nets.get(net)
     if found is None:
         return node(net)
-    name = f"{instance}{parasitics.delimiter}{pin}"
     if name not in {pin_name for pin_name, _direction in found.pins}:
         raise PathError(f"SPEF net {net} does not list the pin {name}")
     return node(name)
 
 
+def pin_node(parasitics, net, instance, pin):
+    return listed_node(parasitics, net, f"{instance}{parasitics.delimiter}{pin}")
+
+
 def port_node(parasitics, port):
-    found = parasitics.nets.get(port)
-    if found is None:
-        return node(port)
-    if port not in {name for name, _direction in found.pins}:
-        raise PathError(f"SPEF net {port} does not list its port")
-    return node(port)
+    return listed_node(parasitics, port, port)
 
 
 def wire_lines(parasitics, netlist):
@@ -366,24 +366,23 @@ def wire_lines(parasitics, netlist):
                 used[net] = used.get(net, 0) + 1
     for port in netlist.ports:
         used[port] = used.get(port, 0) + 1
-    lines, seen, coupled = [], set(), set()
-    for net, count in sorted(used.items()):
-        found = parasitics.nets.get(net)
-        if found is None:
-            if count > 1:
-                raise PathError(f"net {net} joins {count} pins but the SPEF has no parasitics for it")
-            continue
+    missing = [(net, count) for net, count in sorted(used.items()) if net not in parasitics.nets and count > 1]
+    if missing:
+        net, count = missing[0]
+        raise PathError(f"net {net} joins {count} pins but the SPEF has no parasitics for it")
+    lines, coupled = [], set()
+    for index, net in enumerate(sorted(name for name in used if name in parasitics.nets)):
+        found = parasitics.nets[net]
         for number, (first, second, ohms) in enumerate(found.resistors):
-            lines.append(f"r{len(seen)}_{number} {node(first)} {node(second)} {ohms:.6g}")
+            lines.append(f"r{index}_{number} {node(first)} {node(second)} {ohms:.6g}")
         for number, (where, farads) in enumerate(found.grounded):
-            lines.append(f"c{len(seen)}_{number} {node(where)} 0 {farads:.6g}")
+            lines.append(f"c{index}_{number} {node(where)} 0 {farads:.6g}")
         # a coupling capacitor is listed under both of its nets
         for number, (first, second, farads) in enumerate(found.coupled):
             pair = frozenset((first, second))
             if pair not in coupled:
                 coupled.add(pair)
-                lines.append(f"cc{len(seen)}_{number} {node(first)} {node(second)} {farads:.6g}")
-        seen.add(net)
+                lines.append(f"cc{index}_{number} {node(first)} {node(second)} {farads:.6g}")
     return lines
 
 
@@ -392,7 +391,8 @@ def instance_lines(netlist, parasitics, ports):
     constants = {"1'b0": "0", "1'b1": "pw"}
     lines, used = [], set()
     for instance in netlist.instances:
-        _path, order = ports.subcircuit(instance.cell)
+        ports.netlist(instance.cell)
+        order = ports.ports(instance.cell)
         nodes = []
         for pin in order:
             if pin in rails:
@@ -471,7 +471,7 @@ def spice_deck(lib_name, level, netlist, parasitics, polarity, pins=()):
     stop = CLOCK_EDGE + SETTLE
     return spice.render(
         DECK, lib=lib_name, corner=level.name, models=kit.MODELS, aged=netlists.AGED_MODELS,
-        netlists="\n".join(f'.include "{library.subcircuit(cell)[0]}"' for cell in used),
+        netlists="\n".join(f'.include "{library.netlist(cell)}"' for cell in used),
         vdd=f"{level.vdd:g}", nbti=f"{level.nbti:g}", pbti=f"{level.pbti:g}", vbp=f"{level.vbp:g}",
         vbn=f"{level.vbn:g}", stimulus="\n".join(stimulus_lines(netlist, parasitics, polarity, thresholds)),
         instances="\n".join(instances), wires="\n".join(wire_lines(parasitics, netlist)),
@@ -484,8 +484,8 @@ def spice_deck(lib_name, level, netlist, parasitics, polarity, pins=()):
 
 
 def measure(text, level, polarity, pins=0):
-    """D from the printed measures, and with `pins` the crossing at each path pin after the launch clock
-    pin's, in ns; a missing measure, a wrong corner or a launch that did not move fails."""
+    """D and the crossing at each of `pins` path pins, in ns after the launch clock pin's, from the printed
+    measures; a missing measure, a wrong corner or a launch that did not move fails."""
     names = ["clock_50", "data_50", "launch_50", "data_start", "data_end",
              "p_vdd", "p_nbti", "p_pbti", "p_vbp", "p_vbn", *(f"p{number}" for number in range(pins))]
     values = spice.parse(text, names, prefix="@@ ")
@@ -500,10 +500,8 @@ def measure(text, level, polarity, pins=0):
     if not values["clock_50"] < values["launch_50"] < values["data_50"]:
         raise spice.MeasureError(f"{level.name} {polarity}: the edges at CLK {values['clock_50']:.4g} s, launch Q "
                                  f"{values['launch_50']:.4g} s and D {values['data_50']:.4g} s are out of order")
-    delay = 1e9 * (values["data_50"] - values["clock_50"])
-    if not pins:
-        return delay
-    return delay, [1e9 * (values[f"p{number}"] - values["clock_50"]) for number in range(pins)]
+    return (1e9 * (values["data_50"] - values["clock_50"]),
+            [1e9 * (values[f"p{number}"] - values["clock_50"]) for number in range(pins)])
 
 
 def run_spice(lib_name, level, netlist, parasitics, folder, edges):

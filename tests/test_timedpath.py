@@ -93,7 +93,7 @@ def level():
 
 
 def test_d_from_the_printed_measures():
-    assert timedpath.measure(printed(MEASURES), level(), "rise") == pytest.approx(1.25)
+    assert timedpath.measure(printed(MEASURES), level(), "rise") == (pytest.approx(1.25), [])
 
 
 @pytest.mark.parametrize("change,message", [({"data_50": "failed"}, "data_50"), ({"p_nbti": 0.30}, "ran with nbti"),
@@ -261,7 +261,7 @@ def test_d_does_not_move_with_the_wait_before_the_edge(tmp_path, monkeypatch):
     for edge in (2.0, 4.0):
         monkeypatch.setattr(timedpath, "CLOCK_EDGE", edge)
         deck = timedpath.spice_deck("hd", level(), netlist, parasitics, "fall")
-        found.append(timedpath.measure(spice.run(deck, tmp_path / f"wait_{edge:g}", "path"), level(), "fall"))
+        found.append(timedpath.measure(spice.run(deck, tmp_path / f"wait_{edge:g}", "path"), level(), "fall")[0])
     assert found[1] == pytest.approx(found[0], abs=1e-4)
 
 
