@@ -1,5 +1,6 @@
 import hashlib
 import json
+import re
 
 import liberty.parser
 
@@ -8,6 +9,7 @@ from . import cells, corners, kit, liberty_writer, netlists, pending, spice
 COMMITTED = kit.ROOT / "liberty"
 BUILT = kit.BUILD / "lib"
 GENERATOR = "committed Liberty"
+SOURCES = re.compile(r"^/\* Cell tables by (.+), header settings and templates from ", re.MULTILINE)
 
 
 def library_name(lib_name, corner):
@@ -102,8 +104,11 @@ def _flop(group):
 def read_cell(group, level, lib_name):
     """A cell of one of our own Liberty files, back in the form of a table file."""
     name = kit.unquote(group.args[0])
-    power_whens = {arc.key: arc.power_when
-                   for arc in cells.load_cell(lib_name, kit.library(lib_name).short(name)).arcs}
+    kit_arcs = cells.load_cell(lib_name, kit.library(lib_name).short(name)).arcs
+    power_whens = {arc.key: arc.power_when for arc in kit_arcs}
+    # each sense of a non-unate arc is written with the when of its side states, and keyed by the kit's
+    kit_whens = {(arc.related, arc.output, arc.timing_type, arc.timing_sense, arc.power_when): arc.when
+                 for arc in kit_arcs if arc.power_when != arc.when}
     inputs, outputs, arcs, constraints = {}, {}, [], []
     powers = {}
     for pin in group.get_groups("pin"):
@@ -130,6 +135,7 @@ def read_cell(group, level, lib_name):
             when = kit.unquote(timing.get("when"))
             timing_type = kit.unquote(timing["timing_type"])
             sense = kit.unquote(timing["timing_sense"])
+            when = kit_whens.get((related, pin_name, timing_type, sense, when), when)
             key = cells.arc_key(related, pin_name, timing_type, sense, when)
             timing_names, power_names = cells.arc_tables(timing_type, sense)
             first = timing.get_groups(timing_names[0])[0]
@@ -166,8 +172,14 @@ def read_committed(lib_name, level):
     path = committed_path(lib_name, level.name)
     if not path.exists():
         return {}
-    library = liberty.parser.parse_liberty(path.read_text())
-    return {kit.unquote(group.args[0]): read_cell(group, level, lib_name) for group in library.get_groups("cell")}
+    text = path.read_text()
+    # the library's own sources stay named, so writing it again from its cells gives the same text
+    sources = SOURCES.search(text)
+    if sources is None:
+        raise liberty_writer.TableError(f"{path}: no line naming the sources of its cell tables")
+    library = liberty.parser.parse_liberty(text)
+    return {kit.unquote(group.args[0]): read_cell(group, level, lib_name) | {"generator": sources.group(1)}
+            for group in library.get_groups("cell")}
 
 
 class MissingArc(ValueError):

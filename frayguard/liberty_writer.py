@@ -4,8 +4,8 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from . import corners, kit
-from .cells import CONSTRAINT_TABLES, CONSTRAINT_TYPES, POWER_TABLES, SEQUENTIAL_TYPES, arc_tables
-from .logic import Expression
+from .cells import CONSTRAINT_TABLES, CONSTRAINT_TYPES, POWER_TABLES, SEQUENTIAL_TYPES, allowed_states, arc_tables
+from .logic import Expression, when_string
 
 GENERATOR = "python -m frayguard liberty"
 DRIVER_MODEL = "ramp"
@@ -136,6 +136,61 @@ def check_arc(arc, inputs, outputs, where):
     index_2 = axis(arc["index_2"], f"{where} index_2")
     for name in wanted:
         matrix(tables[name], index_1, index_2, f"{where} {name}")
+
+
+# NON-UNATE ARCS
+
+def non_unate(arc, arcs):
+    """One sense of a combinational arc whose other sense has the same related pin and no when of the kit's."""
+    if arc["when"] or arc["timing_type"] != "combinational":
+        return False
+    senses = {other["timing_sense"] for other in arcs
+              if other["output"] == arc["output"] and other["related_pin"] == arc["related_pin"]
+              and other["timing_type"] == "combinational" and not other["when"]}
+    return senses == {"positive_unate", "negative_unate"}
+
+
+def check_sense(when, arc, function, inputs, where):
+    """Every side state the when allows moves the output with the arc's sense, and at least one does."""
+    if arc["related_pin"] in Expression(when).names():
+        raise TableError(f"{where}: when {when} names the related pin")
+    states = list(allowed_states([pin for pin in inputs if pin != arc["related_pin"]], when))
+    if not states:
+        raise TableError(f"{where}: when {when} allows no state")
+    output = Expression(function)
+    for state in states:
+        low, high = output({**state, arc["related_pin"]: 0}), output({**state, arc["related_pin"]: 1})
+        if low == high or high != (arc["timing_sense"] == "positive_unate"):
+            raise TableError(f"{where}: when {when} allows {when_string(state)}, "
+                             f"where the output does not follow {arc['related_pin']} {arc['timing_sense']}")
+
+
+def timing_when(arc, arcs):
+    """The when of an arc's timing group: the kit's, or the side states of one sense of a non-unate arc.
+
+    Without it the two senses give OpenSTA's SDF two IOPATH lines of one path, and on reading the SDF
+    back the negative sense takes the delay of the positive one.
+    """
+    if not non_unate(arc, arcs):
+        return arc["when"]
+    if not arc.get("power_when"):
+        raise TableError(f"{arc_name(arc)}: one sense of a non-unate arc without the side states that make it")
+    return arc["power_when"]
+
+
+def sdf_condition(when):
+    """A when of one side state in the kit's sdf_cond form: !A0&A1 is A0==1'b0&&A1==1'b1."""
+    text = when.strip()
+    if text.startswith("(") and text.endswith(")"):
+        text = text[1:-1]
+    terms = []
+    for literal in text.split("&"):
+        literal = literal.strip()
+        pin = literal.removeprefix("!")
+        if not pin.isidentifier():
+            raise TableError(f"when {when} is not one side state, so it has no sdf_cond of the kit's form")
+        terms.append(f"{pin}==1'b{0 if literal.startswith('!') else 1}")
+    return "&&".join(terms)
 
 
 def check_flop(flop, inputs, outputs, where):
@@ -277,6 +332,11 @@ def check_tables(tables, source):
     for pin in outputs:
         if not any(arc["output"] == pin for arc in tables["arcs"]):
             raise TableError(f"{where}: output {pin} has no arcs")
+    for arc in tables["arcs"]:
+        if non_unate(arc, tables["arcs"]):
+            when = timing_when(arc, tables["arcs"])
+            check_sense(when, arc, outputs[arc["output"]]["function"], inputs, f"{where} arc {arc_name(arc)}")
+            sdf_condition(when)
 
     constraints = tables.get("constraints", [])
     if not isinstance(constraints, list):
@@ -310,18 +370,20 @@ def max_capacitance(arcs, limit):
 
     Each slew row is read as Liberty reads it, linearly between loads, and the first load where
     it passes the limit bounds the output. Between slews Liberty interpolates linearly too, so the
-    rows hold the worst case. No arc is read past its own last load.
+    rows hold the worst case. No arc is read past its own last load. Loads and rows are taken as
+    they are written, so a library written again from its own text gets the same bound.
     """
     if not arcs:
         raise TableError("no arcs to bound max_capacitance")
     arcs = [arc for arc in arcs if any(name in arc["tables"] for name in ("rise_transition", "fall_transition"))]
     if not arcs:
         raise TableError("no transition tables to bound max_capacitance")
-    bound = min(float(arc["index_2"][-1]) for arc in arcs)
+    bound = min(printed(arc["index_2"][-1]) for arc in arcs)
     for arc in arcs:
-        loads = arc["index_2"]
+        loads = [printed(load) for load in arc["index_2"]]
         for name in ("rise_transition", "fall_transition"):
             for row in arc["tables"].get(name, []):
+                row = [printed(value) for value in row]
                 if row[0] > limit:
                     raise TableError(f"{arc_name(arc)} {name}: {row[0]} ns at the least load is past "
                                      f"max_transition {limit} ns")
@@ -337,6 +399,15 @@ def max_capacitance(arcs, limit):
 
 def number(value):
     return f"{float(value):.10g}"
+
+
+def printed(value):
+    return float(number(value))
+
+
+def mean_capacitance(values):
+    """The pin's capacitance from its rise and fall values as they are written."""
+    return (printed(values["rise_capacitance"]) + printed(values["fall_capacitance"])) / 2
 
 
 def quoted(value):
@@ -630,7 +701,7 @@ def write_cell(text, tables, shipped_cell, templates, max_transition):
             shipped = shipped_pin(shipped_cell, pin)
             with text.group("pin", pin):
                 text.attribute("direction", "input")
-                text.attribute("capacitance", (values["rise_capacitance"] + values["fall_capacitance"]) / 2)
+                text.attribute("capacitance", mean_capacitance(values))
                 text.attribute("rise_capacitance", values["rise_capacitance"])
                 text.attribute("fall_capacitance", values["fall_capacitance"])
                 text.attribute("related_power_pin", power)
@@ -654,7 +725,7 @@ def write_cell(text, tables, shipped_cell, templates, max_transition):
                 if "three_state" in values:
                     # the pin's own load with the driver off
                     text.attribute("three_state", values["three_state"])
-                    text.attribute("capacitance", (values["rise_capacitance"] + values["fall_capacitance"]) / 2)
+                    text.attribute("capacitance", mean_capacitance(values))
                     text.attribute("rise_capacitance", values["rise_capacitance"])
                     text.attribute("fall_capacitance", values["fall_capacitance"])
                 text.attribute("max_capacitance", max_capacitance(arcs, limit))
@@ -666,9 +737,13 @@ def write_cell(text, tables, shipped_cell, templates, max_transition):
                         text.attribute("related_pin", arc["related_pin"])
                         text.attribute("timing_sense", arc["timing_sense"])
                         text.attribute("timing_type", arc["timing_type"])
-                        if arc["when"]:
-                            text.attribute("when", arc["when"])
-                        kept_attributes(text, shipped_arc(shipped, "timing", arc), "timing")
+                        when = timing_when(arc, arcs)
+                        kit_group = shipped_arc(shipped, "timing", arc)
+                        if when:
+                            text.attribute("when", when)
+                        if when != arc["when"] and kit_group["sdf_cond"] is None:
+                            text.attribute("sdf_cond", sdf_condition(when))
+                        kept_attributes(text, kit_group, "timing")
                         timing_names = arc_tables(arc["timing_type"], arc["timing_sense"])[0]
                         write_arc_tables(text, arc, timing_names, DELAY_VARIABLES, templates)
                         if arc["timing_type"].startswith("three_state_disable"):
@@ -715,7 +790,7 @@ def write_library(lib_name, level, cell_tables, path):
     for tables in cell_tables:
         write_cell(cells, tables, shipped.get_group("cell", tables["cell"]), templates, max_transition)
 
-    generators = ", ".join(sorted({tables["generator"] for tables in cell_tables}))
+    generators = ", ".join(sorted({name for tables in cell_tables for name in tables["generator"].split(", ")}))
     text = Text()
     text.line(f"/* Generated by {GENERATOR} from our own ngspice runs */")
     text.line(f"/* Cell tables by {generators}, header settings and templates from {lib.liberty.name} */")

@@ -33,15 +33,25 @@ def measured_error(error):
     return f"{error['pct']:+.2f}%"
 
 
+def error_text(error):
+    """A missed table's name with its figure beside it, as a row gives it."""
+    return f"{error['arc']} {measured_error(error)}"
+
+
+def gives(row, error):
+    # the name must not be the tail of a longer one, such as A1->Y of XA1->Y
+    return re.search(r"(?<![\w>-])" + re.escape(error_text(error)), row) is not None
+
+
 def check_left_out(lib_name, cell_name, corner, errors, path=None):
     """A cell left out of a corner's library needs a pending row that gives each measured error."""
     path = PENDING if path is None else path
     key = left_out_key(lib_name, cell_name, corner)
     listed = rows(path)
-    figures = ", ".join(f"{error['arc']} {measured_error(error)}" for error in errors)
+    figures = ", ".join(error_text(error) for error in errors)
     if key not in listed:
         raise LeftOut(f"{cell_name} is left out at {corner} ({figures}), and {path.name} has no row {key}")
-    absent = [error for error in errors if measured_error(error) not in listed[key]]
+    absent = [error for error in errors if not gives(listed[key], error)]
     if absent:
-        raise LeftOut(f"pending row {key} does not give the measured error {measured_error(absent[0])} "
-                      f"of {absent[0]['arc']}")
+        raise LeftOut(f"pending row {key} does not give {error_text(absent[0])}, the table's name with its "
+                      f"measured error beside it")

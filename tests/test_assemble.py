@@ -156,10 +156,51 @@ def test_left_out_cell_needs_a_pending_row_with_each_error(tmp_path):
 
     with pytest.raises(pending.LeftOut, match="has no row"):
         pending.check_left_out("hd", CELL, NBTI30, errors, pending_file(tmp_path, [("other:row", "reason")]))
-    with pytest.raises(pending.LeftOut, match=r"\+5.10%"):
-        pending.check_left_out("hd", CELL, NBTI30, errors, pending_file(tmp_path, [(key, "left out, B1 -6.37%")]))
-    pending.check_left_out("hd", CELL, NBTI30, errors,
-                           pending_file(tmp_path, [(key, "left out: B1 to Y -6.37%, A1 to Y +5.10%")]))
+    with pytest.raises(pending.LeftOut, match=r"A1->Y negative_unate \+5.10%"):
+        pending.check_left_out("hd", CELL, NBTI30, errors,
+                               pending_file(tmp_path, [(key, "left out, B1->Y negative_unate -6.37%")]))
+    pending.check_left_out("hd", CELL, NBTI30, errors, pending_file(
+        tmp_path, [(key, "left out: B1->Y negative_unate -6.37%, A1->Y negative_unate +5.10%")]))
+
+
+# two tables of one cell that missed by the same figure
+EQUAL_MISSES = [{"arc": "B1->Y negative_unate", "pct": 5.1, "ps": 2.2},
+                {"arc": "A1->Y negative_unate", "pct": 5.1, "ps": 2.1}]
+
+
+@pytest.mark.parametrize("reason", ["B1->Y negative_unate +5.10%", "A1->Y negative_unate +5.10%",
+                                    "B1->Y negative_unate, A1->Y negative_unate +5.10%"])
+def test_left_out_row_with_one_figure_for_two_tables_fails(tmp_path, reason):
+    key = pending.left_out_key("hd", CELL, NBTI30)
+    with pytest.raises(pending.LeftOut, match="does not give"):
+        pending.check_left_out("hd", CELL, NBTI30, EQUAL_MISSES, pending_file(tmp_path, [(key, reason)]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_left_out_row_with_each_figure_beside_its_table_passes(tmp_path, order):
+    key = pending.left_out_key("hd", CELL, NBTI30)
+    reason = ", ".join(["B1->Y negative_unate +5.10%", "A1->Y negative_unate +5.10%"][::order])
+    pending.check_left_out("hd", CELL, NBTI30, EQUAL_MISSES, pending_file(tmp_path, [(key, reason)]))
+
+
+def test_left_out_row_with_the_figures_swapped_fails(tmp_path):
+    key = pending.left_out_key("hd", CELL, NBTI30)
+    errors = [{"arc": "B1->Y negative_unate", "pct": -6.374, "ps": -1.3},
+              {"arc": "A1->Y negative_unate", "pct": 5.1, "ps": 2.2}]
+    swapped = "B1->Y negative_unate +5.10%, A1->Y negative_unate -6.37%"
+    with pytest.raises(pending.LeftOut, match=r"B1->Y negative_unate -6.37%"):
+        pending.check_left_out("hd", CELL, NBTI30, errors, pending_file(tmp_path, [(key, swapped)]))
+    # nor does the name of a longer table stand in
+    with pytest.raises(pending.LeftOut, match="does not give"):
+        pending.check_left_out("hd", CELL, NBTI30, errors, pending_file(
+            tmp_path, [(key, "XB1->Y negative_unate -6.37%, A1->Y negative_unate +5.10%")]))
+
+
+def test_left_out_cell_without_a_row_fails(tmp_path):
+    other = pending.left_out_key("hd", CELL, "tt_025C_1v80_nbti25")
+    with pytest.raises(pending.LeftOut, match="has no row"):
+        pending.check_left_out("hd", CELL, NBTI30, EQUAL_MISSES, pending_file(
+            tmp_path, [(other, "B1->Y negative_unate +5.10%, A1->Y negative_unate +5.10%")]))
 
 
 def test_missed_corners_of_a_cell_collect_every_arc(tmp_path):
@@ -194,7 +235,7 @@ def test_cell_is_left_out_whole_at_the_corner_it_missed(build, tmp_path, monkeyp
         assemble.assemble("hd", [CELL, "sky130_fd_sc_hd__nand3_4"])
 
     key = pending.left_out_key("hd", CELL, NBTI30)
-    monkeypatch.setattr(pending, "PENDING", pending_file(tmp_path, [(key, "B1 to Y worst centre -6.37%")]))
+    monkeypatch.setattr(pending, "PENDING", pending_file(tmp_path, [(key, "worst centre B1->Y negative_unate -6.37%")]))
     logged = []
     written = assemble.assemble("hd", [CELL, "sky130_fd_sc_hd__nand3_4"], log=logged.append)
     for path in written:

@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 import liberty.parser
 import pytest
 
-from frayguard import assemble, cells, corners, kit, netlists, refine
+from frayguard import assemble, cells, corners, kit, liberty_writer, netlists, refine
 from tests import direct
 
 
@@ -89,3 +89,13 @@ def test_every_committed_library_reads_in_opensta_with_no_message(lib):
     from frayguard import readcheck
     for level in corners.fixed(lib):
         assert readcheck.complaints(assemble.committed_path(lib, level.name)) == [], level.name
+
+
+@pytest.mark.parametrize("lib,corner", [(lib, level.name) for lib in ("hd", "hdll") for level in corners.fixed(lib)])
+def test_committed_library_is_written_again_as_it_is(tmp_path, lib, corner):
+    """The writer's own text from the committed cells is the committed file, byte for byte."""
+    level = corners.by_name(lib, [corner])[0]
+    cell_tables = list(assemble.read_committed(lib, level).values())
+    assert cell_tables, f"no committed library {assemble.committed_path(lib, corner)}"
+    path = liberty_writer.write_library(lib, level, cell_tables, tmp_path / f"{lib}_{corner}.lib")
+    assert path.read_bytes() == assemble.committed_path(lib, corner).read_bytes()

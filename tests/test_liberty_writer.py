@@ -253,6 +253,15 @@ def test_tables_of_another_corner_fail(tmp_path):
         written(tmp_path, "hd", aged, tables=cell_tables("hd") | {"corner": aged.name})
 
 
+def test_tables_of_another_library_fail(tmp_path):
+    tables = cell_tables("hdll")
+    with pytest.raises(liberty_writer.TableError, match="tables are for library hdll, not hd"):
+        liberty_writer.check_corner(tables, "hd", FRESH)
+    with pytest.raises(liberty_writer.TableError, match="tables are for library hdll, not hd"):
+        written(tmp_path, "hd", tables=tables)
+    assert not (tmp_path / "hd.lib").exists()
+
+
 # NON-UNATE AND THREE-STATE CELLS
 
 NEW_CELLS = ("mux2_1", "xor2_1", "ebufn_2")
@@ -311,6 +320,124 @@ def test_hd_non_unate_power_takes_the_when_of_its_states(tmp_path):
     powers = [(kit.unquote(group["related_pin"]), kit.unquote(group.get("when"))) for group in ebufn.get_groups("internal_power")]
     # the enable arc carries TE_B's energy, the disable arc none
     assert powers == [("A", None), ("TE_B", None)]
+
+
+def timing_conditions(library, lib, short, output="X"):
+    pin = library.get_group("cell", kit.library(lib).cell(short)).get_group("pin", output)
+    return [(kit.unquote(group["related_pin"]), kit.unquote(group["timing_sense"]), kit.unquote(group.get("when")),
+             [kit.unquote(value) for value in group.get_attributes("sdf_cond")]) for group in pin.get_groups("timing")]
+
+
+def test_hd_non_unate_timing_takes_the_when_of_its_states(tmp_path):
+    """Each sense of hd's xor2_1 A and B and mux2_1 S gets the when of its side states and the kit's
+    sdf_cond form of it; the unate arcs stay as the kit gives them."""
+    path, _tables = new_cells_library(tmp_path, "hd")
+    library = liberty.parser.parse_liberty(path.read_text())
+    assert timing_conditions(library, "hd", "xor2_1") == [
+        ("A", "positive_unate", "!B", ["B==1'b0"]), ("A", "negative_unate", "B", ["B==1'b1"]),
+        ("B", "positive_unate", "!A", ["A==1'b0"]), ("B", "negative_unate", "A", ["A==1'b1"])]
+    assert timing_conditions(library, "hd", "mux2_1") == [
+        ("A0", "positive_unate", None, []), ("A1", "positive_unate", None, []),
+        ("S", "positive_unate", "!A0&A1", ["A0==1'b0&&A1==1'b1"]),
+        ("S", "negative_unate", "A0&!A1", ["A0==1'b1&&A1==1'b0"])]
+    assert [(related, when, conditions) for related, _sense, when, conditions
+            in timing_conditions(library, "hd", "ebufn_2", "Z")] == [("A", None, []), ("TE_B", None, []), ("TE_B", None, [])]
+
+
+def test_hdll_non_unate_timing_keeps_the_kit_conditions(tmp_path):
+    path, _tables = new_cells_library(tmp_path, "hdll")
+    library = liberty.parser.parse_liberty(path.read_text())
+    shipped = kit.shipped(kit.library("hdll"), [kit.library("hdll").cell(short) for short in ("xor2_1", "mux2_1")])
+    for short in ("xor2_1", "mux2_1"):
+        assert timing_conditions(library, "hdll", short) == timing_conditions(shipped, "hdll", short)
+    assert ("S", "negative_unate", "(A0&!A1)", ["A0==1'b1&&A1==1'b0"]) in timing_conditions(library, "hdll", "mux2_1")
+
+
+def arc_of(tables, related, sense):
+    (arc,) = [arc for arc in tables["arcs"] if arc["related_pin"] == related and arc["timing_sense"] == sense]
+    return arc
+
+
+def no_side_states(tables):
+    del arc_of(tables, "B", "negative_unate")["power_when"]
+
+
+def swapped_senses(tables):
+    arc_of(tables, "A", "positive_unate")["power_when"] = "B"
+    arc_of(tables, "A", "negative_unate")["power_when"] = "!B"
+
+
+def related_pin_in_when(tables):
+    arc_of(tables, "A", "positive_unate")["power_when"] = "!B&!A"
+
+
+def no_state_allowed(tables):
+    arc_of(tables, "B", "positive_unate")["power_when"] = "!A&A"
+
+
+@pytest.mark.parametrize("fault,message", [
+    (no_side_states, "without the side states"), (swapped_senses, "where the output does not follow A positive_unate"),
+    (related_pin_in_when, "names the related pin"), (no_state_allowed, "allows no state")])
+def test_non_unate_sense_without_its_own_states_fails(tmp_path, fault, message):
+    tables = synthetic.cell_tables("hd", "xor2_1")
+    liberty_writer.check_tables(tables, "synthetic")
+    fault(tables)
+    with pytest.raises(liberty_writer.TableError, match=message):
+        liberty_writer.write_library("hd", FRESH, [tables], tmp_path / "hd.lib")
+    assert not (tmp_path / "hd.lib").exists()
+
+
+def test_non_unate_sense_in_a_state_the_pin_does_not_move_fails():
+    tables = synthetic.cell_tables("hd", "mux2_1")
+    arc_of(tables, "S", "positive_unate")["power_when"] = "A0&A1"
+    with pytest.raises(liberty_writer.TableError, match="allows A0&A1, where the output does not follow S"):
+        liberty_writer.check_tables(tables, "synthetic")
+
+
+@pytest.mark.parametrize("when,condition", [("!B", "B==1'b0"), ("(A)", "A==1'b1"),
+                                            ("!A0&A1", "A0==1'b0&&A1==1'b1"), ("(A0 & !A1)", "A0==1'b1&&A1==1'b0")])
+def test_sdf_condition_of_a_side_state(when, condition):
+    assert liberty_writer.sdf_condition(when) == condition
+
+
+@pytest.mark.parametrize("when", ["(A)|(B)", "!(A&B)", "A^B", ""])
+def test_sdf_condition_of_more_than_one_state_fails(when):
+    with pytest.raises(liberty_writer.TableError, match="not one side state"):
+        liberty_writer.sdf_condition(when)
+
+
+def test_written_library_reads_back_to_the_same_text(tmp_path, monkeypatch):
+    """Figures of more digits than the library keeps: the pin capacitance and max_capacitance are taken
+    from the numbers as written, so a library written again from its own cells comes out the same."""
+    monkeypatch.setattr(assemble, "COMMITTED", tmp_path / "committed")
+    tables = [synthetic.cell_tables("hd", short) for short in ("xor2_1", "mux2_1")]
+    for number, cell in enumerate(tables):
+        cell["generator"] = ["python -m frayguard characterise", "committed Liberty"][number]
+        for pin, values in cell["inputs"].items():
+            values["rise_capacitance"] += 1.23456789012e-9
+            values["fall_capacitance"] += 2.71828182846e-9
+        for arc in cell["arcs"]:
+            arc["index_2"] = [load * 1.00000000123456789 for load in arc["index_2"]]
+            for name in ("rise_transition", "fall_transition"):
+                # slow enough to pass 1.5 ns between loads, so max_capacitance is interpolated
+                arc["tables"][name] = [[value * 1.2345678901234567 for value in row] for row in arc["tables"][name]]
+    first = liberty_writer.write_library("hd", FRESH, tables, assemble.committed_path("hd", FRESH.name))
+    text = first.read_text()
+    assert "Cell tables by committed Liberty, python -m frayguard characterise, header settings" in text
+    bounds = [float(value) for value in re.findall(r"max_capacitance : ([\d.e-]+);", text)]
+    assert len(bounds) == 2 and max(bounds) < 0.0769
+
+    back = assemble.read_committed("hd", FRESH)
+    second = liberty_writer.write_library("hd", FRESH, list(back.values()), tmp_path / "second.lib")
+    assert second.read_text() == text
+
+
+def test_committed_library_without_its_sources_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(assemble, "COMMITTED", tmp_path)
+    path = liberty_writer.write_library("hd", FRESH, [cell_tables("hd")], assemble.committed_path("hd", FRESH.name))
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if "Cell tables by" not in line))
+    with pytest.raises(liberty_writer.TableError, match="no line naming the sources"):
+        assemble.read_committed("hd", FRESH)
 
 
 @pytest.mark.parametrize("lib", ["hd", "hdll"])

@@ -20,6 +20,7 @@ NBTI30 = "tt_025C_1v80_nbti30"
 PBTI10 = "tt_025C_1v80_pbti10"
 CORNERS = ["tt_025C_1v80", "tt_025C_1v80_nbti25", NBTI30, "tt_025C_1v80_pbti10"]
 NBTI30_LIBRARY = ROOT / "liberty" / "hd" / f"sky130_fd_sc_hd__{NBTI30}.lib"
+PBTI10_LIBRARY = ROOT / "liberty" / "hd" / f"sky130_fd_sc_hd__{PBTI10}.lib"
 # abc takes these drives unless told not to, and the aged libraries do not hold them
 DONT_USE = {"hd": ["a21oi_1", "a21oi_4", "nand3_1", "nand3_2"],
             "hdll": ["a21oi_1", "a21oi_4", "nand3_1", "nand3_2", "mux2_2", "mux2_4", "mux2_8", "mux2_12",
@@ -196,7 +197,7 @@ def test_a_library_that_leaves_the_flop_out_stops_the_recipe(tmp_path, netlist):
     assert "=== corner" not in output
 
 
-def recipe_script(folder, netlist, libraries, lines):
+def recipe_output(folder, netlist, libraries, lines):
     """The recipe's procedures in a script of our own, with other checks after the link."""
     tool("sta")
     script = folder / "recipe.tcl"
@@ -209,7 +210,11 @@ def recipe_script(folder, netlist, libraries, lines):
         f"read_sdc {CASES / f'{TOP}.sdc'}"] + lines) + "\n")
     status, output = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], {}, folder)
     assert status == 0, f"sta exit {status}:\n{output}"
-    return corner_reports(output)
+    return output
+
+
+def recipe_script(folder, netlist, libraries, lines):
+    return corner_reports(recipe_output(folder, netlist, libraries, lines))
 
 
 def flop_pin(path, pin):
@@ -322,16 +327,23 @@ def test_stop_on_a_cell_that_abc_takes_from_the_kit(tmp_path):
         assert f"{cell} is missing from the aged library of corner {NBTI30}" in message
 
 
-@pytest.mark.parametrize("change, warning", [(without_setup_fall, "1111"), (with_spare_pin, "1110")])
-def test_stop_on_an_unmatched_timing_group_or_port(tmp_path, netlist, change, warning):
+@pytest.mark.parametrize("change, warning, second", [(without_setup_fall, "1111", False),
+                                                     (with_spare_pin, "1110", False),
+                                                     (without_setup_fall, "1111", True)])
+def test_stop_on_an_unmatched_timing_group_or_port(tmp_path, netlist, change, warning, second):
+    """Alone, the altered library meets the kit's cell in its kit read. Second to the complete pbti10
+    library, it meets pbti10's cell, the linked one, in its own read."""
     aged = altered_copy(tmp_path, NBTI30_LIBRARY, change)
-    status, output = time_aged(tmp_path, netlist, [aged])
+    libraries = [PBTI10_LIBRARY, aged] if second else [aged]
+    status, output = time_aged(tmp_path, netlist, libraries)
     assert status != 0, output
     message = stop_message(output)
-    assert message.startswith("Error: ") and "stopped after reading the libraries" in message
+    step = f"reading {aged} into corner {NBTI30}" if second else f"reading the kit's library into corner {NBTI30}"
+    assert message.startswith("Error: ") and f"stopped after {step}:" in message
     # the stop lists the lines that the capture caught
-    caught = re.findall(rf"^Warning {warning}: .*$", message, re.MULTILINE)
-    assert caught, f"no warning {warning} in the stop:\n{message}"
+    caught = re.findall(r"^Warning \d+: .*$", message, re.MULTILINE)
+    assert caught and all(line.startswith(f"Warning {warning}: ") for line in caught), \
+        f"no warning {warning} in the stop:\n{message}"
     if warning == "1111":
         assert all(f"{FLOP} CLK -> D timing group setup not found" in line for line in caught)
     else:
@@ -339,23 +351,205 @@ def test_stop_on_an_unmatched_timing_group_or_port(tmp_path, netlist, change, wa
     assert "=== corner" not in output
 
 
-def test_stop_on_the_aged_library_read_first(tmp_path, netlist):
-    tool("sta")
-    script = tmp_path / "aged_first.tcl"
-    script.write_text(
-        f"source {USE / 'aged_corners.tcl'}\n"
-        f"define_corners {NBTI30}\n"
-        f"read_liberty -corner {NBTI30} {NBTI30_LIBRARY}\n"
-        f"read_liberty -corner {NBTI30} {HD.liberty}\n"
-        f"read_verilog {netlist}\n"
-        f"link_design {TOP}\n"
-        f"aged_corners::check_cells {HD.liberty} {{{NBTI30_LIBRARY}}}\n"
-        "puts checked\n")
-    status, output = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], {}, tmp_path)
+def test_stop_on_a_kit_warning_for_a_cell_the_aged_library_does_not_hold(tmp_path, netlist):
+    """The kit's read into pbti10 meets nbti30's xor2_1, the linked one, and the pbti10 copy has no
+    xor2_1 to take its place."""
+    cell = HD.cell("xor2_1")
+    aged = altered_copy(tmp_path, PBTI10_LIBRARY, without_cell("xor2_1"))
+    status, output = time_aged(tmp_path, netlist, [NBTI30_LIBRARY, aged])
     assert status != 0, output
     message = stop_message(output)
-    assert f"instances link to cells of {NBTI30_LIBRARY} rather than of the kit's library" in message
+    assert f"stopped after reading the kit's library into corner {PBTI10}:" in message
+    caught = re.findall(r"^Warning \d+: .*$", message, re.MULTILINE)
+    assert caught and all(line.startswith("Warning 1111: ") and f"/{cell} " in line for line in caught), message
+    assert "=== corner" not in output
+
+
+def test_a_kit_warning_is_cleared_only_for_a_condition_of_a_held_cell(tmp_path, netlist):
+    tool("sta")
+    xor, a21oi = HD.cell("xor2_1"), HD.cell("a21oi_1")
+    lines = {
+        "condition": f"Warning 1111: cell {NBTI30_LIBRARY.stem}/{xor} A -> X timing group combinational not "
+                     f"found in cell {HD.liberty.name.split('.')[0]}/{xor}.",
+        "not held": f"Warning 1111: cell {HD.liberty.name.split('.')[0]}/{a21oi} A1 -> Y timing group "
+                    f"combinational not found in cell {NBTI30_LIBRARY.stem}/{a21oi}.",
+        "garbled": f"Warning 1111: cell {xor} A X timing group combinational missing",
+    }
+    script = tmp_path / "cleared.tcl"
+    script.write_text("\n".join(
+        [f"source {USE / 'aged_corners.tcl'}",
+         f"aged_corners::read_libraries {HD.liberty} {{{NBTI30_LIBRARY}}}",
+         f"set kit [lindex [aged_corners::libraries_of {HD.liberty}] end]",
+         f"set aged [lindex [aged_corners::libraries_of {NBTI30_LIBRARY}] end]"]
+        + [f"puts \"{name}: [aged_corners::cleared_by_aged_read {{{line}}} $kit $aged]\""
+           for name, line in lines.items()]) + "\n")
+    status, output = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], {}, tmp_path)
+    assert status == 0, output
+    results = dict(re.findall(r"^(condition|not held|garbled): (\d)$", output, re.MULTILINE))
+    assert results == {"condition": "1", "not held": "0", "garbled": "0"}, output
+
+
+def ordered_run(folder, netlist, reads, aged_libraries):
+    """OpenSTA reads the libraries as listed, (corner, file), then links and runs check_cells."""
+    tool("sta")
+    script = folder / "ordered.tcl"
+    script.write_text("\n".join(
+        [f"source {USE / 'aged_corners.tcl'}", f"define_corners {NBTI30} {PBTI10}"]
+        + [f"read_liberty -corner {corner} {path}" for corner, path in reads]
+        + [f"read_verilog {netlist}", f"link_design {TOP}",
+           f"aged_corners::check_cells {HD.liberty} {{{' '.join(str(path) for path in aged_libraries)}}}",
+           "puts checked"]) + "\n")
+    return run(["sta", "-no_init", "-no_splash", "-exit", str(script)], {}, folder)
+
+
+RECIPE_ORDER = [(NBTI30, NBTI30_LIBRARY), (NBTI30, HD.liberty), (NBTI30, NBTI30_LIBRARY),
+                (PBTI10, HD.liberty), (PBTI10, PBTI10_LIBRARY)]
+WRONG_ORDERS = {
+    # each corner's library read into the other corner
+    "wrong corner": ([(NBTI30, NBTI30_LIBRARY), (NBTI30, HD.liberty), (NBTI30, PBTI10_LIBRARY),
+                      (PBTI10, HD.liberty), (PBTI10, NBTI30_LIBRARY)],
+                     {NBTI30: PBTI10_LIBRARY, PBTI10: NBTI30_LIBRARY}),
+    "kit after the aged library": ([(NBTI30, NBTI30_LIBRARY), (NBTI30, HD.liberty), (NBTI30, NBTI30_LIBRARY),
+                                    (PBTI10, PBTI10_LIBRARY), (PBTI10, HD.liberty)],
+                                   {PBTI10: HD.liberty}),
+    "first aged library not read again": ([(NBTI30, NBTI30_LIBRARY), (NBTI30, HD.liberty),
+                                           (PBTI10, HD.liberty), (PBTI10, PBTI10_LIBRARY)],
+                                          {NBTI30: HD.liberty}),
+}
+
+
+def test_the_recipe_order_passes_the_cell_check(tmp_path, netlist):
+    status, output = ordered_run(tmp_path, netlist, RECIPE_ORDER, [NBTI30_LIBRARY, PBTI10_LIBRARY])
+    assert status == 0 and "checked" in output.splitlines(), output
+
+
+@pytest.mark.parametrize("order", list(WRONG_ORDERS))
+def test_stop_on_an_instance_timed_with_the_wrong_library(tmp_path, netlist, order):
+    """Every read is warned of or let through, and only the cell check sees which library times each
+    cell. After the kit, xor2_1's conditioned arcs keep the aged tables, and its pins give it away."""
+    reads, timed = WRONG_ORDERS[order]
+    status, output = ordered_run(tmp_path, netlist, reads, [NBTI30_LIBRARY, PBTI10_LIBRARY])
+    assert status != 0, output
+    message = stop_message(output)
+    wanted = {NBTI30: NBTI30_LIBRARY, PBTI10: PBTI10_LIBRARY}
+    for corner, library in timed.items():
+        for cell in MAPPED:
+            assert (f"OpenSTA times {HD.cell(cell)} at corner {corner} with the library read from {library} "
+                    f"rather than from {wanted[corner]}") in message, message
+    assert len(re.findall(r"^OpenSTA times ", message, re.MULTILINE)) == len(MAPPED) * len(timed), message
     assert "checked" not in output.splitlines()
+
+
+def test_stop_on_the_kit_read_first(tmp_path, netlist):
+    status, output = ordered_run(tmp_path, netlist, [(NBTI30, HD.liberty), (NBTI30, NBTI30_LIBRARY),
+                                                     (PBTI10, HD.liberty), (PBTI10, PBTI10_LIBRARY)],
+                                 [NBTI30_LIBRARY, PBTI10_LIBRARY])
+    assert status != 0, output
+    message = stop_message(output)
+    for cell in MAPPED:
+        assert f"instances of {HD.cell(cell)} link to {HD.liberty} rather than to {NBTI30_LIBRARY}" in message
+    # linked to the kit, the non-unate arcs find no aged partner and keep the kit's tables
+    for cell in ("xor2_1", "mux2_1"):
+        for corner, library in ((NBTI30, NBTI30_LIBRARY), (PBTI10, PBTI10_LIBRARY)):
+            assert (f"OpenSTA times {HD.cell(cell)} at corner {corner} with the library read from {HD.liberty} "
+                    f"rather than from {library}") in message
+    assert "checked" not in output.splitlines()
+
+
+def test_stop_on_an_aged_library_that_was_not_read(tmp_path, netlist):
+    status, output = ordered_run(tmp_path, netlist, RECIPE_ORDER[:3] + [(PBTI10, HD.liberty)],
+                                 [NBTI30_LIBRARY, PBTI10_LIBRARY])
+    assert status != 0, output
+    assert f"no library read from {PBTI10_LIBRARY}" in output
+    assert "checked" not in output.splitlines()
+
+
+# NON-UNATE ARCS
+
+def arc_value(library, cell, pin, related, sense, table, slew, load):
+    timing = [timing for timing in library.get_group("cell", cell).get_group("pin", pin).get_groups("timing")
+              if kit.unquote(timing["related_pin"]) == related
+              and (sense is None or kit.unquote(timing["timing_sense"]) == sense)]
+    assert len(timing) == 1, f"{cell} {related} to {pin} ({sense}) has {len(timing)} timing groups"
+    group = timing[0].get_groups(table)[0]
+    index_1 = [float(value) for value in group.get_array("index_1")[0]]
+    index_2 = [float(value) for value in group.get_array("index_2")[0]]
+    return refine.bilinear(index_1, index_2, group.get_array("values"), slew, load)
+
+
+ARC = re.compile(r"^(?P<related>\w+) (?P<from_edge>[\^v]) -> (?P<pin>\w+) (?P<to_edge>[\^v])$(?P<body>.*?)"
+                 r"^Delay = (?P<delay>\S+)$", re.MULTILINE | re.DOTALL)
+
+
+def dcalc_arcs(report):
+    """Each arc of a report_dcalc: sense, pins and edges, input slew, load and delay."""
+    arcs = []
+    for part in re.split(r"^Arc sense: ", report, flags=re.MULTILINE)[1:]:
+        sense = part.split(None, 1)[0]
+        for arc in ARC.finditer(part):
+            arcs.append({"sense": sense, "related": arc["related"], "from_edge": arc["from_edge"],
+                         "pin": arc["pin"], "to_edge": arc["to_edge"], "delay": float(arc["delay"]),
+                         "slew": float(re.search(r"input_net_transition = (\S+)", arc["body"])[1]),
+                         "load": float(re.search(r"total_output_net_capacitance = (\S+)", arc["body"])[1])})
+    return arcs
+
+
+NON_UNATE = {"xor2_1": ("X", ["A", "B"]), "mux2_1": ("X", ["S"])}
+
+
+def test_non_unate_arcs_take_the_aged_tables(tmp_path, netlist, capsys):
+    """pbti10 is read first and links the design, so nbti30 shows the pairing of two of our libraries.
+    Every sense of xor2_1 A and B and mux2_1 S against the corner's table at the reported slew and
+    load, and the path from a through xor2_1 A against its arc."""
+    corners = [PBTI10, NBTI30]
+    libraries = {PBTI10: PBTI10_LIBRARY, NBTI30: NBTI30_LIBRARY}
+    lines = ["foreach corner $corners {"]
+    for short, (pin, related_pins) in NON_UNATE.items():
+        lines += [f'    set gate [get_full_name [get_cells -filter "ref_name == {HD.cell(short)}"]]']
+        for related in related_pins:
+            lines += [f'    puts "=== part $corner {short} {related}"',
+                      f"    report_dcalc -from [get_pins $gate/{related}] -to [get_pins $gate/{pin}] -scene $corner "
+                      "-digits 6"]
+    lines += [f'    set gate [get_full_name [get_cells -filter "ref_name == {HD.cell("xor2_1")}"]]',
+              '    puts "=== part $corner path"',
+              "    report_checks -through [get_pins $gate/A] -scenes $corner -path_delay max "
+              "-fields {slew cap input_pin} -digits 6",
+              "}"]
+    output = recipe_output(tmp_path, netlist, [libraries[corner] for corner in corners], lines)
+    parts = dict(re.findall(r"^=== part (\S+(?: \S+)+)\s*$(.*?)(?=^=== part |\Z)", output, re.MULTILINE | re.DOTALL))
+    shipped = kit.shipped(HD, [HD.cell(short) for short in NON_UNATE])
+    for corner in corners:
+        written = liberty.parser.parse_liberty(libraries[corner].read_text())
+        xor_arcs = []
+        for short, (pin, related_pins) in NON_UNATE.items():
+            cell = HD.cell(short)
+            for related in related_pins:
+                arcs = dcalc_arcs(parts[f"{corner} {short} {related}"])
+                assert sorted((arc["sense"], arc["from_edge"], arc["to_edge"]) for arc in arcs) == [
+                    ("negative_unate", "^", "v"), ("negative_unate", "v", "^"),
+                    ("positive_unate", "^", "^"), ("positive_unate", "v", "v")], parts[f"{corner} {short} {related}"]
+                for arc in arcs:
+                    table = "cell_rise" if arc["to_edge"] == "^" else "cell_fall"
+                    expected = arc_value(written, cell, pin, related, arc["sense"], table, arc["slew"], arc["load"])
+                    fresh = arc_value(shipped, cell, pin, related, arc["sense"], table, arc["slew"], arc["load"])
+                    with capsys.disabled():
+                        print(f"\n{corner} {short} {related} {arc['from_edge']} -> {pin} {arc['to_edge']} "
+                              f"({arc['sense']}) at {arc['slew']:.6f} ns and {arc['load']:.6f} pF: "
+                              f"{arc['delay']:.6f} ns, aged table {expected:.6f} ns, kit table {fresh:.6f} ns")
+                    assert arc["delay"] == pytest.approx(expected, abs=TOLERANCE)
+                    assert abs(arc["delay"] - fresh) > 10 * TOLERANCE
+                    if short == "xor2_1" and related == "A":
+                        xor_arcs.append(arc)
+
+        # the path through xor2_1 A takes the arc of its edges
+        path = parts[f"{corner} path"]
+        stages = [match for match in map(PIN_LINE.search, path.split("data arrival time", 1)[0].splitlines())
+                  if match and match["cell"] == HD.cell("xor2_1")]
+        assert [stage["pin"].rsplit("/", 1)[1] for stage in stages] == ["A", "X"], path
+        taken = [arc for arc in xor_arcs
+                 if arc["from_edge"] == stages[0]["edge"] and arc["to_edge"] == stages[1]["edge"]]
+        assert len(taken) == 1, path
+        assert float(stages[1]["delay"]) == pytest.approx(taken[0]["delay"], abs=TOLERANCE)
 
 
 # WHY THE RECIPE STOPS
@@ -379,22 +573,18 @@ def warnings_of(output, ids=("1110", "1111")):
 
 
 def delay_value(library, cell, related, table, slew, load):
-    pin = library.get_group("cell", cell).get_group("pin", "Y")
-    timing = [timing for timing in pin.get_groups("timing") if kit.unquote(timing["related_pin"]) == related]
-    assert len(timing) == 1, f"{cell} {related} to Y has {len(timing)} timing groups"
-    group = timing[0].get_groups(table)[0]
-    index_1 = [float(value) for value in group.get_array("index_1")[0]]
-    index_2 = [float(value) for value in group.get_array("index_2")[0]]
-    return refine.bilinear(index_1, index_2, group.get_array("values"), slew, load)
+    return arc_value(library, cell, "Y", related, None, table, slew, load)
 
 
 def test_a_missing_cell_is_timed_fresh_without_a_warning(tmp_path, netlist, capsys):
+    """The recipe's order of reads without its checks. nand3_4 links to the kit's cell, which the
+    copy cannot replace."""
     cell = HD.cell("nand3_4")
     aged = altered_copy(tmp_path, NBTI30_LIBRARY, without_cell("nand3_4"))
-    output = plain_run(tmp_path, netlist, [HD.liberty, aged], [
+    output = plain_run(tmp_path, netlist, [aged, HD.liberty, aged], [
         f'set gate [get_full_name [get_cells -filter "ref_name == {cell}"]]',
         "report_dcalc -from [get_pins $gate/A] -to [get_pins $gate/Y] -digits 6"])
-    assert warnings_of(output) == [], output
+    assert [line for line in output.splitlines() if cell in line and line.startswith("Warning")] == [], output
     block = re.search(r"^A v -> Y \^$(?P<body>.*?)^Delay = (?P<delay>\S+)$", output, re.MULTILINE | re.DOTALL)
     assert block, f"no A falling to Y rising arc in:\n{output}"
     slew = float(re.search(r"input_net_transition = (\S+)", block["body"])[1])
@@ -436,6 +626,23 @@ def test_an_aged_library_alone_loses_the_falling_setup_quietly(tmp_path, netlist
         "puts \"=== rise\"",
         "report_checks -path_delay max -rise_to [get_pins */D] -group_path_count 100 -digits 6"])
     assert not [line for line in output.splitlines() if line.startswith(("Warning", "Error"))], output
+    falling, rising = output.split("=== fall", 1)[1].split("=== rise", 1)
+    assert falling.strip() == "No paths found.", falling
+    assert rising.count("library setup time") == 4, rising
+
+
+def test_in_the_recipe_order_only_the_kit_read_shows_a_lost_setup_group(tmp_path, netlist):
+    """The copy links the design and pairs with itself, so the falling setup is gone without a word
+    from its own reads. Only the kit's read between them warns, which is why the recipe clears a 1111
+    of the kit's read for a difference of condition alone."""
+    aged = altered_copy(tmp_path, NBTI30_LIBRARY, without_setup_fall)
+    output = plain_run(tmp_path, netlist, [aged, HD.liberty, aged], [
+        "puts \"=== fall\"",
+        "report_checks -path_delay max -fall_to [get_pins */D] -group_path_count 100 -digits 6",
+        "puts \"=== rise\"",
+        "report_checks -path_delay max -rise_to [get_pins */D] -group_path_count 100 -digits 6"])
+    flop_lines = [line for line in warnings_of(output) if f"/{FLOP} " in line]
+    assert flop_lines and all(f"{FLOP} CLK -> D timing group setup not found" in line for line in flop_lines), output
     falling, rising = output.split("=== fall", 1)[1].split("=== rise", 1)
     assert falling.strip() == "No paths found.", falling
     assert rising.count("library setup time") == 4, rising
