@@ -9,7 +9,7 @@ LIBRARY_RUNTIME = reports/library_runtime.md
 export TMPDIR ?= /tmp
 
 .PHONY: venv netlists refine refine-constraints characterise commit-liberty library test sample check-vth check-read \
-	check-disable check-constraints path signoff check
+	check-disable check-constraints path three-state signoff check
 
 venv: .venv/done
 
@@ -45,7 +45,7 @@ library: venv
 	  "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(nproc)" > $(LIBRARY_RUNTIME)
 	@start=$$(date +%s); \
 	for step in netlists refine refine-constraints characterise commit-liberty check-vth check-read check-disable \
-	    check-constraints path; do \
+	    check-constraints path three-state; do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  printf '| %s | %d |\n' $$step $$(( $$(date +%s) - begin )) >> $(LIBRARY_RUNTIME); \
@@ -85,9 +85,20 @@ check-disable:
 check-constraints:
 	$(PYTHON) -m frayguard check-constraints $(foreach lib,$(LIBS),--lib $(lib)) --report reports/constraint_check.md
 
-# the registered path mapped, proved, placed and timed with every written library, against ngspice
+# the registered path at every corner, and the fanout design at the fresh and nbti30 corners, each mapped,
+# proved, placed and timed with the written libraries, against ngspice
+FANOUT_DESIGN = --design frayguard/path/fanout --top fanout_path --launch launch --capture capture \
+	$(foreach held,aoi_a1=1 aoi_a2=0 enable_n=0 xor_a=1 nand_a=1 nand_b=1 mux_a1=1 mux_s=0 rst_n=1,--hold $(held)) \
+	$(foreach cell,a21oi_2 ebufn_2 xor2_1 nand3_4 mux2_1,--path-cell $(cell))
+
 path:
 	$(PYTHON) -m frayguard path $(foreach lib,$(LIBS),--lib $(lib))
+	$(PYTHON) -m frayguard path $(foreach lib,$(LIBS),--lib $(lib)) --corner tt_025C_1v80 --corner tt_025C_1v80_nbti30 \
+	  $(FANOUT_DESIGN)
+
+# ebufn_2 A to Z on an internal net, OpenSTA with and without Z's own capacitance against ngspice
+three-state:
+	$(PYTHON) -m frayguard three-state $(foreach lib,$(LIBS),--lib $(lib))
 
 # both libraries are signed off even when the first fails
 signoff: sample

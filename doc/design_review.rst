@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 Each finding of the design review of the architecture, each case of the second review of the plan,
-and each finding of the reviews of the first cells and of the six cells (held-out draws, trials in
-OpenSTA and Yosys, readings of the code and draws of mutants) is listed with its failing case, its
+and each finding of the reviews of the first cells, of the six cells and of the timed path (held-out
+draws, trials in OpenSTA and Yosys, readings of the code and draws of mutants) is listed with its failing case, its
 severity, what we did, and the test or run that covers it. A part that is not built yet is named as such and stands in
 signoff/pending with the rule it must keep. Findings of our own runs follow the reviews', under F.
 
@@ -366,7 +366,8 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - medium
      - The README gives a tested recipe (frayguard/use/): map with the kit's library, keeping abc off
        the drives the aged libraries lack, and read the kit's library then the aged one into each
-       corner. It stops when an instance links to a library other than the kit's.
+       corner. It stops when an instance links to a library other than the kit's. The link order
+       changed with the non-unate conditions of P4 (F24).
      - tests/test_recipe.py: test_setup_comes_from_the_aged_table (hd nbti30: falling D 0.165569 ns
        in the report against 0.165568 ns from the table at the reported slews, the kit 0.061128 ns),
        test_setup_comes_from_the_aged_table_in_hdll, test_one_corner_for_each_library,
@@ -470,6 +471,121 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        of 71 tests).
      - tests/test_pulse_stimulus.py::test_clock_pulse_cases, test_clock_high_pulse_opens_on_the_capturing_rise,
        test_pulse_deck_starts_from_its_stored_bit, test_high_clock_pulse_from_ngspice
+   * - P1
+     - Four ebufn_2 A to Z stages on internal nets: OpenSTA 22 to 29% late on the rising edge against
+       the transistor-level run, within 2.1% with Z's capacitance set to 0 in a copy of the library.
+       OpenSTA adds a three-state output's own capacitance to the net it drives, while the tables hold
+       the cell's own junctions. Our run: ebufn_2 driving a21oi_2 A1, mux2_1 A0 and xor2_1 A with no
+       wire, 0.1 ns at A, OpenSTA +23.7 to +28.4% late on the rising edge and +8.7 to +11.8% on the
+       falling edge at every fixed corner of both libraries (hd nbti30 +83.2 ps, hdll nbti30
+       +102.4 ps), and +1.5 to +3.6% without Z's capacitance.
+     - high
+     - Z's capacitance stays written (measured with the driver off). OpenSTA 3.1.0 sums the Liberty
+       capacitance of every pin on a net, the driver's own included (Sdc::pinCaps takes no account of
+       direction), and no setting removes it: the six delay calculators, case analysis on TE_B,
+       set_disable_timing of the TE_B arcs and read_spef -pin_cap_included left the load unchanged, a
+       negative set_load is refused (error 572), and set_load -subtract_pin_load replaces the SPEF's
+       load of the net as well. The recipe is therefore unchanged, and the README gives the size of the
+       effect. `python -m frayguard three-state` (make library) measures it per library and corner.
+       fanout_path has an ebufn_2 on an internal net of its timed path, timed in CI.
+     - reports/three_state.md (the run of 2026-12-21 10:06 UTC); tests/test_threestate.py, whose hand
+       calculation at hd tt_025C_1v80 rising Z is a listed miss (F23); the fanout_path rows of
+       reports/paths.md
+   * - P2
+     - The path code takes only its own design: the top module, the held inputs, the path cells and
+       the nets launch, capture and parity are fixed in map.tcl, equiv.tcl, place.tcl, time_path.tcl
+       and timedpath.py.
+     - medium
+     - `python -m frayguard path` takes --design (a folder whose .v files are read), --top, --hold
+       PORT=LEVEL, --launch and --capture (registers, named by the net each flop's Q drives) and
+       --path-cell, with registered_path as the default. The Tcl scripts take the top and the sources
+       from the environment. The clock and the launch data must be input ports, every other input must
+       be held, and every flop other than the launch and capture flops holds a 0.
+     - tests/test_timedpath.py::test_a_design_folder_without_its_top_module_fails,
+       test_a_held_input_that_is_not_a_port_fails, test_an_input_neither_held_nor_clock_nor_data_fails,
+       test_a_named_flop_that_does_not_exist_fails (launch and capture),
+       test_a_path_without_one_of_its_cells_fails, test_the_design_options_of_the_command,
+       test_the_makefile_times_the_fanout_design_with_its_own_options
+   * - P3
+     - xor2_1 B in its negative sense on the path: ngspice stops on a missing measure, because a rising
+       launch was taken to make D rise.
+     - medium
+     - OpenSTA's report for each edge at D gives the edge of every pin, the launch flop's Q included.
+       The deck launches that edge: the data level, the launch flop's stored bit and the launch
+       measure follow it, and the capture flop holds the level its D has before the edge.
+       fanout_path has three inversions, and both libraries time it with a falling launch for D
+       rising.
+     - tests/test_timedpath.py::test_the_launch_edge_is_the_one_the_path_gives (four senses),
+       test_an_odd_path_launches_the_other_edge, test_the_deck_launches_the_edge_of_the_path (both
+       edges), test_a_report_whose_sense_cannot_be_read_fails; the fanout_path rows of reports/paths.md
+   * - P4
+     - The path through xor2_1 B in OpenSTA's SDF: the two unconditioned IOPATH B X lines merge on
+       reading, and the negative sense takes the positive one's delay (238 ps becomes 337 ps, the path
+       13% late). Our run of one xor2_1 with A held high at hd nbti30: 0.0868 ns becomes 0.2709 ns
+       without the conditions.
+     - medium
+     - Each sense of a non-unate arc gets the `when` of the side states that make it and an
+       `sdf_cond` in the kit's hdll form (xor2_1 A positive: `!B`, `B==1'b0`). The kit's own are
+       kept where it gives them (hdll). Arc keys stay the kit's, so tables, grids and index lists do
+       not change, and the written `when` is mapped back when a library is read. The writer refuses
+       a sense without its side states, a `when` that names the related pin or allows no state, a
+       state of the wrong sense and a `when` of more than one state. The conditions stopped the
+       two-library recipe for hd (F24).
+     - tests/test_sdf_conditions.py (every committed library: the conditions on each sense of
+       xor2_1 A and B and mux2_1 S, and the SDF round trip of xor2_1 B's negative sense within 1%, which
+       a copy without the conditions fails); the fanout_path SDF column of reports/paths.md; signoff
+       arcs on hd (812 of 821 as before, the xor2_1 and mux2_1 items now named by condition)
+   * - G1
+     - CI after the changed plan (the second design at every corner, setting re-checks, neighbour
+       power runs, signoff at 14 library corners, the polarity fault copy and a compensated corner in
+       the sample) comes to 3,440 to 3,590 s on two cores, against 2,624 s measured and 2,700 kept.
+     - high
+     - fanout_path is timed at tt_025C_1v80 and tt_025C_1v80_nbti30 only. CI_FIX
+     - CI_COVER
+   * - G2
+     - The capture flop taken from OpenSTA's worst path: in the second design the worst path ends at a
+       parity flop behind two xor2_1 whose inputs move together, so D only pulses and the timed path is
+       false.
+     - high
+     - The design names its launch and capture flops, and OpenSTA reports the path from the launch
+       flop's CLK to the capture flop's D (report_checks -from -rise_to / -fall_to). Every off-path
+       input of a stage on that path must be a held port or a constant, and each stage's output edge
+       must be the one the cell's function gives with them. fanout_path keeps such a parity flop.
+     - tests/test_timedpath.py::test_an_off_path_input_that_is_not_held_fails,
+       test_a_stage_against_its_held_sense_fails, test_a_stage_that_the_held_inputs_block_fails,
+       test_a_disabled_three_state_stage_fails, test_a_report_of_the_other_edge_at_d_fails
+   * - Q1
+     - OpenSTA's JSON report carries arrivals to about four significant digits despite `-digits 6`, so
+       an arrival of about 1 ns came out rounded to 1 ps.
+     - low
+     - The path's arrivals come from report_checks -format full_clock_expanded -digits 6 as text,
+       read line by line: every line between the column rule and the data arrival time must be a pin
+       or a clock line, and the arrival must be the last pin's.
+     - tests/test_timedpath.py::test_a_stage_of_a_third_of_a_picosecond_is_resolved,
+       test_a_garbled_opensta_report_fails (five forms), test_no_path_found_fails
+   * - Q2
+     - A left-out cell's pending row passed `pending.check_left_out` with one figure for two missed
+       tables, and with the figures swapped between the tables.
+     - medium
+     - Each missed table's name must be followed by its own figure in the row.
+     - tests/test_assemble.py: one figure for two tables (three forms), swapped figures, a longer
+       name standing in and a missing row fail; both figures beside their tables pass in either order
+   * - M5
+     - Mutant: liberty_writer.check_corner with its raise for tables of another library replaced by
+       `pass` passed the 109 tests of the files that name liberty_writer.
+     - low
+     - A test gives hdll tables to hd and expects the error naming the library, with no file written.
+     - tests/test_liberty_writer.py::test_tables_of_another_library_fail
+   * - M6
+     - Mutant: liberty_writer's `cells.depth = 1` set to 2 passed the same tests, and writing a library
+       again from its committed text was not byte for byte the same even unmutated (the source line,
+       and the last digit of some dfrtp_1 capacitances).
+     - low
+     - Derived figures (pin capacitance, max_capacitance) come from the numbers as printed, and the
+       source line is carried through read_committed. Every committed library must be written again
+       byte for byte.
+     - tests/test_committed.py::test_committed_library_is_written_again_as_it_is (eight libraries,
+       3 s), test_written_library_reads_back_to_the_same_text
    * - F1
      - Every aged corner. A delvto offset of level × |Vth0| moves the constant-current threshold of a
        sky130 hvt PMOS by only 93 to 96% of the offset, and an NMOS threshold by 101 to 103%, since the
@@ -728,4 +844,49 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        inputs cannot hold. The path check's bound of 10% stands.
      - the stage table of reports/paths.md (`python -m frayguard path`, which measures every pin of
        OpenSTA's path); the ramp run by tests/direct.py in our probe of 2026-12-21
-
+   * - F22
+     - fanout_path at hd tt_025C_1v80_nbti30 with mux2_1 A1 held low: the mux2_1 A0 to X stage 52 ps
+       later in OpenSTA than in ngspice on the falling edge at D. The kit's hd mux2_1 A0 arc has no
+       `when`, so its table holds the slower of A1's two states (A1 high), and the run held the other.
+       a21oi_2 B1 is the same with three states.
+     - medium
+     - A side input is held in the state that its table holds: the one state that sensitises the arc,
+       or the slowest state where the kit's hd arc has no `when` (mux2_1 A1 high, a21oi_2 A1 high
+       and A2 low). With A1 high the falling edge at D agrees within 0.01%.
+     - the fanout_path rows of reports/paths.md; the held inputs of timedpath.FANOUT, which
+       tests/test_timedpath.py::test_the_makefile_times_the_fanout_design_with_its_own_options ties
+       to make check
+   * - F23
+     - The three-state hand calculation at hd tt_025C_1v80 rising Z: Z's 5.37 fF times the table's
+       load slope gives 43.3 ps against a measured effect of 48.2 ps, 10.2% apart against the 10% of
+       the test. The load pins present less than their written capacitance during the edge: a 10.88 fF
+       capacitor in place of the three load cells gives 204.4 ps in ngspice against 199.2 ps with the
+       cells, and 204.1 ps from the table. OpenSTA is 1.5 to 3.6% late on that net even without Z.
+     - medium
+     - None yet. The written pin capacitance is the charge over a full swing, as signoff measures it,
+       and the gap is a property of that definition on a slow edge. The test stays in as a listed miss
+       (xfail, strict) and is named in signoff/pending.
+     - tests/test_threestate.py::test_the_effect_is_z_capacitance_times_the_table_slope (listed
+       miss); reports/three_state.md
+   * - F24
+     - P4's conditions on hd xor2_1 and mux2_1 stopped the two-library OpenSTA recipe: OpenSTA pairs a
+       linked cell's timing groups with its corner cell's only where `when` and `sdf_cond` are the
+       same, so the kit's unconditioned groups had no aged counterpart (warning 1111 both ways, 10 of
+       the 16 recipe tests failing). With the kit's cell linked, those arcs would time fresh.
+     - high
+     - The recipe links the design to our own library: the first aged library is read first, and then
+       each corner reads the kit's library and its aged library, the first corner's read again. A
+       warning 1111 while the kit is read is let through only for a cell that the corner's aged
+       library holds and whose groups differ from the kit's by `when` and `sdf_cond` alone. Every
+       1110, and every 1111 while an aged library is read or the design linked, stops it. After
+       linking, the first instance of each cell at each corner has every arc's delay calculation and
+       each pin's capacitance compared with each library read, and the corner's own aged library must
+       be the one that matches. report_dcalc cannot show this, because its "Library:" line names the
+       library the instance links to. The check uses OpenSTA's delay calculation command behind
+       report_dcalc, so it is tied to OpenSTA 3.1.0. Each hd kit read prints 24 such lines
+       (xor2_1 and mux2_1), which the log keeps.
+     - tests/test_recipe.py::test_non_unate_arcs_take_the_aged_tables (hd nbti30 xor2_1 A falling to
+       X rising 0.335993 ns against 0.335989 ns from the aged table, the kit's 0.193495 ns),
+       test_stop_on_an_instance_timed_with_the_wrong_library (three orders),
+       test_stop_on_the_kit_read_first, test_stop_on_an_unmatched_timing_group_or_port,
+       test_stop_on_a_kit_warning_for_a_cell_the_aged_library_does_not_hold

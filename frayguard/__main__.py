@@ -32,10 +32,11 @@ def main(argv=None):
     commands.add_parser("check-disable", help="compare the disable delays of ebufn_2 with a separate simulation")
     commands.add_parser("check-constraints", help="simulate each flop constraint at its written value and 10% short")
     commands.add_parser("path", help="time the registered path in OpenSTA against ngspice at every fixed corner")
+    commands.add_parser("three-state", help="time ebufn_2 on an internal net in OpenSTA against ngspice")
     check_read = commands.add_parser("check-read", help="read each built library in OpenSTA")
     check_read.add_argument("--lib", action="append", required=True)
     arguments, rest = parser.parse_known_args(argv)
-    if rest and arguments.command not in ("check-vth", "check-disable", "check-constraints", "path"):
+    if rest and arguments.command not in ("check-vth", "check-disable", "check-constraints", "path", "three-state"):
         parser.error(f"unrecognised arguments: {' '.join(rest)}")
 
     if arguments.command == "netlists":
@@ -74,6 +75,9 @@ def main(argv=None):
     elif arguments.command == "path":
         from . import timedpath
         return timedpath.main(rest, prog="python -m frayguard path")
+    elif arguments.command == "three-state":
+        from . import threestate
+        return threestate.main(rest, prog="python -m frayguard three-state")
     elif arguments.command == "check-vth":
         from . import vthcheck
         return vthcheck.main(rest, prog="python -m frayguard check-vth")

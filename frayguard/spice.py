@@ -278,3 +278,11 @@ def parse(text, expected=None, prefix=""):
         if missing:
             raise MeasureError(f"missing measures: {', '.join(missing[:8])}" + (" ..." if len(missing) > 8 else ""))
     return values
+
+
+def check_level(values, level, key="p_{name}"):
+    """A deck prints its corner's parameters back; a run with another corner's values is an error."""
+    for name, value in {"vdd": level.vdd, **level.params()}.items():
+        printed = values[key.format(name=name)]
+        if abs(printed - value) > 1e-9:
+            raise MeasureError(f"{level.name} ran with {name} = {printed}, not {value}")

@@ -1,5 +1,4 @@
 import argparse
-import json
 import os
 import re
 import shutil
@@ -14,10 +13,10 @@ from pathlib import Path
 from . import assemble, cells, corners, flop, kit, netlists, spef, spice
 from .characterise import Thresholds
 from .flow import workers
+from .logic import Expression
 
 HERE = Path(__file__).resolve().parent / "path"
 DECK = "path.sp"
-TOP = "registered_path"
 BUILD = kit.BUILD / "path"
 REPORT = kit.ROOT / "reports" / "paths.md"
 TECH_LEF = kit.PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
@@ -28,11 +27,7 @@ PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "
 CLOCK_SLEW = 0.1            # ns, the clock port's slew in OpenSTA
 LIMIT = 0.10                # |OpenSTA arrival - D| over D
 SDF_LIMIT = 0.01            # arrival with the SDF annotated against Liberty and SPEF
-PATH_CELLS = ("a21oi_2", "xor2_1", "nand3_4", "mux2_1")
 SIX = tuple(kit.CELLS)
-
-# side inputs of the timed path, each in the one state that sensitises its arc
-SIDES = {"aoi_a2": 1, "aoi_b1": 0, "xor_b": 0, "nand_b": 1, "nand_c": 1, "mux_a0": 0, "mux_a1": 1}
 
 # transient, ns
 CLOCK_EDGE = 2.0
@@ -42,6 +37,51 @@ MAX_STEP = 0.005
 
 class PathError(RuntimeError):
     pass
+
+
+# DESIGNS
+
+@dataclass(frozen=True)
+class Design:
+    folder: Path            # every .v file in it is read
+    top: str
+    held: dict              # input port -> level, held in ngspice and by case analysis in OpenSTA
+    launch: str             # register whose flop launches, named by the net its Q drives
+    capture: str
+    cells: tuple            # cells the timed path must pass through, by short name
+
+    def sources(self):
+        """The design's Verilog files; the folder must define the top module."""
+        if not self.folder.is_dir():
+            raise PathError(f"design folder {self.folder} missing")
+        files = sorted(self.folder.glob("*.v"))
+        top = re.compile(rf"^\s*module\s+{re.escape(self.top)}\b", flags=re.M)
+        if not any(top.search(path.read_text()) for path in files):
+            raise PathError(f"design folder {self.folder} has no module {self.top}")
+        return files
+
+    def three_state_outputs(self):
+        """Ports the RTL leaves floating, each of which must get an ebufn_2."""
+        found = set()
+        for path in self.sources():
+            found |= set(re.findall(rf"\bassign\s+({IDENTIFIER})\s*=[^;]*1'bz", path.read_text()))
+        return found
+
+
+# Side inputs are held in the state that the arc's table holds: the one state that sensitises it, or where
+# the kit's hd arc has no when, the slowest of its states (a21oi_2 B1, mux2_1 A0). The reset is released and
+# the three-state drivers are enabled.
+REGISTERED = Design(
+    HERE / "registered", "registered_path",
+    {"aoi_a2": 1, "aoi_b1": 0, "xor_b": 0, "nand_b": 1, "nand_c": 1, "mux_a0": 0, "mux_a1": 1, "rst_n": 1,
+     "enable_n": 0},
+    "launch", "capture", ("a21oi_2", "xor2_1", "nand3_4", "mux2_1"))
+
+FANOUT = Design(
+    HERE / "fanout", "fanout_path",
+    {"aoi_a1": 1, "aoi_a2": 0, "enable_n": 0, "xor_a": 1, "nand_a": 1, "nand_b": 1, "mux_a1": 1, "mux_s": 0,
+     "rst_n": 1},
+    "launch", "capture", ("a21oi_2", "ebufn_2", "xor2_1", "nand3_4", "mux2_1"))
 
 
 # TOOLS
@@ -172,43 +212,76 @@ def load(lib_name, cell):
     return cells.load_cell(lib_name, kit.library(lib_name).short(cell))
 
 
-def check_cells(netlist, lib_name):
-    """Only the six cells, and an ebufn_2 on an output port."""
+def check_cells(netlist, lib_name, floating=()):
+    """Only the six cells, and an ebufn_2 on each output that the RTL leaves floating."""
     lib = kit.library(lib_name)
     allowed = {lib.cell(short) for short in SIX}
     outside = [cell for cell in netlist.cells() if cell not in allowed]
     if outside:
         raise PathError(f"the mapped netlist holds cells outside the six: {', '.join(outside)}")
-    outputs = {name for name, direction in netlist.ports.items() if direction == "output"}
-    driven = [instance for instance in netlist.instances
-              if instance.cell == lib.cell("ebufn_2") and instance.pins.get("Z") in outputs]
-    if not driven:
-        raise PathError("no ebufn_2 drives an output of the mapped netlist")
+    driven = {instance.pins.get("Z") for instance in netlist.instances if instance.cell == lib.cell("ebufn_2")}
+    missing = sorted(port for port in floating if port not in driven)
+    if missing:
+        raise PathError(f"no ebufn_2 drives the three-state output {missing[0]} of the mapped netlist")
+
+
+def register_flop(netlist, register, library, role):
+    """The flop whose Q drives the register's net."""
+    found = [instance for instance in netlist.instances if instance.pins.get("Q") == register
+             and "Q" in library.outputs(instance.cell) and "CLK" in instance.pins]
+    if len(found) != 1:
+        raise PathError(f"the {role} flop {register}: {len(found)} flops drive a net of that name in the mapped "
+                        "netlist")
+    return found[0]
+
+
+def check_ports(netlist, design, library):
+    """The clock and the launch flop's D are ports, every other input is held, and every held input is one."""
+    launch = register_flop(netlist, design.launch, library, "launch")
+    capture = register_flop(netlist, design.capture, library, "capture")
+    clock, data = launch.pins["CLK"], launch.pins["D"]
+    inputs = {name for name, direction in netlist.ports.items() if direction == "input"}
+    for name, what in ((clock, "clock"), (data, "data")):
+        if name not in inputs:
+            raise PathError(f"the launch flop's {what} net {name} is not an input port")
+    if capture.pins["CLK"] != clock:
+        raise PathError(f"the capture flop is clocked by {capture.pins['CLK']}, the launch flop by {clock}")
+    strange = sorted(set(design.held) - inputs)
+    if strange:
+        raise PathError(f"held input {strange[0]} is not an input port of {design.top}")
+    if data in design.held or clock in design.held:
+        raise PathError(f"the clock {clock} and the launch data {data} cannot be held")
+    loose = sorted(inputs - {clock, data, *design.held})
+    if loose:
+        raise PathError(f"inputs {loose} of {design.top} are neither held nor the clock or the launch data")
+    return launch, capture, clock, data
 
 
 # YOSYS
 
-def map_design(lib_name, liberty, folder):
+def map_design(lib_name, liberty, folder, design=REGISTERED):
     lib = kit.library(lib_name)
-    netlist = folder / f"{TOP}.v"
+    netlist = folder / f"{design.top}.v"
     netlist.unlink(missing_ok=True)
     run_tool(["yosys", "-q", "-c", str(HERE / "map.tcl")], folder,
-             {"FRAYGUARD_LIBERTY": liberty, "FRAYGUARD_PREFIX": lib.prefix, "FRAYGUARD_NETLIST": netlist}, "map")
+             {"FRAYGUARD_LIBERTY": liberty, "FRAYGUARD_PREFIX": lib.prefix, "FRAYGUARD_NETLIST": netlist,
+              "FRAYGUARD_TOP": design.top, "FRAYGUARD_RTL": " ".join(map(str, design.sources()))}, "map")
     mapped = read_netlist(netlist)
-    check_cells(mapped, lib_name)
+    check_cells(mapped, lib_name, design.three_state_outputs())
     return netlist, mapped
 
 
 PROVEN = re.compile(r"Of those cells (\d+) are proven and (\d+) are unproven")
 
 
-def prove(lib_name, liberty, netlist, folder):
+def prove(lib_name, liberty, netlist, folder, design=REGISTERED):
     """The mapped netlist against the RTL, the cells' functions read from the written library."""
     need("yosys", "equiv")
     try:
         output = run_tool(["yosys", "-c", str(HERE / "equiv.tcl")], folder,
                           {"FRAYGUARD_LIBERTY": liberty, "FRAYGUARD_PREFIX": kit.library(lib_name).prefix,
-                           "FRAYGUARD_NETLIST": netlist}, "equiv")
+                           "FRAYGUARD_NETLIST": netlist, "FRAYGUARD_TOP": design.top,
+                           "FRAYGUARD_RTL": " ".join(map(str, design.sources()))}, "equiv")
     except PathError as error:
         raise PathError(f"equivalence of {netlist} not proven: {error}") from error
     counts = [(int(proven), int(unproven)) for proven, unproven in PROVEN.findall(output)]
@@ -219,13 +292,13 @@ def prove(lib_name, liberty, netlist, folder):
 
 # OPENROAD
 
-def place(lib_name, liberty, netlist, folder):
-    spef_path, def_path = folder / f"{TOP}.spef", folder / f"{TOP}.def"
+def place(lib_name, liberty, netlist, folder, design=REGISTERED):
+    spef_path, def_path = folder / f"{design.top}.spef", folder / f"{design.top}.def"
     spef_path.unlink(missing_ok=True)
     run_tool(["openroad", "-no_init", "-no_splash", "-exit", str(HERE / "place.tcl")], folder,
              {"FRAYGUARD_TECH_LEF": TECH_LEF, "FRAYGUARD_CELL_LEF": kit.library(lib_name).lef,
               "FRAYGUARD_LIBERTY": liberty, "FRAYGUARD_NETLIST": netlist, "FRAYGUARD_PLATFORM": PLATFORM,
-              "FRAYGUARD_SPEF": spef_path, "FRAYGUARD_DEF": def_path}, "place")
+              "FRAYGUARD_SPEF": spef_path, "FRAYGUARD_DEF": def_path, "FRAYGUARD_TOP": design.top}, "place")
     if not spef_path.exists():
         raise PathError(f"OpenROAD wrote no SPEF at {spef_path}")
     return spef_path
@@ -233,53 +306,90 @@ def place(lib_name, liberty, netlist, folder):
 
 # OPENSTA
 
+EDGES = {"^": "rise", "v": "fall"}
+POINT = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([\^v])\s+(\S+)\s+\(([^)]+)\)\s*$")
+CLOCK_LINE = re.compile(r"^\s*-?\d+\.\d+\s+-?\d+\.\d+\s+clock ")
+ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$", flags=re.M)
+
+
+@dataclass(frozen=True)
+class Point:
+    pin: str
+    arrival: float          # ns from the launch flop's CLK pin
+    edge: str               # rise or fall
+    cell: str
+
+
 @dataclass(frozen=True)
 class StaPath:
     edge: str               # rise or fall at the capture flop's D
     arrival: float          # ns, from the launch flop's CLK pin (50%) to the capture flop's D (50%)
-    cells: tuple            # cell of each instance on the data path, in order
     startpoint: str
-    points: tuple = ()      # (pin, arrival in ns from the launch flop's CLK pin) along the data path
+    points: tuple = ()      # Point of each pin from the launch flop's Q to the capture flop's D
+
+    @property
+    def cells(self):
+        """Cell of each instance on the data path, in order."""
+        found = []
+        for point in self.points:
+            instance = point.pin.partition("/")[0]
+            if not found or found[-1][0] != instance:
+                found.append((instance, point.cell))
+        return tuple(cell for _instance, cell in found)
+
+    @property
+    def launch_edge(self):
+        return self.points[0].edge
 
 
-def sta_paths(report, edge=None):
-    """Data paths of an OpenSTA JSON report; a missing, empty or garbled report fails."""
+def sta_path(report, edge, launch):
+    """The data path of an OpenSTA text report (full_clock_expanded, -digits 6), from the launch flop's CLK pin.
+    A missing, empty or garbled report fails."""
     report = Path(report)
     if not report.exists():
         raise PathError(f"OpenSTA report {report} missing")
-    try:
-        checks = json.loads(report.read_text())["checks"]
-    except (ValueError, KeyError, TypeError) as error:
-        raise PathError(f"OpenSTA report {report} cannot be read: {error}") from error
-    if not checks:
+    text = report.read_text()
+    if "No paths found" in text or not text.strip():
         raise PathError(f"OpenSTA report {report} holds no path")
-    paths = []
-    for check in checks:
-        try:
-            clock = check["source_clock_path"][-1]["arrival"]
-            points = check["source_path"]
-            arrival = check["data_arrival_time"]
-            cells_on = []
-            for point in points:
-                if point["instance"] and (not cells_on or cells_on[-1][0] != point["instance"]):
-                    cells_on.append((point["instance"], point["cell"]))
-            pins = tuple((point["pin"], 1e9 * (float(point["arrival"]) - float(clock))) for point in points)
-            paths.append(StaPath(edge or "", 1e9 * (float(arrival) - float(clock)),
-                                 tuple(cell for _instance, cell in cells_on), check["startpoint"], pins))
-        except (KeyError, IndexError, TypeError, ValueError) as error:
-            raise PathError(f"OpenSTA report {report} lacks a field: {error}") from error
-    return paths
+    start = re.search(r"^Startpoint: (\S+)", text, flags=re.M)
+    arrival = ARRIVAL.search(text)
+    if not start or not arrival:
+        raise PathError(f"OpenSTA report {report} cannot be read: no startpoint or data arrival time")
+    rule = re.search(r"^-{20,}$", text[:arrival.start()], flags=re.M)
+    if not rule:
+        raise PathError(f"OpenSTA report {report} cannot be read: no column rule before the data arrival time")
+    points = []
+    for line in text[rule.end():arrival.start()].splitlines():
+        found = POINT.match(line)
+        if found:
+            _delay, time_ns, symbol, pin, cell = found.groups()
+            points.append(Point(pin, float(time_ns), EDGES[symbol], cell))
+        elif line.strip() and not CLOCK_LINE.match(line):
+            raise PathError(f"OpenSTA report {report}: cannot read the line {line.strip()!r}")
+    clock = [number for number, point in enumerate(points) if point.pin == f"{launch}/CLK"]
+    if len(clock) != 1 or clock[0] + 1 >= len(points):
+        raise PathError(f"OpenSTA report {report} does not run from the launch flop's pin {launch}/CLK")
+    origin = points[clock[0]].arrival
+    data = points[clock[0] + 1:]
+    if abs(float(arrival.group(1)) - data[-1].arrival) > 1e-6:
+        raise PathError(f"OpenSTA report {report}: the data arrival time is not the last pin's")
+    if data[-1].edge != edge:
+        raise PathError(f"OpenSTA report {report} ends with D {data[-1].edge}, not {edge}")
+    return StaPath(edge, data[-1].arrival - origin, start.group(1),
+                   tuple(Point(point.pin, point.arrival - origin, point.edge, point.cell) for point in data))
 
 
-def time_path(liberty, netlist, spef_path, folder, sdf_out=None, sdf_in=None):
-    """One OpenSTA session: the worst path and the capture flop's D rising and falling. Any warning fails."""
+def time_path(liberty, netlist, spef_path, folder, design=REGISTERED, sdf_out=None, sdf_in=None):
+    """One OpenSTA session: the path from the launch flop's CLK to the capture flop's D, D rising and falling.
+    Any warning fails."""
     reports = folder / ("sdf_reports" if sdf_in else "reports")
     reports.mkdir(parents=True, exist_ok=True)
-    for stale in reports.glob("*.json"):
+    for stale in reports.glob("*.txt"):
         stale.unlink()
     settings = {"FRAYGUARD_LIBERTY": liberty, "FRAYGUARD_NETLIST": netlist, "FRAYGUARD_SPEF": spef_path,
                 "FRAYGUARD_CLOCK_SLEW": f"{CLOCK_SLEW:g}", "FRAYGUARD_REPORTS": reports,
-                "FRAYGUARD_SIDES": " ".join(f"{port} {level}" for port, level in SIDES.items())}
+                "FRAYGUARD_TOP": design.top, "FRAYGUARD_LAUNCH": design.launch, "FRAYGUARD_CAPTURE": design.capture,
+                "FRAYGUARD_HELD": " ".join(f"{port} {level}" for port, level in sorted(design.held.items()))}
     if sdf_out:
         settings["FRAYGUARD_SDF_OUT"] = sdf_out
     if sdf_in:
@@ -289,24 +399,62 @@ def time_path(liberty, netlist, spef_path, folder, sdf_out=None, sdf_in=None):
     complaints = [line for line in output.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
     if complaints:
         raise PathError(f"OpenSTA complained in {folder / (name + '.log')}: {complaints[0].strip()}")
-    worst = sta_paths(reports / "worst.json")
-    edges = {edge: sta_paths(reports / f"{edge}.json", edge)[0] for edge in ("rise", "fall")}
-    launch = re.findall(r"^launch (\S+)$", output, flags=re.M)
-    if len(launch) != 1:
-        raise PathError(f"OpenSTA did not name the launch flop, see {folder / (name + '.log')}")
+    named = {role: re.findall(rf"^{role} (\S+)$", output, flags=re.M) for role in ("launch", "capture")}
+    if any(len(found) != 1 for found in named.values()):
+        raise PathError(f"OpenSTA did not name the launch and capture flops, see {folder / (name + '.log')}")
+    edges = {edge: sta_path(reports / f"{edge}.txt", edge, named["launch"][0]) for edge in ("rise", "fall")}
     for edge, path in edges.items():
-        if not path.startpoint.startswith(launch[0] + "/"):
-            raise PathError(f"OpenSTA's path to D {edge} starts at {path.startpoint}, not at the launch flop "
-                            f"{launch[0]}")
-    return worst[0], edges
+        if path.points[-1].pin != f"{named['capture'][0]}/D":
+            raise PathError(f"OpenSTA's path to D {edge} ends at {path.points[-1].pin}, not at the capture flop "
+                            f"{named['capture'][0]}")
+    return edges
 
 
-def check_worst(worst, lib_name):
+def check_path_cells(path, design, lib_name):
     lib = kit.library(lib_name)
-    missing = [short for short in PATH_CELLS if lib.cell(short) not in worst.cells]
+    missing = [short for short in design.cells if lib.cell(short) not in path.cells]
     if missing:
-        raise PathError(f"OpenSTA's worst path from {worst.startpoint} lacks {', '.join(missing)}: "
-                        f"{' '.join(worst.cells)}")
+        raise PathError(f"OpenSTA's path from {path.startpoint} lacks {', '.join(missing)}: {' '.join(path.cells)}")
+
+
+def flipped(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def check_stages(path, netlist, design, lib_name):
+    """Every off-path input of a stage on the timed path is a held port or a constant, and OpenSTA's edge
+    at each stage's output is the one that the cell's function gives with those inputs."""
+    instances = {instance.name: instance for instance in netlist.instances}
+    levels = {"1'b0": 0, "1'b1": 1, **design.held}
+    for before, after in zip(path.points, path.points[1:]):
+        name, _, pin = before.pin.partition("/")
+        other, _, output = after.pin.partition("/")
+        if name != other:
+            continue
+        instance = instances.get(name)
+        if instance is None:
+            raise PathError(f"OpenSTA's path pin {before.pin} is not in the mapped netlist")
+        cell = load(lib_name, instance.cell)
+        values = {}
+        for side in cell.inputs:
+            if side == pin:
+                continue
+            net = instance.pins.get(side)
+            if net not in levels:
+                raise PathError(f"off-path input {name}/{side} of a stage on the timed path is on {net}, "
+                                "neither a held port nor a constant")
+            values[side] = levels[net]
+        floating = cell.three_state.get(output)
+        function = Expression(cell.outputs[output])
+        low, high = (function({**values, pin: bit}) for bit in (0, 1))
+        if floating and any(Expression(floating)({**values, pin: bit}) for bit in (0, 1)):
+            raise PathError(f"{name}/{output} floats with the held inputs")
+        if low == high:
+            raise PathError(f"the held inputs do not sensitise {name} from {pin} to {output}")
+        expected = before.edge if high else flipped(before.edge)
+        if after.edge != expected:
+            raise PathError(f"OpenSTA takes {name} from {pin} {before.edge} to {output} {after.edge}, but the held "
+                            f"inputs make the stage {'positive' if high else 'negative'} unate")
 
 
 def check_sdf(edges, annotated, limit=SDF_LIMIT):
@@ -415,32 +563,37 @@ def ramp(start, rise, low, high):
     return f"pwl(0 {low} {start:.6g}n {low} {start + rise:.6g}n {high})"
 
 
-def stimulus_lines(netlist, parasitics, polarity, thresholds):
-    """Clock, reset, data, enable and side inputs. The launch flop moves to the data's level at the edge."""
+def level_source(name, where, level):
+    return f"v{name} {where} 0 {'{vdd}' if level else '0'}"
+
+
+def stimulus_lines(parasitics, design, clock, data, launch_edge, thresholds):
+    """Clock, launch data and held inputs. The launch flop moves to the data's level at the edge."""
     full = thresholds.ramp(CLOCK_SLEW)
-    lines = [f"vclk {port_node(parasitics, 'clk')} 0 {ramp(CLOCK_EDGE, full, '0', '{vdd}')}",
-             f"vrst {port_node(parasitics, 'rst_n')} 0 {{vdd}}",
-             f"vdata {port_node(parasitics, 'data')} 0 {'{vdd}' if polarity == 'rise' else '0'}",
-             f"venable {port_node(parasitics, 'enable_n')} 0 0"]
-    for port, level in SIDES.items():
-        lines.append(f"v{port} {port_node(parasitics, port)} 0 {'{vdd}' if level else '0'}")
-    missing = set(netlist.ports) - {"clk", "rst_n", "data", "enable_n", "out", *SIDES}
-    if missing:
-        raise PathError(f"inputs {sorted(missing)} of the mapped netlist have no source")
+    lines = [f"vclk {port_node(parasitics, clock)} 0 {ramp(CLOCK_EDGE, full, '0', '{vdd}')}",
+             level_source("data", port_node(parasitics, data), launch_edge == "rise")]
+    for port, level in sorted(design.held.items()):
+        lines.append(level_source(f"held_{port}", port_node(parasitics, port), level))
     return lines
 
 
-def stored_lines(lib_name, netlist, library, polarity):
+def stored_lines(lib_name, netlist, launch, capture, launch_edge, edge):
     """Every flop's bit, held on its slave latch node during the operating point as the characteriser
     holds it, since an operating point does not set a stored bit. The launch flop holds the level it
-    leaves, and the capture flop the level its D has before the edge, so that it stays still. A reset
-    released before the edge moved the rising D by 1.5 ps (design review F20), so no reset is used."""
+    leaves, the capture flop the level its D has before the edge, so that it stays still, and every other
+    flop a 0. A reset released before the edge moved the rising D by 1.5 ps (design review F20), so no
+    reset is used."""
     latch = flop.storage_node(cells.load_cell(lib_name, "dfrtp_1"))
-    leaving = 0 if polarity == "rise" else 1
-    bits = {"launch": leaving, "capture": leaving, "parity": 0}
+    flop_cell = kit.library(lib_name).cell("dfrtp_1")
     lines = []
-    for net, bit in bits.items():
-        instance = netlist.driver(net, library)
+    for instance in netlist.instances:
+        if instance.cell != flop_cell:
+            continue
+        bit = 0
+        if instance.name == launch.name:
+            bit = launch_edge == "fall"
+        elif instance.name == capture.name:
+            bit = edge == "fall"
         lines.append(f".ic v(x{instance.name.lower()}.{latch})={'{vdd}' if bit else '0'}")
     return lines
 
@@ -459,28 +612,34 @@ def pin_measures(netlist, parasitics, pins, level):
     return lines
 
 
-def spice_deck(lib_name, level, netlist, parasitics, polarity, pins=()):
+def half(thresholds, edge, level):
+    return f"{(thresholds.output_rise if edge == 'rise' else thresholds.output_fall):g}*{level.vdd:g}"
+
+
+def spice_deck(lib_name, level, netlist, parasitics, path, design=REGISTERED):
+    """One launch polarity: the one that OpenSTA's path gives for its edge at D."""
     library = CellPorts(lib_name)
-    launch = netlist.driver("launch", library)
-    capture = netlist.driver("capture", library)
+    launch, capture, clock, data = check_ports(netlist, design, library)
     thresholds = Thresholds.of(lib_name)
     check_nodes(parasitics, netlist)
     instances, used = instance_lines(netlist, parasitics, library)
-    clock_pin = pin_node(parasitics, launch.pins["CLK"], launch.name, "CLK")
-    data_pin = pin_node(parasitics, capture.pins["D"], capture.name, "D")
+    launch_edge = path.launch_edge
     stop = CLOCK_EDGE + SETTLE
     return spice.render(
-        DECK, lib=lib_name, corner=level.name, models=kit.MODELS, aged=netlists.AGED_MODELS,
+        DECK, lib=lib_name, corner=level.name, models=kit.MODELS, aged=netlists.AGED_MODELS, top=design.top,
         netlists="\n".join(f'.include "{library.netlist(cell)}"' for cell in used),
         vdd=f"{level.vdd:g}", nbti=f"{level.nbti:g}", pbti=f"{level.pbti:g}", vbp=f"{level.vbp:g}",
-        vbn=f"{level.vbn:g}", stimulus="\n".join(stimulus_lines(netlist, parasitics, polarity, thresholds)),
+        vbn=f"{level.vbn:g}",
+        stimulus="\n".join(stimulus_lines(parasitics, design, clock, data, launch_edge, thresholds)),
         instances="\n".join(instances), wires="\n".join(wire_lines(parasitics, netlist)),
-        stored="\n".join(stored_lines(lib_name, netlist, library, polarity)),
-        step=f"{MAX_STEP:g}n", stop=f"{stop:g}n", after=f"{CLOCK_EDGE:g}n", clock=clock_pin, data=data_pin,
-        pins="\n".join(pin_measures(netlist, parasitics, pins, level)),
-        launch_q=pin_node(parasitics, "launch", launch.name, "Q"), edge=polarity,
-        clock_half=f"{thresholds.input_rise:g}*{level.vdd:g}",
-        data_half=f"{(thresholds.output_rise if polarity == 'rise' else thresholds.output_fall):g}*{level.vdd:g}")
+        stored="\n".join(stored_lines(lib_name, netlist, launch, capture, launch_edge, path.edge)),
+        step=f"{MAX_STEP:g}n", stop=f"{stop:g}n", after=f"{CLOCK_EDGE:g}n",
+        clock=pin_node(parasitics, clock, launch.name, "CLK"),
+        data=pin_node(parasitics, capture.pins["D"], capture.name, "D"),
+        pins="\n".join(pin_measures(netlist, parasitics, [point.pin for point in path.points], level)),
+        launch_q=pin_node(parasitics, launch.pins["Q"], launch.name, "Q"), edge=path.edge,
+        launch_edge=launch_edge, clock_half=f"{thresholds.input_rise:g}*{level.vdd:g}",
+        data_half=half(thresholds, path.edge, level), launch_half=half(thresholds, launch_edge, level))
 
 
 def measure(text, level, polarity, pins=0):
@@ -489,9 +648,7 @@ def measure(text, level, polarity, pins=0):
     names = ["clock_50", "data_50", "launch_50", "data_start", "data_end",
              "p_vdd", "p_nbti", "p_pbti", "p_vbp", "p_vbn", *(f"p{number}" for number in range(pins))]
     values = spice.parse(text, names, prefix="@@ ")
-    for name, value in {"vdd": level.vdd, **level.params()}.items():
-        if abs(values[f"p_{name}"] - value) > 1e-9:
-            raise spice.MeasureError(f"{level.name} ran with {name} = {values[f'p_{name}']}, not {value}")
+    spice.check_level(values, level)
     start, end = (0.0, level.vdd) if polarity == "rise" else (level.vdd, 0.0)
     for name, expected in (("data_start", start), ("data_end", end)):
         if abs(values[name] - expected) > 0.1 * level.vdd:
@@ -504,15 +661,15 @@ def measure(text, level, polarity, pins=0):
             [1e9 * (values[f"p{number}"] - values["clock_50"]) for number in range(pins)])
 
 
-def run_spice(lib_name, level, netlist, parasitics, folder, edges):
-    """D of each launch polarity, and each pin of OpenSTA's path for that edge as (pin, ngspice, OpenSTA)."""
+def run_spice(lib_name, level, netlist, parasitics, folder, edges, design=REGISTERED):
+    """D of each edge at D, and each pin of OpenSTA's path for that edge as (pin, ngspice, OpenSTA)."""
     delays, stages = {}, {}
-    for polarity in ("rise", "fall"):
-        points = edges[polarity].points
-        deck = spice_deck(lib_name, level, netlist, parasitics, polarity, [pin for pin, _arrival in points])
-        text = spice.run(deck, folder / f"spice_{polarity}", name="path")
-        delays[polarity], times = measure(text, level, polarity, len(points))
-        stages[polarity] = [(pin, time_ns, arrival) for (pin, arrival), time_ns in zip(points, times)]
+    for edge in ("rise", "fall"):
+        path = edges[edge]
+        deck = spice_deck(lib_name, level, netlist, parasitics, path, design)
+        text = spice.run(deck, folder / f"spice_{edge}", name="path")
+        delays[edge], times = measure(text, level, edge, len(path.points))
+        stages[edge] = [(point.pin, time_ns, point.arrival) for point, time_ns in zip(path.points, times)]
     return delays, stages
 
 
@@ -553,12 +710,13 @@ def passes(arrival, delay, limit=LIMIT):
 class CornerResult:
     lib: str
     corner: str
-    delays: dict            # polarity -> D, ns
-    arrivals: dict          # polarity -> OpenSTA arrival, ns
-    cells: tuple
+    delays: dict            # edge at D -> D, ns
+    arrivals: dict          # edge at D -> OpenSTA arrival, ns
+    cells: tuple            # cells of the timed path
     sdf_arrivals: dict
     seconds: float
-    stages: dict = field(default_factory=dict)   # polarity -> [(pin, ngspice ns, OpenSTA ns)] along the path
+    stages: dict = field(default_factory=dict)   # edge at D -> [(pin, ngspice ns, OpenSTA ns)] along the path
+    launches: dict = field(default_factory=dict)  # edge at D -> the launch flop's Q edge
 
     def errors(self):
         return {edge: error(self.arrivals[edge], self.delays[edge]) for edge in self.delays}
@@ -567,35 +725,38 @@ class CornerResult:
         return all(abs(value) <= LIMIT for value in self.errors().values())
 
 
-def run_corner(lib_name, level, log=print):
+def run_corner(lib_name, level, design=REGISTERED, log=print):
     start = time.time()
     liberty = assemble.built_path(lib_name, level.name)
     if not liberty.exists():
         raise PathError(f"written library {liberty} missing")
-    folder = BUILD / lib_name / level.name
+    folder = BUILD / design.top / lib_name / level.name
     folder.mkdir(parents=True, exist_ok=True)
 
-    netlist_path, netlist = map_design(lib_name, liberty, folder)
-    prove(lib_name, liberty, netlist_path, folder)
-    spef_path = place(lib_name, liberty, netlist_path, folder)
+    netlist_path, netlist = map_design(lib_name, liberty, folder, design)
+    check_ports(netlist, design, CellPorts(lib_name))
+    prove(lib_name, liberty, netlist_path, folder, design)
+    spef_path = place(lib_name, liberty, netlist_path, folder, design)
     parasitics = spef.read(spef_path)
 
-    sdf = folder / f"{TOP}.sdf"
+    sdf = folder / f"{design.top}.sdf"
     sdf.unlink(missing_ok=True)
-    worst, edges = time_path(liberty, netlist_path, spef_path, folder, sdf_out=sdf)
-    check_worst(worst, lib_name)
+    edges = time_path(liberty, netlist_path, spef_path, folder, design, sdf_out=sdf)
+    for path in edges.values():
+        check_path_cells(path, design, lib_name)
+        check_stages(path, netlist, design, lib_name)
     if not sdf.exists():
         raise PathError(f"OpenSTA wrote no SDF at {sdf}")
-    _worst, annotated = time_path(liberty, netlist_path, spef_path, folder, sdf_in=sdf)
+    annotated = time_path(liberty, netlist_path, spef_path, folder, design, sdf_in=sdf)
     check_sdf(edges, annotated)
 
-    delays, stages = run_spice(lib_name, level, netlist, parasitics, folder, edges)
+    delays, stages = run_spice(lib_name, level, netlist, parasitics, folder, edges, design)
     result = CornerResult(lib_name, level.name, delays, {edge: path.arrival for edge, path in edges.items()},
-                          worst.cells, {edge: path.arrival for edge, path in annotated.items()}, time.time() - start,
-                          stages)
+                          edges["fall"].cells, {edge: path.arrival for edge, path in annotated.items()},
+                          time.time() - start, stages, {edge: path.launch_edge for edge, path in edges.items()})
     for edge in ("rise", "fall"):
-        log(f"path {lib_name} {level.name} D {edge}: SPICE {delays[edge]:.4f} ns, OpenSTA {result.arrivals[edge]:.4f} "
-            f"ns ({100 * result.errors()[edge]:+.2f}%)")
+        log(f"path {design.top} {lib_name} {level.name} D {edge}: SPICE {delays[edge]:.4f} ns, OpenSTA "
+            f"{result.arrivals[edge]:.4f} ns ({100 * result.errors()[edge]:+.2f}%)")
     return result
 
 
@@ -613,31 +774,37 @@ def commit():
     return f"{head} with uncommitted changes" if dirty else head
 
 
-def write_report(results, started, path=REPORT):
+INTRO = (
+    "Each design in frayguard/path/ is mapped by Yosys onto each written library, proved equal to its RTL with "
+    "the library's functions, placed and globally routed by OpenROAD on the kit's LEF, and timed by OpenSTA from "
+    f"the Liberty and the SPEF with a clock slew of {CLOCK_SLEW:g} ns, from the launch flop's CLK to the capture "
+    "flop's D. The same netlist is run in ngspice from the extracted aged cell netlists with the SPEF's resistors "
+    "and capacitors. D runs from the launch flop's CLK pin (50%) to the capture flop's D (50%), for each edge at "
+    "D, and the launch flop's edge for each is the one that OpenSTA's path gives. The error is OpenSTA's arrival "
+    f"less D, over D, and must stay within {100 * LIMIT:g}%. The SDF column is OpenSTA's arrival in a second "
+    "session that reads the SDF it wrote.")
+
+
+def shown(path):
+    return path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path
+
+
+def design_section(design, results, started):
+    held = ", ".join(f"{port} {level}" for port, level in sorted(design.held.items()))
     intro = (
-        f"Written by `python -m frayguard path`, started {started} on {len(os.sched_getaffinity(0))} cores, "
-        f"at commit {commit()}. "
-        "The registered design in frayguard/path/ is mapped by Yosys onto each written library, proved equal to "
-        "its RTL with the library's functions, placed and globally routed by OpenROAD on the kit's LEF, and timed "
-        f"by OpenSTA from the Liberty and the SPEF with a clock slew of {CLOCK_SLEW:g} ns. The same netlist is run "
-        "in ngspice from the extracted aged cell netlists with the SPEF's resistors and capacitors. D runs from "
-        "the launch flop's CLK pin (50%) to the capture flop's D (50%), for each edge at D. A launch that rises "
-        "makes D rise. The error is OpenSTA's arrival less D, over D, and must stay within "
-        f"{100 * LIMIT:g}%. The SDF column is OpenSTA's arrival in a second session that reads the SDF it wrote.")
-    lines = [
-        "# Timed path",
-        "",
-        *textwrap.wrap(intro, 100),
-        "",
-        "| library | corner | edge at D | D (ns) | OpenSTA (ns) | error | with SDF (ns) | slower |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
+        f"Written by `python -m frayguard path`, started {started} on {len(os.sched_getaffinity(0))} cores, at "
+        f"commit {commit()}. The design is {design.top} in {shown(design.folder)}, launched by "
+        f"{design.launch} and captured by {design.capture}, with the inputs held at {held}.")
+    lines = [f"## {design.top}", "", *textwrap.wrap(intro, 100), "",
+             "| library | corner | edge at D | launch Q | D (ns) | OpenSTA (ns) | error | with SDF (ns) | slower |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         slow, _delay = slower(result.delays)
         for edge in ("rise", "fall"):
-            lines.append(f"| {result.lib} | {result.corner} | {edge} | {result.delays[edge]:.4f} | "
-                         f"{result.arrivals[edge]:.4f} | {100 * result.errors()[edge]:+.2f}% | "
-                         f"{result.sdf_arrivals[edge]:.4f} | {'yes' if edge == slow else ''} |")
+            lines.append(f"| {result.lib} | {result.corner} | {edge} | {result.launches.get(edge, '')} | "
+                         f"{result.delays[edge]:.4f} | {result.arrivals[edge]:.4f} | "
+                         f"{100 * result.errors()[edge]:+.2f}% | {result.sdf_arrivals[edge]:.4f} | "
+                         f"{'yes' if edge == slow else ''} |")
     lines += ["", "The stage of each run whose delay differs most between ngspice and OpenSTA, a cell from its "
               "input pin to the pin named or the wire before it (ps):", "",
               "| library | corner | edge at D | stage ending at | ngspice | OpenSTA | difference |",
@@ -647,7 +814,7 @@ def write_report(results, started, path=REPORT):
             pin, spice_ns, sta_ns = worst_stage(result.stages[edge])
             lines.append(f"| {result.lib} | {result.corner} | {edge} | {pin} | {1000 * spice_ns:.1f} | "
                          f"{1000 * sta_ns:.1f} | {1000 * (sta_ns - spice_ns):+.1f} |")
-    lines += ["", "Cells on OpenSTA's worst path:", ""]
+    lines += ["", "Cells on OpenSTA's timed path:", ""]
     for result in results:
         shorts = " ".join(cell.split("__", 1)[1] for cell in result.cells)
         lines.append(f"- {result.lib} {result.corner}: {shorts}")
@@ -657,19 +824,67 @@ def write_report(results, started, path=REPORT):
             if abs(value) > abs(worst.get(result.lib, 0.0)):
                 worst[result.lib] = value
     lines += ["", "Worst error: " + ", ".join(f"{lib} {100 * value:+.2f}%" for lib, value in worst.items()) + ".", ""]
-    path.write_text("\n".join(lines))
+    return "\n".join(lines)
+
+
+def write_report(results, started, path=REPORT, design=REGISTERED):
+    """This design's section of the report, the other designs' sections kept as they are."""
+    path = Path(path)
+    sections = {}
+    if path.exists():
+        for part in re.split(r"^(?=## )", path.read_text(), flags=re.M)[1:]:
+            sections[part.split("\n", 1)[0][3:].strip()] = part.rstrip("\n") + "\n"
+    sections[design.top] = design_section(design, results, started)
+    order = [name for name in (REGISTERED.top, FANOUT.top) if name in sections]
+    order += sorted(name for name in sections if name not in order)
+    text = "\n".join(["# Timed paths", "", *textwrap.wrap(INTRO, 100), ""] + [sections[name] for name in order])
+    path.write_text(text)
     return path
 
 
 # COMMAND
 
+def held_input(text):
+    port, _, level = text.partition("=")
+    if not re.fullmatch(IDENTIFIER, port) or level not in ("0", "1"):
+        raise argparse.ArgumentTypeError(f"a held input is PORT=0 or PORT=1, not {text!r}")
+    return port, int(level)
+
+
+def chosen_design(arguments, parser):
+    """The registered path unless a design folder is given, which then needs its top, flops and path cells."""
+    own = (arguments.top, arguments.hold, arguments.launch, arguments.capture, arguments.path_cell)
+    if arguments.design is None:
+        if any(own):
+            parser.error("--top, --hold, --launch, --capture and --path-cell go with --design")
+        return REGISTERED
+    if not all((arguments.top, arguments.launch, arguments.capture, arguments.path_cell)):
+        parser.error("--design needs --top, --launch, --capture and at least one --path-cell")
+    unknown = [cell for cell in arguments.path_cell if cell not in SIX]
+    if unknown:
+        parser.error(f"--path-cell {unknown[0]} is not one of {', '.join(SIX)}")
+    return Design(arguments.design.resolve(), arguments.top, dict(arguments.hold or ()), arguments.launch,
+                  arguments.capture, tuple(arguments.path_cell))
+
+
 def main(argv=None, prog="python -m frayguard path"):
-    parser = argparse.ArgumentParser(prog=prog, description="time the registered path in OpenSTA and in ngspice "
-                                                            "at every fixed corner")
+    parser = argparse.ArgumentParser(prog=prog, description="time a registered design's path in OpenSTA and in "
+                                                            "ngspice at every fixed corner")
     parser.add_argument("--lib", action="append", required=True)
     parser.add_argument("--corner", action="append", help="a fixed corner (default: all four)")
     parser.add_argument("--report", type=Path, default=REPORT)
+    parser.add_argument("--design", type=Path, help="design folder (default: the registered path)")
+    parser.add_argument("--top")
+    parser.add_argument("--hold", action="append", type=held_input, metavar="PORT=LEVEL")
+    parser.add_argument("--launch", help="register of the launch flop")
+    parser.add_argument("--capture", help="register of the capture flop")
+    parser.add_argument("--path-cell", action="append", help="a cell the timed path must pass through")
     arguments = parser.parse_args(argv)
+    design = chosen_design(arguments, parser)
+    try:
+        design.sources()
+    except PathError as problem:
+        parser.error(str(problem))
 
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     jobs = [(lib_name, level) for lib_name in arguments.lib
@@ -677,20 +892,20 @@ def main(argv=None, prog="python -m frayguard path"):
 
     # each corner in its own folder, one ngspice run at a time in each
     with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), workers()))) as pool:
-        futures = [pool.submit(run_corner, lib_name, level) for lib_name, level in jobs]
+        futures = [pool.submit(run_corner, lib_name, level, design) for lib_name, level in jobs]
     results, failed = [], False
     for (lib_name, level), future in zip(jobs, futures):
         try:
             result = future.result()
         except (PathError, spef.SpefError, spice.MeasureError, OSError, ValueError) as problem:
-            print(f"path {lib_name} {level.name}: FAIL {problem}")
+            print(f"path {design.top} {lib_name} {level.name}: FAIL {problem}")
             failed = True
             continue
         results.append(result)
         verdict = "PASS" if result.passed() else f"FAIL, OpenSTA beyond {100 * LIMIT:g}% of D"
-        print(f"path {lib_name} {level.name}: {verdict} ({result.seconds:.0f} s)")
+        print(f"path {design.top} {lib_name} {level.name}: {verdict} ({result.seconds:.0f} s)")
         failed = failed or not result.passed()
     if results:
-        write_report(results, started, arguments.report)
-    print("path: " + ("FAIL" if failed else "PASS"))
+        write_report(results, started, arguments.report, design)
+    print(f"path {design.top}: " + ("FAIL" if failed else "PASS"))
     return 1 if failed else 0

@@ -1,4 +1,4 @@
-from frayguard import cells, corners, flow, kit
+from frayguard import cells, corners, flow
 from frayguard.logic import when_string
 
 SLEWS = [0.01, 0.1, 1.5]

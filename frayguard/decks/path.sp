@@ -1,4 +1,4 @@
-* registered path of %{lib} at %{corner}, one launch polarity (%{edge} at the capture flop's D)
+* timed path of %{top} in %{lib} at %{corner}, launch Q %{launch_edge} for %{edge} at the capture flop's D
 .lib "%{models}" tt
 .include "%{aged}"
 %{netlists}
@@ -18,7 +18,7 @@ vpw pw 0 {vdd}
 vpb pb 0 {vdd-vbp}
 vnb nb 0 {vbn}
 
-* CLOCK, RESET, DATA, ENABLE AND SIDE INPUTS
+* CLOCK, LAUNCH DATA AND HELD INPUTS
 %{stimulus}
 
 * CELLS
@@ -33,7 +33,7 @@ vnb nb 0 {vbn}
 .control
 tran 1p %{stop} 0 %{step}
 meas tran clock_50 when v(%{clock})=%{clock_half} rise=1
-meas tran launch_50 when v(%{launch_q})=%{data_half} %{edge}=1 td=%{after}
+meas tran launch_50 when v(%{launch_q})=%{launch_half} %{launch_edge}=1 td=%{after}
 meas tran data_50 when v(%{data})=%{data_half} %{edge}=1 td=%{after}
 meas tran data_start find v(%{data}) at=%{after}
 meas tran data_end find v(%{data}) at=%{stop}

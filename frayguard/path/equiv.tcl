@@ -1,17 +1,17 @@
 # SETTINGS
 
-foreach name {FRAYGUARD_LIBERTY FRAYGUARD_PREFIX FRAYGUARD_NETLIST} {
+foreach name {FRAYGUARD_LIBERTY FRAYGUARD_PREFIX FRAYGUARD_NETLIST FRAYGUARD_RTL FRAYGUARD_TOP} {
     if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
         error "$name is not set"
     }
 }
 set here [file dirname [file normalize [info script]]]
 set prefix $::env(FRAYGUARD_PREFIX)
-set top registered_path
+set top $::env(FRAYGUARD_TOP)
 
 # REFERENCE: THE RTL WITH THE CELL TABLE'S FUNCTIONS
 
-yosys read_verilog -DPREFIX=$prefix [file join $here cells.v] [file join $here registered_path.v]
+yosys read_verilog -DPREFIX=$prefix [file join $here cells.v] {*}$::env(FRAYGUARD_RTL)
 yosys hierarchy -check -top $top
 yosys proc
 yosys flatten

@@ -1,7 +1,7 @@
 # SETTINGS
 
 # yosys -c takes no arguments after its script, so the settings come from the environment
-foreach name {FRAYGUARD_LIBERTY FRAYGUARD_PREFIX FRAYGUARD_NETLIST} {
+foreach name {FRAYGUARD_LIBERTY FRAYGUARD_PREFIX FRAYGUARD_NETLIST FRAYGUARD_RTL FRAYGUARD_TOP} {
     if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
         error "$name is not set"
     }
@@ -9,12 +9,12 @@ foreach name {FRAYGUARD_LIBERTY FRAYGUARD_PREFIX FRAYGUARD_NETLIST} {
 set here [file dirname [file normalize [info script]]]
 set library $::env(FRAYGUARD_LIBERTY)
 set prefix $::env(FRAYGUARD_PREFIX)
-set top registered_path
+set top $::env(FRAYGUARD_TOP)
 
 # DESIGN
 
 yosys read_liberty -lib $library
-yosys read_verilog -DPREFIX=$prefix [file join $here registered_path.v]
+yosys read_verilog -DPREFIX=$prefix {*}$::env(FRAYGUARD_RTL)
 yosys hierarchy -check -top $top
 
 # without tribuf the three-state output becomes a plain wire with only a warning

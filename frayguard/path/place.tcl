@@ -2,13 +2,13 @@
 
 # openroad takes no arguments after its script, so the settings come from the environment
 foreach name {FRAYGUARD_TECH_LEF FRAYGUARD_CELL_LEF FRAYGUARD_LIBERTY FRAYGUARD_NETLIST FRAYGUARD_PLATFORM
-              FRAYGUARD_SPEF FRAYGUARD_DEF} {
+              FRAYGUARD_SPEF FRAYGUARD_DEF FRAYGUARD_TOP} {
     if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
         error "$name is not set"
     }
 }
 set platform $::env(FRAYGUARD_PLATFORM)
-set top registered_path
+set top $::env(FRAYGUARD_TOP)
 
 # DESIGN
 

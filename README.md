@@ -30,9 +30,10 @@ is on the pending list (signoff/pending), which `make check` and CI print.
 ## Results
 
 All six cells are built: a21oi_2, mux2_1, xor2_1, nand3_4, ebufn_2 and dfrtp_1, in both libraries at
-all four corners (liberty/). The registered path is timed in OpenSTA against ngspice at the four
-corners of both libraries, within 3.2% everywhere (Timed path, below). The compensated corners are not
-built yet and stand in signoff/pending.
+all four corners (liberty/). Two registered designs are timed in OpenSTA against ngspice: the
+registered path at the four corners of both libraries, within 3.2% everywhere, and fanout_path at the
+fresh and nbti30 corners, within 6.9% (Timed path, below). The compensated corners are not built yet
+and stand in signoff/pending.
 
 | library | kit median error, tt_025C_1v80 | kit median of constraints | arcs checked by signoff | verdict |
 |---|---|---|---|---|
@@ -141,12 +142,19 @@ signoff/hdll.limits.toml, which are never edited here.
 ## Using the libraries
 
 An aged library holds only the six cells. We therefore map a design with the kit's library and time
-it with two libraries in each corner, the kit's first and the aged one after it. OpenSTA links each
-instance to the first library read that holds its cell, and at each corner it times the instance with
-the last library read into that corner. Read the other way round, the instances link to the aged
-cells, the kit's cells time them, and the design times fresh without a warning. Mapping onto a written
-library is not possible, because `abc -liberty` refuses every written library. None of them holds
-the inverter and buffer that abc needs.
+it with our libraries, reading the kit's library as well for any other cell. OpenSTA links each
+instance to the first library read that holds its cell. At each corner it times the instance with the
+cell of the last library read into that corner, and it pairs every timing group of the linked cell
+with an equal group of that cell. Two groups are equal only when their pins, type, edges, `when` and
+`sdf_cond` agree. A group left without a partner keeps the table it had at that corner, from an earlier
+read or else from the linked cell. Our hd libraries give each sense of a non-unate arc (xor2_1 A and
+B, mux2_1 S) a `when` and an `sdf_cond`, which the kit's hd library lacks, so these groups of a kit
+cell and of ours never pair (design review F24). The instances therefore link to our cells. The first aged library is read before the kit's, and each corner then
+gets the kit's library followed by its own aged library. The kit's hdll library carries the same
+conditions as ours.
+
+Mapping onto a written library is not possible, because `abc -liberty` refuses every written library.
+None of them holds the inverter and buffer that abc needs.
 
 Both scripts live in frayguard/use/ and take their settings from the environment, because `sta`
 passes no arguments to its command file.
@@ -163,8 +171,8 @@ passes no arguments to its command file.
 
 A design is timed at one corner per ageing level (see Corners above). The recipe names each corner
 after the library inside the file, so sky130_fd_sc_hd__tt_025C_1v80_nbti30 becomes
-tt_025C_1v80_nbti30. Our fresh library can take a corner of its own in the same way, except hd's,
-which leaves dfrtp_1 out and so stops the recipe on any design with a flop.
+tt_025C_1v80_nbti30. Our fresh library can take a corner of its own in the same way, in both
+libraries (test_one_corner_for_each_library times all four hd libraries in one run).
 
 ### Mapping with the kit's library
 
@@ -205,31 +213,32 @@ sta -no_init -no_splash -exit frayguard/use/time_aged.tcl
 ```
 
 frayguard/use/time_aged.tcl reads the libraries, links, checks the cells, reads the constraints and
-prints, for each corner, `report_checks -scenes CORNER` for max and min paths with slews and loads. The
-libraries are read by this part of frayguard/use/aged_corners.tcl, which other scripts can source as
-well.
+prints, for each corner, `report_checks -scenes CORNER` for max and min paths with slews and loads.
+frayguard/use/aged_corners.tcl holds the steps, and other scripts can source it as well. For aged
+libraries A1 to An, one for each corner C1 to Cn, the reads are
 
-```tcl
-    set names [corners $aged_libraries]
-    define_corners {*}$names
+| read | corner | library | purpose |
+|---|---|---|---|
+| 1 | C1 | A1 | links the instances of its cells |
+| 2 | C1 | kit | links any other cell |
+| 3 | C1 | A1 | times C1 |
+| 2k (k = 2 to n) | Ck | kit | gives every linked cell a cell at Ck |
+| 2k + 1 | Ck | Ak | times Ck |
 
-    # The kit goes first, so that every instance links to the kit's cell and the aged cell times it.
-    # With more than one corner OpenSTA 3.1 wants -corner on every read_liberty (error 103), so the
-    # kit is read into each corner, and each read after the first warns 1140.
-    set messages [capture {
-        foreach corner $names path $aged_libraries {
-            read_liberty -corner $corner $kit_library
-            read_liberty -corner $corner $path
-        }
-    }]
-    check_messages $messages "reading the libraries"
-```
+The kit goes into every corner, because a linked cell without a cell at some corner stops
+`link_design` with error 1112 before the recipe can name the cell. We tried reading the kit once, into
+C1 only, and the link of a design with a21oi_1 stopped with that error at the second corner. Each read of a file after its first warns 1140
+(library already exists), which is printed and does not stop the run.
 
-Warning 1140 (library already exists) at each further read of the kit's library is printed and does
-not stop the run.
-Reports need `-scenes` once there is more than one corner. `report_dcalc` heads each arc with the
-kit's library, the one the instance links to, even where the aged table times the arc, and only the
-index values of the printed table tell the two apart.
+In hd each kit read warns 1111 for the conditioned groups of xor2_1 and mux2_1, which the aged read
+after it pairs anew. These warnings are let through when the corner's aged library holds the cell and
+the kit's cell and the linked one differ in that group by `when` and `sdf_cond` alone, that is, with
+the same edges for the same pins and type. Every other 1110 or 1111 stops the run.
+
+Reports need `-scenes` (`report_dcalc` takes `-scene`) once there is more than one corner.
+`report_dcalc` heads each arc with the library that the instance links to, even where another library
+times the arc, so it cannot show which library a corner uses. The recipe's cell check finds that
+library as described under Stops.
 
 ### Stops
 
@@ -238,31 +247,79 @@ an instance without a Liberty cell.
 
 | stop | what OpenSTA would do without it |
 |---|---|
-| warning 1110, a port of a cell not found in the other library's cell | leave that port unpaired between the two cells |
-| warning 1111, a timing group of a cell not found in the other library's cell | time that group with the kit's table |
-| a cell of the design missing from an aged library | time every instance of it fresh, with no message |
-| an instance linked to a cell that is not the kit's | time the design fresh when the kit was read after |
+| 1110 or 1111 in the read of an aged library or in the link | leave a port or timing group of the linked cell without a partner at that corner, timed with the linked cell's library |
+| 1110 in a kit read, or 1111 in a kit read other than those let through | time the cell at that corner partly with another library, or hide a group or edge that our library lacks or adds |
+| a cell of the design missing from an aged library | time every instance of it with the kit's cell or another corner's, with no message |
+| an instance of a cell of the first aged library linked elsewhere, or of any other cell linked to a library other than the kit's | pair the kit's unconditioned groups with ours, so the non-unate arcs time fresh |
+| a cell timed at a corner with a library other than that corner's aged library | time it fresh or at another corner's age, with no message |
 
-OpenSTA prints 1110 and 1111 while it pairs the kit's cells with the aged ones, which happens in the
-second `read_liberty` of a corner. We capture its messages with `sta::redirect_string_begin` around
-the reads and the link, print them, and stop on either number. The last two checks walk every
-instance after the link, because OpenSTA has no message for them.
+OpenSTA prints 1110 and 1111 while it pairs a newly read cell with the linked one. We capture its
+messages with `sta::redirect_string_begin` around each read and the link, print them, and stop as
+above. The last three checks run after the link (`aged_corners::check_cells`), because OpenSTA has no
+message for them.
+
+The library check takes the first instance of each cell at each corner. For every arc between its pins
+it compares OpenSTA's delay calculation of the linked arc at that corner (`sta::report_delay_calc_cmd`,
+the command behind `report_dcalc`) with that of the matching arc of each other library read. A
+matching arc has the same pins, type, edges, `when` and `sdf_cond`, and it is timed with its own
+library's tables. Each pin's capacitance at the corner is compared in the same way. When no other
+library matches, the linked cell's own library times the part. The corner's aged library must be
+among the matches, for both min and max. For the six cells of tests/cases/path_fanout_hd.v at the four
+hd corners `aged_corners::check_cells` took 0.2 s in our run.
 
 - **An unmatched timing group (E4).** We removed only the fall_constraint of dfrtp_1's setup_rising
-  from a copy of the nbti30 library. With the kit's library read first, OpenSTA warns 1111 four times
-  and takes the kit's setup for both edges of D. For falling D at one flop it gives 0.0611 ns, the
-  kit's, where the complete library gives 0.1656 ns at the same slews
-  (tests/test_recipe.py::test_an_unmatched_setup_group_takes_the_kit_setup). Read alone, the copy gives
-  no setup path at all for a falling D and no warning
-  (test_an_aged_library_alone_loses_the_falling_setup_quietly).
-- **A missing cell (E5).** We left nand3_4 out of a copy of the nbti30 library. OpenSTA times it from
-  the kit's table without a word, 0.0635 ns from A falling to Y rising against 0.0939 ns in the aged
-  table at the same slew and load (test_a_missing_cell_is_timed_fresh_without_a_warning). A cell can be
-  left out of an aged library at a corner where its model misses, so even a design of the six cells
-  needs this stop.
-- **The wrong order.** The recipe always reads the kit first. A script of our own that reads the aged
-  library first and then calls `aged_corners::check_cells` stops, because the instances link to the
-  aged cells (test_stop_on_the_aged_library_read_first).
+  from a copy of the nbti30 library. In the recipe's order the copy links the design and pairs with
+  itself, and OpenSTA finds no setup path for a falling D. Of the three reads only the kit's names
+  dfrtp_1, with 1111 for its setup group
+  (tests/test_recipe.py::test_in_the_recipe_order_only_the_kit_read_shows_a_lost_setup_group). This is
+  why a 1111 of a kit read is let through for a difference of condition alone. Read alone, the copy
+  loses the falling setup with no warning at all
+  (test_an_aged_library_alone_loses_the_falling_setup_quietly). With the kit's library read first,
+  OpenSTA takes the kit's setup for both edges of D, 0.0611 ns for falling D at one flop where the
+  complete library gives 0.1656 ns at the same slews (test_an_unmatched_setup_group_takes_the_kit_setup).
+- **A missing cell (E5).** We left nand3_4 out of a copy of the nbti30 library. Read in the recipe's
+  order, nand3_4 links to the kit's cell, and OpenSTA times it from the kit's table without a word,
+  0.0635 ns from A falling to Y rising against 0.0939 ns in the aged table at the same slew and load
+  (test_a_missing_cell_is_timed_fresh_without_a_warning). A cell can be left out of an aged library at
+  a corner where its model misses, so even a design of the six cells needs this stop.
+- **The kit's library read first (P4).** This was the recipe's order before the written hd libraries
+  carried conditions. xor2_1 and mux2_1 link to the kit's cells, their conditioned groups find no
+  partner, and every non-unate arc times with the kit's table at every corner. A script of our own in
+  that order stops at the cell check, which names the kit as the library that times xor2_1 and mux2_1
+  at both corners (test_stop_on_the_kit_read_first).
+- **Other wrong orders.** Three orders of our own reach the link with no 1110 or 1111 beyond those
+  that the recipe lets through: the kit read into a corner after its aged library, the two aged libraries read into
+  each other's corner, and the first aged library not read again after the kit. The library check
+  stops each of them and names the library that times each of the five cells
+  (test_stop_on_an_instance_timed_with_the_wrong_library). After a late kit read, xor2_1's
+  conditioned arcs still take the aged tables, and only its pin capacitances show the kit's cell.
+
+### ebufn_2 on an internal net
+
+OpenSTA loads a net with the Liberty capacitance of every pin on it, the driver's own pin included.
+ebufn_2's Z carries its capacitance with the driver off, which the specification requires and which
+stays written. Our tables already hold the cell's own junctions on Z, because their load index is
+the external load alone. OpenSTA therefore counts Z's capacitance twice, and an ebufn_2 stage times
+late by about that capacitance times the table's load slope. We timed A to Z on a net of three
+fanouts (a21oi_2 A1, mux2_1 A0 and xor2_1 A, no wire) with a 0.1 ns slew at A, in OpenSTA and in
+ngspice from the extracted cells, with `python -m frayguard three-state --lib hd --lib hdll` on the
+written libraries, whose ebufn_2 tables and load pins are those of commit d997594
+(reports/three_state.md). OpenSTA's delay less ngspice's:
+
+| library | corner | rising Z | falling Z |
+|---|---|---|---|
+| hd | tt_025C_1v80 | +48.2 ps (+24.2%) | +21.0 ps (+10.9%) |
+| hd | tt_025C_1v80_nbti30 | +83.2 ps (+27.8%) | +22.9 ps (+8.7%) |
+| hdll | tt_025C_1v80 | +57.3 ps (+25.7%) | +24.1 ps (+11.4%) |
+| hdll | tt_025C_1v80_nbti30 | +102.4 ps (+28.4%) | +27.3 ps (+8.7%) |
+
+The same tables at the load pins alone lie 1.5 to 3.6% above ngspice at all four corners of both
+libraries. The recipe leaves the effect in place, because OpenSTA 3.1.0 has no setting that removes
+it. None of its delay calculators, case analysis on TE_B or disabling the TE_B arcs changes the
+net's load (`report_net`) or the A to Z delay. `set_load -subtract_pin_load` replaces a net's whole
+load by a figure given for that net and takes precedence over the net's SPEF, so it is no fix for a
+placed design. A path through ebufn_2 A to Z on an internal net is therefore pessimistic for setup
+and optimistic for hold by the amounts above.
 
 ### What the tests check
 
@@ -275,13 +332,19 @@ constraint tables.
 | test_setup_comes_from_the_aged_table | every setup of dfrtp_1 in the report against bilinear interpolation of the nbti30 setup_rising table at the reported CLK and D slews, within 0.1 ps, and at least 1 ps from the kit's table | pass, e.g. falling D 0.149793 ns against 0.149793 ns (kit 0.061128 ns), rising D 0.075000 ns against 0.075000 ns (kit 0.032409 ns) |
 | test_setup_comes_from_the_aged_table_in_hdll | the same with hdll and its .lib.gz kit library | pass |
 | test_one_corner_for_each_library | the four hd libraries in one run, each corner against its own table | pass |
+| test_non_unate_arcs_take_the_aged_tables | pbti10 then nbti30, every sense of xor2_1 A and B and mux2_1 S from `report_dcalc` against the corner's table at the reported slew and load, within 0.1 ps and at least 1 ps from the kit's, and the path from a through xor2_1 A against its arc | pass, e.g. nbti30 xor2_1 A falling to X rising 0.335993 ns against 0.335989 ns (kit 0.193495 ns) |
 | test_a_library_that_leaves_the_flop_out_stops_the_recipe | a copy of hd's tt_025C_1v80 library without dfrtp_1 stops the recipe naming the cell | pass |
 | test_max_capacitance_check_takes_the_aged_limit | 0.1 pF on q violates at nbti30 and not at pbti10, against dfrtp_1's limit there | pass, limit 0.0781 pF |
 | test_pulse_width_check_takes_the_value_of_the_corner | the required CLK pulse at each corner against that corner's table | pass, low pulse 0.4238 ns at pbti10 and 0.6049 ns at nbti30 |
 | test_stop_on_a_cell_missing_from_the_aged_library | copies without nand3_4 or a21oi_2 stop, naming the cell | pass |
 | test_stop_on_a_cell_that_abc_takes_from_the_kit | a mapping without dont_use stops on a21oi_1 and nand3_1 | pass |
-| test_stop_on_an_unmatched_timing_group_or_port | a copy without the setup fall table stops on 1111, a copy with a spare a21oi_2 pin stops on 1110, and the stop quotes the captured lines | pass |
-| test_stop_on_the_aged_library_read_first | the wrong order is caught | pass |
+| test_stop_on_an_unmatched_timing_group_or_port | a copy without the setup fall table stops on 1111 in the kit's read, or in its own read after the pbti10 library, a copy with a spare a21oi_2 pin stops on 1110 in the kit's read, and the stop quotes the captured lines | pass |
+| test_stop_on_a_kit_warning_for_a_cell_the_aged_library_does_not_hold | nbti30 then a pbti10 copy without xor2_1 stops in the kit's read into pbti10 on xor2_1's 1111 lines | pass |
+| test_a_kit_warning_is_cleared_only_for_a_condition_of_a_held_cell | the rule that lets a kit read's 1111 through, on an xor2_1 line, an a21oi_1 line and a garbled line | pass, only the xor2_1 line |
+| test_the_recipe_order_passes_the_cell_check | the recipe's order of reads, written out, passes check_cells | pass |
+| test_stop_on_an_instance_timed_with_the_wrong_library | the three wrong orders under Stops, each cell named with the library that times it | pass |
+| test_stop_on_the_kit_read_first | the kit's library read first | pass |
+| test_stop_on_an_aged_library_that_was_not_read | check_cells given an aged library that was never read | pass |
 
 ### max_capacitance with age
 
@@ -297,7 +360,7 @@ committed files liberty/LIB/sky130_fd_sc_LIB__CORNER.lib, in pF.
 | hd | xor2_1 X | 0.0679 | 0.0404 | 0.0352 | 52% |
 | hd | nand3_4 Y | 0.4697 | 0.3432 | 0.3028 | 64% |
 | hd | ebufn_2 Z | 0.1282 | 0.0818 | 0.0718 | 56% |
-| hd | dfrtp_1 Q | left out | 0.0882 | 0.0781 | |
+| hd | dfrtp_1 Q | 0.1414 | 0.0882 | 0.0781 | 55% |
 | hdll | a21oi_2 Y | 0.0852 | 0.0518 | 0.0446 | 52% |
 | hdll | mux2_1 X | 0.0987 | 0.0587 | 0.0513 | 52% |
 | hdll | xor2_1 X | 0.0444 | 0.0250 | 0.0214 | 48% |
@@ -352,69 +415,103 @@ within 1% of the earlier review's 362.7 and 369.3 ps.
 
 ## Timed path
 
-The third proof is a registered path timed in OpenSTA against its own transistor-level run, with
-each written library. The design (frayguard/path/registered_path.v) has three dfrtp_1 flops. The
-path from the launch flop to the capture flop runs through a21oi_2 (A1), xor2_1 (A), nand3_4 (A) and
-mux2_1 (S), instantiated in the RTL because `abc -g` rebuilt such cells from NAND gates in probe
-designs (design review D3). A parity flop gives the mapper some logic of its own, and ebufn_2 drives
-the output. The side inputs of the path are ports, each held in the one state that sensitises its
-arc, which is therefore the state that its table holds:
+The third proof times registered designs in OpenSTA against their own transistor-level runs, with
+each written library. Two designs are timed, each in its own folder under frayguard/path/:
 
-| port | level | arc it sensitises |
-|---|---|---|
-| aoi_a2, aoi_b1 | 1, 0 | a21oi_2 A1 to Y |
-| xor_b | 0 | xor2_1 A to X, positive unate |
-| nand_b, nand_c | 1, 1 | nand3_4 A to Y |
-| mux_a0, mux_a1 | 0, 1 | mux2_1 S to X, positive unate |
+| design | folder | timed arcs | corners |
+|---|---|---|---|
+| registered_path | registered/ | a21oi_2 A1, xor2_1 A (positive), nand3_4 A, mux2_1 S (positive) | all four, both libraries |
+| fanout_path | fanout/ | a21oi_2 B1, ebufn_2 A on an internal net, xor2_1 B (negative), nand3_4 C, mux2_1 A0 | tt_025C_1v80 and tt_025C_1v80_nbti30, both libraries |
 
-`python -m frayguard path --lib hd --lib hdll` takes every written library (build/lib/LIB/) through
-these steps, each corner in its own folder under build/path/LIB/CORNER/:
+The path cells are instantiated in the RTL on the intended path, because `abc -g` rebuilt such
+cells from NAND gates in probe designs (design review D3). registered_path has a parity flop that
+gives the mapper logic of its own, and ebufn_2 drives its output. In fanout_path the net after
+xor2_1 drives three loads (the path's nand3_4, a flop and the parity logic), and a parity flop sits
+behind two xor2_1 whose inputs move together, so its D only pulses. OpenSTA's worst path of that
+design ends at the parity flop, a path that never switches, so the step times the path from the
+named launch flop's CLK to the named capture flop's D and not the design's worst path (design review
+G2). fanout_path has three inversions, so a falling launch makes D rise (P3).
+
+The side inputs of each path are ports, held in the state that the arc's table holds. That is the
+one state that sensitises the arc, or for an arc that the kit's hd library gives without a `when`,
+the slowest of its states (a21oi_2 B1 with A1 high and A2 low, mux2_1 A0 with A1 high). With mux2_1
+A1 held low, hd's nand3_4 to mux2_1 stage came out 52 ps later in OpenSTA than in ngspice at
+tt_025C_1v80_nbti30 (design review F22).
+
+| design | held inputs |
+|---|---|
+| registered_path | aoi_a2 1, aoi_b1 0, xor_b 0, nand_b 1, nand_c 1, mux_a0 0, mux_a1 1, rst_n 1, enable_n 0 |
+| fanout_path | aoi_a1 1, aoi_a2 0, enable_n 0, xor_a 1, nand_a 1, nand_b 1, mux_a1 1, mux_s 0, rst_n 1 |
+
+`python -m frayguard path --lib hd --lib hdll` times registered_path. Another design is given by
+its folder, top module, held inputs, flops and path cells, as `make check` does for fanout_path:
+
+```sh
+python -m frayguard path --lib hd --lib hdll --corner tt_025C_1v80 --corner tt_025C_1v80_nbti30 \
+  --design frayguard/path/fanout --top fanout_path --launch launch --capture capture \
+  --hold aoi_a1=1 --hold aoi_a2=0 --hold enable_n=0 --hold xor_a=1 --hold nand_a=1 --hold nand_b=1 \
+  --hold mux_a1=1 --hold mux_s=0 --hold rst_n=1 \
+  --path-cell a21oi_2 --path-cell ebufn_2 --path-cell xor2_1 --path-cell nand3_4 --path-cell mux2_1
+```
+
+A flop is named by its register, which is the net its Q drives in the mapped netlist. Each corner
+runs in its own folder, build/path/TOP/LIB/CORNER/, through these steps:
 
 1. Yosys maps the design (frayguard/path/map.tcl): `tribuf` before synthesis, `dfflibmap` on the
    library, `abc -g NAND,AOI3,XOR,MUX`, and a techmap (cells_map.v) onto the six cells. An inverter is
    a nand3_4 driven on A with B and C tied high, and a two-input NAND ties C high. ABC's Liberty mapper
    cannot be used, because the six cells hold no inverter. Constants stay constants. Any Yosys error
-   or a cell outside the six fails the step, and so does an output with no ebufn_2 on it.
-2. Yosys proves the mapped netlist equal to the RTL (equiv.tcl). The RTL side takes the cell table's
+   or a cell outside the six fails the step, and so does an output that the RTL leaves floating
+   without an ebufn_2 on it.
+2. The launch flop's CLK and D must be input ports, the capture flop must share the clock, and every
+   other input must be held. A held input that is not a port, or a named flop that drives no net of
+   its name, fails the step.
+3. Yosys proves the mapped netlist equal to the RTL (equiv.tcl). The RTL side takes the cell table's
    functions (cells.v) and the netlist side reads the written library's functions, so a wrong
    function in the library fails the proof (design review D5). Yosys has no proof model of a
    three-state buffer, so the proof runs twice with a floating output read as 0 and then as 1, which
    together cover the enable. An unproven equivalence fails.
-3. OpenROAD places the netlist on the kit's LEF (floorplan, global and detailed placement, global
+4. OpenROAD places the netlist on the kit's LEF (floorplan, global and detailed placement, global
    routing) with the layer RC of the installed flow's sky130hd platform, and writes the SPEF with
    `estimate_parasitics -global_routing` (place.tcl). hdll uses its own cell LEF on the same tech LEF
    and unithd site.
-4. OpenSTA reads the Liberty, the netlist and the SPEF, with a propagated clock of 0.1 ns slew and
-   the side inputs set by `set_case_analysis`, and writes the SDF (time_path.tcl). The worst path must
-   hold all four path cells. A second session reads the SDF as well, and its arrivals must agree
-   with the first's within 1%. Any warning of either session fails the step.
-5. ngspice runs the mapped netlist from the extracted aged cell netlists that signoff simulates, with
+5. OpenSTA reads the Liberty, the netlist and the SPEF, with a propagated clock of 0.1 ns slew and the
+   held inputs set by `set_case_analysis`, and writes the SDF (time_path.tcl). It reports the path
+   from the launch flop's CLK to the capture flop's D for each edge at D, as text with six digits,
+   because its JSON report rounds arrivals to about 1 ps. The path must hold every path cell. Every
+   off-path input of a stage on the path must be a held port or a constant, and each stage's output
+   edge must be the one that the cell's function gives with those inputs. A second session reads
+   the SDF as well, and its arrivals must agree with the first's within 1%. Any warning of either
+   session fails the step.
+6. ngspice runs the mapped netlist from the extracted aged cell netlists that signoff simulates, with
    every resistor and capacitor of the SPEF, the corner's vdd, nbti, pbti, vbp and vbn, and a clock
    ramp whose 20 to 80% time is the derate times 0.1 ns. Constants are tied to the rails. An operating
    point does not set a stored bit, so each flop's bit is held on its slave latch node in the operating
-   point, as the characteriser sets a flop's bit, and the reset stays high. Each launch polarity is its
-   own transient from rest (design review F20). D is the time from the launch flop's CLK pin (50%) to
-   the capture flop's D (50%).
-6. OpenSTA's arrival at the same pin, less the clock's arrival at the launch flop's CLK pin, must
+   point, as the characteriser sets a flop's bit, and the reset stays high. The launch flop holds the
+   level it leaves, the capture flop the level its D has before the edge, and every other flop a 0.
+   Each edge at D is its own transient from rest (design review F20), launched with the edge that
+   OpenSTA's path gives the launch flop's Q. D is the time from the launch flop's CLK pin (50%) to the
+   capture flop's D (50%).
+7. OpenSTA's arrival at the same pin, less the clock's arrival at the launch flop's CLK pin, must
    agree with D within 10% of D for both edges at every corner. This is an accuracy gate, and a miss
    fails `make check`.
 
-reports/paths.md gives D, the arrival and the error of each library, corner and edge, and names its
-run (commit 50007a9). In that run the falling edge at D is the slower at every corner, and OpenSTA is later than
-ngspice at every corner and edge, by 1.2 to 1.7% for D falling and 2.7 to 3.2% for D rising:
+reports/paths.md gives D, the arrival and the error of each design, library, corner and edge, and
+names its run. In the run of RUN_COMMIT the falling edge at D of registered_path is the slower at every
+corner, and OpenSTA is later than ngspice at every corner and edge, by 1.2 to 1.7% for D falling and
+2.6 to 3.2% for D rising:
 
-| library | corner | D falling (ns) | OpenSTA (ns) | error | D rising (ns) | OpenSTA (ns) | error |
-|---|---|---|---|---|---|---|---|
-| hd | tt_025C_1v80 | 1.3237 | 1.3459 | +1.67% | 0.9263 | 0.9557 | +3.17% |
-| hd | tt_025C_1v80_nbti25 | 1.8847 | 1.9139 | +1.55% | 1.2128 | 1.2479 | +2.89% |
-| hd | tt_025C_1v80_nbti30 | 2.0706 | 2.1029 | +1.56% | 1.3074 | 1.3429 | +2.71% |
-| hd | tt_025C_1v80_pbti10 | 1.3957 | 1.4189 | +1.66% | 0.9885 | 1.0179 | +2.97% |
-| hdll | tt_025C_1v80 | 1.4683 | 1.4899 | +1.47% | 1.0060 | 1.0379 | +3.18% |
-| hdll | tt_025C_1v80_nbti25 | 2.1744 | 2.2019 | +1.26% | 1.3620 | 1.3999 | +2.78% |
-| hdll | tt_025C_1v80_nbti30 | 2.4124 | 2.4409 | +1.18% | 1.4825 | 1.5219 | +2.66% |
-| hdll | tt_025C_1v80_pbti10 | 1.5453 | 1.5699 | +1.60% | 1.0718 | 1.1049 | +3.10% |
+REGISTERED_TABLE
 
-The path ages by 56% (hd) and 64% (hdll) at nbti30 on its slower edge, and by 5% at pbti10.
+The registered path ages by 56% (hd) and 64% (hdll) at nbti30 on its slower edge, and by 5% at pbti10.
+
+fanout_path in the same run:
+
+FANOUT_TABLE
+
+On fanout_path's rising edge at D the ebufn_2 stage differs most, OpenSTA 47 to 110 ps later than
+ngspice, because OpenSTA counts Z's own capacitance in the load of the net it drives (design review
+P1 and "Using the libraries").
 
 The deck also measures the 50% crossing at every pin of OpenSTA's path, and reports/paths.md gives
 the stage of each run that differs most. Most of the gap on the rising edge at D is one stage: at hd
@@ -442,7 +539,8 @@ comparison holds, but the wires carry less capacitance than OpenROAD estimated.
 | Liberty read check | `python -m frayguard check-read --lib hd --lib hdll` | (prints OpenSTA's complaints) |
 | disable check | `python -m frayguard check-disable --lib hd --lib hdll --report reports/disable_check.md` | reports/disable_check.md |
 | constraint check | `python -m frayguard check-constraints --lib hd --lib hdll --report reports/constraint_check.md` | reports/constraint_check.md |
-| timed path | `python -m frayguard path --lib hd --lib hdll` | build/path/LIB/CORNER/ (netlist, SPEF, SDF, decks), reports/paths.md |
+| timed path | `python -m frayguard path --lib hd --lib hdll` (registered_path; another design by --design and its options) | build/path/TOP/LIB/CORNER/ (netlist, SPEF, SDF, decks), reports/paths.md |
+| three-state effect | `python -m frayguard three-state --lib hd --lib hdll` | build/three_state/, reports/three_state.md |
 
 Runs go in build/runs, one folder a job, each with the kit's .spiceinit and one thread. Set
 FRAYGUARD_WORKERS to limit the process pool.
