@@ -405,8 +405,8 @@ def compare(lib_name, corner, edge, figures, arc, spice_delay):
                   table.at(SLEW, figures.loads[edge], where))
 
 
-def run_corner(lib_name, level, log=print):
-    liberty = assemble.built_path(lib_name, level.name)
+def run_corner(lib_name, level, log=print, liberty=None):
+    liberty = liberty or assemble.built_path(lib_name, level.name)
     figures = read_library(liberty, lib_name)
     folder = BUILD / lib_name / level.name
     arcs = read_sta(run_sta(lib_name, liberty, folder))

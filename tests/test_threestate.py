@@ -45,17 +45,18 @@ def arc_table(path, edge):
 # Listed miss: Z's capacitance times the table's slope (43.3 ps) is 10.2% short of the measured effect (48.2 ps)
 # at this point, because the load pins present about 0.5 fF less during the edge than their written
 # capacitance (design review F23). It stays in and must keep failing until that is mended.
-@pytest.mark.xfail(strict=True, reason="listed miss, design review F23: hand calculation 10.2% from the effect")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss, design review F23: hand calculation 10.2% from the effect")
 def test_the_effect_is_z_capacitance_times_the_table_slope(tmp_path, monkeypatch):
     """hd fresh, rising Z: the step of the written cell_rise table across the load interval that holds the
     net, taken at the slew by a straight line between the slew rows around it, times Z's rise capacitance."""
     tool("sta")
     tool("ngspice")
     monkeypatch.setattr(threestate, "BUILD", tmp_path)
-    rise = threestate.run_corner("hd", fresh(), log=quiet)[0]
+    rise = threestate.run_corner("hd", fresh(), log=quiet, liberty=LIBRARY)[0]
     assert rise.edge == "rise"
 
-    pin, slews, loads, values = arc_table(assemble.built_path("hd", FRESH), "rise")
+    pin, slews, loads, values = arc_table(LIBRARY, "rise")
     own = float(pin["rise_capacitance"])
     i = max(index for index, slew in enumerate(slews) if slew <= threestate.SLEW)
     j = max(index for index, load in enumerate(loads) if load <= rise.loads)
@@ -220,7 +221,7 @@ def test_a_tool_missing_from_path_fails(tmp_path, monkeypatch, name):
     monkeypatch.setenv("PATH", str(folder))
     monkeypatch.setattr(threestate, "BUILD", tmp_path / "runs")
     with pytest.raises(threestate.ThreeStateError, match=f"{name} is not on PATH"):
-        threestate.run_corner("hd", fresh(), log=quiet)
+        threestate.run_corner("hd", fresh(), log=quiet, liberty=LIBRARY)
 
 
 # NGSPICE
