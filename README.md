@@ -302,9 +302,8 @@ stays written. Our tables already hold the cell's own junctions on Z, because th
 the external load alone. OpenSTA therefore counts Z's capacitance twice, and an ebufn_2 stage times
 late by about that capacitance times the table's load slope. We timed A to Z on a net of three
 fanouts (a21oi_2 A1, mux2_1 A0 and xor2_1 A, no wire) with a 0.1 ns slew at A, in OpenSTA and in
-ngspice from the extracted cells, with `python -m frayguard three-state --lib hd --lib hdll` on the
-written libraries, whose ebufn_2 tables and load pins are those of commit d997594
-(reports/three_state.md). OpenSTA's delay less ngspice's:
+ngspice from the extracted cells, with `python -m frayguard three-state --lib hd --lib hdll` at
+commit 9d6b777 (reports/three_state.md, `make library`). OpenSTA's delay less ngspice's:
 
 | library | corner | rising Z | falling Z |
 |---|---|---|---|
@@ -497,17 +496,31 @@ runs in its own folder, build/path/TOP/LIB/CORNER/, through these steps:
    fails `make check`.
 
 reports/paths.md gives D, the arrival and the error of each design, library, corner and edge, and
-names its run. In the run of RUN_COMMIT the falling edge at D of registered_path is the slower at every
-corner, and OpenSTA is later than ngspice at every corner and edge, by 1.2 to 1.7% for D falling and
-2.6 to 3.2% for D rising:
+names its run. In the run of commit 9d6b777 the falling edge at D of registered_path is the slower at
+every corner, and OpenSTA is later than ngspice at every corner and edge, by 1.2 to 1.7% for D
+falling and 2.6 to 3.2% for D rising:
 
-REGISTERED_TABLE
+| library | corner | D falling (ns) | OpenSTA (ns) | error | D rising (ns) | OpenSTA (ns) | error |
+|---|---|---|---|---|---|---|---|
+| hd | tt_025C_1v80 | 1.3237 | 1.3457 | +1.66% | 0.9263 | 0.9556 | +3.16% |
+| hd | tt_025C_1v80_nbti25 | 1.8847 | 1.9137 | +1.54% | 1.2128 | 1.2474 | +2.86% |
+| hd | tt_025C_1v80_nbti30 | 2.0706 | 2.1025 | +1.54% | 1.3074 | 1.3431 | +2.73% |
+| hd | tt_025C_1v80_pbti10 | 1.3957 | 1.4193 | +1.69% | 0.9885 | 1.0182 | +3.00% |
+| hdll | tt_025C_1v80 | 1.4683 | 1.4895 | +1.44% | 1.0060 | 1.0377 | +3.16% |
+| hdll | tt_025C_1v80_nbti25 | 2.1744 | 2.2019 | +1.26% | 1.3620 | 1.3996 | +2.76% |
+| hdll | tt_025C_1v80_nbti30 | 2.4124 | 2.4410 | +1.18% | 1.4825 | 1.5216 | +2.64% |
+| hdll | tt_025C_1v80_pbti10 | 1.5453 | 1.5696 | +1.58% | 1.0718 | 1.1046 | +3.07% |
 
 The registered path ages by 56% (hd) and 64% (hdll) at nbti30 on its slower edge, and by 5% at pbti10.
 
 fanout_path in the same run:
 
-FANOUT_TABLE
+| library | corner | D falling (ns) | OpenSTA (ns) | error | D rising (ns) | OpenSTA (ns) | error |
+|---|---|---|---|---|---|---|---|
+| hd | tt_025C_1v80 | 1.4516 | 1.4566 | +0.34% | 1.1972 | 1.2575 | +5.03% |
+| hd | tt_025C_1v80_nbti30 | 2.2634 | 2.2514 | -0.53% | 1.7372 | 1.8419 | +6.02% |
+| hdll | tt_025C_1v80 | 1.6333 | 1.6346 | +0.08% | 1.3631 | 1.4391 | +5.57% |
+| hdll | tt_025C_1v80_nbti30 | 2.6621 | 2.6439 | -0.68% | 2.0944 | 2.2385 | +6.88% |
 
 On fanout_path's rising edge at D the ebufn_2 stage differs most, OpenSTA 47 to 110 ps later than
 ngspice, because OpenSTA counts Z's own capacitance in the load of the net it drives (design review

@@ -11,7 +11,7 @@ arrival in a second session that reads the SDF it wrote.
 
 ## registered_path
 
-Written by `python -m frayguard path`, started 2026-12-21 09:56 UTC on 3 cores, at commit 536c5a0
+Written by `python -m frayguard path`, started 2026-12-21 12:15 UTC on 2 cores, at commit 9d6b777
 with uncommitted changes. The design is registered_path in frayguard/path/registered, launched by
 launch and captured by capture, with the inputs held at aoi_a2 1, aoi_b1 0, enable_n 0, mux_a0 0,
 mux_a1 1, nand_b 1, nand_c 1, rst_n 1, xor_b 0.
@@ -71,7 +71,7 @@ Worst error: hd +3.16%, hdll +3.16%.
 
 ## fanout_path
 
-Written by `python -m frayguard path`, started 2026-12-21 10:01 UTC on 3 cores, at commit 536c5a0
+Written by `python -m frayguard path`, started 2026-12-21 12:15 UTC on 2 cores, at commit 9d6b777
 with uncommitted changes. The design is fanout_path in frayguard/path/fanout, launched by launch and
 captured by capture, with the inputs held at aoi_a1 1, aoi_a2 0, enable_n 0, mux_a1 1, mux_s 0,
 nand_a 1, nand_b 1, rst_n 1, xor_a 1.

@@ -1,7 +1,7 @@
 # Three-state driver's own load
 
-Written by `python -m frayguard three-state --lib hd --lib hdll`, started 2026-12-21 10:06 UTC on 1
-core, at commit 536c5a0 with uncommitted changes, and run in 156 s.
+Written by `python -m frayguard three-state --lib hd --lib hdll`, started 2026-12-21 12:15 UTC on 2
+cores, at commit 9d6b777, and run in 11 s.
 
 ebufn_2 drives an internal net with TE_B held low. The net joins Z to a21oi_2 A1 (A2 high and B1
 low), mux2_1 A0 (A1 low and S low) and xor2_1 A (B low), with no wire parasitics. A has a slew of
