@@ -1,8 +1,10 @@
 PYTHON ?= .venv/bin/python
 LIBS = hd hdll
+# each measurement kind once, at a fresh and an aged corner: the flop and the three-state cell in hd,
+# the combinational cell with its when-split arcs in hdll
 SAMPLE_CORNERS = --corner tt_025C_1v80 --corner tt_025C_1v80_nbti25
-SAMPLE_CELLS_hd = xor2_1 ebufn_2 dfrtp_1
-SAMPLE_CELLS_hdll = xor2_1 ebufn_2
+SAMPLE_CELLS_hd = ebufn_2 dfrtp_1
+SAMPLE_CELLS_hdll = xor2_1
 NETLISTS = build/netlists.done
 RUNTIME = reports/runtime.md
 LIBRARY_RUNTIME = reports/library_runtime.md

@@ -1,4 +1,5 @@
 import math
+import os
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -239,6 +240,9 @@ class DelayJob:
                             names += [f"{tag}_{name}" for name in self.quantities()]
         return names
 
+    def transients(self):
+        return len(self.levels) * len(self.slews) * len(self.loads) * sum(len(edges) for edges in self.arc.edges)
+
     def run(self):
         text = spice.run(self.deck(), self.folder, "delay")
         return self.parse(text)
@@ -410,6 +414,9 @@ class HeldEnergyJob:
                         tag = f"m{level_index}_{case_index}_{slew_index}_{edge[0]}"
                         names += [f"{tag}_{name}" for name in ENERGY_QUANTITIES]
         return names
+
+    def transients(self):
+        return len(self.levels) * len(self.cases) * len(self.slews) * len(EDGES)
 
     def run(self):
         return self.parse(spice.run(self.deck(), self.folder, "energy"))
@@ -658,8 +665,87 @@ def echo_params(level_index):
 def deck_values(cell, levels):
     first = levels[0]
     netlist = netlists.netlist_path(cell.lib, cell.name)
-    return dict(cell=cell.name, models=kit.MODELS, aged=netlists.AGED_MODELS, netlist=netlist,
+    return dict(cell=cell.name, models=cell_models(), aged=netlists.AGED_MODELS, netlist=netlist,
                 vdd=first.vdd, **first.params())
+
+
+# MODEL LIBRARY OF THE CELL DECKS
+
+CELL_MODELS = kit.BUILD / "models" / "cell_models.spice"
+SECTION = "tt"
+
+
+def fet_file_is_subcircuits(text, path):
+    """The kit's FET models file must hold subcircuits alone, so that leaving it out of a deck drops no
+    parameter, option or model that the aged devices might read."""
+    depth = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif depth == 0:
+            raise ValueError(f"{path} line {number}: {keyword} outside a subcircuit")
+    if depth:
+        raise ValueError(f"{path}: a subcircuit without its .ends")
+
+
+def cell_models_text(library=None, fets=None):
+    """The kit's tt section with absolute include paths and without the FET models file."""
+    library = Path(library or kit.MODELS)
+    fets = Path(fets or kit.MODEL_FETS).resolve()
+    fet_file_is_subcircuits(kit.read_text(fets), fets)
+    lines, inside, dropped = [], False, 0
+    for line in kit.read_text(library).splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib" and len(words) == 2 and words[1].lower() == SECTION:
+            inside = True
+            continue
+        if keyword == ".endl" and inside:
+            break
+        if not inside:
+            continue
+        if keyword in (".include", ".inc"):
+            path = (library.parent / words[1].strip('"')).resolve()
+            if path == fets:
+                dropped += 1
+                continue
+            line = f'.include "{path}"'
+        lines.append(line)
+    else:
+        raise ValueError(f"{library}: no section {SECTION} ending in .endl")
+    if dropped != 1:
+        raise ValueError(f"{library}: section {SECTION} includes {fets} {dropped} times, not once")
+    return "\n".join([f"* Written by the characteriser from section {SECTION} of {library}, without {fets.name}.",
+                      f".lib {SECTION}"] + lines + [f".endl {SECTION}", ""])
+
+
+_cell_models = {}
+
+
+def cell_models():
+    """The model library of every cell deck: the kit's own tt section less its FET models file.
+
+    Every FET of a cell netlist is an aged copy that carries the kit's model cards, so no cell deck
+    instances the file's subcircuits, yet reading them takes most of an ngspice start (hd dfrtp_1's
+    leakage deck: 9.28 s with the kit's library, 1.35 s without the file). A deck that instances a kit
+    FET stops on the missing subcircuit. The file is written through a rename, so a job in another
+    process never reads half of it.
+    """
+    if CELL_MODELS not in _cell_models:
+        _cell_models[CELL_MODELS] = cell_models_text()
+    text = _cell_models[CELL_MODELS]
+    if not CELL_MODELS.exists() or CELL_MODELS.read_text() != text:
+        CELL_MODELS.parent.mkdir(parents=True, exist_ok=True)
+        partial = CELL_MODELS.with_name(f"{CELL_MODELS.name}.{os.getpid()}")
+        partial.write_text(text)
+        os.replace(partial, CELL_MODELS)
+    return CELL_MODELS
 
 
 def driver_devices(cell, output):
@@ -880,6 +966,9 @@ class CapacitanceJob:
     def expected(self):
         return charge_names(self.levels, "c", len(self.cases))
 
+    def transients(self):
+        return len(self.levels) * len(self.cases) * 2
+
     def run(self):
         return self.parse(spice.run(self.deck(), self.folder, "capacitance"))
 
@@ -950,6 +1039,9 @@ class OffCapacitanceJob:
     def expected(self):
         return charge_names(self.levels, "z", len(self.cases))
 
+    def transients(self):
+        return len(self.levels) * len(self.cases) * 2
+
     def run(self):
         return self.parse(spice.run(self.deck(), self.folder, "capacitance"))
 
@@ -1018,6 +1110,9 @@ class LeakageJob:
             if self.bit is not None:
                 names += [f"k{level_index}_{index}_q" for index in range(len(self.states))]
         return names
+
+    def transients(self):
+        return 0
 
     def run(self):
         return self.parse(spice.run(self.deck(), self.folder, "leakage"))

@@ -480,20 +480,29 @@ class ConstraintJob:
             raise spice.MeasureError(f"stored output at {measured['v0']:.3f} V at the start, not the bit "
                                      f"{self.case.before}: {where}")
 
+    def corners_run(self):
+        """The levels in the order they run: the fresh corner first, also when it is not asked for,
+        unless every level has a predicted bracket at every point."""
+        if all(self.predictions.get(level.name) and None not in self.predictions[level.name]
+               for level in self.levels):
+            return list(self.levels)
+        return [self.fresh] + [level for level in self.levels if level != self.fresh]
+
+    def transients(self):
+        """About as many as the job runs: a reference, both ends and the halvings of a fresh bracket at
+        each point and corner run. Only the order of the pool rests on it."""
+        widest = max(FRESH_HALF + 0.25 * (related[0] + constrained[0]) * 1e9
+                     for related, constrained in map(self.ramps, self.points))
+        return len(self.points) * len(self.corners_run()) * (3 + step_limit(2 * widest, RESOLUTION))
+
     def run(self):
         with spice.Session(self.deck(), self.folder, "constraint") as session:
             return self.measure(session)
 
     def measure(self, session):
-        # a corner with a predicted bracket at every point needs no fresh values first
-        if all(self.predictions.get(level.name) and None not in self.predictions[level.name]
-               for level in self.levels):
-            order = list(self.levels)
-        else:
-            order = [self.fresh] + [level for level in self.levels if level != self.fresh]
         fresh_values = None
         results = {}
-        for level_index, level in enumerate(order):
+        for level_index, level in enumerate(self.corners_run()):
             values, references = self.measure_level(session, level_index, level, fresh_values)
             if level == self.fresh:
                 fresh_values = values

@@ -28,10 +28,15 @@ def run_job(job):
 
 
 def run_all(jobs, log=print):
-    """Run independent jobs on a local process pool; the first failure stops the run."""
+    """Run independent jobs on a local process pool; the first failure stops the run.
+
+    The jobs with the most transients go first, so that the pool does not end on one long job
+    while the other workers stand idle.
+    """
     results = [None] * len(jobs)
+    order = sorted(range(len(jobs)), key=lambda index: -jobs[index].transients())
     with ProcessPoolExecutor(max_workers=min(workers(), max(1, len(jobs)))) as pool:
-        futures = {pool.submit(run_job, job): index for index, job in enumerate(jobs)}
+        futures = {pool.submit(run_job, jobs[index]): index for index in order}
         for future in futures:
             index = futures[future]
             result, seconds = future.result()

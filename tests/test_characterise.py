@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from frayguard import cells, characterise, corners, spice
+from frayguard import cells, characterise, corners, flop, kit, spice
 from frayguard.logic import Expression, when_string
 
 
@@ -485,3 +485,103 @@ def test_disable_delay_just_past_its_limits_fails():
     with pytest.raises(spice.MeasureError, match="before the edge"):
         characterise.disable_delay(disable_case(tc=characterise.LEAD - 1e-15), "fall", 1.8, point, "test")
     characterise.disable_delay(disable_case(tc=characterise.LEAD + 1e-15), "fall", 1.8, point, "test")
+
+
+# MODEL LIBRARY OF THE CELL DECKS
+
+KIT_SECTION = """\
+* a kit's library
+.lib ff
+.include continuous/parameters_fet_ff.spice
+.endl ff
+.lib tt
+.param mismatch_factor=1
+.include continuous/parameters_fet_tt.spice
+{fets}
+.include "corners/tt.spice"
+.endl tt
+"""
+
+
+def kit_library(tmp_path, fets=".include continuous/models_fet.spice", fet_text=".subckt nfet d g s b\n.ends\n"):
+    (tmp_path / "continuous").mkdir(exist_ok=True)
+    (tmp_path / "continuous" / "models_fet.spice").write_text(fet_text)
+    library = tmp_path / "sky130.lib.spice"
+    library.write_text(KIT_SECTION.format(fets=fets))
+    return library, tmp_path / "continuous" / "models_fet.spice"
+
+
+def test_cell_models_keep_the_tt_section_without_the_fet_file(tmp_path):
+    library, fets = kit_library(tmp_path)
+    lines = characterise.cell_models_text(library, fets).splitlines()
+    assert lines[1:] == [".lib tt", ".param mismatch_factor=1",
+                         f'.include "{tmp_path / "continuous" / "parameters_fet_tt.spice"}"',
+                         f'.include "{tmp_path / "corners" / "tt.spice"}"', ".endl tt"]
+
+
+@pytest.mark.parametrize("fets,match", [("", "0 times"),
+                                        (".include continuous/models_fet.spice\n.include continuous/models_fet.spice",
+                                         "2 times")])
+def test_tt_section_without_its_fet_file_once_fails(tmp_path, fets, match):
+    library, fet_file = kit_library(tmp_path, fets)
+    with pytest.raises(ValueError, match=match):
+        characterise.cell_models_text(library, fet_file)
+
+
+def test_library_without_a_closed_tt_section_fails(tmp_path):
+    library, fets = kit_library(tmp_path)
+    library.write_text(library.read_text().replace(".endl tt\n", ""))
+    with pytest.raises(ValueError, match="no section tt"):
+        characterise.cell_models_text(library, fets)
+
+
+@pytest.mark.parametrize("fet_text,match", [
+    (".param sw_vth0=0.01\n.subckt nfet d g s b\n.ends\n", ".param outside a subcircuit"),
+    (".subckt nfet d g s b\n.ends\n.option scale=1u\n", ".option outside a subcircuit"),
+    (".subckt nfet d g s b\n.param l=1\n", "without its .ends")])
+def test_fet_file_with_more_than_subcircuits_fails(tmp_path, fet_text, match):
+    library, fets = kit_library(tmp_path, fet_text=fet_text)
+    with pytest.raises(ValueError, match=match):
+        characterise.cell_models_text(library, fets)
+
+
+def test_kit_fet_file_holds_subcircuits_alone():
+    characterise.fet_file_is_subcircuits(kit.read_text(kit.MODEL_FETS), kit.MODEL_FETS)
+    assert f'.include "{kit.MODEL_FETS}"' not in characterise.cell_models_text()
+
+
+def test_flop_point_on_cell_models_matches_the_kit_library(tmp_path, monkeypatch):
+    """dfrtp_1 holds all three aged devices, and the special NFET's copy reads the kit's legacy corner
+    parameters, which the cell library keeps."""
+    level = corners.fixed("hd")[1]
+    cell = cells.load_cell("hd", "dfrtp_1")
+    arc = next(arc for arc in cell.arcs if arc.timing_type == "rising_edge")
+    found = {}
+    for name, models in (("cell", characterise.cell_models()), ("kit", kit.MODELS)):
+        monkeypatch.setattr(characterise, "cell_models", lambda models=models: models)
+        job = characterise.state_jobs(cell, arc, [level], arc.index_1[:1], arc.index_2[:1], tmp_path / name,
+                                      flop.FlopDelayJob)[0]
+        assert f'.lib "{models}" tt' in job.deck()
+        found[name] = job.run()[level.name]
+    assert found["cell"] == found["kit"]
+
+
+def test_kit_fet_in_a_cell_deck_fails(tmp_path):
+    deck = (f'* a kit FET on the cell models\n.lib "{characterise.cell_models()}" tt\n'
+            "vd d 0 1.8\nx0 d d 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(spice.MeasureError):
+        spice.run(deck, tmp_path, "kit_fet")
+    assert "unknown subckt: x0" in (tmp_path / "kit_fet.log").read_text()
+
+
+# POOL ORDER
+
+@pytest.mark.parametrize("lib,short", [("hd", "ebufn_2"), ("hd", "dfrtp_1"), ("hdll", "xor2_1")])
+def test_transients_are_the_tran_lines_of_each_deck(lib, short):
+    from frayguard import constraints, flow
+    levels = corners.by_name(lib, ["tt_025C_1v80", "tt_025C_1v80_nbti25"])
+    jobs = [job for job in flow.cell_jobs(flow.load(lib, short), levels)[0]
+            if not isinstance(job, constraints.ConstraintJob)]
+    assert len({type(job) for job in jobs}) >= 3
+    for job in jobs:
+        assert job.transients() == job.deck().count("\ntran "), job.folder.name

@@ -137,6 +137,27 @@ def test_job_finds_the_limit_of_a_stand_in_flop(tmp_path):
     assert result["references"] == [pytest.approx(0.3)]
 
 
+
+# POOL ORDER
+
+def test_transient_estimate_counts_each_corner_run(tmp_path):
+    """One point at 0.5 ns on both pins: ramps of 0.8333 ns, a fresh bracket of 0.25 + 0.25 x 1.6667 ns
+    either side, 1.3333 ns closed to 0.25 ps in 13 halvings, plus a reference and both ends."""
+    job, fresh = setup_job(tmp_path)
+    assert job.transients() == 16
+    aged = corners.by_name("hd", ["tt_025C_1v80_nbti25"])[0]
+    aged_job = constraints.ConstraintJob(job.cell, job.constraint, job.case, [aged], fresh, 0.0005, tmp_path)
+    assert aged_job.corners_run() == [fresh, aged] and aged_job.transients() == 32
+
+    # a bracket predicted at every point needs no fresh run first, and one without its values does
+    predicted = constraints.ConstraintJob(job.cell, job.constraint, job.case, [aged], fresh, 0.0005, tmp_path,
+                                          predictions={aged.name: [(0.1, 0.004)]})
+    assert predicted.corners_run() == [aged] and predicted.transients() == 16
+    unknown = constraints.ConstraintJob(job.cell, job.constraint, job.case, [aged], fresh, 0.0005, tmp_path,
+                                        predictions={aged.name: [None]})
+    assert unknown.corners_run() == [fresh, aged]
+
+
 # SEARCH
 
 def bisect(search, limit):

@@ -58,3 +58,32 @@ def test_a_flop_gets_its_own_jobs_and_a_gate_the_plain_ones():
 
     assert flop_kinds <= found["dfrtp_1"] and CapacitanceJob not in found["dfrtp_1"]
     assert {CapacitanceJob, LeakageJob} <= found["a21oi_2"] and not flop_kinds & found["a21oi_2"]
+
+
+# POOL ORDER
+
+class StandIn:
+    """A job that notes when it ran and returns its own name."""
+
+    def __init__(self, name, transients, log):
+        self.name, self.count, self.log = name, transients, log
+        self.folder = log.parent / name
+
+    def transients(self):
+        return self.count
+
+    def run(self):
+        with open(self.log, "a") as handle:
+            handle.write(self.name + "\n")
+        return self.name
+
+
+@pytest.mark.parametrize("counts,started", [([5, 50, 0, 50], ["b", "d", "a", "c"]),
+                                            ([50, 5, 0, 60], ["d", "a", "b", "c"])])
+def test_pool_starts_the_longest_jobs_first_and_keeps_the_order_of_results(tmp_path, monkeypatch, counts,
+                                                                         started):
+    monkeypatch.setenv("FRAYGUARD_WORKERS", "1")
+    log = tmp_path / "started.txt"
+    jobs = [StandIn(name, count, log) for name, count in zip("abcd", counts)]
+    assert flow.run_all(jobs, log=lambda line: None) == ["a", "b", "c", "d"]
+    assert log.read_text().split() == started
