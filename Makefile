@@ -59,7 +59,7 @@ library: venv
 # the tests in two processes, since each test's ngspice run takes one core; the first list holds
 # about half the run time of the whole
 TESTS_FIRST = $(addprefix tests/test_,$(addsuffix .py,assemble characterise constraint_check constraint_refine \
-	constraints corners devices energy))
+	constraints corners devices disable_measure energy main))
 TESTS_SECOND = $(filter-out $(TESTS_FIRST),$(sort $(wildcard tests/test_*.py)))
 
 test: $(NETLISTS)

@@ -633,11 +633,7 @@ def disable_delay(measured, output_edge, vdd, point, where):
 
 def check_level(values, level_index, level):
     """The deck prints each level's parameters back; a level left with another's values is an error."""
-    wanted = {"vdd": level.vdd, **level.params()}
-    for name, value in wanted.items():
-        printed = values[f"L{level_index}_{name}"]
-        if abs(printed - value) > 1e-9:
-            raise spice.MeasureError(f"level {level.name} ran with {name} = {printed}, not {value}")
+    spice.check_level(values, level, f"L{level_index}_{{name}}")
 
 
 PARAM_NAMES = ("vdd", "nbti", "pbti", "vbp", "vbn")

@@ -12,7 +12,7 @@ import liberty.parser
 import numpy as np
 
 from . import assemble, cells, corners, flop, kit, netlists, spice
-from .characterise import Thresholds
+from .characterise import Thresholds, cell_models
 
 CELL = "dfrtp_1"
 CLOCK = "CLK"
@@ -754,7 +754,7 @@ def decks(cell, plan):
         first_index, first = levels[0]
         text = spice.render("constraint_check.sp", cell=cell.name, bit=bit,
                             master=", master holding it" if master else "",
-                            models=kit.MODELS, aged=netlists.AGED_MODELS,
+                            models=cell_models(), aged=netlists.AGED_MODELS,
                             netlist=netlists.netlist_path(cell.lib, cell.name), vdd=first.vdd, **first.params(),
                             nodes=cell_nodes(cell), load=f"{plan[first_index][1] * 1e-12:.6e}",
                             initial=flop.initial_lines(cell, bit, bit, master)[0], runs="\n".join(lines))

@@ -12,6 +12,7 @@ import liberty.parser
 import numpy as np
 
 from . import assemble, corners, kit, netlists, spice
+from .characterise import cell_models
 from .logic import Expression
 
 CELL = "ebufn_2"
@@ -327,7 +328,7 @@ def deck(level, header, points, ports, cell, devices, netlist, data):
     lengths = []
     for name, vector in zip(kept_names(len(points), devices), device_vectors(len(points), devices)):
         lengths += [f"let {name} = length({vector})", f'echo "@@ {name} = $&{name}"']
-    return spice.render("disable_check.sp", cell=cell, corner=level.name, models=kit.MODELS,
+    return spice.render("disable_check.sp", cell=cell, corner=level.name, models=cell_models(),
                         aged=netlists.AGED_MODELS, netlist=netlist, vdd=level.vdd, **level.params(),
                         copies="\n".join(copies), saves=" ".join(columns(len(points), devices)),
                         lengths="\n".join(lengths), step=f"{STEP:.3e}", stop=f"{stop_time(points, header):.6e}",

@@ -11,7 +11,7 @@ from pathlib import Path
 import liberty.parser
 
 from . import assemble, cells, corners, kit, netlists, refine, spice
-from .characterise import Thresholds
+from .characterise import Thresholds, cell_models
 from .timedpath import commit
 
 CELL = "ebufn_2"
@@ -339,7 +339,7 @@ def deck(lib_name, level, edge):
     return spice.DeckTemplate(DECK).substitute(
         cell=CELL, lib=lib_name, corner=level.name, edge=edge,
         loads=", ".join(f"{load.cell} {load.pin}" for load in LOADS),
-        models=kit.MODELS, aged=netlists.AGED_MODELS,
+        models=cell_models(), aged=netlists.AGED_MODELS,
         netlists="\n".join(f'.include "{netlists.netlist_path(lib_name, lib.cell(short))}"' for short in used),
         vdd=f"{level.vdd:g}", nbti=f"{level.nbti:g}", pbti=f"{level.pbti:g}", vbp=f"{level.vbp:g}",
         vbn=f"{level.vbn:g}", ramp=f"pwl(0 {low} {LEAD:g}n {low} {LEAD + ramp:.6g}n {high})",

@@ -11,7 +11,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from . import assemble, cells, corners, flop, kit, netlists, spef, spice
-from .characterise import Thresholds
+from .characterise import Thresholds, cell_models
 from .flow import workers
 from .logic import Expression
 
@@ -626,7 +626,7 @@ def spice_deck(lib_name, level, netlist, parasitics, path, design=REGISTERED):
     launch_edge = path.launch_edge
     stop = CLOCK_EDGE + SETTLE
     return spice.render(
-        DECK, lib=lib_name, corner=level.name, models=kit.MODELS, aged=netlists.AGED_MODELS, top=design.top,
+        DECK, lib=lib_name, corner=level.name, models=cell_models(), aged=netlists.AGED_MODELS, top=design.top,
         netlists="\n".join(f'.include "{library.netlist(cell)}"' for cell in used),
         vdd=f"{level.vdd:g}", nbti=f"{level.nbti:g}", pbti=f"{level.pbti:g}", vbp=f"{level.vbp:g}",
         vbn=f"{level.vbn:g}",

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import corners, devices, extract, kit, netlists, spice
+from .characterise import cell_models
 
 LIMIT = 0.01          # of a non-zero level
 STILL = 1e-4          # relative move allowed at a zero level
@@ -149,7 +150,7 @@ def deck(cell_devices, levels, aged):
                             f"echo \"@@ {tag} = $&{tag}\""]
 
     include = f'.include "{aged}"'
-    return spice.render("threshold.sp", models=kit.MODELS, include=include,
+    return spice.render("threshold.sp", models=cell_models(), include=include,
                         devices="\n".join(lines), sweeps="\n".join(control))
 
 
