@@ -1,10 +1,9 @@
 PYTHON ?= .venv/bin/python
 LIBS = hd hdll
-# each measurement kind once, at a fresh and an aged corner: the flop and the three-state cell in hd,
-# the combinational cell with its when-split arcs in hdll
-SAMPLE_CORNERS = --corner tt_025C_1v80 --corner tt_025C_1v80_nbti25
-SAMPLE_CELLS_hd = ebufn_2 dfrtp_1
-SAMPLE_CELLS_hdll = xor2_1
+# each measurement kind once, and each corner kind: the three-state cell in hd and the combinational
+# cell with its when-split arcs in hdll at a fresh and an aged corner, the flop at the aged one
+FRESH_AND_AGED = --corner tt_025C_1v80 --corner tt_025C_1v80_nbti25
+AGED = --corner tt_025C_1v80_nbti25
 NETLISTS = build/netlists.done
 RUNTIME = reports/runtime.md
 LIBRARY_RUNTIME = reports/library_runtime.md
@@ -74,7 +73,9 @@ check-vth: $(NETLISTS)
 	$(PYTHON) -m frayguard check-vth
 
 sample: $(NETLISTS)
-	$(foreach lib,$(LIBS),$(PYTHON) -m frayguard characterise --lib $(lib) $(SAMPLE_CORNERS) --cells $(SAMPLE_CELLS_$(lib)) &&) true
+	$(PYTHON) -m frayguard characterise --lib hd $(FRESH_AND_AGED) --cells ebufn_2
+	$(PYTHON) -m frayguard characterise --lib hd $(AGED) --cells dfrtp_1
+	$(PYTHON) -m frayguard characterise --lib hdll $(FRESH_AND_AGED) --cells xor2_1
 	$(foreach lib,$(LIBS),$(PYTHON) -m frayguard liberty --lib $(lib) &&) true
 
 # the libraries just assembled: OpenSTA's complaints, and each disable delay against its own run

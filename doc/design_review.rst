@@ -249,9 +249,10 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - medium
      - The four path cells are instantiated in the RTL, `tribuf` runs before synthesis, and the path
        step fails when OpenSTA's worst path lacks any of them, when no ebufn_2 drives an output, or
-       when a cell outside the six is mapped.
-     - tests/test_timedpath.py::test_the_worst_path_runs_through_the_four_cells,
-       test_a_worst_path_without_one_of_the_four_fails, test_no_ebufn_on_an_output_fails,
+       when a cell outside the six is mapped. Since G2 the step times the path from the named launch
+       flop to the named capture flop, and an output that the RTL leaves floating needs the ebufn_2.
+     - tests/test_timedpath.py::test_the_timed_path_runs_through_the_four_cells,
+       test_a_path_without_one_of_its_cells_fails, test_no_ebufn_on_a_three_state_output_fails,
        test_a_cell_outside_the_six_fails, test_the_mapping_holds_only_the_six_cells
    * - D4
      - The plan's minimum CI sample would take 51 to 70 minutes on two cores.
@@ -371,7 +372,7 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
      - tests/test_recipe.py: test_setup_comes_from_the_aged_table (hd nbti30: falling D 0.165569 ns
        in the report against 0.165568 ns from the table at the reported slews, the kit 0.061128 ns),
        test_setup_comes_from_the_aged_table_in_hdll, test_one_corner_for_each_library,
-       test_stop_on_the_aged_library_read_first, test_mapping_keeps_to_the_aged_cells
+       test_stop_on_the_kit_read_first, test_mapping_keeps_to_the_aged_cells
    * - T7
      - The held-out draw's 13 misses were all hd transitions of mux2_1 and of dfrtp_1's clear arc,
        compared with the slowest-delay state; against the largest over the states, as the library
@@ -540,8 +541,13 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        power runs, signoff at 14 library corners, the polarity fault copy and a compensated corner in
        the sample) comes to 3,440 to 3,590 s on two cores, against 2,624 s measured and 2,700 kept.
      - high
-     - fanout_path is timed at tt_025C_1v80 and tt_025C_1v80_nbti30 only. CI_FIX
-     - CI_COVER
+     - fanout_path is timed at tt_025C_1v80 and tt_025C_1v80_nbti30 only. Every deck of our own cells
+       reads the kit's tt section without its FET models file (F25), the pool starts the longest jobs
+       first, and the sample takes each measurement kind and each corner kind once: ebufn_2 of hd and
+       xor2_1 of hdll at tt_025C_1v80 and tt_025C_1v80_nbti25, dfrtp_1 of hd at tt_025C_1v80_nbti25.
+       The two test lists are rebalanced. The search's
+       re-checks and neighbour power runs come with the compensation search.
+     - CI_G1_COVER
    * - G2
      - The capture flop taken from OpenSTA's worst path: in the second design the worst path ends at a
        parity flop behind two xor2_1 whose inputs move together, so D only pulses and the timed path is
@@ -890,3 +896,24 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        test_stop_on_an_instance_timed_with_the_wrong_library (three orders),
        test_stop_on_the_kit_read_first, test_stop_on_an_unmatched_timing_group_or_port,
        test_stop_on_a_kit_warning_for_a_cell_the_aged_library_does_not_hold
+   * - F25
+     - The CI sample grew from 1,008 s to 1,268 s and 1,648 s with the same 64 decks (they hash the same
+       at 632c668 and 536c5a0), on a slower machine. Of its 2,865 CPU s in two-core runs of 536c5a0,
+       about 500 s went to 64 reads of the kit's continuous/models_fet.spice, whose subcircuits no aged
+       netlist instances: hd dfrtp_1's leakage deck took 9.28 s with the kit's library and 1.35 s
+       without that file, with the same output.
+     - high
+     - Every deck of our own cells (characterisation, check-vth, check-disable, check-constraints, the
+       path and the three-state net) reads build/models/cell_models.spice, the kit's tt section
+       without that file. A FET file with anything outside a subcircuit, a tt section that does not
+       include it once, or a deck that instances a kit FET stops the run. The tests' own second
+       simulations keep the whole library. The sample's tables and assembled libraries came out byte
+       for byte the same as the committed libraries (`make sample` of 8adfc58 with the change).
+     - tests/test_characterise.py::test_cell_models_keep_the_tt_section_without_the_fet_file,
+       test_tt_section_without_its_fet_file_once_fails, test_library_without_a_closed_tt_section_fails,
+       test_fet_file_with_more_than_subcircuits_fails, test_kit_fet_file_holds_subcircuits_alone,
+       test_flop_point_on_cell_models_matches_the_kit_library, test_kit_fet_in_a_cell_deck_fails,
+       test_transients_are_the_tran_lines_of_each_deck;
+       tests/test_constraints.py::test_transient_estimate_counts_each_corner_run;
+       tests/test_flow.py::test_pool_starts_the_longest_jobs_first_and_keeps_the_order_of_results;
+       signoff's rebuilt check in CI

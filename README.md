@@ -704,7 +704,7 @@ its own for the constraints (frayguard/flop.py, frayguard/constraints.py).
 - The CLK pulse widths hold the larger of D low and D high, and RESET_B's the largest of the four
   CLK and D states.
 - The search steps of one job run in one interactive ngspice process (`ngspice -p`), because
-  each step depends on the last and loading the kit's models takes about 5 s. Every exchange is
+  each step depends on the last and each ngspice start loads the models again. Every exchange is
   kept in the run folder, and a later run on the same deck replays it while its commands match.
 - `check-constraints` simulates, in a deck of its own with the crossings found in numpy, the middle
   point of every written constraint table at every corner of both libraries, where the flop must work
@@ -763,33 +763,48 @@ node rather than with the edge.
 ## Continuous integration
 
 `.ci/run` makes a fresh venv and calls `make check`. CI characterises a fixed sample afresh on the
-committed grids: xor2_1, ebufn_2 and dfrtp_1 of hd and xor2_1 and ebufn_2 of hdll, at tt_025C_1v80
-and tt_025C_1v80_nbti25. For dfrtp_1's constraint tables the sample re-runs only the kit's own
-points, which stay on every refined axis, and writes them into the committed refined tables; a
-committed value that moves by more than 0.25 ps stops it. It assembles whole libraries from the sample
-and the committed cells, and runs `check-read` (any line OpenSTA prints fails it), `check-disable`,
-`check-constraints` (a middle point and one grid-cell centre of every written constraint table), the
-timed path at the four corners of both libraries and `signoff run` on both libraries.
-Signoff's rebuilt check compares the assembled libraries with the committed ones within 1% or
-0.5 ps. The faults check plants tests/faults/nmos_shift.patch in a copy of the project, which
-`check-vth` must catch. Step times are printed at the end of each run and recorded in
+committed grids: ebufn_2 of hd and xor2_1 of hdll at tt_025C_1v80 and tt_025C_1v80_nbti25, and
+dfrtp_1 of hd at tt_025C_1v80_nbti25. Across the two libraries that is each measurement kind (a
+combinational cell with its `when`-split arcs and hdll's 0.75 slew derate, the three-state cell, the
+flop) and each corner kind built so far. The compensated corner kind comes with the compensation
+search. For dfrtp_1's
+constraint tables the sample re-runs only the kit's own points, which stay on every refined axis,
+and writes them into the committed refined tables; a committed value that moves by more than
+0.25 ps stops it. It assembles whole libraries from the sample and the committed cells, and runs
+`check-read` (any line OpenSTA prints fails it), `check-disable`, `check-constraints` (a middle point
+and one grid-cell centre of every written constraint table), the timed paths (registered_path at the
+four corners of both libraries, fanout_path at tt_025C_1v80 and tt_025C_1v80_nbti30) and `signoff
+run` on both libraries. Signoff's rebuilt check compares the assembled libraries with the committed
+ones within 1% or 0.5 ps. The faults check plants tests/faults/nmos_shift.patch in a copy of the
+project, which `check-vth` must catch. Step times are printed at the end of each run and recorded in
 reports/runtime.md.
 
-The sample is sized from a measured two-core run: .ci/run on a fresh clone of commit fd6497a under
-`taskset -c 0,1` took 2,624 s, 1,268 s of them for the sample, 487 s for the tests, 117 s for the
-timed path and 481 s for signoff (reports/runtime.md), against 60 minutes allowed and 45 kept. The
-same sample took 1,008 s in the run of 632c668, with the same cells, corners and decks. dfrtp_1 is sampled in hd
-only, where its jobs take 993 s on the two workers, and ebufn_2 is kept in both libraries. Across
-the two libraries the sample covers a combinational cell, ebufn_2 and dfrtp_1, at a fresh and an
-aged corner; the compensated corner kind comes with the compensation search. `make test` runs the
-tests in two pytest processes side by side, the first on a fixed list of files that held about half
-the run time, because each test's ngspice run takes one core.
+Every deck of our own cells reads build/models/cell_models.spice, the kit's tt section without
+continuous/models_fet.spice. That file holds only the kit's FET subcircuits, which no aged netlist
+instances, and reading it took about 8 of the 9 s of each ngspice start. The characteriser checks
+that the file holds subcircuits alone and that the tt section includes it once, and a deck that
+instances a kit FET stops on the missing subcircuit. The tests' own second simulations keep the
+whole library, so they cross-check the smaller one. The process pool starts the jobs with the most
+transients first.
+
+The sample is sized from measured two-core runs. In runs of 536c5a0, the former sample of five
+cells (xor2_1 and ebufn_2 of both libraries, hd dfrtp_1) ran 64 jobs and 9,896 transients in
+2,865 CPU s. dfrtp_1 took 1,615 s of it (its clear arc 657 s, its 156 constraint searches 609 s),
+xor2_1 692 s and ebufn_2 558 s over both libraries, and each of the 64 ngspice starts spent about
+8 s reading the kit's models. Its 64 decks are the same at 632c668 and 536c5a0, so the sample's
+growth from 1,008 s (run of 632c668) to 1,268 s (fd6497a) and 1,648 s (the review's run) came from
+a slower machine: one job of 324 transients took 52 s, and 72 to 86 s two hours later on the same
+two cores. CI_RUN_SENTENCE `make test` runs the tests in two pytest processes side by side, on two
+fixed lists of files that each held about half the run time, because each test's ngspice run takes
+one core.
 
 ### Budgets
 
 | item | figure | from |
 |---|---|---|
-| CI on two cores | 2,624 s (tests 487, sample 1,268, check-constraints 116, check-disable 31, path 117, signoff 481) | reports/runtime.md, .ci/run of fd6497a |
+CI_BUDGET_ROW
+| CI on two cores, five-cell sample with the whole model library, second design included | 3,271 s (tests 682, sample 1,517, check-constraints 135, check-disable 47, path 187, signoff 601) | .ci/run of 9d6b777 |
+| CI on two cores | 2,624 s (tests 487, sample 1,268, check-constraints 116, check-disable 31, path 117, signoff 481) | .ci/run of fd6497a |
 | CI on two cores, before the timed path | 2,103 s (tests 427, sample 1,008, check-constraints 85, check-disable 27, signoff 452) | .ci/run of 632c668 |
 | timed path, one corner (mapping, proof, placement, two OpenSTA sessions, two ngspice runs) | 25 to 34 s | the path step of that run, two workers |
 | CI on two cores, tests in one process | 2,781 s (tests 763, check-constraints 193) | .ci/run of 21efaaa |
