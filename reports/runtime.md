@@ -1,18 +1,20 @@
 # Run times
 
-Written by make check, started 2026-12-21 06:29 UTC on 2 cores (nproc). This run was `.ci/run` on
-a fresh clone of commit fd6497a beside a copy of shared/, with an empty HOME, under `taskset -c 0,1`.
-The whole of .ci/run took 2,624 s: about 28 s for the venv and 2,596 s for `make check`.
+Written by make check, started 2026-12-21 13:13 UTC on 2 cores (nproc). This run was `.ci/run` on a
+fresh clone of commit 76b431c beside a copy of shared/, with an empty HOME, under `taskset -c 6,7`,
+while other work ran on the other cores. It exited 0. In 76b431c the checks and the path still read
+the kit's whole model library and the sample took dfrtp_1 at both corners; fb72cff and 1e80efe
+change both, and no two-core run of them had finished when this record was written.
 
 | step | seconds |
 |---|---|
-| netlists | 19 |
-| test | 487 |
-| check-vth | 76 |
-| sample | 1268 |
-| check-read | 1 |
-| check-disable | 31 |
-| check-constraints | 116 |
-| path | 117 |
-| signoff | 481 |
-| total | 2596 |
+| netlists | 33 |
+| test | 555 |
+| check-vth | 111 |
+| sample | 1025 |
+| check-read | 2 |
+| check-disable | 49 |
+| check-constraints | 159 |
+| path | 232 |
+| signoff | 628 |
+| total | 2794 |
