@@ -548,7 +548,7 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        The two test lists are rebalanced. The search's
        re-checks and neighbour power runs come with the compensation search.
      - .ci/run on a fresh clone of commit 76b431c on two cores: make check 2,794 s
-       (tests 555, sample 1025, check-vth 111, check-constraints 159, check-disable 49, path 232, signoff 628; reports/runtime.md), over 40 minutes; the later commits are not yet measured
+       (tests 555, sample 1025, check-vth 111, check-constraints 159, check-disable 49, path 232, signoff 628; reports/runtime.md), over 40 minutes; .ci/run of 1e80efe on two cores: about 2,354 s (tests 556, sample 858, check-vth 54, check-constraints 117, check-disable 11, path 117, signoff 495)
    * - G2
      - The capture flop taken from OpenSTA's worst path: in the second design the worst path ends at a
        parity flop behind two xor2_1 whose inputs move together, so D only pulses and the timed path is
