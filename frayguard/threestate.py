@@ -1,8 +1,6 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import textwrap
 import time
 from dataclasses import dataclass
@@ -10,9 +8,8 @@ from pathlib import Path
 
 import liberty.parser
 
-from . import assemble, cells, corners, kit, netlists, refine, spice
+from . import assemble, cells, corners, kit, netlists, refine, spice, timedpath
 from .characterise import Thresholds, cell_models
-from .timedpath import commit
 
 CELL = "ebufn_2"
 TOP = "three_state_net"
@@ -31,7 +28,6 @@ SETTLE = 2.0
 STEP = 0.0005
 
 EDGES = ("rise", "fall")
-ARROWS = {"^": "rise", "v": "fall"}
 
 
 @dataclass(frozen=True)
@@ -186,8 +182,10 @@ class StaArc:
 
 
 def need(program):
-    if shutil.which(program) is None:
-        raise ThreeStateError(f"{program} is not on PATH")
+    try:
+        timedpath.need(program, "three-state")
+    except timedpath.PathError as error:
+        raise ThreeStateError(str(error)) from None
 
 
 def run_sta(lib_name, liberty, folder):
@@ -197,15 +195,12 @@ def run_sta(lib_name, liberty, folder):
     netlist.write_text(verilog(lib_name))
     script = folder / "dcalc.tcl"
     script.write_text(SCRIPT)
-    settings = {"FRAYGUARD_LIBERTY": str(liberty), "FRAYGUARD_NETLIST": str(netlist), "FRAYGUARD_TOP": TOP,
+    settings = {"FRAYGUARD_LIBERTY": liberty, "FRAYGUARD_NETLIST": netlist, "FRAYGUARD_TOP": TOP,
                 "FRAYGUARD_SLEW": f"{SLEW:g}"}
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
-                            env={**os.environ, **settings}, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    (folder / "sta.log").write_text(output)
-    if result.returncode != 0:
-        raise ThreeStateError(f"sta exit {result.returncode}, see {folder / 'sta.log'}")
-    return output
+    try:
+        return timedpath.run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], folder, settings, "sta")
+    except timedpath.PathError as error:
+        raise ThreeStateError(str(error)) from None
 
 
 def number(text, name):
@@ -225,7 +220,7 @@ def read_sta(text):
     heads = list(ARC.finditer(text))
     arcs = {}
     for position, head in enumerate(heads):
-        edge, output = ARROWS[head.group(1)], ARROWS[head.group(2)]
+        edge, output = timedpath.EDGES[head.group(1)], timedpath.EDGES[head.group(2)]
         end = heads[position + 1].start() if position + 1 < len(heads) else len(text)
         block = text[head.end():end]
         found = {}
@@ -432,7 +427,7 @@ def write_report(results, started, seconds, command, path=REPORT):
     count = len(os.sched_getaffinity(0))
     paragraphs = [
         f"Written by `{command}`, started {started} on {count} core{'' if count == 1 else 's'}, at commit "
-        f"{commit()}, and run in {seconds:.0f} s.",
+        f"{timedpath.commit()}, and run in {seconds:.0f} s.",
         f"{CELL} drives an internal net with TE_B held low. The net joins Z to {', '.join(names[:-1])} and "
         f"{names[-1]}, with no wire parasitics. A has a slew of {SLEW:g} ns in OpenSTA and the matching ramp in "
         "ngspice, which runs the extracted netlists of all four cells from rest.",

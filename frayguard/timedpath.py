@@ -124,14 +124,6 @@ class Netlist:
     def cells(self):
         return sorted({instance.cell for instance in self.instances})
 
-    def driver(self, net, library):
-        """The instance whose output pin drives a net."""
-        found = [instance for instance in self.instances
-                 for pin, name in instance.pins.items() if name == net and pin in library.outputs(instance.cell)]
-        if len(found) != 1:
-            raise PathError(f"net {net} has {len(found)} drivers in the mapped netlist")
-        return found[0]
-
 
 IDENTIFIER = r"[A-Za-z_][A-Za-z0-9_$]*"
 CONSTANTS = ("1'b0", "1'b1")
