@@ -178,3 +178,72 @@ def enable_edge(folder, lib, level, slew_ns, load_pf, history=False, step=0.5e-1
                               stop=start + ramp + 1.5e-9, half=vdd / 2, low=0.2 * vdd, high=0.8 * vdd)
     values = spice.parse(spice.run(deck, folder, "enable"), ["d", "t"], prefix="@@ ")
     return values["d"], values["t"] / DERATE[lib]
+
+
+CLOCKED_DECK = """\
+* {title}
+""" + HEADER + """\
+vck ck 0 pwl({ck})
+vdt dt 0 pwl({dt})
+vrs rs 0 {vdd}
+x0 {nodes} {cell}
+cl q 0 {load}
+.control
+save v(ck) v(dt) v(q)
+tran {step} {stop} 0 {step}
+meas tran before find v(q) at={before}
+meas tran after find v(q) at={end}
+let d = 0
+let crossed = after {compare} {half}
+if crossed
+meas tran d trig v(ck) val={half} rise=2 targ v(q) val={half} {edge}=1 td={before}
+end
+echo "@@ before = $&before"
+echo "@@ after = $&after"
+echo "@@ d = $&d"
+.endc
+.end
+"""
+
+
+def clocked_capture(folder, lib, level, kind, offset_ns, slews_ns, load_pf, step=1e-12):
+    """A falling-D setup or hold step of dfrtp_1 as a clocked flop meets it, in a deck written here and
+    not by the characteriser. The stored bit is written by a clock pulse (50% points at 0.8 and 1.3 ns,
+    50 ps ramps) from an operating point with CLK low and RESET_B high; the capturing CLK edge has its
+    50% point at 5 ns. Setup: D high from the start, falling offset_ns before the capturing edge
+    (None: at 2.0 ns), so the stored 1 is replaced by 0. Hold: D low from the start, rising at 2.0 ns,
+    falling offset_ns after the capturing edge (None: never), so the stored 0 is replaced by 1.
+
+    Returns Q before D's edge under test and at the end (V), and CLK to Q of the capturing edge (s),
+    None where Q never crosses 50% after it.
+    """
+    cell = cells.load_cell(lib, "dfrtp_1")
+    vdd = level.vdd
+    clock_ramp, data_ramp = (DERATE[lib] * slew * 1e-9 / 0.6 for slew in slews_ns)
+    capture = 5e-9
+    fast = 50e-12
+    ck = f"0 0 {0.8e-9 - fast / 2} 0 {0.8e-9 + fast / 2} {vdd} {1.3e-9 - fast / 2} {vdd} {1.3e-9 + fast / 2} 0 " \
+         f"{capture - clock_ramp / 2} 0 {capture + clock_ramp / 2} {vdd}"
+    if kind == "setup":
+        start, moved, edge = vdd, [(2e-9 if offset_ns is None else capture - offset_ns * 1e-9, 0)], "fall"
+    elif kind == "hold":
+        start, edge = 0.0, "rise"
+        moved = [(2e-9, vdd)] + ([] if offset_ns is None else [(capture + offset_ns * 1e-9, 0)])
+    else:
+        raise ValueError(f"no clocked step for {kind}")
+    points, level_now = [0.0, start], start
+    for middle, end in moved:
+        points += [middle - data_ramp / 2, level_now, middle + data_ramp / 2, end]
+        level_now = end
+    before = min(middle for middle, _end in moved) - data_ramp / 2 - 0.1e-9
+    nodes = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb", "CLK": "ck", "D": "dt", "RESET_B": "rs",
+             "Q": "q"}
+    stop = capture + clock_ramp / 2 + 3e-9
+    deck = CLOCKED_DECK.format(title=f"clocked {kind} step of {cell.name}", models=kit.MODELS,
+                               aged=netlists.AGED_MODELS, netlist=netlists.netlist_path(lib, cell.name), vdd=vdd,
+                               **level.params(), ck=ck, dt=" ".join(f"{value:.10g}" for value in points),
+                               nodes=" ".join(nodes[port] for port in cell.ports), load=load_pf * 1e-12,
+                               cell=cell.name, step=step, stop=stop, end=stop - 10e-12, before=before, half=vdd / 2, edge=edge,
+                               compare='lt' if edge == 'fall' else 'gt')
+    values = spice.parse(spice.run(deck, folder, f"clocked_{kind}"), ["before", "after", "d"], prefix="@@ ")
+    return values["before"], values["after"], (values["d"] or None)
