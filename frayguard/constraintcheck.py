@@ -27,6 +27,7 @@ STROBE_DELAYS = 3       # strobe after the last stimulus edge, in reference dela
 LEAD = 100e-12          # sources at rest before the first ramp
 TAIL = 3e-9             # run after the last ramp, longer than any strobe
 LONG_LOW = 2e-9         # low phase of a low clock pulse's reference, plus its ramp
+QUIET = 1e-9            # clock high, and the time between one edge of the history and the next
 STEP = 5e-12            # transient step ceiling
 START = 0.02            # share of VDD that Q may be off its stored bit at t=0
 CENTRE_SHARE = 0.05     # share of Liberty's value that a centre's constraint may be off it
@@ -103,10 +104,11 @@ def arrived(level, threshold, rises):
     return level > threshold if rises else level < threshold
 
 
-def step_outcome(times, trigger, output, watch, strobe, reference, where):
+def step_outcome(times, trigger, output, watch, strobe, reference, where, begin=-math.inf):
     """A step passes when Q is past its threshold towards the new level at the strobe and the capturing
-    edge to Q delay is at most PUSH_OUT longer than the reference's."""
-    start = crossing(times, trigger, watch.trigger_level, watch.trigger_rises)
+    edge to Q delay is at most PUSH_OUT longer than the reference's. Edges before `begin`, those of the
+    history, are not looked at."""
+    start = crossing(times, trigger, watch.trigger_level, watch.trigger_rises, after=begin)
     if start is None:
         raise CheckError(f"{where}: the capturing edge never crosses {watch.trigger_level:.4f} V")
     level = value_at(times, output, strobe, where)
@@ -118,24 +120,29 @@ def step_outcome(times, trigger, output, watch, strobe, reference, where):
     return Outcome(passed, level, delay, delay / reference - 1)
 
 
-def removal_outcome(times, output, watch, strobe, where):
-    """Removal passes while Q stays below its rising threshold up to the strobe."""
+def removal_outcome(times, output, watch, strobe, where, begin=-math.inf):
+    """Removal passes while Q stays below its rising threshold from `begin` up to the strobe."""
     level = value_at(times, output, strobe, where)
-    peak = max(float(np.max(np.asarray(output)[times <= strobe])), level)
+    window = (times >= begin) & (times <= strobe)
+    peak = max(float(np.max(np.asarray(output)[window])) if window.any() else level, level)
     return Outcome(peak < watch.output_level, peak, removal=True)
 
 
-def reference_delay(times, trigger, output, watch, where):
-    start = crossing(times, trigger, watch.trigger_level, watch.trigger_rises)
+def reference_delay(times, trigger, output, watch, where, begin=-math.inf):
+    start = crossing(times, trigger, watch.trigger_level, watch.trigger_rises, after=begin)
     end = None if start is None else crossing(times, output, watch.output_level, watch.output_rises, after=start)
     if end is None or not arrived(output[-1], watch.output_level, watch.output_rises):
         raise CheckError(f"{where}: reference run, Q never reaches its new level")
     return end - start
 
 
-def check_start(output, bit, vdd, where):
-    if abs(output[0] - bit * vdd) > START * vdd:
-        raise CheckError(f"{where}: Q at {output[0]:.3f} V at t=0, not the stored bit {bit}")
+def check_start(times, output, bit, begin, vdd, where):
+    """Q holds the other bit at t=0, and the stored bit, written by the history's clock edge, at `begin`."""
+    if abs(output[0] - (1 - bit) * vdd) > START * vdd:
+        raise CheckError(f"{where}: Q at {output[0]:.3f} V at t=0, not the bit {1 - bit} it starts from")
+    written = value_at(times, output, begin, where)
+    if abs(written - bit * vdd) > START * vdd:
+        raise CheckError(f"{where}: Q at {written:.3f} V when the edges begin, not the stored bit {bit}")
 
 
 def table_passes(at_value, short):
@@ -544,9 +551,10 @@ def swing(edges, start, moment):
 class Run:
     edges: tuple            # Edge
     held: tuple             # (source, level) of the sources that do not move
-    bit: int                # Q at t=0
+    bit: int                # Q when the edges begin, written by the history; the other bit at t=0
     trigger: tuple          # (source, rises) of the capturing edge
     rises: bool             # Q edge a passing step makes; removal watches for the rise it must not make
+    history: tuple = ()     # Edge, whole ramps before the edges that bring every source to its start level
 
     def moving(self, source):
         return sorted((edge for edge in self.edges if edge.source == source), key=lambda edge: edge.at)
@@ -557,14 +565,21 @@ class Run:
             return 0 if moving[0].rises else 1
         return dict(self.held)[source]
 
-    @property
-    def master(self):
-        """The clock starts high, so the master holds the bit too."""
-        return self.start_level("ck") == 1
+    def rest_level(self, source):
+        """Level at t=0: before the source's first edge of the history, else its start level."""
+        earlier = sorted((edge for edge in self.history if edge.source == source), key=lambda edge: edge.at)
+        if earlier:
+            return 0 if earlier[0].rises else 1
+        return self.start_level(source)
 
     @property
     def shift(self):
-        return LEAD - min(edge.begin for edge in self.edges)
+        return LEAD - min(edge.begin for edge in self.history + self.edges)
+
+    @property
+    def begin(self):
+        """Time at which the first edge after the history begins."""
+        return min(edge.begin for edge in self.edges) + self.shift
 
     @property
     def last(self):
@@ -577,9 +592,18 @@ class Run:
     def points(self, source, vdd):
         edges = self.moving(source)
         start = self.start_level(source)
-        if not edges:
+        earlier = sorted((edge for edge in self.history if edge.source == source), key=lambda edge: edge.at)
+        if not edges and not earlier:
             return f"0 {vdd * start:.6g} 1 {vdd * start:.6g}"
-        moments = {0.0}
+        values = [0.0, vdd * self.rest_level(source)]
+        for edge in earlier:
+            values += [edge.begin + self.shift, vdd * (0 if edge.rises else 1),
+                       edge.end + self.shift, vdd * (1 if edge.rises else 0)]
+        if values[-1] != vdd * start:
+            raise ValueError(f"source {source}: the history ends at {values[-1]} V, not at its start level")
+        if not edges:
+            return " ".join(f"{value:.10g}" for value in values)
+        moments = set() if earlier else {0.0}
         for edge in edges:
             moments.update((edge.begin + self.shift, edge.end + self.shift))
         if len(edges) == 2:
@@ -587,20 +611,47 @@ class Run:
             meeting = (1 + first.begin / first.ramp + second.begin / second.ramp) / (1 / first.ramp + 1 / second.ramp)
             if second.begin < meeting < first.end:
                 moments.add(meeting + self.shift)
-        values = []
         for moment in sorted(moments):
             values += [moment, vdd * swing(edges, start, moment - self.shift)]
-        return " ".join(f"{value:.10g}" for value in values)
+        return " ".join(f"{value:.10g}" for value in (values[2:] if not earlier else values))
 
 
-def make_run(edges, levels, bit, trigger, rises):
+def make_run(edges, levels, bit, trigger, rises, ramps=None, thresholds=None):
+    """A run of these edges, after a history (where ramps, the related and constrained pins' full swings,
+    are given) that writes the bit as clocked operation does (see `clocked_history`)."""
     moving = {edge.source for edge in edges}
     for source in moving:
         pair = [edge for edge in edges if edge.source == source]
         if len(pair) > 2 or (len(pair) == 2 and pair[0].rises == pair[1].rises):
             raise ValueError(f"source {source}: edges {pair} are neither a ramp nor a pulse")
     held = tuple(sorted((SOURCES[pin], level) for pin, level in levels.items() if SOURCES[pin] not in moving))
-    return Run(tuple(edges), held, bit, (SOURCES[trigger[0]], trigger[1]), rises)
+    run = Run(tuple(edges), held, bit, (SOURCES[trigger[0]], trigger[1]), rises)
+    if ramps is None:
+        return run
+    return Run(run.edges, held, bit, run.trigger, rises, clocked_history(run, *ramps, thresholds))
+
+
+def clocked_history(run, related, constrained, thresholds):
+    """Whole ramps that take the flop from rest (CLK low, D at the bit, RESET_B high, Q at the other bit)
+    to the run's start levels: a CLK rise that writes the bit, CLK's fall unless the run starts it high,
+    then D's and RESET_B's edges to their start levels. CLK swings in the related pin's ramp, the others
+    in the constrained pin's; the clock stays high QUIET, and each edge begins QUIET after the one before
+    ends, the run's first edge too."""
+    wanted = [("ck", True, related)]
+    if run.start_level("ck") == 0:
+        wanted.append(("ck", False, related))
+    if run.start_level("dt") != run.bit:
+        wanted.append(("dt", run.start_level("dt") == 1, constrained))
+    if run.start_level("rs") != 1:
+        wanted.append(("rs", run.start_level("rs") == 1, constrained))
+    end = min(edge.begin for edge in run.edges) - QUIET
+    found = []
+    for source, rises, ramp in reversed(wanted):
+        threshold = thresholds.input_rise if rises else thresholds.input_fall
+        begin = end - ramp
+        found.append(Edge(source, begin + ramp * (threshold if rises else 1 - threshold), rises, ramp, threshold))
+        end = begin - QUIET
+    return tuple(reversed(found))
 
 
 def side_states(point):
@@ -620,32 +671,36 @@ def stimulus(point, state, offset, thresholds):
         return Edge(SOURCES[pin], at, rises, ramp, thresholds.input_rise if rises else thresholds.input_fall)
 
     clock = edge(CLOCK, 0.0, True, related)
+    ramps = (related, constrained)
     rises = point.table == "rise_constraint"
     kind = point.timing_type
     if kind == "setup_rising":
         moved = [] if offset is None else [edge(DATA, -offset, rises, constrained)]
-        return make_run([clock] + moved, {DATA: int(rises), CLEAR: 1}, 1 - rises, (CLOCK, True), rises)
+        return make_run([clock] + moved, {DATA: int(rises), CLEAR: 1}, 1 - rises, (CLOCK, True), rises, ramps,
+                        thresholds)
     if kind == "hold_rising":
         captured = 0 if rises else 1
         moved = [] if offset is None else [edge(DATA, offset, rises, constrained)]
-        return make_run([clock] + moved, {DATA: captured, CLEAR: 1}, 1 - captured, (CLOCK, True), bool(captured))
+        return make_run([clock] + moved, {DATA: captured, CLEAR: 1}, 1 - captured, (CLOCK, True), bool(captured),
+                        ramps, thresholds)
     if kind in ("recovery_rising", "removal_rising"):
-        # removal is timed by recovery's reference, RESET_B high from rest
+        # removal is timed by recovery's reference, RESET_B high throughout
         sign = -1 if kind == "recovery_rising" else 1
         moved = [] if offset is None else [edge(CLEAR, sign * offset, True, constrained)]
-        return make_run([clock] + moved, {DATA: 1, CLEAR: 1}, 0, (CLOCK, True), True)
+        return make_run([clock] + moved, {DATA: 1, CLEAR: 1}, 0, (CLOCK, True), True, ramps, thresholds)
     if kind == "min_pulse_width" and point.pin == CLOCK:
         levels = {DATA: state[DATA], CLEAR: 1}
         if rises:
             moved = [] if offset is None else [edge(CLOCK, offset, False, related)]
-            return make_run([clock] + moved, levels, 1 - state[DATA], (CLOCK, True), bool(state[DATA]))
+            return make_run([clock] + moved, levels, 1 - state[DATA], (CLOCK, True), bool(state[DATA]), ramps,
+                            thresholds)
         width = LONG_LOW + related if offset is None else offset
         return make_run([edge(CLOCK, -width, False, related), clock], levels, 1 - state[DATA], (CLOCK, True),
-                        bool(state[DATA]))
+                        bool(state[DATA]), ramps, thresholds)
     if kind == "min_pulse_width" and point.pin == CLEAR:
         asserted = edge(CLEAR, 0.0, False, related)
         moved = [] if offset is None else [edge(CLEAR, offset, True, related)]
-        return make_run([asserted] + moved, dict(state), 1, (CLEAR, False), False)
+        return make_run([asserted] + moved, dict(state), 1, (CLEAR, False), False, ramps, thresholds)
     raise ValueError(f"{point.name}: no stimulus")
 
 
@@ -688,8 +743,8 @@ def watch(run, thresholds, vdd):
 
 # DECK
 
-def deck_name(bit, master):
-    return f"q{bit}" + ("_master" if master else "")
+def deck_name(bit):
+    return f"q{bit}"
 
 
 def corner_lines(index, level, load):
@@ -732,17 +787,18 @@ class Deck:
 
 
 def decks(cell, plan):
-    """One deck for each stored bit and clock level at t=0, each running every corner in turn.
+    """One deck for each stored bit, each running every corner in turn. Q starts at the other bit,
+    which the history's clock edge then overwrites.
 
     plan holds (level, load, runs) per corner.
     """
-    variants = sorted({(run.bit, run.master) for _level, _load, runs in plan for run in runs})
+    variants = sorted({run.bit for _level, _load, runs in plan for run in runs})
     found = []
-    for bit, master in variants:
-        name = deck_name(bit, master)
+    for bit in variants:
+        name = deck_name(bit)
         lines, tags, levels = [], {}, []
         for index, (level, load, runs) in enumerate(plan):
-            chosen = [run for run in runs if (run.bit, run.master) == (bit, master)]
+            chosen = [run for run in runs if run.bit == bit]
             if not chosen:
                 continue
             levels.append((index, level))
@@ -752,12 +808,11 @@ def decks(cell, plan):
                 tags[(index, run)] = tag
                 lines += [f"* {tag}"] + run_lines(tag, run, level.vdd, f"{name}_{tag}.data")
         first_index, first = levels[0]
-        text = spice.render("constraint_check.sp", cell=cell.name, bit=bit,
-                            master=", master holding it" if master else "",
+        text = spice.render("constraint_check.sp", cell=cell.name, bit=bit, other=1 - bit,
                             models=cell_models(), aged=netlists.AGED_MODELS,
                             netlist=netlists.netlist_path(cell.lib, cell.name), vdd=first.vdd, **first.params(),
                             nodes=cell_nodes(cell), load=f"{plan[first_index][1] * 1e-12:.6e}",
-                            initial=flop.initial_lines(cell, bit, bit, master)[0], runs="\n".join(lines))
+                            initial=flop.initial_lines(cell, 1 - bit, 1 - bit, False)[0], runs="\n".join(lines))
         found.append(Deck(name, text, tags, levels))
     return found
 
@@ -891,11 +946,13 @@ def judge(case, waves, index, thresholds, vdd):
     where = case.point.where() + (f" state {case.label()}" if case.state else "")
     runs = {"reference": case.reference, "value": case.at_value, "short": case.short}
     for kind, run in runs.items():
-        check_start(waves[(index, run)][1]["v(q)"], run.bit, vdd, f"{where} {kind}")
+        times, vectors = waves[(index, run)]
+        check_start(times, vectors["v(q)"], run.bit, run.begin, vdd, f"{where} {kind}")
 
     times, vectors = waves[(index, case.reference)]
     seen = watch(case.reference, thresholds, vdd)
-    delay = reference_delay(times, vectors[f"v({case.reference.trigger[0]})"], vectors["v(q)"], seen, where)
+    delay = reference_delay(times, vectors[f"v({case.reference.trigger[0]})"], vectors["v(q)"], seen, where,
+                            case.reference.begin)
     outcomes = []
     for kind in ("value", "short"):
         run = runs[kind]
@@ -903,10 +960,10 @@ def judge(case, waves, index, thresholds, vdd):
         seen = watch(run, thresholds, vdd)
         strobe = run.last + STROBE_DELAYS * delay
         if case.point.timing_type == "removal_rising":
-            outcomes.append(removal_outcome(times, vectors["v(q)"], seen, strobe, f"{where} {kind}"))
+            outcomes.append(removal_outcome(times, vectors["v(q)"], seen, strobe, f"{where} {kind}", run.begin))
         else:
             outcomes.append(step_outcome(times, vectors[f"v({run.trigger[0]})"], vectors["v(q)"], seen, strobe,
-                                         delay, f"{where} {kind}"))
+                                         delay, f"{where} {kind}", run.begin))
     return outcomes
 
 

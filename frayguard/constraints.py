@@ -15,6 +15,7 @@ PREDICTED_WIDENINGS = 6  # times a predicted bracket may double
 STROBE_DELAYS = 3        # strobe after the last stimulus edge, in reference delays
 REFERENCE_SPAN = 3e-9    # run after the capturing edge of a reference transient
 LONG_PULSE = 2e-9        # low phase of the clock before the reference edge of a low pulse, plus its ramp
+HISTORY_GAP = 1e-9       # s, clock high and quiet time between the edges that write the stored bit, and after them
 FRESH_HALF = 0.25        # ns, half-width of the fresh corner's bracket, plus a quarter of the ramps
 AGED_HALF = 0.1          # ns, half-width around the fresh value, plus half its magnitude
 SAVES = ["v(ck)", "v(dt)", "v(rs)", "v(q)"] + [f"v(p{name})" for name in PARAM_NAMES]
@@ -246,8 +247,19 @@ class Edge:
     slew: float          # the table's slew, s
 
 
-def source_points(edges, start_level, vdd, shift):
-    """PWL points of one source, with a corner every slew/20 on each ramp where that is under TMAX."""
+def source_points(edges, start_level, vdd, shift, past=(), rest=None):
+    """PWL points of one source, with a corner every slew/20 on each ramp where that is under TMAX.
+
+    past holds the source's edges of the history (see `history`), each a whole ramp from `rest`, ending
+    before the first of `edges`, which start from start_level."""
+    level = start_level if rest is None else rest
+    points = [0.0, vdd * level]
+    for edge in sorted(past, key=lambda edge: edge.middle):
+        begin = edge.middle - edge.ramp / 2 + shift
+        level = 1 if edge.rises else 0
+        points += [begin, vdd * (1 - level), begin + edge.ramp, vdd * level]
+    if level != start_level:
+        raise ValueError(f"the history leaves the source at {level}, not at the case's start level {start_level}")
     times = set()
     for edge in edges:
         begin = edge.middle - edge.ramp / 2
@@ -255,7 +267,6 @@ def source_points(edges, start_level, vdd, shift):
         times.update(begin + edge.ramp * index / count for index in range(count + 1))
     # the peak of a runt pulse, where its two ramps meet, is a corner too
     times.update((first.middle + second.middle) / 2 for first, second in zip(edges, edges[1:]))
-    points = [0.0, vdd * start_level]
     for time in sorted(times):
         points += [time + shift, vdd * level_of(edges, start_level, time)]
     return " ".join(f"{value:.10g}" for value in points)
@@ -353,8 +364,35 @@ def stimulus(case, offset, related, constrained):
     return [first, Edge(source, offset, True, *related)]
 
 
+def history(case, edges, related, constrained, released):
+    """The edges that write the stored bit as clocked operation does, before the case's own edges.
+
+    From rest, with the clock low, the data at the stored bit and the clear pin released, a clock rise
+    writes the bit. Then the clock falls where the case starts it low, the data moves to its start
+    level (its previous edge) and the clear pin is asserted, where the case starts them so. Clock edges
+    have the related pin's ramp, the others the constrained pin's. Each edge begins HISTORY_GAP after
+    the one before ends, and the case's first edge HISTORY_GAP after the last.
+    Returns the rest level of each source and the edges, timed as the case's (capturing edge at 0).
+    """
+    levels = start_levels(case, edges)
+    rest = {"ck": 0, "dt": case.before, "rs": released}
+    plan = [("ck", True, related)]
+    if levels["ck"] == 0:
+        plan.append(("ck", False, related))
+    for source in ("dt", "rs"):
+        if levels[source] != rest[source]:
+            plan.append((source, levels[source] == 1, constrained))
+    found, time = [], 0.0
+    for source, rises, (ramp, slew) in plan:
+        found.append(Edge(source, time + ramp / 2, rises, ramp, slew))
+        time += ramp + HISTORY_GAP
+    move = min(edge.middle - edge.ramp / 2 for edge in edges) - time
+    return rest, [Edge(edge.source, edge.middle + move, edge.rises, edge.ramp, edge.slew) for edge in found]
+
+
 def start_levels(case, edges):
-    """Level of each source at rest: a moving one before its first edge, the others as the case holds them."""
+    """Level of each source when the case's own edges begin: a moving one before its first edge, the others
+    as the case holds them."""
     levels = dict(case.static)
     for edge in reversed(edges):
         levels[edge.source] = 0 if edge.rises else 1
@@ -406,10 +444,8 @@ class ConstraintJob:
                             **deck_values(self.cell, self.levels))
 
     def initial(self):
-        """The stored bit at the start, in the master too where the clock starts high."""
-        related, constrained = self.ramps(self.points[0])
-        clock_high = start_levels(self.case, stimulus(self.case, 1e-9, related, constrained))["ck"] == 1
-        return initial_lines(self.cell, self.case.before, self.case.before, clock_high)[0]
+        """The other bit at rest, with the clock low, so that the history's clock rise writes the stored bit."""
+        return initial_lines(self.cell, 1 - self.case.before, 1 - self.case.before, False)[0]
 
     def ramps(self, point):
         related, constrained = point
@@ -438,14 +474,19 @@ class ConstraintJob:
         related, constrained = self.ramps(point)
         edges = stimulus(self.case, offset, related, constrained)
         levels = start_levels(self.case, edges)
-        shift = LEAD - min(edge.middle - edge.ramp / 2 for edge in edges)
+        rest, past = history(self.case, edges, related, constrained, 1 - self.cell.flop.clear_level)
+        shift = LEAD - min(edge.middle - edge.ramp / 2 for edge in past)
+        # the case's own edges begin here; every figure but Q at t=0 is read from here on
+        start = min(edge.middle - edge.ramp / 2 for edge in edges) + shift
         last = max(edge.middle for edge in edges) + shift
         stop = (shift + REFERENCE_SPAN + related[0]) if reference is None else last + STROBE_DELAYS * reference
         lines = []
         for source in ("ck", "dt", "rs"):
             moving = [edge for edge in edges if edge.source == source]
-            if moving:
-                lines.append(f"alter @v{source}[pwl] = [ {source_points(moving, levels[source], vdd, shift)} ]")
+            earlier = [edge for edge in past if edge.source == source]
+            if moving or earlier:
+                points = source_points(moving, levels[source], vdd, shift, earlier, rest[source])
+                lines.append(f"alter @v{source}[pwl] = [ {points} ]")
             else:
                 level = vdd * levels[source]
                 lines.append(f"alter @v{source}[pwl] = [ 0 {level:g} 1 {level:g} ]")
@@ -454,19 +495,24 @@ class ConstraintJob:
         trigger_level = (self.thresholds.input_rise if trigger_rises else self.thresholds.input_fall) * vdd
         output = "rise" if self.case.rises else "fall"
         compare = "gt" if self.case.rises else "lt"
+        window = f"from={start:.6e} to={stop:.6e}"
         # the run ends 10 ps past the strobe, which is its stop time
         lines += [f"tran {TMAX / 10:.4e} {stop + 10e-12:.6e} 0 {TMAX:.4e}",
                   f"let {tag}_v0 = v(q)[0]",
-                  f"let {tag}_pk = vecmax(v(q))",
+                  f"meas tran {tag}_v1 find v(q) at={start:.6e}",
+                  f"meas tran {tag}_pk max v(q) {window}",
                   f"meas tran {tag}_s find v(q) at={stop:.6e}",
-                  f"let {tag}_r = vecmax(v(q) {compare} {level:.6g})",
+                  f"meas tran {tag}_far {'max' if self.case.rises else 'min'} v(q) {window}",
+                  f"let {tag}_r = {tag}_far {compare} {level:.6g}",
                   # a runt pulse may never cross the threshold of its capturing edge
-                  f"let {tag}_g = (vecmin(v({source})) lt {trigger_level:.6g}) * (vecmax(v({source})) gt {trigger_level:.6g})",
+                  f"meas tran {tag}_low min v({source}) {window}",
+                  f"meas tran {tag}_high max v({source}) {window}",
+                  f"let {tag}_g = ({tag}_low lt {trigger_level:.6g}) * ({tag}_high gt {trigger_level:.6g})",
                   f"let {tag}_d = 0",
                   f"let timed = {tag}_r * {tag}_g",
                   "if timed",
                   f"meas tran {tag}_d trig v({source}) val={trigger_level:.6g} {'rise' if trigger_rises else 'fall'}=1 "
-                  f"targ v(q) val={level:.6g} {output}=1",
+                  f"td={start:.6e} targ v(q) val={level:.6g} {output}=1 td={start:.6e}",
                   "end"]
         lines += [f"echo \"@@ {tag}_{name} = $&{tag}_{name}\"" for name in QUANTITIES]
         lines.append("destroy all")
@@ -476,9 +522,13 @@ class ConstraintJob:
         return self.thresholds.output_rise if self.case.rises else self.thresholds.output_fall
 
     def check_start(self, measured, vdd, where):
-        if abs(measured["v0"] - self.case.before * vdd) > SETTLED * vdd:
-            raise spice.MeasureError(f"stored output at {measured['v0']:.3f} V at the start, not the bit "
-                                     f"{self.case.before}: {where}")
+        """Q holds the other bit at rest and the stored bit, written by the history, when the case's edges begin."""
+        if abs(measured["v0"] - (1 - self.case.before) * vdd) > SETTLED * vdd:
+            raise spice.MeasureError(f"stored output at {measured['v0']:.3f} V at rest, not the bit "
+                                     f"{1 - self.case.before}: {where}")
+        if abs(measured["v1"] - self.case.before * vdd) > SETTLED * vdd:
+            raise spice.MeasureError(f"stored output at {measured['v1']:.3f} V after the history, not the bit "
+                                     f"{self.case.before} that its clock edge writes: {where}")
 
     def corners_run(self):
         """The levels in the order they run: the fresh corner first, also when it is not asked for,
@@ -522,7 +572,7 @@ class ConstraintJob:
         printed = spice.parse(text, [f"L{level_index}_{name}" for name in PARAM_NAMES], prefix="@@ ")
         check_level(printed, level_index, level)
 
-        # reference of every point, the capturing edge from rest
+        # reference of every point, the capturing edge after the history alone
         lines, tags = [], []
         for point_index, point in enumerate(self.points):
             tag = f"r{level_index}_{point_index}"
@@ -575,4 +625,4 @@ class ConstraintJob:
         return {tag: {name: values[f"{tag}_{name}"] for name in QUANTITIES} for tag in tags}
 
 
-QUANTITIES = ("v0", "pk", "s", "r", "g", "d")
+QUANTITIES = ("v0", "v1", "pk", "s", "r", "g", "d")

@@ -247,3 +247,86 @@ def clocked_capture(folder, lib, level, kind, offset_ns, slews_ns, load_pf, step
                                compare='lt' if edge == 'fall' else 'gt')
     values = spice.parse(spice.run(deck, folder, f"clocked_{kind}"), ["before", "after", "d"], prefix="@@ ")
     return values["before"], values["after"], (values["d"] or None)
+
+
+REST_DECK = """\
+* {title}
+""" + HEADER + """\
+vck ck 0 pwl(0 0 {lead} 0 {end} {vdd})
+vdt dt 0 {data}
+vrs rs 0 {vdd}
+x0 {nodes} {cell}
+cl q 0 {load}
+.ic v(x0.{latch})={stored}
+.control
+save v(ck) v(q)
+tran {step} {stop} 0 {step}
+meas tran d trig v(ck) val={half} rise=1 targ v(q) val={half} {edge}=1
+echo "@@ d = $&d"
+.endc
+.end
+"""
+
+
+def rest_capture(folder, lib, level, rises, slew_ns, load_pf, step=1e-12):
+    """CLK to Q of dfrtp_1 from its operating point, as the delay arcs are measured: D at the new bit,
+    the other bit set on the slave latch node by an initial condition, CLK rising from rest."""
+    from frayguard.flop import storage_node
+    cell = cells.load_cell(lib, "dfrtp_1")
+    vdd = level.vdd
+    ramp = DERATE[lib] * slew_ns * 1e-9 / 0.6
+    nodes = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb", "CLK": "ck", "D": "dt", "RESET_B": "rs",
+             "Q": "q"}
+    deck = REST_DECK.format(title=f"CLK to Q of {cell.name} from rest", models=kit.MODELS,
+                            aged=netlists.AGED_MODELS, netlist=netlists.netlist_path(lib, cell.name), vdd=vdd,
+                            **level.params(), lead=LEAD, end=LEAD + ramp, data=vdd if rises else 0,
+                            nodes=" ".join(nodes[port] for port in cell.ports), cell=cell.name,
+                            load=load_pf * 1e-12, latch=storage_node(cell), stored=0 if rises else vdd,
+                            step=step, stop=LEAD + ramp + 3e-9, half=vdd / 2, edge="rise" if rises else "fall")
+    return spice.parse(spice.run(deck, folder, "rest"), ["d"], prefix="@@ ")["d"]
+
+
+CLOCKED_ENERGY_DECK = """\
+* {title}
+""" + HEADER + """\
+vck ck 0 pwl(0 0 0.775n 0 0.825n {vdd} 1.275n {vdd} 1.325n 0)
+vdt dt 0 pwl(0 {vdd} {begin} {vdd} {end} 0)
+vrs rs 0 {vdd}
+x0 {nodes} {cell}
+cl q 0 {load}
+.ic v(x0.{latch})=0
+.control
+save v(q) v(pw) v(pb) v(nb) i(vpw) i(vpb) i(vnb) v(dt)
+tran {step} {stop} 0 {step}
+let power = -(v(pw)*i(vpw) + v(pb)*i(vpb) + v(nb)*i(vnb))
+meas tran e integ power from={begin} to={stop}
+meas tran settled find power at={stop}
+meas tran held find v(q) at={stop}
+echo "@@ e = $&e"
+echo "@@ settled = $&settled"
+echo "@@ held = $&held"
+.endc
+.end
+"""
+
+
+def clocked_d_fall_energy(folder, lib, level, slew_ns, load_pf, window=20e-9, step=1e-12):
+    """Internal energy of D falling with CLK low and Q held at 1, in a deck written here: Q starts at 0,
+    a clock pulse (50% points at 0.8 and 1.3 ns, 50 ps ramps) writes the 1 with D high, and D's ramp
+    begins at 5 ns. The energy from all supplies over `window` from there, less the power at its end
+    over the window. Returns the energy (J) and Q at the end (V)."""
+    from frayguard.flop import storage_node
+    cell = cells.load_cell(lib, "dfrtp_1")
+    vdd = level.vdd
+    ramp = DERATE[lib] * slew_ns * 1e-9 / 0.6
+    begin = 5e-9
+    nodes = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb", "CLK": "ck", "D": "dt", "RESET_B": "rs",
+             "Q": "q"}
+    deck = CLOCKED_ENERGY_DECK.format(title=f"D falling with Q held at 1 in {cell.name}, clocked", models=kit.MODELS,
+                                      aged=netlists.AGED_MODELS, netlist=netlists.netlist_path(lib, cell.name),
+                                      vdd=vdd, **level.params(), begin=begin, end=begin + ramp,
+                                      nodes=" ".join(nodes[port] for port in cell.ports), cell=cell.name,
+                                      load=load_pf * 1e-12, latch=storage_node(cell), step=step,
+                                      stop=begin + window)
+    values = spice.parse(spice.run(deck, folder, "energy"), ["e", "settled", "held"], prefix="@@ ")
+    return values["e"] - values["settled"] * window, values["held"]

@@ -125,6 +125,55 @@ def test_removal_peak_at_threshold(peak, passed):
     assert constraintcheck.removal_outcome(TIMES, bump, WATCH, STROBE, "case").passed is passed
 
 
+@pytest.mark.parametrize("peak_at,passed", [(0.99e-9, True), (1.01e-9, False)])
+def test_removal_looks_only_from_the_case_start(peak_at, passed):
+    """Q's peak of the history (it starts at the other bit) is not a removal failure; one just after the
+    case's edges begin is."""
+    bump = np.interp(TIMES, [0, peak_at - 0.01e-9, peak_at, peak_at + 0.01e-9, 4e-9], [0, 0, VDD, 0, 0])
+    assert constraintcheck.removal_outcome(TIMES, bump, WATCH, STROBE, "case", begin=1e-9).passed is passed
+
+
+def test_capture_is_timed_from_the_first_trigger_edge_after_the_case_start():
+    """The history's clock rise at 0.25 ns is passed over; the capturing rise at 0.75 ns starts the delay."""
+    pulse = np.interp(TIMES, [0, 0.2e-9, 0.3e-9, 0.35e-9, 0.45e-9, 0.5e-9, 1e-9, 4e-9],
+                      [0, 0, VDD, VDD, 0, 0, VDD, VDD])
+    outcome = constraintcheck.step_outcome(TIMES, pulse, output(CLOCK_AT + REFERENCE), WATCH, STROBE, REFERENCE,
+                                           "case", begin=0.5e-9)
+    assert outcome.delay == pytest.approx(REFERENCE, abs=2e-12) and outcome.passed
+    early = constraintcheck.step_outcome(TIMES, pulse, output(CLOCK_AT + REFERENCE), WATCH, STROBE, REFERENCE,
+                                         "case")
+    assert early.delay > 1.5 * REFERENCE and not early.passed
+
+
+HISTORY_CASES = [("setup_rising", "fall_constraint", {}, [("ck", True), ("ck", False)], 1),
+                 ("hold_rising", "fall_constraint", {}, [("ck", True), ("ck", False), ("dt", True)], 0),
+                 ("hold_rising", "rise_constraint", {}, [("ck", True), ("ck", False), ("dt", False)], 1),
+                 ("recovery_rising", "rise_constraint", {}, [("ck", True), ("ck", False), ("dt", True), ("rs", False)], 0),
+                 ("min_pulse_width", "fall_constraint", {"D": 1}, [("ck", True), ("dt", True)], 0)]
+
+
+@pytest.mark.parametrize("timing_type,table,state,expected,bit", HISTORY_CASES,
+                         ids=[f"{item[0]}-{item[1]}" for item in HISTORY_CASES])
+def test_history_clocks_the_bit_in_and_brings_each_source_to_its_start(timing_type, table, state, expected, bit):
+    thresholds = Thresholds.of("hd")
+    pin = {"setup_rising": "D", "hold_rising": "D", "recovery_rising": "RESET_B"}.get(timing_type, "CLK")
+    point = constraintcheck.Point("hd", FRESH, pin, "CLK", timing_type, table, (0.5, 0.3), 0.2)
+    run = constraintcheck.stimulus(point, state, 0.2e-9, thresholds)
+    assert [(edge.source, edge.rises) for edge in run.history] == expected and run.bit == bit
+    assert run.rest_level("ck") == 0 and run.rest_level("dt") == bit and run.rest_level("rs") == 1
+    ramps = {"ck": thresholds.ramp(0.5e-9), "dt": thresholds.ramp(0.3e-9), "rs": thresholds.ramp(0.3e-9)}
+    assert [edge.ramp for edge in run.history] == pytest.approx([ramps[edge.source] for edge in run.history])
+    gaps = [after.begin - before.end for before, after in zip(run.history, run.history[1:])]
+    gaps.append(min(edge.begin for edge in run.edges) - run.history[-1].end)
+    assert gaps == pytest.approx([constraintcheck.QUIET] * len(run.history), abs=1e-18)
+    assert run.history[0].begin + run.shift == pytest.approx(constraintcheck.LEAD)
+    for source in ("ck", "dt", "rs"):
+        values = [float(word) for word in run.points(source, VDD).split()]
+        times, levels = values[0::2], values[1::2]
+        assert times == sorted(times) and levels[0] == run.rest_level(source) * VDD
+        assert np.interp(run.begin, times, levels) == pytest.approx(run.start_level(source) * VDD)
+
+
 def test_removal_ignores_the_output_after_the_strobe():
     late = np.interp(TIMES, [0, 3.2e-9, 3.3e-9, 4e-9], [0, 0, VDD, VDD])
     assert constraintcheck.removal_outcome(TIMES, late, WATCH, STROBE, "case").passed
@@ -149,10 +198,24 @@ def test_one_state_failing_at_the_value_fails(at_value):
 
 # START AND REFERENCE
 
-def test_wrong_start_level_fails():
-    with pytest.raises(constraintcheck.CheckError, match="not the stored bit 0"):
-        constraintcheck.check_start(np.full(5, 0.05 * VDD), 0, VDD, "case")
-    constraintcheck.check_start(np.full(5, 0.01 * VDD), 0, VDD, "case")
+def started(rest, written):
+    """Q at `rest` (share of VDD) up to 1 ns, then at `written` from 2 ns, over 0 to 4 ns."""
+    return np.interp(TIMES, [0.0, 1e-9, 2e-9, 4e-9], [rest * VDD, rest * VDD, written * VDD, written * VDD])
+
+
+@pytest.mark.parametrize("rest,written,message", [
+    (0.99, 0.05, "not the stored bit 0"), (0.05, 0.01, "not the bit 1 it starts from"),
+    (1.0, 0.021, "not the stored bit 0"), (0.979, 0.0, "not the bit 1 it starts from")])
+def test_wrong_start_level_fails(rest, written, message):
+    """Q must start at the other bit and hold the stored bit, written by the history, when the edges begin."""
+    with pytest.raises(constraintcheck.CheckError, match=message):
+        constraintcheck.check_start(TIMES, started(rest, written), 0, 3e-9, VDD, "case")
+
+
+@pytest.mark.parametrize("rest,written", [(0.99, 0.01), (0.981, 0.019)])
+def test_start_levels_within_two_percent_pass(rest, written):
+    constraintcheck.check_start(TIMES, started(rest, written), 0, 3e-9, VDD, "case")
+    constraintcheck.check_start(TIMES, started(1 - rest, 1 - written), 1, 3e-9, VDD, "case")
 
 
 def test_reference_that_never_arrives_fails():
@@ -171,9 +234,12 @@ def test_runt_pulse_peaks_where_its_ramps_meet():
     ramp = thresholds.ramp(0.5e-9)
     values = [float(word) for word in run.points("ck", VDD).split()]
     times, levels = values[0::2], values[1::2]
-    assert max(levels) == pytest.approx(VDD * (0.5 + 0.5e-9 / (2 * ramp)))
-    assert times[levels.index(max(levels))] == pytest.approx(run.shift + 0.25e-9)
-    assert run.master is False and run.bit == 0 and run.start_level("dt") == 1
+    # after the history's whole clock pulse
+    after = [(time, level) for time, level in zip(times, levels) if time >= run.begin - 1e-15]
+    peak = max(level for _time, level in after)
+    assert peak == pytest.approx(VDD * (0.5 + 0.5e-9 / (2 * ramp)))
+    assert next(time for time, level in after if level == peak) == pytest.approx(run.shift + 0.25e-9)
+    assert run.bit == 0 and run.start_level("dt") == 1 and run.rest_level("dt") == 0
 
 
 # WAVEFORM FILE
@@ -253,12 +319,13 @@ def test_deck_groups_runs_by_initial_state():
     runs = list(dict.fromkeys(run for case in found for run in (case.reference, case.at_value, case.short)))
     level = corners.fixed("hd")[0]
     decks = constraintcheck.decks(cell, [(level, load, runs)])
-    assert [deck.name for deck in decks] == ["q0", "q0_master", "q1", "q1_master"]
+    assert [deck.name for deck in decks] == ["q0", "q1"]
     assert sum(len(deck.tags) for deck in decks) == len(runs)
-    text = decks[1].text
-    assert "\n.ic v(x0." in text and text.count("v(x0.") == 2
+    text = decks[0].text
+    # the slave latch alone, at the other bit: the clock is low at rest
+    assert "\n.ic v(x0.a_1108_47#)={vdd}\n" in text and text.count("v(x0.") == 1
     assert "x0 ck dt rs 0 nb pb pw q sky130_fd_sc_hd__dfrtp_1" in text
-    assert "alter cl = 5.000000e-16" in text and "wrdata q0_master_c0_0.data v(ck) v(dt) v(rs) v(q)" in text
+    assert "alter cl = 5.000000e-16" in text and "wrdata q0_c0_0.data v(ck) v(dt) v(rs) v(q)" in text
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
@@ -339,7 +406,9 @@ def test_reset_release_sits_the_offset_from_the_clock_edge(timing_type, sign):
     crossings = {}
     for source in ("ck", "rs"):
         values = [float(word) for word in run.points(source, VDD).split()]
-        crossings[source] = constraintcheck.crossing(np.array(values[0::2]), values[1::2], level, True)
+        # the first rise after the history
+        crossings[source] = constraintcheck.crossing(np.array(values[0::2]), values[1::2], level, True,
+                                                     after=run.begin)
     assert crossings["rs"] - crossings["ck"] == pytest.approx(sign * 0.3e-9, abs=1e-15)
 
 

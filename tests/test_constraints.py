@@ -12,7 +12,7 @@ HALF = 0.5
 
 
 def step(strobe, delay=0.3e-9, crossed=1, triggered=1, peak=VDD):
-    return {"s": strobe, "d": delay, "r": crossed, "g": triggered, "pk": peak, "v0": 0.0}
+    return {"s": strobe, "d": delay, "r": crossed, "g": triggered, "pk": peak, "v0": VDD, "v1": 0.0}
 
 
 # CLASSIFIER
@@ -61,15 +61,15 @@ def measured_text(tag, **values):
 
 
 def test_strobe_lines_read():
-    text = measured_text("b0_1_0_0", v0=0, pk=1.8, s=1.79, r=1, g=1, d=3.1e-10)
+    text = measured_text("b0_1_0_0", v0=1.8, v1=0, pk=1.8, s=1.79, r=1, g=1, d=3.1e-10)
     found = constraints.ConstraintJob.read(None, Session(text), [], ["b0_1_0_0"])
     assert found["b0_1_0_0"]["s"] == pytest.approx(1.79)
 
 
 @pytest.mark.parametrize("text", [
-    measured_text("b0_1_0_0", v0=0, pk=1.8, r=1, g=1, d=3.1e-10),
-    measured_text("b0_1_0_0", v0=0, pk=1.8, s="1.7x9", r=1, g=1, d=3.1e-10),
-    measured_text("b0_1_0_0", v0=0, pk=1.8, s=1.79, r=1, g=1, d=3.1e-10).replace("@@ b0_1_0_0_s = 1.79",
+    measured_text("b0_1_0_0", v0=1.8, v1=0, pk=1.8, r=1, g=1, d=3.1e-10),
+    measured_text("b0_1_0_0", v0=1.8, v1=0, pk=1.8, s="1.7x9", r=1, g=1, d=3.1e-10),
+    measured_text("b0_1_0_0", v0=1.8, v1=0, pk=1.8, s=1.79, r=1, g=1, d=3.1e-10).replace("@@ b0_1_0_0_s = 1.79",
                                                                                   "@@ b0_1_0_0_s"),
 ])
 def test_missing_or_garbled_strobe_line_fails(text):
@@ -107,7 +107,7 @@ def setup_job(tmp_path):
 
 def test_missing_reference_is_an_error(tmp_path):
     job, fresh = setup_job(tmp_path)
-    never = {"v0": 0.0, "pk": 0.0, "s": 0.0, "r": 0, "g": 1, "d": 0}
+    never = {"v0": VDD, "v1": 0.0, "pk": 0.0, "s": 0.0, "r": 0, "g": 1, "d": 0}
     with pytest.raises(spice.MeasureError, match="reference run"):
         job.measure(Flop(fresh, lambda tag: never))
 
@@ -119,9 +119,9 @@ def test_job_finds_the_limit_of_a_stand_in_flop(tmp_path):
 
     def answer(tag):
         if tag.startswith("r"):
-            return {"v0": 0.0, "pk": VDD, "s": VDD, "r": 1, "g": 1, "d": 0.3e-9}
+            return {"v0": VDD, "v1": 0.0, "pk": VDD, "s": VDD, "r": 1, "g": 1, "d": 0.3e-9}
         captured = offsets[tag] >= 0.120
-        return {"v0": 0.0, "pk": VDD if captured else 0.0, "s": VDD if captured else 0.0, "r": int(captured),
+        return {"v0": VDD, "v1": 0.0, "pk": VDD if captured else 0.0, "s": VDD if captured else 0.0, "r": int(captured),
                 "g": 1, "d": 0.309e-9}
 
     original = job.transient
@@ -302,19 +302,100 @@ def test_runt_pulse_is_clipped_where_its_ramps_meet():
     assert times[levels.index(max(levels))] == pytest.approx(1.2e-9)
 
 
+# HISTORY
+
+def all_cases(cell):
+    return [(constraint, case) for constraint in cell.constraints
+            for case in constraints.cases(constraint, cell.flop)]
+
+
+def case_id(item):
+    constraint, case = item
+    return f"{constraint.name}-{case.table}-" + "".join(f"{name}{level}" for name, level in case.static.items())
+
+
+HD_CASES = all_cases(cells.load_cell("hd", "dfrtp_1"))
+
+
+@pytest.mark.parametrize("item", HD_CASES, ids=[case_id(item) for item in HD_CASES])
+@pytest.mark.parametrize("offset", [0.3e-9, -0.2e-9, None], ids=["ahead", "behind", "reference"])
+def test_history_writes_the_stored_bit_before_the_case(item, offset):
+    """From rest (CLK low, D at the stored bit, RESET_B high) a clock rise writes the bit; then CLK
+    falls where the case starts it low, D moves to its start level and RESET_B is asserted where the
+    case starts it so, one HISTORY_GAP apart, the last HISTORY_GAP before the case's first edge."""
+    _constraint, case = item
+    related, constrained = (0.8e-9, 0.5e-9), (0.5e-9, 0.3e-9)
+    if case.kind == "pulse" and offset is not None and offset < 0:
+        offset = -offset
+    edges = constraints.stimulus(case, offset, related, constrained)
+    levels = constraints.start_levels(case, edges)
+    rest, past = constraints.history(case, edges, related, constrained, 1)
+    assert rest == {"ck": 0, "dt": case.before, "rs": 1}
+    expected = [("ck", True)] + ([("ck", False)] if levels["ck"] == 0 else [])
+    expected += [(source, levels[source] == 1) for source in ("dt", "rs") if levels[source] != rest[source]]
+    assert [(edge.source, edge.rises) for edge in past] == expected
+    assert [edge.ramp for edge in past] == [related[0] if edge.source == "ck" else constrained[0] for edge in past]
+    ends = [edge.middle + edge.ramp / 2 for edge in past]
+    begins = [edge.middle - edge.ramp / 2 for edge in past] + [min(edge.middle - edge.ramp / 2 for edge in edges)]
+    assert [begin - end for end, begin in zip(ends, begins[1:])] == pytest.approx([constraints.HISTORY_GAP] * len(past),
+                                                                                 abs=1e-18)
+
+
+def test_history_lines_read_every_figure_after_it(tmp_path):
+    """Q is read at rest and where the case's edges begin; the strobe's peak, the capture and the
+    trigger's swing are read only from there on."""
+    job, _fresh = setup_job(tmp_path)
+    lines = job.transient("b0_1_0_0", (0.5, 0.5), 0.2e-9, VDD, 0.4e-9)
+    start = float(next(line for line in lines if line.startswith("meas tran b0_1_0_0_v1 find v(q) at=")).split("=")[-1])
+    times = [float(value) for value in next(line for line in lines if line.startswith("alter @vdt[pwl]"))
+             .split("= [", 1)[1].rstrip(" ]").split()[0::2]]
+    ramp = job.thresholds.ramp(0.5e-9)
+    # D rises 0.2 ns before the capturing edge, the case's first edge
+    assert min(time for time in times if time > start - 1e-15) == pytest.approx(start, abs=1e-15)
+    assert f"meas tran b0_1_0_0_pk max v(q) from={start:.6e} " in "\n".join(lines)
+    assert f"meas tran b0_1_0_0_low min v(ck) from={start:.6e} " in "\n".join(lines)
+    assert any(line.startswith("meas tran b0_1_0_0_d trig v(ck) ") and line.count(f"td={start:.6e}") == 2
+               for line in lines)
+    clock = [float(value) for value in next(line for line in lines if line.startswith("alter @vck[pwl]"))
+             .split("= [", 1)[1].rstrip(" ]").split()]
+    # the history's clock pulse, then the capturing rise
+    assert [level for level in clock[1::2]][:5] == [0.0, 0.0, VDD, VDD, 0.0]
+    assert clock[4] - clock[2] == pytest.approx(ramp) and clock[6] - clock[4] == pytest.approx(constraints.HISTORY_GAP)
+
+
+@pytest.mark.parametrize("v0,v1,message", [
+    (VDD * 0.979, 0.0, "at rest"), (VDD, VDD * 0.021, "after the history"),
+    (VDD * 0.0, 0.0, "at rest"), (VDD, VDD, "after the history")])
+def test_start_just_off_either_bit_fails(tmp_path, v0, v1, message):
+    job, _fresh = setup_job(tmp_path)
+    with pytest.raises(spice.MeasureError, match=message):
+        job.check_start({"v0": v0, "v1": v1}, VDD, "case")
+
+
+def test_start_within_two_percent_passes(tmp_path):
+    job, _fresh = setup_job(tmp_path)
+    job.check_start({"v0": VDD * 0.981, "v1": VDD * 0.019}, VDD, "case")
+
+
+def test_history_that_misses_the_start_level_is_refused():
+    past = [constraints.Edge("dt", -2e-9, True, 0.5e-9, 0.3e-9)]
+    with pytest.raises(ValueError, match="not at the case's start level"):
+        constraints.source_points([constraints.Edge("dt", 0.0, True, 0.5e-9, 0.3e-9)], 0, VDD, 3e-9, past, 0)
+
+
 # SECOND SIMULATION
 
 SWEEP_DECK = "* setup sweep of {cell}\n" + direct.HEADER + """\
-vck ck 0 pwl(0 0 {clock_start} 0 {clock_end} {vdd})
+vck ck 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.3n {vdd} 1.35n 0 {clock_start} 0 {clock_end} {vdd})
 vdt dt 0 pwl(0 0 {data_start} 0 {data_end} {vdd})
 vrs rs 0 {vdd}
 x0 ck dt rs 0 nb pb pw q {cell}
 cl q 0 0.5f
-.ic v(x0.{node})=0
+.ic v(x0.{node})={vdd}
 .control
 save v(ck) v(q)
 tran 0.05p {stop} 0 2p
-meas tran d trig v(ck) val={half} rise=1 targ v(q) val={half} rise=1
+meas tran d trig v(ck) val={half} rise=2 targ v(q) val={half} rise=1 td=2n
 echo "@@ d = $&d"
 .endc
 .end
@@ -322,8 +403,9 @@ echo "@@ d = $&d"
 
 
 def swept_delay(folder, cell, node, offset, ramp):
-    """CLK to Q of one D-to-CLK offset (s), D rising, the 50% points of both edges 2 ns in."""
-    clock = 2e-9
+    """CLK to Q of one D-to-CLK offset (s), D rising, the capturing edge's 50% point 4 ns in. Q starts at
+    1 and a clock pulse with 50 ps ramps from 0.3 to 1.35 ns writes the 0 that D's rise replaces."""
+    clock = 4e-9
     data = clock - offset
     text = SWEEP_DECK.format(cell=cell.name, node=node, vdd=VDD, half=VDD / 2, models=kit.MODELS,
                              aged=netlists.AGED_MODELS, netlist=netlists.netlist_path("hd", cell.name),
@@ -349,7 +431,7 @@ def test_one_setup_value_against_a_separate_sweep_of_five_offsets(tmp_path):
     from frayguard.flop import storage_node
     node = storage_node(cell)
     ramp = job.thresholds.ramp(0.5e-9)
-    reference = swept_delay(tmp_path / "reference", cell, node, 2e-9 - ramp, ramp)
+    reference = swept_delay(tmp_path / "reference", cell, node, 2e-9, ramp)
     assert reference == pytest.approx(result["references"][0] * 1e-9, rel=0.01)
 
     offsets = value + np.array([-20e-12, -5e-12, 0.0, 5e-12, 20e-12])

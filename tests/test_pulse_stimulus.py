@@ -2,7 +2,7 @@ import pytest
 
 from frayguard import cells, constraints, corners, netlists
 from frayguard.cells import Constraint
-from frayguard.flop import master_node, storage_node
+from frayguard.flop import storage_node
 
 VDD = 1.8
 SLEW = 0.5               # ns, both slews of the one point
@@ -135,47 +135,72 @@ def test_reference_transients(cell, tmp_path):
 PULSE_SOURCE = {"CLK": "ck", "RESET_B": "rs"}
 
 
+def case_start(lines, tag):
+    """Time at which the case's own edges begin: where Q is read for the stored bit."""
+    line = next(line for line in lines if line.startswith(f"meas tran {tag}_v1 find v(q) at="))
+    return float(line.rsplit("=", 1)[1])
+
+
+def history_moves(pin, table, static):
+    """Each source's moves before the case's edges: a clock rise writes the bit (D at the bit, which is
+    1 - D's level in a clock pulse case and 1 in a clear pulse case), then CLK falls where the case
+    starts it low and D moves to its level."""
+    if pin == "CLK":
+        clock = ["up", "down"] if table == "rise_constraint" else ["up"]
+        return {"ck": clock, "dt": ["up" if static["dt"] else "down"], "rs": []}
+    return {"ck": ["up"] + (["down"] if static["ck"] == 0 else []), "dt": [] if static["dt"] else ["down"], "rs": []}
+
+
 @pytest.mark.parametrize("pin,table,static", PULSES)
 @pytest.mark.parametrize("offset", [OFFSET, None], ids=["step", "reference"])
 def test_pulse_lines_carry_the_pulse_shape(cell, pin, table, static, offset, tmp_path):
-    """The moving source's PWL starts at its rest level and swings one way and back, or once for a
-    reference of one edge; every other source holds its level."""
+    """After the history, the moving source swings one way and back, or once for a reference of one
+    edge, and every other source holds its level; before it, each source makes the history's moves
+    from rest (CLK low, RESET_B high)."""
     job = job_of(cell, pin, table, static, tmp_path)
     reference = None if offset is None else 0.4e-9    # s, CLK to Q
     tag = "r0_0" if offset is None else "b0_1_0_0"
     lines = job.transient(tag, POINT, offset, VDD, reference)
+    start = case_start(lines, tag)
     source = PULSE_SOURCE[pin]
     high = table == "rise_constraint"
-    times, levels = pwl(lines, source)
-    assert times == sorted(times)
-    assert levels[0] == (0.0 if high else VDD)
-    single = offset is None and not (pin == "CLK" and table == "fall_constraint")
-    if single:
-        assert moves(levels) == (["up"] if high else ["down"])
-    else:
-        assert moves(levels) == (["up", "down"] if high else ["down", "up"])
-        assert levels[-1] == levels[0]
-    for other in ("ck", "dt", "rs"):
-        if other != source:
-            held = static[other] * VDD
-            assert pwl(lines, other) == ([0.0, 1.0], [held, held])
+    expected = history_moves(pin, table, static)
+    for name in ("ck", "dt", "rs"):
+        times, levels = pwl(lines, name)
+        assert times == sorted(times)
+        rest = {"ck": 0, "rs": 1, "dt": 1 - static["dt"] if pin == "CLK" else 1}[name]
+        assert levels[0] == rest * VDD
+        # the start is printed to 7 digits
+        earlier = [level for time, level in zip(times, levels) if time <= start + 1e-15]
+        assert moves(earlier) == expected[name], name
+        later = [level for time, level in zip(times, levels) if time >= start - 1e-15] or levels[-1:]
+        if name != source:
+            assert moves(later) == [] and later[0] == static[name] * VDD
+            continue
+        assert later[0] == (0.0 if high else VDD)
+        single = offset is None and not (pin == "CLK" and table == "fall_constraint")
+        if single:
+            assert moves(later) == (["up"] if high else ["down"])
+        else:
+            assert moves(later) == (["up", "down"] if high else ["down", "up"])
+            assert later[-1] == later[0]
     rises = source == "ck"
     measure = next(line for line in lines if line.startswith(f"meas tran {tag}_d "))
-    assert measure.startswith(f"meas tran {tag}_d trig v({source}) val={VDD / 2:g} {'rise' if rises else 'fall'}=1 ")
+    assert measure.startswith(f"meas tran {tag}_d trig v({source}) val={VDD / 2:g} {'rise' if rises else 'fall'}=1 "
+                              f"td={start:.6e} ")
     assert any(line.startswith("tran ") for line in lines)
 
 
 # DECK
 
 @pytest.mark.parametrize("pin,table,static", PULSES)
-def test_pulse_deck_starts_from_its_stored_bit(cell, pin, table, static, tmp_path):
-    """The deck's initial condition sets the case's first bit, in the master too where the clock starts high."""
+def test_pulse_deck_starts_from_the_other_bit(cell, pin, table, static, tmp_path):
+    """The deck's initial condition sets the other bit in the slave latch alone (the clock is low at
+    rest), so that the history's clock rise writes the case's first bit."""
     job = job_of(cell, pin, table, static, tmp_path)
     deck = job.deck()
-    bit = "{vdd}" if job.case.before else "0"
-    clock_high = table == "fall_constraint" if pin == "CLK" else static["ck"] == 1
-    nodes = [storage_node(cell)] + ([master_node(cell)] if clock_high else [])
-    expected = ".ic " + " ".join(f"v(x0.{node})={bit}" for node in nodes)
+    other = "0" if job.case.before else "{vdd}"
+    expected = f".ic v(x0.{storage_node(cell)})={other}"
     assert [line for line in deck.splitlines() if line.startswith(".ic ")] == [expected]
     assert job.case.before == (1 - static["dt"] if pin == "CLK" else 1)
 

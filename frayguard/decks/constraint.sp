@@ -25,7 +25,7 @@ vnb nb 0 {vbn}
 x0 %{nodes} %{cell}
 cl q 0 %{load}
 
-* STORED BIT AT THE START OF EVERY TRANSIENT
+* THE OTHER BIT AT REST, OVERWRITTEN BY THE HISTORY'S CLOCK EDGE IN EVERY TRANSIENT
 %{initial}
 
 .end

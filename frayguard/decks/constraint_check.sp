@@ -1,4 +1,4 @@
-* constraint check of %{cell}, stored bit %{bit} at the start%{master}
+* constraint check of %{cell}, Q at %{other} at rest, the stored bit %{bit} written by the history's clock edge
 .lib "%{models}" tt
 .include "%{aged}"
 .include "%{netlist}"
@@ -25,7 +25,7 @@ vnb nb 0 {vbn}
 x0 %{nodes} %{cell}
 cl q 0 %{load}
 
-* STORED BIT
+* THE OTHER BIT AT REST
 %{initial}
 
 .control

@@ -10,39 +10,39 @@ the value Liberty interpolates there, on the final axes.
 
 | cell | constraint | grid | passes | table | corner | worst centre (ps) | (%) | measured there (ns) | status |
 |---|---|---|---|---|---|---|---|---|---|
-| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | rise_constraint | tt_025C_1v80 | -6.01 | -1.83 | 0.3275 | within 5% or 2 ps |
-| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | fall_constraint | tt_025C_1v80 | +4.55 | +1.66 | 0.2747 | within 5% or 2 ps |
-| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | rise_constraint | tt_025C_1v80_nbti25 | -4.98 | -1.47 | 0.3398 | within 5% or 2 ps |
-| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | fall_constraint | tt_025C_1v80_nbti25 | +5.41 | +1.27 | 0.4242 | within 5% or 2 ps |
-| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | rise_constraint | tt_025C_1v80_nbti30 | -4.32 | -1.25 | 0.3444 | within 5% or 2 ps |
-| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | fall_constraint | tt_025C_1v80_nbti30 | +5.79 | +1.22 | 0.4770 | within 5% or 2 ps |
-| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | rise_constraint | tt_025C_1v80_pbti10 | +3.05 | +1.65 | 0.1847 | within 5% or 2 ps |
-| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | fall_constraint | tt_025C_1v80_pbti10 | +4.18 | +1.44 | 0.2900 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80 | +1.53 | +2.94 | 0.0522 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80 | +1.02 | +3.12 | 0.0328 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80_nbti25 | +1.41 | +1.47 | 0.0959 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80_nbti25 | +1.14 | +2.05 | 0.0556 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80_nbti30 | +1.35 | +1.18 | 0.1142 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80_nbti30 | +1.24 | +1.42 | 0.0869 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80_pbti10 | +1.43 | +2.69 | 0.0531 | within 5% or 2 ps |
-| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80_pbti10 | +0.79 | +2.32 | 0.0341 | within 5% or 2 ps |
-| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80 | -0.62 | -1.48 | -0.0422 | within 5% or 2 ps |
-| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80 | -0.82 | -4.90 | 0.0167 | within 5% or 2 ps |
-| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti25 | +0.75 | +1.41 | -0.0531 | within 5% or 2 ps |
-| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti25 | -1.16 | -7.14 | -0.0162 | within 5% or 2 ps |
-| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti30 | +0.75 | +1.40 | -0.0534 | within 5% or 2 ps |
-| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti30 | -1.30 | -4.89 | -0.0267 | within 5% or 2 ps |
-| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_pbti10 | +0.69 | +1.47 | -0.0472 | within 5% or 2 ps |
-| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_pbti10 | +0.81 | +2.80 | -0.0288 | within 5% or 2 ps |
-| dfrtp_1 | RESET_B recovery_rising CLK | 10 x 9 | 3 | rise_constraint | tt_025C_1v80 | +0.97 | +2.44 | -0.0397 | within 5% or 2 ps |
-| dfrtp_1 | RESET_B recovery_rising CLK | 10 x 9 | 3 | rise_constraint | tt_025C_1v80_nbti25 | -2.88 | -0.95 | -0.3024 | within 5% or 2 ps |
-| dfrtp_1 | RESET_B recovery_rising CLK | 10 x 9 | 3 | rise_constraint | tt_025C_1v80_nbti30 | -3.35 | -0.93 | -0.3591 | within 5% or 2 ps |
-| dfrtp_1 | RESET_B recovery_rising CLK | 10 x 9 | 3 | rise_constraint | tt_025C_1v80_pbti10 | +1.67 | +2.32 | -0.0720 | within 5% or 2 ps |
-| dfrtp_1 | RESET_B removal_rising CLK | 6 x 5 | 2 | rise_constraint | tt_025C_1v80 | +7.53 | +2.25 | 0.3340 | within 5% or 2 ps |
-| dfrtp_1 | RESET_B removal_rising CLK | 6 x 5 | 2 | rise_constraint | tt_025C_1v80_nbti25 | +9.93 | +2.05 | 0.4842 | within 5% or 2 ps |
-| dfrtp_1 | RESET_B removal_rising CLK | 6 x 5 | 2 | rise_constraint | tt_025C_1v80_nbti30 | +10.56 | +1.98 | 0.5346 | within 5% or 2 ps |
-| dfrtp_1 | RESET_B removal_rising CLK | 6 x 5 | 2 | rise_constraint | tt_025C_1v80_pbti10 | +8.06 | +2.33 | 0.3458 | within 5% or 2 ps |
-| dfrtp_1 | RESET_B min_pulse_width RESET_B | 5 | 2 | fall_constraint | tt_025C_1v80 | -17.19 | -2.07 | 0.8308 | within 5% or 2 ps |
-| dfrtp_1 | RESET_B min_pulse_width RESET_B | 5 | 2 | fall_constraint | tt_025C_1v80_nbti25 | +8.35 | +1.46 | 0.5732 | within 5% or 2 ps |
-| dfrtp_1 | RESET_B min_pulse_width RESET_B | 5 | 2 | fall_constraint | tt_025C_1v80_nbti30 | +9.09 | +1.41 | 0.6456 | within 5% or 2 ps |
-| dfrtp_1 | RESET_B min_pulse_width RESET_B | 5 | 2 | fall_constraint | tt_025C_1v80_pbti10 | -17.81 | -2.15 | 0.8292 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | rise_constraint | tt_025C_1v80 | -5.97 | -1.82 | 0.3275 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | fall_constraint | tt_025C_1v80 | +4.57 | +1.67 | 0.2729 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | rise_constraint | tt_025C_1v80_nbti25 | -4.88 | -1.43 | 0.3401 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | fall_constraint | tt_025C_1v80_nbti25 | +5.39 | +1.28 | 0.4216 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | rise_constraint | tt_025C_1v80_nbti30 | -4.14 | -1.20 | 0.3448 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | fall_constraint | tt_025C_1v80_nbti30 | +5.83 | +1.23 | 0.4739 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | rise_constraint | tt_025C_1v80_pbti10 | -6.25 | -1.56 | 0.4003 | within 5% or 2 ps |
+| dfrtp_1 | CLK min_pulse_width CLK | 6 | 2 | fall_constraint | tt_025C_1v80_pbti10 | +4.26 | +1.48 | 0.2873 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80 | +1.54 | +3.01 | 0.0512 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80 | +0.82 | +4.15 | -0.0198 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80_nbti25 | +1.42 | +1.54 | 0.0919 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80_nbti25 | +2.82 | +1.43 | 0.1979 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80_nbti30 | +1.32 | +1.21 | 0.1088 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80_nbti30 | +3.08 | +1.35 | 0.2281 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | rise_constraint | tt_025C_1v80_pbti10 | +1.40 | +2.70 | 0.0519 | within 5% or 2 ps |
+| dfrtp_1 | D setup_rising CLK | 13 x 9 | 3 | fall_constraint | tt_025C_1v80_pbti10 | +2.30 | +2.00 | 0.1155 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80 | +0.64 | +2.23 | -0.0285 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80 | -0.87 | -3.35 | 0.0259 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti25 | +0.75 | +1.45 | -0.0520 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti25 | -1.32 | -3.09 | -0.0426 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_nbti30 | +0.73 | +1.40 | -0.0520 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_nbti30 | -1.22 | -8.55 | -0.0143 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | rise_constraint | tt_025C_1v80_pbti10 | +0.70 | +1.52 | -0.0462 | within 5% or 2 ps |
+| dfrtp_1 | D hold_rising CLK | 13 x 10 | 3 | fall_constraint | tt_025C_1v80_pbti10 | +0.93 | +5.71 | -0.0163 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B recovery_rising CLK | 10 x 9 | 3 | rise_constraint | tt_025C_1v80 | +1.86 | +2.21 | -0.0841 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B recovery_rising CLK | 10 x 9 | 3 | rise_constraint | tt_025C_1v80_nbti25 | -3.96 | -1.27 | -0.3126 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B recovery_rising CLK | 10 x 9 | 3 | rise_constraint | tt_025C_1v80_nbti30 | -4.32 | -1.25 | -0.3441 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B recovery_rising CLK | 10 x 9 | 3 | rise_constraint | tt_025C_1v80_pbti10 | +1.97 | +2.45 | -0.0805 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B removal_rising CLK | 5 x 6 | 2 | rise_constraint | tt_025C_1v80 | +6.36 | +1.91 | 0.3328 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B removal_rising CLK | 5 x 6 | 2 | rise_constraint | tt_025C_1v80_nbti25 | +8.89 | +1.82 | 0.4888 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B removal_rising CLK | 5 x 6 | 2 | rise_constraint | tt_025C_1v80_nbti30 | +9.63 | +1.78 | 0.5415 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B removal_rising CLK | 5 x 6 | 2 | rise_constraint | tt_025C_1v80_pbti10 | +6.64 | +1.92 | 0.3461 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B min_pulse_width RESET_B | 5 | 2 | fall_constraint | tt_025C_1v80 | -16.72 | -2.06 | 0.8129 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B min_pulse_width RESET_B | 5 | 2 | fall_constraint | tt_025C_1v80_nbti25 | +8.06 | +1.45 | 0.5567 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B min_pulse_width RESET_B | 5 | 2 | fall_constraint | tt_025C_1v80_nbti30 | +8.87 | +1.42 | 0.6263 | within 5% or 2 ps |
+| dfrtp_1 | RESET_B min_pulse_width RESET_B | 5 | 2 | fall_constraint | tt_025C_1v80_pbti10 | -17.34 | -2.14 | 0.8111 | within 5% or 2 ps |

@@ -1,6 +1,6 @@
 # Constraint check
 
-Written by `python -m frayguard check-constraints --lib hd --lib hdll --report reports/constraint_check.md` in 67 s.
+Written by `python -m frayguard check-constraints --lib hd --lib hdll --report reports/constraint_check.md` in 89 s.
 
 We check the written constraints of dfrtp_1 with ngspice runs of our own, which share no stimulus, search or classification code with the characteriser. Each table is read at its middle grid point (index n // 2 of an axis of n points) and at the centre of the grid cell just below it (the midpoints of the intervals from index n // 2 - 1 to n // 2). The flop is run in every side state at the middle point's written value and 10% short of it (value - 0.1 x |value|), and at the centre about Liberty's value there. Every run is judged in numpy from its waveform.
 
@@ -17,155 +17,155 @@ The point gives the slews of the related and the constrained pin. The worst push
 
 | library | corner | table | point (ns) | written (ns) | at value | 10% short | worst push-out |
 |---|---|---|---|---|---|---|---|
-| hd | tt_025C_1v80 | D setup_rising rise_constraint | (0.3775, 0.5) | 0.1141 | pass | fails (push-out +20.4%, 1.800 V at the strobe) | +9.9% |
-| hd | tt_025C_1v80 | D setup_rising fall_constraint | (0.3775, 0.5) | 0.2253 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
-| hd | tt_025C_1v80 | D hold_rising rise_constraint | (0.5, 0.3775) | -0.0617 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.8% |
-| hd | tt_025C_1v80 | D hold_rising fall_constraint | (0.5, 0.3775) | -0.0916 | pass | fails (push-out +14.2%, 1.800 V at the strobe) | +9.9% |
-| hd | tt_025C_1v80 | RESET_B recovery_rising rise_constraint | (0.43875, 0.875) | -0.1049 | pass | fails (push-out +10.8%, 1.800 V at the strobe) | +10.0% |
-| hd | tt_025C_1v80 | RESET_B removal_rising rise_constraint | (0.3775, 0.5) | 0.5243 | pass | fails (Q peaks at 1.800 V) | Q peak 0.003 V |
-| hd | tt_025C_1v80 | CLK min_pulse_width rise_constraint | (0.255) | 0.2364 | pass | fails (D=0: push-out +15.6%, 0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.8% |
-| hd | tt_025C_1v80 | CLK min_pulse_width fall_constraint | (0.255) | 0.3622 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.8% |
-| hd | tt_025C_1v80 | RESET_B min_pulse_width fall_constraint | (0.5) | 0.6252 | pass | fails (CLK=1 D=0: push-out +8.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +8.0%, 1.800 V at the strobe) | +1.8% |
-| hd | tt_025C_1v80_nbti25 | D setup_rising rise_constraint | (0.3775, 0.5) | 0.1341 | pass | fails (push-out +17.4%, 1.800 V at the strobe) | +9.9% |
-| hd | tt_025C_1v80_nbti25 | D setup_rising fall_constraint | (0.3775, 0.5) | 0.3432 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
-| hd | tt_025C_1v80_nbti25 | D hold_rising rise_constraint | (0.5, 0.3775) | -0.0665 | pass | fails (no Q edge, 1.800 V at the strobe) | +10.0% |
-| hd | tt_025C_1v80_nbti25 | D hold_rising fall_constraint | (0.5, 0.3775) | -0.1553 | pass | fails (push-out +14.5%, 1.800 V at the strobe) | +10.0% |
-| hd | tt_025C_1v80_nbti25 | RESET_B recovery_rising rise_constraint | (0.43875, 0.875) | -0.2048 | pass | fails (push-out +11.6%, 1.800 V at the strobe) | +10.0% |
-| hd | tt_025C_1v80_nbti25 | RESET_B removal_rising rise_constraint | (0.3775, 0.5) | 0.6770 | pass | fails (Q peaks at 1.800 V) | Q peak 0.001 V |
-| hd | tt_025C_1v80_nbti25 | CLK min_pulse_width rise_constraint | (0.255) | 0.2527 | pass | fails (D=1: no Q edge, 0.000 V at the strobe) | +9.9% |
-| hd | tt_025C_1v80_nbti25 | CLK min_pulse_width fall_constraint | (0.255) | 0.4796 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.8% |
-| hd | tt_025C_1v80_nbti25 | RESET_B min_pulse_width fall_constraint | (0.5) | 0.8856 | pass | fails (CLK=1 D=0: push-out +2.3%, 1.800 V at the strobe; CLK=1 D=1: push-out +2.3%, 1.800 V at the strobe) | -0.0% |
-| hd | tt_025C_1v80_nbti30 | D setup_rising rise_constraint | (0.3775, 0.5) | 0.1425 | pass | fails (push-out +16.3%, 1.800 V at the strobe) | +10.0% |
-| hd | tt_025C_1v80_nbti30 | D setup_rising fall_constraint | (0.3775, 0.5) | 0.3756 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
-| hd | tt_025C_1v80_nbti30 | D hold_rising rise_constraint | (0.5, 0.3775) | -0.0669 | pass | fails (no Q edge, 1.800 V at the strobe) | +10.0% |
-| hd | tt_025C_1v80_nbti30 | D hold_rising fall_constraint | (0.5, 0.3775) | -0.1705 | pass | fails (push-out +14.7%, 1.800 V at the strobe) | +10.0% |
-| hd | tt_025C_1v80_nbti30 | RESET_B recovery_rising rise_constraint | (0.43875, 0.875) | -0.2367 | pass | fails (push-out +11.9%, 1.800 V at the strobe) | +10.0% |
-| hd | tt_025C_1v80_nbti30 | RESET_B removal_rising rise_constraint | (0.3775, 0.5) | 0.7231 | pass | fails (Q peaks at 1.800 V) | Q peak 0.001 V |
-| hd | tt_025C_1v80_nbti30 | CLK min_pulse_width rise_constraint | (0.255) | 0.2602 | pass | fails (D=1: no Q edge, 0.000 V at the strobe) | +10.0% |
-| hd | tt_025C_1v80_nbti30 | CLK min_pulse_width fall_constraint | (0.255) | 0.5176 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.6% |
-| hd | tt_025C_1v80_nbti30 | RESET_B min_pulse_width fall_constraint | (0.5) | 0.9590 | pass | fails (CLK=1 D=0: push-out +0.5%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.5%, 1.800 V at the strobe) | +0.0% |
-| hd | tt_025C_1v80_pbti10 | D setup_rising rise_constraint | (0.3775, 0.5) | 0.1311 | pass | fails (push-out +22.1%, 1.800 V at the strobe) | +9.8% |
-| hd | tt_025C_1v80_pbti10 | D setup_rising fall_constraint | (0.3775, 0.5) | 0.2052 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
-| hd | tt_025C_1v80_pbti10 | D hold_rising rise_constraint | (0.5, 0.3775) | -0.0616 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.7% |
-| hd | tt_025C_1v80_pbti10 | D hold_rising fall_constraint | (0.5, 0.3775) | -0.0588 | pass | fails (push-out +12.1%, 1.800 V at the strobe) | +9.9% |
-| hd | tt_025C_1v80_pbti10 | RESET_B recovery_rising rise_constraint | (0.43875, 0.875) | -0.1068 | pass | fails (push-out +10.8%, 1.800 V at the strobe) | +10.0% |
-| hd | tt_025C_1v80_pbti10 | RESET_B removal_rising rise_constraint | (0.3775, 0.5) | 0.5510 | pass | fails (Q peaks at 1.800 V) | Q peak 0.008 V |
-| hd | tt_025C_1v80_pbti10 | CLK min_pulse_width rise_constraint | (0.255) | 0.2699 | pass | fails (D=0: push-out +22.4%, 0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +10.0% |
-| hd | tt_025C_1v80_pbti10 | CLK min_pulse_width fall_constraint | (0.255) | 0.3669 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.8% |
-| hd | tt_025C_1v80_pbti10 | RESET_B min_pulse_width fall_constraint | (0.5) | 0.6244 | pass | fails (CLK=0 D=0: push-out +11.4%, 0.000 V at the strobe; CLK=0 D=1: push-out +11.4%, 0.000 V at the strobe; CLK=1 D=0: push-out +11.1%, 1.800 V at the strobe; CLK=1 D=1: push-out +11.1%, 1.800 V at the strobe) | +2.8% |
-| hdll | tt_025C_1v80 | D setup_rising rise_constraint | (0.625, 0.3775) | 0.0851 | pass | fails (push-out +18.4%, 1.800 V at the strobe) | +9.8% |
-| hdll | tt_025C_1v80 | D setup_rising fall_constraint | (0.625, 0.3775) | 0.1328 | pass | fails (push-out +41.0%, 0.000 V at the strobe) | +9.8% |
-| hdll | tt_025C_1v80 | D hold_rising rise_constraint | (0.5, 0.5) | -0.0735 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.2% |
-| hdll | tt_025C_1v80 | D hold_rising fall_constraint | (0.5, 0.5) | -0.1159 | pass | fails (push-out +15.1%, 1.800 V at the strobe) | +10.0% |
-| hdll | tt_025C_1v80 | RESET_B recovery_rising rise_constraint | (0.3775, 1) | -0.1219 | pass | fails (push-out +11.0%, 1.800 V at the strobe) | +10.0% |
-| hdll | tt_025C_1v80 | RESET_B removal_rising rise_constraint | (0.3775, 0.5) | 0.4939 | pass | fails (Q peaks at 1.800 V) | Q peak 0.003 V |
-| hdll | tt_025C_1v80 | CLK min_pulse_width rise_constraint | (0.5) | 0.2797 | pass | fails (D=0: push-out +18.2%, 0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +10.0% |
-| hdll | tt_025C_1v80 | CLK min_pulse_width fall_constraint | (0.5) | 0.4952 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +8.4% |
-| hdll | tt_025C_1v80 | RESET_B min_pulse_width fall_constraint | (0.255) | 0.4534 | pass | fails (CLK=1 D=0: push-out -0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out -0.0%, 1.800 V at the strobe) | +0.0% |
-| hdll | tt_025C_1v80_nbti25 | D setup_rising rise_constraint | (0.625, 0.3775) | 0.1111 | pass | fails (push-out +14.4%, 1.800 V at the strobe) | +9.9% |
-| hdll | tt_025C_1v80_nbti25 | D setup_rising fall_constraint | (0.625, 0.3775) | 0.2352 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
-| hdll | tt_025C_1v80_nbti25 | D hold_rising rise_constraint | (0.5, 0.5) | -0.0771 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.8% |
-| hdll | tt_025C_1v80_nbti25 | D hold_rising fall_constraint | (0.5, 0.5) | -0.1778 | pass | fails (push-out +15.5%, 1.800 V at the strobe) | +10.0% |
-| hdll | tt_025C_1v80_nbti25 | RESET_B recovery_rising rise_constraint | (0.3775, 1) | -0.2396 | pass | fails (push-out +12.2%, 1.800 V at the strobe) | +10.0% |
-| hdll | tt_025C_1v80_nbti25 | RESET_B removal_rising rise_constraint | (0.3775, 0.5) | 0.6598 | pass | fails (Q peaks at 1.800 V) | Q peak 0.397 V |
-| hdll | tt_025C_1v80_nbti25 | CLK min_pulse_width rise_constraint | (0.5) | 0.2943 | pass | fails (D=0: push-out +15.3%, 0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.9% |
-| hdll | tt_025C_1v80_nbti25 | CLK min_pulse_width fall_constraint | (0.5) | 0.6610 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.6% |
-| hdll | tt_025C_1v80_nbti25 | RESET_B min_pulse_width fall_constraint | (0.255) | 0.6809 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | +0.0% |
-| hdll | tt_025C_1v80_nbti30 | D setup_rising rise_constraint | (0.625, 0.3775) | 0.1241 | pass | fails (push-out +13.6%, 1.800 V at the strobe) | +10.0% |
-| hdll | tt_025C_1v80_nbti30 | D setup_rising fall_constraint | (0.625, 0.3775) | 0.2679 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
-| hdll | tt_025C_1v80_nbti30 | D hold_rising rise_constraint | (0.5, 0.5) | -0.0774 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.3% |
-| hdll | tt_025C_1v80_nbti30 | D hold_rising fall_constraint | (0.5, 0.5) | -0.1937 | pass | fails (push-out +15.8%, 1.800 V at the strobe) | +10.0% |
-| hdll | tt_025C_1v80_nbti30 | RESET_B recovery_rising rise_constraint | (0.3775, 1) | -0.2784 | pass | fails (push-out +12.6%, 1.800 V at the strobe) | +10.0% |
-| hdll | tt_025C_1v80_nbti30 | RESET_B removal_rising rise_constraint | (0.3775, 0.5) | 0.7133 | pass | fails (Q peaks at 1.800 V) | Q peak 0.718 V |
-| hdll | tt_025C_1v80_nbti30 | CLK min_pulse_width rise_constraint | (0.5) | 0.3006 | pass | fails (D=0: push-out +13.2%, 0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +10.0% |
-| hdll | tt_025C_1v80_nbti30 | CLK min_pulse_width fall_constraint | (0.5) | 0.7088 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.2% |
-| hdll | tt_025C_1v80_nbti30 | RESET_B min_pulse_width fall_constraint | (0.255) | 0.7547 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | +0.0% |
-| hdll | tt_025C_1v80_pbti10 | D setup_rising rise_constraint | (0.625, 0.3775) | 0.0831 | pass | fails (push-out +18.2%, 1.800 V at the strobe) | +9.8% |
-| hdll | tt_025C_1v80_pbti10 | D setup_rising fall_constraint | (0.625, 0.3775) | 0.1079 | pass | fails (push-out +23.2%, -0.000 V at the strobe) | +9.8% |
-| hdll | tt_025C_1v80_pbti10 | D hold_rising rise_constraint | (0.5, 0.5) | -0.0806 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
-| hdll | tt_025C_1v80_pbti10 | D hold_rising fall_constraint | (0.5, 0.5) | -0.0893 | pass | fails (push-out +13.1%, 1.800 V at the strobe) | +9.9% |
-| hdll | tt_025C_1v80_pbti10 | RESET_B recovery_rising rise_constraint | (0.3775, 1) | -0.1178 | pass | fails (push-out +11.0%, 1.800 V at the strobe) | +10.0% |
-| hdll | tt_025C_1v80_pbti10 | RESET_B removal_rising rise_constraint | (0.3775, 0.5) | 0.5159 | pass | fails (Q peaks at 1.800 V) | Q peak 0.070 V |
-| hdll | tt_025C_1v80_pbti10 | CLK min_pulse_width rise_constraint | (0.5) | 0.3292 | pass | fails (D=0: push-out +24.4%, -0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.9% |
-| hdll | tt_025C_1v80_pbti10 | CLK min_pulse_width fall_constraint | (0.5) | 0.5005 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +8.9% |
-| hdll | tt_025C_1v80_pbti10 | RESET_B min_pulse_width fall_constraint | (0.255) | 0.4555 | pass | fails (CLK=1 D=0: push-out -0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out -0.0%, 1.800 V at the strobe) | +0.0% |
+| hd | tt_025C_1v80 | D setup_rising rise_constraint | (0.3775, 0.5) | 0.1138 | pass | fails (push-out +20.4%, 1.800 V at the strobe) | +9.8% |
+| hd | tt_025C_1v80 | D setup_rising fall_constraint | (0.3775, 0.5) | 0.2428 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80 | D hold_rising rise_constraint | (0.5, 0.3775) | -0.0609 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.8% |
+| hd | tt_025C_1v80 | D hold_rising fall_constraint | (0.5, 0.3775) | -0.0814 | pass | fails (push-out +13.7%, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80 | RESET_B recovery_rising rise_constraint | (0.43875, 0.875) | -0.1104 | pass | fails (push-out +10.8%, 1.800 V at the strobe) | +10.0% |
+| hd | tt_025C_1v80 | RESET_B removal_rising rise_constraint | (0.5, 0.5) | 0.5509 | pass | fails (Q peaks at 1.800 V) | Q peak 0.003 V |
+| hd | tt_025C_1v80 | CLK min_pulse_width rise_constraint | (0.255) | 0.2366 | pass | fails (D=0: push-out +14.9%, -0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.8% |
+| hd | tt_025C_1v80 | CLK min_pulse_width fall_constraint | (0.255) | 0.3617 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80 | RESET_B min_pulse_width fall_constraint | (0.5) | 0.6115 | pass | fails (CLK=0 D=0: push-out +10.8%, 1.800 V at the strobe; CLK=0 D=1: push-out +10.8%, 1.800 V at the strobe; CLK=1 D=0: push-out +10.2%, 1.800 V at the strobe; CLK=1 D=1: push-out +10.2%, 1.800 V at the strobe) | +2.6% |
+| hd | tt_025C_1v80_nbti25 | D setup_rising rise_constraint | (0.3775, 0.5) | 0.1327 | pass | fails (push-out +17.8%, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80_nbti25 | D setup_rising fall_constraint | (0.3775, 0.5) | 0.3640 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80_nbti25 | D hold_rising rise_constraint | (0.5, 0.3775) | -0.0651 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80_nbti25 | D hold_rising fall_constraint | (0.5, 0.3775) | -0.1441 | pass | fails (push-out +14.2%, 1.800 V at the strobe) | +10.0% |
+| hd | tt_025C_1v80_nbti25 | RESET_B recovery_rising rise_constraint | (0.43875, 0.875) | -0.2143 | pass | fails (push-out +11.8%, 1.800 V at the strobe) | +10.0% |
+| hd | tt_025C_1v80_nbti25 | RESET_B removal_rising rise_constraint | (0.5, 0.5) | 0.7070 | pass | fails (Q peaks at 1.800 V) | Q peak 0.848 V |
+| hd | tt_025C_1v80_nbti25 | CLK min_pulse_width rise_constraint | (0.255) | 0.2534 | pass | fails (D=1: no Q edge, 0.000 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80_nbti25 | CLK min_pulse_width fall_constraint | (0.255) | 0.4786 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.5% |
+| hd | tt_025C_1v80_nbti25 | RESET_B min_pulse_width fall_constraint | (0.5) | 0.8661 | pass | fails (CLK=1 D=0: push-out +3.5%, 1.800 V at the strobe; CLK=1 D=1: push-out +3.5%, 1.800 V at the strobe) | +0.0% |
+| hd | tt_025C_1v80_nbti30 | D setup_rising rise_constraint | (0.3775, 0.5) | 0.1407 | pass | fails (push-out +16.6%, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80_nbti30 | D setup_rising fall_constraint | (0.3775, 0.5) | 0.3973 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80_nbti30 | D hold_rising rise_constraint | (0.5, 0.3775) | -0.0655 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80_nbti30 | D hold_rising fall_constraint | (0.5, 0.3775) | -0.1588 | pass | fails (push-out +14.3%, 1.800 V at the strobe) | +10.0% |
+| hd | tt_025C_1v80_nbti30 | RESET_B recovery_rising rise_constraint | (0.43875, 0.875) | -0.2480 | pass | fails (push-out +12.2%, 1.800 V at the strobe) | +10.0% |
+| hd | tt_025C_1v80_nbti30 | RESET_B removal_rising rise_constraint | (0.5, 0.5) | 0.7544 | pass | fails (Q peaks at 1.800 V) | Q peak 0.000 V |
+| hd | tt_025C_1v80_nbti30 | CLK min_pulse_width rise_constraint | (0.255) | 0.2613 | pass | fails (D=1: no Q edge, 0.000 V at the strobe) | +10.0% |
+| hd | tt_025C_1v80_nbti30 | CLK min_pulse_width fall_constraint | (0.255) | 0.5160 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.5% |
+| hd | tt_025C_1v80_nbti30 | RESET_B min_pulse_width fall_constraint | (0.5) | 0.9370 | pass | fails (CLK=1 D=0: push-out +1.3%, 1.800 V at the strobe; CLK=1 D=1: push-out +1.3%, 1.800 V at the strobe) | +0.0% |
+| hd | tt_025C_1v80_pbti10 | D setup_rising rise_constraint | (0.3775, 0.5) | 0.1306 | pass | fails (push-out +22.3%, 1.800 V at the strobe) | +9.8% |
+| hd | tt_025C_1v80_pbti10 | D setup_rising fall_constraint | (0.3775, 0.5) | 0.2245 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80_pbti10 | D hold_rising rise_constraint | (0.5, 0.3775) | -0.0606 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.8% |
+| hd | tt_025C_1v80_pbti10 | D hold_rising fall_constraint | (0.5, 0.3775) | -0.0489 | pass | fails (push-out +11.7%, 1.800 V at the strobe) | +9.9% |
+| hd | tt_025C_1v80_pbti10 | RESET_B recovery_rising rise_constraint | (0.43875, 0.875) | -0.1126 | pass | fails (push-out +10.9%, 1.800 V at the strobe) | +10.0% |
+| hd | tt_025C_1v80_pbti10 | RESET_B removal_rising rise_constraint | (0.5, 0.5) | 0.5860 | pass | fails (Q peaks at 1.800 V) | Q peak 0.007 V |
+| hd | tt_025C_1v80_pbti10 | CLK min_pulse_width rise_constraint | (0.255) | 0.2704 | pass | fails (D=0: push-out +20.3%, 0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.8% |
+| hd | tt_025C_1v80_pbti10 | CLK min_pulse_width fall_constraint | (0.255) | 0.3664 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.2% |
+| hd | tt_025C_1v80_pbti10 | RESET_B min_pulse_width fall_constraint | (0.5) | 0.6107 | pass | fails (CLK=0 D=0: push-out +14.6%, 1.800 V at the strobe; CLK=0 D=1: push-out +14.6%, 1.800 V at the strobe; CLK=1 D=0: push-out +14.1%, 1.800 V at the strobe; CLK=1 D=1: push-out +14.1%, 1.800 V at the strobe) | +3.8% |
+| hdll | tt_025C_1v80 | D setup_rising rise_constraint | (0.625, 0.3775) | 0.0846 | pass | fails (push-out +18.7%, 1.800 V at the strobe) | +9.8% |
+| hdll | tt_025C_1v80 | D setup_rising fall_constraint | (0.625, 0.3775) | 0.1498 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.8% |
+| hdll | tt_025C_1v80 | D hold_rising rise_constraint | (0.5, 0.5) | -0.0728 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.7% |
+| hdll | tt_025C_1v80 | D hold_rising fall_constraint | (0.5, 0.5) | -0.1052 | pass | fails (push-out +14.6%, 1.800 V at the strobe) | +10.0% |
+| hdll | tt_025C_1v80 | RESET_B recovery_rising rise_constraint | (0.3775, 1) | -0.1287 | pass | fails (push-out +11.2%, 1.800 V at the strobe) | +10.0% |
+| hdll | tt_025C_1v80 | RESET_B removal_rising rise_constraint | (0.255, 0.5) | 0.4763 | pass | fails (Q peaks at 1.800 V) | Q peak 0.004 V |
+| hdll | tt_025C_1v80 | CLK min_pulse_width rise_constraint | (0.5) | 0.2798 | pass | fails (D=0: push-out +17.8%, -0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +10.0% |
+| hdll | tt_025C_1v80 | CLK min_pulse_width fall_constraint | (0.5) | 0.4950 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.1% |
+| hdll | tt_025C_1v80 | RESET_B min_pulse_width fall_constraint | (0.255) | 0.4412 | pass | fails (CLK=1 D=0: push-out -0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out -0.0%, 1.800 V at the strobe) | +0.0% |
+| hdll | tt_025C_1v80_nbti25 | D setup_rising rise_constraint | (0.625, 0.3775) | 0.1085 | pass | fails (push-out +14.9%, 1.800 V at the strobe) | +10.0% |
+| hdll | tt_025C_1v80_nbti25 | D setup_rising fall_constraint | (0.625, 0.3775) | 0.2573 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.8% |
+| hdll | tt_025C_1v80_nbti25 | D hold_rising rise_constraint | (0.5, 0.5) | -0.0758 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.8% |
+| hdll | tt_025C_1v80_nbti25 | D hold_rising fall_constraint | (0.5, 0.5) | -0.1652 | pass | fails (push-out +15.0%, 1.800 V at the strobe) | +9.9% |
+| hdll | tt_025C_1v80_nbti25 | RESET_B recovery_rising rise_constraint | (0.3775, 1) | -0.2511 | pass | fails (push-out +12.5%, 1.800 V at the strobe) | +10.0% |
+| hdll | tt_025C_1v80_nbti25 | RESET_B removal_rising rise_constraint | (0.255, 0.5) | 0.6469 | pass | fails (Q peaks at 1.800 V) | Q peak 0.001 V |
+| hdll | tt_025C_1v80_nbti25 | CLK min_pulse_width rise_constraint | (0.5) | 0.2949 | pass | fails (D=0: push-out +14.3%, -0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.9% |
+| hdll | tt_025C_1v80_nbti25 | CLK min_pulse_width fall_constraint | (0.5) | 0.6604 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.0% |
+| hdll | tt_025C_1v80_nbti25 | RESET_B min_pulse_width fall_constraint | (0.255) | 0.6622 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | +0.0% |
+| hdll | tt_025C_1v80_nbti30 | D setup_rising rise_constraint | (0.625, 0.3775) | 0.1201 | pass | fails (push-out +14.0%, 1.800 V at the strobe) | +10.0% |
+| hdll | tt_025C_1v80_nbti30 | D setup_rising fall_constraint | (0.625, 0.3775) | 0.2911 | pass | fails (no Q edge, 1.800 V at the strobe) | +10.0% |
+| hdll | tt_025C_1v80_nbti30 | D hold_rising rise_constraint | (0.5, 0.5) | -0.0760 | pass | fails (no Q edge, 1.800 V at the strobe) | +9.4% |
+| hdll | tt_025C_1v80_nbti30 | D hold_rising fall_constraint | (0.5, 0.5) | -0.1804 | pass | fails (push-out +15.3%, 1.800 V at the strobe) | +10.0% |
+| hdll | tt_025C_1v80_nbti30 | RESET_B recovery_rising rise_constraint | (0.3775, 1) | -0.2914 | pass | fails (push-out +13.1%, 1.800 V at the strobe) | +10.0% |
+| hdll | tt_025C_1v80_nbti30 | RESET_B removal_rising rise_constraint | (0.255, 0.5) | 0.7019 | pass | fails (Q peaks at 1.800 V) | Q peak 0.001 V |
+| hdll | tt_025C_1v80_nbti30 | CLK min_pulse_width rise_constraint | (0.5) | 0.3015 | pass | fails (D=0: push-out +12.1%, -0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +10.0% |
+| hdll | tt_025C_1v80_nbti30 | CLK min_pulse_width fall_constraint | (0.5) | 0.7076 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.7% |
+| hdll | tt_025C_1v80_nbti30 | RESET_B min_pulse_width fall_constraint | (0.255) | 0.7338 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | +0.0% |
+| hdll | tt_025C_1v80_pbti10 | D setup_rising rise_constraint | (0.625, 0.3775) | 0.0824 | pass | fails (push-out +18.6%, 1.800 V at the strobe) | +9.8% |
+| hdll | tt_025C_1v80_pbti10 | D setup_rising fall_constraint | (0.625, 0.3775) | 0.1266 | pass | fails (push-out +29.6%, 0.000 V at the strobe) | +9.8% |
+| hdll | tt_025C_1v80_pbti10 | D hold_rising rise_constraint | (0.5, 0.5) | -0.0795 | pass | fails (no Q edge, 1.800 V at the strobe) | +10.0% |
+| hdll | tt_025C_1v80_pbti10 | D hold_rising fall_constraint | (0.5, 0.5) | -0.0789 | pass | fails (push-out +12.7%, 1.800 V at the strobe) | +10.0% |
+| hdll | tt_025C_1v80_pbti10 | RESET_B recovery_rising rise_constraint | (0.3775, 1) | -0.1252 | pass | fails (push-out +11.2%, 1.800 V at the strobe) | +10.0% |
+| hdll | tt_025C_1v80_pbti10 | RESET_B removal_rising rise_constraint | (0.255, 0.5) | 0.4931 | pass | fails (Q peaks at 1.800 V) | Q peak 0.263 V |
+| hdll | tt_025C_1v80_pbti10 | CLK min_pulse_width rise_constraint | (0.5) | 0.3293 | pass | fails (D=0: push-out +23.5%, 0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +9.9% |
+| hdll | tt_025C_1v80_pbti10 | CLK min_pulse_width fall_constraint | (0.5) | 0.5003 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | +8.6% |
+| hdll | tt_025C_1v80_pbti10 | RESET_B min_pulse_width fall_constraint | (0.255) | 0.4433 | pass | fails (CLK=1 D=0: push-out -0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out -0.0%, 1.800 V at the strobe) | +0.0% |
 
 ## Grid-cell centres
 
 | library | corner | table | point (ns) | Liberty's value (ns) | tol (ps) | at V+tol | at V-tol | verdict |
 |---|---|---|---|---|---|---|---|---|
-| hd | tt_025C_1v80 | D setup_rising rise_constraint | (0.346875, 0.43875) | 0.1087 | 5.43 | pass | fails (push-out +15.0%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80 | D setup_rising fall_constraint | (0.346875, 0.43875) | 0.2051 | 10.26 | pass | fails (push-out +22.4%, -0.000 V at the strobe) | pass |
-| hd | tt_025C_1v80 | D hold_rising rise_constraint | (0.43875, 0.346875) | -0.0607 | 3.04 | pass | fails (push-out +51.0%, -0.000 V at the strobe) | pass |
-| hd | tt_025C_1v80 | D hold_rising fall_constraint | (0.43875, 0.346875) | -0.0874 | 4.37 | pass | fails (push-out +11.9%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80 | RESET_B recovery_rising rise_constraint | (0.408125, 0.8125) | -0.1152 | 5.76 | pass | fails (push-out +10.4%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80 | RESET_B removal_rising rise_constraint | (0.31625, 0.3775) | 0.4702 | 23.51 | pass | fails (Q peaks at 1.800 V) | pass |
-| hd | tt_025C_1v80 | CLK min_pulse_width rise_constraint | (0.19375) | 0.2114 | 10.57 | pass | fails (D=1: no Q edge, 0.000 V at the strobe) | pass |
-| hd | tt_025C_1v80 | CLK min_pulse_width fall_constraint | (0.19375) | 0.3195 | 15.97 | pass | fails (D=0: no Q edge, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80 | RESET_B min_pulse_width fall_constraint | (0.3775) | 0.5432 | 27.16 | pass | fails (CLK=1 D=0: push-out +3.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +3.0%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti25 | D setup_rising rise_constraint | (0.346875, 0.43875) | 0.1288 | 6.44 | pass | fails (push-out +13.1%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti25 | D setup_rising fall_constraint | (0.346875, 0.43875) | 0.3146 | 15.73 | pass | fails (push-out +38.0%, 0.000 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti25 | D hold_rising rise_constraint | (0.43875, 0.346875) | -0.0649 | 3.25 | pass | fails (push-out +32.6%, 0.000 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti25 | D hold_rising fall_constraint | (0.43875, 0.346875) | -0.1468 | 7.34 | pass | fails (push-out +12.2%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti25 | RESET_B recovery_rising rise_constraint | (0.408125, 0.8125) | -0.2132 | 10.66 | pass | fails (push-out +10.8%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti25 | RESET_B removal_rising rise_constraint | (0.31625, 0.3775) | 0.6116 | 30.58 | pass | fails (Q peaks at 1.800 V) | pass |
-| hd | tt_025C_1v80_nbti25 | CLK min_pulse_width rise_constraint | (0.19375) | 0.2362 | 11.81 | pass | fails (D=1: push-out +25.8%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti25 | CLK min_pulse_width fall_constraint | (0.19375) | 0.4372 | 21.86 | pass | fails (D=0: no Q edge, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti25 | RESET_B min_pulse_width fall_constraint | (0.3775) | 0.7748 | 38.74 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti30 | D setup_rising rise_constraint | (0.346875, 0.43875) | 0.1377 | 6.88 | pass | fails (push-out +12.5%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti30 | D setup_rising fall_constraint | (0.346875, 0.43875) | 0.3457 | 17.28 | pass | fails (push-out +40.4%, 0.000 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti30 | D hold_rising rise_constraint | (0.43875, 0.346875) | -0.0653 | 3.27 | pass | fails (push-out +32.2%, 0.000 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti30 | D hold_rising fall_constraint | (0.43875, 0.346875) | -0.1613 | 8.07 | pass | fails (push-out +12.3%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti30 | RESET_B recovery_rising rise_constraint | (0.408125, 0.8125) | -0.2447 | 12.24 | pass | fails (push-out +11.0%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti30 | RESET_B removal_rising rise_constraint | (0.31625, 0.3775) | 0.6554 | 32.77 | pass | fails (Q peaks at 1.800 V) | pass |
-| hd | tt_025C_1v80_nbti30 | CLK min_pulse_width rise_constraint | (0.19375) | 0.2470 | 12.35 | pass | fails (D=1: push-out +22.4%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti30 | CLK min_pulse_width fall_constraint | (0.19375) | 0.4762 | 23.81 | pass | fails (D=0: no Q edge, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_nbti30 | RESET_B min_pulse_width fall_constraint | (0.3775) | 0.8430 | 42.15 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_pbti10 | D setup_rising rise_constraint | (0.346875, 0.43875) | 0.1232 | 6.16 | pass | fails (push-out +15.7%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_pbti10 | D setup_rising fall_constraint | (0.346875, 0.43875) | 0.1874 | 9.37 | pass | fails (push-out +18.8%, 0.000 V at the strobe) | pass |
-| hd | tt_025C_1v80_pbti10 | D hold_rising rise_constraint | (0.43875, 0.346875) | -0.0621 | 3.10 | pass | fails (push-out +29.6%, 0.000 V at the strobe) | pass |
-| hd | tt_025C_1v80_pbti10 | D hold_rising fall_constraint | (0.43875, 0.346875) | -0.0583 | 2.91 | pass | fails (push-out +11.1%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_pbti10 | RESET_B recovery_rising rise_constraint | (0.408125, 0.8125) | -0.1174 | 5.87 | pass | fails (push-out +10.4%, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_pbti10 | RESET_B removal_rising rise_constraint | (0.31625, 0.3775) | 0.4936 | 24.68 | pass | fails (Q peaks at 1.800 V) | pass |
-| hd | tt_025C_1v80_pbti10 | CLK min_pulse_width rise_constraint | (0.19375) | 0.2372 | 11.86 | pass | fails (D=1: no Q edge, 0.000 V at the strobe) | pass |
-| hd | tt_025C_1v80_pbti10 | CLK min_pulse_width fall_constraint | (0.19375) | 0.3258 | 16.29 | pass | fails (D=0: no Q edge, 1.800 V at the strobe) | pass |
-| hd | tt_025C_1v80_pbti10 | RESET_B min_pulse_width fall_constraint | (0.3775) | 0.5432 | 27.16 | pass | fails (CLK=1 D=0: push-out +4.3%, 1.800 V at the strobe; CLK=1 D=1: push-out +4.3%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80 | D setup_rising rise_constraint | (0.5625, 0.31625) | 0.0783 | 3.92 | pass | fails (push-out +13.6%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80 | D setup_rising fall_constraint | (0.5625, 0.31625) | 0.1173 | 5.86 | pass | fails (push-out +15.4%, -0.000 V at the strobe) | pass |
-| hdll | tt_025C_1v80 | D hold_rising rise_constraint | (0.43875, 0.43875) | -0.0702 | 3.51 | pass | fails (push-out +88.5%, 0.000 V at the strobe) | pass |
-| hdll | tt_025C_1v80 | D hold_rising fall_constraint | (0.43875, 0.43875) | -0.1035 | 5.17 | pass | fails (push-out +12.0%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80 | RESET_B recovery_rising rise_constraint | (0.346875, 0.875) | -0.1415 | 7.08 | pass | fails (push-out +10.6%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80 | RESET_B removal_rising rise_constraint | (0.31625, 0.3775) | 0.4504 | 22.52 | pass | fails (Q peaks at 1.800 V) | pass |
-| hdll | tt_025C_1v80 | CLK min_pulse_width rise_constraint | (0.3775) | 0.2476 | 12.38 | pass | fails (D=0: push-out +11.4%, -0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | pass |
-| hdll | tt_025C_1v80 | CLK min_pulse_width fall_constraint | (0.3775) | 0.4225 | 21.12 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | pass |
-| hdll | tt_025C_1v80 | RESET_B min_pulse_width fall_constraint | (0.19375) | 0.4211 | 21.05 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti25 | D setup_rising rise_constraint | (0.5625, 0.31625) | 0.1054 | 5.27 | pass | fails (push-out +11.7%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti25 | D setup_rising fall_constraint | (0.5625, 0.31625) | 0.2156 | 10.78 | pass | fails (push-out +22.9%, 0.000 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti25 | D hold_rising rise_constraint | (0.43875, 0.43875) | -0.0734 | 3.67 | pass | fails (push-out +41.9%, 0.000 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti25 | D hold_rising fall_constraint | (0.43875, 0.43875) | -0.1600 | 8.00 | pass | fails (push-out +12.5%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti25 | RESET_B recovery_rising rise_constraint | (0.346875, 0.875) | -0.2558 | 12.79 | pass | fails (push-out +11.2%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti25 | RESET_B removal_rising rise_constraint | (0.31625, 0.3775) | 0.6099 | 30.50 | pass | fails (Q peaks at 1.800 V) | pass |
-| hdll | tt_025C_1v80_nbti25 | CLK min_pulse_width rise_constraint | (0.3775) | 0.2700 | 13.50 | pass | fails (D=1: push-out +21.5%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti25 | CLK min_pulse_width fall_constraint | (0.3775) | 0.5804 | 29.02 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: push-out +10.4%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti25 | RESET_B min_pulse_width fall_constraint | (0.19375) | 0.6425 | 32.13 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti30 | D setup_rising rise_constraint | (0.5625, 0.31625) | 0.1189 | 5.95 | pass | fails (push-out +11.4%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti30 | D setup_rising fall_constraint | (0.5625, 0.31625) | 0.2475 | 12.38 | pass | fails (push-out +25.4%, 0.000 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti30 | D hold_rising rise_constraint | (0.43875, 0.43875) | -0.0737 | 3.69 | pass | fails (push-out +41.1%, 0.000 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti30 | D hold_rising fall_constraint | (0.43875, 0.43875) | -0.1748 | 8.74 | pass | fails (push-out +12.6%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti30 | RESET_B recovery_rising rise_constraint | (0.346875, 0.875) | -0.2931 | 14.66 | pass | fails (push-out +11.4%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti30 | RESET_B removal_rising rise_constraint | (0.31625, 0.3775) | 0.6619 | 33.10 | pass | fails (Q peaks at 1.800 V) | pass |
-| hdll | tt_025C_1v80_nbti30 | CLK min_pulse_width rise_constraint | (0.3775) | 0.2805 | 14.03 | pass | fails (D=1: push-out +18.2%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti30 | CLK min_pulse_width fall_constraint | (0.3775) | 0.6309 | 31.54 | pass | fails (D=0: no Q edge, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_nbti30 | RESET_B min_pulse_width fall_constraint | (0.19375) | 0.7157 | 35.78 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_pbti10 | D setup_rising rise_constraint | (0.5625, 0.31625) | 0.0758 | 3.79 | pass | fails (push-out +13.4%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_pbti10 | D setup_rising fall_constraint | (0.5625, 0.31625) | 0.0956 | 4.78 | pass | fails (push-out +13.7%, 0.000 V at the strobe) | pass |
-| hdll | tt_025C_1v80_pbti10 | D hold_rising rise_constraint | (0.43875, 0.43875) | -0.0766 | 3.83 | pass | fails (push-out +41.7%, -0.000 V at the strobe) | pass |
-| hdll | tt_025C_1v80_pbti10 | D hold_rising fall_constraint | (0.43875, 0.43875) | -0.0800 | 4.00 | pass | fails (push-out +11.3%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_pbti10 | RESET_B recovery_rising rise_constraint | (0.346875, 0.875) | -0.1401 | 7.01 | pass | fails (push-out +10.6%, 1.800 V at the strobe) | pass |
-| hdll | tt_025C_1v80_pbti10 | RESET_B removal_rising rise_constraint | (0.31625, 0.3775) | 0.4701 | 23.51 | pass | fails (Q peaks at 1.800 V) | pass |
-| hdll | tt_025C_1v80_pbti10 | CLK min_pulse_width rise_constraint | (0.3775) | 0.2852 | 14.26 | pass | fails (D=0: push-out +13.4%, -0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | pass |
-| hdll | tt_025C_1v80_pbti10 | CLK min_pulse_width fall_constraint | (0.3775) | 0.4282 | 21.41 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | pass |
-| hdll | tt_025C_1v80_pbti10 | RESET_B min_pulse_width fall_constraint | (0.19375) | 0.4238 | 21.19 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80 | D setup_rising rise_constraint | (0.346875, 0.43875) | 0.1083 | 5.41 | pass | fails (push-out +15.2%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80 | D setup_rising fall_constraint | (0.346875, 0.43875) | 0.2224 | 11.12 | pass | fails (push-out +26.6%, -0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80 | D hold_rising rise_constraint | (0.43875, 0.346875) | -0.0600 | 3.00 | pass | fails (push-out +30.3%, 0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80 | D hold_rising fall_constraint | (0.43875, 0.346875) | -0.0776 | 3.88 | pass | fails (push-out +11.8%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80 | RESET_B recovery_rising rise_constraint | (0.408125, 0.8125) | -0.1206 | 6.03 | pass | fails (push-out +10.5%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80 | RESET_B removal_rising rise_constraint | (0.43875, 0.3775) | 0.4998 | 24.99 | pass | fails (Q peaks at 1.800 V) | pass |
+| hd | tt_025C_1v80 | CLK min_pulse_width rise_constraint | (0.19375) | 0.2118 | 10.59 | pass | fails (D=1: no Q edge, 0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80 | CLK min_pulse_width fall_constraint | (0.19375) | 0.3186 | 15.93 | pass | fails (D=0: no Q edge, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80 | RESET_B min_pulse_width fall_constraint | (0.3775) | 0.5308 | 26.54 | pass | fails (CLK=1 D=0: push-out +4.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +4.0%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti25 | D setup_rising rise_constraint | (0.346875, 0.43875) | 0.1273 | 6.37 | pass | fails (push-out +13.3%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti25 | D setup_rising fall_constraint | (0.346875, 0.43875) | 0.3351 | 16.76 | pass | fails (push-out +48.9%, 0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti25 | D hold_rising rise_constraint | (0.43875, 0.346875) | -0.0636 | 3.18 | pass | fails (push-out +30.6%, 0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti25 | D hold_rising fall_constraint | (0.43875, 0.346875) | -0.1359 | 6.80 | pass | fails (push-out +12.0%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti25 | RESET_B recovery_rising rise_constraint | (0.408125, 0.8125) | -0.2226 | 11.13 | pass | fails (push-out +10.9%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti25 | RESET_B removal_rising rise_constraint | (0.43875, 0.3775) | 0.6447 | 32.23 | pass | fails (Q peaks at 1.800 V) | pass |
+| hd | tt_025C_1v80_nbti25 | CLK min_pulse_width rise_constraint | (0.19375) | 0.2373 | 11.87 | pass | fails (D=1: push-out +25.9%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti25 | CLK min_pulse_width fall_constraint | (0.19375) | 0.4357 | 21.79 | pass | fails (D=0: no Q edge, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti25 | RESET_B min_pulse_width fall_constraint | (0.3775) | 0.7563 | 37.82 | pass | fails (CLK=1 D=0: push-out -0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out -0.0%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti30 | D setup_rising rise_constraint | (0.346875, 0.43875) | 0.1356 | 6.78 | pass | fails (push-out +12.8%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti30 | D setup_rising fall_constraint | (0.346875, 0.43875) | 0.3673 | 18.36 | pass | fails (push-out +51.4%, 0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti30 | D hold_rising rise_constraint | (0.43875, 0.346875) | -0.0639 | 3.20 | pass | fails (push-out +32.4%, 0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti30 | D hold_rising fall_constraint | (0.43875, 0.346875) | -0.1499 | 7.49 | pass | fails (push-out +12.1%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti30 | RESET_B recovery_rising rise_constraint | (0.408125, 0.8125) | -0.2556 | 12.78 | pass | fails (push-out +11.1%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti30 | RESET_B removal_rising rise_constraint | (0.43875, 0.3775) | 0.6898 | 34.49 | pass | fails (Q peaks at 1.800 V) | pass |
+| hd | tt_025C_1v80_nbti30 | CLK min_pulse_width rise_constraint | (0.19375) | 0.2486 | 12.43 | pass | fails (D=1: push-out +22.5%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti30 | CLK min_pulse_width fall_constraint | (0.19375) | 0.4742 | 23.71 | pass | fails (D=0: no Q edge, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_nbti30 | RESET_B min_pulse_width fall_constraint | (0.3775) | 0.8223 | 41.12 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_pbti10 | D setup_rising rise_constraint | (0.346875, 0.43875) | 0.1228 | 6.14 | pass | fails (push-out +16.0%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_pbti10 | D setup_rising fall_constraint | (0.346875, 0.43875) | 0.2065 | 10.32 | pass | fails (push-out +21.6%, 0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80_pbti10 | D hold_rising rise_constraint | (0.43875, 0.346875) | -0.0611 | 3.05 | pass | fails (push-out +23.3%, -0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80_pbti10 | D hold_rising fall_constraint | (0.43875, 0.346875) | -0.0487 | 2.44 | pass | fails (push-out +10.9%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_pbti10 | RESET_B recovery_rising rise_constraint | (0.408125, 0.8125) | -0.1231 | 6.15 | pass | fails (push-out +10.5%, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_pbti10 | RESET_B removal_rising rise_constraint | (0.43875, 0.3775) | 0.5315 | 26.58 | pass | fails (Q peaks at 1.800 V) | pass |
+| hd | tt_025C_1v80_pbti10 | CLK min_pulse_width rise_constraint | (0.19375) | 0.2377 | 11.89 | pass | fails (D=1: no Q edge, 0.000 V at the strobe) | pass |
+| hd | tt_025C_1v80_pbti10 | CLK min_pulse_width fall_constraint | (0.19375) | 0.3247 | 16.24 | pass | fails (D=0: no Q edge, 1.800 V at the strobe) | pass |
+| hd | tt_025C_1v80_pbti10 | RESET_B min_pulse_width fall_constraint | (0.3775) | 0.5308 | 26.54 | pass | fails (CLK=1 D=0: push-out +5.8%, 1.800 V at the strobe; CLK=1 D=1: push-out +5.8%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80 | D setup_rising rise_constraint | (0.5625, 0.31625) | 0.0777 | 3.89 | pass | fails (push-out +13.9%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80 | D setup_rising fall_constraint | (0.5625, 0.31625) | 0.1341 | 6.71 | pass | fails (push-out +17.2%, -0.000 V at the strobe) | pass |
+| hdll | tt_025C_1v80 | D hold_rising rise_constraint | (0.43875, 0.43875) | -0.0694 | 3.47 | pass | fails (push-out +36.5%, -0.000 V at the strobe) | pass |
+| hdll | tt_025C_1v80 | D hold_rising fall_constraint | (0.43875, 0.43875) | -0.0933 | 4.67 | pass | fails (push-out +11.9%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80 | RESET_B recovery_rising rise_constraint | (0.346875, 0.875) | -0.1480 | 7.40 | pass | fails (push-out +10.7%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80 | RESET_B removal_rising rise_constraint | (0.19375, 0.3775) | 0.4304 | 21.52 | pass | fails (Q peaks at 1.800 V) | pass |
+| hdll | tt_025C_1v80 | CLK min_pulse_width rise_constraint | (0.3775) | 0.2479 | 12.39 | pass | fails (D=0: push-out +11.0%, 0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | pass |
+| hdll | tt_025C_1v80 | CLK min_pulse_width fall_constraint | (0.3775) | 0.4221 | 21.10 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | pass |
+| hdll | tt_025C_1v80 | RESET_B min_pulse_width fall_constraint | (0.19375) | 0.4100 | 20.50 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti25 | D setup_rising rise_constraint | (0.5625, 0.31625) | 0.1026 | 5.13 | pass | fails (push-out +11.9%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti25 | D setup_rising fall_constraint | (0.5625, 0.31625) | 0.2376 | 11.88 | pass | fails (push-out +27.3%, 0.000 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti25 | D hold_rising rise_constraint | (0.43875, 0.43875) | -0.0721 | 3.60 | pass | fails (push-out +39.7%, 0.000 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti25 | D hold_rising fall_constraint | (0.43875, 0.43875) | -0.1480 | 7.40 | pass | fails (push-out +12.3%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti25 | RESET_B recovery_rising rise_constraint | (0.346875, 0.875) | -0.2664 | 13.32 | pass | fails (push-out +11.4%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti25 | RESET_B removal_rising rise_constraint | (0.19375, 0.3775) | 0.5948 | 29.74 | pass | fails (Q peaks at 1.800 V) | pass |
+| hdll | tt_025C_1v80_nbti25 | CLK min_pulse_width rise_constraint | (0.3775) | 0.2713 | 13.56 | pass | fails (D=1: push-out +21.3%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti25 | CLK min_pulse_width fall_constraint | (0.3775) | 0.5792 | 28.96 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: push-out +10.9%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti25 | RESET_B min_pulse_width fall_constraint | (0.19375) | 0.6248 | 31.24 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti30 | D setup_rising rise_constraint | (0.5625, 0.31625) | 0.1148 | 5.74 | pass | fails (push-out +11.6%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti30 | D setup_rising fall_constraint | (0.5625, 0.31625) | 0.2707 | 13.53 | pass | fails (push-out +31.4%, 0.000 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti30 | D hold_rising rise_constraint | (0.43875, 0.43875) | -0.0723 | 3.61 | pass | fails (push-out +41.9%, 0.000 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti30 | D hold_rising fall_constraint | (0.43875, 0.43875) | -0.1620 | 8.10 | pass | fails (push-out +12.4%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti30 | RESET_B recovery_rising rise_constraint | (0.346875, 0.875) | -0.3049 | 15.25 | pass | fails (push-out +11.6%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti30 | RESET_B removal_rising rise_constraint | (0.19375, 0.3775) | 0.6486 | 32.43 | pass | fails (Q peaks at 1.800 V) | pass |
+| hdll | tt_025C_1v80_nbti30 | CLK min_pulse_width rise_constraint | (0.3775) | 0.2824 | 14.12 | pass | fails (D=1: push-out +18.0%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti30 | CLK min_pulse_width fall_constraint | (0.3775) | 0.6292 | 31.46 | pass | fails (D=0: no Q edge, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_nbti30 | RESET_B min_pulse_width fall_constraint | (0.19375) | 0.6955 | 34.78 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_pbti10 | D setup_rising rise_constraint | (0.5625, 0.31625) | 0.0752 | 3.76 | pass | fails (push-out +13.7%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_pbti10 | D setup_rising fall_constraint | (0.5625, 0.31625) | 0.1142 | 5.71 | pass | fails (push-out +15.0%, 0.000 V at the strobe) | pass |
+| hdll | tt_025C_1v80_pbti10 | D hold_rising rise_constraint | (0.43875, 0.43875) | -0.0756 | 3.78 | pass | fails (push-out +30.1%, 0.000 V at the strobe) | pass |
+| hdll | tt_025C_1v80_pbti10 | D hold_rising fall_constraint | (0.43875, 0.43875) | -0.0701 | 3.50 | pass | fails (push-out +11.2%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_pbti10 | RESET_B recovery_rising rise_constraint | (0.346875, 0.875) | -0.1470 | 7.35 | pass | fails (push-out +10.7%, 1.800 V at the strobe) | pass |
+| hdll | tt_025C_1v80_pbti10 | RESET_B removal_rising rise_constraint | (0.19375, 0.3775) | 0.4452 | 22.26 | pass | fails (Q peaks at 1.800 V) | pass |
+| hdll | tt_025C_1v80_pbti10 | CLK min_pulse_width rise_constraint | (0.3775) | 0.2856 | 14.28 | pass | fails (D=0: push-out +12.8%, 0.000 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | pass |
+| hdll | tt_025C_1v80_pbti10 | CLK min_pulse_width fall_constraint | (0.3775) | 0.4278 | 21.39 | pass | fails (D=0: no Q edge, 1.800 V at the strobe; D=1: no Q edge, 0.000 V at the strobe) | pass |
+| hdll | tt_025C_1v80_pbti10 | RESET_B min_pulse_width fall_constraint | (0.19375) | 0.4126 | 20.63 | pass | fails (CLK=1 D=0: push-out +0.0%, 1.800 V at the strobe; CLK=1 D=1: push-out +0.0%, 1.800 V at the strobe) | pass |
 
 ## Centre report
 
