@@ -918,3 +918,9 @@ signoff/pending with the rule it must keep. Findings of our own runs follow the 
        tests/test_constraints.py::test_transient_estimate_counts_each_corner_run;
        tests/test_flow.py::test_pool_starts_the_longest_jobs_first_and_keeps_the_order_of_results;
        signoff's rebuilt check in CI
+   * - F26
+     - Constraint runs started from rest, the master's floating pull-up node at its leakage level:
+       falling-D setup and hold too small (hd fresh: no capture at the written 207.9 ps).
+     - high
+     - Every constraint run first clocks the bit in.
+     - tests/test_clocked_flop.py; check-constraints on the libraries of cb39963

@@ -37,19 +37,18 @@ and stand in signoff/pending.
 
 | library | kit median error, tt_025C_1v80 | kit median of constraints | arcs checked by signoff | verdict |
 |---|---|---|---|---|
-| hd | 6.77% | 15.0% | 812 of 821 pass | SIGNOFF OPEN |
-| hdll | 6.53% | 12.9% | 994 of 1001 pass | SIGNOFF OPEN |
+| hd | 6.77% | 12.8% | 812 of 821 pass | SIGNOFF OPEN |
+| hdll | 6.53% | 14.2% | 994 of 1001 pass | SIGNOFF OPEN |
 
 These figures are from `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the
-libraries of commit d997594, and CI's run of fd6497a gave the same arcs and medians (kit_median_error_tt_025C_1v80_extracted_pct and
+libraries of commit cb39963, our runs of 2026-12-21 (kit_median_error_tt_025C_1v80_extracted_pct and
 kit_median_error_tt_025C_1v80_constraints_pct in build/signoff/LIB/report.json; the bound is 10% on
 extracted netlists, and the constraints are not judged against the kit). hd's delay and slew median
 is 6.77% with dfrtp_1 in its tt_025C_1v80 library, and was 7.11% while dfrtp_1 was left out, the same
 as with the five other cells alone. Signoff compares every point of our tables with the kit's table
-interpolated there. At the 63 kit points of the refined constraint tables the median is 14.8% in hd
-and 10.1% in hdll (14.6% and 10.2% before refinement, from models/reference.tt_025C_1v80.csv), and
-over all 809 and 631 points it is 15.0% and 12.9%, because between its three points the kit's table
-is a straight line. With a21oi_2 and nand3_4
+interpolated there. At the 63 kit points of the refined constraint tables the median is 13.3% in hd
+and 10.7% in hdll (from models/reference.tt_025C_1v80.csv of the same runs), and over all 839 and
+631 points it is 12.8% and 14.2%, because between its three points the kit's table is a straight line. With a21oi_2 and nand3_4
 alone the delay and slew medians were 5.00% and 4.79%. The furthest cell is ebufn_2 (medians per cell before dfrtp_1: hd mux2_1 9.3%, xor2_1 9.3%, ebufn_2
 13.8%; hdll 7.8%, 9.6% and 18.1%, from build/signoff/LIB/models/reference.tt_025C_1v80.csv), most of
 all in the transitions of ebufn_2's A to Z and mux2_1's rises. The extracted ebufn_2 drives its Z
@@ -104,12 +103,12 @@ corner. hd's D setup_rising rise_constraint at tt_025C_1v80 first missed by +5.5
 slew 0.07125 ns and D slew 0.040625 ns), which left dfrtp_1 out of hd's fresh library. Its CLK axis
 had spent its last room on intervals whose centres missed through the D axis. A crowded axis now
 keeps the midpoints whose own line misses most once they are measured (design review F18), and the
-same table's worst centre is now −0.99 ps (−1.98%).
+same table's worst centre is now −0.96 ps (−1.93%).
 
 | library | CLK pulse width | setup | hold | recovery | removal | RESET_B pulse width |
 |---|---|---|---|---|---|---|
-| hd | 7 | 13 × 10 | 13 × 13 | 13 × 11 | 8 × 6 | 6 |
-| hdll | 6 | 13 × 9 | 13 × 10 | 10 × 9 | 6 × 5 | 5 |
+| hd | 7 | 13 × 10 | 13 × 13 | 13 × 11 | 13 × 6 | 6 |
+| hdll | 6 | 13 × 9 | 13 × 10 | 10 × 9 | 5 × 6 | 5 |
 
 `check-constraints` found the flop working at the written value and failing 10% short of it at the
 middle point of all 72 written constraint tables of both libraries and corners, and each table's
@@ -640,8 +639,8 @@ FRAYGUARD_WORKERS to limit the process pool.
 dfrtp_1 is measured with the same decks as the other cells where it can be, and with a search of
 its own for the constraints (frayguard/flop.py, frayguard/constraints.py).
 
-- An operating point does not set a stored bit, so each transient starts from an initial condition
-  on the slave latch node (two inverting stages before Q). Where the clock is high at the start the
+- An operating point does not set a stored bit, so each transient of a delay arc, an energy or a
+  capacitance starts from an initial condition on the slave latch node (two inverting stages before Q). Where the clock is high at the start the
   master holds the bit and drives the slave through its transfer gate, and its output node is set as
   well; set alone, the slave node was overwritten by the master as soon as the condition was
   released (hd, clock high, D low, bit 1). A nodeset of the bit after the edge serves the operating
@@ -659,6 +658,23 @@ its own for the constraints (frayguard/flop.py, frayguard/constraints.py).
   either bit and either clock phase, one job a bit and phase with its own initial condition.
 - Leakage is taken at every input state with either stored bit, except a set bit under reset (12
   states, Q in the `when`).
+- Every constraint run, the references too, first writes the stored bit as a clocked flop does. From
+  rest, with CLK low, D at the stored bit, RESET_B high and the other bit on the slave latch node, CLK
+  rises and writes the bit. Then CLK falls where the run starts it low, D moves to its start level
+  (its previous edge) and RESET_B is asserted where the run starts them so. CLK's edges have the
+  related pin's slew and the others the constrained pin's; the clock stays high 1 ns, and 1 ns
+  passes between one edge and the next and before the run's own edges. Q must be at the other bit
+  at rest and at the stored bit when the run's own edges begin, and every figure is read from there.
+  The master's feedback pull-up is a stack of two PMOS whose middle node (hd a_651_413#, hdll
+  a_649_413#) floats with D high and CLK low. At rest it sits at its leakage level (1.78 V at hd
+  fresh), but a clock pulse leaves it near 0.95 V and D's rise lifts it above VDD, and it holds such
+  a level for microseconds. When CLK rises after D has fallen, that charge pushes the master back
+  towards the old bit, and a run from rest gives a falling-D setup and hold that are too small
+  (design review F26). The delay arcs and energies keep their start from rest. At hd nbti30, CLK
+  slew 0.01 ns, CLK to Q from rest is 0.73% faster rising and 0.09% slower falling than the clocked
+  flop's (tests/test_clocked_flop.py::test_clk_to_q_from_rest_lies_within_one_percent_of_the_clocked_flop),
+  and at hd fresh the written fall_power of D at 0.5 ns is 1.7% below the energy of D falling with
+  Q held at 1 after a clock pulse (test_written_d_energy_within_five_percent_of_the_clocked_flop).
 - The output load of every constraint run is the least load of the CLK arcs. index_1 is the related
   pin's transition and index_2 the constrained pin's. Each table point is a search on the offset
   between 50% points that ends when the interval between its last failing and passing runs is at most
@@ -695,10 +711,10 @@ its own for the constraints (frayguard/flop.py, frayguard/constraints.py).
 - A step is classified by Q at a strobe time, three reference delays after the last input edge.
   Setup, hold, recovery and both pulse widths pass when Q is past its 50% threshold towards its new
   level at the strobe and the delay from the capturing edge (CLK rising, or RESET_B falling for its
-  own pulse width) is at most 10% longer than in the reference run. The reference moves the
-  constrained input at the start (setup, recovery), never (hold) or not at all after the capturing
-  edge (pulse widths); a low clock pulse's reference has a 2 ns low phase, so that it starts from
-  the same rest state as its steps. Removal passes while Q stays below its threshold until the
+  own pulse width) is at most 10% longer than in the reference run. The reference has the
+  constrained input at its new level before the run's own edges (setup, recovery; D's move is the
+  history's last edge), moves it never (hold) or not at all after the capturing edge (pulse widths);
+  a low clock pulse's reference has a 2 ns low phase. Removal passes while Q stays below its threshold until the
   strobe, with D high. A pulse narrower than its ramp is a runt whose ramps meet at
   0.5 + width/(2 × ramp) of the swing, and a runt whose capturing edge never crosses 50% fails.
 - The CLK pulse widths hold the larger of D low and D high, and RESET_B's the largest of the four
@@ -706,7 +722,8 @@ its own for the constraints (frayguard/flop.py, frayguard/constraints.py).
 - The search steps of one job run in one interactive ngspice process (`ngspice -p`), because
   each step depends on the last and each ngspice start loads the models again. Every exchange is
   kept in the run folder, and a later run on the same deck replays it while its commands match.
-- `check-constraints` simulates, in a deck of its own with the crossings found in numpy, the middle
+- `check-constraints` simulates, in a deck of its own with the crossings found in numpy and after a
+  history of its own code that writes the stored bit as above, the middle
   point of every written constraint table at every corner of both libraries, where the flop must work
   at the written value in every side state and fail 10% short of it in at least one. It also runs one
   grid-cell centre of each table (the cell just below the middle point on each axis), where the flop
@@ -812,4 +829,4 @@ one core.
 | one constraint point at the kit's points, ten halvings to 2.93 ps | 2.71 CPU s | hd dfrtp_1, fresh and nbti25, 156 points on four workers |
 | the same points, search to 0.25 ps | 3.07 CPU s | the same points and workers |
 | one point that refinement added, bracketed about its predicted value | 1.51 s of job time | refine-constraints run of 2026-12-20 (reports/library_runtime.md of commit d00e92f) |
-| constraint refinement of dfrtp_1, both libraries, four corners | 13,220 points, 19,738 s of job time, 2,909 s on 7 workers | reports/library_runtime.md |
+| constraint refinement of dfrtp_1, both libraries, four corners | 13,468 points, 28,327 s of job time, about 4,230 s on 7 workers beside other runs | reports/library_runtime.md |

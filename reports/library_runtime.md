@@ -1,22 +1,22 @@
 # Library run times
 
-The constraint refinement of dfrtp_1 was run again on one 8-core machine on 2026-12-21, with the
-commands that `make library` runs and other runs sharing the cores, so the times below are not those
-of one `make library`. Only dfrtp_1's constraints were refined, since no arc's deck changed, and the
-run folders of earlier runs were not on this machine, so every job was simulated.
+dfrtp_1's constraint tables were characterised again on one 8-core machine on 2026-12-21, after every
+constraint run came to write its stored bit with a clock pulse (design review F26), with the commands
+that `make library` runs and other runs sharing the cores, so the times below are not those of one
+`make library`. Only dfrtp_1's constraints were refined, since no other deck changed, and the run
+folders of earlier runs were not on this machine, so every job was simulated.
 
 | step | command | workers | started (UTC) | seconds |
 |---|---|---|---|---|
-| constraint refinement of dfrtp_1, both libraries | `FRAYGUARD_WORKERS=7 python -m frayguard refine-constraints --lib hd --lib hdll` | 7 | 04:16 | 2,909 |
-| characterisation of hd's dfrtp_1, all corners | `python -m frayguard characterise --lib hd --corner all --cells dfrtp_1` | 8 | 05:14 | 376, with hdll's below |
-| characterisation of hdll's dfrtp_1, all corners | `python -m frayguard characterise --lib hdll --corner all --cells dfrtp_1` | 8 | | |
-| Liberty into liberty/ | `python -m frayguard liberty --lib hd --commit`, then hdll | 1 | 05:20 | 8 |
-| constraint check | `FRAYGUARD_WORKERS=4 python -m frayguard check-constraints --lib hd --lib hdll` | 4 | 05:20 | 67 |
-| timed path, both libraries, four corners | `FRAYGUARD_WORKERS=4 python -m frayguard path --lib hd --lib hdll` | 4 | 05:20 | 29 to 32 a corner of hd; hdll's ngspice runs were found in its run folders |
+| constraint refinement of dfrtp_1, both libraries | `FRAYGUARD_WORKERS=7 python -m frayguard refine-constraints --lib hd --lib hdll` | 7 | 22:00 | about 4,230 |
+| characterisation of hd's dfrtp_1, all corners | `FRAYGUARD_WORKERS=1 python -m frayguard characterise --lib hd --corner all --cells dfrtp_1` | 1 | 22:39 | about 740, beside the refinement |
+| characterisation of hdll's dfrtp_1, all corners | `FRAYGUARD_WORKERS=1 python -m frayguard characterise --lib hdll --corner all --cells dfrtp_1` | 1 | 22:59 | about 570, beside the refinement |
+| both characterisations again, every job found in its run folder | `python -m frayguard characterise --lib hd --corner all --cells dfrtp_1`, then hdll | 8 | 23:17 | 3 |
+| Liberty into liberty/ | `python -m frayguard liberty --lib hd --commit`, then hdll | 1 | 23:18 | 8 |
+| constraint check | `make check-constraints` | 8 | 23:20 | 89 |
 
-The refinement's jobs add up to 19,738 s for 13,220 points. Its third pass crowded the related-slew
-axes of hd's and hdll's setup and hold groups, and the midpoints that each asked for beyond its room
-were measured and then dropped (design review F18). The characterisations of dfrtp_1 took 2,311 CPU s
-for both libraries, their constraint jobs at the kit's points found in the run folders of the
-refinement's first pass. The other five cells were not characterised again: their committed tables
-were assembled into the libraries as they stand.
+The refinement's 564 jobs add up to 28,327 s for 13,468 points. The two characterisations with one
+worker ran before the refinement had written its grid file, so they stopped at the kit's points of
+the old refined tables, after every job had run; the second pair assembled the tables from their run
+folders. The five other cells were not characterised again: their committed tables were assembled
+into the libraries as they stand, and every table but dfrtp_1's constraint tables came out the same.
