@@ -595,15 +595,14 @@ class Run:
         earlier = sorted((edge for edge in self.history if edge.source == source), key=lambda edge: edge.at)
         if not edges and not earlier:
             return f"0 {vdd * start:.6g} 1 {vdd * start:.6g}"
+        # t = 0 at the rest level, then each edge of the history as a whole ramp
         values = [0.0, vdd * self.rest_level(source)]
         for edge in earlier:
             values += [edge.begin + self.shift, vdd * (0 if edge.rises else 1),
                        edge.end + self.shift, vdd * (1 if edge.rises else 0)]
         if values[-1] != vdd * start:
             raise ValueError(f"source {source}: the history ends at {values[-1]} V, not at its start level")
-        if not edges:
-            return " ".join(f"{value:.10g}" for value in values)
-        moments = set() if earlier else {0.0}
+        moments = set()
         for edge in edges:
             moments.update((edge.begin + self.shift, edge.end + self.shift))
         if len(edges) == 2:
@@ -613,12 +612,12 @@ class Run:
                 moments.add(meeting + self.shift)
         for moment in sorted(moments):
             values += [moment, vdd * swing(edges, start, moment - self.shift)]
-        return " ".join(f"{value:.10g}" for value in (values[2:] if not earlier else values))
+        return " ".join(f"{value:.10g}" for value in values)
 
 
-def make_run(edges, levels, bit, trigger, rises, ramps=None, thresholds=None):
-    """A run of these edges, after a history (where ramps, the related and constrained pins' full swings,
-    are given) that writes the bit as clocked operation does (see `clocked_history`)."""
+def make_run(edges, levels, bit, trigger, rises, ramps, thresholds):
+    """A run of these edges after a history that writes the bit as clocked operation does (see
+    `clocked_history`); ramps are the related and constrained pins' full swings."""
     moving = {edge.source for edge in edges}
     for source in moving:
         pair = [edge for edge in edges if edge.source == source]
@@ -626,8 +625,6 @@ def make_run(edges, levels, bit, trigger, rises, ramps=None, thresholds=None):
             raise ValueError(f"source {source}: edges {pair} are neither a ramp nor a pulse")
     held = tuple(sorted((SOURCES[pin], level) for pin, level in levels.items() if SOURCES[pin] not in moving))
     run = Run(tuple(edges), held, bit, (SOURCES[trigger[0]], trigger[1]), rises)
-    if ramps is None:
-        return run
     return Run(run.edges, held, bit, run.trigger, rises, clocked_history(run, *ramps, thresholds))
 
 
