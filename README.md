@@ -811,7 +811,7 @@ xor2_1 692 s and ebufn_2 558 s over both libraries, and each of the 64 ngspice s
 8 s reading the kit's models. Its 64 decks are the same at 632c668 and 536c5a0, so the sample's
 growth from 1,008 s (run of 632c668) to 1,268 s (fd6497a) and 1,648 s (the review's run) came from
 a slower machine: one job of 324 transients took 52 s, and 72 to 86 s two hours later on the same
-two cores. .ci/run on a fresh clone of commit 1e80efe under `taskset -c 0,1` took about 2,354 s (tests 556, sample 858, check-vth 54, check-constraints 117, check-disable 11, path 117, signoff 495; reports/runtime.md), against 40 minutes kept before the compensation search. `make test` runs the tests in two pytest processes side by side, on two
+two cores. .ci/run on a fresh clone of commit e53cf55 under `taskset -c 0,1` took about 1,206 s (tests 267, sample 555, check-vth 23, check-constraints 85, check-disable 5, path 47, signoff 188; reports/runtime.md), and at 1e80efe, on a slower machine, about 2,354 s, against 40 minutes kept before the compensation search. `make test` runs the tests in two pytest processes side by side, on two
 fixed lists of files that each held about half the run time, because each test's ngspice run takes
 one core.
 
@@ -819,7 +819,8 @@ one core.
 
 | item | figure | from |
 |---|---|---|
-| CI on two cores, 1e80efe | about 2,354 s (tests 556, sample 858, check-vth 54, check-constraints 117, check-disable 11, path 117, signoff 495) | reports/runtime.md, .ci/run of 1e80efe |
+| CI on two cores, e53cf55 (every constraint run with its clocked history) | about 1,206 s (tests 267, sample 555, check-vth 23, check-constraints 85, check-disable 5, path 47, signoff 188) | reports/runtime.md, .ci/run of e53cf55 |
+| CI on two cores, 1e80efe | about 2,354 s (tests 556, sample 858, check-vth 54, check-constraints 117, check-disable 11, path 117, signoff 495) | reports/runtime.md of a61d71d, .ci/run of 1e80efe |
 | CI on two cores, make check, 76b431c | 2,794 s (tests 555, sample 1025, check-vth 111, check-constraints 159, check-disable 49, path 232, signoff 628) | reports/runtime.md, .ci/run of 76b431c |
 | CI on two cores, five-cell sample with the whole model library, second design included | 3,271 s (tests 682, sample 1,517, check-constraints 135, check-disable 47, path 187, signoff 601) | .ci/run of 9d6b777 |
 | CI on two cores | 2,624 s (tests 487, sample 1,268, check-constraints 116, check-disable 31, path 117, signoff 481) | .ci/run of fd6497a |
