@@ -811,7 +811,7 @@ xor2_1 692 s and ebufn_2 558 s over both libraries, and each of the 64 ngspice s
 8 s reading the kit's models. Its 64 decks are the same at 632c668 and 536c5a0, so the sample's
 growth from 1,008 s (run of 632c668) to 1,268 s (fd6497a) and 1,648 s (the review's run) came from
 a slower machine: one job of 324 transients took 52 s, and 72 to 86 s two hours later on the same
-two cores. .ci/run on a fresh clone of commit e53cf55 under `taskset -c 0,1` took about 1,206 s (tests 267, sample 555, check-vth 23, check-constraints 85, check-disable 5, path 47, signoff 188; reports/runtime.md), and at 1e80efe, on a slower machine, about 2,354 s, against 40 minutes kept before the compensation search. `make test` runs the tests in two pytest processes side by side, on two
+two cores. .ci/run on a fresh clone of commit e53cf55 under `taskset -c 0,1` took about 1,206 s (tests 267, sample 555, check-vth 23, check-constraints 85, check-disable 5, path 47, signoff 188; reports/runtime.md), and at 1e80efe, in an earlier session, about 2,354 s, against 40 minutes kept before the compensation search. `make test` runs the tests in two pytest processes side by side, on two
 fixed lists of files that each held about half the run time, because each test's ngspice run takes
 one core.
 
