@@ -180,6 +180,12 @@ def enable_edge(folder, lib, level, slew_ns, load_pf, history=False, step=0.5e-1
     return values["d"], values["t"] / DERATE[lib]
 
 
+# dfrtp_1's ports in the decks below, and the clock pulse that writes the stored bit in the clocked ones:
+# 50% points at 0.8 and 1.3 ns, 50 ps ramps
+FLOP_NODES = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb", "CLK": "ck", "D": "dt", "RESET_B": "rs", "Q": "q"}
+CLOCK_PULSE = "0 0 0.775n 0 0.825n {vdd} 1.275n {vdd} 1.325n 0"
+
+
 CLOCKED_DECK = """\
 * {title}
 """ + HEADER + """\
@@ -221,9 +227,7 @@ def clocked_capture(folder, lib, level, kind, offset_ns, slews_ns, load_pf, step
     vdd = level.vdd
     clock_ramp, data_ramp = (DERATE[lib] * slew * 1e-9 / 0.6 for slew in slews_ns)
     capture = 5e-9
-    fast = 50e-12
-    ck = f"0 0 {0.8e-9 - fast / 2} 0 {0.8e-9 + fast / 2} {vdd} {1.3e-9 - fast / 2} {vdd} {1.3e-9 + fast / 2} 0 " \
-         f"{capture - clock_ramp / 2} 0 {capture + clock_ramp / 2} {vdd}"
+    ck = CLOCK_PULSE.format(vdd=vdd) + f" {capture - clock_ramp / 2} 0 {capture + clock_ramp / 2} {vdd}"
     if kind == "setup":
         start, moved, edge = vdd, [(2e-9 if offset_ns is None else capture - offset_ns * 1e-9, 0)], "fall"
     elif kind == "hold":
@@ -236,13 +240,11 @@ def clocked_capture(folder, lib, level, kind, offset_ns, slews_ns, load_pf, step
         points += [middle - data_ramp / 2, level_now, middle + data_ramp / 2, end]
         level_now = end
     before = min(middle for middle, _end in moved) - data_ramp / 2 - 0.1e-9
-    nodes = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb", "CLK": "ck", "D": "dt", "RESET_B": "rs",
-             "Q": "q"}
     stop = capture + clock_ramp / 2 + 3e-9
     deck = CLOCKED_DECK.format(title=f"clocked {kind} step of {cell.name}", models=kit.MODELS,
                                aged=netlists.AGED_MODELS, netlist=netlists.netlist_path(lib, cell.name), vdd=vdd,
                                **level.params(), ck=ck, dt=" ".join(f"{value:.10g}" for value in points),
-                               nodes=" ".join(nodes[port] for port in cell.ports), load=load_pf * 1e-12,
+                               nodes=" ".join(FLOP_NODES[port] for port in cell.ports), load=load_pf * 1e-12,
                                cell=cell.name, step=step, stop=stop, end=stop - 10e-12, before=before, half=vdd / 2, edge=edge,
                                compare='lt' if edge == 'fall' else 'gt')
     values = spice.parse(spice.run(deck, folder, f"clocked_{kind}"), ["before", "after", "d"], prefix="@@ ")
@@ -275,12 +277,10 @@ def rest_capture(folder, lib, level, rises, slew_ns, load_pf, step=1e-12):
     cell = cells.load_cell(lib, "dfrtp_1")
     vdd = level.vdd
     ramp = DERATE[lib] * slew_ns * 1e-9 / 0.6
-    nodes = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb", "CLK": "ck", "D": "dt", "RESET_B": "rs",
-             "Q": "q"}
     deck = REST_DECK.format(title=f"CLK to Q of {cell.name} from rest", models=kit.MODELS,
                             aged=netlists.AGED_MODELS, netlist=netlists.netlist_path(lib, cell.name), vdd=vdd,
                             **level.params(), lead=LEAD, end=LEAD + ramp, data=vdd if rises else 0,
-                            nodes=" ".join(nodes[port] for port in cell.ports), cell=cell.name,
+                            nodes=" ".join(FLOP_NODES[port] for port in cell.ports), cell=cell.name,
                             load=load_pf * 1e-12, latch=storage_node(cell), stored=0 if rises else vdd,
                             step=step, stop=LEAD + ramp + 3e-9, half=vdd / 2, edge="rise" if rises else "fall")
     return spice.parse(spice.run(deck, folder, "rest"), ["d"], prefix="@@ ")["d"]
@@ -289,7 +289,7 @@ def rest_capture(folder, lib, level, rises, slew_ns, load_pf, step=1e-12):
 CLOCKED_ENERGY_DECK = """\
 * {title}
 """ + HEADER + """\
-vck ck 0 pwl(0 0 0.775n 0 0.825n {vdd} 1.275n {vdd} 1.325n 0)
+vck ck 0 pwl({ck})
 vdt dt 0 pwl(0 {vdd} {begin} {vdd} {end} 0)
 vrs rs 0 {vdd}
 x0 {nodes} {cell}
@@ -320,12 +320,11 @@ def clocked_d_fall_energy(folder, lib, level, slew_ns, load_pf, window=20e-9, st
     vdd = level.vdd
     ramp = DERATE[lib] * slew_ns * 1e-9 / 0.6
     begin = 5e-9
-    nodes = {"VGND": "0", "VPWR": "pw", "VPB": "pb", "VNB": "nb", "CLK": "ck", "D": "dt", "RESET_B": "rs",
-             "Q": "q"}
     deck = CLOCKED_ENERGY_DECK.format(title=f"D falling with Q held at 1 in {cell.name}, clocked", models=kit.MODELS,
                                       aged=netlists.AGED_MODELS, netlist=netlists.netlist_path(lib, cell.name),
-                                      vdd=vdd, **level.params(), begin=begin, end=begin + ramp,
-                                      nodes=" ".join(nodes[port] for port in cell.ports), cell=cell.name,
+                                      vdd=vdd, **level.params(), ck=CLOCK_PULSE.format(vdd=vdd), begin=begin,
+                                      end=begin + ramp,
+                                      nodes=" ".join(FLOP_NODES[port] for port in cell.ports), cell=cell.name,
                                       load=load_pf * 1e-12, latch=storage_node(cell), step=step,
                                       stop=begin + window)
     values = spice.parse(spice.run(deck, folder, "energy"), ["e", "settled", "held"], prefix="@@ ")

@@ -14,10 +14,14 @@ SLEWS = (0.5, 0.5)          # ns, CLK and D, a point of the written grid
 LOAD = 0.0005               # pF, the least load of the CLK arcs
 
 
-def written(lib, level, timing_type, slews):
+def d_pin(lib, level):
+    """dfrtp_1's D pin in the committed library of a corner."""
     library = liberty.parser.parse_liberty(assemble.committed_path(lib, level.name).read_text())
-    pin = library.get_group("cell", f"sky130_fd_sc_{lib}__dfrtp_1").get_group("pin", "D")
-    timing = next(timing for timing in pin.get_groups("timing") if timing["timing_type"] == timing_type)
+    return library.get_group("cell", f"sky130_fd_sc_{lib}__dfrtp_1").get_group("pin", "D")
+
+
+def written(lib, level, timing_type, slews):
+    timing = next(timing for timing in d_pin(lib, level).get_groups("timing") if timing["timing_type"] == timing_type)
     table = timing.get_groups("fall_constraint")[0]
     index_1 = [float(value) for value in table.get_array("index_1")[0]]
     index_2 = [float(value) for value in table.get_array("index_2")[0]]
@@ -68,9 +72,7 @@ def test_clk_to_q_from_rest_lies_within_one_percent_of_the_clocked_flop(tmp_path
 
 
 def written_d_fall_power(lib, level, slew):
-    library = liberty.parser.parse_liberty(assemble.committed_path(lib, level.name).read_text())
-    pin = library.get_group("cell", f"sky130_fd_sc_{lib}__dfrtp_1").get_group("pin", "D")
-    table = pin.get_groups("internal_power")[0].get_groups("fall_power")[0]
+    table = d_pin(lib, level).get_groups("internal_power")[0].get_groups("fall_power")[0]
     index = [float(value) for value in table.get_array("index_1")[0]]
     return float(np.interp(slew, index, np.asarray(table.get_array("values"), dtype=float).ravel()))
 

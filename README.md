@@ -666,11 +666,10 @@ its own for the constraints (frayguard/flop.py, frayguard/constraints.py).
   passes between one edge and the next and before the run's own edges. Q must be at the other bit
   at rest and at the stored bit when the run's own edges begin, and every figure is read from there.
   The master's feedback pull-up is a stack of two PMOS whose middle node (hd a_651_413#, hdll
-  a_649_413#) floats with D high and CLK low. At rest it sits at its leakage level (1.78 V at hd
-  fresh), but a clock pulse leaves it near 0.95 V and D's rise lifts it above VDD, and it holds such
-  a level for microseconds. When CLK rises after D has fallen, that charge pushes the master back
-  towards the old bit, and a run from rest gives a falling-D setup and hold that are too small
-  (design review F26). The delay arcs and energies keep their start from rest. At hd nbti30, CLK
+  a_649_413#) floats with D high and CLK low. At rest it sits at its leakage level near VDD, but a
+  clock pulse leaves it near the middle of the swing and D's rise lifts it above VDD. When CLK rises
+  after D has fallen, that charge pushes the master back towards the old bit, and a run from rest
+  gives a falling-D setup and hold that are too small (design review F26). The delay arcs and energies keep their start from rest. At hd nbti30, CLK
   slew 0.01 ns, CLK to Q from rest is 0.73% faster rising and 0.09% slower falling than the clocked
   flop's (tests/test_clocked_flop.py::test_clk_to_q_from_rest_lies_within_one_percent_of_the_clocked_flop),
   and at hd fresh the written fall_power of D at 0.5 ns is 1.7% below the energy of D falling with
